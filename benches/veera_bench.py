@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+"""VEERA system bench"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import veera_measure as measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGET_HZ = 797.3e6
+REFERENCE_HZ = 100e6
+N_INT = 7
+FRACTION = round(0.973 * 65536)
+BAND_VMID = 0.57
+VCTRL_RANGE = (0.30, 0.84)
+EDGE_VECTORS = ["v(xveera.refd)", "v(fb)", "v(clk_out)", "v(xveera.ckv)"]
+SETTLE_VECTORS = ["v(xveera.refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "v(lock)"]
+CYCLES_VECTORS = ["v(xveera.refd)", "v(fb)", "v(xveera.ckv)", "v(vctrl)", "v(mod3)", "v(mod2)", "v(mod1)",
+                  "v(mod0)"]
+CYCLES_PHASE = 0.2e-9
+CYCLES_STOP = 110e-9
+MODULUS_SAMPLE = 1.5e-9
+FILTER_NODES = ["xveera.xlf.zero"]
+PROBE_TREF0 = 0.5e-9
+PROBE_STOP = 16e-9
+COSIM_LIBRARY = ROOT / "build" / "cosim" / "veera_cosim.so"
+
+
+class BenchError(Exception):
+    """A bench step that failed"""
+
+
+def log(message):
+    print(f"veera_bench: {message}", flush=True)
+
+
+class Corner:
+    """The corner that the sign-off run gives through its environment."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"sign-off environment incomplete: {error}") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.runs = 0
+
+
+def write_spiceinit(folder):
+    """Load the kit's OSDI models, as its own .spiceinit does."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    source = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise BenchError(f"{source}: missing")
+    text = source.read_text().replace("$PDK_ROOT/$PDK", str(kit)).replace("$PDK_ROOT", str(kit.parent))
+    (folder / ".spiceinit").write_text(text)
+
+
+def set_params(text, params):
+    """Fill a deck body: '.param NAME=VALUE' lines by lower-case names, @NAME@ tokens by upper-case ones."""
+    for name, value in params.items():
+        if name.isupper():
+            token = f"@{name}@"
+            if token not in text:
+                raise BenchError(f"deck has no token {token}")
+            text = text.replace(token, str(value))
+            continue
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(f".param {name}={value}", text)
+        if count != 1:
+            raise BenchError(f"deck has {count} lines '.param {name}=', expected one")
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise BenchError(f"deck tokens left unset: {sorted(set(left))}")
+    return text
+
+
+def wiring(folder, standins, standin_params):
+    """The top wiring, with the named blocks swapped for their behavioural stand-ins."""
+    source = ROOT / "circuits" / "veera.spice"
+    if not standins:
+        return [f".include {source}"]
+    text = source.read_text()
+    for block in standins:
+        text, count = re.subn(rf"^(x{block}\s.*\s){block}\s*$", rf"\g<1>{block}_standin", text,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"no single instance of {block} in {source}")
+    (folder / "veera_standins.spice").write_text(text)
+    models = set_params((ROOT / "model" / "spice" / "standins.spice").read_text(), standin_params)
+    (folder / "standins.spice").write_text(models)
+    return [".include standins.spice", ".include veera_standins.spice"]
+
+
+def kit_cells(folder, body, netlist):
+    """Copy the kit standard cells that a bench body uses and the netlist lacks."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / \
+        "spice" / "sg13g2_stdcell.spice"
+    if not library.is_file():
+        raise BenchError(f"{library}: missing")
+    text = netlist.read_text()
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    wanted = set(re.findall(r"\b(sg13g2_[a-z0-9_]+)\s*$", body + "\n" + text, re.MULTILINE)) - defined
+    cells = {}
+    current = None
+    for line in library.read_text().splitlines():
+        found = re.match(r"^\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if found:
+            current = found.group(1) if found.group(1) in wanted else None
+            if current:
+                cells[current] = []
+        if current:
+            cells[current].append(line)
+            if re.match(r"^\.ends", line, re.IGNORECASE):
+                current = None
+    missing = wanted - set(cells)
+    if missing:
+        raise BenchError(f"kit cells not found: {sorted(missing)}")
+    (folder / "kit_cells.spice").write_text("\n".join(line for name in sorted(cells) for line in cells[name]) + "\n")
+    return [".include kit_cells.spice"]
+
+
+def run_spice(corner, body_file, params, label, minutes, standins=(), libraries=(), standin_params=None):
+    """Run one deck body with the corner's header, netlist and the top wiring."""
+    corner.runs += 1
+    folder = corner.folder / f"{corner.runs:03d}_{label}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    write_spiceinit(folder)
+    for library in libraries:
+        if not Path(library).is_file():
+            raise BenchError(f"{library}: missing, run make build")
+        (folder / Path(library).name).symlink_to(library)
+    body = set_params(Path(body_file).read_text(), params)
+    deck = "\n".join([
+        f"* {label} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        *kit_cells(folder, body, corner.netlist),
+        *wiring(folder, standins, standin_params or {}),
+        body,
+        ".end",
+        "",
+    ])
+    (folder / "run.sp").write_text(deck)
+    log(f"run {folder.name}")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{label}: ngspice ran past {minutes} minutes") from None
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"{label}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
+    for line in output.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise BenchError(f"{label}: {line.strip()} (see {folder / 'run.log'})")
+    figures = {}
+    for line in output.splitlines():
+        found = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return folder, figures
+
+
+def figure(figures, name, label):
+    if name not in figures:
+        raise BenchError(f"{label}: the deck printed no {name}")
+    return figures[name]
+
+
+# Preset: band and control voltage
+def oscillator_frequency(corner, band, vctrl):
+    label = f"vco_b{band}_v{vctrl:.3f}"
+    _, figures = run_spice(corner, ROOT / "benches" / "vco_tune.sp", {"band": band, "vctrl": f"{vctrl:.4f}"},
+                           label, 5)
+    return figure(figures, "f_mhz", label) * 1e6
+
+
+def find_band(corner, target):
+    """Binary search over the band at VMID, then the nearer of the last two bands."""
+    low, high = 0, 31
+    measured = {}
+
+    def at_vmid(band):
+        if band not in measured:
+            measured[band] = oscillator_frequency(corner, band, BAND_VMID)
+            log(f"band {band} at {BAND_VMID} V: {measured[band] / 1e6:.1f} MHz")
+        return measured[band]
+
+    # higher band codes run slower
+    while low < high:
+        middle = (low + high + 1) // 2
+        if at_vmid(middle) >= target:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [band for band in (low, low + 1) if band <= 31]
+    return min(candidates, key=lambda band: abs(at_vmid(band) - target))
+
+
+def find_vctrl(corner, band, target):
+    """Bisect the control voltage of one band to the target frequency."""
+    low, high = VCTRL_RANGE
+    f_low = oscillator_frequency(corner, band, low)
+    f_high = oscillator_frequency(corner, band, high)
+    if not f_low <= target <= f_high:
+        raise BenchError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz, not {target / 1e6:.1f}")
+    for _ in range(7):
+        middle = (low + high) / 2
+        if oscillator_frequency(corner, band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    vctrl = (low + high) / 2
+    f_vctrl = oscillator_frequency(corner, band, vctrl)
+
+    # take the slope over +-30 mV for the behavioural oscillator
+    step = 0.03
+    slope = (oscillator_frequency(corner, band, vctrl + step) -
+             oscillator_frequency(corner, band, vctrl - step)) / (2 * step)
+    log(f"band {band}: {vctrl:.4f} V gives {f_vctrl / 1e6:.2f} MHz, KVCO {slope / 1e6:.0f} MHz/V")
+    return vctrl, f_vctrl, slope
+
+
+# Preset: DTC gain
+def dtc_gain(corner, period):
+    delays = {}
+    for code in (0, 255):
+        label = f"dtc_code{code}"
+        _, figures = run_spice(corner, ROOT / "benches" / "dtc_sweep.sp", {"code": code}, label, 5)
+        delays[code] = figure(figures, "delay_ns", label) * 1e-9
+    lsb = (delays[255] - delays[0]) / 255
+    if lsb <= 0:
+        raise BenchError(f"DTC delay does not rise with code: {delays}")
+    gain = round(period / lsb * 64)
+    log(f"DTC: {delays[0] * 1e9:.3f} ns at code 0, LSB {lsb * 1e12:.2f} ps, gain {gain / 64:.2f} codes a period")
+    return gain, delays[0], lsb
+
+
+# Preset: charge-pump balance
+def cp_trim(corner, vctrl):
+    def mismatch(trim):
+        label = f"cp_trim{trim}"
+        _, figures = run_spice(corner, ROOT / "benches" / "cp_trim.sp", {"trim": trim, "vout": f"{vctrl:.4f}"},
+                               label, 5)
+        return figure(figures, "mismatch_pct", label)
+
+    # the mismatch rises with the trim code
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        if mismatch(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    trim = min((low, high), key=lambda code: abs(mismatch(code)))
+    log(f"CP trim {trim} at {vctrl:.3f} V")
+    return trim
+
+
+def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors):
+    params = {
+        "VCTRL0": f"{preset['vctrl']:.4f}",
+        "TREF0": f"{tref0 * 1e9:.4f}n",
+        "TSTOP": f"{stop * 1e9:.1f}n",
+        "TMAX": "20p",
+        "VDD": f"{corner.vdd}",
+        "VDD_HALF": f"{corner.vdd / 2}",
+        "IC_LINES": " ".join(f"v({node})={preset['vctrl']:.4f}" for node in FILTER_NODES),
+        "SIM_ARGS": " ".join(f'"+{name}={value}"' for name, value in [
+            ("band", preset["band"]), ("n_int", N_INT), ("frac", FRACTION), ("gain", preset["gain"]),
+            ("trim", preset["trim"]), ("lms_enable", 1), ("offset_enable", 1)]),
+        "VECTORS": " ".join(vectors),
+    }
+    standin_params = {
+        "standin_fvco": f"{preset['f_vctrl']:.6e}",
+        "standin_vvco": f"{preset['vctrl']:.5f}",
+        "standin_kvco": f"{preset['kvco']:.6e}",
+    }
+    folder, _ = run_spice(corner, ROOT / "benches" / "veera_loop.sp", params, label, arguments.minutes,
+                          standins, [COSIM_LIBRARY], standin_params)
+    data = measure.read_wrdata(folder / "loop.txt", vectors)
+    half, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
+    edges = {name: measure.rising_edges(data["time"], data[name], half, hysteresis)
+             for name in vectors if name in EDGE_VECTORS}
+    return data, edges
+
+
+def aligned_start(corner, arguments, preset, standins, phase, label):
+    """Move the reference so that its first edge leads the first fb edge by phase."""
+    _, edges = loop_run(corner, arguments, preset, PROBE_TREF0, PROBE_STOP, label, standins,
+                        ["v(xveera.refd)", "v(fb)"])
+    refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
+    if not refd or not fb:
+        raise BenchError(f"{label}: {len(refd)} refd and {len(fb)} fb edges in {PROBE_STOP * 1e9:.0f} ns")
+    shift = fb[0] - phase - refd[0]
+    if shift < 0:
+        shift += 1 / REFERENCE_HZ
+    log(f"{label}: first refd {refd[0] * 1e9:.3f} ns, first fb {fb[0] * 1e9:.3f} ns, "
+        f"reference moved by {shift * 1e9:.3f} ns")
+    return PROBE_TREF0 + shift
+
+
+def write_transient(path, data, pairs):
+    times = data["time"]
+    with path.open("w") as handle:
+        handle.write("time_s,phase_error_s,vctrl_v\n")
+        index = 0
+        for reference, error in pairs:
+            while index + 1 < len(times) and times[index + 1] <= reference:
+                index += 1
+            handle.write(f"{reference:.6e},{error:.6e},{data['v(vctrl)'][index]:.5f}\n")
+
+
+def settle(corner, arguments, preset, standins, label):
+    """Lock from the preset with a phase error, and judge the end of the run."""
+    tref0 = aligned_start(corner, arguments, preset, standins, arguments.phase_ns * 1e-9, f"{label}_probe")
+    data, edges = loop_run(corner, arguments, preset, tref0, arguments.stop_us * 1e-6, label, standins,
+                           SETTLE_VECTORS)
+    times = data["time"]
+    refd, fb, out = edges["v(xveera.refd)"], edges["v(fb)"], edges["v(clk_out)"]
+    stop = times[-1]
+    pairs = measure.phase_errors(refd, fb, 1 / REFERENCE_HZ)
+    if pairs:
+        log(f"{label}: first phase error {pairs[0][1] * 1e9:.3f} ns at {pairs[0][0] * 1e9:.1f} ns")
+    write_transient(corner.folder / f"{label}_transient.csv", data, pairs)
+
+    freq_error = measure.frequency_error_ppm(out, TARGET_HZ, stop - arguments.measure_us * 1e-6, stop)
+    phase_error = measure.worst_phase_error(pairs, 10, refd)
+    lock_flag = measure.final_level(times, data["v(lock)"], corner.vdd / 2, stop - 20e-9)
+    return freq_error, phase_error, lock_flag
+
+
+def cycles(corner, arguments, preset):
+    """Ten reference cycles on transistors alone, started in lock with a small phase error."""
+    label = "loop_cycles"
+    tref0 = aligned_start(corner, arguments, preset, [], CYCLES_PHASE, f"{label}_probe")
+    data, edges = loop_run(corner, arguments, preset, tref0, tref0 + CYCLES_STOP, label, [], CYCLES_VECTORS)
+    refd, fb, ckv = edges["v(xveera.refd)"], edges["v(fb)"], edges["v(xveera.ckv)"]
+    times = data["time"]
+
+    # count ckv edges in each fb period against the modulus the logic gave it
+    counts = measure.cycle_counts(ckv, fb)
+    moduli = [measure.bus_value(times, [data[f"v(mod{bit})"] for bit in (3, 2, 1, 0)], corner.vdd / 2,
+                                start + MODULUS_SAMPLE) for start in fb[:-1]]
+    count_errors = sum(1 for count, modulus in zip(counts, moduli) if count != modulus)
+    log(f"{label}: ckv counts {counts}, moduli {moduli}")
+
+    # the first phase error must move vctrl the way that cancels it
+    pairs = measure.phase_errors(refd, fb, 1 / REFERENCE_HZ)
+    if len(pairs) < 10:
+        raise BenchError(f"{label}: {len(pairs)} compared edges, need 10")
+    first = pairs[0][1]
+    vctrl_start = measure.value_at(times, data["v(vctrl)"], pairs[0][0])
+    vctrl_end = data["v(vctrl)"][-1]
+    correction = 1 if (vctrl_end - vctrl_start) * first > 0 else -1
+    log(f"{label}: phase error {first * 1e12:.1f} ps first and {pairs[-1][1] * 1e12:.1f} ps last, "
+        f"vctrl {vctrl_start:.4f} V to {vctrl_end:.4f} V")
+    slips = abs(len(refd) - len(fb))
+    return count_errors + slips, correction
+
+
+def loop(corner, arguments):
+    period = 1 / TARGET_HZ
+
+    # measure the preset at this corner
+    preset = {}
+    if arguments.band is None:
+        preset["band"] = find_band(corner, TARGET_HZ)
+    else:
+        preset["band"] = arguments.band
+    preset["vctrl"], preset["f_vctrl"], preset["kvco"] = find_vctrl(corner, preset["band"], TARGET_HZ)
+    preset["gain"] = arguments.gain if arguments.gain is not None else dtc_gain(corner, period)[0]
+    preset["trim"] = arguments.trim if arguments.trim is not None else cp_trim(corner, preset["vctrl"])
+    log(f"preset: band {preset['band']}, vctrl {preset['vctrl']:.4f} V, gain {preset['gain']}, "
+        f"trim {preset['trim']}, KVCO {preset['kvco'] / 1e6:.0f} MHz/V")
+
+    # whole transistor loop, or the settling run and the transistor cycles
+    if arguments.full:
+        freq_error, phase_error, lock_flag = settle(corner, arguments, preset, [], "loop_full")
+        print(f"freq_error_ppm = {freq_error:.2f}")
+        print(f"phase_error_ps = {phase_error * 1e12:.2f}")
+        print(f"lock_flag = {lock_flag}")
+        return
+    freq_error, phase_error, lock_flag = settle(corner, arguments, preset, ["vco", "mmd"], "loop_settle")
+    print(f"freq_error_ppm = {freq_error:.2f}")
+    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
+    print(f"lock_flag = {lock_flag}")
+    count_errors, correction = cycles(corner, arguments, preset)
+    print(f"cycles_count_errors = {count_errors}")
+    print(f"cycles_correction_sign = {correction}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="VEERA system bench")
+    parser.add_argument("mode", choices=["loop"])
+    parser.add_argument("--stop-us", type=float, default=2.5, help="length of the loop run")
+    parser.add_argument("--measure-us", type=float, default=0.5, help="settled span measured at the end")
+    parser.add_argument("--phase-ns", type=float, default=0.5, help="starting phase error")
+    parser.add_argument("--minutes", type=float, default=40, help="time-out of the loop run")
+    parser.add_argument("--standin", type=lambda text: [name for name in text.split(",") if name],
+                        default=[], help="blocks to replace by their behavioural stand-ins")
+    parser.add_argument("--band", type=int, help="preset band, else measured")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole loop on transistors instead of the settling run and the cycles")
+    parser.add_argument("--gain", type=int, help="preset DTC gain (codes a period x 64), else measured")
+    parser.add_argument("--trim", type=int, help="preset CP trim, else measured")
+    arguments = parser.parse_args()
+    try:
+        corner = Corner()
+        if arguments.mode == "loop":
+            loop(corner, arguments)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"veera_bench: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

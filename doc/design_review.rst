@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4.
+
+The last column names the test or run that covers the finding, or the part that will carry it where that part is not built yet. Parts not built yet are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 797.3 MHz the carry is skipped every 37 cycles and the DTC code jumps about 90 codes. A code that reaches the mux while the 1.5 ns pulse is still in the chain makes refd fall and rise again after the PFD has reset, so up stays on for about 8.8 ns.
+     - breaks lock
+     - The DTC holds its code in an internal latch that is transparent only while the chain is idle. The code is computed one clk_fb cycle ahead.
+     - ``benches/dtc_glitch.sp`` (row ``dtc_glitch``, exactly one refd edge per reference edge) and the loop bench at 797.3 MHz
+   * - R2
+     - Sampling up or dn at fb + 0.4 ns read out of window in every cycle, because kit flip-flops hold up and dn until fb + 0.7 to 1.0 ns, and a refd-leading error was reset before the sample.
+     - breaks lock flag
+     - Two kit flip-flops, one sampling fb at refd + 0.4 ns and one sampling refd at fb + 0.4 ns. The arbiter's sign is captured after it resolves.
+     - ``benches/bbpd_sweep.sp`` from -2 ns to +2 ns (rows ``bbpd_*``) and the loop bench's lock flag
+   * - R3
+     - Standby powered down the DTC, whose input buffer also clocked the logic, and the CP buffer that guards the filter's T-switch.
+     - breaks relock
+     - A separate always-on refbuf clocks the logic and feeds the DTC. The CP's guard buffer has its own enable.
+     - standby bench and the logic bench's standby case (not built yet)
+   * - R4
+     - From a 30% gain error at 437 MHz the residue leaves the window one cycle in eight, so the lock flag and therefore the LMS never started.
+     - breaks lms
+     - The LMS runs on frequency lock. The lock flag keeps the phase window.
+     - ``rtl/veera_lms.sv`` enable, and the model's lms row (not built yet)
+   * - R5
+     - Near integer channels the loop tracks the residue ramp, and sign(r - 1/2) drives the gain the wrong way.
+     - breaks spur
+     - The regressor is sign(r - lp(r)) with a one-pole low-pass (alpha = 1/8), updated only where abs(r - lp(r)) > 1/4. A new point's gain is seeded from a converged one scaled by N_old/N_new.
+     - ``rtl/veera_lms.sv`` and the model's spur row (not built yet)
+   * - R6
+     - Up and dn overlap 0.4 to 0.85 ns, so a 2% current mismatch moves the lock point 8 to 17 ps from the sampler's decision and the LMS stops at a 2.5 to 6% gain error.
+     - breaks lms
+     - A 5-bit balance trim in the CP (about 0.25% steps), set by a slow loop that drives the mean of sign(e) to zero.
+     - ``benches/cp_trim.sp``, ``rtl/veera_offset_loop.sv`` and the model's lms row (not built yet)
+   * - R7
+     - With beta-multiplier currents the DTC is shortest at slow and its range falls below 2.5 ns.
+     - breaks dtc_range
+     - CP, DTC and VCO take k*VDD/R currents from an rppd matched to the filter's, so the DTC delay follows R*C.
+     - ``circuits/bias.spice``, and the dtc_range row at every corner (bench not built yet)
+   * - R8
+     - With beta-multiplier currents Icp*R moves by 0.62x to 1.79x and the phase margin falls to 40 deg at slow.
+     - breaks phase margin
+     - Icp = k*VDD/R with the filter's rppd, so Icp*R follows VDD alone.
+     - ``circuits/bias.spice`` and the phase_margin row (model not built yet)
+   * - R9
+     - The spur budget added terms of the same residue in quadrature. Their linear sum is -29.7 dBc.
+     - costs spur margin
+     - The budget adds them linearly with the extracted INL's phase. The LMS residue target is 0.5%.
+     - the spur row (model not built yet)
+   * - R10
+     - The CPU estimate left out fault reruns and the two-ring pulling runs, and a 30-minute loop run meets the default time-out.
+     - risk to CI
+     - Every bench sets ``minutes``. The loop run's time at typical is measured first.
+     - the loop run's time in the README
+   * - C1
+     - A 5-bit binary search with one count per bit ends on the last band to one side of the target, up to a full step away. At slow with the top step at 7.6%, band 0 can be kept where band 1 needs only 0.4%, and VCTRL leaves the CP's compliance.
+     - breaks lock at slow
+     - After the last bit the neighbouring band is counted too and the nearer one is kept. The loop bench's preset already does so.
+     - ``benches/veera_bench.py`` preset. The band_search unit and its logic-bench sweep across a top step at slow are not built yet.
+   * - C2
+     - A band found at -40 C near 800 MHz can need 6.6% of fine range once the tile heats to 125 C, beyond the 6% on either side of VMID.
+     - breaks lock over temperature
+     - The fine range is sized for half a step plus the band's drift from -40 to 125 C on each side of VMID, and a row keeps one band across the temperature range.
+     - not built yet (drift bench and row, sequencer action)
+   * - C3
+     - At a fraction of exactly one half, a low-pass that includes the present sample settles abs(r - lp(r)) at 0.233, below the 1/4 threshold, so the gain never moves.
+     - breaks lms at 450, 550, 650 and 750 MHz
+     - The comparison uses lp(r) as it was before the present sample is taken in. The lms row's channels get 450 MHz.
+     - ``tests/rtl`` case at a fraction of one half. The model's lms row at 450 MHz is not built yet.
+   * - C4
+     - The cp's guard buffer could neither sense VCTRL nor reach the T-switch's middle node, because neither port existed.
+     - breaks standby droop
+     - cp and lf have a ``guard`` port for the T-switch's middle node, and cp has a ``vctrl`` sense input that its buffer follows in standby.
+     - port lists of ``circuits/cp.spice`` and ``circuits/lf.spice``. The droop bench is not built yet.

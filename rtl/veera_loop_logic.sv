@@ -1,0 +1,127 @@
+// Loop logic top
+
+module veera_loop_logic #(
+    parameter int MOD_LATENCY  = 0,
+    parameter int SIGN_LATENCY = 1
+) (
+    input  logic        clk_ref,
+    input  logic        clk_fb,
+    input  logic        rst_n,
+    input  logic        sign,
+    input  logic        window,
+    input  logic [3:0]  n_int,
+    input  logic [15:0] frac,
+    input  logic [15:0] gain_preset,
+    input  logic [4:0]  trim_preset,
+    input  logic        lms_enable,
+    input  logic        offset_enable,
+    output logic [3:0]  mod,
+    output logic [7:0]  code,
+    output logic [4:0]  trim,
+    output logic [15:0] gain,
+    output logic        lock,
+    output logic        freq_lock
+);
+
+    logic [1:0]  reset_ref_stages;
+    logic [1:0]  reset_fb_stages;
+    logic        rst_ref_n;
+    logic        rst_fb_n;
+    logic [1:0]  freq_lock_stages;
+    logic        freq_lock_fb;
+    logic        sign_sample;
+    logic [15:0] residue_ahead;
+    logic [15:0] residue;
+    logic [3:0]  mod_running;
+    logic [7:0]  code_running;
+    logic [9:0]  code_reset;
+
+    // release reset synchronously in each clock domain
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) reset_ref_stages <= '0;
+        else        reset_ref_stages <= {reset_ref_stages[0], 1'b1};
+    end
+
+    always_ff @(posedge clk_fb or negedge rst_n) begin
+        if (!rst_n) reset_fb_stages <= '0;
+        else        reset_fb_stages <= {reset_fb_stages[0], 1'b1};
+    end
+
+    assign rst_ref_n = reset_ref_stages[1];
+    assign rst_fb_n  = reset_fb_stages[1];
+
+    // synchronise freq_lock into clk_fb
+    always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) freq_lock_stages <= '0;
+        else           freq_lock_stages <= {freq_lock_stages[0], freq_lock};
+    end
+
+    assign freq_lock_fb = freq_lock_stages[1];
+
+    // Sample sign into one flop before it fans out, because it can move
+    // near the fb edge while the phase error is large.
+    always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) sign_sample <= 1'b0;
+        else           sign_sample <= sign;
+    end
+
+    veera_accumulator #(
+        .MOD_LATENCY (MOD_LATENCY)
+    ) accumulator (
+        .clk_fb        (clk_fb),
+        .rst_n         (rst_fb_n),
+        .n_int         (n_int),
+        .frac          (frac),
+        .mod           (mod_running),
+        .residue_ahead (residue_ahead)
+    );
+
+    veera_dtc_code dtc_code (
+        .clk_fb        (clk_fb),
+        .rst_n         (rst_fb_n),
+        .residue_ahead (residue_ahead),
+        .gain          (gain),
+        .residue       (residue),
+        .code          (code_running)
+    );
+
+    // Until clk_fb leaves reset, drive the divider and the DTC as if the
+    // accumulator were at zero, so that the fb edges before the release
+    // already sit near their ideal times instead of a modulus and a whole
+    // VCO period off.
+    assign code_reset = 10'((gain_preset + 16'd32) >> 6);
+    assign mod  = rst_fb_n ? mod_running  : n_int + {3'b000, frac[15]};
+    assign code = rst_fb_n ? code_running : ((code_reset > 10'd255) ? 8'd255 : code_reset[7:0]);
+
+    veera_lms #(
+        .SIGN_LATENCY (SIGN_LATENCY)
+    ) lms (
+        .clk_fb      (clk_fb),
+        .rst_n       (rst_fb_n),
+        .enable      (lms_enable && freq_lock_fb),
+        .sign_sample (sign_sample),
+        .residue     (residue),
+        .gain_preset (gain_preset),
+        .gain        (gain)
+    );
+
+    veera_offset_loop offset_loop (
+        .clk_fb      (clk_fb),
+        .rst_n       (rst_fb_n),
+        .enable      (offset_enable && freq_lock_fb),
+        .sign_sample (sign_sample),
+        .trim_preset (trim_preset),
+        .trim        (trim)
+    );
+
+    veera_lock_detect lock_detect (
+        .clk_ref   (clk_ref),
+        .clk_fb    (clk_fb),
+        .rst_ref_n (rst_ref_n),
+        .rst_fb_n  (rst_fb_n),
+        .window    (window),
+        .lock      (lock),
+        .freq_lock (freq_lock)
+    );
+
+endmodule
