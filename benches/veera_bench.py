@@ -21,10 +21,12 @@ BAND_VMID = 0.57
 VCTRL_RANGE = (0.30, 0.84)
 EDGE_VECTORS = ["v(xveera.refd)", "v(fb)", "v(clk_out)", "v(xveera.ckv)"]
 SETTLE_VECTORS = ["v(xveera.refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "v(lock)"]
-CYCLES_VECTORS = ["v(xveera.refd)", "v(fb)", "v(xveera.ckv)", "v(vctrl)", "v(mod3)", "v(mod2)", "v(mod1)",
-                  "v(mod0)"]
+CYCLES_VECTORS = ["v(xveera.refd)", "v(fb)", "v(xveera.ckv)", "v(vctrl)", "v(xveera.xlf.zero)", "v(mod3)",
+                  "v(mod2)", "v(mod1)", "v(mod0)"]
+CYCLES_SKIP = 3
+CYCLES_COUNT = 10
 CYCLES_PHASE = 0.2e-9
-CYCLES_STOP = 110e-9
+CYCLES_STOP = 150e-9
 MODULUS_SAMPLE = 1.5e-9
 FILTER_NODES = ["xveera.xlf.zero"]
 PROBE_TREF0 = 0.5e-9
@@ -238,6 +240,11 @@ def find_vctrl(corner, band, target):
     return vctrl, f_vctrl, slope
 
 
+def preset_vctrl(measured):
+    """Step from the last bisection point to the target along the measured slope."""
+    return measured["vctrl_point"] + (TARGET_HZ - measured["f_point"]) / measured["kvco"]
+
+
 # Preset: DTC gain
 def dtc_gain(corner, period):
     delays = {}
@@ -289,8 +296,8 @@ def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors):
         "VECTORS": " ".join(vectors),
     }
     standin_params = {
-        "standin_fvco": f"{preset['f_vctrl']:.6e}",
-        "standin_vvco": f"{preset['vctrl']:.5f}",
+        "standin_fvco": f"{preset['f_point']:.6e}",
+        "standin_vvco": f"{preset['vctrl_point']:.5f}",
         "standin_kvco": f"{preset['kvco']:.6e}",
     }
     folder, _ = run_spice(corner, ROOT / "benches" / "veera_loop.sp", params, label, arguments.minutes,
@@ -362,16 +369,20 @@ def cycles(corner, arguments, preset):
     count_errors = sum(1 for count, modulus in zip(counts, moduli) if count != modulus)
     log(f"{label}: ckv counts {counts}, moduli {moduli}")
 
-    # the first phase error must move vctrl the way that cancels it
+    # the pump's net charge over the cycles must move the filter's integrating
+    # node the way that cancels the phase error seen over the same cycles
     pairs = measure.phase_errors(refd, fb, 1 / REFERENCE_HZ)
-    if len(pairs) < 10:
-        raise BenchError(f"{label}: {len(pairs)} compared edges, need 10")
-    first = pairs[0][1]
-    vctrl_start = measure.value_at(times, data["v(vctrl)"], pairs[0][0])
-    vctrl_end = data["v(vctrl)"][-1]
-    correction = 1 if (vctrl_end - vctrl_start) * first > 0 else -1
-    log(f"{label}: phase error {first * 1e12:.1f} ps first and {pairs[-1][1] * 1e12:.1f} ps last, "
-        f"vctrl {vctrl_start:.4f} V to {vctrl_end:.4f} V")
+    if len(pairs) < CYCLES_COUNT + CYCLES_SKIP:
+        raise BenchError(f"{label}: {len(pairs)} compared edges, need {CYCLES_COUNT + CYCLES_SKIP}")
+    window = pairs[CYCLES_SKIP:CYCLES_SKIP + CYCLES_COUNT]
+    error_sum = sum(error for _, error in window)
+    integral = data[f"v({FILTER_NODES[0]})"]
+    start = measure.value_at(times, integral, window[0][0] - 1e-9)
+    end = measure.value_at(times, integral, window[-1][0] + 5e-9)
+    correction = 1 if (end - start) * error_sum > 0 else -1
+    log(f"{label}: phase errors " + " ".join(f"{error * 1e12:.0f}" for _, error in pairs) + " ps")
+    log(f"{label}: sum {error_sum * 1e12:.0f} ps over cycles {CYCLES_SKIP} to {CYCLES_SKIP + CYCLES_COUNT - 1}, "
+        f"integrating node {start:.4f} V to {end:.4f} V")
     slips = abs(len(refd) - len(fb))
     return count_errors + slips, correction
 
@@ -385,7 +396,8 @@ def loop(corner, arguments):
         preset["band"] = find_band(corner, TARGET_HZ)
     else:
         preset["band"] = arguments.band
-    preset["vctrl"], preset["f_vctrl"], preset["kvco"] = find_vctrl(corner, preset["band"], TARGET_HZ)
+    preset["vctrl_point"], preset["f_point"], preset["kvco"] = find_vctrl(corner, preset["band"], TARGET_HZ)
+    preset["vctrl"] = preset_vctrl(preset)
     preset["gain"] = arguments.gain if arguments.gain is not None else dtc_gain(corner, period)[0]
     preset["trim"] = arguments.trim if arguments.trim is not None else cp_trim(corner, preset["vctrl"])
     log(f"preset: band {preset['band']}, vctrl {preset['vctrl']:.4f} V, gain {preset['gain']}, "
@@ -410,7 +422,7 @@ def loop(corner, arguments):
 def main():
     parser = argparse.ArgumentParser(description="VEERA system bench")
     parser.add_argument("mode", choices=["loop"])
-    parser.add_argument("--stop-us", type=float, default=2.5, help="length of the loop run")
+    parser.add_argument("--stop-us", type=float, default=1.5, help="length of the settling run")
     parser.add_argument("--measure-us", type=float, default=0.5, help="settled span measured at the end")
     parser.add_argument("--phase-ns", type=float, default=0.5, help="starting phase error")
     parser.add_argument("--minutes", type=float, default=40, help="time-out of the loop run")

@@ -44,11 +44,11 @@ xs_trim0 replica_top trim0b trim_source0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xs_replica_up replica vss replica_top vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; one finger of the up switch
 xs_replica_dn replica vdd replica_bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; one finger of the down switch
 xm_replica_dn replica_bottom ngate vss vss sg13_lv_nmos w=4u l=2u ng=4
-xc_replica replica vss cap_cmim w=52u l=52u                        ; 4 pF, dominant pole of the replica loop
+xc_replica replica vss cap_cmim w=18.2u l=18.2u                    ; 0.5 pF only, the down current supplies this node's slew
 
 * replica loop bias
-xm_ngate_source ngate pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=5
-xm_ngate_diode ngate ngate vss vss sg13_lv_nmos w=0.8u l=2u ng=1     ; one fifth of the replica, sets the loop gain
+xm_ngate_source ngate pgate vdd vdd sg13_lv_pmos w=50u l=2u ng=25   ; 10 uA keeps the ngate pole far above the loop
+xm_ngate_diode ngate ngate vss vss sg13_lv_nmos w=4u l=2u ng=4     ; same as the replica, sets the loop gain
 xm_npark ngate enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm_ncore_source ncore pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=5
 xm_ncore_diode ncore ncore vss vss sg13_lv_nmos w=2u l=2u ng=2

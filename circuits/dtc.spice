@@ -1,122 +1,140 @@
 * Digital-to-time converter
 
 .subckt dtc vdd vss en ref_buf code7 code6 code5 code4 code3 code2 code1 code0 ibias refd
-* enable
-xen0 en_n en vdd vss sg13g2_inv_1
-
 * bias from the 10 uA sink
 xmsw pbias en ibias vss sg13_lv_nmos w=2u l=0.13u ng=1         ; opens the pin when disabled
-xmpd pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2          ; 5 uA a finger in every mirror
-xmpm nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
-xmnd nbias nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=2
+xmpd pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 xmpo pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmno nbias en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpm nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
+xmnd nbias nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=2          ; 5 uA a finger in every mirror
 
-* chain input
-* The extra gate delay lets the code latch close and settle before the edge reaches the mux.
-xin0 start_n ref_buf en vdd vss sg13g2_nand2_1
-xin1 hold_n start_n vdd vss sg13g2_dlygate4sd1_1
-xin2 start hold_n vdd vss sg13g2_inv_1
+* start flag, set by ref_buf and cleared by the last tap
+* The chain is starved on its rising edge only and clears quickly, so the flag holds the chain input high
+* until tap15 rises. This needs the ref_buf pulse to be shorter than the whole chain (about 2.9 ns at fast).
+xs0 vdd vss en ref_buf start start_n dtc_nor_enable
+xs1 vdd vss tap15 start_n start dtc_nor
 
-* coarse chain
-xc0 vdd vss pbias nbias en en_n start tap0 dtc_cell
-xc1 vdd vss pbias nbias en en_n tap0 tap1 dtc_cell
-xc2 vdd vss pbias nbias en en_n tap1 tap2 dtc_cell
-xc3 vdd vss pbias nbias en en_n tap2 tap3 dtc_cell
-xc4 vdd vss pbias nbias en en_n tap3 tap4 dtc_cell
-xc5 vdd vss pbias nbias en en_n tap4 tap5 dtc_cell
-xc6 vdd vss pbias nbias en en_n tap5 tap6 dtc_cell
-xc7 vdd vss pbias nbias en en_n tap6 tap7 dtc_cell
-xc8 vdd vss pbias nbias en en_n tap7 tap8 dtc_cell
-xc9 vdd vss pbias nbias en en_n tap8 tap9 dtc_cell
-xc10 vdd vss pbias nbias en en_n tap9 tap10 dtc_cell
-xc11 vdd vss pbias nbias en en_n tap10 tap11 dtc_cell
-xc12 vdd vss pbias nbias en en_n tap11 tap12 dtc_cell
-xc13 vdd vss pbias nbias en en_n tap12 tap13 dtc_cell
-xc14 vdd vss pbias nbias en en_n tap13 tap14 dtc_cell
-xc15 vdd vss pbias nbias en en_n tap14 tap15 dtc_cell
-* dummy cell so that tap15 sees the same load as the other taps
-xc16 vdd vss pbias nbias en en_n tap15 tail dtc_cell
-
-* chain busy detect
-xb0 clear0 tap0 tap1 tap2 tap3 vdd vss sg13g2_nor4_1
-xb1 clear1 tap4 tap5 tap6 tap7 vdd vss sg13g2_nor4_1
-xb2 clear2 tap8 tap9 tap10 tap11 vdd vss sg13g2_nor4_1
-xb3 clear3 tap12 tap13 tap14 tap15 vdd vss sg13g2_nor4_1
-xb4 busy_taps clear0 clear1 clear2 clear3 vdd vss sg13g2_nand4_1
-xb5 idle ref_buf busy_taps vdd vss sg13g2_nor2_1
+* idle window for the code latch
+xi0 vdd vss start tap15 idle dtc_nor
+xi1 idle_n idle vdd vss sg13g2_inv_1
 
 * code latch, transparent while idle
-xl7 sel7 code7 idle vdd vss sg13g2_dlhq_1
-xl6 sel6 code6 idle vdd vss sg13g2_dlhq_1
-xl5 sel5 code5 idle vdd vss sg13g2_dlhq_1
-xl4 sel4 code4 idle vdd vss sg13g2_dlhq_1
-xl3 fine3 code3 idle vdd vss sg13g2_dlhq_1
-xl2 fine2 code2 idle vdd vss sg13g2_dlhq_1
-xl1 fine1 code1 idle vdd vss sg13g2_dlhq_1
-xl0 fine0 code0 idle vdd vss sg13g2_dlhq_1
+xl7 vdd vss code7 idle idle_n sel7 sel7_n dtc_latch
+xl6 vdd vss code6 idle idle_n sel6 sel6_n dtc_latch
+xl5 vdd vss code5 idle idle_n sel5 sel5_n dtc_latch
+xl4 vdd vss code4 idle idle_n sel4 sel4_n dtc_latch
+xl3 vdd vss code3 idle idle_n fine3 fine3_n dtc_latch
+xl2 vdd vss code2 idle idle_n fine2 fine2_n dtc_latch
+xl1 vdd vss code1 idle idle_n fine1 fine1_n dtc_latch
+xl0 vdd vss code0 idle idle_n fine0 fine0_n dtc_latch
+
+* coarse chain
+xc0 vdd vss nbias start tap0 dtc_cell
+xc1 vdd vss nbias tap0 tap1 dtc_cell
+xc2 vdd vss nbias tap1 tap2 dtc_cell
+xc3 vdd vss nbias tap2 tap3 dtc_cell
+xc4 vdd vss nbias tap3 tap4 dtc_cell
+xc5 vdd vss nbias tap4 tap5 dtc_cell
+xc6 vdd vss nbias tap5 tap6 dtc_cell
+xc7 vdd vss nbias tap6 tap7 dtc_cell
+xc8 vdd vss nbias tap7 tap8 dtc_cell
+xc9 vdd vss nbias tap8 tap9 dtc_cell
+xc10 vdd vss nbias tap9 tap10 dtc_cell
+xc11 vdd vss nbias tap10 tap11 dtc_cell
+xc12 vdd vss nbias tap11 tap12 dtc_cell
+xc13 vdd vss nbias tap12 tap13 dtc_cell
+xc14 vdd vss nbias tap13 tap14 dtc_cell
+xc15 vdd vss nbias tap14 tap15 dtc_cell
 
 * tap mux
-xm0 group0 tap0 tap1 tap2 tap3 sel4 sel5 vdd vss sg13g2_mux4_1
-xm1 group1 tap4 tap5 tap6 tap7 sel4 sel5 vdd vss sg13g2_mux4_1
-xm2 group2 tap8 tap9 tap10 tap11 sel4 sel5 vdd vss sg13g2_mux4_1
-xm3 group3 tap12 tap13 tap14 tap15 sel4 sel5 vdd vss sg13g2_mux4_1
-xm4 coarse group0 group1 group2 group3 sel6 sel7 vdd vss sg13g2_mux4_1
+xm0 vdd vss tap0 tap1 sel4 sel4_n pair0 dtc_mux
+xm1 vdd vss tap2 tap3 sel4 sel4_n pair1 dtc_mux
+xm2 vdd vss tap4 tap5 sel4 sel4_n pair2 dtc_mux
+xm3 vdd vss tap6 tap7 sel4 sel4_n pair3 dtc_mux
+xm4 vdd vss tap8 tap9 sel4 sel4_n pair4 dtc_mux
+xm5 vdd vss tap10 tap11 sel4 sel4_n pair5 dtc_mux
+xm6 vdd vss tap12 tap13 sel4 sel4_n pair6 dtc_mux
+xm7 vdd vss tap14 tap15 sel4 sel4_n pair7 dtc_mux
+xm8 vdd vss pair0 pair1 sel5 sel5_n quad0 dtc_mux
+xm9 vdd vss pair2 pair3 sel5 sel5_n quad1 dtc_mux
+xm10 vdd vss pair4 pair5 sel5 sel5_n quad2 dtc_mux
+xm11 vdd vss pair6 pair7 sel5 sel5_n quad3 dtc_mux
+xm12 vdd vss quad0 quad1 sel6 sel6_n half0 dtc_mux
+xm13 vdd vss quad2 quad3 sel6 sel6_n half1 dtc_mux
+xm14 vdd vss half0 half1 sel7 sel7_n coarse dtc_mux
 
 * fine stage
-xf0 vdd vss pbias nbias coarse fine dtc_stage fingers=60    ; twice the coarse current, so the unit capacitor stays near minimum size
-xfo fine en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xs3 fine3_n fine3 vdd vss sg13g2_inv_1
-xs2 fine2_n fine2 vdd vss sg13g2_inv_1
-xs1 fine1_n fine1 vdd vss sg13g2_inv_1
-xs0 fine0_n fine0 vdd vss sg13g2_inv_1
-xt3 fine3_p fine3_n vdd vss sg13g2_inv_1
-xt2 fine2_p fine2_n vdd vss sg13g2_inv_1
-xt1 fine1_p fine1_n vdd vss sg13g2_inv_1
-xt0 fine0_p fine0_n vdd vss sg13g2_inv_1
-xu0 vdd vss fine fine0_p fine0_n dtc_unit
-xu1 vdd vss fine fine1_p fine1_n dtc_unit
-xu2 vdd vss fine fine1_p fine1_n dtc_unit
-xu3 vdd vss fine fine2_p fine2_n dtc_unit
-xu4 vdd vss fine fine2_p fine2_n dtc_unit
-xu5 vdd vss fine fine2_p fine2_n dtc_unit
-xu6 vdd vss fine fine2_p fine2_n dtc_unit
-xu7 vdd vss fine fine3_p fine3_n dtc_unit
-xu8 vdd vss fine fine3_p fine3_n dtc_unit
-xu9 vdd vss fine fine3_p fine3_n dtc_unit
-xu10 vdd vss fine fine3_p fine3_n dtc_unit
-xu11 vdd vss fine fine3_p fine3_n dtc_unit
-xu12 vdd vss fine fine3_p fine3_n dtc_unit
-xu13 vdd vss fine fine3_p fine3_n dtc_unit
-xu14 vdd vss fine fine3_p fine3_n dtc_unit
+xfp fine coarse vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xfn fine coarse fine_source vss sg13_lv_nmos w=2u l=0.13u ng=1
+xfs fine_source nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=20    ; twice the cell current, so the unit capacitor stays near minimum size
+xu0 vdd vss fine fine0 fine0_n top0 dtc_switch fingers=1
+xu1 vdd vss fine fine1 fine1_n top1 dtc_switch fingers=2
+xu2 vdd vss fine fine2 fine2_n top2 dtc_switch fingers=4
+xu3 vdd vss fine fine3 fine3_n top3 dtc_switch fingers=8
+xk0 top0 vss cap_cmim w=1.57u l=1.57u    ; close to the 1.14 um minimum side
+xk1 top1 vss cap_cmim w=1.57u l=1.57u
+xk2 top1 vss cap_cmim w=1.57u l=1.57u
+xk3 top2 vss cap_cmim w=1.57u l=1.57u
+xk4 top2 vss cap_cmim w=1.57u l=1.57u
+xk5 top2 vss cap_cmim w=1.57u l=1.57u
+xk6 top2 vss cap_cmim w=1.57u l=1.57u
+xk7 top3 vss cap_cmim w=1.57u l=1.57u
+xk8 top3 vss cap_cmim w=1.57u l=1.57u
+xk9 top3 vss cap_cmim w=1.57u l=1.57u
+xk10 top3 vss cap_cmim w=1.57u l=1.57u
+xk11 top3 vss cap_cmim w=1.57u l=1.57u
+xk12 top3 vss cap_cmim w=1.57u l=1.57u
+xk13 top3 vss cap_cmim w=1.57u l=1.57u
+xk14 top3 vss cap_cmim w=1.57u l=1.57u
 
 * output drive
-xo0 refd_n fine vdd vss sg13g2_inv_1
-xo1 refd refd_n vdd vss sg13g2_buf_4
+xop refd fine vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; two flip-flop clocks and the wire
+xon refd fine vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends
 
-.subckt dtc_stage vdd vss pbias nbias in out fingers=30
-xmp1 source_p pbias vdd vdd sg13_lv_pmos w={fingers*1u} l=0.5u ng={fingers}    ; 5 uA a finger
-xmp2 out in source_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn2 out in source_n vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmn1 source_n nbias vss vss sg13_lv_nmos w={fingers*0.5u} l=0.5u ng={fingers}    ; 5 uA a finger
+.subckt dtc_cell vdd vss nbias in out
+xmp mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; fast reset of the chain
+xmn mid in source vss sg13_lv_nmos w=1u l=0.13u ng=1
+xms source nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=10    ; 50 uA starves the falling edge of mid
+xc mid vss cap_cmim w=3.2u l=3.2u    ; with the stage parasitics, one step is 16 fine units
+xop out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; stiff tap, so the mux load on a tap hardly moves its edge
+xon out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends
 
-.subckt dtc_cell vdd vss pbias nbias en en_n in out
-xs0 vdd vss pbias nbias in mid dtc_stage
-xc0 mid vss cap_cmim w=2.42u l=2.42u    ; with the stage parasitics, one step is 16 fine units
-xs1 vdd vss pbias nbias mid out dtc_stage
-xc1 out vss cap_cmim w=2.42u l=2.42u
-
-* hold the idle levels while disabled
-xmh mid en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xml out en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.subckt dtc_mux vdd vss a b sel sel_n out
+xna out sel_n a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpa out sel a vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnb out sel b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpb out sel_n b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends
 
-.subckt dtc_unit vdd vss node sel sel_n
-xmn node sel top vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp node sel_n top vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* park the deselected capacitor at the idle level of the node, so reconnecting it never pulls the node down
-xmr top sel vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xc top vss cap_cmim w=1.45u l=1.45u    ; near the 1.14 um minimum side
+.subckt dtc_latch vdd vss d clock clock_n q q_n
+xmg q clock d vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpg q clock_n d vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmp q_n q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmn q_n q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkp q q_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; keeper holds the select lines against coupling from the mux
+xkn q q_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends
+
+* The deselected capacitor floats at the idle level of the fine node, which is high whenever the latch is open.
+.subckt dtc_switch vdd vss node sel sel_n top fingers=1
+xmn node sel top vss sg13_lv_nmos w={fingers*0.5u} l=0.13u ng={fingers}
+xmp node sel_n top vdd sg13_lv_pmos w={fingers*0.5u} l=0.13u ng={fingers}
+.ends
+
+.subckt dtc_nor vdd vss a b out
+xmpa inner a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmpb out b inner vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmna out a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnb out b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends
+
+.subckt dtc_nor_enable vdd vss en a b out
+xmpa inner a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmpb out b inner vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmpe out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmna out a foot vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmnb out b foot vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmne foot en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends

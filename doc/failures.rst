@@ -74,6 +74,9 @@ Charge pump and filter
    * - The droop leakage was 0.4 to 0.9 nA at 125 C.
      - Junctions of the capacitor-side PMOS to an n-well at VDD.
      - That PMOS's n-well sits on the guard node, and the VMID switch is NMOS only.
+   * - The closed loop rang at about 4 MHz for 1 us after a 0.5 ns phase step, although the linear loop is overdamped. With an ideal pump in its place the loop settled smoothly.
+     - The replica loop's 4 pF node slewed after a VCTRL step, so the main down current nearly collapsed and a paired pulse pumped up to 83 fC extra for about 100 ns.
+     - 0.5 pF on the replica node and a 10 uA gate-diode branch of replica size. A paired pulse now changes by 5.3 fC at most after a 0.1 V step and settles within 50 ns.
    * - Each up pulse delivers 1.9 fC less than I*t, and 2.7 fC with both pulses on.
      - Switch charge and the skew of the bench's up and upb drivers (the DC match is within 0.1%).
      - Open. The offset loop's trim covers about 1 fC at the real overlap, so part of it stays as a static phase offset of the lock point.
@@ -100,6 +103,64 @@ Phase detector and sampler
    * - The PFD's output runs 50 to 60 ps long at a phase error near +1.0 ns or -1.5 ns.
      - The input pulse's falling edge coincides with the flip-flop reset.
      - Open. It lies far outside lock.
+
+Reference buffer and DTC
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The range was 5.3 ns with a 32 ps LSB at the first sizing.
+     - 100 uA cells driving 10.5 fF.
+     - 150 uA coarse and 300 uA fine current, with the cap_cmim loads resized.
+   * - The coarse step barely shrank as the current rose (334 to 288 ps).
+     - The 1u/0.5u switches limited the current on slow input ramps.
+     - 2u/1u switches.
+   * - tap15 moves by 3 ps between fine codes 0 and 15.
+     - Switching charge of the fine stage couples back into the shared bias nodes.
+     - Open. It is part of the INL.
+   * - A 50 ps step limit moved the delays by 55 to 80 ps.
+     - The starved stages' slow ramps need a finer step.
+     - Both DTC benches use a 10 ps step limit, which agrees with 5 ps steps within 2 ps.
+   * - A code change at the instant the latch closes gives that one edge a mixed-code delay.
+     - Inherent to a latch.
+     - Kept as a timing rule: the code must be stable from 50 ps before to 150 ps after the ref_buf edge (tt). It never gives an extra or missing edge.
+   * - The glitch bench's delays at codes 20 and 110 sit about 60 ps above the sweep's.
+     - Not found. History in the bias nodes or the buffered code inputs are suspected.
+     - Open. The range figures are not affected.
+
+Divider and output buffer
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first cell divided by 3 every cycle, so moduli 7 and 8 gave 6.
+     - The clock PMOS sat at the supply end of the stack, and charge sharing lifted the dynamic node to 0.6 V.
+     - The clock PMOS sits next to the dynamic node.
+   * - The modulus-toggle bench changed the bits 2.4 ns after fb instead of 0.3 ns.
+     - The co-simulation model and its input bridge default to 1 ns of delay.
+     - Every delay is set to 1 ps.
+   * - The duty-cycle loop of the output buffer oscillated between 0.1 and 0.95 V.
+     - A fully starved first stage lost its pulses and the loop gain was far too high.
+     - Fixed bias legs beside the controlled ones, a smaller first-stage capacitor, a 2.5 uA amplifier tail and a 2.4 pF integrator.
+   * - The correction range fell short for a 60% input at 400 MHz.
+     - 20 uA fixed legs.
+     - 10 uA fixed legs.
+   * - The duty measurement came in 2% steps.
+     - It compared samples on a fixed time grid.
+     - Each edge is interpolated.
+   * - The output duty wanders from 48 to 55% from cycle to cycle at 800 MHz with a 40% input.
+     - The slow ramps of the first stage do not reach the rail, so each edge depends on the previous one.
+     - Open. Feedback devices that finish each edge stopped the output toggling and were removed.
 
 Logic and co-simulation
 -----------------------

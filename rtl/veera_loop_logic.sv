@@ -35,6 +35,7 @@ module veera_loop_logic #(
     logic [3:0]  mod_running;
     logic [7:0]  code_running;
     logic [9:0]  code_reset;
+    logic        started;
 
     // release reset synchronously in each clock domain
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -85,13 +86,18 @@ module veera_loop_logic #(
         .code          (code_running)
     );
 
-    // Until clk_fb leaves reset, drive the divider and the DTC as if the
-    // accumulator were at zero, so that the fb edges before the release
-    // already sit near their ideal times instead of a modulus and a whole
-    // VCO period off.
+    // Until the first fb edge after reset, drive the divider and the DTC as
+    // if the accumulator sat at zero on its ideal edge: the rounded modulus,
+    // and the code of a full VCO period. The period that runs while reset is
+    // released is not accumulated, so it must not take the carry path's 0.
+    always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) started <= 1'b0;
+        else           started <= 1'b1;
+    end
+
     assign code_reset = 10'((gain_preset + 16'd32) >> 6);
-    assign mod  = rst_fb_n ? mod_running  : n_int + {3'b000, frac[15]};
-    assign code = rst_fb_n ? code_running : ((code_reset > 10'd255) ? 8'd255 : code_reset[7:0]);
+    assign mod  = started ? mod_running  : n_int + {3'b000, frac[15]};
+    assign code = started ? code_running : ((code_reset > 10'd255) ? 8'd255 : code_reset[7:0]);
 
     veera_lms #(
         .SIGN_LATENCY (SIGN_LATENCY)
