@@ -39,6 +39,8 @@ xd0 code0 low vdd 0 sg13g2_buf_1
 
 * converter under test
 xdtc vdd 0 en ref_buf code7 code6 code5 code4 code3 code2 code1 code0 ibias refd dtc
+* The start flag closes a loop through the chain, so seed it low for the operating point.
+.nodeset v(xdtc.start)=0
 
 * load: two flip-flop clocks and the wire
 xpfd q0 qn0 refd vdd vdd vdd 0 sg13g2_dfrbp_1

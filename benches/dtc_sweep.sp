@@ -35,6 +35,8 @@ vc0 code0 0 pwl(0 {b0*vdd} 18n {b0*vdd} 18.05n 0 28n 0 28.05n {vdd})
 
 * converter under test
 xdtc vdd_dtc 0 en ref_buf code7 code6 code5 code4 code3 code2 code1 code0 ibias refd dtc
+* The start flag closes a loop through the chain, so seed it low for the operating point.
+.nodeset v(xdtc.start)=0
 
 * load: two flip-flop clocks and the wire
 xpfd q0 qn0 refd vdd vdd vdd 0 sg13g2_dfrbp_1

@@ -7,6 +7,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -59,6 +61,12 @@ class Corner:
                 raise BenchError(f"{path}: missing")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
+        self.lock = threading.Lock()
+
+    def next_folder(self, label):
+        with self.lock:
+            self.runs += 1
+            return self.folder / f"{self.runs:03d}_{label}"
 
 
 def write_spiceinit(folder):
@@ -115,7 +123,9 @@ def kit_cells(folder, body, netlist):
         raise BenchError(f"{library}: missing")
     text = netlist.read_text()
     defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
-    wanted = set(re.findall(r"\b(sg13g2_[a-z0-9_]+)\s*$", body + "\n" + text, re.MULTILINE)) - defined
+    lines = [line.split(";")[0] for line in (body + "\n" + text).splitlines()]
+    wanted = {found.group(1) for line in lines
+              if (found := re.search(r"\s(sg13g2_[a-z0-9_]+)\s*$", line))} - defined
     cells = {}
     current = None
     for line in library.read_text().splitlines():
@@ -137,8 +147,7 @@ def kit_cells(folder, body, netlist):
 
 def run_spice(corner, body_file, params, label, minutes, standins=(), libraries=(), standin_params=None):
     """Run one deck body with the corner's header, netlist and the top wiring."""
-    corner.runs += 1
-    folder = corner.folder / f"{corner.runs:03d}_{label}"
+    folder = corner.next_folder(label)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -310,18 +319,30 @@ def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors):
 
 
 def aligned_start(corner, arguments, preset, standins, phase, label):
-    """Move the reference so that its first edge leads the first fb edge by phase."""
-    _, edges = loop_run(corner, arguments, preset, PROBE_TREF0, PROBE_STOP, label, standins,
-                        ["v(xveera.refd)", "v(fb)"])
-    refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
-    if not refd or not fb:
-        raise BenchError(f"{label}: {len(refd)} refd and {len(fb)} fb edges in {PROBE_STOP * 1e9:.0f} ns")
-    shift = fb[0] - phase - refd[0]
-    if shift < 0:
-        shift += 1 / REFERENCE_HZ
-    log(f"{label}: first refd {refd[0] * 1e9:.3f} ns, first fb {fb[0] * 1e9:.3f} ns, "
-        f"reference moved by {shift * 1e9:.3f} ns")
-    return PROBE_TREF0 + shift
+    """Move the reference so that its first edge leads the first fb edge by phase.
+
+    The first probe starts the reference early, so its first edge pumps up
+    until fb arrives. The second probe starts it where the first one said,
+    and its correction is the one kept.
+    """
+    tref0 = PROBE_TREF0
+    for attempt in (1, 2):
+        _, edges = loop_run(corner, arguments, preset, tref0, tref0 + PROBE_STOP, f"{label}{attempt}", standins,
+                            ["v(xveera.refd)", "v(fb)"])
+        refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
+        if not refd or not fb:
+            raise BenchError(f"{label}{attempt}: {len(refd)} refd and {len(fb)} fb edges")
+        pairs = measure.phase_errors(refd, fb, 1 / REFERENCE_HZ)
+        if attempt == 1 or not pairs:
+            shift = fb[0] - phase - refd[0]
+            if shift < 0:
+                shift += 1 / REFERENCE_HZ
+        else:
+            shift = pairs[0][1] - phase
+        tref0 += shift
+        log(f"{label}{attempt}: first refd {refd[0] * 1e9:.3f} ns, first fb {fb[0] * 1e9:.3f} ns, "
+            f"reference moved by {shift * 1e9:.3f} ns")
+    return tref0
 
 
 def write_transient(path, data, pairs):
@@ -410,24 +431,30 @@ def loop(corner, arguments):
         print(f"phase_error_ps = {phase_error * 1e12:.2f}")
         print(f"lock_flag = {lock_flag}")
         return
-    freq_error, phase_error, lock_flag = settle(corner, arguments, preset, ["vco", "mmd"], "loop_settle")
-    print(f"freq_error_ppm = {freq_error:.2f}")
-    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
-    print(f"lock_flag = {lock_flag}")
-    count_errors, correction = cycles(corner, arguments, preset)
-    print(f"cycles_count_errors = {count_errors}")
-    print(f"cycles_correction_sign = {correction}")
+    standins = sorted(set(["vco", "mmd"] + arguments.standin))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle, corner, arguments, preset, standins, "loop_settle")
+        counting = None if arguments.no_cycles else pool.submit(cycles, corner, arguments, preset)
+        freq_error, phase_error, lock_flag = settling.result()
+        print(f"freq_error_ppm = {freq_error:.2f}")
+        print(f"phase_error_ps = {phase_error * 1e12:.2f}")
+        print(f"lock_flag = {lock_flag}")
+        if counting is not None:
+            count_errors, correction = counting.result()
+            print(f"cycles_count_errors = {count_errors}")
+            print(f"cycles_correction_sign = {correction}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="VEERA system bench")
     parser.add_argument("mode", choices=["loop"])
-    parser.add_argument("--stop-us", type=float, default=1.5, help="length of the settling run")
+    parser.add_argument("--stop-us", type=float, default=1.2, help="length of the settling run")
     parser.add_argument("--measure-us", type=float, default=0.5, help="settled span measured at the end")
     parser.add_argument("--phase-ns", type=float, default=0.5, help="starting phase error")
     parser.add_argument("--minutes", type=float, default=40, help="time-out of the loop run")
     parser.add_argument("--standin", type=lambda text: [name for name in text.split(",") if name],
-                        default=[], help="blocks to replace by their behavioural stand-ins")
+                        default=[], help="more blocks to replace by their stand-ins in the settling run")
+    parser.add_argument("--no-cycles", action="store_true", help="leave out the ten transistor cycles")
     parser.add_argument("--band", type=int, help="preset band, else measured")
     parser.add_argument("--full", action="store_true",
                         help="run the whole loop on transistors instead of the settling run and the cycles")

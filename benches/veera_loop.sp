@@ -77,7 +77,8 @@ xbuf_t0 trim0 ot0 vdd vss sg13g2_buf_1
 xbuf_lock lock lock_a vdd vss sg13g2_buf_1
 xbuf_freq freq_lock freq_lock_a vdd vss sg13g2_buf_1
 
-* filter preset
+* filter preset, and the DTC start flag, whose loop with the chain has no DC solution of its own
+.nodeset v(xveera.xdtc.start)=0
 .ic v(vctrl)={vctrl0} @IC_LINES@
 
 .options method=trap

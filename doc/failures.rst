@@ -199,6 +199,9 @@ Logic and co-simulation
    * - A stand-in DTC delayed every edge by an extra 1 ns.
      - XSPICE flip-flops default to 1 ns output delays.
      - Every delay of every XSPICE model is set.
+   * - Every loop run started with phase errors of 3 to 5 ns in its first cycles, far from the 0.5 ns it was set to.
+     - Two causes. The stand-in oscillator's start-up kick was a few femtovolts, so it took 20 to 36 ns to reach full swing and the stand-in divider counted noise. And the first period after the logic's reset release ran with the carry path's reset value, one VCO period short, while the DTC already took the running code.
+     - A 1 pC kick, and the logic keeps the rounded modulus and the code of a full period until the first fb edge after release.
    * - The loop bench refused its waveform file.
      - ngspice wrote two rows with the same time at an event breakpoint, and the reader required time to increase.
      - The reader refuses only time that runs backwards.

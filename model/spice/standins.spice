@@ -13,15 +13,16 @@
 * ring oscillator: a quadrature oscillator with amplitude control, so that
 * its states stay near 1 V and the solver's relative tolerance holds the phase.
 * Its frequency is a straight line through the band's measured point, with
-* the measured slope, so the band inputs are not read.
+* the measured slope, so the band inputs are not read. A 1 pC kick at the
+* start puts it at full swing at once, as the ring starts within 2.3 ns.
 .subckt vco_standin vdd vss en vctrl band4 band3 band2 band1 band0 ibias ckv
 xload ibias ibias vdd vdd sg13_lv_pmos w=2u l=1u
 bfreq freq 0 v = (v(en)>0.6) * (standin_fvco + standin_kvco*(v(vctrl)-standin_vvco))
-bx 0 x i = 1e-9*(-2*3.141592653589793*v(freq)*v(y) + 1e9*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
-by 0 y i = 1e-9*(2*3.141592653589793*v(freq)*v(x) + 1e9*(1 - v(x)*v(x) - v(y)*v(y))*v(y))
-cx x 0 1e-9
-cy y 0 1e-9
-ikick 0 x pulse(0 1n 0 10p 10p 200p 1)
+bx 0 x i = 1e-12*(-2*3.141592653589793*v(freq)*v(y) + 1e9*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
+by 0 y i = 1e-12*(2*3.141592653589793*v(freq)*v(x) + 1e9*(1 - v(x)*v(x) - v(y)*v(y))*v(y))
+cx x 0 1e-12
+cy y 0 1e-12
+ikick 0 x pulse(0 5m 0 10p 10p 190p 1)
 bout ckv 0 v = v(vdd) * (0.5 + 0.5*tanh(8*v(x)))
 .ends vco_standin
 

@@ -81,12 +81,15 @@ module tb_lms;
 
     initial begin
         int early, late, fraction;
-        int fractions [2];
+        int fractions [3];
 
+        // 0.973 (797.3 MHz), 0.3, and exactly one half (750 MHz), where a low-pass
+        // that took in the present sample would never let the gain move
         fractions[0] = 63766;
         fractions[1] = 19661;
+        fractions[2] = 32768;
 
-        for (int f = 0; f < 2; f++) begin
+        for (int f = 0; f < 3; f++) begin
             fraction = fractions[f];
 
             $display("frac %0d: gain 30%% low", fraction);

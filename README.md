@@ -28,7 +28,9 @@ make lock     # the closed loop at 797.3 MHz at the typical corner, and doc/lock
 make test     # the measurement, logic and co-simulation tests
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner.
+
+`make lock-full` runs the whole loop on transistors for 2.5 us. It takes hours on one core, so it stays out of CI.
 
 ## Layout of the repository
 
