@@ -451,7 +451,7 @@ def main():
     parser.add_argument("--stop-us", type=float, default=1.2, help="length of the settling run")
     parser.add_argument("--measure-us", type=float, default=0.5, help="settled span measured at the end")
     parser.add_argument("--phase-ns", type=float, default=0.5, help="starting phase error")
-    parser.add_argument("--minutes", type=float, default=40, help="time-out of the loop run")
+    parser.add_argument("--minutes", type=float, default=90, help="time-out of each loop run")
     parser.add_argument("--standin", type=lambda text: [name for name in text.split(",") if name],
                         default=[], help="more blocks to replace by their stand-ins in the settling run")
     parser.add_argument("--no-cycles", action="store_true", help="leave out the ten transistor cycles")

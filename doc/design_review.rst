@@ -18,7 +18,7 @@ The last column names the test or run that covers the finding, or the part that 
      - At 797.3 MHz the carry is skipped every 37 cycles and the DTC code jumps about 90 codes. A code that reaches the mux while the 1.5 ns pulse is still in the chain makes refd fall and rise again after the PFD has reset, so up stays on for about 8.8 ns.
      - breaks lock
      - The DTC holds its code in an internal latch that is transparent only while the chain is idle. The code is computed one clk_fb cycle ahead.
-     - ``benches/dtc_glitch.sp`` (row ``dtc_glitch``, exactly one refd edge per reference edge) and the loop bench at 797.3 MHz
+     - ``benches/dtc_glitch.sp`` (row ``dtc_glitch_edges``, exactly one refd edge per reference edge at every corner) and the loop bench at 797.3 MHz
    * - R2
      - Sampling up or dn at fb + 0.4 ns read out of window in every cycle, because kit flip-flops hold up and dn until fb + 0.7 to 1.0 ns, and a refd-leading error was reset before the sample.
      - breaks lock flag

@@ -158,6 +158,9 @@ Divider and output buffer
    * - The duty measurement came in 2% steps.
      - It compared samples on a fixed time grid.
      - Each edge is interpolated.
+   * - In the whole transistor loop clk_out stayed high for the first 300 ns while the ring ran at 797 MHz.
+     - The duty-correction integrator starts from its operating point at a rail, where one side of the skew stage is starved too far for its 10 uA fixed leg to swing the 10 fF skew node within half a period. The integrator's 2.5 uA into 2.4 pF takes hundreds of ns to come back. With a ring that swings from the start (the settling run's stand-in) the integrator sits near 0.5 V and clk_out toggles at once.
+     - Open. The buffer needs a start-up that holds the integrator near mid-range until clk_out toggles, or fixed legs strong enough at 800 MHz.
    * - The output duty wanders from 48 to 55% from cycle to cycle at 800 MHz with a 40% input.
      - The slow ramps of the first stage do not reach the rail, so each edge depends on the previous one.
      - Open. Feedback devices that finish each edge stopped the output toggling and were removed.

@@ -22,9 +22,17 @@ The loop was first closed with every block but the filter replaced by its behavi
    * - lf, cp, vco, bias, pfd, bbpd
      - refbuf, dtc, mmd, obuf
      - Not finished: the run passed its 40-minute limit. This showed that the loop's CPU time, not its function, bounds what CI can run.
+   * - every block but vco and mmd
+     - vco, mmd (fitted at the corner)
+     - The settling run of the loop bench, in CI (see the README).
    * - every block
      - none
-     - Ten reference cycles from lock: every fb period held exactly the modulus that the logic gave it, and VCTRL moved the way that cancels the phase error.
+     - The transistor cycles of the loop bench, in CI, from a 0.20 ns start at tt, slow and fast: every one of 14 fb periods held exactly the modulus that the logic gave it (7 or 8), no cycle slipped, and the filter's integrating node rose by 3.6 mV (tt), 4.2 mV (slow) and 2.1 mV (fast) against a positive error sum, which is the sign that cancels it.
+   * - every block
+     - none
+     - The whole transistor loop for 0.3 us at tt, outside CI: from 0.60 ns the phase error fell to within 20 ps in 29 reference cycles. clk_out stayed high throughout, which is the output buffer's start-up fault in ``doc/failures.rst``.
+
+The first runs started with phase errors of 3 to 5 ns instead of 0.5 ns. Both causes are in ``doc/failures.rst``: the stand-in oscillator took 20 to 36 ns to reach full swing, and the logic ran one short period while its reset was released. With both fixed, the all-stand-in loop (stand-in pump) starts at 0.49 to 0.68 ns, undershoots to -0.11 ns, sets its lock flag at 409 ns, and measures -43 ppm between 0.7 and 1.2 us and -15 ppm between 1.0 and 1.5 us. The settling run therefore lasts 1.2 us and its frequency is measured over the last 0.5 us.
 
 The stand-in DTC and divider are XSPICE and B-source models rather than Verilog, because ngspice 45 does not survive a second d_cosim instance in one run.
 

@@ -26,7 +26,7 @@ done
 # run each testbench in Icarus
 for bench in tb_accumulator tb_lms tb_offset_loop tb_lock_detect tb_reset; do
     echo "run $bench"
-    if ! iverilog -g2012 -o "$work/$bench.vvp" -s "$bench" "$root/tests/rtl/$bench.sv" "$root"/rtl/*.sv \
+    if ! iverilog -g2012 -I "$root/tests/rtl" -o "$work/$bench.vvp" -s "$bench" "$root/tests/rtl/$bench.sv" "$root"/rtl/*.sv \
             2> "$work/$bench.compile.log"; then
         cat "$work/$bench.compile.log"
         echo "FAIL $bench does not compile"

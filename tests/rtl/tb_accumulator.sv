@@ -38,15 +38,7 @@ module tb_accumulator;
 
     always #5 clk_fb = ~clk_fb;
 
-    task automatic check(input string name, input bit ok);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "check.svh"
 
     // run one fraction and record every fb period
     task automatic run_fraction(input int fraction, input logic [0:7][7:0] expected_mod, input logic [0:7][7:0] expected_code);

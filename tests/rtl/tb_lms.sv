@@ -37,15 +37,7 @@ module tb_lms;
         forever #5 clk_fb = ~clk_fb;
     end
 
-    task automatic check(input string name, input bit ok);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "check.svh"
 
     // Model the DTC and the sampler: refd leads (sign = 1) where the code
     // falls short of the true delay, and a slow integrator stands for the

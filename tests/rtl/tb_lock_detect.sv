@@ -26,15 +26,7 @@ module tb_lock_detect;
         forever #(fb_half_period) clk_fb = ~clk_fb;
     end
 
-    task automatic check(input string name, input bit ok);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "check.svh"
 
     // change window just after a reference edge
     task automatic hold_window(input bit value, input int cycles);

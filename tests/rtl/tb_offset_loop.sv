@@ -20,15 +20,7 @@ module tb_offset_loop;
 
     always #5 clk_fb = ~clk_fb;
 
-    task automatic check(input string name, input bit ok);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "check.svh"
 
     // drive one block with a given number of leading comparisons
     task automatic block(input int leads);

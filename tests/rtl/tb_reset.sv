@@ -27,15 +27,7 @@ module tb_reset;
     always #5 if (running) clk_ref = ~clk_ref;
     always #5.1 if (running) clk_fb = ~clk_fb;
 
-    task automatic check(input string name, input bit ok);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "check.svh"
 
     function automatic bit all_known();
         return (^{mod, code, trim, gain, lock, freq_lock}) !== 1'bx;

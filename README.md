@@ -13,9 +13,30 @@ VEERA is a fractional-N clock generator for one tile of a many-tile accelerator,
 
 ## Results
 
-Every figure below is from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Nothing has been drawn yet, so no figure comes from an extracted layout. The model is not built yet.
+Every figure below is from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Nothing has been drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet. The closed-loop rows come from the loop bench in the specification's two-run form (see below), in the `signoff run` of CI.
 
-RESULTS_TABLE
+| Figure | Result | Limit | Run |
+|---|---|---|---|
+RESULTS_ROWS
+
+Block figures at the typical corner, from hand runs of each block's own bench while it was designed:
+
+| Block | Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| vco | band 0 at 0.84 V | 1078.8 MHz | 822.5 MHz | 1368.6 MHz | `benches/vco_tune.sp` |
+| vco | band 31 at 0.30 V | 281.8 MHz | 213.5 MHz | 376.7 MHz | `benches/vco_tune.sp` |
+| vco | 797.3 MHz | band 4 at 0.635 V, 252 MHz/V | band 0 at 0.66 V | | loop bench preset |
+| dtc | range, code 0 to 255 | 3.32 ns | 3.90 ns | 2.89 ns | `benches/dtc_sweep.sp` |
+| dtc | LSB | 13.0 ps | 15.3 ps | 11.3 ps | `benches/dtc_sweep.sp` |
+| dtc | end-point INL, 18 codes measured | -1.36 to +0.08 LSB | | | `benches/dtc_sweep.sp` |
+| cp | up current at 0.57 V | 49.99 uA | 42.3 uA | 59.3 uA | `benches/cp_trim.sp` |
+| cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | `benches/cp_trim.sp` |
+| cp | trim range and step | -3.7 to +4.0%, 0.25% | | | `benches/cp_trim.sp` |
+| pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | `benches/bbpd_sweep.sp` |
+| bbpd | window half-width | 0.39 to 0.41 ns | 0.50 to 0.55 ns | 0.25 to 0.30 ns | `benches/bbpd_sweep.sp` |
+| mmd | highest input tested, moduli 4 to 9 | 1.5 GHz | 1.2 GHz | 1.7 GHz | `benches/mmd_count.sp` |
+| obuf | duty at 800 MHz, 50% input | 51.1% | | | `benches/obuf_duty.sp` |
+| bias | Icp*R over VDD | 0.2199 | -1.4% | +2.3% | bias DC deck |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, with the reason for each.
 
@@ -47,7 +68,27 @@ make test     # the measurement, logic and co-simulation tests
 
 ## The lock run
 
-LOCK_RUN_TEXT
+`benches/veera_bench.py loop` is the loop bench. At the corner that `signoff` gives it, it first measures its preset on the blocks' own benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the band nearest 797.3 MHz at VMID (the binary search, then the nearer of its last two bands), VCTRL for 797.3 MHz with the local KVCO, the DTC gain from the delays at codes 0 and 255, and the charge-pump trim that balances up and down at that VCTRL. It then runs the loop deck `benches/veera_loop.sp`, in which the reference arrives through 1 kOhm with 100 ps edges, clk_out drives one sg13g2_buf_8 and 250 fF, and the logic of `rtl/` runs in Verilator through d_cosim. Its outputs reach the blocks through kit buffers, and its inputs are taken through adc_bridge with every delay set.
+
+The whole loop on transistors runs for hours on one core, far past 30 minutes a corner, so the loop rows take the specification's two-run form:
+
+1. The settling run has the behavioural oscillator and divider of `model/spice/standins.spice` and every other block as transistors. The oscillator is fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge, lasts 1.2 us, and gives `freq_error_ppm` (clk_out over the last 0.5 us), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`.
+2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles.
+
+Both runs go at once. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
+
+### CPU time
+
+All times are wall-clock on this 8-core machine, one thread a simulation, at the typical corner.
+
+| Run | Transistors in the blocks | Simulated | Time |
+|---|---|---|---|
+| whole loop, first-cut blocks, with five other runs sharing the machine | about 1,400 | 40 ns | 214 s of transient analysis, about 3.7 hours for 2.5 us |
+| whole loop, leaner DTC, sampler and reference buffer (`--full --stop-us 0.3`) | about 900 | 0.3 us | 18.5 minutes, about 2.6 hours for 2.5 us |
+| settling run, behavioural oscillator and divider | about 550 | 1.2 us | SETTLE_TIME |
+| transistor cycles, with two alignment probes | about 900 | 150 ns | CYCLES_TIME |
+
+The whole loop on transistors takes far more than 30 minutes a corner, which is why the loop rows take the two-run form. CI, which runs the loop bench at the three corners at once, takes about CI_TIME, above the 30 minutes it aims at, because of the settling run.
 
 ## Blocks
 
