@@ -17,9 +17,9 @@ Every figure below is from the schematic (transistors with the kit's junction ar
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Frequency error at 797.3 MHz after settling (lock_typical_freq) | not confirmed yet | at most 100 ppm | loop bench, settling run, tt (`signoff sim signoff/veera.toml loop --corner tt`) |
-| Largest PFD phase error over the last ten cycles (lock_typical_phase) | not confirmed yet | at most 100 ps | same run |
-| Lock flag at the end (lock_typical_flag) | not confirmed yet | 1 | same run |
+| Frequency error at 797.3 MHz after settling (lock_typical_freq) | -10.89 ppm | at most 100 ppm | loop bench, settling run, tt (`signoff sim signoff/veera.toml loop --corner tt`) |
+| Largest PFD phase error over the last ten cycles (lock_typical_phase) | 102.47 ps, missed (listed in `signoff/pending`) | at most 100 ps | same run |
+| Lock flag at the end (lock_typical_flag) | 1 | 1 | same run |
 | fb periods with a wrong ckv count, or slipped, over 14 cycles on transistors (loop_cycles_count) | 0 at tt, slow and fast | 0 | loop bench, transistor cycles, in the CI run of this work and again at tt |
 | Filter moves against the phase error over ten cycles on transistors (loop_cycles_correction) | 1 at tt, slow and fast | 1 | same runs |
 | Extra or missing refd edges while the code jumps by 90 codes at the worst instants (dtc_glitch_edges) | 0 at tt and fast in CI, 0 at slow by hand | 0 | `benches/dtc_glitch.sp`; the slow run in CI passed its 5-minute limit, now 15 |
@@ -82,7 +82,7 @@ The whole loop on transistors runs for hours on one core, far past 30 minutes a 
 1. The settling run has the behavioural oscillator and divider of `model/spice/standins.spice` and every other block as transistors. The oscillator is fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge, lasts 1.2 us, and gives `freq_error_ppm` (clk_out over the last 0.5 us), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`.
 2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles.
 
-Both runs go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`, schematic): the phase error falls from 0.60 ns to within 20 ps in 29 reference cycles. `make lock` redraws it from the settling run. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
+Both runs go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop --corner tt`, schematic, behavioural oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in about 150 ns and then holds a lock offset of 40 to 100 ps. In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
 
 ### CPU time
 
@@ -92,7 +92,7 @@ All times are wall-clock on this 8-core machine, one thread a simulation, at the
 |---|---|---|---|
 | whole loop, first-cut blocks, with five other runs sharing the machine | about 1,400 | 40 ns | 214 s of transient analysis, about 3.7 hours for 2.5 us |
 | whole loop, leaner DTC, sampler and reference buffer (`--full --stop-us 0.3`) | about 900 | 0.3 us | 18.5 minutes, about 2.6 hours for 2.5 us |
-| settling run, behavioural oscillator and divider | about 550 | 1.2 us | more than 40 minutes in CI beside the other runs, and more than 48 minutes alone on the machine; neither run had finished when this table was written |
+| settling run, behavioural oscillator and divider | about 550 | 1.2 us | 52 minutes alone on the machine; in CI beside the other runs it passed the bench's former 40-minute limit |
 | transistor cycles, with two alignment probes | about 900 | 150 ns | 12 minutes in CI beside the other runs |
 
 The whole loop on transistors takes far more than 30 minutes a corner, which is why the loop rows take the two-run form. CI, which runs the loop bench at the three corners at once, took 48 minutes in the last run of this work, where the settling run stopped at the bench's former 40-minute limit; with the limit now at 90 minutes a run and 105 minutes for the bench, CI is expected to take 60 to 100 minutes, above the 30 minutes it aims at, because of the settling run.
