@@ -6,7 +6,13 @@
 vdd vdd 0 {vdd}
 vdtc vdd_dtc 0 {vdd}
 ven en 0 {vdd}
-isink ibias 0 dc 10u
+* bias from the bias block, as in the loop: its k*VDD/R current moves with
+* the corner's rppd, and the DTC's delays scale with it
+ven_bias en_bias 0 {vdd}
+xbias vdd 0 en_bias ibias_cp ibias_vco ibias ibias_buf vmid bias
+xmp_cp ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmp_vco ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmp_buf ibias_buf ibias_buf vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * reference through its source impedance
 vref refsrc 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)

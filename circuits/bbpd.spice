@@ -44,7 +44,13 @@ xm2 y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
 
 .subckt bbpd_window_delay vdd vss a y
 * Delay the edge by about 0.4 ns through a resistor into a MIM load, then square it up.
-xr1 a slow vss rppd w=0.5u l=4.6u    ; 2.4 kOhm into 80 fF, window half-width
+* A buffer keeps the RC load off refd and fb: driven directly, it
+* slowed the DTC's output edge more as the fine ramp got slower, a 4 LSB
+* sawtooth across each 16-code group in the loop.
+xin vdd vss a a_n bbpd_inv
+xdrive_n a_buf a_n vss vss sg13_lv_nmos w=1.68u l=0.13u ng=2    ; four times bbpd_inv, so the RC sets the delay
+xdrive_p a_buf a_n vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=4
+xr1 a_buf slow vss rppd w=0.5u l=4.6u    ; 2.4 kOhm into 80 fF, window half-width
 xc1 slow vss cap_cmim w=7.3u l=7.3u
 xslow vdd vss slow slow_n bbpd_inv
 xsharp vdd vss slow_n y bbpd_inv

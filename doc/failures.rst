@@ -208,3 +208,9 @@ Logic and co-simulation
    * - The loop bench refused its waveform file.
      - ngspice wrote two rows with the same time at an event breakpoint, and the reader required time to increase.
      - The reader refuses only time that runs backwards.
+   * - The settling run at tt held a mean phase error of 69 ps at the PFD, with a sawtooth of about 60 ps peak to peak every 6.2 reference cycles, and the worst of the last ten cycles was 102.47 ps.
+     - Two causes, found with block runs at tt. The sawtooth: the clk_ref to refd delay of the DTC grew by 17 ps a code inside each 16-code group in the loop, against 13 ps in the DTC's own bench, because the sampler's window delay hung its 2.4 kOhm and 80 fF straight on refd, and that load slowed the DTC's output edge more as the fine ramp got slower. The mean: with both PFD inputs driven alike, the pump gave -1.36 fC a cycle at zero phase error, a static offset of 27 ps, because its up switch, a pmos whose source sits near 0.8 V, conducted 50 ps less of each pulse than the down switch.
+     - The window delay is driven through its own buffer, and the up side of the PFD has a split whose last inverter pulls upb down fast and lets it rise slowly (-0.16 fC at zero phase error, 3 ps).
+   * - With those two fixed, the settling run at slow ended at -113.38 ppm and 117.88 ps: the phase error ramped by about -4 ps a cycle and jumped back by 110 to 130 ps at every wrap of the accumulator, once in 37 cycles.
+     - The loop bench's preset took the DTC gain from `benches/dtc_sweep.sp`, which fed the DTC an ideal 10 uA. In the loop the bias block feeds it k*VDD/R, which moves with the corner's rppd: at slow the LSB is 16.83 ps on the bias block against 15.29 ps on the ideal sink, so the preset gain was 10% high, more than the LMS can take out in a 1.2 us run.
+     - `benches/dtc_sweep.sp` takes its bias from the bias block, as the loop does.

@@ -24,7 +24,10 @@ The loop was first closed with every block but the filter replaced by its behavi
      - Not finished: the run passed its 40-minute limit. This showed that the loop's CPU time, not its function, bounds what CI can run.
    * - every block but vco and mmd
      - vco, mmd (fitted at the corner)
-     - The settling run of the loop bench at tt by signoff sim: -10.89 ppm, lock flag 1, worst phase error over the last ten cycles 102.47 ps (see the README).
+     - The settling run of the loop bench at tt by signoff sim: -10.89 ppm, lock flag 1, worst phase error over the last ten cycles 102.47 ps, from a mean of 69 ps and a 60 ps sawtooth every 6.2 cycles.
+   * - every block but vco and mmd, with the sampler's buffered window delay and the skewed up split of the PFD
+     - vco, mmd (fitted at the corner)
+     - At tt 37.18 ps and -23.38 ppm; at slow, once the preset's DTC gain was taken on the bias block, 34.54 ps and -88.59 ppm (``doc/attempts/lock_typical_phase.rst``).
    * - every block
      - none
      - The transistor cycles of the loop bench, in CI, from a 0.20 ns start at tt, slow and fast: every one of 14 fb periods held exactly the modulus that the logic gave it (7 or 8), no cycle slipped, and the filter's integrating node rose by 3.6 mV (tt), 4.2 mV (slow) and 2.1 mV (fast) against a positive error sum, which is the sign that cancels it.

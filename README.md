@@ -17,10 +17,10 @@ Every figure below is from the schematic (transistors with the kit's junction ar
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Frequency error at 797.3 MHz after settling (lock_typical_freq) | -10.89 ppm | at most 100 ppm | loop bench, settling run, tt (`signoff sim signoff/veera.toml loop --corner tt`) |
-| Largest PFD phase error over the last ten cycles (lock_typical_phase) | 102.47 ps, missed (listed in `signoff/pending`) | at most 100 ps | same run |
-| Lock flag at the end (lock_typical_flag) | 1 | 1 | same run |
-| fb periods with a wrong ckv count, or slipped, over 14 cycles on transistors (loop_cycles_count) | 0 at tt, slow and fast | 0 | loop bench, transistor cycles, in the CI run of this work and again at tt |
+| Frequency error at 797.3 MHz after settling (lock_typical_freq, lock_freq) | -23.38 ppm at tt, -88.59 ppm at slow, fast in the CI run | at most 100 ppm | loop bench, settling run (`signoff sim signoff/veera.toml loop`, the three corners at once) |
+| Largest PFD phase error over the last ten cycles (lock_typical_phase, lock_phase) | 37.18 ps at tt, 34.54 ps at slow, fast in the CI run | at most 100 ps | same runs |
+| Lock flag at the end (lock_typical_flag, lock_flag) | 1 at tt, 1 at slow, fast in the CI run | 1 | same runs |
+| fb periods with a wrong ckv count, or slipped, over 14 cycles on transistors (loop_cycles_count) | 0 at tt, slow and fast | 0 | loop bench, transistor cycles, same runs |
 | Filter moves against the phase error over ten cycles on transistors (loop_cycles_correction) | 1 at tt, slow and fast | 1 | same runs |
 | Extra or missing refd edges while the code jumps by 90 codes at the worst instants (dtc_glitch_edges) | 0 at tt and fast in CI, 0 at slow by hand | 0 | `benches/dtc_glitch.sp`; the slow run in CI passed its 5-minute limit, now 15 |
 | Sampler sign at +-0.05, +-0.5 and +-2 ns (bbpd_sign_lead, bbpd_sign_lag) | right at every point and corner | right sign | `benches/bbpd_sweep.sp` in CI |
@@ -33,14 +33,14 @@ Block figures at the typical corner, from hand runs of each block's own bench wh
 | vco | band 0 at 0.84 V | 1078.8 MHz | 822.5 MHz | 1368.6 MHz | `benches/vco_tune.sp` |
 | vco | band 31 at 0.30 V | 281.8 MHz | 213.5 MHz | 376.7 MHz | `benches/vco_tune.sp` |
 | vco | 797.3 MHz | band 4 at 0.635 V, 252 MHz/V | band 0 at 0.66 V | | loop bench preset |
-| dtc | range, code 0 to 255 | 3.32 ns | 3.90 ns | 2.89 ns | `benches/dtc_sweep.sp` |
-| dtc | LSB | 13.0 ps | 15.3 ps | 11.3 ps | `benches/dtc_sweep.sp` |
-| dtc | end-point INL, 18 codes measured | -1.36 to +0.08 LSB | | | `benches/dtc_sweep.sp` |
+| dtc | range, code 0 to 255, on the bias block | 3.32 ns | 4.29 ns | 2.55 ns | `benches/dtc_sweep.sp` |
+| dtc | LSB, on the bias block | 13.0 ps | 16.8 ps | 10.0 ps | `benches/dtc_sweep.sp` |
+| dtc | end-point INL, codes 0 to 48 and 255, ideal 10 uA sink | -1.34 to +0.16 LSB | | | hand run of one deck with one code a reference cycle; the DTC linearity bench is not built yet |
 | cp | up current at 0.57 V | 49.99 uA | 42.3 uA | 59.3 uA | `benches/cp_trim.sp` |
 | cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | `benches/cp_trim.sp` |
 | cp | trim range and step | -3.7 to +4.0%, 0.25% | | | `benches/cp_trim.sp` |
 | pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | `benches/bbpd_sweep.sp` |
-| bbpd | window half-width | 0.39 to 0.41 ns | 0.50 to 0.55 ns | 0.25 to 0.30 ns | `benches/bbpd_sweep.sp` |
+| bbpd | window half-width, before the window delay got its input buffer | 0.39 to 0.41 ns | 0.50 to 0.55 ns | 0.25 to 0.30 ns | `benches/bbpd_sweep.sp` |
 | mmd | highest input tested, moduli 4 to 9 | 1.5 GHz | 1.2 GHz | 1.7 GHz | `benches/mmd_count.sp` |
 | obuf | duty at 800 MHz, 50% input | 51.1% | | | `benches/obuf_duty.sp` |
 | bias | Icp*R over VDD | 0.2199 | -1.4% | +2.3% | bias DC deck |
@@ -82,7 +82,7 @@ The whole loop on transistors runs for hours on one core, far past 30 minutes a 
 1. The settling run has the behavioural oscillator and divider of `model/spice/standins.spice` and every other block as transistors. The oscillator is fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge, lasts 1.2 us, and gives `freq_error_ppm` (clk_out over the last 0.5 us), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`.
 2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles.
 
-Both runs go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop --corner tt`, schematic, behavioural oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in about 150 ns and then holds a lock offset of 40 to 100 ps. In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
+Both runs go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop`, schematic, behavioural oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in 13 reference cycles, and over the last ten cycles it lies between 8.4 and 37.2 ps (mean 21.5 ps). In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
 
 ### CPU time
 
@@ -92,10 +92,10 @@ All times are wall-clock on this 8-core machine, one thread a simulation, at the
 |---|---|---|---|
 | whole loop, first-cut blocks, with five other runs sharing the machine | about 1,400 | 40 ns | 214 s of transient analysis, about 3.7 hours for 2.5 us |
 | whole loop, leaner DTC, sampler and reference buffer (`--full --stop-us 0.3`) | about 900 | 0.3 us | 18.5 minutes, about 2.6 hours for 2.5 us |
-| settling run, behavioural oscillator and divider | about 550 | 1.2 us | 52 minutes alone on the machine; in CI beside the other runs it passed the bench's former 40-minute limit |
+| settling run, behavioural oscillator and divider | about 560 | 1.2 us | 52 minutes alone on the machine; 57 minutes (slow) and 67 minutes (tt) with the three corners' runs sharing the machine |
 | transistor cycles, with two alignment probes | about 900 | 150 ns | 12 minutes in CI beside the other runs |
 
-The whole loop on transistors takes far more than 30 minutes a corner, which is why the loop rows take the two-run form. CI, which runs the loop bench at the three corners at once, took 48 minutes in the last run of this work, where the settling run stopped at the bench's former 40-minute limit; with the limit now at 90 minutes a run and 105 minutes for the bench, CI is expected to take 60 to 100 minutes, above the 30 minutes it aims at, because of the settling run.
+The whole loop on transistors takes far more than 30 minutes a corner, which is why the loop rows take the two-run form. Even so the settling run alone takes about an hour, so CI, which runs the loop bench at the three corners at once, takes 75 to 100 minutes, well above the 30 minutes it aims at; the CI run of the work before this one took 73 minutes.
 
 ## Blocks
 
@@ -104,12 +104,12 @@ The whole loop on transistors takes far more than 30 minutes a corner, which is 
 | bias | vdd vss en ibias_cp ibias_vco ibias_dtc ibias_buf vmid | beta-multiplier core with start-up, an error amplifier forcing 5/19 of VDD across an rppd, and cascode sinks of 10 uA each. vmid is 9/19 of VDD |
 | refbuf | vdd vss ref ref_buf | always-on input buffer and 1.5 ns pulse shaper. ref_buf clocks the logic and feeds the DTC |
 | dtc | vdd vss en ref_buf code7..code0 ibias refd | 16 current-starved coarse cells with cap_cmim loads and a 16:1 mux, a 4-bit switched cap_cmim fine stage, and a code latch that is transparent only while the chain is idle |
-| pfd | vdd vss refd fb up upb dn dnb | tri-state detector of two kit flip-flops with a delayed reset |
+| pfd | vdd vss refd fb up upb dn dnb | tri-state detector of two kit flip-flops with a delayed reset; the up side's split is skewed so that the pump's pmos up switch conducts as long as its nmos down switch (-0.16 fC a cycle at zero phase error, tt) |
 | cp | vdd vss en guard_en up upb dn dnb trim4..trim0 ibias vctrl out guard | 50 uA current-steering pump with a replica loop for up/down match, a 5-bit down-current trim of about 0.25% a step, and a unity-gain buffer that guards the filter's T-switch in standby |
 | lf | vdd vss cp_out vctrl guard hold vmid_en vmid | 9 kOhm rppd, 36 pF and 2.4 pF cap_cmim, a T-switch for standby and a VMID switch for band search |
 | vco | vdd vss en vctrl band4..band0 ibias ckv | three current-starved stages at twice minimum length with a 5-bit cap_cmim band bank on each |
 | mmd | vdd vss ckv rst mod3..mod0 fb | three 2/3 cells with range extension, the first in TSPC logic |
-| bbpd | vdd vss up dn refd fb sign window | arbiter on up and dn for the sign, and two kit flip-flops for the lock window |
+| bbpd | vdd vss up dn refd fb sign window | arbiter on up and dn for the sign, and two single-phase flip-flops clocked through buffered RC delays for the lock window |
 | obuf | vdd vss en ckv ibias clk_out | inverter chain with duty-cycle correction, rated for one sg13g2_buf_8 input and 250 fF |
 
 Band 0 is the fastest band. Every bus lists its most significant bit first.
