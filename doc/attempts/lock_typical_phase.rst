@@ -28,4 +28,4 @@ Change: ``benches/dtc_sweep.sp``, from which the preset takes the DTC gain, runs
 
 Run: ``signoff sim signoff/veera.toml loop`` at all three corners at once.
 
-Result: 37.18 ps, -23.38 ppm and lock flag 1 at tt; 34.54 ps, -88.59 ppm and lock flag 1 at slow; both rows met at these corners. Over the last ten cycles at tt the phase error lies between 8.4 and 37.2 ps. The fast corner's settling run had not ended when this was written; its figures are those of the CI run.
+Result: 37.18 ps, -23.38 ppm and lock flag 1 at tt; 34.54 ps, -88.59 ppm and lock flag 1 at slow; 23.04 ps, -24.87 ppm and lock flag 1 at fast. lock_typical_phase and lock_phase are met at every corner. Over the last ten cycles at tt the phase error lies between 8.4 and 37.2 ps.

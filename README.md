@@ -17,9 +17,9 @@ Every figure below is from the schematic (transistors with the kit's junction ar
 
 | Figure | Result | Limit | Run |
 |---|---|---|---|
-| Frequency error at 797.3 MHz after settling (lock_typical_freq, lock_freq) | -23.38 ppm at tt, -88.59 ppm at slow, fast in the CI run | at most 100 ppm | loop bench, settling run (`signoff sim signoff/veera.toml loop`, the three corners at once) |
-| Largest PFD phase error over the last ten cycles (lock_typical_phase, lock_phase) | 37.18 ps at tt, 34.54 ps at slow, fast in the CI run | at most 100 ps | same runs |
-| Lock flag at the end (lock_typical_flag, lock_flag) | 1 at tt, 1 at slow, fast in the CI run | 1 | same runs |
+| Frequency error at 797.3 MHz after settling (lock_typical_freq, lock_freq) | -23.38 ppm at tt, -88.59 ppm at slow, -24.87 ppm at fast | at most 100 ppm | loop bench, settling run (`signoff sim signoff/veera.toml loop`, the three corners at once) |
+| Largest PFD phase error over the last ten cycles (lock_typical_phase, lock_phase) | 37.18 ps at tt, 34.54 ps at slow, 23.04 ps at fast | at most 100 ps | same runs |
+| Lock flag at the end (lock_typical_flag, lock_flag) | 1 at tt, 1 at slow, 1 at fast | 1 | same runs |
 | fb periods with a wrong ckv count, or slipped, over 14 cycles on transistors (loop_cycles_count) | 0 at tt, slow and fast | 0 | loop bench, transistor cycles, same runs |
 | Filter moves against the phase error over ten cycles on transistors (loop_cycles_correction) | 1 at tt, slow and fast | 1 | same runs |
 | Extra or missing refd edges while the code jumps by 90 codes at the worst instants (dtc_glitch_edges) | 0 at tt and fast in CI, 0 at slow by hand | 0 | `benches/dtc_glitch.sp`; the slow run in CI passed its 5-minute limit, now 15 |
@@ -92,7 +92,7 @@ All times are wall-clock on this 8-core machine, one thread a simulation, at the
 |---|---|---|---|
 | whole loop, first-cut blocks, with five other runs sharing the machine | about 1,400 | 40 ns | 214 s of transient analysis, about 3.7 hours for 2.5 us |
 | whole loop, leaner DTC, sampler and reference buffer (`--full --stop-us 0.3`) | about 900 | 0.3 us | 18.5 minutes, about 2.6 hours for 2.5 us |
-| settling run, behavioural oscillator and divider | about 560 | 1.2 us | 52 minutes alone on the machine; 57 minutes (slow) and 67 minutes (tt) with the three corners' runs sharing the machine |
+| settling run, behavioural oscillator and divider | about 560 | 1.2 us | 52 minutes alone on the machine; 54 minutes (slow), 63 minutes (tt) and 73 minutes (fast) with the three corners' runs sharing the machine |
 | transistor cycles, with two alignment probes | about 900 | 150 ns | 12 minutes in CI beside the other runs |
 
 The whole loop on transistors takes far more than 30 minutes a corner, which is why the loop rows take the two-run form. Even so the settling run alone takes about an hour, so CI, which runs the loop bench at the three corners at once, takes 75 to 100 minutes, well above the 30 minutes it aims at; the CI run of the work before this one took 73 minutes.
