@@ -22,9 +22,9 @@ Every figure below is from the schematic (transistors with the kit's junction ar
 | Lock flag at the end (lock_typical_flag, lock_flag) | 1 at tt, 1 at slow, 1 at fast | 1 | same runs |
 | fb periods with a wrong ckv count, or slipped, over 14 cycles on transistors (loop_cycles_count) | 0 at tt, slow and fast | 0 | loop bench, transistor cycles, same runs |
 | Filter moves against the phase error over ten cycles on transistors (loop_cycles_correction) | 1 at tt, slow and fast | 1 | same runs |
-| Extra or missing refd edges while the code jumps by 90 codes at the worst instants (dtc_glitch_edges) | 0 at tt and fast in CI, 0 at slow by hand | 0 | `benches/dtc_glitch.sp`; the slow run in CI passed its 5-minute limit, now 15 |
-| Sampler sign at +-0.05, +-0.5 and +-2 ns (bbpd_sign_lead, bbpd_sign_lag) | right at every point and corner | right sign | `benches/bbpd_sweep.sp` in CI |
-| Sampler window at +-0.2 ns and beyond +-0.8 ns (bbpd_window_in, bbpd_window_out) | in and out as required, but no value at exactly 0.0 ns | in, out | `benches/bbpd_sweep.sp` in CI; the 0.0 ns point is a listed miss |
+| Extra or missing refd edges while the code jumps by 90 codes at the worst instants (dtc_glitch_edges) | 0 at tt, slow and fast | 0 | `benches/dtc_glitch.sp`, in the clean-clone CI run of this work |
+| Sampler sign at +-0.05, +-0.5 and +-2 ns (bbpd_sign_lead, bbpd_sign_lag) | right at every point and corner | right sign | `benches/bbpd_sweep.sp`, in the clean-clone CI run of this work |
+| Sampler window at +-0.2 ns and beyond +-0.8 ns (bbpd_window_in, bbpd_window_out) | in and out as required, but no value at exactly 0.0 ns | in, out | `benches/bbpd_sweep.sp`, in the clean-clone CI run of this work; the 0.0 ns point is a listed miss |
 
 Block figures at the typical corner, from hand runs of each block's own bench while it was designed:
 
