@@ -98,4 +98,7 @@ end
 echo "delay_low_ns = $&delay_low"
 echo "delay_high_ns = $&delay_high"
 echo "bad_delays = $&bad_delays"
+
+* report the run's own CPU time
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
