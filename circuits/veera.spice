@@ -12,7 +12,9 @@
 + clk_ref fb sign window vctrl clk_out
 
 * bias and reference path
-xbias vdd vss en ibias_cp ibias_vco ibias_dtc ibias_buf vmid bias
+* The bias follows guard_en, not en, so that it stays on in standby and a wake
+* need not wait for its 150 ns start-up.
+xbias vdd vss guard_en ibias_cp ibias_vco ibias_dtc ibias_buf vmid bias
 xrefbuf vdd vss ref clk_ref refbuf
 xdtc vdd vss en clk_ref code7 code6 code5 code4 code3 code2 code1 code0 ibias_dtc refd dtc
 

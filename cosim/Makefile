@@ -14,6 +14,7 @@ all: $(LIBRARY)
 
 lint:
 	verilator --lint-only -Wall --top-module veera_loop_logic $(ROOT)/rtl/*.sv
+	verilator --lint-only -Wall --top-module veera_logic $(ROOT)/rtl/*.sv
 	verilator --lint-only -Wall --top-module veera_cosim $(SOURCES)
 
 # The stock shim never hands sim_args to Verilator, so $value$plusargs

@@ -6,6 +6,7 @@ module veera_lms #(
     input  logic        clk_fb,
     input  logic        rst_n,
     input  logic        enable,
+    input  logic        reload,
     input  logic        sign_sample,
     input  logic [15:0] residue,
     input  logic [15:0] gain_preset,
@@ -65,7 +66,9 @@ module veera_lms #(
             gain_register <= '0;
         end else begin
             loaded <= 1'b1;
-            if (enable && outlier) begin
+            if (reload) begin
+                gain_register <= gain_preset;
+            end else if (enable && outlier) begin
                 if (increase && gain != 16'hffff) gain_register <= gain + 16'd1;
                 else if (!increase && gain != 16'h0000) gain_register <= gain - 16'd1;
                 else gain_register <= gain;

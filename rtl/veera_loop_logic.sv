@@ -105,6 +105,7 @@ module veera_loop_logic #(
         .clk_fb      (clk_fb),
         .rst_n       (rst_fb_n),
         .enable      (lms_enable && freq_lock_fb),
+        .reload      (1'b0),
         .sign_sample (sign_sample),
         .residue     (residue),
         .gain_preset (gain_preset),

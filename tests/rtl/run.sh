@@ -8,8 +8,8 @@ trap 'rm -rf "$work"' EXIT
 passed=0
 failed=0
 
-# lint both tops
-for top in veera_loop_logic veera_cosim; do
+# lint every top
+for top in veera_loop_logic veera_logic veera_cosim; do
     echo "lint $top"
     sources=("$root"/rtl/*.sv)
     [ "$top" = veera_cosim ] && sources+=("$root/cosim/veera_cosim.sv")
@@ -24,7 +24,7 @@ for top in veera_loop_logic veera_cosim; do
 done
 
 # run each testbench in Icarus
-for bench in tb_accumulator tb_lms tb_offset_loop tb_lock_detect tb_reset; do
+for bench in tb_accumulator tb_lms tb_offset_loop tb_lock_detect tb_reset tb_reset_logic; do
     echo "run $bench"
     if ! iverilog -g2012 -I "$root/tests/rtl" -o "$work/$bench.vvp" -s "$bench" "$root/tests/rtl/$bench.sv" "$root"/rtl/*.sv \
             2> "$work/$bench.compile.log"; then

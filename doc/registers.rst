@@ -1,0 +1,361 @@
+Loop logic and registers
+========================
+
+The loop logic (``rtl/veera_logic.sv``) starts the IP, finds the oscillator band, closes the loop, and then holds it in lock, in standby or on the way between two stored operating points. It runs on two clocks. clk_ref is ref_buf from the always-on reference buffer and never stops. clk_fb is the divider output, which stops whenever the divider is held in reset or the oscillator is powered down. The register port, the operating-point table, the sequencer, the band search, the standby controller and the lock detector run on clk_ref. The accumulator, the DTC code, the LMS and the charge-pump offset loop run on clk_fb.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - ref_buf of the IP
+   * - clk_fb
+     - in
+     - fb of the IP
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released synchronously in each clock domain
+   * - sign, window
+     - in
+     - bang-bang sampler outputs of the IP
+   * - addr[5:0], wdata[31:0], we
+     - in
+     - register port, sampled on clk_ref
+   * - rdata[31:0]
+     - out
+     - read data, registered, for the address of the previous clk_ref cycle
+   * - en, guard_en, hold, vmid_en, mmd_rst
+     - out
+     - enables and switches of the IP, each driven from a clk_ref flop
+   * - band[4:0], code[7:0], mod[3:0], trim[4:0]
+     - out
+     - oscillator band, DTC code, divider modulus and charge-pump trim
+   * - lock, freq_lock
+     - out
+     - phase lock and frequency lock from the lock detector
+   * - cal_done, cal_fail
+     - out
+     - the last start ended with the loop closed, or with a band search that failed
+   * - in_standby
+     - out
+     - the IP is powered down with its codes held
+   * - busy
+     - out
+     - a start, a band search or a switch is in progress
+
+The analog outputs keep exactly the names of the ports of the ``veera`` subcircuit in ``circuits/veera.spice``.
+
+Registers
+---------
+
+Addresses are word addresses. Entry i of the operating-point table (i = 0 to 3) sits at 0x10 + 4i.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 8 8 10 52
+
+   * - Address
+     - Field
+     - Bits
+     - Access
+     - Reset
+     - Meaning
+   * - 0x00 CONTROL
+     - lms_enable
+     - 0
+     - rw
+     - 1
+     - lets the LMS trim the DTC gain while the loop is in frequency lock
+   * -
+     - offset_enable
+     - 1
+     - rw
+     - 1
+     - lets the offset loop set the charge-pump trim while the loop is in frequency lock
+   * -
+     - standby
+     - 2
+     - rw
+     - 0
+     - 1 puts the running loop into standby, 0 wakes it
+   * -
+     - point
+     - 5:4
+     - rw
+     - 0
+     - target operating point for the next start or switch
+   * -
+     - trim
+     - 12:8
+     - rw
+     - 16
+     - charge-pump trim preset, taken at the next start
+   * - 0x01 COMMAND
+     - start
+     - 0
+     - w
+     - 0
+     - powers up, searches the bands and closes the loop on the target point
+   * -
+     - switch
+     - 1
+     - w
+     - 0
+     - switches the running loop to the target point
+   * -
+     - stop
+     - 2
+     - w
+     - 0
+     - powers the IP down and clears cal_done and cal_fail
+   * -
+     - clear
+     - 3
+     - w
+     - 0
+     - clears lock_lost and switch_error
+   * - 0x02 STATUS
+     - lock, freq_lock
+     - 0, 1
+     - r
+     - 0
+     - lock detector outputs
+   * -
+     - cal_done, cal_fail
+     - 2, 3
+     - r
+     - 0
+     - result of the last start
+   * -
+     - in_standby, busy
+     - 4, 5
+     - r
+     - 0
+     - as the output ports
+   * -
+     - lock_lost
+     - 6
+     - r
+     - 0
+     - lock fell while the loop ran (sticky)
+   * -
+     - switch_error
+     - 7
+     - r
+     - 0
+     - a switch was asked for a point with no band, or its handshake timed out (sticky)
+   * -
+     - active point
+     - 9:8
+     - r
+     - 0
+     - operating point the loop runs on
+   * -
+     - failed point
+     - 11:10
+     - r
+     - 0
+     - entry whose band search failed
+   * -
+     - state
+     - 15:12
+     - r
+     - 0
+     - sequencer state (0 off, 1 bias, 2 to 4 search, 5 and 6 loop close, 7 run, 8 switch, 9 standby)
+   * -
+     - band
+     - 20:16
+     - r
+     - 0
+     - band on the band outputs
+   * - 0x03 SEARCH
+     - band
+     - 4:0
+     - r
+     - 16
+     - band found by the last search
+   * -
+     - error
+     - 31:8
+     - r
+     - 0
+     - signed error of that band, 256 (count x modulus - 256 N)
+   * - 0x10 + 4i FREQ
+     - frac
+     - 15:0
+     - rw
+     - 0
+     - fractional part of N, in 1/65536
+   * -
+     - n_int
+     - 19:16
+     - rw
+     - 0
+     - integer part of N
+   * -
+     - valid
+     - 31
+     - rw
+     - 0
+     - the entry is searched at every start. Writing FREQ clears the entry's calibrated and converged bits.
+   * - 0x11 + 4i BAND
+     - band
+     - 4:0
+     - rw
+     - 0
+     - oscillator band, written by the band search
+   * -
+     - calibrated
+     - 8
+     - rw
+     - 0
+     - the band is known, so the loop can switch to the entry
+   * - 0x12 + 4i GAIN
+     - gain
+     - 15:0
+     - rw
+     - 0
+     - DTC gain in 1/64 code per VCO period
+   * -
+     - converged
+     - 16
+     - rw
+     - 0
+     - the gain came from the LMS and is used as it is on a switch
+
+Starting the loop
+-----------------
+
+Write each operating point you need into the table, with its valid bit set, and its DTC gain if you know it (64 times the VCO period over the DTC LSB). Set the target point in CONTROL and write start to COMMAND. A start is taken only in state 0, so write stop first to restart a running loop. The sequencer then:
+
+1. powers up the IP with en, with the divider in reset, VCTRL forced to VMID through vmid_en and the filter's T-switch open through hold, and waits 32 reference cycles for the bias;
+2. searches the band of every valid entry and of the target, and stores each band with its calibrated bit;
+3. loads the target entry, holds the divider in reset for three cycles, and releases it on a reference edge as vmid_en and hold fall;
+4. runs the loop and sets cal_done. lock follows once the window flag has read in-window for 32 reference cycles in a row.
+
+The band search counts fb over 256 reference cycles with the divider at the rounded modulus of the entry (n_int + frac[15]) and compares count x modulus with 256 N, so a count resolves 0.4% of the frequency. It sets the five band bits from the top, keeping a bit while the trial band runs fast (band 0 is the fastest). It then counts the band it ended on and the next slower band, and keeps the nearer of the two. Each count is preceded by 16 settling cycles, so a search takes 7 x 272 reference cycles, about 19 us. Note that clk_fb can run at up to 270 MHz during a search (band 0 at modulus 4), above its 7.5 ns constraint. The clk_fb core is held in reset then, and only the short fb counters of the search and the lock detector toggle.
+
+If the kept band misses the target frequency by more than 1/16 (6.25%), the target lies outside every band. The sequencer then sets cal_fail and the failed point, powers the IP down and returns to state 0. Nothing waits for a lock that cannot come.
+
+Switching operating points
+--------------------------
+
+Set the target point in CONTROL and write switch to COMMAND while the loop runs. The target entry must be calibrated, otherwise switch_error is set and nothing changes. The switch:
+
+1. reads the running DTC gain from the clk_fb side and writes it back to the active entry, marked converged once the LMS has adapted on that entry for 16384 reference cycles;
+2. takes the target entry's own gain if it is converged, and otherwise the running gain scaled by N_old/N_new (a 36-cycle division);
+3. loads band, n_int, frac and gain at one fb edge, and leaves the filter where it was.
+
+The lock detector restarts at the switch, so lock is earned again at the new point. The LMS and the offset loop pause until frequency lock returns. A handshake that sees no fb edge for 255 reference cycles ends the switch with switch_error.
+
+Standby
+-------
+
+Set standby in CONTROL to enter standby, and clear it to wake. On entry the LMS and the offset loop are frozen and hold opens the filter's T-switch. Four cycles later en falls and mmd_rst rises, which stops clk_fb and powers down the oscillator, divider, DTC and charge-pump core. guard_en stays high, so the charge pump's guard buffer keeps driving the T-switch's middle node. The accumulator, the DTC code, the modulus, the band, the trim and the LMS state stay in their clk_fb flops, because their clock has stopped.
+
+On wake, en rises with the divider still in reset, and the IP gets 24 cycles (240 ns) to start, because the bias block restarts with en (150 ns in the model's typical fit). The divider is then released on a reference edge and hold falls two cycles later. Note that the DTC runs during those 24 cycles, so the detector holds up asserted from the last refd edge. A first fb edge ahead of the next refd edge would close that stale pulse and pair every later fb edge with the refd edge before its own, which is a cycle slip at once. The first divider period after every divider reset is therefore two VCO periods longer than the modulus, which puts the first fb edge just after the refd edge. The accumulator does not count those two periods, and the loop takes them out as a phase error of up to two VCO periods. The lock detector restarts at wake.
+
+Loss of lock
+------------
+
+The lock detector drops lock after 4 out-of-window reference cycles within 32, or at once when the fb count over a 32-cycle block differs from 32 (a slip). A fall of lock while the loop runs sets lock_lost, which stays until you clear it. The loop keeps running, and lock returns by itself once the window flag settles.
+
+Clock-domain crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Signal
+     - Direction
+     - Synchroniser
+   * - rst_n
+     - into both domains
+     - asynchronous assertion, release through two flops in each domain
+   * - clk_fb core reset
+     - clk_ref to clk_fb
+     - asynchronous assertion from a clk_ref flop, release through two clk_fb flops
+   * - LMS and offset-loop enables
+     - clk_ref to clk_fb
+     - two flops
+   * - switch request (toggle)
+     - clk_ref to clk_fb
+     - two flops. Band, n_int, frac and gain are held from the toggle until the acknowledge returns.
+   * - switch acknowledge (toggle)
+     - clk_fb to clk_ref
+     - two flops. The gain snapshot is read only after the acknowledge, while it is held.
+   * - staged band, n_int, frac, gain and trim
+     - clk_ref to clk_fb
+     - changed only while the clk_fb core is in reset or inside a request
+   * - fb counts for the band search and the lock detector
+     - clk_fb to clk_ref
+     - Gray code through two flops
+   * - mmd_rst into the first-period stretch
+     - clk_ref to clk_fb
+     - asynchronous set while clk_fb is stopped, cleared by the first fb edge
+   * - sign
+     - IP to clk_fb
+     - one flop before it fans out
+   * - window
+     - IP to clk_ref
+     - one flop, then a 32-cycle count
+
+Verification
+------------
+
+The logic bench (``tests/rtl/tb_logic.sv``) closes the loops of the logic around the real-number model of the IP (``model/veera_model.sv``) in Verilator. The reset test (``tests/rtl/tb_reset_logic.sv``) runs in Icarus. Both run as the sign-off bench ``logic`` (``benches/veera_logic.py``), which prints ``failures``, the count of failed checks, and ``unknown_outputs``, the largest count of output bits still X or Z after reset. Every case is bounded by reference cycles, and the bench stops itself after 40000 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Case
+     - Checks
+   * - cold start at 797.3 MHz
+     - calibration done with VCTRL at VMID and the filter isolated throughout, the nearer of the neighbouring bands kept (from the model's frequency at VMID in each band the search visits), lock within 3000 cycles, frequency within 100 ppm over 2000 fb periods, filter released
+   * - slip
+     - one fb pulse is removed on its way to the logic: lock falls within 64 cycles, lock_lost is set, lock returns
+   * - standby and wake
+     - accumulator carried on from the run, LMS gain, trim and band kept, en low, hold high, guard_en high and the divider in reset for 300 cycles with no fb edge and every clk_fb register unchanged, the accumulator continuing from its held value, the first phase error on the filter within 2.5 ns, lock within 300 cycles (3 us) and frequency within 100 ppm
+   * - cold start at 437.0 MHz
+     - as at 797.3 MHz, with 797.3 MHz stored and searched beside it
+   * - switch from 437.0 to 797.3 MHz
+     - lock restarted, band, modulus, fraction and gain loaded at the same fb edge, gain seeded by N_old/N_new within 2, filter not forced, lock within 500 cycles (5 us), no cycle slip (fb and reference counts keep their difference), frequency within 100 ppm
+   * - switch back to 437.0 MHz
+     - the 437.0 MHz entry's gain is marked converged first: active point 0, the stored gain loaded as it is, lock within 500 cycles, no cycle slip, frequency within 100 ppm
+   * - target of 1500 MHz
+     - cal_fail, state 0 with the IP off and not busy, the failed point reported, no fb edge afterwards
+
+Results
+-------
+
+The figures below come from the model, not from transistors. They were printed by one run of ``signoff sim signoff/veera.toml logic --corner tt`` on the model with its typical-corner parameters (``tests/cases/model_tt.params``). That run gave ``failures = 0`` of 46 checks and ``unknown_outputs = 0``, in 25 s of CPU time, most of it Verilator's build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Result
+   * - cold start at 797.3 MHz
+     - search ended after 1952 reference cycles in band 4 (793.5 MHz at VMID, band 3 at 848.2 MHz), lock 44 cycles after the loop closed, -2.7 ppm
+   * - slip
+     - lock fell and returned 30 cycles later
+   * - standby and wake
+     - first phase error on the filter 1.10 ns, lock 41 cycles after the wake, +6.0 ppm
+   * - cold start at 437.0 MHz
+     - both entries searched in 3866 cycles, band 18 kept (441.8 MHz at VMID, band 19 at 428.8 MHz), lock after 50 cycles, +4.5 ppm
+   * - switch to 797.3 MHz
+     - everything loaded at the same fb edge, gain seeded at 6152 from 11226 (6153.0 by N_old/N_new), lock after 57 cycles, +1.1 ppm
+   * - switch back to 437.0 MHz
+     - stored gain 11226 loaded, lock after 63 cycles, +1.5 ppm
+   * - target of 1500 MHz
+     - cal_fail after 1950 cycles, with the IP off

@@ -1,0 +1,162 @@
+// Feedback clock core
+
+module veera_fb_core #(
+    parameter int RESTART_EXTRA = 2
+) (
+    input  logic        clk_fb,
+    input  logic        rst_n,
+    input  logic        mmd_rst,
+    input  logic        sign,
+    input  logic        lms_run,
+    input  logic        offset_run,
+    input  logic        request,
+    input  logic        request_load,
+    input  logic [4:0]  next_band,
+    input  logic [3:0]  next_n_int,
+    input  logic [15:0] next_frac,
+    input  logic [15:0] next_gain,
+    input  logic [4:0]  next_trim,
+    output logic        acknowledge,
+    output logic [15:0] gain_snapshot,
+    output logic [4:0]  band,
+    output logic [3:0]  mod,
+    output logic [7:0]  code,
+    output logic [4:0]  trim,
+    output logic [15:0] gain
+);
+
+    logic [1:0]  reset_stages;
+    logic        rst_fb_n;
+    logic        lms_run_fb;
+    logic        offset_run_fb;
+    logic        request_fb;
+    logic        request_pending;
+    logic        reload;
+    logic        started;
+    logic        sign_sample;
+    logic [4:0]  active_band;
+    logic [3:0]  active_n_int;
+    logic [15:0] active_frac;
+    logic [3:0]  point_n_int;
+    logic [15:0] point_frac;
+    logic [15:0] residue_ahead;
+    logic [15:0] residue;
+    logic [3:0]  mod_running;
+    logic [7:0]  code_running;
+    logic [9:0]  code_reset;
+    logic [3:0]  mod_base;
+    logic        stretch;
+
+    // release reset on clk_fb
+    always_ff @(posedge clk_fb or negedge rst_n) begin
+        if (!rst_n) reset_stages <= '0;
+        else        reset_stages <= {reset_stages[0], 1'b1};
+    end
+
+    assign rst_fb_n = reset_stages[1];
+
+    // synchronise the adaptation enables and the request toggle
+    veera_sync lms_sync     (.clk(clk_fb), .rst_n(rst_fb_n), .data(lms_run),    .synced(lms_run_fb));
+    veera_sync offset_sync  (.clk(clk_fb), .rst_n(rst_fb_n), .data(offset_run), .synced(offset_run_fb));
+    veera_sync request_sync (.clk(clk_fb), .rst_n(rst_fb_n), .data(request),    .synced(request_fb));
+
+    assign request_pending = request_fb != acknowledge;
+    assign reload          = request_pending && request_load;
+
+    // Serve a request at one fb edge. The next_* values and request_load
+    // are held by the clk_ref side from the toggle until the acknowledge.
+    always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) begin
+            acknowledge   <= 1'b0;
+            gain_snapshot <= '0;
+        end else if (request_pending) begin
+            acknowledge   <= request_fb;
+            gain_snapshot <= gain;
+        end
+    end
+
+    // load the operating point at the first edge or on a request
+    always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) begin
+            started      <= 1'b0;
+            active_band  <= '0;
+            active_n_int <= '0;
+            active_frac  <= '0;
+        end else begin
+            started <= 1'b1;
+            if (!started || reload) begin
+                active_band  <= next_band;
+                active_n_int <= next_n_int;
+                active_frac  <= next_frac;
+            end
+        end
+    end
+
+    assign point_n_int = started ? active_n_int : next_n_int;
+    assign point_frac  = started ? active_frac  : next_frac;
+    assign band        = started ? active_band  : next_band;
+
+    // Sample sign into one flop before it fans out, because it can move
+    // near the fb edge while the phase error is large.
+    always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) sign_sample <= 1'b0;
+        else           sign_sample <= sign;
+    end
+
+    veera_accumulator accumulator (
+        .clk_fb        (clk_fb),
+        .rst_n         (rst_fb_n),
+        .n_int         (point_n_int),
+        .frac          (point_frac),
+        .mod           (mod_running),
+        .residue_ahead (residue_ahead)
+    );
+
+    veera_dtc_code dtc_code (
+        .clk_fb        (clk_fb),
+        .rst_n         (rst_fb_n),
+        .residue_ahead (residue_ahead),
+        .gain          (gain),
+        .residue       (residue),
+        .code          (code_running)
+    );
+
+    // Before the first fb edge, drive the rounded modulus and the code of a
+    // full VCO period, as the loop logic does in preset mode.
+    assign code_reset = 10'((next_gain + 16'd32) >> 6);
+    assign mod_base = started ? mod_running : next_n_int + {3'b000, next_frac[15]};
+
+    // Lengthen the first divider period after every divider reset by two
+    // VCO periods. refd runs on while the divider is held, so the detector
+    // holds up asserted, and a first fb edge ahead of the next refd edge
+    // would pair every later fb edge with the refd edge before its own.
+    // The longer period puts the first fb edge after that refd edge.
+    always_ff @(posedge clk_fb or posedge mmd_rst) begin
+        if (mmd_rst) stretch <= 1'b1;
+        else         stretch <= 1'b0;
+    end
+
+    assign mod  = stretch ? mod_base + 4'(RESTART_EXTRA) : mod_base;
+    assign code = started ? code_running : ((code_reset > 10'd255) ? 8'd255 : code_reset[7:0]);
+
+    veera_lms lms (
+        .clk_fb      (clk_fb),
+        .rst_n       (rst_fb_n),
+        .enable      (lms_run_fb && !reload),
+        .reload      (reload),
+        .sign_sample (sign_sample),
+        .residue     (residue),
+        .gain_preset (next_gain),
+        .gain        (gain)
+    );
+
+    veera_offset_loop offset_loop (
+        .clk_fb      (clk_fb),
+        .rst_n       (rst_fb_n),
+        .enable      (offset_run_fb),
+        .sign_sample (sign_sample),
+        .trim_preset (next_trim),
+        .trim        (trim)
+    );
+
+endmodule
