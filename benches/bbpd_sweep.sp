@@ -75,15 +75,27 @@ let dn_set_skew_ps = (dnb_fall - dn_rise)*1e12
 let dn_reset_skew_ps = (dnb_rise - dn_fall)*1e12
 
 * sign delay after the later edge
+* At an exact tie the sign may keep its preset value, so look for a change only where there is one.
 meas tran refd_second when v(refd)=v(half) rise=2
 meas tran fb_second when v(fb)=v(half) rise=2
-meas tran sign_change when v(sign)=v(half) cross=last
 let later_edge = refd_second*(refd_second ge fb_second) + fb_second*(refd_second lt fb_second)
-let sign_delay_ns = (sign_change - later_edge)*1e9
-
-* held flags
+meas tran sign_before find v(sign) at=$&later_edge
 let sign_bit = v(sign)[finish] gt level
-let window_bit = v(window)[finish] gt level
+let sign_moved = (sign_before gt level) ne sign_bit
+if sign_moved
+  meas tran sign_change when v(sign)=v(half) cross=last
+  let sign_delay_ns = (sign_change - later_edge)*1e9
+else
+  echo "bbpd_sweep: sign kept its preset value, so no sign delay"
+end
+
+* window sampled 3 ns after the last compared edges, whatever the sign did
+meas tran refd_third when v(refd)=v(half) rise=3
+meas tran fb_third when v(fb)=v(half) rise=3
+let last_edge = refd_third*(refd_third ge fb_third) + fb_third*(refd_third lt fb_third)
+let window_at = last_edge + 3n
+meas tran window_level find v(window) at=$&window_at
+let window_bit = window_level gt level
 
 echo "perr_ns = $&perr_value"
 echo "sign = $&sign_bit"
@@ -95,5 +107,10 @@ echo "up_set_skew_ps = $&up_set_skew_ps"
 echo "up_reset_skew_ps = $&up_reset_skew_ps"
 echo "dn_set_skew_ps = $&dn_set_skew_ps"
 echo "dn_reset_skew_ps = $&dn_reset_skew_ps"
-echo "sign_delay_ns = $&sign_delay_ns"
+if sign_moved
+  echo "sign_delay_ns = $&sign_delay_ns"
+end
+
+* report the run's own CPU time
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc

@@ -1,78 +1,94 @@
-* Output buffer duty bench
+* Output buffer start-up and duty bench
 
-.param fout_mhz=800 duty_in=0.5 settle_ns=800
+.param fout_mhz=800 duty_in=0.5
 .param period={1e-6/fout_mhz}
-.param measured_cycles=8
-.param tstop={settle_ns*1n+(measured_cycles+2)*period}
-.csparam period={period}
-.csparam settle={settle_ns*1n}
-.csparam measured_cycles={measured_cycles}
-.csparam fout_mhz={fout_mhz}
-.csparam duty_in={duty_in}
-.csparam half={vdd/2}
-.csparam supply={vdd}
+.param enable_at=2n
 
+* supplies
 vsupply vdd 0 {vdd}
 vsupply_load vdd_load 0 {vdd}
 
-* ckv from a kit inverter; the source is inverted, so its high time is the ckv low time
+* bias block, enabled from the operating point on
+ven_bias en_bias_src 0 {vdd}
+ren_bias en_bias_src en_bias 1k
+xbias vdd 0 en_bias ibias_cp ibias_vco ibias_dtc ibias_buf vmid bias
+xmp_cp ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmp_vco ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmp_dtc ibias_dtc ibias_dtc vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xw_vmid vmid 0 cparasitic c=1p
+
+* Seed the bias core near its operating point, because without it some mismatch samples found no operating point.
+.nodeset v(xbias.nb)=0.53 v(xbias.pb)=0.44 v(xbias.amp_out)=0.62 v(xbias.vr)=0.32
+.nodeset v(xbias.mirror_top)=0.40 v(xbias.cascode)=0.58 v(xbias.tail)=1.04
+
+* ckv from a kit inverter, so the pulse high time is the ckv low time
 vclock clock_src 0 pulse(0 {vdd} 0.2n 60p 60p {(1-duty_in)*period-60p} {period})
-xdrive ckv clock_src vdd_load 0 sg13g2_inv_2
+rclock clock_src clock_in 1k
+xdrive ckv clock_in vdd_load 0 sg13g2_inv_2
+xw_ckv ckv 0 cparasitic c=20f
 
-* enable through a kit buffer; the bias block sinks 10 uA
-ven en_src 0 {vdd}
+* enable rises after the operating point, through a kit buffer
+ven en_src 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})
 xen en en_src vdd_load 0 sg13g2_buf_1
-ibias ibias 0 10u
 
-xdut vdd 0 en ckv ibias clk_out obuf
+xdut vdd 0 en ckv ibias_buf clk_out obuf
 
 * rated load
 xload load_out clk_out vdd_load 0 sg13g2_buf_8
-xw clk_out 0 cparasitic c=250f
+xw_out clk_out 0 cparasitic c=250f
 
 .options method=trap
-.tran {period/50} {tstop} 0 {period/50}
-
 .control
 set num_threads=1
-run
+set measured_cycles = 8
 
-* average duty over the last cycles, edge by edge
-let duty_pct = -1
-let power_mw = -1
-let first_edge = -1
-let last_edge = -1
-meas tran first_edge when v(clk_out)=$&half rise=1 td=$&settle
-let stop_time = first_edge + (measured_cycles - 0.5) * period
-if first_edge > 0
-  meas tran last_edge when v(clk_out)=$&half rise=1 td=$&stop_time
-end
-echo "obuf_duty: fout_mhz = $&fout_mhz, input duty = $&duty_in"
-if first_edge > 0 & last_edge > first_edge
+foreach frequency 400 600 800
+  alterparam fout_mhz = $frequency
+  reset
+  * The loop gain falls with frequency, so 400 MHz gets the longest settling in ns but the fewest cycles.
+  let settle_cycles = 40 + $frequency / 20
+  set settle_cycles = "$&settle_cycles"
+  let step = 1e-6 / $frequency / 50
+  let stop_time = 2n + ($settle_cycles + $measured_cycles + 2) * 1e-6 / $frequency
+  echo "obuf_duty: running $frequency MHz"
+  tran $&step $&stop_time 0 $&step
+  let period = 1e-6 / $frequency
+  let half = 0.5 * v(vdd)[0]
+  let supply = v(vdd)[0]
+
+  * start-up from the enable edge
+  meas tran enable_edge when v(en)=$&half rise=1
+  meas tran first_rise when v(clk_out)=$&half rise=1 td=$&enable_edge
+  meas tran first_fall when v(clk_out)=$&half fall=1 td=$&first_rise
+  let startup_cycles = (first_fall - enable_edge) / period
+
+  * duty over the last cycles, edge by edge
+  let settle_time = 2n + $settle_cycles * period
+  meas tran first_edge when v(clk_out)=$&half rise=1 td=$&settle_time
   let high_sum = 0
   let edge = first_edge
   let k = 0
-  while k < measured_cycles
-    let fall_at = -1
-    let next_rise = -1
+  while k < $measured_cycles
     meas tran fall_at when v(clk_out)=$&half fall=1 td=$&edge
     meas tran next_rise when v(clk_out)=$&half rise=1 td=$&fall_at
-    if fall_at > edge & next_rise > fall_at
-      let high_sum = high_sum + fall_at - edge
-      let edge = next_rise
-    else
-      let high_sum = -1e3
-    end
+    let high_sum = high_sum + fall_at - edge
+    let edge = next_rise
     let k = k + 1
   end
+  let duty_pct = 100 * high_sum / (edge - first_edge)
   meas tran supply_current avg i(vsupply) from=$&first_edge to=$&edge
-  if high_sum > 0
-    let duty_pct = 100 * high_sum / (edge - first_edge)
-  end
   let power_mw = -1000 * supply_current * supply
-else
-  echo "obuf_duty: clk_out edges not found"
+  meas tran vctrl_start find v(xdut.vctrl) at=$&enable_edge
+  meas tran vctrl_final find v(xdut.vctrl) at=$&edge
+
+  echo "fout_mhz = $frequency"
+  echo "startup_cycles = $&startup_cycles"
+  echo "duty_pct = $&duty_pct"
+  echo "power_mw = $&power_mw"
+  echo "vctrl_start_v = $&vctrl_start"
+  echo "vctrl_v = $&vctrl_final"
 end
-echo "duty_pct = $&duty_pct"
-echo "power_mw = $&power_mw"
+
+* report the run's own CPU time
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc

@@ -90,10 +90,12 @@ xm_nbias_diode nbuffer nbuffer vss vss sg13_lv_nmos w=2u l=2u ng=2
 xm_nbias_park nbuffer guard_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * buffer input select
+* The pmos switches sit in an n-well on guard, which follows vctrl, because with the well on VDD
+* their junctions fed about 0.2 nA into vctrl in standby at 125 C.
 xm_sense_out_n out en sense vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm_sense_out_p out enb sense vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm_sense_out_p out enb sense guard sg13_lv_pmos w=1u l=0.13u ng=1
 xm_sense_hold_n vctrl enb sense vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm_sense_hold_p vctrl en sense vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm_sense_hold_p vctrl en sense guard sg13_lv_pmos w=1u l=0.13u ng=1
 
 * buffer, nmos input half
 xm_ntail ntail nbuffer vss vss sg13_lv_nmos w=4u l=2u ng=4

@@ -1,0 +1,71 @@
+* DTC range bench
+
+* supplies and bias
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+ven_bias en_bias 0 {vdd}
+xbias vdd 0 en_bias ibias_cp ibias_vco ibias ibias_buf vmid bias
+xmp_cp ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmp_vco ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmp_buf ibias_buf ibias_buf vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xw_vmid vmid 0 cparasitic c=1p
+
+* Seed the bias core near its operating point, because without it some mismatch samples found no operating point.
+.nodeset v(xbias.nb)=0.53 v(xbias.pb)=0.44 v(xbias.amp_out)=0.62 v(xbias.vr)=0.32
+.nodeset v(xbias.mirror_top)=0.40 v(xbias.cascode)=0.58 v(xbias.tail)=1.04
+
+* reference through its source impedance with 100 ps edges
+vref refsrc 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+rref refsrc ref 1k
+xrefbuf vdd 0 ref ref_buf refbuf
+xlogic clk_ref ref_buf vdd 0 sg13g2_buf_1
+xw_ref_buf ref_buf 0 cparasitic c=15f
+
+* code 0 for the first two edges, then 255 from 18 ns, while the chain is idle
+vcode code_src 0 pwl(0 0 18n 0 18.05n {vdd})
+xc7 code7 code_src vdd 0 sg13g2_buf_1
+xc6 code6 code_src vdd 0 sg13g2_buf_1
+xc5 code5 code_src vdd 0 sg13g2_buf_1
+xc4 code4 code_src vdd 0 sg13g2_buf_1
+xc3 code3 code_src vdd 0 sg13g2_buf_1
+xc2 code2 code_src vdd 0 sg13g2_buf_1
+xc1 code1 code_src vdd 0 sg13g2_buf_1
+xc0 code0 code_src vdd 0 sg13g2_buf_1
+
+* converter under test
+xdtc vdd 0 en ref_buf code7 code6 code5 code4 code3 code2 code1 code0 ibias refd dtc
+* The start flag closes a loop through the chain, so seed it low for the operating point.
+.nodeset v(xdtc.start)=0
+
+* loads on refd as in the loop: phase detector, sampler and wire
+xtie_fb fb vdd 0 sg13g2_tielo
+xpfd vdd 0 refd fb up upb dn dnb pfd
+xbbpd vdd 0 up dn refd fb sign window bbpd
+xw_refd refd 0 cparasitic c=10f
+xw_up up 0 cparasitic c=5f
+xw_upb upb 0 cparasitic c=5f
+xw_dn dn 0 cparasitic c=5f
+xw_dnb dnb 0 cparasitic c=5f
+
+.options method=trap
+.control
+set num_threads=1
+echo "dtc_range: running codes 0 and 255"
+* A 50 ps step limit moved the delays by up to 80 ps, so keep it at 10 ps.
+tran 5p 38n 0 10p
+
+* delay of the second edge at code 0 and the fourth at code 255
+let half = v(vdd)[0]/2
+meas tran t_zero trig v(ref_buf) val=$&half rise=2 targ v(refd) val=$&half rise=2
+meas tran t_full trig v(ref_buf) val=$&half rise=4 targ v(refd) val=$&half rise=4
+
+let delay_zero_ns = t_zero*1e9
+let delay_full_ns = t_full*1e9
+let range_ns = (t_full-t_zero)*1e9
+echo "delay_zero_ns = $&delay_zero_ns"
+echo "delay_full_ns = $&delay_full_ns"
+echo "range_ns = $&range_ns"
+
+* report the run's own CPU time
+shell sh $ROOT/scripts/ngspice_cpu.sh
+.endc

@@ -1,0 +1,1 @@
+"""VEERA loop, noise, spur and pulling budget"""
