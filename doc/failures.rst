@@ -54,6 +54,21 @@ Oscillator
    * - The tuning bench printed 0 MHz.
      - A slow band made too few cycles in the fixed run length.
      - The stop time is sized for 0.6 of the band's expected frequency.
+   * - The band sweep with the whole divider and output buffer on ckv took 20 s a point.
+     - About 330 transistors evaluated at every step.
+     - The sweep loads ckv with copies of the two blocks' input stages at their real sizes. Band 0 at 0.84 V moved from 1080.68 to 1080.71 MHz.
+   * - Started with its enable at 2 ns, the ring needed about 10 ns to settle to 0.1%, and band 0 at 0.84 V read 1080.7 MHz against 1083.75 MHz from a held start.
+     - Not isolated.
+     - The band bench enables the ring from the operating point and starts it by an initial condition on ring1, with 3 cycles of settling. benches/vco_tune.sp, which the loop preset uses, keeps its enable start.
+   * - In the first coupled-ring bench the beat (7.108 MHz) came out above the free-running offset (7.031 MHz), which Adler's equation does not allow.
+     - The resistor and its capacitance change the offset that the coupled rings see (7.56 MHz fitted).
+     - The offset and the lock range are both fitted from the coupled run.
+   * - A 312 um rhigh slowed the victim in band 4 from 802 to 723 MHz.
+     - The resistor's own capacitance, about 15 fF, on ring1.
+     - The coupled rings run in band 2 at 0.700 V.
+   * - Adler's closed form gives a lock range of 1.70 MHz where the fitted phase rate gives 1.96 MHz.
+     - The ring's response to injection has a strong third harmonic.
+     - The bench reports the fitted value and prints the closed-form one beside it.
 
 Charge pump and filter
 ----------------------
@@ -80,6 +95,12 @@ Charge pump and filter
    * - Each up pulse delivers 1.9 fC less than I*t, and 2.7 fC with both pulses on.
      - Switch charge and the skew of the bench's up and upb drivers (the DC match is within 0.1%).
      - Open. The offset loop's trim covers about 1 fC at the real overlap, so part of it stays as a static phase offset of the lock point.
+   * - The filter drooped by 11 mV (tt) and 52 mV (fast) over 1 ms in standby at 125 C, against the plan's 10 mV.
+     - The oscillator's V-to-I nmos draws gate current through its inverted channel: 0.63 nA at tt and 2.57 nA at fast, 125 C.
+     - See the oscillator's standby park in doc/attempts/jitter.rst and the pending list.
+   * - The sense switches of the pump's guard buffer fed about 0.2 nA into vctrl at 125 C.
+     - Their pmos n-well sat on VDD.
+     - The n-well sits on guard.
 
 Phase detector and sampler
 --------------------------
@@ -103,6 +124,9 @@ Phase detector and sampler
    * - The PFD's output runs 50 to 60 ps long at a phase error near +1.0 ns or -1.5 ns.
      - The input pulse's falling edge coincides with the flip-flop reset.
      - Open. It lies far outside lock.
+   * - At an exact tie (0.0 ns) the sampler bench gave no window figure.
+     - The window figure rested on the sign's change, which a tie never makes.
+     - The window is sampled 3 ns after the last compared edges, and the sign delay is measured only when the sign moved.
 
 Reference buffer and DTC
 ------------------------
@@ -132,6 +156,9 @@ Reference buffer and DTC
    * - The glitch bench's delays at codes 20 and 110 sit about 60 ps above the sweep's.
      - Not found. History in the bias nodes or the buffered code inputs are suspected.
      - Open. The range figures are not affected.
+   * - The DTC range bench found no operating point at mismatch sample 7.
+     - The bias core has two DC solutions, and gmin and source stepping both failed to find the right one.
+     - Nodesets on the bias core in the DTC, buffer and droop decks.
 
 Divider and output buffer
 -------------------------
@@ -159,11 +186,29 @@ Divider and output buffer
      - It compared samples on a fixed time grid.
      - Each edge is interpolated.
    * - In the whole transistor loop clk_out stayed high for the first 300 ns while the ring ran at 797 MHz.
-     - The duty-correction integrator starts from its operating point at a rail, where one side of the skew stage is starved too far for its 10 uA fixed leg to swing the 10 fF skew node within half a period. The integrator's 2.5 uA into 2.4 pF takes hundreds of ns to come back. With a ring that swings from the start (the settling run's stand-in) the integrator sits near 0.5 V and clk_out toggles at once.
-     - Open. The buffer needs a start-up that holds the integrator near mid-range until clk_out toggles, or fixed legs strong enough at 800 MHz.
-   * - The output duty wanders from 48 to 55% from cycle to cycle at 800 MHz with a 40% input.
-     - The slow ramps of the first stage do not reach the rail, so each edge depends on the previous one.
-     - Open. Feedback devices that finish each edge stopped the output toggling and were removed.
+     - The duty-correction integrator starts from its operating point at a rail, where one side of the skew stage is starved too far for its 10 uA fixed leg to swing the 10 fF skew node within half a period. The integrator's 2.5 uA into 2.4 pF takes hundreds of ns to come back.
+     - A replica of the two control legs holds the integrator at the point where their currents are equal (0.52 V at tt, 0.50 V at slow, 0.54 V at fast) while en is low or clk_out has not toggled for some tens of ns, and the amplifier's tail starts softly over 15 ns. clk_out now toggles within 1.4 ckv cycles at every corner (row obuf_startup).
+   * - Clamping the integrator to the VDD/2 reference still took 50 cycles at 800 MHz.
+     - The balance point is near 0.51 V, and 0.6 V still starves the pull-up.
+     - The replica hold above.
+   * - Holding the integrator only while en was low did not help the loop deck, whose en comes from a tie cell and is high at the operating point.
+     - The operating point already has en high.
+     - An AC-coupled toggle detector on clk_out keeps the hold on until clk_out toggles.
+   * - A DC-coupled toggle detector read a mid-rail operating point as toggling.
+     - Its input sat at mid-rail.
+     - The detector is AC coupled (40 fF, 40 kOhm, refilled by a 0.2 uA leg).
+   * - With a 10 fF, 20 kOhm kick the buffer stayed held for 75 ns at slow.
+     - The kick reached only 0.4 to 0.5 V at slow.
+     - 40 fF, 40 kOhm and a 4 um device.
+   * - The duty loop rang between 30 and 61% and took 300 ns to settle at 800 MHz.
+     - The 20 ns pole of the average sat below the loop's crossover near 20 MHz.
+     - A 5 ns average (rppd l=19u). Settling at 800 MHz is now about 50 ns.
+   * - At 400 MHz the duty settled with a time constant of about 40 ns.
+     - The average node starts at 0 V and pushed the integrator about 10 mV off before the loop took over.
+     - The 15 ns soft start of the tail.
+   * - The output duty wandered from 48 to 55% from cycle to cycle at 800 MHz with a 40% input.
+     - The slow ramps of the first stage did not reach the rail, so each edge depended on the previous one.
+     - With the 5 ns average and the replica hold the wander is no longer seen (51.0 to 51.8% at 40% and 60% input, 400 and 800 MHz, hand runs at tt).
 
 Logic and co-simulation
 -----------------------

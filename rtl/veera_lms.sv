@@ -17,6 +17,11 @@ module veera_lms #(
     localparam int DIFF_BITS = LP_BITS + 2;
     localparam logic signed [DIFF_BITS-1:0] QUARTER = DIFF_BITS'(1 << (LP_BITS - 2));
 
+    // Hold the gain at or below 16352, the largest gain whose code for the
+    // top residue (65535) still rounds to 255. Above it the DTC code clamps,
+    // the clamped edge comes early, and the sampler's sign asks for more gain.
+    localparam logic [15:0] CEILING = 16'd16352;
+
     logic [15:0]                 history [SIGN_LATENCY+1];
     logic [LP_BITS-1:0]          lowpass;
     logic                        loaded;
@@ -57,7 +62,7 @@ module veera_lms #(
     // resets to a constant.
     assign gain = loaded ? gain_register : gain_preset;
 
-    // step the gain by one LSB on each outlier
+    // step the gain by one LSB on each outlier, down only above the ceiling
     assign increase = (sign_sample == !difference[DIFF_BITS-1]);
 
     always_ff @(posedge clk_fb or negedge rst_n) begin
@@ -69,7 +74,8 @@ module veera_lms #(
             if (reload) begin
                 gain_register <= gain_preset;
             end else if (enable && outlier) begin
-                if (increase && gain != 16'hffff) gain_register <= gain + 16'd1;
+                if (gain > CEILING) gain_register <= gain - 16'd1;
+                else if (increase && gain < CEILING) gain_register <= gain + 16'd1;
                 else if (!increase && gain != 16'h0000) gain_register <= gain - 16'd1;
                 else gain_register <= gain;
             end else begin

@@ -44,12 +44,13 @@ def bench_of(parts):
 def collect(folder):
     """Sum the CPU time of every run log below folder, by bench.
 
-    A command bench prints its own and its children's time, so a log in a
-    folder below one that already gave a time is not counted again.
+    A deck's log is run.log and a command bench's is command.log. A command
+    bench prints its own and its children's time, so a log in a folder below
+    one that already gave a time is not counted again.
     """
     if not folder.is_dir():
         raise TableError(f"{folder}: no such run folder")
-    logs = sorted(folder.rglob("run.log"), key=lambda path: len(path.parts))
+    logs = sorted([*folder.rglob("run.log"), *folder.rglob("command.log")], key=lambda path: len(path.parts))
     if not logs:
         raise TableError(f"{folder}: no run logs")
     counted = []

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import cpu_table  # noqa: E402
 
 
-def write_log(folder, relative, text):
-    path = folder / relative / "run.log"
+def write_log(folder, relative, text, name="run.log"):
+    path = folder / relative / name
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
@@ -30,7 +30,7 @@ def test_sums_deck_runs_by_bench(tmp_path):
 
 
 def test_command_bench_covers_its_children(tmp_path):
-    write_log(tmp_path, "spec/loop/tt", "freq_error_ppm = 1\ncpu_s = 600\n")
+    write_log(tmp_path, "spec/loop/tt", "freq_error_ppm = 1\ncpu_s = 600\n", "command.log")
     write_log(tmp_path, "spec/loop/tt/001_vco", "f_mhz = 800\n")
     write_log(tmp_path, "spec/loop/tt/002_loop", "cpu_s = 500\n")
     benches = cpu_table.collect(tmp_path)
@@ -40,7 +40,7 @@ def test_command_bench_covers_its_children(tmp_path):
 
 
 def test_children_count_where_the_bench_printed_no_time(tmp_path):
-    write_log(tmp_path, "spec/loop/tt", "veera_bench: error: crash\n")
+    write_log(tmp_path, "spec/loop/tt", "veera_bench: error: crash\n", "command.log")
     write_log(tmp_path, "spec/loop/tt/002_loop", "cpu_s = 500\n")
     benches = cpu_table.collect(tmp_path)
     assert benches["loop"]["seconds"] == pytest.approx(500.0)

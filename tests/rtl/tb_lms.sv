@@ -5,12 +5,14 @@
 module tb_lms;
 
     localparam real TRUE_GAIN = 5955.0;
+    localparam int  CEILING = 16352;
 
     logic        clk_ref = 1'b0;
     logic        clk_fb = 1'b0;
     logic        rst_n = 1'b0;
     logic        sign = 1'b0;
     logic        window = 1'b1;
+    logic [3:0]  n_int = 4'd7;
     logic [15:0] frac = 16'd63766;
     logic [15:0] gain_preset = 16'd5955;
     logic        lms_enable = 1'b1;
@@ -26,7 +28,7 @@ module tb_lms;
 
     veera_loop_logic dut (
         .clk_ref(clk_ref), .clk_fb(clk_fb), .rst_n(rst_n), .sign(sign), .window(window),
-        .n_int(4'd7), .frac(frac), .gain_preset(gain_preset), .trim_preset(5'd16),
+        .n_int(n_int), .frac(frac), .gain_preset(gain_preset), .trim_preset(5'd16),
         .lms_enable(lms_enable), .offset_enable(1'b0),
         .mod(mod), .code(code), .trim(trim), .gain(gain), .lock(lock), .freq_lock(freq_lock));
 
@@ -39,32 +41,44 @@ module tb_lms;
 
     `include "check.svh"
 
+    int outliers;
+    int highest;
+    int clamped;
+
     // Model the DTC and the sampler: refd leads (sign = 1) where the code
     // falls short of the true delay, and a slow integrator stands for the
     // loop that centres the mean phase.
-    task automatic run_loop(input int cycles, input bit sign_flipped, output int gain_after);
+    task automatic run_loop(input int cycles, input bit sign_flipped, output int gain_after,
+                            input real true_gain = TRUE_GAIN);
         real offset;
         real error;
         int  code_held;
         int  residue_held;
 
-        offset = 0.0;
+        offset   = 0.0;
+        outliers = 0;
+        highest  = 0;
+        clamped  = 0;
         for (int m = 0; m < cycles; m++) begin
             @(negedge clk_fb);
             code_held    = code;
             residue_held = dut.residue;
+            outliers += int'(dut.lms.outlier);
+            if (gain > highest) highest = gain;
+            if (code_held == 255) clamped++;
             @(posedge clk_fb);
             #2;
-            error = real'(code_held) - TRUE_GAIN / 64.0 * real'(residue_held) / 65536.0 - offset;
+            error = real'(code_held) - true_gain / 64.0 * real'(residue_held) / 65536.0 - offset;
             sign  = (error < 0.0) ^ sign_flipped;
             offset += (error < 0.0) ? -0.02 : 0.02;
         end
         gain_after = gain;
     endtask
 
-    task automatic start(input int preset, input int fraction, input bit enable);
+    task automatic start(input int preset, input int fraction, input bit enable, input int integer_part = 7);
         gain_preset = 16'(preset);
         frac        = 16'(fraction);
+        n_int       = 4'(integer_part);
         lms_enable  = enable;
         rst_n       = 1'b0;
         repeat (3) @(negedge clk_ref);
@@ -73,6 +87,7 @@ module tb_lms;
 
     initial begin
         int early, late, fraction;
+        longint high_code, low_code;
         int fractions [3];
 
         // 0.973 (797.3 MHz), 0.3, and exactly one half (750 MHz), where a low-pass
@@ -114,6 +129,40 @@ module tb_lms;
         run_loop(2000, 1'b0, early);
         $display("  gain %0d after 2000 cycles", early);
         check("disabled LMS holds the gain", early == 4169);
+
+        // 450 MHz at fast needs 222.8 codes a period, so a 30% high preset
+        // puts the top residue's code at 290, past the clamp
+        $display("frac 32768, N = 4: gain 30%% high with the top code clamped");
+        start(18533, 32768, 1'b1, 4);
+        run_loop(4000, 1'b0, early, 14256.0);
+        $display("  gain %0d after 4000 cycles, highest %0d", early, highest);
+        check("clamped gain never rises", highest <= 18533);
+        check("clamped gain comes down to the ceiling", early <= CEILING);
+        run_loop(26000, 1'b0, late, 14256.0);
+        $display("  gain %0d after 30000 cycles, highest %0d, %0d clamped codes in the last 26000", late, highest,
+                 clamped);
+        check("gain below the ceiling keeps every code unclamped", highest <= CEILING && clamped == 0);
+        check("clamped start ends within 2%", late > 0.98 * 14256.0 && late < 1.02 * 14256.0);
+
+        // The two residues of 450 MHz (65535 and 32767) sit 0.267 from the
+        // low pass, past the 1/4 threshold, so every cycle must be an outlier.
+        $display("frac 32768, N = 4: gain 30%% low, two residues");
+        start(5824, 32768, 1'b1, 4);
+        run_loop(2000, 1'b0, early, 8320.0);
+        $display("  gain %0d after 2000 cycles", early);
+        check("two-residue gain rises", early > 5824 + 500);
+        run_loop(28000, 1'b0, late, 8320.0);
+        $display("  gain %0d after 30000 cycles, %0d outliers in the last 28000 cycles", late, outliers);
+        check("two residues are outliers on every cycle", outliers == 28000);
+        check("two-residue gain ends within 2%", late > 0.98 * 8320.0 && late < 1.02 * 8320.0);
+
+        // Check the code step between the two residues instead of the gain,
+        // because every gain from 128.5 to 129 codes and from 129.5 to 130.5
+        // gives the ideal 65-code step here.
+        high_code = (65535 * longint'(late) + 2097152) >> 22;
+        low_code  = (32767 * longint'(late) + 2097152) >> 22;
+        $display("  codes %0d and %0d, step %0d", high_code, low_code, high_code - low_code);
+        check("two-residue code step is 65 codes", high_code - low_code == 65);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

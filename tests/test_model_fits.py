@@ -1,0 +1,321 @@
+"""Model bench fits"""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import veera_model as bench  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def parabola(x):
+    return 500e6 + 250e6 * (x - 0.57) - 40e6 * (x - 0.57) ** 2
+
+
+def ring_points(base_ns, step_ns):
+    """Oscillator points whose period grows by step_ns for every band code."""
+    points = {}
+    for volts in bench.VCTRL_POINTS:
+        speed = 1 + 0.3 * (volts - 0.57)
+        for band in (0,) + bench.BAND_BITS:
+            points[(band, volts)] = speed / ((base_ns + step_ns * band) * 1e-9)
+    return points
+
+
+def filter_points(resistance, c1, c2):
+    points = []
+    for exponent in range(4, 9):
+        for mantissa in (1.0, 3.16):
+            frequency = mantissa * 10 ** exponent
+            s = 2j * math.pi * frequency
+            points.append((frequency, 1 / (s * c2 + s * c1 / (1 + s * resistance * c1))))
+    return points
+
+
+# oscillator
+def test_quadratic_known_parabola():
+    print("fitting a known parabola")
+    points = [(x, parabola(x)) for x in (0.30, 0.57, 0.84)]
+    center, slope, curve = bench.quadratic(points, 0.57)
+    assert center == pytest.approx(500e6)
+    assert slope == pytest.approx(250e6)
+    assert curve == pytest.approx(-40e6)
+
+
+def test_quadratic_order_does_not_matter():
+    forward = bench.quadratic([(x, parabola(x)) for x in (0.30, 0.57, 0.84)], 0.57)
+    backward = bench.quadratic([(x, parabola(x)) for x in (0.84, 0.30, 0.57)], 0.57)
+    assert forward == pytest.approx(backward)
+
+
+def test_quadratic_rejects_bad_points():
+    with pytest.raises(bench.FitError):
+        bench.quadratic([(0.3, 1.0), (0.3, 2.0), (0.8, 3.0)], 0.57)
+    with pytest.raises(bench.FitError):
+        bench.quadratic([(0.3, 1.0), (0.8, 3.0)], 0.57)
+
+
+def test_vco_table_composes_band_periods():
+    print("composing bands from single-bit bands")
+    table = bench.vco_table(ring_points(1.0, 0.07))
+    expected = 1 / ((1.0 + 0.07 * 21) * 1e-9)
+    assert bench.band_frequency(table, 21, 0.57) == pytest.approx(expected, rel=1e-9)
+    assert bench.band_frequency(table, 0, 0.84) > bench.band_frequency(table, 0, 0.30)
+    assert bench.band_frequency(table, 31, 0.57) < bench.band_frequency(table, 30, 0.57)
+
+
+def test_vco_table_needs_every_bit():
+    points = ring_points(1.0, 0.07)
+    del points[(8, 0.57)]
+    with pytest.raises(bench.FitError):
+        bench.vco_table(points)
+
+
+def test_choose_band_and_vctrl():
+    table = bench.vco_table(ring_points(1.0, 0.07))
+    band, volts = bench.choose_band(table, 700e6)
+    assert bench.band_frequency(table, band, volts) == pytest.approx(700e6, rel=1e-9)
+    assert abs(volts - 0.57) < 0.2
+    with pytest.raises(bench.FitError):
+        bench.choose_band(table, 5e9)
+
+
+def test_serving_points_cover_the_range():
+    table = bench.vco_table(ring_points(1.0, 0.07))
+    points = bench.serving_points(table)
+    assert min(frequency for _, _, frequency in points) == pytest.approx(400e6)
+    assert max(frequency for _, _, frequency in points) == pytest.approx(800e6)
+
+
+# DTC
+def test_paired_delays():
+    assert bench.paired_delays([1.0, 11.0], [1.5, 12.25, 13.0]) == pytest.approx([0.5, 1.25])
+    with pytest.raises(bench.FitError):
+        bench.paired_delays([1.0, 11.0], [1.5])
+
+
+def test_dtc_curve_linear():
+    print("composing a linear DTC curve")
+    lsb = 13e-12
+    delays = {code: 1e-9 + lsb * code for code in bench.DTC_CODES}
+    curve = bench.dtc_curve(delays)
+    assert curve[0] == pytest.approx(1e-9)
+    assert curve[200] == pytest.approx(1e-9 + 200 * lsb)
+    assert bench.dtc_slope(curve, 1.25e-9) == pytest.approx(lsb)
+    half = bench.dtc_curve({code: 1e-9 + lsb / 2 * code for code in bench.DTC_CODES})
+    assert bench.dtc_slope(half, 1.25e-9) == pytest.approx(lsb / 2)
+
+
+def test_dtc_curve_keeps_fine_coarse_mismatch():
+    # fine steps 10% short of the coarse step
+    delays = {code: 1e-9 + 13e-12 * 16 * (code // 16) + 11.7e-12 * (code % 16) for code in bench.DTC_CODES}
+    curve = bench.dtc_curve(delays)
+    assert curve[16] - curve[15] == pytest.approx(13e-12 * 16 - 11.7e-12 * 15)
+
+
+def test_dtc_curve_rejects_missing_or_falling():
+    delays = {code: 1e-9 + 13e-12 * code for code in bench.DTC_CODES}
+    short = dict(delays)
+    del short[128]
+    with pytest.raises(bench.FitError):
+        bench.dtc_curve(short)
+    falling = dict(delays)
+    falling[128] = falling[32]
+    with pytest.raises(bench.FitError):
+        bench.dtc_curve(falling)
+    swapped = dict(delays)
+    swapped[4], swapped[0] = swapped[0], swapped[4]
+    with pytest.raises(bench.FitError):
+        bench.dtc_curve(swapped)
+
+
+def test_dtc_curve_keeps_a_long_fine_range():
+    # fine range 2% longer than a coarse step, as measured at 125 C
+    delays = {code: 1e-9 + 13e-12 * 16 * (code // 16) + 14.2e-12 * (code % 16) for code in bench.DTC_CODES}
+    curve = bench.dtc_curve(delays)
+    assert curve[16] < curve[15]
+    assert curve[17] - curve[16] == pytest.approx(14.2e-12)
+
+
+# filter
+def test_filter_fit_known_values():
+    print("fitting a known filter")
+    resistance, c1, c2 = bench.filter_fit(filter_points(9e3, 36e-12, 2.4e-12))
+    assert resistance == pytest.approx(9e3, rel=1e-3)
+    assert c1 == pytest.approx(36e-12, rel=1e-3)
+    assert c2 == pytest.approx(2.4e-12, rel=1e-3)
+
+
+def test_filter_fit_sees_a_short_resistor():
+    resistance, _, _ = bench.filter_fit(filter_points(2.25e3, 36e-12, 2.4e-12))
+    assert resistance == pytest.approx(2.25e3, rel=1e-3)
+
+
+def test_filter_fit_rejects_bad_data():
+    with pytest.raises(bench.FitError):
+        bench.filter_fit(filter_points(9e3, 36e-12, 2.4e-12)[:3])
+    inductive = [(frequency, complex(10.0, 2 * math.pi * frequency * 1e-6))
+                 for frequency in (1e4, 1e5, 1e6, 1e7)]
+    with pytest.raises(bench.FitError):
+        bench.filter_fit(inductive)
+
+
+# sampler
+def test_window_edges_both_orders():
+    samples = [(0.3e-9, True), (0.5e-9, False), (-0.35e-9, True), (-0.45e-9, False), (0.4e-9, True)]
+    lead, lag = bench.window_edges(samples)
+    assert lead == pytest.approx(0.45e-9)
+    assert lag == pytest.approx(0.40e-9)
+    assert bench.window_edges(list(reversed(samples))) == pytest.approx((lead, lag))
+
+
+def test_window_edges_needs_both_sides():
+    with pytest.raises(bench.FitError):
+        bench.window_edges([(0.3e-9, True), (0.5e-9, False), (-0.3e-9, True)])
+    with pytest.raises(bench.FitError):
+        bench.window_edges([(0.3e-9, False), (0.5e-9, True), (-0.3e-9, True), (-0.5e-9, False)])
+
+
+def test_sign_offset():
+    assert bench.sign_offset([(2e-11, True), (-2e-11, False)]) == 0.0
+    assert bench.sign_offset([(2e-11, False), (5e-11, True), (-2e-11, False)]) == pytest.approx(2e-11)
+    assert bench.sign_offset([(-2e-11, True), (2e-11, True), (-5e-11, False)]) == pytest.approx(-2e-11)
+
+
+# results
+def test_gain_error_and_worst():
+    assert bench.gain_error_pct([101.0, 101.0], 100.0) == pytest.approx(1.0)
+    assert bench.gain_error_pct([98.0], 100.0) == pytest.approx(-2.0)
+    assert bench.worst_magnitude([0.2, -0.7, 0.5]) == -0.7
+    assert bench.worst_magnitude([-0.7, 0.2, 0.9]) == 0.9
+    with pytest.raises(bench.FitError):
+        bench.gain_error_pct([], 100.0)
+    with pytest.raises(bench.FitError):
+        bench.worst_magnitude([])
+
+
+def test_log_values_and_garbled_log():
+    rows = bench.log_values(CASES / "model_fit.log", "lf_point", 3)
+    assert rows[0] == [10000.0, 8162.33, -412209.0]
+    with pytest.raises(bench.FitError):
+        bench.log_values(CASES / "model_garbled.log", "lf_point", 3)
+    with pytest.raises(bench.FitError):
+        bench.log_values(CASES / "model_fit.log", "vco_point", 3)
+
+
+def test_read_params_rejects_garbled(tmp_path):
+    path = tmp_path / "bad.params"
+    path.write_text("# header\ncp_up_a fifty\n")
+    with pytest.raises(bench.FitError):
+        bench.read_params(path)
+    path.write_text("cp_up_a 5e-5\n")
+    assert bench.read_params(path) == {"cp_up_a": 5e-5}
+
+
+# settling
+def ramp_compares(settle_index, drift_ppm, count=400, lock_from=None):
+    """Comparisons whose phase error drifts at drift_ppm until settle_index, then stays flat."""
+    compares = []
+    error = 0.0
+    for index in range(count):
+        if index < settle_index:
+            error += drift_ppm * 1e-6 * 10e-9
+        lock = 1 if index >= (settle_index if lock_from is None else lock_from) else 0
+        compares.append((1e-6 + index * 10e-9, error, lock))
+    return compares
+
+
+def test_settle_time_known_answer():
+    print("settling after 100 comparisons of 1000 ppm drift")
+    start = 1e-6
+    compares = ramp_compares(100, 1000.0)
+    # a 64-comparison window holding six drifting steps reads 94 ppm
+    assert bench.settle_time(start, compares) == pytest.approx((99 - 6 + 64) * 10e-9, abs=1e-12)
+
+
+def test_settle_time_waits_for_lock_and_sign():
+    start = 1e-6
+    late_lock = bench.settle_time(start, ramp_compares(100, 1000.0, count=500, lock_from=250))
+    assert late_lock == pytest.approx(250 * 10e-9, abs=1e-12)
+    falling = bench.settle_time(start, ramp_compares(100, -1000.0))
+    assert falling == pytest.approx(bench.settle_time(start, ramp_compares(100, 1000.0)))
+    slow = bench.settle_time(start, ramp_compares(100, 90.0, lock_from=0))
+    assert slow == pytest.approx(64 * 10e-9, abs=1e-12)
+
+
+def test_settle_time_rejects_unsettled_or_short():
+    with pytest.raises(bench.FitError):
+        bench.settle_time(1e-6, ramp_compares(390, 1000.0))
+    with pytest.raises(bench.FitError):
+        bench.settle_time(1e-6, ramp_compares(10, 1000.0, count=100))
+    backwards = ramp_compares(100, 1000.0)
+    backwards[50] = (0.0, 0.0, 1)
+    with pytest.raises(bench.FitError):
+        bench.settle_time(1e-6, backwards)
+
+
+# reference gain
+def test_residues_of_a_half():
+    assert sorted(set(bench.residues(32768))) == pytest.approx([32767 / 65536, 65535 / 65536])
+    with pytest.raises(bench.FitError):
+        bench.residues(70000)
+
+
+def test_reference_gain_linear_and_chord():
+    print("reference gain of a straight and a bent curve")
+    lsb, period = 13e-12, 1.25e-9
+    straight = [1e-9 + lsb * code for code in range(256)]
+    assert bench.reference_gain(straight, 63766, period) == pytest.approx(period / lsb, abs=0.05)
+
+    # steps 20% longer above code 30: the two residues of 450 MHz see the chord
+    bent = [1e-9 + lsb * min(code, 30) + 1.2 * lsb * max(code - 30, 0) for code in range(256)]
+    half = bench.reference_gain(bent, 32768, period)
+    span = bent[round(half * 65535 / 65536)] - bent[round(half * 32767 / 65536)]
+    assert span == pytest.approx(period / 2, abs=lsb)
+    assert half < bench.reference_gain(straight, 32768, period)
+
+
+# output spur
+def tone(amplitude, frequency, count=8192, drift=0.0):
+    return [amplitude * math.sin(2 * math.pi * frequency * index / 100e6) + drift * index for index in range(count)]
+
+
+def find_tone():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from budget.spur import find_tone as function
+    return function
+
+
+def test_output_spur_known_tone():
+    print("a 1 ps tone at 300 kHz on an 800 MHz output")
+    expected = 20 * math.log10(math.pi * 800e6 * 1e-12)
+    value = bench.output_spur_dbc(tone(1e-12, 300e3), 100e6, 800e6, find_tone())
+    assert value == pytest.approx(expected, abs=0.2)
+    double = bench.output_spur_dbc(tone(2e-12, 300e3), 100e6, 800e6, find_tone())
+    assert double - value == pytest.approx(6.02, abs=0.2)
+
+
+def test_output_spur_ignores_drift():
+    value = bench.output_spur_dbc(tone(1e-12, 1e6, drift=1e-13), 100e6, 800e6, find_tone())
+    assert value == pytest.approx(20 * math.log10(math.pi * 800e6 * 1e-12), abs=0.2)
+
+
+def test_output_spur_rejects_bad_input():
+    with pytest.raises(bench.FitError):
+        bench.output_spur_dbc([1e-12] * 10, 100e6, 800e6, find_tone())
+    with pytest.raises(bench.FitError):
+        bench.output_spur_dbc(tone(1e-12, 1e6)[:-1] + [float("nan")], 100e6, 800e6, find_tone())
+
+
+# divider
+def test_edge_delay():
+    ckv = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert bench.edge_delay(ckv, [3.4, 5.6]) == pytest.approx(0.5)
+    with pytest.raises(bench.FitError):
+        bench.edge_delay(ckv, [0.5])
+    with pytest.raises(bench.FitError):
+        bench.edge_delay(ckv, [])
