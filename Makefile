@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/veera.toml
 LOOP_RUN := build/signoff/veera.sim.loop/spec/loop/tt
 
-.PHONY: all deps build test lock lock-full signoff clean
+.PHONY: all deps build test lock lock-full logic model-params noise tuning droop signoff clean
 
 all: build
 
@@ -30,6 +30,30 @@ lock-full: deps build
 	signoff sim $(CONFIG) loop_full --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/veera.sim.loop_full/spec/loop_full/tt/loop_full_transient.csv \
 	    doc/lock_full_transient.png --title "VEERA whole transistor loop at 797.3 MHz, typical corner"
+
+# logic bench and reset test around the model
+logic: build
+	signoff sim $(CONFIG) logic --corner tt
+
+# refit the model at tt and keep its parameters as the logic bench's default
+model-params: deps
+	signoff sim $(CONFIG) model --corner tt
+	cp build/signoff/veera.sim.model/spec/model/tt/model.params tests/cases/model_tt.params
+
+# phase noise by source at tt, and doc/phase_noise.png
+noise: deps
+	signoff sim $(CONFIG) noise --corner tt
+	$(PYTHON) scripts/plot_phase_noise.py build/signoff/veera.sim.noise/spec/noise/tt/phase_noise.csv doc/phase_noise.png
+
+# tuning curves of every band at tt, and doc/vco_tuning.png
+tuning: deps
+	signoff sim $(CONFIG) vco --corner tt --at points=4
+	$(PYTHON) scripts/plot_tuning.py build/signoff/veera.sim.vco/spec/vco/tt_points_4.0/run.log doc/vco_tuning.png \
+	    --title "VEERA oscillator bands, schematic, tt (signoff sim vco --at points=4)"
+
+# filter droop over 1 ms in standby at 125 C, every corner
+droop:
+	signoff sim $(CONFIG) standby_droop --corner tt,slow,fast --at temp=125
 
 signoff: build
 	signoff run $(CONFIG)

@@ -25,7 +25,7 @@ ren en_source en 1k
 .ic v(xvco.ring1)=0
 
 * control voltage from a high-impedance node, as the loop filter gives it
-vvctrl vctrl_source 0 {vdd*9/19}
+vvctrl vctrl_source 0 {vdd*8/19}
 rvctrl vctrl_source vctrl 100k
 xc_vctrl vctrl 0 cap_cmim w=80u l=80u
 
@@ -87,7 +87,7 @@ let corner = 0
 while corner < 3
   let temp_now = temperatures[corner]
   option temp=$&temp_now
-  alter vvctrl dc = vdd_value*9/19
+  alter vvctrl dc = vdd_value*8/19
   op
   let vmid_at[corner] = v(vmid)
   destroy all

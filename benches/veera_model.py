@@ -559,7 +559,7 @@ def fit_blocks(corner):
         "vco_pivot_v": PIVOT_V,
         "vco_low_v": VCTRL_POINTS[0],
         "vco_high_v": VCTRL_POINTS[-1],
-        "bias_vmid_v": PIVOT_V,
+        "bias_vmid_v": 8 / 19 * corner.vdd,
     })
     for code, delay in enumerate(curve):
         params[f"dtc_delay_s_{code}"] = delay

@@ -19,7 +19,7 @@ xmn_kick pb sense nb vss sg13_lv_nmos w=1u l=0.13u ng=1    ; short, so the core 
 xmn_sense_off sense enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * divider for the reference and vmid
-* The reference sits at 5/19 of VDD and vmid at 9/19, so both scale with the supply.
+* The reference sits at 5/19 of VDD and vmid at 8/19, so both scale with the supply.
 xr_string1 vdd tap18 vss rppd w=1u l=7.5u
 xr_string2 tap18 tap17 vss rppd w=1u l=7.5u
 xr_string3 tap17 tap16 vss rppd w=1u l=7.5u
@@ -29,9 +29,9 @@ xr_string6 tap14 tap13 vss rppd w=1u l=7.5u
 xr_string7 tap13 tap12 vss rppd w=1u l=7.5u
 xr_string8 tap12 tap11 vss rppd w=1u l=7.5u
 xr_string9 tap11 tap10 vss rppd w=1u l=7.5u
-xr_string10 tap10 vmid vss rppd w=1u l=7.5u
-xr_string11 vmid tap8 vss rppd w=1u l=7.5u
-xr_string12 tap8 tap7 vss rppd w=1u l=7.5u
+xr_string10 tap10 tap9 vss rppd w=1u l=7.5u
+xr_string11 tap9 vmid vss rppd w=1u l=7.5u
+xr_string12 vmid tap7 vss rppd w=1u l=7.5u
 xr_string13 tap7 tap6 vss rppd w=1u l=7.5u
 xr_string14 tap6 vref vss rppd w=1u l=7.5u
 xr_string15 vref tap4 vss rppd w=1u l=7.5u
