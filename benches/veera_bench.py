@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -21,8 +22,12 @@ N_INT = 7
 FRACTION = round(0.973 * 65536)
 BAND_VMID = 0.57
 VCTRL_RANGE = (0.30, 0.84)
-EDGE_VECTORS = ["v(xveera.refd)", "v(fb)", "v(clk_out)", "v(xveera.ckv)"]
-SETTLE_VECTORS = ["v(xveera.refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "v(lock)"]
+EDGE_VECTORS = ["v(ref)", "v(xveera.refd)", "v(fb)", "v(clk_out)", "v(xveera.ckv)"]
+PHASE_STANDIN = ("vco_mmd", "vco_mmd_standin")
+PHASE_VECTOR = "v(xveera.xvco_mmd.phase)"
+SETTLE_VECTORS = ["v(xveera.refd)", "v(fb)", PHASE_VECTOR, "v(vctrl)", "v(lock)"]
+PHASE_NODES = ["xveera.xvco_mmd.phase", "xveera.xvco_mmd.threshold", "xveera.xvco_mmd.next"]
+FULL_VECTORS = ["v(xveera.refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "v(lock)"]
 CYCLES_VECTORS = ["v(xveera.refd)", "v(fb)", "v(xveera.ckv)", "v(vctrl)", "v(xveera.xlf.zero)", "v(mod3)",
                   "v(mod2)", "v(mod1)", "v(mod0)"]
 CYCLES_SKIP = 3
@@ -31,8 +36,13 @@ CYCLES_PHASE = 0.2e-9
 CYCLES_STOP = 150e-9
 MODULUS_SAMPLE = 1.5e-9
 FILTER_NODES = ["xveera.xlf.zero"]
+POWER_CURRENT = "i(vdd_ip)"
+POWER_VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", POWER_CURRENT]
+POWER_SETTLE = 15e-9
+POWER_CYCLES = 4
 PROBE_TREF0 = 0.5e-9
 PROBE_STOP = 16e-9
+PROBE_MARGIN = 4e-9
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "veera_cosim.so"
 
 
@@ -98,12 +108,34 @@ def set_params(text, params):
     return text
 
 
+def merge_oscillator_divider(text, source):
+    """Put the phase-domain stand-in in place of the oscillator and the divider."""
+    lines = {}
+    for block in ("vco", "mmd"):
+        found = re.findall(rf"^x{block}\s.*\s{block}\s*$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"no single instance of {block} in {source}")
+        lines[block] = found[0]
+    oscillator = lines["vco"].split()[1:-1]
+    divider = lines["mmd"].split()[1:-1]
+
+    # the divider's supplies and clock must be the oscillator's
+    if divider[:3] != [oscillator[0], oscillator[1], oscillator[-1]]:
+        raise BenchError(f"{source}: divider pins {divider[:3]} are not the oscillator's supplies and ckv")
+    merged = " ".join(["x" + PHASE_STANDIN[0]] + oscillator + divider[3:] + [PHASE_STANDIN[1]])
+    text = text.replace(lines["vco"], merged).replace(lines["mmd"] + "\n", "")
+    return text
+
+
 def wiring(folder, standins, standin_params):
     """The top wiring, with the named blocks swapped for their behavioural stand-ins."""
     source = ROOT / "circuits" / "veera.spice"
     if not standins:
         return [f".include {source}"]
     text = source.read_text()
+    if "vco" in standins and "mmd" in standins:
+        text = merge_oscillator_divider(text, source)
+        standins = [block for block in standins if block not in ("vco", "mmd")]
     for block in standins:
         text, count = re.subn(rf"^(x{block}\s.*\s){block}\s*$", rf"\g<1>{block}_standin", text,
                               flags=re.MULTILINE)
@@ -290,15 +322,21 @@ def cp_trim(corner, vctrl):
     return trim
 
 
-def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors):
+def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors, step=20e-12):
+    # Hold the stand-in's integrators in the operating point. Left free, they
+    # make it singular, and the gmin-stepped solution (the pump's up source at
+    # 1.19 V, not 0.80 V) drove the first phase errors at tt up to 1.26 ns.
+    initial = [f"v({node})={preset['vctrl']:.4f}" for node in FILTER_NODES]
+    if "vco" in standins and "mmd" in standins:
+        initial += [f"v({node})=0" for node in PHASE_NODES]
     params = {
         "VCTRL0": f"{preset['vctrl']:.4f}",
         "TREF0": f"{tref0 * 1e9:.4f}n",
         "TSTOP": f"{stop * 1e9:.1f}n",
-        "TMAX": "20p",
+        "TMAX": f"{step * 1e12:.0f}p",
         "VDD": f"{corner.vdd}",
         "VDD_HALF": f"{corner.vdd / 2}",
-        "IC_LINES": " ".join(f"v({node})={preset['vctrl']:.4f}" for node in FILTER_NODES),
+        "IC_LINES": " ".join(initial),
         "SIM_ARGS": " ".join(f'"+{name}={value}"' for name, value in [
             ("band", preset["band"]), ("n_int", N_INT), ("frac", FRACTION), ("gain", preset["gain"]),
             ("trim", preset["trim"]), ("lms_enable", 1), ("offset_enable", 1)]),
@@ -318,7 +356,7 @@ def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors):
     return data, edges
 
 
-def aligned_start(corner, arguments, preset, standins, phase, label):
+def aligned_start(corner, arguments, preset, standins, phase, label, probes=2):
     """Move the reference so that its first edge leads the first fb edge by phase.
 
     The first probe starts the reference early, so its first edge pumps up
@@ -326,8 +364,9 @@ def aligned_start(corner, arguments, preset, standins, phase, label):
     and its correction is the one kept.
     """
     tref0 = PROBE_TREF0
-    for attempt in (1, 2):
-        _, edges = loop_run(corner, arguments, preset, tref0, tref0 + PROBE_STOP, f"{label}{attempt}", standins,
+    stop = tref0 + PROBE_STOP
+    for attempt in range(1, probes + 1):
+        _, edges = loop_run(corner, arguments, preset, tref0, stop, f"{label}{attempt}", standins,
                             ["v(xveera.refd)", "v(fb)"])
         refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
         if not refd or not fb:
@@ -340,6 +379,9 @@ def aligned_start(corner, arguments, preset, standins, phase, label):
         else:
             shift = pairs[0][1] - phase
         tref0 += shift
+
+        # the next probe needs only the first fb edge, which barely moves
+        stop = fb[0] + PROBE_MARGIN
         log(f"{label}{attempt}: first refd {refd[0] * 1e9:.3f} ns, first fb {fb[0] * 1e9:.3f} ns, "
             f"reference moved by {shift * 1e9:.3f} ns")
     return tref0
@@ -358,18 +400,28 @@ def write_transient(path, data, pairs):
 
 def settle(corner, arguments, preset, standins, label):
     """Lock from the preset with a phase error, and judge the end of the run."""
+    phase_domain = "vco" in standins and "mmd" in standins
+    step = arguments.settle_step_ps * 1e-12 if phase_domain else 20e-12
     tref0 = aligned_start(corner, arguments, preset, standins, arguments.phase_ns * 1e-9, f"{label}_probe")
     data, edges = loop_run(corner, arguments, preset, tref0, arguments.stop_us * 1e-6, label, standins,
-                           SETTLE_VECTORS)
+                           SETTLE_VECTORS if phase_domain else FULL_VECTORS, step)
     times = data["time"]
-    refd, fb, out = edges["v(xveera.refd)"], edges["v(fb)"], edges["v(clk_out)"]
+    refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
     stop = times[-1]
     pairs = measure.phase_errors(refd, fb, 1 / REFERENCE_HZ)
     if pairs:
         log(f"{label}: first phase error {pairs[0][1] * 1e9:.3f} ns at {pairs[0][0] * 1e9:.1f} ns")
     write_transient(corner.folder / f"{label}_transient.csv", data, pairs)
 
-    freq_error = measure.frequency_error_ppm(out, TARGET_HZ, stop - arguments.measure_us * 1e-6, stop)
+    # take the frequency from the integrated phase where the stand-in has no ckv
+    start = stop - arguments.measure_us * 1e-6
+    if phase_domain:
+        freq_error = measure.phase_frequency_error_ppm(times, data[PHASE_VECTOR], TARGET_HZ, start, stop)
+        log(f"{label}: frequency error from the stand-in's integrated phase over {start * 1e6:.2f} to "
+            f"{stop * 1e6:.2f} us")
+    else:
+        freq_error = measure.frequency_error_ppm(edges["v(clk_out)"], TARGET_HZ, start, stop)
+        log(f"{label}: frequency error from clk_out edges over {start * 1e6:.2f} to {stop * 1e6:.2f} us")
     phase_error = measure.worst_phase_error(pairs, 10, refd)
     lock_flag = measure.final_level(times, data["v(lock)"], corner.vdd / 2, stop - 20e-9)
     return freq_error, phase_error, lock_flag
@@ -408,10 +460,8 @@ def cycles(corner, arguments, preset):
     return count_errors + slips, correction
 
 
-def loop(corner, arguments):
-    period = 1 / TARGET_HZ
-
-    # measure the preset at this corner
+def measure_preset(corner, arguments):
+    """Band, control voltage, DTC gain and pump trim for the target, from the block benches."""
     preset = {}
     if arguments.band is None:
         preset["band"] = find_band(corner, TARGET_HZ)
@@ -419,10 +469,15 @@ def loop(corner, arguments):
         preset["band"] = arguments.band
     preset["vctrl_point"], preset["f_point"], preset["kvco"] = find_vctrl(corner, preset["band"], TARGET_HZ)
     preset["vctrl"] = preset_vctrl(preset)
-    preset["gain"] = arguments.gain if arguments.gain is not None else dtc_gain(corner, period)[0]
+    preset["gain"] = arguments.gain if arguments.gain is not None else dtc_gain(corner, 1 / TARGET_HZ)[0]
     preset["trim"] = arguments.trim if arguments.trim is not None else cp_trim(corner, preset["vctrl"])
     log(f"preset: band {preset['band']}, vctrl {preset['vctrl']:.4f} V, gain {preset['gain']}, "
         f"trim {preset['trim']}, KVCO {preset['kvco'] / 1e6:.0f} MHz/V")
+    return preset
+
+
+def loop(corner, arguments):
+    preset = measure_preset(corner, arguments)
 
     # whole transistor loop, or the settling run and the transistor cycles
     if arguments.full:
@@ -445,12 +500,50 @@ def loop(corner, arguments):
             print(f"cycles_correction_sign = {correction}")
 
 
+def power(corner, arguments):
+    """Supply power of the IP in lock, with the rated load on clk_out."""
+    preset = measure_preset(corner, arguments)
+    label = "power"
+    tref0 = aligned_start(corner, arguments, preset, [], CYCLES_PHASE, f"{label}_probe", probes=1)
+    stop = tref0 + POWER_SETTLE + (POWER_CYCLES + 1) / REFERENCE_HZ
+    data, edges = loop_run(corner, arguments, preset, tref0, stop, label, [], POWER_VECTORS)
+    times = data["time"]
+
+    # average over whole reference cycles once the start has settled
+    reference = [edge for edge in edges["v(ref)"] if edge >= tref0 + POWER_SETTLE]
+    if len(reference) < POWER_CYCLES + 1:
+        raise BenchError(f"{label}: {len(reference)} reference edges after settling, need {POWER_CYCLES + 1}")
+    start, end = reference[0], reference[POWER_CYCLES]
+    current = measure.mean_value(times, data[POWER_CURRENT], start, end)
+    fb = [edge for edge in edges["v(fb)"] if start <= edge <= end]
+    out = [edge for edge in edges["v(clk_out)"] if start <= edge <= end]
+    log(f"{label}: {len(fb)} fb and {len(out)} clk_out edges over {start * 1e9:.2f} to {end * 1e9:.2f} ns, "
+        f"IP supply {-current * 1e6:.1f} uA at {corner.vdd} V")
+
+    # the figure holds only with the output toggling into its load
+    expected = TARGET_HZ * (end - start)
+    if abs(len(out) - expected) > 2:
+        raise BenchError(f"{label}: {len(out)} clk_out edges where {expected:.0f} are due")
+    print(f"power_mw = {-current * corner.vdd * 1e3:.3f}")
+
+
+def cpu_seconds():
+    """User and system time of this bench and of every simulation it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     parser = argparse.ArgumentParser(description="VEERA system bench")
-    parser.add_argument("mode", choices=["loop"])
+    parser.add_argument("mode", choices=["loop", "power"])
     parser.add_argument("--stop-us", type=float, default=1.2, help="length of the settling run")
     parser.add_argument("--measure-us", type=float, default=0.5, help="settled span measured at the end")
     parser.add_argument("--phase-ns", type=float, default=0.5, help="starting phase error")
+    parser.add_argument("--settle-step-ps", type=float, default=100,
+                        help="largest time step of the settling run with the phase-domain stand-in")
     parser.add_argument("--minutes", type=float, default=90, help="time-out of each loop run")
     parser.add_argument("--standin", type=lambda text: [name for name in text.split(",") if name],
                         default=[], help="more blocks to replace by their stand-ins in the settling run")
@@ -461,14 +554,19 @@ def main():
     parser.add_argument("--gain", type=int, help="preset DTC gain (codes a period x 64), else measured")
     parser.add_argument("--trim", type=int, help="preset CP trim, else measured")
     arguments = parser.parse_args()
+    status = 0
     try:
         corner = Corner()
         if arguments.mode == "loop":
             loop(corner, arguments)
+        elif arguments.mode == "power":
+            power(corner, arguments)
     except (BenchError, measure.MeasureError) as error:
         print(f"veera_bench: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    finally:
+        print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    return status
 
 
 if __name__ == "__main__":

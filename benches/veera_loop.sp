@@ -4,8 +4,9 @@
 .param vctrl0=@VCTRL0@
 .param tref0=@TREF0@
 
-* supplies
+* supplies, the IP's own apart from the bench cells
 vdd vdd 0 {vdd}
+vdd_ip vdd_ip 0 {vdd}
 vss vss 0 0
 
 * reference through its source impedance with 100 ps edges
@@ -25,7 +26,7 @@ xtie_hold hold vdd vss sg13g2_tielo
 xtie_vmid vmid_en vdd vss sg13g2_tielo
 
 * the IP
-xveera vdd vss ref en guard_en hold vmid_en mmd_rst
+xveera vdd_ip vss ref en guard_en hold vmid_en mmd_rst
 + band4 band3 band2 band1 band0
 + code7 code6 code5 code4 code3 code2 code1 code0
 + mod3 mod2 mod1 mod0

@@ -79,6 +79,46 @@ def frequency_error_ppm(edges, target_hz, start, stop):
     return (mean_frequency(edges, start, stop) / target_hz - 1.0) * 1e6
 
 
+def phase_frequency_error_ppm(times, phase_cycles, target_hz, start, stop):
+    """Error in ppm of the mean frequency of an integrated phase, in cycles, over [start, stop]."""
+    if len(times) != len(phase_cycles) or len(times) < 2:
+        raise MeasureError("phase frequency: time and phase vectors differ in length or are too short")
+    if not start < stop:
+        raise MeasureError(f"phase frequency: window {start:.4g} s to {stop:.4g} s is empty")
+    inside = [phase for time, phase in zip(times, phase_cycles) if start <= time <= stop]
+    if any(later < earlier for earlier, later in zip(inside, inside[1:])):
+        raise MeasureError("phase frequency: the phase runs backwards")
+    cycles = value_at(times, phase_cycles, stop) - value_at(times, phase_cycles, start)
+    return (cycles / (stop - start) / target_hz - 1.0) * 1e6
+
+
+def mean_value(times, values, start, stop):
+    """Time average of a waveform over [start, stop], by the trapezoid rule."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("mean: time and value vectors differ in length or are too short")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"mean: window {start:.4g} s to {stop:.4g} s lies outside the run or is empty")
+    points = [(start, value_at(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def step_error_pct(model_errors, loop_errors, step, count):
+    """Largest difference of two phase-step responses over the first count cycles, in percent of the step."""
+    if step <= 0:
+        raise MeasureError(f"step response: step of {step:.4g} s")
+    if len(model_errors) < count or len(loop_errors) < count:
+        raise MeasureError(f"step response: {len(model_errors)} model and {len(loop_errors)} loop cycles, "
+                           f"need {count}")
+    values = list(model_errors[:count]) + list(loop_errors[:count])
+    if any(math.isnan(value) for value in values):
+        raise MeasureError("step response: not a number")
+    worst = max(abs(model - loop) for model, loop in zip(model_errors[:count], loop_errors[:count]))
+    return worst / step * 100
+
+
 def phase_errors(reference_edges, feedback_edges, period):
     """Pair every reference edge with the nearest feedback edge within half a period.
 

@@ -23,9 +23,6 @@ TUNING_LIMIT = 0.02
 ISF_DECK = ROOT / "benches" / "vco_isf.sp"
 NOISE_DECK = ROOT / "benches" / "vco_noise.sp"
 
-# Band, control voltage and gain at 797.3 MHz from the loop bench's preset
-PRESETS = {"tt": (4, 0.635, 252e6)}
-
 # Kicks
 KICKS = 24
 KICK_CHARGE = 1e-15
@@ -87,9 +84,7 @@ def isf_run(corner, band, vctrl):
 
 
 def operating_point(corner):
-    """Band, control voltage and oscillator gain of 797.3 MHz, from the preset or a search."""
-    if corner.name in PRESETS:
-        return PRESETS[corner.name]
+    """Band, control voltage and oscillator gain of 797.3 MHz, searched as the loop bench's preset is."""
     band = find_band(corner, TARGET_HZ)
     vctrl, _, kvco = find_vctrl(corner, band, TARGET_HZ)
     return band, vctrl, kvco

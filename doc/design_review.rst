@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4.
 
 The last column names the test or run that covers the finding, or the part that will carry it where that part is not built yet. Parts not built yet are listed in ``signoff/pending``.
 
@@ -28,37 +28,37 @@ The last column names the test or run that covers the finding, or the part that 
      - Standby powered down the DTC, whose input buffer also clocked the logic, and the CP buffer that guards the filter's T-switch.
      - breaks relock
      - A separate always-on refbuf clocks the logic and feeds the DTC. The CP's guard buffer has its own enable.
-     - standby bench and the logic bench's standby case (not built yet)
+     - the standby bench (row ``relock``: the filter held through 1 ms at 125 C with the measured droop, then relock on the model) and the logic bench's standby and wake case (``en`` low, ``hold`` and ``guard_en`` high, codes held). The bias block follows ``guard_en``, so it stays on in standby.
    * - R4
      - From a 30% gain error at 437 MHz the residue leaves the window one cycle in eight, so the lock flag and therefore the LMS never started.
      - breaks lms
      - The LMS runs on frequency lock. The lock flag keeps the phase window.
-     - ``rtl/veera_lms.sv`` enable, and the model's lms row (not built yet)
+     - ``rtl/veera_lms.sv`` enable, and the model's lms row at 437.0, 450.0, 597.3 and 797.3 MHz from +30% and -30% (met at tt; 450.0 MHz is a listed miss at slow and fast)
    * - R5
      - Near integer channels the loop tracks the residue ramp, and sign(r - 1/2) drives the gain the wrong way.
      - breaks spur
      - The regressor is sign(r - lp(r)) with a one-pole low-pass (alpha = 1/8), updated only where abs(r - lp(r)) > 1/4. A new point's gain is seeded from a converged one scaled by N_old/N_new.
-     - ``rtl/veera_lms.sv`` and the model's spur row (not built yet)
+     - ``rtl/veera_lms.sv``, the model's spur row on the 24 near-integer channels at every corner, and ``rtl/veera_point_switch.sv`` with the logic bench's switch case (gain seeded by N_old/N_new)
    * - R6
      - Up and dn overlap 0.4 to 0.85 ns, so a 2% current mismatch moves the lock point 8 to 17 ps from the sampler's decision and the LMS stops at a 2.5 to 6% gain error.
      - breaks lms
      - A 5-bit balance trim in the CP (about 0.25% steps), set by a slow loop that drives the mean of sign(e) to zero.
-     - ``benches/cp_trim.sp``, ``rtl/veera_offset_loop.sv`` and the model's lms row (not built yet)
+     - ``benches/cp_trim.sp``, ``rtl/veera_offset_loop.sv`` and the model's lms row with either sign of pump mismatch
    * - R7
      - With beta-multiplier currents the DTC is shortest at slow and its range falls below 2.5 ns.
      - breaks dtc_range
      - CP, DTC and VCO take k*VDD/R currents from an rppd matched to the filter's, so the DTC delay follows R*C.
-     - ``circuits/bias.spice``, and the dtc_range row at every corner (bench not built yet)
+     - ``circuits/bias.spice`` and the row ``dtc_range`` at every corner (``benches/dtc_range.sp``). The crossings are not run yet.
    * - R8
      - With beta-multiplier currents Icp*R moves by 0.62x to 1.79x and the phase margin falls to 40 deg at slow.
      - breaks phase margin
      - Icp = k*VDD/R with the filter's rppd, so Icp*R follows VDD alone.
-     - ``circuits/bias.spice`` and the phase_margin row (model not built yet)
+     - ``circuits/bias.spice`` and the row ``phase_margin`` on the model at every corner and band, with R, C1 and C2 fitted from the filter's own bench
    * - R9
      - The spur budget added terms of the same residue in quadrature. Their linear sum is -29.7 dBc.
      - costs spur margin
      - The budget adds them linearly with the extracted INL's phase. The LMS residue target is 0.5%.
-     - the spur row (model not built yet)
+     - the spur row, which takes the tone of the model's output time error with the measured DTC curve (schematic until the DTC is drawn)
    * - R10
      - The CPU estimate left out fault reruns and the two-ring pulling runs, and a 30-minute loop run meets the default time-out.
      - risk to CI
@@ -68,19 +68,39 @@ The last column names the test or run that covers the finding, or the part that 
      - A 5-bit binary search with one count per bit ends on the last band to one side of the target, up to a full step away. At slow with the top step at 7.6%, band 0 can be kept where band 1 needs only 0.4%, and VCTRL leaves the CP's compliance.
      - breaks lock at slow
      - After the last bit the neighbouring band is counted too and the nearer one is kept. The loop bench's preset already does so.
-     - ``benches/veera_bench.py`` preset. The band_search unit and its logic-bench sweep across a top step at slow are not built yet.
+     - ``benches/veera_bench.py`` preset, ``rtl/veera_band_search.sv`` and the logic bench's nearer-band checks at 797.3 and 437.0 MHz on the typical model. The sweep across a top step at slow is not run yet.
    * - C2
      - A band found at -40 C near 800 MHz can need 6.6% of fine range once the tile heats to 125 C, beyond the 6% on either side of VMID.
      - breaks lock over temperature
      - The fine range is sized for half a step plus the band's drift from -40 to 125 C on each side of VMID, and a row keeps one band across the temperature range.
-     - not built yet (drift bench and row, sequencer action)
+     - VMID moved to 8/19 of VDD, where a band found at VMID at one end of the temperature range still reaches its targets at the other. Row ``band_hold`` (``benches/vco_drift.sp``) at every corner.
    * - C3
      - At a fraction of exactly one half, a low-pass that includes the present sample settles abs(r - lp(r)) at 0.233, below the 1/4 threshold, so the gain never moves.
      - breaks lms at 450, 550, 650 and 750 MHz
      - The comparison uses lp(r) as it was before the present sample is taken in. The lms row's channels get 450 MHz.
-     - ``tests/rtl`` case at a fraction of one half. The model's lms row at 450 MHz is not built yet.
+     - ``tests/rtl`` ``tb_lms`` cases at a fraction of one half (N = 7 and N = 4, every cycle an update) and the model's lms row at 450.0 MHz
    * - C4
      - The cp's guard buffer could neither sense VCTRL nor reach the T-switch's middle node, because neither port existed.
      - breaks standby droop
      - cp and lf have a ``guard`` port for the T-switch's middle node, and cp has a ``vctrl`` sense input that its buffer follows in standby.
-     - port lists of ``circuits/cp.spice`` and ``circuits/lf.spice``. The droop bench is not built yet.
+     - port lists of ``circuits/cp.spice`` and ``circuits/lf.spice``, and ``benches/standby_droop.sp`` (droop over 1 ms at 125 C), which the standby bench reads
+   * - L1
+     - The settling run took about an hour a corner and CI 75 to 100 minutes, because the 800 MHz oscillator stand-in and the output buffer set the time step.
+     - risk to CI
+     - One phase-domain stand-in of oscillator and divider integrates the ring's phase from VCTRL and emits fb directly, so the settling run has no 800 MHz node. The frequency error comes from the integrated phase. .ci/run prints each bench's CPU time.
+     - the loop bench (``cpu_s`` of each corner) and the CPU table of ``.ci/run``. The loop bench still costs 25 to 30 core-minutes a corner, listed as ``ci_cpu``.
+   * - L2
+     - The transistor cycles rows held at tt only.
+     - gap in coverage
+     - The rows ``loop_cycles_count`` and ``loop_cycles_correction`` hold at every corner.
+     - the loop bench's transistor cycles at tt, slow and fast
+   * - L3
+     - In the whole transistor loop clk_out stayed high for 300 ns, because the duty integrator started on a rail.
+     - breaks the clock at start-up
+     - A replica of the skew stage's control legs holds the integrator at its balance point while en is low or clk_out has not toggled, and the integrator's tail starts softly.
+     - row ``obuf_startup`` (at most 3 ckv cycles from enable to the first whole clk_out cycle) at every corner, in the buffer bench
+   * - L4
+     - At an exact tie (0.0 ns) the sampler bench gave no window value, because the window figure rested on the sign's change.
+     - gap in coverage
+     - The window is sampled at a fixed time after the compared edges, apart from the sign.
+     - row ``bbpd_window_in`` at -0.2, 0.0 and 0.2 ns at every corner

@@ -69,6 +69,15 @@ Oscillator
    * - Adler's closed form gives a lock range of 1.70 MHz where the fitted phase rate gives 1.96 MHz.
      - The ring's response to injection has a strong third harmonic.
      - The bench reports the fitted value and prints the closed-form one beside it.
+   * - The band found at VMID at -40 C did not reach its target at 125 C (band_hold -0.21% at tt, -1.44% at fast).
+     - VMID sat high on the tuning curve, at 9/19 of VDD, which left 5.2 to 6.6% of fine range above it at 125 C against 10 to 12% below it at -40 C. Wider V-to-I, mirror and starve devices scale the whole curve and did not help (-1.49% and -1.34% at fast).
+     - VMID at 8/19 of VDD: band_hold +1.19% at tt, +1.00% at slow and +1.10% at fast.
+   * - Integrated jitter of 29.33 ps at tt against 12 ps (estimate from .noise and the impulse sensitivity function).
+     - The noise of the ring's tuning path (bias block, bias mirror and tuning mirrors) referred to VCTRL, about 0.6 uV/rtHz from 1 to 10 MHz, which the 2 MHz loop can't suppress.
+     - Open. A ring with a filtered bias line and long, degenerated mirrors at twice the current gives 10.10 ps (doc/attempts/jitter.rst), but it is not in yet.
+   * - Long tuning mirrors (2 um at the old width ratio) starved the ring, and band 0 at 0.84 V fell from 1083.8 to 811.4 MHz at tt.
+     - At the same current the long NMOS needs less gate voltage than the 0.5 um starving devices.
+     - In the low-noise ring the long mirrors are sized from a DC sweep so that ntune and ptune stay within 4 mV of the first cut's.
 
 Charge pump and filter
 ----------------------
@@ -259,3 +268,110 @@ Logic and co-simulation
    * - With those two fixed, the settling run at slow ended at -113.38 ppm and 117.88 ps: the phase error ramped by about -4 ps a cycle and jumped back by 110 to 130 ps at every wrap of the accumulator, once in 37 cycles.
      - The loop bench's preset took the DTC gain from `benches/dtc_sweep.sp`, which fed the DTC an ideal 10 uA. In the loop the bias block feeds it k*VDD/R, which moves with the corner's rppd: at slow the LSB is 16.83 ps on the bias block against 15.29 ps on the ideal sink, so the preset gain was 10% high, more than the LMS can take out in a 1.2 us run.
      - `benches/dtc_sweep.sp` takes its bias from the bias block, as the loop does.
+
+Loop logic
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On wake the first comparison read 9.0 ns, and the loop relocked only after taking out the whole error, a cycle slip.
+     - The DTC ran while the divider was held, so the PFD held up asserted, and every later fb edge was paired with the refd edge before its own.
+     - The first divider period after every divider reset is two VCO periods longer. The first error on the filter is now 1.10 ns and lock returns 41 cycles after the wake (logic bench, model at tt).
+   * - With the model's bands moved 2% down, the search kept band 21 (425.8 MHz) for 437.0 MHz where band 20 (444.7 MHz) was nearer.
+     - The count window was 257 reference cycles, because the end count was read a cycle after the window closed.
+     - The end count is captured at the same cycle boundary as the start.
+   * - The lock flag stayed set through an operating-point switch.
+     - The lock detector ran on through the switch.
+     - It restarts at every switch and wake.
+   * - After a stop, a second start was read as calibrated at once.
+     - cal_done from the first run stayed set until the sequencer saw the start.
+     - Stop clears cal_done and cal_fail.
+   * - At fast, on 450.0 MHz from a gain 30% high, the LMS gain rose one step a cycle to 749 codes and lock was lost.
+     - The code of the top residue (290) clamped at 255, and above that point a larger gain shortens the step between the two codes, so the sampler asks for more gain.
+     - The LMS holds its gain at or below 16352 (255.5 codes) and only steps down above it.
+   * - At slow, on 450.0 MHz from a gain 30% low, the LMS stopped 1.14% short.
+     - The two codes are rounded apart, so the step between them moves up and down with the gain, and the LMS stops at the first pair whose step crosses half a period (not the update threshold: the residues sit 0.267 from the low-pass).
+     - Open, with three attempts in doc/attempts/lms.rst.
+   * - Icarus 13 could not compile the model.
+     - It rejects type names in some expressions and has no exists on associative arrays.
+     - The logic bench is built with Verilator --binary --timing. The reset test stays in Icarus.
+
+Model
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The DTC model used the previous cycle's code, so every 37th cycle at 797.3 MHz was off by -1.26 ns.
+     - Verilator evaluated an intra-assignment delay before the blocking assignment above it.
+     - The delay expression is written in place.
+   * - The sampler model never read in window, and its sign was biased, so the trim ran to 0.
+     - It stamped up and dn, which rise in the same step as the decision.
+     - It stamps refd and fb.
+   * - The model's oscillator never started.
+     - The bias model waited on a change of en, which is constant from time zero.
+     - A level-sensitive wait.
+   * - The oscillator fit cost 256 s and the DTC fit 178 s at one corner.
+     - 32 bands at three points and 32 codes, each a run.
+     - Band 0 and each single-bit band, composed by period (36 s, band 31 within 0.6% at tt), and 11 DTC codes with the fine bits composed (73 s).
+   * - A least-squares fit of the filter gave a negative C1.
+     - The low-frequency points dominated the linear fit.
+     - Gauss-Newton on the relative admittance error. R comes within 0.3% of 9 kOhm at tt.
+   * - The spur taken as the PFD error times the loop gain read +10.8 dBc at slow.
+     - The trim loop and the LMS dither the pump. Those steps show in the PFD error but never reach the output.
+     - The spur is the tone of the output's own time error (-39.6 dBc on the same run).
+   * - The LMS error at 450.0 MHz read 2.2% at slow against the slope of the whole delay curve.
+     - Only two residues occur on that channel, so the right gain is the chord between their codes.
+     - The reference gain is fitted over the channel's own residues.
+
+Loop bench
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The phase-domain stand-in of oscillator and divider gave a second fb pulse 4.4 ns after each real one.
+     - The rounded threshold stepped through every integer while it settled to the next sum of moduli.
+     - fb and the modulus read are blanked while the load pulse is high.
+   * - The stand-in loaded 16.43 cycles where 16 were due.
+     - The next-threshold node kept following during the load pulse's edges.
+     - It follows only while the load pulse is below 10 mV.
+   * - Without initial conditions on the stand-in's integrators the operating point left the pump's up-source node at 1.19 V, and the phase error at tt rose to 1.26 ns before it settled.
+     - The operating point was singular, and gmin stepping found another solution.
+     - Initial conditions on phase, threshold and next threshold.
+   * - A 1.6 us settling run at tt stopped at 225.8 ns with a time step too small.
+     - Not isolated.
+     - Open. The settling run stays at 1.2 us.
+
+Noise budget
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first kicked run's sensitivities jumped by about 20 rad/pC between neighbouring phases.
+     - The period drifted about 0.3 ps a cycle while the bias settled, and one fitted period took that drift for phase shifts.
+     - An identical unkicked copy runs in the same transient. Edges now spread by 33 fs at most.
+   * - The first estimate, 9.27 ps at tt, was far too low.
+     - Each node's whole low-frequency noise passed through the signed sensitivity, so PMOS and NMOS noise cancelled across the cycle, and noise shared by all stages was counted as independent.
+     - Pull-up and pull-down devices are converted apart, and the shared tuning noise goes through the oscillator gain (29.33 ps).
+   * - .noise stopped with 'Noise input source vvctrl has no AC value'.
+     - ngspice needs an AC value on the input source.
+     - The source has ac 1.

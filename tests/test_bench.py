@@ -62,3 +62,28 @@ def test_deck_parameters_and_tokens():
         bench.set_params(text, {"band": 3})
     with pytest.raises(bench.BenchError):
         bench.set_params(text, {"code": 7})
+
+
+WIRING = """* top
+xvco vdd vss en vctrl band4 band3 band2 band1 band0 ibias_vco ckv vco
+xmmd vdd vss ckv mmd_rst mod3 mod2 mod1 mod0 fb mmd
+xobuf vdd vss en ckv ibias_buf clk_out obuf
+"""
+
+
+def test_phase_domain_stand_in_replaces_oscillator_and_divider():
+    print("the oscillator and divider lines become one stand-in with both sets of pins")
+    merged = bench.merge_oscillator_divider(WIRING, "top")
+    lines = merged.splitlines()
+    assert not any(line.startswith(("xvco ", "xmmd ")) for line in lines)
+    assert "xvco_mmd vdd vss en vctrl band4 band3 band2 band1 band0 ibias_vco ckv mmd_rst mod3 mod2 mod1 mod0 fb " \
+        "vco_mmd_standin" in lines
+    assert "xobuf vdd vss en ckv ibias_buf clk_out obuf" in lines
+
+
+def test_phase_domain_stand_in_refuses_foreign_divider_clock():
+    print("a divider clocked from another net than ckv, or a missing divider, fails")
+    with pytest.raises(bench.BenchError):
+        bench.merge_oscillator_divider(WIRING.replace("xmmd vdd vss ckv", "xmmd vdd vss ckv2"), "top")
+    with pytest.raises(bench.BenchError):
+        bench.merge_oscillator_divider(WIRING.replace("xmmd", "* xmmd"), "top")

@@ -211,3 +211,107 @@ def test_value_at_interpolates_and_refuses_outside():
     assert measure.value_at(times, values, 1.5e-9) == pytest.approx(2.0)
     with pytest.raises(measure.MeasureError):
         measure.value_at(times, values, 3e-9)
+
+
+def test_frequency_from_integrated_phase():
+    print("a phase ramp 150 ppm fast reads +150 ppm, one of half the rate reads -500000 ppm")
+    target = 797.3e6
+    times = [index * 1e-9 for index in range(1201)]
+    fast = [target * 1.00015 * time for time in times]
+    assert measure.phase_frequency_error_ppm(times, fast, target, 0.7e-6, 1.2e-6) == pytest.approx(150, abs=1e-3)
+    half = [target / 2 * time for time in times]
+    assert measure.phase_frequency_error_ppm(times, half, target, 0.7e-6, 1.2e-6) == pytest.approx(-5e5, rel=1e-6)
+
+
+def test_frequency_from_phase_reads_only_its_window():
+    print("a frequency step before the window is not seen, one inside it is")
+    target = 800e6
+    times = [index * 1e-9 for index in range(1001)]
+    phase, total = [], 0.0
+    for index in range(len(times)):
+        if index:
+            total += (target if index <= 500 else target * 1.001) * 1e-9
+        phase.append(total)
+    assert measure.phase_frequency_error_ppm(times, phase, target, 0.6e-6, 1.0e-6) == pytest.approx(1000, rel=1e-6)
+    assert measure.phase_frequency_error_ppm(times, phase, target, 0.0, 0.5e-6) == pytest.approx(0, abs=1e-6)
+
+
+def test_frequency_from_phase_refuses_bad_input():
+    print("a phase that runs backwards, an empty window or short vectors fail")
+    times = [0, 1e-9, 2e-9, 3e-9]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_frequency_error_ppm(times, [0, 0.8, 0.5, 2.4], 800e6, 0, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_frequency_error_ppm(times, [0, 0.8, 1.6, 2.4], 800e6, 2e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_frequency_error_ppm(times, [0, 0.8], 800e6, 0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_frequency_error_ppm(times, [0, 0.8, 1.6, 2.4], 800e6, 0, 5e-9)
+
+
+def test_mean_of_a_pulse_train():
+    print("supply current: 1 mA for a quarter of each 10 ns cycle averages 0.25 mA")
+    times, values = [], []
+    for cycle in range(6):
+        start = cycle * 10e-9
+        for time, value in [(0, 0), (1e-12, 1e-3), (2.5e-9, 1e-3), (2.5e-9 + 1e-12, 0)]:
+            times.append(start + time)
+            values.append(value)
+    times.append(60e-9)
+    values.append(0)
+    assert measure.mean_value(times, values, 0, 40e-9) == pytest.approx(0.25e-3, rel=1e-3)
+    assert measure.mean_value(times, values, 1e-9, 2e-9) == pytest.approx(1e-3)
+    assert measure.mean_value(times, values, 5e-9, 9e-9) == pytest.approx(0, abs=1e-12)
+
+
+def test_mean_interpolates_the_window_ends():
+    print("the mean of a ramp from 0 to 1 over its middle half is 0.5, and a slope up or down gives 0.25 or 0.75")
+    times = [0, 1.0]
+    assert measure.mean_value(times, [0, 1], 0.25, 0.75) == pytest.approx(0.5)
+    assert measure.mean_value(times, [0, 1], 0.0, 0.5) == pytest.approx(0.25)
+    assert measure.mean_value(times, [1, 0], 0.0, 0.5) == pytest.approx(0.75)
+
+
+def test_mean_refuses_bad_window():
+    print("a window outside the run, a reversed window or short vectors fail")
+    times = [0, 1e-9, 2e-9]
+    values = [1.0, 1.0, 1.0]
+    with pytest.raises(measure.MeasureError):
+        measure.mean_value(times, values, 0, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_value(times, values, 2e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_value(times, [1.0], 0, 1e-9)
+
+
+def test_step_error_of_known_responses():
+    print("model and loop 0.1 ns apart at one cycle of a 0.5 ns step give 20 percent, wherever that cycle is")
+    loop = [0.5e-9 * 0.8 ** cycle for cycle in range(30)]
+    model = list(loop)
+    model[4] += 0.1e-9
+    model[20] -= 0.04e-9
+    assert measure.step_error_pct(model, loop, 0.5e-9, 30) == pytest.approx(20)
+    assert measure.step_error_pct(loop, model, 0.5e-9, 30) == pytest.approx(20)
+    model = list(loop)
+    model[4] -= 0.04e-9
+    model[20] += 0.1e-9
+    assert measure.step_error_pct(model, loop, 0.5e-9, 30) == pytest.approx(20)
+
+
+def test_step_error_reads_only_the_first_cycles():
+    print("a difference after the compared cycles is not counted")
+    loop = [0.0] * 40
+    model = [0.0] * 40
+    model[35] = 0.25e-9
+    assert measure.step_error_pct(model, loop, 0.5e-9, 30) == 0
+    assert measure.step_error_pct(model, loop, 0.5e-9, 36) == pytest.approx(50)
+
+
+def test_step_error_refuses_short_or_bad_input():
+    print("too few cycles, a zero step or a missing value fail")
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct([0.0] * 29, [0.0] * 30, 0.5e-9, 30)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct([0.0] * 30, [0.0] * 30, 0.0, 30)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct([float("nan")] + [0.0] * 29, [0.0] * 30, 0.5e-9, 30)

@@ -10,21 +10,50 @@
 .param standin_kvco=254e6
 .param standin_icp=50u
 
-* ring oscillator: a quadrature oscillator with amplitude control, so that
-* its states stay near 1 V and the solver's relative tolerance holds the phase.
-* Its frequency is a straight line through the band's measured point, with
-* the measured slope, so the band inputs are not read. A 1 pC kick at the
-* start puts it at full swing at once, as the ring starts within 2.3 ns.
-.subckt vco_standin vdd vss en vctrl band4 band3 band2 band1 band0 ibias ckv
+* oscillator and divider in the phase domain
+* The ring's phase is integrated in cycles from the fitted line through the
+* band's measured point, and fb is a phase window rather than a count of
+* ckv edges, so that no node toggles at the oscillator's rate. ckv is held
+* low, which leaves the output buffer idle.
+.subckt vco_mmd_standin vdd vss en vctrl band4 band3 band2 band1 band0 ibias ckv rst mod3 mod2 mod1 mod0 fb
+.model standin_ff d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
+.model standin_load d_buffer rise_delay=1n fall_delay=1p
+.model standin_not d_inverter rise_delay=1p fall_delay=1p
+.model standin_high d_pullup
 xload ibias ibias vdd vdd sg13_lv_pmos w=2u l=1u
-bfreq freq 0 v = (v(en)>0.6) * (standin_fvco + standin_kvco*(v(vctrl)-standin_vvco))
-bx 0 x i = 1e-12*(-2*3.141592653589793*v(freq)*v(y) + 1e9*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
-by 0 y i = 1e-12*(2*3.141592653589793*v(freq)*v(x) + 1e9*(1 - v(x)*v(x) - v(y)*v(y))*v(y))
-cx x 0 1e-12
-cy y 0 1e-12
-ikick 0 x pulse(0 5m 0 10p 10p 190p 1)
-bout ckv 0 v = v(vdd) * (0.5 + 0.5*tanh(8*v(x)))
-.ends vco_standin
+bckv ckv 0 v = 0
+
+* frequency in GHz and phase in cycles, held at zero while the divider is in reset
+bfreq freq 0 v = (v(en)>0.6) * (standin_fvco + standin_kvco*(v(vctrl)-standin_vvco)) * 1e-9
+bphase 0 phase i = 1e-3*v(freq)*(v(rst)<0.6) - 2e-2*v(phase)*(v(rst)>0.6)
+cphase phase 0 1p
+
+* modulus from the logic's bus
+bmodulus modulus 0 v = 8*(v(mod3)>0.6) + 4*(v(mod2)>0.6) + 2*(v(mod1)>0.6) + (v(mod0)>0.6)
+
+* Both thresholds settle through 50 ps time constants, and only their rounded
+* values are compared with the phase, so a settling error never shifts an fb edge.
+bnext 0 next i = 2e-2*(v(load)<0.01)*(nint(v(threshold)) + v(modulus) - v(next))
+cnext next 0 1p
+bthreshold 0 threshold i = 2e-2*(v(rst)>0.6)*(v(modulus) - v(threshold)) + 2e-2*(v(load)/1.2)*(v(next) - v(threshold))
+cthreshold threshold 0 1p
+
+* fb is high for two oscillator cycles from the phase reaching the threshold.
+* Both comparisons are blanked while the threshold moves, because its
+* rounded value steps through every integer on the way.
+bfb fb 0 v = v(vdd) * (v(load)<0.01) * 0.5*(1 + tanh((v(phase) - nint(v(threshold)))/0.02))
++ * 0.5*(1 + tanh((nint(v(threshold)) + 2 - v(phase))/0.02))
+
+* load the next threshold three and a half cycles into the period, where the
+* real divider has taken the modulus that the logic set at this fb edge
+bread read 0 v = 1.2 * (v(load)<0.01) * 0.5*(1 + tanh((v(phase) - nint(v(threshold)) - 3.5)/0.02))
+aread [read] [read_d] standin_adc
+ahigh one standin_high
+azero one zero standin_not
+aload one read_d zero load_end load_d load_n standin_ff
+aload_end load_d load_end standin_load
+aload_out [load_d] [load] standin_dac
+.ends vco_mmd_standin
 
 * charge pump: ideal up and down currents
 .subckt cp_standin vdd vss en guard_en up upb dn dnb trim4 trim3 trim2 trim1 trim0 ibias vctrl out guard
@@ -110,36 +139,6 @@ cramp ramp 0 1e-12
 bdone done 0 v = 1.2 * (v(ramp) > 6)
 bout refd 0 v = v(vdd) * (v(run)>0.6) * (v(ramp) > 0.3 + 0.01333*v(held)) * (v(ramp) < 1.8 + 0.01333*v(held))
 .ends dtc_standin
-
-* divider: a staircase that steps 1 V at each ckv edge and is cleared when
-* it reaches the modulus, which it reads live, so a new modulus sets the
-* period already running
-.subckt mmd_standin vdd vss ckv rst mod3 mod2 mod1 mod0 fb
-.model standin_late d_buffer rise_delay=200p fall_delay=200p
-.model standin_wide d_buffer rise_delay=2.5n fall_delay=2.5n
-.model standin_short d_buffer rise_delay=300p fall_delay=300p
-.model standin_not d_inverter rise_delay=1p fall_delay=1p
-.model standin_and d_and rise_delay=1p fall_delay=1p
-.model standin_ff d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
-.model standin_high d_pullup
-.model standin_edge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
-ain [ckv full] [ckv_d full_d] standin_adc
-alate ckv_d ckv_late standin_late
-anot ckv_late ckv_late_n standin_not
-astep [ckv_d ckv_late_n] step_d standin_and
-ahigh one standin_high
-azero one zero standin_not
-aclear one full_d zero clear_reset clear_d clear_n standin_ff
-aclear_late clear_d clear_reset standin_short
-afb one full_d zero fb_reset fb_d fb_n standin_ff
-afb_late fb_d fb_reset standin_wide
-aedge [step_d clear_d] [step clear] standin_edge
-bmodulus modulus 0 v = 8*(v(mod3)>0.6) + 4*(v(mod2)>0.6) + 2*(v(mod1)>0.6) + (v(mod0)>0.6)
-bcount 0 count i = 5e-3*v(step)*(v(rst)<0.6) - (v(clear)+(v(rst)>0.6))*v(count)*0.033
-ccount count 0 1e-12
-bfull full 0 v = 1.2 * (v(count) > v(modulus) - 0.5)
-aout [fb_d] [fb] standin_dac
-.ends mmd_standin
 
 * bias: ideal 10 uA sinks and a divider for vmid
 .subckt bias_standin vdd vss en ibias_cp ibias_vco ibias_dtc ibias_buf vmid

@@ -13,39 +13,66 @@ VEERA is a fractional-N clock generator for one tile of a many-tile accelerator,
 
 ## Results
 
-Every figure below is from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Nothing has been drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet. The closed-loop rows come from the loop bench in the specification's two-run form (see below), in the `signoff run` of CI.
+Every figure below names its run and says where it comes from. Transistor figures are from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Model figures are from the real-number model in `model/`, fitted in the same run to the blocks' own transistor benches at that corner. Nothing has been drawn yet, so no figure comes from an extracted layout. Each run is a `signoff sim signoff/veera.toml BENCH --corner C` of the bench named, on the circuits of this release.
 
-| Figure | Result | Limit | Run |
-|---|---|---|---|
-| Frequency error at 797.3 MHz after settling (lock_typical_freq, lock_freq) | -23.38 ppm at tt, -88.59 ppm at slow, -24.87 ppm at fast | at most 100 ppm | loop bench, settling run (`signoff sim signoff/veera.toml loop`, the three corners at once) |
-| Largest PFD phase error over the last ten cycles (lock_typical_phase, lock_phase) | 37.18 ps at tt, 34.54 ps at slow, 23.04 ps at fast | at most 100 ps | same runs |
-| Lock flag at the end (lock_typical_flag, lock_flag) | 1 at tt, 1 at slow, 1 at fast | 1 | same runs |
-| fb periods with a wrong ckv count, or slipped, over 14 cycles on transistors (loop_cycles_count) | 0 at tt, slow and fast | 0 | loop bench, transistor cycles, same runs |
-| Filter moves against the phase error over ten cycles on transistors (loop_cycles_correction) | 1 at tt, slow and fast | 1 | same runs |
-| Extra or missing refd edges while the code jumps by 90 codes at the worst instants (dtc_glitch_edges) | 0 at tt, slow and fast | 0 | `benches/dtc_glitch.sp`, in the clean-clone CI run of this work |
-| Sampler sign at +-0.05, +-0.5 and +-2 ns (bbpd_sign_lead, bbpd_sign_lag) | right at every point and corner | right sign | `benches/bbpd_sweep.sp`, in the clean-clone CI run of this work |
-| Sampler window at +-0.2 ns and beyond +-0.8 ns (bbpd_window_in, bbpd_window_out) | in and out as required, but no value at exactly 0.0 ns | in, out | `benches/bbpd_sweep.sp`, in the clean-clone CI run of this work; the 0.0 ns point is a listed miss |
+### Specification rows
 
-Block figures at the typical corner, from hand runs of each block's own bench while it was designed:
+| Row | Figure | Result (tt / slow / fast) | Limit | Source and run |
+|---|---|---|---|---|
+| vco_low | lowest frequency, band 31 at 0.30 V | 281.61 / 213.20 / 376.66 MHz | at most 400 MHz | schematic, `vco` (`benches/vco_bands.sp`) |
+| vco_high | highest frequency, band 0 at 0.84 V | 1083.75 / 826.69 / 1375.21 MHz | at least 800 MHz | same runs |
+| vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
+| phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
+| jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt) | at most 12 ps | model, `model`; missed, listed |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -35.68 / -36.82 / -38.65 dBc | at most -32 dBc | model with the schematic DTC curve, `model` |
+| lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.890 / 1.138 / 1.233% | at most 1% | model, `model`; missed at slow and fast on 450.0 MHz, listed |
+| switch | 797.3 to 437.0 MHz and back, to 100 ppm with the lock flag | 2.090 / 2.180 / 1.719 us | at most 5 us | model with the logic, `model` |
+| relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.659 / 1.870 / 1.200 us | at most 3 us | model with the logic, `standby` |
+| duty | output duty at 400, 600 and 800 MHz into the rated load | 51.21 to 51.61% at the three corners; 50.55 to 51.75% over 20 mismatch samples at tt | 45 to 55% | schematic, `obuf`; the 20 samples at slow and fast run in CI only |
+| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.546 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
+| dtc_range | DTC range, code 0 to 255 | 3.329 / 4.300 / 2.556 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_range.sp`) |
+| coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
+| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -34.41 / -120.93 / -26.34 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop`; missed at slow, listed |
+| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 27.96 / 18.92 / 19.61 ps | at most 100 ps | same runs |
+| lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
+| agreement | model against transistors on a phase step | not measured | at most 20% | listed |
+| logic_bench | failed checks of the logic bench around the model | 0 of 46 | 0 | model and RTL, `logic` |
+| logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
+| flow_violations, flow_setup, flow_hold | the logic through the stock OpenROAD flow | not built | 0 | listed |
+| dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples | not measured | at most 1 LSB | listed |
+| pulling (stretch) | model's pulling sideband against transistor runs | not measured | within 3 dB | listed |
 
-| Block | Figure | tt | slow | fast | Bench |
+At tt the lock figures come from a run of the settling run alone on the final bench (1120.5 s of CPU); the transistor-cycle figures at tt, and every figure at slow and fast, come from whole runs of the loop bench.
+
+### Project rows
+
+| Row | Figure | Result (tt / slow / fast) | Limit | Source and run |
+|---|---|---|---|---|
+| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 | 0 | schematic, transistor cycles of `loop` |
+| loop_cycles_correction | filter moves against the phase error over those cycles | 1 / 1 / 1 | 1 | same runs |
+| obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
+| band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.19 / +1.00 / +1.10% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
+| dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 | 0 | schematic, `dtc_glitch` |
+| bbpd_sign_lead, bbpd_sign_lag | sampler sign at +-0.05, +-0.5 and +-2 ns | right at every point and corner | right sign | schematic, `bbpd_sweep` |
+| bbpd_window_in, bbpd_window_out | window at -0.2, 0.0, +0.2 ns and beyond +-0.8 ns | in and out as required at every corner | in, out | schematic, `bbpd_sweep` |
+
+### Other measured figures
+
+| Block | Figure | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| vco | band 0 at 0.84 V | 1078.8 MHz | 822.5 MHz | 1368.6 MHz | `benches/vco_tune.sp` |
-| vco | band 31 at 0.30 V | 281.8 MHz | 213.5 MHz | 376.7 MHz | `benches/vco_tune.sp` |
-| vco | 797.3 MHz | band 4 at 0.635 V, 252 MHz/V | band 0 at 0.66 V | | loop bench preset |
-| dtc | range, code 0 to 255, on the bias block | 3.32 ns | 4.29 ns | 2.55 ns | `benches/dtc_sweep.sp` |
-| dtc | LSB, on the bias block | 13.0 ps | 16.8 ps | 10.0 ps | `benches/dtc_sweep.sp` |
-| dtc | end-point INL, codes 0 to 48 and 255, ideal 10 uA sink | -1.34 to +0.16 LSB | | | hand run of one deck with one code a reference cycle; the DTC linearity bench is not built yet |
-| cp | up current at 0.57 V | 49.99 uA | 42.3 uA | 59.3 uA | `benches/cp_trim.sp` |
-| cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | `benches/cp_trim.sp` |
-| cp | trim range and step | -3.7 to +4.0%, 0.25% | | | `benches/cp_trim.sp` |
-| pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | `benches/bbpd_sweep.sp` |
-| bbpd | window half-width, before the window delay got its input buffer | 0.39 to 0.41 ns | 0.50 to 0.55 ns | 0.25 to 0.30 ns | `benches/bbpd_sweep.sp` |
-| mmd | highest input tested, moduli 4 to 9 | 1.5 GHz | 1.2 GHz | 1.7 GHz | `benches/mmd_count.sp` |
-| obuf | duty at 800 MHz, 50% input | 51.1% | | | `benches/obuf_duty.sp` |
-| bias | Icp*R over VDD | 0.2199 | -1.4% | +2.3% | bias DC deck |
+| vco | 797.3 MHz preset | band 4 at 0.635 V, 252 MHz/V | band 0 at 0.66 V, 164 MHz/V | | schematic, preset of `loop` |
+| vco | impulse sensitivity, Gamma_rms and Gamma_dc at 797.3 MHz | 1.08, -0.14 | 1.06, -0.04 | | schematic, `noise` |
+| vco | free-running L(1 MHz), estimate | -79.1 dBc/Hz | -81.3 dBc/Hz | | schematic, `noise` |
+| loop | integrated jitter, estimate | 29.33 ps | 28.10 ps | | `noise` with the plan's pump and filter; 26.1 to 28.7 ps of it from the ring's tuning path |
+| lf | droop over 1 ms at 125 C, filter at 0.64 V | -15.3 mV | -3.6 mV | -57.5 mV | schematic, `standby_droop` at 125 C; the plan budgets 10 mV |
+| dtc | LSB on the bias block | 13.0 ps | 16.8 ps | 10.0 ps | schematic, `benches/dtc_sweep.sp` |
+| cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | schematic, `benches/cp_trim.sp` |
+| pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | schematic, `bbpd_sweep` |
+| mmd | highest input tested, moduli 4 to 9 | 1.5 GHz | 1.2 GHz | 1.7 GHz | schematic, `benches/mmd_count.sp` |
 
-The rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, with the reason for each.
+`doc/vco_tuning.png` shows every band's tuning curve at tt, `doc/lock_transient.png` the settling run at tt, and `doc/phase_noise.png` the estimated phase noise by source at tt.
+
+The rows that are not met yet, the parts of the specification that are not built yet, and the known gaps are listed in `signoff/pending`, each with its reason and best figure. The attempts on the missed rows are recorded in `doc/attempts/`.
 
 ## Getting started
 
@@ -56,7 +83,7 @@ make lock     # the closed loop at 797.3 MHz at the typical corner, and doc/lock
 make test     # the measurement, logic and co-simulation tests
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner.
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the CPU time of each bench (`scripts/cpu_table.py`, from the `cpu_s` line that every run prints) and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner. `make logic`, `make noise`, `make tuning`, `make droop` and `make model-params` run the longer block benches and redraw their plots.
 
 `make lock-full` runs the whole loop on transistors for 2.5 us. It takes hours on one core, so it stays out of CI.
 
@@ -65,13 +92,17 @@ make test     # the measurement, logic and co-simulation tests
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `veera.spice`, which wires them with the estimated wire loads |
-| `benches/` | ngspice block benches and `veera_bench.py`, the system bench |
-| `rtl/` | synthesisable SystemVerilog of the loop logic |
+| `benches/` | ngspice block benches, `veera_bench.py` (loop and power), `veera_model.py` (model and standby), `veera_noise.py`, `coupling.py` and `veera_logic.py` |
+| `rtl/` | synthesisable SystemVerilog of the loop logic: the top `veera_logic` (registers in `doc/registers.rst`) and the preset-mode `veera_loop_logic` of the co-simulation |
 | `cosim/` | the d_cosim wrapper and the build of its Verilator library |
-| `model/spice/` | behavioural stand-ins of the blocks, used while the loop was first closed |
-| `tests/` | pytest tests of the measurements, logic testbenches and the co-simulation smoke test |
+| `model/` | the real-number SystemVerilog model of every block (`doc/model.rst`), its testbenches, and in `model/spice/` the behavioural stand-ins of the settling run |
+| `budget/` | the Python loop, noise, spur and pulling budget (`doc/budget.rst`) |
+| `tests/` | pytest tests of the measurements, fits and budget, logic testbenches, the co-simulation smoke test, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `scripts/` | plots, the CPU table of CI and the CPU line of the decks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures and plots |
+| `doc/` | design review, design failures, attempt records, register map, model and budget guides, and plots |
+
+Three planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half size (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range), and the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench). The layout fault comes with the drawn DTC.
 
 ## The lock run
 
@@ -79,29 +110,40 @@ make test     # the measurement, logic and co-simulation tests
 
 The whole loop on transistors runs for hours on one core, far past 30 minutes a corner, so the loop rows take the specification's two-run form:
 
-1. The settling run has the behavioural oscillator and divider of `model/spice/standins.spice` and every other block as transistors. The oscillator is fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge, lasts 1.2 us, and gives `freq_error_ppm` (clk_out over the last 0.5 us), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`.
-2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles.
+1. The settling run replaces the oscillator and the divider by one phase-domain stand-in, `vco_mmd_standin` in `model/spice/standins.spice`, and keeps every other block as transistors. The stand-in integrates the ring's phase from VCTRL along the line fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). It raises fb for two ring cycles whenever that phase reaches the sum of the moduli that the logic gave, and it takes each modulus three and a half ring cycles into the period, as the real divider does. It holds ckv low, so the output buffer is idle and no node toggles at 800 MHz. The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge, lasts 1.2 us, and gives `freq_error_ppm` (the mean frequency of the stand-in's integrated phase over the last 0.5 us, since the run has no ckv or clk_out), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`.
+2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles. Both rows hold at every corner.
 
-Both runs go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop`, schematic, behavioural oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in 13 reference cycles, and over the last ten cycles it lies between 8.4 and 37.2 ps (mean 21.5 ps). In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
+The IP has its own supply source (`vdd_ip`) in the loop deck. `veera_bench.py power` takes the same preset, aligns the reference 0.2 ns ahead with one probe, runs the whole transistor loop with the rated load, and averages the current of `vdd_ip` over four whole reference cycles from 15 ns after the start (`power_mw`). It fails if clk_out does not toggle at 797.3 MHz.
+
+Both runs of the loop bench go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop`, schematic, phase-domain stand-in of oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in 11 reference cycles, and over the last ten cycles it lies between 3.1 and 28.0 ps (mean 14.7 ps). In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
 
 ### CPU time
 
-All times are wall-clock on this 8-core machine, one thread a simulation, at the typical corner.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench. The figures below are `cpu_s` of one run at one corner, on this 8-core machine with other runs sharing it.
 
-| Run | Transistors in the blocks | Simulated | Time |
+| Bench | tt | slow | fast |
 |---|---|---|---|
-| whole loop, first-cut blocks, with five other runs sharing the machine | about 1,400 | 40 ns | 214 s of transient analysis, about 3.7 hours for 2.5 us |
-| whole loop, leaner DTC, sampler and reference buffer (`--full --stop-us 0.3`) | about 900 | 0.3 us | 18.5 minutes, about 2.6 hours for 2.5 us |
-| settling run, behavioural oscillator and divider | about 560 | 1.2 us | 52 minutes alone on the machine; 54 minutes (slow), 63 minutes (tt) and 73 minutes (fast) with the three corners' runs sharing the machine |
-| transistor cycles, with two alignment probes | about 900 | 150 ns | 12 minutes in CI beside the other runs |
+| loop, whole (preset, settling run and transistor cycles) | 1800.5 s | 1503.2 s | 1806.6 s |
+| loop, settling run alone (1.2 us, phase-domain stand-in) | 1067 s | | |
+| loop, transistor cycles with two probes (150 ns) | about 556 s | | |
+| power | 324.6 s | | |
+| model | 251.0 s | 184.9 s | 188.0 s |
+| standby | 132.7 s | 145.0 s | 142.1 s |
+| vco | 187 s | 183 s | 195 s |
+| vco_drift | 212 s | 140 s | 276 s |
+| coupling | 113 s | | |
+| obuf, one run of three frequencies | 7 to 9 s of analysis | | |
+| dtc | 40 s | 33 s | 35 s |
+| dtc_glitch | 105 s | | |
+| logic (no corner) | 25 s | | |
 
-The whole loop on transistors takes far more than 30 minutes a corner, which is why the loop rows take the two-run form. Even so the settling run alone takes about an hour, so CI, which runs the loop bench at the three corners at once, takes 75 to 100 minutes, well above the 30 minutes it aims at; the CI run of the work before this one took 73 minutes.
+With the settling run's 800 MHz node gone, the loop bench takes 25 to 30 core-minutes a corner against about 75 before, and its time step is now set by the transistor blocks (`doc/loop_bringup.rst`). The whole of CI's simulation comes to about 180 core-minutes, more than the 150 it is held to, which is listed in `signoff/pending`. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## Blocks
 
 | Block | Ports | Design |
 |---|---|---|
-| bias | vdd vss en ibias_cp ibias_vco ibias_dtc ibias_buf vmid | beta-multiplier core with start-up, an error amplifier forcing 5/19 of VDD across an rppd, and cascode sinks of 10 uA each. vmid is 9/19 of VDD |
+| bias | vdd vss en ibias_cp ibias_vco ibias_dtc ibias_buf vmid | beta-multiplier core with start-up, an error amplifier forcing 5/19 of VDD across an rppd, and cascode sinks of 10 uA each. vmid is 8/19 of VDD. Its en is wired to guard_en, so it stays on in standby |
 | refbuf | vdd vss ref ref_buf | always-on input buffer and 1.5 ns pulse shaper. ref_buf clocks the logic and feeds the DTC |
 | dtc | vdd vss en ref_buf code7..code0 ibias refd | 16 current-starved coarse cells with cap_cmim loads and a 16:1 mux, a 4-bit switched cap_cmim fine stage, and a code latch that is transparent only while the chain is idle |
 | pfd | vdd vss refd fb up upb dn dnb | tri-state detector of two kit flip-flops with a delayed reset; the up side's split is skewed so that the pump's pmos up switch conducts as long as its nmos down switch (-0.16 fC a cycle at zero phase error, tt) |
@@ -110,6 +152,6 @@ The whole loop on transistors takes far more than 30 minutes a corner, which is 
 | vco | vdd vss en vctrl band4..band0 ibias ckv | three current-starved stages at twice minimum length with a 5-bit cap_cmim band bank on each |
 | mmd | vdd vss ckv rst mod3..mod0 fb | three 2/3 cells with range extension, the first in TSPC logic |
 | bbpd | vdd vss up dn refd fb sign window | arbiter on up and dn for the sign, and two single-phase flip-flops clocked through buffered RC delays for the lock window |
-| obuf | vdd vss en ckv ibias clk_out | inverter chain with duty-cycle correction, rated for one sg13g2_buf_8 input and 250 fF |
+| obuf | vdd vss en ckv ibias clk_out | inverter chain with duty-cycle correction, rated for one sg13g2_buf_8 input and 250 fF; a replica hold keeps the duty integrator at its balance point until clk_out toggles |
 
 Band 0 is the fastest band. Every bus lists its most significant bit first.
