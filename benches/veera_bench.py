@@ -46,6 +46,9 @@ PROBE_MARGIN = 4e-9
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "veera_cosim.so"
 
 
+SETTLE_STEP_SCALES = (1.0, 0.8, 0.6)
+
+
 class BenchError(Exception):
     """A bench step that failed"""
 
@@ -209,7 +212,8 @@ def run_spice(corner, body_file, params, label, minutes, standins=(), libraries=
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     if result.returncode != 0:
-        raise BenchError(f"{label}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
+        stopped = " (Timestep too small)" if "Timestep too small" in output else ""
+        raise BenchError(f"{label}: ngspice exit {result.returncode}{stopped}, see {folder / 'run.log'}")
     for line in output.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BenchError(f"{label}: {line.strip()} (see {folder / 'run.log'})")
@@ -403,8 +407,18 @@ def settle(corner, arguments, preset, standins, label):
     phase_domain = "vco" in standins and "mmd" in standins
     step = arguments.settle_step_ps * 1e-12 if phase_domain else 20e-12
     tref0 = aligned_start(corner, arguments, preset, standins, arguments.phase_ns * 1e-9, f"{label}_probe")
-    data, edges = loop_run(corner, arguments, preset, tref0, arguments.stop_us * 1e-6, label, standins,
-                           SETTLE_VECTORS if phase_domain else FULL_VECTORS, step)
+    # Retry with a shorter largest step where the solver gives up, because a
+    # "Timestep too small" stop depends on the step sequence, not on the loop.
+    for attempt, scale in enumerate(SETTLE_STEP_SCALES):
+        try:
+            data, edges = loop_run(corner, arguments, preset, tref0, arguments.stop_us * 1e-6,
+                                   label if attempt == 0 else f"{label}_retry{attempt}", standins,
+                                   SETTLE_VECTORS if phase_domain else FULL_VECTORS, step * scale)
+            break
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or attempt + 1 == len(SETTLE_STEP_SCALES):
+                raise
+            log(f"{label}: {error}; running again with a largest step of {step * SETTLE_STEP_SCALES[attempt + 1] * 1e12:.0f} ps")
     times = data["time"]
     refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
     stop = times[-1]
@@ -490,14 +504,21 @@ def loop(corner, arguments):
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settle, corner, arguments, preset, standins, "loop_settle")
         counting = None if arguments.no_cycles else pool.submit(cycles, corner, arguments, preset)
-        freq_error, phase_error, lock_flag = settling.result()
-        print(f"freq_error_ppm = {freq_error:.2f}")
-        print(f"phase_error_ps = {phase_error * 1e12:.2f}")
-        print(f"lock_flag = {lock_flag}")
+        # report each run on its own, so that one failing run does not void the other's rows
+        failure = None
+        try:
+            freq_error, phase_error, lock_flag = settling.result()
+            print(f"freq_error_ppm = {freq_error:.2f}")
+            print(f"phase_error_ps = {phase_error * 1e12:.2f}")
+            print(f"lock_flag = {lock_flag}")
+        except (BenchError, measure.MeasureError) as error:
+            failure = error
         if counting is not None:
             count_errors, correction = counting.result()
             print(f"cycles_count_errors = {count_errors}")
             print(f"cycles_correction_sign = {correction}")
+        if failure is not None:
+            raise failure
 
 
 def power(corner, arguments):
