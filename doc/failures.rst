@@ -352,9 +352,9 @@ Loop bench
    * - Without initial conditions on the stand-in's integrators the operating point left the pump's up-source node at 1.19 V, and the phase error at tt rose to 1.26 ns before it settled.
      - The operating point was singular, and gmin stepping found another solution.
      - Initial conditions on phase, threshold and next threshold.
-   * - A 1.6 us settling run at tt stopped at 225.8 ns with a time step too small.
-     - Not isolated.
-     - Open. The settling run stays at 1.2 us.
+   * - A 1.6 us settling run at tt stopped at 225.8 ns with a time step too small, and in the clean-clone CI run the 1.2 us run stopped at the same instant.
+     - Not isolated. The stop depends on the step sequence: the same run at an 80 ps largest step completes (-34.46 ppm, 27.98 ps, lock flag 1).
+     - Open. The bench runs the settling run again at 80 ps and then 60 ps, but sign-off voids a run whose output holds a solver stop, so the loop rows at tt are listed.
 
 Noise budget
 ------------

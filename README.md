@@ -32,9 +32,9 @@ Every figure below names its run and says where it comes from. Transistor figure
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.546 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
 | dtc_range | DTC range, code 0 to 255 | 3.329 / 4.300 / 2.556 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_range.sp`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
-| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -34.41 / -120.93 / -26.34 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop`; missed at slow, listed |
-| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 27.96 / 18.92 / 19.61 ps | at most 100 ps | same runs |
-| lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
+| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -34.46 / -120.81 / -25.34 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop` in the clean-clone CI run; missed at slow, and voided at tt (see below), listed |
+| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 27.98 / 18.87 / 19.97 ps | at most 100 ps | same runs; voided at tt, listed |
+| lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs; voided at tt, listed |
 | agreement | model against transistors on a phase step | not measured | at most 20% | listed |
 | logic_bench | failed checks of the logic bench around the model | 0 of 46 | 0 | model and RTL, `logic` |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
@@ -42,13 +42,13 @@ Every figure below names its run and says where it comes from. Transistor figure
 | dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples | not measured | at most 1 LSB | listed |
 | pulling (stretch) | model's pulling sideband against transistor runs | not measured | within 3 dB | listed |
 
-At tt the lock figures come from a run of the settling run alone on the final bench (1120.5 s of CPU); the transistor-cycle figures at tt, and every figure at slow and fast, come from whole runs of the loop bench.
+At tt the settling run at its 100 ps largest step stops at 225.8 ns with a time step too small. The bench runs it again at 80 ps, and that run gives the tt figures above, but sign-off voids a run whose output holds a solver stop, so every loop row at tt (the lock rows and the transistor-cycle rows) gives no value in sign-off and is listed in `signoff/pending`. The figures at slow and fast, and the transistor cycles at tt, come from the same clean-clone CI run.
 
 ### Project rows
 
 | Row | Figure | Result (tt / slow / fast) | Limit | Source and run |
 |---|---|---|---|---|
-| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 | 0 | schematic, transistor cycles of `loop` |
+| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 | 0 | schematic, transistor cycles of `loop`; voided at tt with the settling run, listed |
 | loop_cycles_correction | filter moves against the phase error over those cycles | 1 / 1 / 1 | 1 | same runs |
 | obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
 | band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.19 / +1.00 / +1.10% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
@@ -110,7 +110,7 @@ Three planted faults are judged by `signoff run`, each a patch applied to a copy
 
 The whole loop on transistors runs for hours on one core, far past 30 minutes a corner, so the loop rows take the specification's two-run form:
 
-1. The settling run replaces the oscillator and the divider by one phase-domain stand-in, `vco_mmd_standin` in `model/spice/standins.spice`, and keeps every other block as transistors. The stand-in integrates the ring's phase from VCTRL along the line fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). It raises fb for two ring cycles whenever that phase reaches the sum of the moduli that the logic gave, and it takes each modulus three and a half ring cycles into the period, as the real divider does. It holds ckv low, so the output buffer is idle and no node toggles at 800 MHz. The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge, lasts 1.2 us, and gives `freq_error_ppm` (the mean frequency of the stand-in's integrated phase over the last 0.5 us, since the run has no ckv or clk_out), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`.
+1. The settling run replaces the oscillator and the divider by one phase-domain stand-in, `vco_mmd_standin` in `model/spice/standins.spice`, and keeps every other block as transistors. The stand-in integrates the ring's phase from VCTRL along the line fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). It raises fb for two ring cycles whenever that phase reaches the sum of the moduli that the logic gave, and it takes each modulus three and a half ring cycles into the period, as the real divider does. It holds ckv low, so the output buffer is idle and no node toggles at 800 MHz. The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge, lasts 1.2 us, and gives `freq_error_ppm` (the mean frequency of the stand-in's integrated phase over the last 0.5 us, since the run has no ckv or clk_out), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`. Its largest time step is 100 ps. Where the solver stops the run with a time step too small, which at tt happens at 225.8 ns with 100 ps, the run is made again with 80 ps and then 60 ps, and the log says so.
 2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles. Both rows hold at every corner.
 
 The IP has its own supply source (`vdd_ip`) in the loop deck. `veera_bench.py power` takes the same preset, aligns the reference 0.2 ns ahead with one probe, runs the whole transistor loop with the rated load, and averages the current of `vdd_ip` over four whole reference cycles from 15 ns after the start (`power_mw`). It fails if clk_out does not toggle at 797.3 MHz.
