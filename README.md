@@ -137,7 +137,7 @@ Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage o
 | dtc_glitch | 105 s | | |
 | logic (no corner) | 25 s | | |
 
-With the settling run's 800 MHz node gone, the loop bench takes 25 to 30 core-minutes a corner against about 75 before, and its time step is now set by the transistor blocks (`doc/loop_bringup.rst`). The whole of CI's simulation comes to about 180 core-minutes, more than the 150 it is held to, which is listed in `signoff/pending`. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+With the settling run's 800 MHz node gone, the loop bench takes 25 to 30 core-minutes a corner against about 75 before, and its time step is now set by the transistor blocks (`doc/loop_bringup.rst`). The whole of CI's simulation came to 177 and 191 core-minutes in two clean-clone CI runs, more than the 150 it is held to, which is listed in `signoff/pending`. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## Blocks
 
