@@ -13,7 +13,7 @@ VEERA is a fractional-N clock generator for one tile of a many-tile accelerator,
 
 ## Results
 
-Every figure below names its run and says where it comes from. Transistor figures are from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Model figures are from the real-number model in `model/`, fitted in the same run to the blocks' own transistor benches at that corner. Nothing has been drawn yet, so no figure comes from an extracted layout. Each run is a `signoff sim signoff/veera.toml BENCH --corner C` of the bench named, on the circuits of this release.
+Every figure below names its run and says where it comes from. Transistor figures are from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Model figures are from the real-number model in `model/`, fitted in the same run to the blocks' own transistor benches at that corner. Nothing has been drawn yet, so no figure comes from an extracted layout. The specification and project rows are from the last clean-clone CI run (`bash .ci/run`, `signoff run signoff/veera.toml`) of this release's circuits; the other figures are from `signoff sim signoff/veera.toml BENCH --corner C` of the bench named.
 
 ### Specification rows
 
@@ -26,9 +26,9 @@ Every figure below names its run and says where it comes from. Transistor figure
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt) | at most 12 ps | model, `model`; missed, listed |
 | spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -35.68 / -36.82 / -38.65 dBc | at most -32 dBc | model with the schematic DTC curve, `model` |
 | lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.890 / 1.138 / 1.233% | at most 1% | model, `model`; missed at slow and fast on 450.0 MHz, listed |
-| switch | 797.3 to 437.0 MHz and back, to 100 ppm with the lock flag | 2.090 / 2.180 / 1.719 us | at most 5 us | model with the logic, `model` |
-| relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.659 / 1.870 / 1.200 us | at most 3 us | model with the logic, `standby` |
-| duty | output duty at 400, 600 and 800 MHz into the rated load | 51.21 to 51.61% at the three corners; 50.55 to 51.75% over 20 mismatch samples at tt | 45 to 55% | schematic, `obuf`; the 20 samples at slow and fast run in CI only |
+| switch | 797.3 to 437.0 MHz and back, to 100 ppm with the lock flag | 2.091 / 2.701 / 1.709 us | at most 5 us | model with the logic, `model` |
+| relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.669 / 1.730 / 1.390 us | at most 3 us | model with the logic, `standby` |
+| duty | output duty at 400, 600 and 800 MHz into the rated load | 50.55 to 51.75% (tt), 50.59 to 52.78% (slow), 50.48 to 51.67% (fast) over 20 mismatch samples at 400, 600 and 800 MHz | 45 to 55% | schematic, `obuf` |
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.546 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
 | dtc_range | DTC range, code 0 to 255 | 3.329 / 4.300 / 2.556 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_range.sp`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
