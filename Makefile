@@ -35,10 +35,12 @@ lock-full: deps build
 logic: build
 	signoff sim $(CONFIG) logic --corner tt
 
-# refit the model at tt and keep its parameters as the logic bench's default
+# refit the model at every corner and keep its parameters for the logic bench
 model-params: deps
-	signoff sim $(CONFIG) model --corner tt
-	cp build/signoff/veera.sim.model/spec/model/tt/model.params tests/cases/model_tt.params
+	signoff sim $(CONFIG) model --corner tt,slow,fast
+	for corner in tt slow fast; do \
+	    cp build/signoff/veera.sim.model/spec/model/$$corner/model.params tests/cases/model_$$corner.params; \
+	done
 
 # phase noise by source at tt, and doc/phase_noise.png
 noise: deps

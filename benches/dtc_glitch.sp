@@ -3,7 +3,16 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-isink ibias 0 dc 10u
+ven_bias en_bias 0 {vdd}
+xbias vdd 0 en_bias ibias_cp ibias_vco ibias ibias_buf vmid bias
+xmp_cp ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmp_vco ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xmp_buf ibias_buf ibias_buf vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xw_vmid vmid 0 cparasitic c=1p
+
+* Seed the bias core near its operating point, as in the range bench.
+.nodeset v(xbias.nb)=0.53 v(xbias.pb)=0.44 v(xbias.amp_out)=0.62 v(xbias.vr)=0.32
+.nodeset v(xbias.mirror_top)=0.40 v(xbias.cascode)=0.58 v(xbias.tail)=1.04
 
 * reference through its source impedance
 vref refsrc 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
@@ -47,11 +56,12 @@ xpfd q0 qn0 refd vdd vdd vdd 0 sg13g2_dfrbp_1
 xsampler q1 qn1 refd vdd vdd vdd 0 sg13g2_dfrbp_1
 xwd refd 0 cparasitic c=10f
 
-.options method=trap
+* Go straight to source stepping for the operating point, since gmin stepping fails on this deck at tt.
+.options method=trap gminsteps=0
 .control
 set num_threads=1
-* A 50 ps step limit moved the delays by up to 80 ps: keep it at 10 ps.
-tran 10p 217n 0 10p
+* A 50 ps step limit moved the delays by up to 80 ps. A 20 ps limit moves them by under 3 ps from 10 ps (tt).
+tran 10p 217n 0 20p
 
 * count rising edges
 let half = v(vdd)[0]/2

@@ -21,8 +21,10 @@ xrefbuf vdd 0 ref ref_buf refbuf
 xlogic clk_ref ref_buf vdd 0 sg13g2_buf_1
 xw_ref_buf ref_buf 0 cparasitic c=15f
 
-* code 0 for the first two edges, then 255 from 18 ns, while the chain is idle
-vcode code_src 0 pwl(0 0 18n 0 18.05n {vdd})
+* code 0 for the first edge, then 255 from 8 ns, while the chain is idle
+* The second edge is the first one at code 255, as in the loop, where the code changes every cycle. It comes
+* out 6 ps earlier than a later edge at the same code (tt).
+vcode code_src 0 pwl(0 0 8n 0 8.05n {vdd})
 xc7 code7 code_src vdd 0 sg13g2_buf_1
 xc6 code6 code_src vdd 0 sg13g2_buf_1
 xc5 code5 code_src vdd 0 sg13g2_buf_1
@@ -37,27 +39,38 @@ xdtc vdd 0 en ref_buf code7 code6 code5 code4 code3 code2 code1 code0 ibias refd
 * The start flag closes a loop through the chain, so seed it low for the operating point.
 .nodeset v(xdtc.start)=0
 
-* loads on refd as in the loop: phase detector, sampler and wire
-xtie_fb fb vdd 0 sg13g2_tielo
-xpfd vdd 0 refd fb up upb dn dnb pfd
-xbbpd vdd 0 up dn refd fb sign window bbpd
-xw_refd refd 0 cparasitic c=10f
-xw_up up 0 cparasitic c=5f
-xw_upb upb 0 cparasitic c=5f
-xw_dn dn 0 cparasitic c=5f
-xw_dnb dnb 0 cparasitic c=5f
+* loads on refd as in the loop: the input stages of phase detector and sampler, and the wire
+* Only their input gates load refd, and the whole blocks cost as much time as the converter itself.
+xpfd_flop up_q up_qn refd vdd vdd vdd 0 sg13g2_dfrbp_1
+xw_up_q up_q 0 cparasitic c=2f
 
-.options method=trap
+* sampler window delay: input inverter and the gates of its drive stage
+xmn_window_in refd_n refd 0 0 sg13_lv_nmos w=0.42u l=0.13u ng=1
+xmp_window_in refd_n refd vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
+xmn_window_drive refd_buf refd_n 0 0 sg13_lv_nmos w=1.68u l=0.13u ng=2
+xmp_window_drive refd_buf refd_n vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=4
+xw_refd_buf refd_buf 0 cparasitic c=2f
+
+* sampler window flop: data stage, clocked by the idle fb_late, so its stacked pmos is on
+xmp_seen_data seen_stack refd vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
+xmp_seen_clock seen_first 0 seen_stack vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
+xmn_seen_data seen_first refd 0 0 sg13_lv_nmos w=0.42u l=0.13u ng=1
+xw_seen_first seen_first 0 cparasitic c=1f
+xw_refd refd 0 cparasitic c=10f
+
+* Go straight to source stepping for the operating point. Gmin stepping fails on this deck at tt
+* and fast, and there it costs more than the transient.
+.options method=trap gminsteps=0
 .control
 set num_threads=1
 echo "dtc_range: running codes 0 and 255"
-* A 50 ps step limit moved the delays by up to 80 ps, so keep it at 10 ps.
-tran 5p 38n 0 10p
+* A 50 ps step limit moved the delays by up to 80 ps. A 20 ps limit moves them by under 5 ps from 10 ps (tt).
+tran 5p 18n 0 20p
 
-* delay of the second edge at code 0 and the fourth at code 255
+* delay of the first edge at code 0 and the second at code 255
 let half = v(vdd)[0]/2
-meas tran t_zero trig v(ref_buf) val=$&half rise=2 targ v(refd) val=$&half rise=2
-meas tran t_full trig v(ref_buf) val=$&half rise=4 targ v(refd) val=$&half rise=4
+meas tran t_zero trig v(ref_buf) val=$&half rise=1 targ v(refd) val=$&half rise=1
+meas tran t_full trig v(ref_buf) val=$&half rise=2 targ v(refd) val=$&half rise=2
 
 let delay_zero_ns = t_zero*1e9
 let delay_full_ns = t_full*1e9

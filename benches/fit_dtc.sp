@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* A 50 ps step limit moved the delays by up to 80 ps, so keep it at 10 ps.
+* A 50 ps step limit moved the delays by up to 80 ps and 15 ps moved the spur by 0.14 dB, so keep 10 ps.
 tran 5p @TSTOP@ 0 10p
 wrdata dtc.txt v(ref) v(ref_buf) v(refd)
 meas tran i_dtc avg i(vdtc) from=10n to=@TSTOP@

@@ -43,7 +43,9 @@ xload_div2 load_div2 ckv vdd 0 sg13g2_inv_2
 xload_buf load_buf ckv vdd 0 sg13g2_inv_2
 xw ckv 0 cparasitic c=20f
 
-.options method=trap
+* Stop each run at the last edge that the frequency reads.
+.options method=trap autostop
+.meas tran last_edge when v(ckv)={vdd/2} rise=7 td=4n
 .csparam supply={vdd}
 .control
 set num_threads=1
@@ -95,4 +97,7 @@ while band_index < length(bands)
   echo "progress: band $&band done"
   let band_index = band_index + 1
 end
+
+* Quit here, because batch mode would run last_edge once more with no analysis left and fail.
+quit
 .endc

@@ -45,8 +45,17 @@ set measured_cycles = 8
 foreach frequency 400 600 800
   alterparam fout_mhz = $frequency
   reset
-  * The loop gain falls with frequency, so 400 MHz gets the longest settling in ns but the fewest cycles.
-  let settle_cycles = 40 + $frequency / 20
+  * The duty comes within 0.1 points of its final value after 50 cycles at 400 MHz and 60 at 600 MHz,
+  * also at slow with mismatch. At 800 MHz the loop still rings after 80 cycles at slow with mismatch
+  * and needs about 170 to settle within 0.05 points, so 800 MHz keeps 80 cycles until the loop is
+  * damped better.
+  let settle_cycles = 50
+  if $frequency = 600
+    let settle_cycles = 60
+  end
+  if $frequency = 800
+    let settle_cycles = 80
+  end
   set settle_cycles = "$&settle_cycles"
   let step = 1e-6 / $frequency / 50
   let stop_time = 2n + ($settle_cycles + $measured_cycles + 2) * 1e-6 / $frequency

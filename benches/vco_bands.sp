@@ -21,7 +21,8 @@ ren en_source en 1k
 
 * start the ring from a held node
 * Every point then starts at full swing with its tuning currents already
-* settled, so three cycles of settling are enough.
+* settled. The fastest bands still slow down by about 0.2% over their first
+* ten cycles, so the frequency is taken after five.
 .ic v(xvco.ring1)=0
 
 * control voltage from a high-impedance node, as the loop filter gives it
@@ -66,7 +67,9 @@ xmp_cp ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmp_dtc ibias_dtc ibias_dtc vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xw_vmid vmid 0 cparasitic c=1p
 
-.options method=trap
+* Skip the plain Newton try at each operating point. With the ring held it fails at every point,
+* and gmin stepping finds the point.
+.options method=trap noopiter
 .control
 set num_threads=1
 option noinit
@@ -89,7 +92,7 @@ while band < 32
     let vctrl_now = vctrl_points[point]
     alter vvctrl dc = vctrl_now
 
-    * size the run from the faster neighbour, at least 24 cycles
+    * size the run from the faster neighbour, at least 12 cycles
     * A band is at most 8% slower than the band above it, and a lower VCTRL
     * point at most 25% slower than the point above it.
     let f_step = 1.5e9
@@ -103,20 +106,20 @@ while band < 32
       let f_floor = 0.75*f_step
     end
     let tmax = 1/(50*f_step)
-    let tstop = 24/f_floor
+    let tstop = 12/f_floor
     tran $&tmax $&tstop 0 $&tmax
 
-    * frequency over 20 cycles after three of settling
+    * frequency over 6 cycles after five of settling
     let tstart = -1
     let tend = -1
-    meas tran tstart when v(ckv)=$&half rise=3
-    meas tran tend when v(ckv)=$&half rise=23
+    meas tran tstart when v(ckv)=$&half rise=5
+    meas tran tend when v(ckv)=$&half rise=11
     let f_point = 0
     if tend > tstart
-      let f_point = 20/(tend - tstart)
+      let f_point = 6/(tend - tstart)
     else
       let failures = failures + 1
-      echo "error: band $&band at $&vctrl_now V made fewer than 23 cycles"
+      echo "error: band $&band at $&vctrl_now V made fewer than 11 cycles"
     end
     let frequency[32*point + band] = f_point
     destroy all

@@ -4,7 +4,7 @@
 * nearer to it than to its neighbours at that temperature. band_hold_pct is the
 * smallest margin by which that band still reaches its targets between
 * VCTRL = 0.30 V and 0.84 V at -40 C and 125 C. Frequencies are averaged over
-* eight cycles after three cycles of settling.
+* four cycles after five cycles of settling.
 .param vctrl_low=0.30
 .param vctrl_high=0.84
 .csparam vdd_value={vdd}
@@ -21,7 +21,8 @@ ren en_source en 1k
 
 * start the ring from a held node
 * Every point then starts at full swing with its tuning currents already
-* settled, so three cycles of settling are enough.
+* settled. The fastest bands still slow down by about 0.2% over their first
+* ten cycles, so the frequency is taken after five.
 .ic v(xvco.ring1)=0
 
 * control voltage from a high-impedance node, as the loop filter gives it
@@ -66,7 +67,9 @@ xmp_cp ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xmp_dtc ibias_dtc ibias_dtc vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xw_vmid vmid 0 cparasitic c=1p
 
-.options method=trap
+* Skip the plain Newton try at each operating point. With the ring held it fails at every point,
+* and gmin stepping finds the point.
+.options method=trap noopiter
 .control
 set num_threads=1
 option noinit
@@ -102,7 +105,7 @@ while corner < 3
     alter vband1 dc = vdd_value*(floor(band/2) - 2*floor(band/4))
     alter vband0 dc = vdd_value*(band - 2*floor(band/2))
 
-    * size the run from the faster neighbour, at least 12 cycles
+    * size the run from the faster neighbour, at least 10 cycles
     let f_floor = 0.88*f_last
     if band = first_band
       let f_floor = 0.3e9
@@ -112,19 +115,19 @@ while corner < 3
       let f_floor = 0.85*mid[band]
     end
     let tmax = 1/(50*f_last)
-    let tstop = 12/f_floor
+    let tstop = 10/f_floor
     tran $&tmax $&tstop 0 $&tmax
     let tstart = -1
     let tend = -1
-    meas tran tstart when v(ckv)=$&half rise=3
-    meas tran tend when v(ckv)=$&half rise=11
+    meas tran tstart when v(ckv)=$&half rise=5
+    meas tran tend when v(ckv)=$&half rise=9
     let f_point = 0
     if tend > tstart
-      let f_point = 8/(tend - tstart)
+      let f_point = 4/(tend - tstart)
       let f_last = f_point
     else
       let failures = failures + 1
-      echo "error: band $&band at VMID and $&temp_now C made fewer than 11 cycles"
+      echo "error: band $&band at VMID and $&temp_now C made fewer than 9 cycles"
     end
     let mid[32*corner + band] = f_point
     if corner = 0 & f_point > 950e6
@@ -184,10 +187,10 @@ while corner < 3
       alter vband0 dc = vdd_value*(band - 2*floor(band/2))
       let end_point = 0
       while end_point < 2
-        * The fine range is at most 25% either way, so the run is sized from VMID.
+        * The fine range lies within +15% and -20% of VMID at every corner, so the run is sized from VMID.
         let f_mid = mid[32*corner + band]
-        let f_fast = 1.25*f_mid
-        let f_slow = 0.75*f_mid
+        let f_fast = 1.15*f_mid
+        let f_slow = 0.8*f_mid
         if f_mid <= 0
           let f_fast = 0.4e9
           let f_slow = 0.15e9
@@ -204,18 +207,18 @@ while corner < 3
           let f_slow = 0.15e9
         end
         let tmax = 1/(50*f_fast)
-        let tstop = 12/f_slow
+        let tstop = 10/f_slow
         tran $&tmax $&tstop 0 $&tmax
         let tstart = -1
         let tend = -1
-        meas tran tstart when v(ckv)=$&half rise=3
-        meas tran tend when v(ckv)=$&half rise=11
+        meas tran tstart when v(ckv)=$&half rise=5
+        meas tran tend when v(ckv)=$&half rise=9
         let f_point = 0
         if tend > tstart
-          let f_point = 8/(tend - tstart)
+          let f_point = 4/(tend - tstart)
         else
           let failures = failures + 1
-          echo "error: band $&band at the VCTRL end $&end_point and $&temp_now C made fewer than 11 cycles"
+          echo "error: band $&band at the VCTRL end $&end_point and $&temp_now C made fewer than 9 cycles"
         end
         if end_point = 0
           let high[32*corner + band] = f_point

@@ -2,6 +2,7 @@
 """VEERA system bench"""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -14,6 +15,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import veera_measure as measure  # noqa: E402
+
+# let the model bench, imported later, share this module's classes
+if __name__ == "__main__":
+    sys.modules["veera_bench"] = sys.modules["__main__"]
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET_HZ = 797.3e6
@@ -33,6 +38,7 @@ CYCLES_VECTORS = ["v(xveera.refd)", "v(fb)", "v(xveera.ckv)", "v(vctrl)", "v(xve
 CYCLES_SKIP = 3
 CYCLES_COUNT = 10
 CYCLES_PHASE = 0.2e-9
+STEP_CYCLES = 80
 CYCLES_STOP = 150e-9
 MODULUS_SAMPLE = 1.5e-9
 FILTER_NODES = ["xveera.xlf.zero"]
@@ -47,6 +53,10 @@ COSIM_LIBRARY = ROOT / "build" / "cosim" / "veera_cosim.so"
 
 
 SETTLE_STEP_SCALES = (1.0, 0.8, 0.6)
+
+# The loop's bandwidth scales with the oscillator gain, so the settling run
+# is stretched where the preset band is slower than this.
+SETTLE_KVCO = 250e6
 
 
 class BenchError(Exception):
@@ -407,11 +417,14 @@ def settle(corner, arguments, preset, standins, label):
     phase_domain = "vco" in standins and "mmd" in standins
     step = arguments.settle_step_ps * 1e-12 if phase_domain else 20e-12
     tref0 = aligned_start(corner, arguments, preset, standins, arguments.phase_ns * 1e-9, f"{label}_probe")
+    stretch = max(1.0, SETTLE_KVCO / preset["kvco"])
+    length = math.ceil(round(arguments.stop_us * 100 * stretch, 6)) * 1e-8
+    log(f"{label}: {length * 1e6:.2f} us for KVCO {preset['kvco'] / 1e6:.0f} MHz/V")
     # Retry with a shorter largest step where the solver gives up, because a
     # "Timestep too small" stop depends on the step sequence, not on the loop.
     for attempt, scale in enumerate(SETTLE_STEP_SCALES):
         try:
-            data, edges = loop_run(corner, arguments, preset, tref0, arguments.stop_us * 1e-6,
+            data, edges = loop_run(corner, arguments, preset, tref0, length,
                                    label if attempt == 0 else f"{label}_retry{attempt}", standins,
                                    SETTLE_VECTORS if phase_domain else FULL_VECTORS, step * scale)
             break
@@ -438,7 +451,7 @@ def settle(corner, arguments, preset, standins, label):
         log(f"{label}: frequency error from clk_out edges over {start * 1e6:.2f} to {stop * 1e6:.2f} us")
     phase_error = measure.worst_phase_error(pairs, 10, refd)
     lock_flag = measure.final_level(times, data["v(lock)"], corner.vdd / 2, stop - 20e-9)
-    return freq_error, phase_error, lock_flag
+    return freq_error, phase_error, lock_flag, pairs
 
 
 def cycles(corner, arguments, preset):
@@ -495,22 +508,25 @@ def loop(corner, arguments):
 
     # whole transistor loop, or the settling run and the transistor cycles
     if arguments.full:
-        freq_error, phase_error, lock_flag = settle(corner, arguments, preset, [], "loop_full")
+        freq_error, phase_error, lock_flag, _ = settle(corner, arguments, preset, [], "loop_full")
         print(f"freq_error_ppm = {freq_error:.2f}")
         print(f"phase_error_ps = {phase_error * 1e12:.2f}")
         print(f"lock_flag = {lock_flag}")
         return
     standins = sorted(set(["vco", "mmd"] + arguments.standin))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, corner, arguments, preset, standins, "loop_settle")
         counting = None if arguments.no_cycles else pool.submit(cycles, corner, arguments, preset)
+        fitting = None if arguments.no_model else pool.submit(model_fit, corner)
         # report each run on its own, so that one failing run does not void the other's rows
         failure = None
         try:
-            freq_error, phase_error, lock_flag = settling.result()
+            freq_error, phase_error, lock_flag, pairs = settling.result()
             print(f"freq_error_ppm = {freq_error:.2f}")
             print(f"phase_error_ps = {phase_error * 1e12:.2f}")
             print(f"lock_flag = {lock_flag}")
+            if fitting is not None:
+                print(f"step_error_pct = {step_agreement(corner, preset, fitting.result(), pairs):.2f}")
         except (BenchError, measure.MeasureError) as error:
             failure = error
         if counting is not None:
@@ -519,6 +535,33 @@ def loop(corner, arguments):
             print(f"cycles_correction_sign = {correction}")
         if failure is not None:
             raise failure
+
+
+def model_fit(corner):
+    """The real-number model's parameters, from the block benches at this corner."""
+    import veera_model
+    return veera_model.fit_blocks(corner)
+
+
+def step_agreement(corner, preset, params, pairs):
+    """Largest difference of the model's phase-step response from the settling run's, in % of the step."""
+    import veera_model
+    if len(pairs) < STEP_CYCLES:
+        raise BenchError(f"step: {len(pairs)} compared edges in the settling run, need {STEP_CYCLES}")
+    loop_errors = [error for _, error in pairs[:STEP_CYCLES]]
+    step = loop_errors[0]
+
+    # start the model at its own 797.3 MHz point in the preset band, as the
+    # settling run starts at the transistor oscillator's
+    vctrl = veera_model.solve_vctrl(veera_model.params_table(params), preset["band"], TARGET_HZ)
+    if vctrl is None:
+        raise BenchError(f"step: band {preset['band']} does not reach {TARGET_HZ / 1e6:.1f} MHz in the model")
+    start = {"band": preset["band"], "vctrl": vctrl, "gain": preset["gain"], "trim": preset["trim"]}
+    model_errors = veera_model.phase_step_response(corner, params, start, step, STEP_CYCLES)
+    log("step: cycle, model and settling run (ps): " + " ".join(
+        f"{index}:{model * 1e12:.0f}/{loop * 1e12:.0f}"
+        for index, (model, loop) in enumerate(zip(model_errors, loop_errors)) if index % 5 == 0))
+    return measure.step_error_pct(model_errors, loop_errors, step, STEP_CYCLES)
 
 
 def power(corner, arguments):
@@ -560,15 +603,16 @@ def cpu_seconds():
 def main():
     parser = argparse.ArgumentParser(description="VEERA system bench")
     parser.add_argument("mode", choices=["loop", "power"])
-    parser.add_argument("--stop-us", type=float, default=1.2, help="length of the settling run")
+    parser.add_argument("--stop-us", type=float, default=1.2, help="length of the settling run at a KVCO of 250 MHz/V")
     parser.add_argument("--measure-us", type=float, default=0.5, help="settled span measured at the end")
     parser.add_argument("--phase-ns", type=float, default=0.5, help="starting phase error")
-    parser.add_argument("--settle-step-ps", type=float, default=100,
+    parser.add_argument("--settle-step-ps", type=float, default=90,
                         help="largest time step of the settling run with the phase-domain stand-in")
     parser.add_argument("--minutes", type=float, default=90, help="time-out of each loop run")
     parser.add_argument("--standin", type=lambda text: [name for name in text.split(",") if name],
                         default=[], help="more blocks to replace by their stand-ins in the settling run")
     parser.add_argument("--no-cycles", action="store_true", help="leave out the ten transistor cycles")
+    parser.add_argument("--no-model", action="store_true", help="leave out the model's phase-step response")
     parser.add_argument("--band", type=int, help="preset band, else measured")
     parser.add_argument("--full", action="store_true",
                         help="run the whole loop on transistors instead of the settling run and the cycles")

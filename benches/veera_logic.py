@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_tt.params"
+DEFAULT_PARAMS = [ROOT / "tests" / "cases" / f"model_{corner}.params" for corner in ("tt", "slow", "fast")]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -56,10 +56,26 @@ def model_sources():
     return packages + [path for path in sources if path not in packages]
 
 
-def logic_bench(work, params):
-    """Build the bench with Verilator and return the count of failed checks."""
-    if not params.is_file():
-        raise BenchError(f"no model parameters at {params}")
+def parameter_set_name(params):
+    """Name a parameter file by its corner: model_slow.params gives slow."""
+    stem = pathlib.Path(params).stem
+    name = stem[len("model_"):] if stem.startswith("model_") else stem
+    if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        raise BenchError(f"{params}: can't name a figure after {name!r}")
+    return name
+
+
+def logic_bench(work, params_files):
+    """Build the bench with Verilator once, run it on each parameter file, and return the failed checks of each."""
+    if not params_files:
+        raise BenchError("no model parameter files")
+    names = [parameter_set_name(params) for params in params_files]
+    if len(set(names)) != len(names):
+        raise BenchError(f"two parameter files share a name: {', '.join(names)}")
+    for params in params_files:
+        if not params.is_file():
+            raise BenchError(f"no model parameters at {params}")
+
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     bench = ROOT / "tests" / "rtl" / "tb_logic.sv"
     objects = work / "logic_obj"
@@ -68,12 +84,17 @@ def logic_bench(work, params):
          "-I" + str(ROOT / "tests" / "rtl"), "-Mdir", str(objects), "-o", "tb_logic",
          *map(str, model_sources()), *map(str, rtl), str(bench)],
         work / "logic_build.log", work)
-    print(f"logic bench: running on {params}", flush=True)
-    text = run([str(objects / "tb_logic"), f"+params={params}"], work / "logic_run.log", work)
-    for line in text.splitlines():
-        if not line.startswith("- ") and not FIGURE.match(line):
-            print("  " + line, flush=True)
-    return read_figure(text, "failures")
+
+    failures = {}
+    for name, params in zip(names, params_files):
+        print(f"logic bench: running on {params}", flush=True)
+        text = run([str(objects / "tb_logic"), f"+params={params}"], work / f"logic_run_{name}.log", work)
+        for line in text.splitlines():
+            if not line.startswith("- ") and not FIGURE.match(line):
+                print(f"  [{name}] {line}", flush=True)
+        failures[name] = read_figure(text, "failures")
+        print(f"logic bench: {failures[name]} failed checks on {name}", flush=True)
+    return failures
 
 
 def reset_test(work):
@@ -91,8 +112,9 @@ def reset_test(work):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", type=pathlib.Path, default=DEFAULT_PARAMS,
-                        help="model parameter file (default: tests/cases/model_tt.params)")
+    parser.add_argument("--params", type=pathlib.Path, action="append",
+                        help="model parameter file, repeated for more than one "
+                             "(default: tests/cases/model_tt.params, model_slow.params and model_fast.params)")
     parser.add_argument("--work", type=pathlib.Path,
                         default=pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")),
                         help="folder for the builds and logs")
@@ -100,8 +122,10 @@ def main():
     work = args.work.resolve()
     work.mkdir(parents=True, exist_ok=True)
 
+    params_files = [path.resolve() for path in (args.params or DEFAULT_PARAMS)]
+
     try:
-        failures = logic_bench(work, args.params.resolve())
+        failures = logic_bench(work, params_files)
         unknown = reset_test(work)
         status = 0
     except (BenchError, OSError) as error:
@@ -111,7 +135,9 @@ def main():
         status = 1
 
     if failures is not None:
-        print(f"failures = {failures}")
+        for name, count in failures.items():
+            print(f"failures_{name} = {count}")
+        print(f"failures = {sum(failures.values())}")
         print(f"unknown_outputs = {unknown}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -2,7 +2,9 @@
 """VEERA model bench"""
 
 import argparse
+import itertools
 import math
+import numbers
 import resource
 import shutil
 import subprocess
@@ -37,7 +39,10 @@ SPUR_OFFSETS_HZ = (0.1e6, 0.3e6, 1.0e6)
 SPUR_SETTLE_CYCLES = 6000
 SPUR_RECORD_CYCLES = 10000
 STEP_TARGET_HZ = 797.3e6
-SWITCH_POINTS_HZ = (797.3e6, 437.0e6)
+PRESET_KEYS = ("band", "vctrl", "gain", "trim")
+# stored operating points, switched between in every pair; the first two
+# are the standby bench's
+SWITCH_POINTS_HZ = (797.3e6, 437.0e6, 450.0e6, 597.3e6)
 SETTLE_WINDOW = 64
 SETTLE_PPM = 100.0
 SETTLE_AFTER = 200
@@ -221,13 +226,17 @@ def reference_gain(curve, frac, period):
     visited = numpy.unique(numpy.array(residues(frac)))
     start = period / dtc_slope(curve, period)
     best, best_cost = [], None
+
+    # Code pairs whose fine bits differ by the same composed step cost exactly
+    # the same. Take ties at 1e-6, so that a curve read back from a params
+    # file keeps them: its ten digits break a tighter test.
     for gain in numpy.arange(0.9 * start, 1.1 * start, 1 / 64):
         codes = numpy.clip(numpy.floor(visited * gain + 0.5).astype(int), 0, 255)
         misses = delays[codes] - visited * period
         cost = float(numpy.sum((misses - misses.mean()) ** 2))
-        if best_cost is None or cost < best_cost * (1 - 1e-12):
+        if best_cost is None or cost < best_cost * (1 - 1e-6):
             best, best_cost = [gain], cost
-        elif cost <= best_cost * (1 + 1e-12):
+        elif cost <= best_cost * (1 + 1e-6):
             best.append(gain)
     return float(sum(best) / len(best))
 
@@ -594,53 +603,88 @@ def read_params(path):
 
 
 def params_table(params):
-    return {band: (params[f"vco_center_hz_{band}"], params[f"vco_slope_hz_per_v_{band}"],
-                   params[f"vco_curve_hz_per_v2_{band}"]) for band in range(32)}
+    try:
+        return {band: (params[f"vco_center_hz_{band}"], params[f"vco_slope_hz_per_v_{band}"],
+                       params[f"vco_curve_hz_per_v2_{band}"]) for band in range(32)}
+    except KeyError as error:
+        raise FitError(f"oscillator: no parameter {error}") from None
 
 
 # Model runs
-def verilate(folder, top, testbench, logic_sources):
-    binary = folder / "obj" / top
+def verilate(folder, tops):
+    """Build each (top, testbench, logic sources) of tops in one object folder, and return the binaries.
+
+    Every top is generated before any is compiled, so the Verilator runtime is
+    compiled once: make rebuilds it for any generated makefile newer than it.
+    """
     if shutil.which("verilator") is None:
         raise BenchError("verilator not found")
-    sources = [str(ROOT / "model" / name) for name in MODEL_SOURCES + [testbench]] + \
-        [str(ROOT / "rtl" / name) for name in logic_sources]
-    missing = [source for source in sources if not Path(source).is_file()]
-    if missing:
-        raise BenchError(f"model sources missing: {missing}")
-    command = ["verilator", "--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", top, "-Mdir", str(folder / "obj"), "-o", top] + sources
-    log(f"building {top}")
-    result = subprocess.run(command, capture_output=True, text=True)
-    (folder / f"build_{top}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not binary.is_file():
-        raise BenchError(f"{top} build failed, see {folder / f'build_{top}.log'}")
-    return binary
+    objects = folder / "obj"
+    for top, testbench, logic_sources in tops:
+        sources = [str(ROOT / "model" / name) for name in MODEL_SOURCES + [testbench]] + \
+            [str(ROOT / "rtl" / name) for name in logic_sources]
+        missing = [source for source in sources if not Path(source).is_file()]
+        if missing:
+            raise BenchError(f"model sources missing: {missing}")
+        command = ["verilator", "--cc", "--exe", "--main", "--timing", "-O3", "-Wno-fatal", "-Wno-lint",
+                   "-Wno-style", "--top-module", top, "-Mdir", str(objects), "-o", top] + sources
+        log(f"generating {top}")
+        result = subprocess.run(command, capture_output=True, text=True)
+        (folder / f"build_{top}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"{top} build failed, see {folder / f'build_{top}.log'}")
+    binaries = []
+    for top, _, _ in tops:
+        log(f"compiling {top}")
+        result = subprocess.run(["make", "-C", str(objects), "-f", f"V{top}.mk", "OPT_FAST=-O2", "OPT_GLOBAL=-O2"],
+                                capture_output=True, text=True)
+        with open(folder / f"build_{top}.log", "a") as build_log:
+            build_log.write(result.stdout + result.stderr)
+        binary = objects / top
+        if result.returncode != 0 or not binary.is_file():
+            raise BenchError(f"{top} build failed, see {folder / f'build_{top}.log'}")
+        binaries.append(binary)
+    return binaries
+
+
+MODEL_TOP = ("veera_model_tb", "veera_model_tb.sv", LOGIC_SOURCES)
+
+
+def system_top():
+    logic = sorted(path.name for path in (ROOT / "rtl").glob("*.sv"))
+    if "veera_logic.sv" not in logic:
+        raise BenchError("rtl/veera_logic.sv is missing")
+    return ("veera_system_tb", "veera_system_tb.sv", logic)
 
 
 def build_model(folder):
     """Build the model with the loop logic once for all runs."""
-    return verilate(folder, "veera_model_tb", "veera_model_tb.sv", LOGIC_SOURCES)
+    return verilate(folder, [MODEL_TOP])[0]
 
 
 def build_system(folder):
     """Build the model with the logic top, for operating-point switches and standby."""
-    logic = sorted(path.name for path in (ROOT / "rtl").glob("*.sv"))
-    if "veera_logic.sv" not in logic:
-        raise BenchError("rtl/veera_logic.sv is missing")
-    return verilate(folder, "veera_system_tb", "veera_system_tb.sv", logic)
+    return verilate(folder, [system_top()])[0]
+
+
+def build_both(folder):
+    """Build the model with the loop logic and with the logic top, sharing one runtime."""
+    return verilate(folder, [MODEL_TOP, system_top()])
 
 
 class Channel:
     """The logic's settings for one output frequency."""
 
-    def __init__(self, target, params):
+    def __init__(self, target, params, preset=None):
         self.target = target
         ratio = target / REFERENCE_HZ
         self.n_int = int(math.floor(ratio))
         self.frac = int(round((ratio - self.n_int) * 65536))
         if self.frac == 65536:
             self.n_int, self.frac = self.n_int + 1, 0
+        if preset is not None:
+            self.band, self.vctrl, self.gain, self.trim = (preset[name] for name in PRESET_KEYS)
+            return
         self.band, self.vctrl = choose_band(params_table(params), target)
         curve = [params[f"dtc_delay_s_{code}"] for code in range(256)]
         self.gain = 64 * reference_gain(curve, self.frac, 1 / target)
@@ -712,10 +756,10 @@ def lms_error(binary, folder, params_file, params):
     return worst_magnitude(errors)
 
 
-def run_system(binary, folder, params_file, params, mode, label, extra=()):
+def run_system(binary, folder, params_file, params, mode, label, extra=(), points=SWITCH_POINTS_HZ[:2]):
     """Run the model under the logic top and return each watched transition's start and comparisons."""
     record = folder / f"{label}.txt"
-    channels = [Channel(target, params) for target in SWITCH_POINTS_HZ]
+    channels = [Channel(target, params) for target in points]
     arguments = [str(binary), f"+params={params_file}", f"+mode={mode}", f"+record={record}"]
     for suffix, channel in zip("ab", channels):
         arguments += [f"+n_int_{suffix}={channel.n_int}", f"+frac_{suffix}={channel.frac}",
@@ -747,14 +791,18 @@ def run_system(binary, folder, params_file, params, mode, label, extra=()):
 
 
 def switch_time(binary, folder, params_file, params):
-    """Worst settling time over a switch from 797.3 to 437.0 MHz and back."""
-    sections = run_system(binary, folder, params_file, params, "switch", "switch")
-    if len(sections) != 2:
-        raise BenchError(f"switch: {len(sections)} transitions recorded, expected two")
+    """Worst settling time over a switch each way between every pair of stored points."""
     times = []
-    for index, (start, compares) in sorted(sections.items()):
-        times.append(settle_time(start, compares))
-        log(f"switch {index}: within {SETTLE_PPM:.0f} ppm with lock after {times[-1] * 1e6:.3f} us")
+    for first, second in itertools.combinations(SWITCH_POINTS_HZ, 2):
+        label = f"switch_{first / 1e6:.1f}_{second / 1e6:.1f}"
+        sections = run_system(binary, folder, params_file, params, "switch", label, points=(first, second))
+        if len(sections) != 2:
+            raise BenchError(f"{label}: {len(sections)} transitions recorded, expected two")
+        for position, (_, (start, compares)) in enumerate(sorted(sections.items())):
+            times.append(settle_time(start, compares))
+            source, target = (first, second) if position == 0 else (second, first)
+            log(f"switch {source / 1e6:.1f} to {target / 1e6:.1f} MHz: within {SETTLE_PPM:.0f} ppm with lock "
+                f"after {times[-1] * 1e6:.3f} us")
     return max(times)
 
 
@@ -838,12 +886,12 @@ def prepare(corner):
     write_params(params_file, params, corner.name)
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
-    binary = build_model(folder)
-    return params, params_file, folder, binary
+    binary, system = build_both(folder)
+    return params, params_file, folder, binary, system
 
 
 def model_bench(corner):
-    params, params_file, folder, binary = prepare(corner)
+    params, params_file, folder, binary, system = prepare(corner)
 
     margin_function = budget_function("loop", "phase_margin")
     if margin_function is not None:
@@ -857,7 +905,6 @@ def model_bench(corner):
     if tone_function is not None:
         print(f"spur_dbc = {spur(binary, folder, params_file, params, tone_function):.2f}", flush=True)
 
-    system = build_system(folder)
     print(f"switch_us = {switch_time(system, folder, params_file, params) * 1e6:.3f}", flush=True)
 
     if corner.name == "tt":
@@ -888,22 +935,49 @@ def standby_bench(corner):
     print(f"relock_us = {relock * 1e6:.3f}", flush=True)
 
 
-def phase_step_response(corner, preset, phase_s, cycles):
-    """PFD phase errors, one a reference cycle, after the reference edge starts phase_s ahead at 797.3 MHz."""
-    params = fit_blocks(corner)
+def fitted_band(params, target=STEP_TARGET_HZ):
+    """Band that the model picks for target, and the VCTRL at which its fitted curve gives target."""
+    return choose_band(params_table(params), target)
+
+
+def check_preset(preset):
+    """The preset as (band, vctrl, gain, trim), or BenchError where a value is missing or out of range."""
+    try:
+        band, vctrl, gain, trim = (preset[name] for name in PRESET_KEYS)
+    except (KeyError, TypeError):
+        raise BenchError(f"preset: need {', '.join(PRESET_KEYS)}, got {preset!r}") from None
+    for name, value, high in (("band", band, 31), ("gain", gain, 65535), ("trim", trim, 31)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value <= high:
+            raise BenchError(f"preset: {name} {value!r} is not a code from 0 to {high}")
+    if gain == 0:
+        raise BenchError("preset: gain 0")
+    if isinstance(vctrl, bool) or not isinstance(vctrl, numbers.Real) or \
+            not VCTRL_POINTS[0] <= vctrl <= VCTRL_POINTS[-1]:
+        raise BenchError(f"preset: VCTRL {vctrl!r} outside the fitted {VCTRL_POINTS[0]} to {VCTRL_POINTS[-1]} V")
+    return int(band), float(vctrl), int(gain), int(trim)
+
+
+def phase_step_response(corner, params, preset, phase_s, cycles):
+    """PFD phase errors, one a reference cycle, at 797.3 MHz from preset, the reference edge phase_s ahead.
+
+    params are those of fit_blocks at the corner. preset holds the band, VCTRL,
+    DTC gain (codes a period times 64) and pump trim that the run starts from,
+    and each is used as given.
+    """
+    band, vctrl, gain, trim = check_preset(preset)
+    if isinstance(phase_s, bool) or not isinstance(phase_s, numbers.Real) or not math.isfinite(phase_s) or \
+            abs(phase_s) >= 0.5 / REFERENCE_HZ:
+        raise BenchError(f"step: phase {phase_s!r} s is not within half a reference period")
+    if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
+        raise BenchError(f"step: {cycles!r} cycles")
     folder = corner.folder / "model_step"
     folder.mkdir(parents=True, exist_ok=True)
     params_file = folder / "model.params"
     write_params(params_file, params, corner.name)
     binary = build_model(folder)
-    channel = Channel(STEP_TARGET_HZ, params)
-    channel.band = preset["band"]
-    volts = solve_vctrl(params_table(params), channel.band, STEP_TARGET_HZ)
-    if volts is None:
-        raise BenchError(f"band {channel.band} does not reach 797.3 MHz in the model")
-    channel.vctrl = volts
-    rows = run_model(binary, folder, params_file, params, channel, "step", cycles + 2, preset["gain"],
-                     preset["trim"], phase_s=phase_s)
+    channel = Channel(STEP_TARGET_HZ, params, {"band": band, "vctrl": vctrl, "gain": gain, "trim": trim})
+    rows = run_model(binary, folder, params_file, params, channel, "step", int(cycles) + 2, gain, trim,
+                     phase_s=float(phase_s))
     if len(rows) < cycles:
         raise BenchError(f"step: {len(rows)} comparisons, need {cycles}")
     return [row["error"] for row in rows[:cycles]]

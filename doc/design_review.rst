@@ -68,7 +68,7 @@ The last column names the test or run that covers the finding, or the part that 
      - A 5-bit binary search with one count per bit ends on the last band to one side of the target, up to a full step away. At slow with the top step at 7.6%, band 0 can be kept where band 1 needs only 0.4%, and VCTRL leaves the CP's compliance.
      - breaks lock at slow
      - After the last bit the neighbouring band is counted too and the nearer one is kept. The loop bench's preset already does so.
-     - ``benches/veera_bench.py`` preset, ``rtl/veera_band_search.sv`` and the logic bench's nearer-band checks at 797.3 and 437.0 MHz on the typical model. The sweep across a top step at slow is not run yet.
+     - ``benches/veera_bench.py`` preset, ``rtl/veera_band_search.sv``, and case 9 of the logic bench on the model's tt, slow and fast fits: cold starts 0.4% above, in the middle of, and 0.4% below the largest band step in 400 to 800 MHz (bands 0 and 1, 7.39%, at slow). The planted fault ``logic_band_search_neighbour`` must fail it.
    * - C2
      - A band found at -40 C near 800 MHz can need 6.6% of fine range once the tile heats to 125 C, beyond the 6% on either side of VMID.
      - breaks lock over temperature

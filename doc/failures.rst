@@ -59,7 +59,7 @@ Oscillator
      - The sweep loads ckv with copies of the two blocks' input stages at their real sizes. Band 0 at 0.84 V moved from 1080.68 to 1080.71 MHz.
    * - Started with its enable at 2 ns, the ring needed about 10 ns to settle to 0.1%, and band 0 at 0.84 V read 1080.7 MHz against 1083.75 MHz from a held start.
      - Not isolated.
-     - The band bench enables the ring from the operating point and starts it by an initial condition on ring1, with 3 cycles of settling. benches/vco_tune.sp, which the loop preset uses, keeps its enable start.
+     - The band bench enables the ring from the operating point and starts it by an initial condition on ring1, with 5 cycles of settling, since the fastest bands still slow by about 0.2% over their first ten cycles. benches/vco_tune.sp, which the loop preset uses, keeps its enable start.
    * - In the first coupled-ring bench the beat (7.108 MHz) came out above the free-running offset (7.031 MHz), which Adler's equation does not allow.
      - The resistor and its capacitance change the offset that the coupled rings see (7.56 MHz fitted).
      - The offset and the lock range are both fitted from the coupled run.
@@ -136,6 +136,9 @@ Phase detector and sampler
    * - At an exact tie (0.0 ns) the sampler bench gave no window figure.
      - The window figure rested on the sign's change, which a tie never makes.
      - The window is sampled 3 ns after the last compared edges, and the sign delay is measured only when the sign moved.
+   * - In the sampler sweep a 50 ps step limit moved the up and dn widths by 20 ps and the sign delay by 25 ps, and 30 ps still moved them by 4 to 6 ps, though sign and window did not change.
+     - Not analysed.
+     - The sweep keeps its 20 ps step limit.
 
 Reference buffer and DTC
 ------------------------
@@ -158,7 +161,7 @@ Reference buffer and DTC
      - Open. It is part of the INL.
    * - A 50 ps step limit moved the delays by 55 to 80 ps.
      - The starved stages' slow ramps need a finer step.
-     - Both DTC benches use a 10 ps step limit, which agrees with 5 ps steps within 2 ps.
+     - Both DTC benches use a 20 ps step limit, which agrees with 10 ps within 5 ps (tt).
    * - A code change at the instant the latch closes gives that one edge a mixed-code delay.
      - Inherent to a latch.
      - Kept as a timing rule: the code must be stable from 50 ps before to 150 ps after the ref_buf edge (tt). It never gives an extra or missing edge.
@@ -211,7 +214,10 @@ Divider and output buffer
      - 40 fF, 40 kOhm and a 4 um device.
    * - The duty loop rang between 30 and 61% and took 300 ns to settle at 800 MHz.
      - The 20 ns pole of the average sat below the loop's crossover near 20 MHz.
-     - A 5 ns average (rppd l=19u). Settling at 800 MHz is now about 50 ns.
+     - A 5 ns average (rppd l=19u). At tt the duty at 800 MHz comes within 0.1 points of its final value after about 95 ns.
+   * - At slow with mismatch, the 800 MHz duty read after 80 settling cycles was up to 1.04 points from its value after 186 cycles (sample 19, 52.79% against 51.75%). Settled, the 20 samples lie between 50.74 and 51.92%.
+     - The duty loop is lightly damped at 800 MHz at slow and rings with a period of about 40 cycles.
+     - Open. The duty row holds either way. Damping the loop in the buffer, or about 170 settling cycles at 800 MHz (about 45% more CPU), would remove it.
    * - At 400 MHz the duty settled with a time constant of about 40 ns.
      - The average node starts at 0 V and pushed the integrator about 10 mV off before the loop took over.
      - The 15 ns soft start of the tail.
@@ -300,6 +306,12 @@ Loop logic
    * - Icarus 13 could not compile the model.
      - It rejects type names in some expressions and has no exists on associative arrays.
      - The logic bench is built with Verilator --binary --timing. The reset test stays in Icarus.
+   * - The logic bench searched its bands with VMID at 0.57 V after VMID had moved to 8/19 of VDD (0.505 V at tt).
+     - Its parameter file was not written again after the change.
+     - The model is refitted at tt, slow and fast by ``make model-params`` and all three files are kept. A test checks each file's corner in its header and the order of band 0 across the corners, though it can't tell a stale file.
+   * - With the band search broken, a cold start that ended in cal_fail waited for fb edges from a powered-down IP until the cycle limit, and the later cases never ran.
+     - The cold start case had no exit for a failed calibration.
+     - When calibration does not end done, the cold start fails its lock, frequency, VCTRL and release checks at once and returns.
 
 Model
 -----
@@ -332,6 +344,15 @@ Model
    * - The LMS error at 450.0 MHz read 2.2% at slow against the slope of the whole delay curve.
      - Only two residues occur on that channel, so the right gain is the chord between their codes.
      - The reference gain is fitted over the channel's own residues.
+   * - The oscillator fit, stopped at its last edge, failed with 'measure limited to tran, dc, sp, or ac analysis'.
+     - In batch mode ngspice runs the netlist's .meas lines once more after the control section, when no analysis is left.
+     - The control section ends with quit.
+   * - Model runs from the tt parameter file gave an lms error of 0.431% where the bench gave 0.890%.
+     - On 450.0 MHz the code pairs (84, 169) and (86, 171) cost the same, and the file's ten digits broke the tie at 1e-12 (171.25 against 170.00 codes).
+     - Ties are taken at one part in a million. The bench's own gains are unchanged at every corner.
+   * - A 20 ps step in the DTC fit moved the lms error at tt from 0.890 to 0.875%, and 15 ps moved the spur from -35.68 to -35.82 dBc.
+     - The starved fine stages need the finer step.
+     - The DTC fit keeps its 10 ps step.
 
 Loop bench
 ----------
@@ -353,8 +374,8 @@ Loop bench
      - The operating point was singular, and gmin stepping found another solution.
      - Initial conditions on phase, threshold and next threshold.
    * - A 1.6 us settling run at tt stopped at 225.8 ns with a time step too small, and in the clean-clone CI run the 1.2 us run stopped at the same instant.
-     - Not isolated. The stop depends on the step sequence: the same run at an 80 ps largest step completes (-34.46 ppm, 27.98 ps, lock flag 1).
-     - Open. The bench runs the settling run again at 80 ps and then 60 ps, but sign-off voids a run whose output holds a solver stop, so the loop rows at tt are listed.
+     - Not isolated. At the stop the DTC's fine cells and the reference buffer's delay stage switch together while the code bits settle, and the stop depends on the step sequence: the same run at 80, 90 or 120 ps or with Gear integration passes that instant, and trtol=10 at 100 ps stops at the same point.
+     - The settling run's largest step is 90 ps, which completes at tt (-32.64 ppm, 31.17 ps), fast (-27.77 ppm, 18.99 ps) and slow in runs of the CI decks. The bench still runs a stopped run again at 72 and 54 ps, and sign-off voids the figures of such a run.
 
 Noise budget
 ------------

@@ -98,7 +98,7 @@ The tuning law of band :math:`b` is a parabola about 0.57 V through the three me
 Parameters
 ----------
 
-The parameter file holds one ``name value`` line for each number, and tables as ``name_index``. Lines beginning with ``#`` are comments. The model stops at time zero when a name is missing. ``tests/cases/model_tt.params`` is the file written by the model bench at the typical corner, and the logic bench uses it.
+The parameter file holds one ``name value`` line for each number, and tables as ``name_index``. Lines beginning with ``#`` are comments. The model stops at time zero when a name is missing. ``tests/cases/model_tt.params``, ``model_slow.params`` and ``model_fast.params`` are the files written by the model bench at the three corners, and the logic bench runs on each. ``make model-params`` writes them again.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ The parameter file holds one ``name value`` line for each number, and tables as 
 
 The fits work as follows.
 
-* Oscillator: the ring with the bias block and its ckv load is run at 0.30, 0.57 and 0.84 V in band 0 and in each band with one bit set (1, 2, 4, 8, 16), all in one ngspice process, six cycles each at 50 steps a cycle. The bank is binary, so every other band is composed by adding each set bit's period step to band 0's period. In earlier runs of the same deck that also measured band 31, the composed band 31 at 0.57 V was 313.0 against 315.0 MHz at tt, 232.1 against 232.7 MHz at slow and 422.4 against 426.5 MHz at fast.
+* Oscillator: the ring with the bias block and its ckv load is run at 0.30, 0.57 and 0.84 V in band 0 and in each band with one bit set (1, 2, 4, 8, 16), all in one ngspice process, six cycles each at 50 steps a cycle, each run stopping at its seventh edge. The bank is binary, so every other band is composed by adding each set bit's period step to band 0's period. In earlier runs of the same deck that also measured band 31, the composed band 31 at 0.57 V was 313.0 against 315.0 MHz at tt, 232.1 against 232.7 MHz at slow and 422.4 against 426.5 MHz at fast.
 * DTC: one transient with one code a reference cycle on the bias block, at codes 0, 1, 2, 4, 8, 16, 32, 48, 128, 240 and 255. The coarse steps (multiples of 16) between measured ones are interpolated, and the fine part is composed from its four bits. The log gives the composed code 255 against the measured one (29 ps short at tt).
 * Filter: an AC run of ``circuits/lf.spice`` from 10 kHz to 100 MHz, with the current into cp_out and the voltage at vctrl. R, C1 and C2 are fitted to the admittance by Gauss-Newton. The fit fails if it misses any point by more than 5%.
 * Phase detector and sampler: one transient at 5 ns a cycle in which fb moves by a different error each cycle (plus and minus 0.02 to 0.8 ns). The overlap is read where the error is 50 ps or less, and each window edge lies midway between the last error inside and the first outside, so it is known to 25 ps. The errors alternate in sign, so sign changes every cycle, and its resolution time is the mean delay of those changes.
@@ -158,11 +158,11 @@ The model bench runs inside sign-off. While you work on a block, run it at one c
 
    signoff sim signoff/veera.toml model --corner tt
 
-It measures the blocks, writes ``model.params`` in its run folder, builds the model twice with Verilator (with ``veera_loop_logic`` for the loop runs, and with ``veera_logic`` for the switch), runs it, and prints its figures. To renew ``tests/cases/model_tt.params`` after a block changes, copy ``build/signoff/veera.sim.model/spec/model/tt/model.params`` from that run over it.
+It measures the blocks, writes ``model.params`` in its run folder, generates the model with ``veera_loop_logic`` for the loop runs and with ``veera_logic`` for the switch, compiles the Verilator runtime once for both at -O2, runs it, and prints its figures. To renew the parameter files of the logic bench after a block changes, run ``make model-params``.
 
 Every model run presets the logic and starts in lock. The band is the one that reaches the channel nearest 0.57 V, the filter starts at the control voltage that gives the channel, and the first reference edge is placed so that its refd edge leads the first fb edge by the requested phase.
 
-The reference DTC gain of a channel is the gain that best cancels the residue with the measured curve, over the residues that the channel's accumulator visits (a least-squares fit with a free constant delay, searched in steps of one gain LSB). On most channels it equals the period over the curve's slope. On 450.0 MHz the accumulator visits two residues only, and the right gain is then the curve's chord between their codes.
+The reference DTC gain of a channel is the gain that best cancels the residue with the measured curve, over the residues that the channel's accumulator visits (a least-squares fit with a free constant delay, searched in steps of one gain LSB). On most channels it equals the period over the curve's slope. On 450.0 MHz the accumulator visits two residues only, and the right gain is then the curve's chord between their codes. Where two code pairs cost the same, the gain is the mean over both. Ties are taken at one part in a million, so that a parameter file gives the same gain as the bench.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ The reference DTC gain of a channel is the gain that best cancels the residue wi
    * - ``spur_dbc``
      - Every channel at k x 100 MHz plus or minus 0.1, 0.3 and 1.0 MHz inside 400 to 800 MHz (24 channels), from the reference gain. The LMS runs 6000 cycles, and the next 10,000 give the output's time error at each fb edge (the fb time less the clk_out cycles counted up to it over the channel frequency). After its mean and drift are removed, ``budget.spur.find_tone`` finds its largest tone of amplitude :math:`a`, and the spur is :math:`20 \log_{10}(\pi f_\mathrm{out} a)`. The largest over the channels is printed.
    * - ``switch_us``
-     - ``veera_logic`` holds 797.3 and 437.0 MHz as points 0 and 1, locks on point 0 from a cold start, then switches to point 1 and back. The time runs from the command to the last moment after which the frequency error stays within 100 ppm with the lock flag set, for 200 more cycles. The worse switch is printed.
+     - The four stored points are 797.3, 437.0, 450.0 and 597.3 MHz. For every pair, ``veera_logic`` holds the two as points 0 and 1, locks on point 0 from a cold start, then switches to point 1 and back. The time runs from the command to the last moment after which the frequency error stays within 100 ppm with the lock flag set, for 200 more cycles. The worst of the twelve switches is printed.
    * - ``jitter_ps``
      - ``measure_jitter`` of ``benches/veera_noise.py`` (the ring's impulse sensitivity and .noise at bias points) with the fitted loop, at the typical corner only. It is an estimate, not a jitter seen in a transient.
 
@@ -187,7 +187,9 @@ Note that the spur is taken from the output, not from the PFD error. The output 
 
 The standby bench runs at 125 C at every corner. It fits the model, runs ``benches/standby_droop.sp`` at the control voltage of 797.3 MHz, and gives the model the measured droop (``droop_mv`` over 1 ms) as a rate. ``veera_logic`` locks on 797.3 MHz, stays 100,000 reference cycles (1 ms) in standby, and wakes. ``relock_us`` is the time from the wake to 100 ppm with the lock flag set, in the same way as a switch.
 
-``phase_step_response(corner, preset, phase_s, cycles)`` in ``benches/veera_model.py`` fits the model at the corner, starts it at 797.3 MHz in the preset band with the preset gain and trim and the reference edge ``phase_s`` ahead, and returns the PFD phase error of each of the first ``cycles`` comparisons. The loop bench compares it with the transistor loop.
+``fitted_band(params)`` gives the band and VCTRL of 797.3 MHz on the fitted curves. ``phase_step_response(corner, params, preset, phase_s, cycles)`` takes the parameters of ``fit_blocks`` at the corner and a preset of band, VCTRL, DTC gain (codes a period times 64) and trim, uses each as given, places the reference edge ``phase_s`` ahead, and returns the PFD phase error of each of the first ``cycles`` comparisons.
+
+The loop bench fits the blocks once at its corner and runs the model from the settling run's own start: the preset band, gain and trim, the VCTRL at which the fitted curve gives 797.3 MHz, and the first phase error that the settling run measured. ``step_error_pct`` is the largest difference of the two responses over the first 80 reference cycles, in percent of that first error. The settling run has the phase-domain stand-in of oscillator and divider and every other block on transistors, so the row compares the model with that run.
 
 Results
 -------

@@ -311,7 +311,7 @@ Clock-domain crossings
 Verification
 ------------
 
-The logic bench (``tests/rtl/tb_logic.sv``) closes the loops of the logic around the real-number model of the IP (``model/veera_model.sv``) in Verilator. The reset test (``tests/rtl/tb_reset_logic.sv``) runs in Icarus. Both run as the sign-off bench ``logic`` (``benches/veera_logic.py``), which prints ``failures``, the count of failed checks, and ``unknown_outputs``, the largest count of output bits still X or Z after reset. Every case is bounded by reference cycles, and the bench stops itself after 40000 cycles.
+The logic bench (``tests/rtl/tb_logic.sv``) closes the loops of the logic around the real-number model of the IP (``model/veera_model.sv``) in Verilator. The reset test (``tests/rtl/tb_reset_logic.sv``) runs in Icarus. Both run as the sign-off bench ``logic`` (``benches/veera_logic.py``). It builds the logic bench once and runs it on the model fitted at each of the three corners (``tests/cases/model_tt.params``, ``model_slow.params`` and ``model_fast.params``, written by ``make model-params``). It prints ``failures_tt``, ``failures_slow`` and ``failures_fast``, the failed checks on each fit, ``failures``, their sum, and ``unknown_outputs``, the largest count of output bits still X or Z after reset. Every case is bounded by reference cycles, and the bench stops itself after 80000 cycles. Every cold start also checks that VCTRL after lock lies within 0.30 to 0.84 V, the span over which the oscillator and pump were measured.
 
 .. list-table::
    :header-rows: 1
@@ -333,29 +333,81 @@ The logic bench (``tests/rtl/tb_logic.sv``) closes the loops of the logic around
      - the 437.0 MHz entry's gain is marked converged first: active point 0, the stored gain loaded as it is, lock within 500 cycles, no cycle slip, frequency within 100 ppm
    * - target of 1500 MHz
      - cal_fail, state 0 with the IP off and not busy, the failed point reported, no fb edge afterwards
+   * - cold starts at 400.0 and 800.0 MHz
+     - as at 797.3 MHz, at both ends of the output range
+   * - largest band step inside 400 to 800 MHz
+     - cold starts 0.4% above the slower band, at the geometric middle, and 0.4% below the faster band, each keeping the nearer band and locking within 100 ppm (design review, finding C1)
+   * - target 8% above band 0 at VMID
+     - cal_fail, as for 1500 MHz
 
 Results
 -------
 
-The figures below come from the model, not from transistors. They were printed by one run of ``signoff sim signoff/veera.toml logic --corner tt`` on the model with its typical-corner parameters (``tests/cases/model_tt.params``). That run gave ``failures = 0`` of 46 checks and ``unknown_outputs = 0``, in 25 s of CPU time, most of it Verilator's build.
+The figures below come from the model, not from transistors. They were printed by one run of ``signoff sim signoff/veera.toml logic --corner tt``, which runs the bench on the model fitted at tt, slow and fast. That run gave ``failures_tt = 0``, ``failures_slow = 0`` and ``failures_fast = 0`` of 93 checks each, and ``unknown_outputs = 0``, in 44 s of CPU time, most of it Verilator's build. Frequency errors are in ppm, and lock times in reference cycles after the loop closed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 28 24 24 24
 
    * - Case
-     - Result
+     - tt
+     - slow
+     - fast
    * - cold start at 797.3 MHz
-     - search ended after 1952 reference cycles in band 4 (793.5 MHz at VMID, band 3 at 848.2 MHz), lock 44 cycles after the loop closed, -2.7 ppm
+     - band 4, 79 cycles, -4.5
+     - band 0, 94 cycles, -10.2, VCTRL 0.602 V
+     - band 9, 47 cycles, +3.5
    * - slip
-     - lock fell and returned 30 cycles later
+     - relock after 30 cycles
+     - 30 cycles
+     - 30 cycles
    * - standby and wake
-     - first phase error on the filter 1.10 ns, lock 41 cycles after the wake, +6.0 ppm
+     - first error 1.504 ns, 42 cycles, +7.6
+     - 1.308 ns, 42 cycles, +11.6
+     - 1.560 ns, 53 cycles, +5.2
    * - cold start at 437.0 MHz
-     - both entries searched in 3866 cycles, band 18 kept (441.8 MHz at VMID, band 19 at 428.8 MHz), lock after 50 cycles, +4.5 ppm
+     - band 18, 70 cycles, -5.3
+     - band 10, 64 cycles, -13.3
+     - band 29, 102 cycles, +4.6
    * - switch to 797.3 MHz
-     - everything loaded at the same fb edge, gain seeded at 6152 from 11226 (6153.0 by N_old/N_new), lock after 57 cycles, +1.1 ppm
+     - gain seeded 6152 (6152.4 by N_old/N_new), 61 cycles, +1.0
+     - 5495 (5495.2), 86 cycles, -1.2
+     - 6840 (6840.3), 47 cycles, +4.2
    * - switch back to 437.0 MHz
-     - stored gain 11226 loaded, lock after 63 cycles, +1.5 ppm
+     - 11225 loaded, 60 cycles, +1.3
+     - 10026, 93 cycles, -6.7
+     - 12480, 60 cycles, +5.5
    * - target of 1500 MHz
-     - cal_fail after 1950 cycles, with the IP off
+     - cal_fail, IP off
+     - cal_fail, IP off
+     - cal_fail, IP off
+   * - cold start at 400.0 MHz
+     - band 20, 91 cycles, +6.7
+     - band 12, 43 cycles, -4.3
+     - band 31, 78 cycles, +3.5
+   * - cold start at 800.0 MHz
+     - band 4, 85 cycles, -5.9
+     - band 0, 101 cycles, -8.2, VCTRL 0.617 V
+     - band 9, 48 cycles, +0.8
+   * - largest band step
+     - bands 7 and 8, 5.78%
+     - bands 0 and 1, 7.39%
+     - bands 11 and 12, 4.40%
+   * - 0.4% above the slower band
+     - band 8 kept, +19.7
+     - band 1 kept at 724.22 MHz, 43 cycles, +20.6
+     - band 12 kept, -48.5
+   * - geometric middle
+     - band 8, -19.6
+     - band 1, 71 cycles, -26.0
+     - band 12, -18.3
+   * - 0.4% below the faster band
+     - band 7, +19.9
+     - band 0, 72 cycles, -54.4
+     - band 11, -2.9
+   * - 8% above band 0 at VMID
+     - 1085.77 MHz, cal_fail
+     - 836.61 MHz, cal_fail
+     - 1393.84 MHz, cal_fail
+
+The planted fault ``tests/faults/logic_band_search_neighbour.patch`` leaves out the count of the slower neighbour. With it the bench gave ``failures = 15`` (4 at tt, 8 at slow, 3 at fast): at slow the 724.22 MHz target kept band 0 at +6.96% and calibration failed.

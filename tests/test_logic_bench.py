@@ -44,5 +44,51 @@ def test_repeated_figure_raises():
 
 def test_missing_parameter_file_raises(tmp_path):
     print("a logic bench without its model parameters raises before it builds")
+    present = tmp_path / "model_tt.params"
+    present.write_text("bias_vmid_v 0.5\n")
+    for files in ([tmp_path / "model_slow.params"], [present, tmp_path / "model_slow.params"]):
+        with pytest.raises(bench.BenchError):
+            bench.logic_bench(tmp_path, files)
+
+
+def test_no_parameter_file_raises(tmp_path):
+    print("a logic bench given no parameter file raises")
     with pytest.raises(bench.BenchError):
-        bench.logic_bench(tmp_path, tmp_path / "missing.params")
+        bench.logic_bench(tmp_path, [])
+
+
+def test_parameter_sets_named_by_corner():
+    print("model_slow.params gives slow, model_fast.params gives fast, other stems stay whole")
+    assert bench.parameter_set_name("tests/cases/model_slow.params") == "slow"
+    assert bench.parameter_set_name(Path("model_fast.params")) == "fast"
+    assert bench.parameter_set_name("hot.params") == "hot"
+
+
+def test_unusable_parameter_set_names_raise(tmp_path):
+    print("a name that can't be a figure, or two files with one name, raise before the build")
+    with pytest.raises(bench.BenchError):
+        bench.parameter_set_name("model_s-s.params")
+    twin = tmp_path / "other"
+    twin.mkdir()
+    for path in (tmp_path / "model_tt.params", twin / "model_tt.params"):
+        path.write_text("bias_vmid_v 0.5\n")
+    with pytest.raises(bench.BenchError):
+        bench.logic_bench(tmp_path, [tmp_path / "model_tt.params", twin / "model_tt.params"])
+
+
+def band_zero_hz(path):
+    for line in path.read_text().splitlines():
+        if line.startswith("vco_center_hz_0 "):
+            return float(line.split()[1])
+    raise AssertionError(f"{path} has no vco_center_hz_0")
+
+
+def test_default_parameter_files_are_the_generated_fits():
+    print("each default file says which corner and generator wrote it, and band 0 runs slow < tt < fast")
+    names = [bench.parameter_set_name(path) for path in bench.DEFAULT_PARAMS]
+    assert names == ["tt", "slow", "fast"]
+    for name, path in zip(names, bench.DEFAULT_PARAMS):
+        header = path.read_text().splitlines()[0]
+        assert header.startswith(f"# VEERA model parameters at {name}, written by benches/veera_model.py")
+    tt, slow, fast = (band_zero_hz(path) for path in bench.DEFAULT_PARAMS)
+    assert slow < tt < fast

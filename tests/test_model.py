@@ -59,18 +59,92 @@ def test_model_refuses_a_missing_parameter(binary, tmp_path):
                         channel.trim)
 
 
+class StepCorner:
+    name = "tt"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def step_preset(params, **changes):
+    channel = bench.Channel(TARGET_HZ, params)
+    preset = {"band": channel.band, "vctrl": channel.vctrl, "gain": int(round(channel.gain)), "trim": channel.trim}
+    preset.update(changes)
+    return preset
+
+
 def test_phase_step_response(monkeypatch, tmp_path):
     params = bench.read_params(PARAMS)
-    monkeypatch.setattr(bench, "fit_blocks", lambda corner: dict(params))
-
-    class Corner:
-        name = "tt"
-        folder = tmp_path
-
-    channel = bench.Channel(TARGET_HZ, params)
-    preset = {"band": channel.band, "gain": int(round(channel.gain)), "trim": channel.trim}
+    monkeypatch.setattr(bench, "fit_blocks", lambda corner: pytest.fail("the step response fitted the blocks again"))
     print("phase step of 0.5 ns over 40 cycles")
-    errors = bench.phase_step_response(Corner(), preset, 0.5e-9, 40)
+    errors = bench.phase_step_response(StepCorner(tmp_path), params, step_preset(params), 0.5e-9, 40)
     assert len(errors) == 40
     assert errors[0] == pytest.approx(0.5e-9, abs=20e-12)
     assert abs(errors[-1]) < 0.1e-9
+
+
+def test_phase_step_response_takes_the_preset_as_given(monkeypatch, tmp_path):
+    params = bench.read_params(PARAMS)
+    preset = step_preset(params, band=5, vctrl=0.7123, gain=5000, trim=11)
+    seen = {}
+
+    def run_model(binary, folder, params_file, run_params, channel, label, cycles, gain, trim, phase_s=0.0):
+        seen.update(band=channel.band, vctrl=channel.vctrl, gain=gain, trim=trim, phase=phase_s, cycles=cycles)
+        return [{"error": 1e-12 * index} for index in range(cycles)]
+
+    monkeypatch.setattr(bench, "build_model", lambda folder: folder / "veera_model_tb")
+    monkeypatch.setattr(bench, "run_model", run_model)
+    errors = bench.phase_step_response(StepCorner(tmp_path), params, preset, -0.3e-9, 12)
+    print(f"model run got {seen}")
+    assert seen == {"band": 5, "vctrl": 0.7123, "gain": 5000, "trim": 11, "phase": -0.3e-9, "cycles": 14}
+    assert errors == [1e-12 * index for index in range(12)]
+
+
+@pytest.mark.parametrize("change", [{"band": 32}, {"band": -1}, {"vctrl": 0.1}, {"vctrl": float("nan")},
+                                    {"vctrl": "0.6"}, {"gain": 0}, {"gain": 6164.5}, {"trim": 40},
+                                    {"trim": None}])
+def test_phase_step_response_refuses_a_garbled_preset(change, tmp_path):
+    params = bench.read_params(PARAMS)
+    preset = step_preset(params, **change)
+    print(f"preset {preset}")
+    with pytest.raises(bench.BenchError):
+        bench.phase_step_response(StepCorner(tmp_path), params, preset, 0.5e-9, 40)
+
+
+def test_phase_step_response_refuses_a_missing_key_phase_or_count(tmp_path):
+    params = bench.read_params(PARAMS)
+    preset = step_preset(params)
+    short = {name: value for name, value in preset.items() if name != "vctrl"}
+    for arguments in ((short, 0.5e-9, 40), (preset, 6e-9, 40), (preset, float("inf"), 40), (preset, 0.5e-9, 0),
+                      (preset, 0.5e-9, 40.0)):
+        with pytest.raises(bench.BenchError):
+            bench.phase_step_response(StepCorner(tmp_path), params, *arguments)
+
+
+def test_fitted_band_known_answer():
+    # bands 20 MHz apart from 800 MHz at 0.57 V, 300 MHz/V, no curvature
+    params = {}
+    for band in range(32):
+        params[f"vco_center_hz_{band}"] = 800e6 - 20e6 * band
+        params[f"vco_slope_hz_per_v_{band}"] = 300e6
+        params[f"vco_curve_hz_per_v2_{band}"] = 0.0
+    for target, expected_band, expected_vctrl in ((797.3e6, 0, 0.561), (655.0e6, 7, 0.57 - 5 / 300)):
+        band, vctrl = bench.fitted_band(params, target)
+        print(f"{target / 1e6:.1f} MHz: band {band} at {vctrl:.4f} V")
+        assert band == expected_band
+        assert vctrl == pytest.approx(expected_vctrl, abs=1e-6)
+    assert bench.fitted_band(params) == bench.fitted_band(params, TARGET_HZ)
+
+    # the case file's own fit at tt
+    band, vctrl = bench.fitted_band(bench.read_params(PARAMS))
+    print(f"case file: band {band} at {vctrl:.4f} V")
+    assert band == 4
+    assert 0.5 < vctrl < 0.65
+
+
+def test_fitted_band_refuses_missing_or_unreachable():
+    params = bench.read_params(PARAMS)
+    with pytest.raises(bench.FitError):
+        bench.fitted_band({name: value for name, value in params.items() if name != "vco_slope_hz_per_v_4"})
+    with pytest.raises(bench.FitError):
+        bench.fitted_band(params, 2.0e9)

@@ -279,6 +279,24 @@ def test_reference_gain_linear_and_chord():
     assert half < bench.reference_gain(straight, 32768, period)
 
 
+def test_reference_gain_keeps_composed_ties():
+    measured = {}
+    for line in (CASES / "dtc_tt_delays.txt").read_text().splitlines():
+        if line and not line.startswith("#"):
+            code, delay = line.split()
+            measured[int(code)] = float(delay)
+    curve = bench.dtc_curve(measured)
+    written = [float(f"{delay:.9e}") for delay in curve]
+    period = 1 / 450e6
+
+    # two code pairs tie at 450.0 MHz, and the gain is the mean of both
+    exact = bench.reference_gain(curve, 32768, period)
+    read_back = bench.reference_gain(written, 32768, period)
+    print(f"450.0 MHz reference gain {exact:.4f} in memory, {read_back:.4f} from ten digits")
+    assert 169.5 < exact < 170.5
+    assert read_back == pytest.approx(exact, abs=1e-6)
+
+
 # output spur
 def tone(amplitude, frequency, count=8192, drift=0.0):
     return [amplitude * math.sin(2 * math.pi * frequency * index / 100e6) + drift * index for index in range(count)]

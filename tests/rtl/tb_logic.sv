@@ -9,6 +9,7 @@ module tb_logic;
     localparam logic [5:0] CONTROL = 6'h00;
     localparam logic [5:0] COMMAND = 6'h01;
     localparam logic [5:0] STATUS  = 6'h02;
+    localparam logic [5:0] SEARCH  = 6'h03;
 
     localparam logic [31:0] START  = 32'h1;
     localparam logic [31:0] SWITCH = 32'h2;
@@ -117,9 +118,9 @@ module tb_logic;
 
     always @(posedge reference) begin
         reference_cycles++;
-        if (reference_cycles == 40000) begin
+        if (reference_cycles == 80000) begin
             failed++;
-            $display("FAIL bench ended by its 40000-cycle limit");
+            $display("FAIL bench ended by its 80000-cycle limit");
             $display("%0d passed, %0d failed", passed, failed);
             $display("failures = %0d", failed);
             $finish;
@@ -313,13 +314,75 @@ module tb_logic;
         check({name, ": calibration done"}, cal_done && !cal_fail);
         check({name, ": VCTRL at VMID and the filter isolated throughout"}, forced_throughout);
         check_nearest(name, index, target_hz);
+
+        // Fail the rest at once when the IP is off, so the later cases still run.
+        if (!cal_done) begin
+            check({name, ": lock within 30 us"}, 1'b0);
+            check({name, ": frequency within 100 ppm"}, 1'b0);
+            check({name, ": VCTRL inside the span the oscillator and pump were measured over"}, 1'b0);
+            check({name, ": filter released"}, 1'b0);
+            return;
+        end
+
         wait_lock(3000, cycles);
         $display("%s: lock after %0d reference cycles", name, cycles);
         check({name, ": lock within 30 us"}, lock);
         measure_ppm(2000, ppm);
-        $display("%s: frequency error %0.1f ppm", name, ppm);
+        $display("%s: frequency error %0.1f ppm, VCTRL %0.3f V", name, ppm, vctrl);
         check({name, ": frequency within 100 ppm"}, ppm < 100.0 && ppm > -100.0);
+        check({name, ": VCTRL inside the span the oscillator and pump were measured over"},
+              vctrl >= veera_model_params::get("vco_low_v") && vctrl <= veera_model_params::get("vco_high_v"));
         check({name, ": filter released"}, !vmid_en && !hold && en && !mmd_rst);
+    endtask
+
+    // Band frequency at VMID in the model, with its tuning curve held
+    // straight outside the fitted span, as the oscillator model does.
+    function automatic real vmid_hz(input int index);
+        real volts;
+        real clipped;
+        real pivot;
+        real curve;
+        volts   = veera_model_params::get("bias_vmid_v");
+        pivot   = veera_model_params::get("vco_pivot_v");
+        clipped = volts;
+        if (clipped < veera_model_params::get("vco_low_v")) clipped = veera_model_params::get("vco_low_v");
+        if (clipped > veera_model_params::get("vco_high_v")) clipped = veera_model_params::get("vco_high_v");
+        curve = veera_model_params::entry("vco_curve_hz_per_v2", index);
+        return veera_model_params::entry("vco_center_hz", index)
+               + veera_model_params::entry("vco_slope_hz_per_v", index) * (volts - pivot)
+               + curve * (clipped - pivot) * (clipped - pivot) + 2.0 * curve * (clipped - pivot) * (volts - clipped);
+    endfunction
+
+    // split a target into n_int and frac, and return the frequency they give
+    task automatic divider_word(input real target_hz, output int n_int, output int frac, output real actual_hz);
+        real ratio;
+        ratio = target_hz / 100.0e6;
+        n_int = int'($floor(ratio));
+        frac  = int'($floor((ratio - real'(n_int)) * 65536.0 + 0.5));
+        if (frac == 65536) begin
+            n_int++;
+            frac = 0;
+        end
+        actual_hz = (real'(n_int) + real'(frac) / 65536.0) * 100.0e6;
+    endtask
+
+    // DTC gain for a 13 ps LSB, the typical one, so the LMS trims the rest
+    function automatic int nominal_gain(input real target_hz);
+        return int'(64.0 * 1.0e12 / (target_hz * 13.0));
+    endfunction
+
+    // cold start on entry 0 alone
+    task automatic cold_start_at(input string name, input real target_hz);
+        int  n_int;
+        int  frac;
+        real actual_hz;
+        divider_word(target_hz, n_int, frac, actual_hz);
+        $display("%s: N = %0d + %0d/65536", name, n_int, frac);
+        write_register(COMMAND, STOP);
+        repeat (20) @(posedge clk_ref);
+        for (int index = 1; index < 4; index++) write_point(index, 4, 0, 0, 1'b0);
+        write_point(0, n_int, frac, nominal_gain(actual_hz), 1'b1);
+        cold_start(name, 0, actual_hz);
     endtask
 
     initial begin
@@ -545,6 +608,67 @@ module tb_logic;
         repeat (50) @(posedge clk_ref);
         check("out of band: no fb edges after the failure", fb_edges == fb_before);
 
+        // case 8: the ends of the output range
+        $display("case 8: cold starts at 400.0 and 800.0 MHz");
+        cold_start_at("range 400.0", 400.0e6);
+        cold_start_at("range 800.0", 800.0e6);
+
+        // Case 9 puts targets across the largest step between two bands
+        // that both sit in 400 to 800 MHz at VMID. Just above the slower
+        // band, a search that keeps its last bit ends a whole step away.
+        begin
+            int  step_band;
+            real step_ratio;
+            real slower_hz;
+            real faster_hz;
+            step_band  = -1;
+            step_ratio = 1.0;
+            for (int index = 0; index < 31; index++) begin
+                if (vmid_hz(index + 1) >= 400.0e6 && vmid_hz(index) <= 800.0e6
+                    && vmid_hz(index) / vmid_hz(index + 1) > step_ratio) begin
+                    step_band  = index;
+                    step_ratio = vmid_hz(index) / vmid_hz(index + 1);
+                end
+            end
+            check("band step: a step found in 400 to 800 MHz", step_band >= 0);
+            if (step_band >= 0) begin
+                faster_hz = vmid_hz(step_band);
+                slower_hz = vmid_hz(step_band + 1);
+                $display("case 9: largest step, band %0d at %0.2f MHz to band %0d at %0.2f MHz (%0.2f%%)",
+                         step_band, faster_hz * 1e-6, step_band + 1, slower_hz * 1e-6, (step_ratio - 1.0) * 100.0);
+                cold_start_at("step low", slower_hz * 1.004);
+                cold_start_at("step middle", slower_hz * $sqrt(step_ratio));
+                cold_start_at("step high", faster_hz * 0.996);
+            end
+        end
+
+        // case 10: just beyond the fastest band's reach
+        begin
+            int  n_int;
+            int  frac;
+            real actual_hz;
+            divider_word(vmid_hz(0) * 1.08, n_int, frac, actual_hz);
+            $display("case 10: target of %0.2f MHz, 8%% above band 0 at VMID", actual_hz * 1e-6);
+            write_register(COMMAND, STOP);
+            repeat (20) @(posedge clk_ref);
+            write_point(0, n_int, frac, nominal_gain(actual_hz), 1'b1);
+            write_register(CONTROL, RUN_CONTROL);
+            write_register(COMMAND, START);
+            wait_calibration(5000, cycles);
+            $display("above band 0: calibration ended after %0d reference cycles", cycles);
+            read_register(SEARCH, word);
+            $display("above band 0: band %0d, %0.2f%% from the target", word[4:0],
+                     real'($signed(word[31:8])) / (real'(n_int) + real'(frac) / 65536.0) / 65536.0 * 100.0);
+            check("above band 0: cal_fail set", cal_fail && !cal_done);
+            check("above band 0: band 0 searched last", word[4:0] == 5'd0);
+            repeat (4) @(posedge clk_ref);
+            read_register(STATUS, word);
+            check("above band 0: sequencer idle with everything off",
+                  word[15:12] == 4'd0 && !busy && !en && mmd_rst && !vmid_en);
+            check("above band 0: failed point reported", word[11:10] == 2'd0);
+        end
+
+        $display("reference cycles: %0d", reference_cycles);
         $display("%0d passed, %0d failed", passed, failed);
         $display("failures = %0d", failed);
         $finish;

@@ -36,7 +36,7 @@ Every figure below names its run and says where it comes from. Transistor figure
 | lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 27.98 / 18.87 / 19.97 ps | at most 100 ps | same runs; voided at tt, listed |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs; voided at tt, listed |
 | agreement | model against transistors on a phase step | not measured | at most 20% | listed |
-| logic_bench | failed checks of the logic bench around the model | 0 of 46 | 0 | model and RTL, `logic` |
+| logic_bench | failed checks of the logic bench around the model | 0 of 279 (93 on each of the tt, slow and fast fits) | 0 | model and RTL, `logic` |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations, flow_setup, flow_hold | the logic through the stock OpenROAD flow | not built | 0 | listed |
 | dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples | not measured | at most 1 LSB | listed |
