@@ -51,7 +51,7 @@ The thresholds are held on capacitors that settle through 50 ps time constants, 
 
 The settling run still lasts 1.2 us. In the run at tt the phase error crept from -70 ps at 0.3 us to +30 ps at 1.2 us, a slow tail that fits the filter zero near 0.5 MHz, so a mean frequency taken over an earlier window misses the 100 ppm row: -150.6 ppm over 0.3 to 0.8 us, -129.8 ppm over 0.4 to 0.9 us, -70.8 ppm over 0.5 to 1.0 us and -36.2 ppm over 0.7 to 1.2 us (hand run of the settling run at tt, schematic with the phase-domain stand-in).
 
-At slow the 1.2 us run still missed: the phase error drifted by about +40 ps over its last 0.5 us, and the mean frequency over 0.7 to 1.2 us was -120.93 ppm. A 1.6 us settling run at slow gave -43.22 ppm, 31.56 ps and lock flag 1 (``signoff sim`` of the settling run alone, schematic with the phase-domain stand-in). The same 1.6 us run at tt stopped at 225.8 ns with a time step too small, so the bench keeps 1.2 us and the frequency row stays missed at slow.
+At slow the 1.2 us run still missed: the phase error drifted by about +40 ps over its last 0.5 us, and the mean frequency over 0.7 to 1.2 us was -120.93 ppm. The slow corner's preset band (band 0) has a KVCO of 164 MHz/V against 252 MHz/V at tt, so its loop is about two thirds as fast. The settling run now lasts 1.2 us at a KVCO of 250 MHz/V or more and is stretched by 250 MHz/V over the KVCO below that, and its largest step is 90 ps, with which the tt run no longer stops. In ``signoff sim signoff/veera.toml loop --corner tt,slow,fast`` (schematic with the phase-domain stand-in) it gave -32.64 ppm and 31.17 ps at tt, -0.09 ppm and 47.82 ps at slow (1.83 us) and -27.77 ppm and 18.17 ps at fast, with the lock flag set at every corner (``doc/attempts/lock_freq.rst``).
 
 CPU time
 --------

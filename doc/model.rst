@@ -194,7 +194,7 @@ The loop bench fits the blocks once at its corner and runs the model from the se
 Results
 -------
 
-Every figure below comes from the model fitted to the schematic (no block is drawn yet). The model figures are from one run of ``signoff sim signoff/veera.toml model --corner C`` at each corner, and the relock figures from one run of ``signoff sim signoff/veera.toml standby --corner C`` at each corner, at 125 C.
+Every figure below comes from the model fitted to the schematic (no block is drawn yet), in the clean-clone CI run of this release (``signoff run signoff/veera.toml``): the model bench at each corner, and the standby bench at each corner at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -213,17 +213,17 @@ Every figure below comes from the model fitted to the schematic (no block is dra
    * - LMS gain error
      - 0.890%
      - 1.138%
-     - 236.3%
+     - 1.233%
      - at most 1%
    * - Fractional spur
      - -35.68 dBc
      - -36.82 dBc
-     - -38.65 dBc
+     - -38.70 dBc
      - at most -32 dBc
-   * - Switch time
-     - 2.090 us
-     - 2.180 us
-     - 1.719 us
+   * - Switch time, worst of twelve
+     - 2.229 us
+     - 2.701 us
+     - 1.760 us
      - at most 5 us
    * - Integrated jitter (estimate)
      - 31.03 ps
@@ -231,32 +231,31 @@ Every figure below comes from the model fitted to the schematic (no block is dra
      - not run
      - at most 12 ps, tt only
    * - Droop over 1 ms at 125 C
-     - -1.591 mV
+     - -1.592 mV
      - -2.608 mV
-     - -19.603 mV
+     - -19.604 mV
      -
    * - Relock after 1 ms of standby at 125 C
-     - 1.659 us
-     - 1.870 us
-     - 1.200 us
+     - 1.669 us
+     - 1.730 us
+     - 1.390 us
      - at most 3 us
    * - CPU time of the model bench
-     - 251 s
-     - 185 s
-     - 188 s
-     - 300 s (its share)
+     - 268 s
+     - 176 s
+     - 167 s
+     -
    * - CPU time of the standby bench
-     - 133 s
-     - 145 s
-     - 142 s
+     - 137 s
+     - 154 s
+     - 131 s
      -
 
-The worst cases are band 15 at 437.8 MHz for the margin at tt, 400.3 MHz (tt), 799.7 MHz (slow) and 701.0 MHz (fast) for the spur, and the switch from 797.3 to 437.0 MHz at tt and slow.
+The worst cases are band 15 at 437.8 MHz for the margin at tt, 400.3 MHz (tt), 799.7 MHz (slow) and 701.0 MHz (fast) for the spur, and for the switch the step from 797.3 to 597.3 MHz at tt (2.229 us) and from 797.3 to 437.0 MHz at slow (2.701 us), by the bench's log of each switch.
 
 Three figures miss their limit.
 
-* LMS at slow: on 450.0 MHz the gain stops 1.14% short from the -30% start (0.37% from +30%). The two residues of that channel sit exactly 1/4 from the LMS low-pass, which is the update threshold, so the gain moves only while the low-pass dithers across it and stalls for thousands of cycles at a time.
-* LMS at fast: on 450.0 MHz from the +30% start the code for the larger residue is 290, beyond the DTC's 255, and clamps. The sign of the error then no longer follows the gain, and the gain rises by one step every cycle to 749 codes, so lock is lost. Every other case at fast ends within 0.19%.
+* LMS at slow and fast: on 450.0 MHz the gain ends 1.138% short at slow (from the -30% start) and 1.233% over at fast (from the +30% start). That channel visits two residues only, whose codes are rounded apart, so the step between the two codes moves up and down with the gain, and the sign-sign LMS stops at the first code pair whose step crosses half a period. At fast the code of the larger residue would pass 255 from the +30% start, and the gain ceiling of 16352 keeps the loop from running away. The three attempts are in ``doc/attempts/lms.rst``.
 * Jitter: the estimate is 31.0 ps, of which 30.5 ps is noise referred to the oscillator's control input (tuning mirrors and bias). The ring's own devices give 5.0 ps (white) and 3.0 ps (flicker), and the pump 1.3 ps.
 
 The planted fault ``tests/faults/lf_zero_resistor.patch`` draws the zero resistor a quarter as long. In a hand run of the model bench on a patched copy at tt, the filter fit gave 2.313 kOhm and the phase margin fell to 26.62 deg.

@@ -19,39 +19,39 @@ Every figure below names its run and says where it comes from. Transistor figure
 
 | Row | Figure | Result (tt / slow / fast) | Limit | Source and run |
 |---|---|---|---|---|
-| vco_low | lowest frequency, band 31 at 0.30 V | 281.61 / 213.20 / 376.66 MHz | at most 400 MHz | schematic, `vco` (`benches/vco_bands.sp`) |
-| vco_high | highest frequency, band 0 at 0.84 V | 1083.75 / 826.69 / 1375.21 MHz | at least 800 MHz | same runs |
+| vco_low | lowest frequency, band 31 at 0.30 V | 281.55 / 213.22 / 376.64 MHz | at most 400 MHz | schematic, `vco` (`benches/vco_bands.sp`) |
+| vco_high | highest frequency, band 0 at 0.84 V | 1083.80 / 826.74 / 1375.21 MHz | at least 800 MHz | same runs |
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt) | at most 12 ps | model, `model`; missed, listed |
-| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -35.68 / -36.82 / -38.65 dBc | at most -32 dBc | model with the schematic DTC curve, `model` |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -35.68 / -36.82 / -38.70 dBc | at most -32 dBc | model with the schematic DTC curve, `model` |
 | lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.890 / 1.138 / 1.233% | at most 1% | model, `model`; missed at slow and fast on 450.0 MHz, listed |
-| switch | 797.3 to 437.0 MHz and back, to 100 ppm with the lock flag | 2.091 / 2.701 / 1.709 us | at most 5 us | model with the logic, `model` |
+| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.229 / 2.701 / 1.760 us | at most 5 us | model with the logic, `model` |
 | relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.669 / 1.730 / 1.390 us | at most 3 us | model with the logic, `standby` |
-| duty | output duty at 400, 600 and 800 MHz into the rated load | 50.55 to 51.75% (tt), 50.59 to 52.78% (slow), 50.48 to 51.67% (fast) over 20 mismatch samples at 400, 600 and 800 MHz | 45 to 55% | schematic, `obuf` |
+| duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.546 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
-| dtc_range | DTC range, code 0 to 255 | 3.329 / 4.300 / 2.556 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_range.sp`) |
+| dtc_range | DTC range, code 0 to 255 | 3.322 / 4.286 / 2.552 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_range.sp`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
-| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -34.46 / -120.81 / -25.34 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop` in the clean-clone CI run; missed at slow, and voided at tt (see below), listed |
-| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 27.98 / 18.87 / 19.97 ps | at most 100 ps | same runs; voided at tt, listed |
-| lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs; voided at tt, listed |
-| agreement | model against transistors on a phase step | not measured | at most 20% | listed |
+| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -32.64 / -0.09 / -27.77 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
+| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 31.17 / 47.82 / 18.17 ps | at most 100 ps | same runs |
+| lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
+| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 11.64 / 14.68 / 9.67% | at most 20% | model and schematic with the phase-domain stand-in, `loop` |
 | logic_bench | failed checks of the logic bench around the model | 0 of 279 (93 on each of the tt, slow and fast fits) | 0 | model and RTL, `logic` |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations, flow_setup, flow_hold | the logic through the stock OpenROAD flow | not built | 0 | listed |
 | dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples | not measured | at most 1 LSB | listed |
 | pulling (stretch) | model's pulling sideband against transistor runs | not measured | within 3 dB | listed |
 
-At tt the settling run at its 100 ps largest step stops at 225.8 ns with a time step too small. The bench runs it again at 80 ps, and that run gives the tt figures above, but sign-off voids a run whose output holds a solver stop, so every loop row at tt (the lock rows and the transistor-cycle rows) gives no value in sign-off and is listed in `signoff/pending`. The figures at slow and fast, and the transistor cycles at tt, come from the same clean-clone CI run.
+Every loop row holds at every corner on the first run of each settling run (largest step 90 ps).
 
 ### Project rows
 
 | Row | Figure | Result (tt / slow / fast) | Limit | Source and run |
 |---|---|---|---|---|
-| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 | 0 | schematic, transistor cycles of `loop`; voided at tt with the settling run, listed |
+| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 | 0 | schematic, transistor cycles of `loop` |
 | loop_cycles_correction | filter moves against the phase error over those cycles | 1 / 1 / 1 | 1 | same runs |
 | obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
-| band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.19 / +1.00 / +1.10% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
+| band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.18 / +1.00 / +1.07% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
 | dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 | 0 | schematic, `dtc_glitch` |
 | bbpd_sign_lead, bbpd_sign_lag | sampler sign at +-0.05, +-0.5 and +-2 ns | right at every point and corner | right sign | schematic, `bbpd_sweep` |
 | bbpd_window_in, bbpd_window_out | window at -0.2, 0.0, +0.2 ns and beyond +-0.8 ns | in and out as required at every corner | in, out | schematic, `bbpd_sweep` |
@@ -102,7 +102,7 @@ make test     # the measurement, logic and co-simulation tests
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, attempt records, register map, model and budget guides, and plots |
 
-Three planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half size (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range), and the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench). The layout fault comes with the drawn DTC.
+Four planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half size (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`, caught by the logic bench at slow, where a target 0.4% above band 1 kept band 0). The layout fault comes with the drawn DTC.
 
 ## The lock run
 
@@ -110,34 +110,37 @@ Three planted faults are judged by `signoff run`, each a patch applied to a copy
 
 The whole loop on transistors runs for hours on one core, far past 30 minutes a corner, so the loop rows take the specification's two-run form:
 
-1. The settling run replaces the oscillator and the divider by one phase-domain stand-in, `vco_mmd_standin` in `model/spice/standins.spice`, and keeps every other block as transistors. The stand-in integrates the ring's phase from VCTRL along the line fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). It raises fb for two ring cycles whenever that phase reaches the sum of the moduli that the logic gave, and it takes each modulus three and a half ring cycles into the period, as the real divider does. It holds ckv low, so the output buffer is idle and no node toggles at 800 MHz. The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge, lasts 1.2 us, and gives `freq_error_ppm` (the mean frequency of the stand-in's integrated phase over the last 0.5 us, since the run has no ckv or clk_out), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`. Its largest time step is 100 ps. Where the solver stops the run with a time step too small, which at tt happens at 225.8 ns with 100 ps, the run is made again with 80 ps and then 60 ps, and the log says so.
+1. The settling run replaces the oscillator and the divider by one phase-domain stand-in, `vco_mmd_standin` in `model/spice/standins.spice`, and keeps every other block as transistors. The stand-in integrates the ring's phase from VCTRL along the line fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). It raises fb for two ring cycles whenever that phase reaches the sum of the moduli that the logic gave, and it takes each modulus three and a half ring cycles into the period, as the real divider does. It holds ckv low, so the output buffer is idle and no node toggles at 800 MHz. The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge. It lasts 1.2 us where the preset band's KVCO is 250 MHz/V or more, and is stretched by 250 MHz/V over the KVCO below that, because the loop's bandwidth falls with it (1.83 us at slow, where band 0 has 164 MHz/V). It gives `freq_error_ppm` (the mean frequency of the stand-in's integrated phase over the last 0.5 us, since the run has no ckv or clk_out), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`. Its largest time step is 90 ps. Where the solver stops the run with a time step too small, as it did at tt with 100 ps, the run is made again with 72 ps and then 54 ps, and the log says so, but sign-off voids the figures of such a run.
 2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles. Both rows hold at every corner.
+3. The model's step response. The bench fits the real-number model to the blocks at its corner, as the model bench does, and runs it from the settling run's own start (the preset band, DTC gain and trim, the VCTRL at which the fitted curve gives 797.3 MHz, and the settling run's first phase error). `step_error_pct` is the largest difference of the two phase-error responses over the first 80 reference cycles, in percent of the step.
 
 The IP has its own supply source (`vdd_ip`) in the loop deck. `veera_bench.py power` takes the same preset, aligns the reference 0.2 ns ahead with one probe, runs the whole transistor loop with the rated load, and averages the current of `vdd_ip` over four whole reference cycles from 15 ns after the start (`power_mw`). It fails if clk_out does not toggle at 797.3 MHz.
 
-Both runs of the loop bench go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop`, schematic, phase-domain stand-in of oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in 11 reference cycles, and over the last ten cycles it lies between 3.1 and 28.0 ps (mean 14.7 ps). In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
+The three runs of the loop bench go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop --corner tt,slow,fast`, schematic, phase-domain stand-in of oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in 11 reference cycles, and over the last ten cycles it lies between 0.9 and 31.2 ps (mean 13.8 ps). In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench. The figures below are `cpu_s` of one run at one corner, on this 8-core machine with other runs sharing it.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench. The table is the CPU table of the clean-clone CI run of this release (`bash .ci/run` with an empty HOME, 8 cores, 43 minutes).
 
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| loop, whole (preset, settling run and transistor cycles) | 1800.5 s | 1503.2 s | 1806.6 s |
-| loop, settling run alone (1.2 us, phase-domain stand-in) | 1067 s | | |
-| loop, transistor cycles with two probes (150 ns) | about 556 s | | |
-| power | 324.6 s | | |
-| model | 251.0 s | 184.9 s | 188.0 s |
-| standby | 132.7 s | 145.0 s | 142.1 s |
-| vco | 187 s | 183 s | 195 s |
-| vco_drift | 212 s | 140 s | 276 s |
-| coupling | 113 s | | |
-| obuf, one run of three frequencies | 7 to 9 s of analysis | | |
-| dtc | 40 s | 33 s | 35 s |
-| dtc_glitch | 105 s | | |
-| logic (no corner) | 25 s | | |
+| Bench | runs | CPU min |
+|---|---|---|
+| loop (preset, settling run, transistor cycles, model fit and step response; 1962 / 2248 / 2282 s at tt / slow / fast) | 3 | 108.18 |
+| obuf | 63 | 26.46 |
+| model | 3 | 10.19 |
+| vco_drift | 3 | 9.74 |
+| fault lf_zero_resistor (model bench again) | 3 | 9.45 |
+| standby | 3 | 7.03 |
+| power | 1 | 6.62 |
+| vco | 3 | 4.56 |
+| dtc_glitch | 3 | 4.21 |
+| bbpd_sweep | 33 | 3.38 |
+| coupling | 1 | 1.95 |
+| dtc | 13 | 1.70 |
+| logic, and the two logic faults | 3 | 1.84 |
+| fault dtc_coarse_cap | 3 | 0.34 |
+| total | 138 | 195.64 |
 
-With the settling run's 800 MHz node gone, the loop bench takes 25 to 30 core-minutes a corner against about 75 before, and its time step is now set by the transistor blocks (`doc/loop_bringup.rst`). The whole of CI's simulation came to 177 and 191 core-minutes in two clean-clone CI runs, more than the 150 it is held to, which is listed in `signoff/pending`. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The whole of CI's simulation is over the 150 core-minutes it is held to, which is listed in `signoff/pending` with the three attempts of `doc/attempts/ci_cpu.rst`. The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## Blocks
 
