@@ -1,10 +1,11 @@
 # VEERA
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/veera.toml
 LOOP_RUN := build/signoff/veera.sim.loop/spec/loop/tt
 
-.PHONY: all deps build test lock lock-full logic model-params noise tuning droop signoff clean
+.PHONY: all deps build dtc-layout test lock lock-full logic model-params noise tuning droop signoff clean
 
 all: build
 
@@ -13,6 +14,11 @@ deps:
 
 build:
 	$(MAKE) -C cosim
+	$(PYTHON_EXE) layout/dtc.py
+
+# DTC layout from the kit's parameterised cells, and doc/dtc_layout.png
+dtc-layout:
+	$(PYTHON_EXE) layout/dtc.py --png
 
 test: deps build
 	$(PYTHON) -m pytest -v tests

@@ -172,6 +172,56 @@ Reference buffer and DTC
      - The bias core has two DC solutions, and gmin and source stepping both failed to find the right one.
      - Nodesets on the bias core in the DTC, buffer and droop decks.
 
+DTC layout
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS swapped idle and idle_n.
+     - The kit inverter's ports are Y A VDD VSS, not A Y.
+     - The script reads the kit's order.
+   * - LVS shorted idle_n to vss.
+     - The inverter was offset twice and sat 0.4 um low.
+     - The rail offset is applied once.
+   * - Shapes off the grid.
+     - The inverter's pin via sat on a 2.5 nm offset.
+     - Every coordinate is snapped to 5 nm.
+   * - TM1.a on the fine units.
+     - The cmim cell draws a 1.26 um top plate for a 1.57 um unit.
+     - 1.64 um of TopMetal1 over the whole plate.
+   * - M1.b near the well taps.
+     - The ntap1 metal stood 0.06 um out below the rail.
+     - A 1.2 um rail that encloses the tap.
+   * - Minimum area on Metal2 to Metal4 and notches on Metal2.
+     - Tracks with one pin, short columns and lone via pads.
+     - Tracks of at least 0.8 um, short columns drawn pad-wide, 0.4 um pads in via stacks.
+   * - The first layout was 606 um wide and lost the second edge at tt.
+     - Devices placed in schematic order, so the taps ran across the block.
+     - The mux tree is placed in order with the chain.
+   * - nbias drooped 57 mV while idle switched.
+     - idle ran beside nbias over the whole width (65 fF).
+     - nbias runs between the vss and vdd tracks.
+   * - The code latch did not settle, with 120 to 150 fF on each select line.
+     - Long parallel tracks at 0.5 um pitch, with sel and sel_n switching in opposite directions, which doubles the coupling.
+     - Select lines, idle and tap15 on Metal4 at 1 um pitch.
+   * - A 0.8 or 1.0 um track pitch slowed the chain.
+     - Longer columns.
+     - Back to 0.5 um.
+   * - A folded chain order raised the tracks from 29 to 35 and failed at tt.
+     - More overlapping local nets.
+     - The straight order is kept.
+   * - The layout changed from run to run.
+     - Iteration over a Python set.
+     - Sorted.
+   * - The range is -0.149 ns at slow on the extracted layout (3.635 ns at tt, 2.787 ns at fast).
+     - The chain's last tap falls 2.3 ns later than on the schematic, so the code latch gets 0.6 ns instead of 2.7 ns and the code-255 edge leaves with a partly old code.
+     - Open. The chain cell needs a faster reset, re-centred on the extracted parasitics (``doc/layout.rst``).
+
 Divider and output buffer
 -------------------------
 

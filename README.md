@@ -13,7 +13,7 @@ VEERA is a fractional-N clock generator for one tile of a many-tile accelerator,
 
 ## Results
 
-Every figure below names its run and says where it comes from. Transistor figures are from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Model figures are from the real-number model in `model/`, fitted in the same run to the blocks' own transistor benches at that corner. Nothing has been drawn yet, so no figure comes from an extracted layout. The specification and project rows are from the last clean-clone CI run (`bash .ci/run`, `signoff run signoff/veera.toml`) of this release's circuits; the other figures are from `signoff sim signoff/veera.toml BENCH --corner C` of the bench named.
+Every figure below names its run and says where it comes from. Transistor figures are from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Model figures are from the real-number model in `model/`, fitted in the same run to the blocks' own transistor benches at that corner. The DTC is drawn (`doc/layout.rst`) and checked on its own. The loop still simulates its schematic, so only the row marked drawn comes from an extracted layout. The specification and project rows are from the last clean-clone CI run (`bash .ci/run`, `signoff run signoff/veera.toml`) of this release's circuits; the other figures are from `signoff sim signoff/veera.toml BENCH --corner C` of the bench named.
 
 ### Specification rows
 
@@ -31,6 +31,7 @@ Every figure below names its run and says where it comes from. Transistor figure
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.546 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
 | dtc_range | DTC range, code 0 to 255 | 3.322 / 4.286 / 2.552 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_range.sp`) |
+| dtc_range (drawn) | DTC range, code 0 to 255, on the extracted layout | 3.635 / -0.149 / 2.787 ns | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml`; missed at slow, listed; DRC 0 errors, LVS match, 547.2 x 21.7 um (`doc/layout.rst`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
 | lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -32.64 / -0.09 / -27.77 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
 | lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 31.17 / 47.82 / 18.17 ps | at most 100 ps | same runs |
@@ -83,7 +84,7 @@ make lock     # the closed loop at 797.3 MHz at the typical corner, and doc/lock
 make test     # the measurement, logic and co-simulation tests
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the CPU time of each bench (`scripts/cpu_table.py`, from the `cpu_s` line that every run prints) and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner. `make logic`, `make noise`, `make tuning`, `make droop` and `make model-params` run the longer block benches and redraw their plots.
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the CPU time of each bench (`scripts/cpu_table.py`, from the `cpu_s` line that every run prints) and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner. `make logic`, `make noise`, `make tuning`, `make droop` and `make model-params` run the longer block benches and redraw their plots, and `make dtc-layout` draws the DTC and `doc/dtc_layout.png`.
 
 `make lock-full` runs the whole loop on transistors for 2.5 us. It takes hours on one core, so it stays out of CI.
 
@@ -100,9 +101,10 @@ make test     # the measurement, logic and co-simulation tests
 | `tests/` | pytest tests of the measurements, fits and budget, logic testbenches, the co-simulation smoke test, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `scripts/` | plots, the CPU table of CI and the CPU line of the decks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | `dtc.py`, which draws the DTC from the kit's parameterised cells (`make dtc-layout`; `make build` draws it for CI), and `signoff/dtc.toml` checks it |
 | `doc/` | design review, design failures, attempt records, register map, model and budget guides, and plots |
 
-Four planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half size (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`, caught by the logic bench at slow, where a target 0.4% above band 1 kept band 0). The layout fault comes with the drawn DTC.
+Four planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half size (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`, caught by the logic bench at slow, where a target 0.4% above band 1 kept band 0). The layout fault on the drawn DTC is not planted yet, and is listed.
 
 ## The lock run
 
