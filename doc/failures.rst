@@ -219,8 +219,8 @@ DTC layout
      - Iteration over a Python set.
      - Sorted.
    * - The range is -0.149 ns at slow on the extracted layout (3.635 ns at tt, 2.787 ns at fast).
-     - The chain's last tap falls 2.3 ns later than on the schematic, so the code latch gets 0.6 ns instead of 2.7 ns and the code-255 edge leaves with a partly old code.
-     - Open. The chain cell needs a faster reset, re-centred on the extracted parasitics (``doc/layout.rst``).
+     - The chain's last tap falls 2.3 ns later than on the schematic, so the idle window of the code latch shrinks to 0.55 ns, in which the idle NOR can't lift its 72 fF wire. The latch never opens and the code-255 edge leaves at code 0.
+     - Open. A chain that resets every cell at once, with a wider latch and idle NOR, holds the range on the extracted layout but moves the model's lms and switch rows at slow past their limits (``doc/attempts/dtc_range_drawn.rst``).
 
 Divider and output buffer
 -------------------------

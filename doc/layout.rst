@@ -93,4 +93,4 @@ At slow the converter no longer completes its cycle within the 10 ns reference p
      - 7.87 ns
      - 10.14 ns
 
-The code latch is open from the fall of ``tap15`` to the next rise of ``start``, which comes 10.5 ns (schematic) to 10.7 ns (extracted) after the first reference edge. The schematic leaves the latch 2.7 ns for the new code, and the extracted layout leaves 0.6 ns. The select lines carry 52 to 71 fF of wiring and do not settle in that time, so the edge at code 255 leaves with a code that is partly old. The extra time comes from the chain's own nodes: 5.2 to 5.7 fF of wiring on each ``mid``, 7.8 to 9.7 fF on each tap, and the diffusion capacitance of the drawn devices, which the schematic run leaves out. Closing the slow corner needs a change in the schematic, such as a faster reset of the chain, rather than in the layout.
+The code latch is open from the fall of ``tap15`` to the next rise of ``start``, which comes 10.5 ns (schematic) to 10.7 ns (extracted) after the first reference edge. The schematic leaves the latch 2.7 ns for the new code, and the extracted layout leaves 0.6 ns. In that time the idle NOR can't lift its 72 fF wire to half the supply, so the latch never opens, every select line stays low and the edge at code 255 leaves at code 0. The extra time comes from the chain's own nodes: 5.2 to 5.7 fF of wiring on each ``mid``, 7.8 to 9.7 fF on each tap, and the diffusion capacitance of the drawn devices, which the schematic run leaves out. Closing the slow corner needs a change in the schematic, such as a faster reset of the chain, rather than in the layout. A change that resets every chain cell at once and widens the code latch and the idle NOR holds the range at every corner on the extracted layout (3.869, 5.027 and 2.966 ns), but on the schematic it moves the model's lms and switch rows at slow past their limits, so it is not applied yet (``doc/attempts/dtc_range_drawn.rst``).

@@ -1,0 +1,164 @@
+dtc_range on the drawn DTC
+==========================
+
+The row dtc_range asks for at least 2.5 ns between the code-0 and the code-255 delay of the DTC at tt, slow and fast. Its own configuration judges it on the extracted layout (capacitance only) with the range bench (``benches/dtc_range.sp``), which gives code 0 to the first reference edge and code 255 to the second. The code changes at 8 ns, while the chain runs, and the code latch takes it once the chain has reset. Every attempt after the first was run on a copy of the tree that held the change, drawn with ``layout/dtc.py`` and checked with ``signoff run signoff/dtc.toml -j 2`` or ``signoff sim signoff/dtc.toml dtc``. Crossing times come from a copy of the range bench with extra measure lines.
+
+Attempt 1
+---------
+
+Change: none. The chain resets one cell after another, and the idle window of the code latch opens when ``tap15`` falls.
+
+Run: ``signoff run signoff/dtc.toml -j 2``, extracted layout.
+
+Result: DRC clean, LVS match. The range is 3.635 ns at tt, -0.149 ns at slow (missed) and 2.787 ns at fast.
+
+Analysis: at slow the chain's last tap falls 2.3 ns later than on the schematic, because the wiring and the diffusion of the drawn devices slow both the forward run and the reset by about 0.9 ns. A copy of the bench with crossing times shows what follows. ``tap15`` falls at 11.14 ns and ``start`` rises again at 11.69 ns, so ``idle`` may rise for only 0.55 ns, and the idle NOR does not lift its 72 fF of wiring to half the supply in that time. No select line moves (all were still low at 15 ns), and the code-255 edge leaves at code 0, 0.149 ns earlier than the first edge.
+
+Attempt 2
+---------
+
+Change: a 1 um pmos from vdd to ``mid`` in every chain cell, with its gate on ``start``, so that all cells reset together when ``start`` falls.
+
+Run: ``signoff sim signoff/dtc.toml dtc --corner tt,slow,fast --schematic``. Not drawn.
+
+Result: on the schematic at slow, ``tap15`` falls 0.89 ns after ``start``, and the idle window grows to 4.46 ns. The code-0 delay rose by 235 ps at tt and 327 ps at slow, because ``start`` now drives sixteen more gates through the series pmos of its NOR.
+
+Attempt 3
+---------
+
+Change: the reset pmos of attempt 2 is driven by a new net ``clear_n``, the complement of ``start_n``, from its own inverter (pmos 2 um, nmos 2 um, two fingers each). ``start`` keeps its old load. The layout script places the inverter after the start gates.
+
+Run: ``signoff run signoff/dtc.toml -j 2``, extracted layout.
+
+Result: DRC clean, LVS match. The range is 3.748 ns at tt, 3.764 ns at slow and 2.860 ns at fast. The slow figure is wrong although it passes: ``sel4`` and ``sel5`` finished low at 15 ns instead of high.
+
+Analysis: the window at slow now opens at 10.85 ns (``idle_n`` falling) and closes at 12.79 ns, but the select lines cross half the supply only 1.0 to 1.6 ns after it opens, and the keepers pull two of them back when the latch closes. ``idle`` and ``idle_n`` carry 72 and 73 fF of wiring, ``tap15`` 55 fF and ``clear_n`` 62 fF. ``idle`` rose 0.85 ns after ``tap15`` fell, and ``idle_n`` another 0.86 ns later.
+
+Attempt 4
+---------
+
+Change: attempt 3, with the latch's pass gates at 2 um (from 1 um) and its output inverter at 2 um pmos and 1 um nmos (from 1 um and 0.5 um).
+
+Run: ``signoff sim signoff/dtc.toml dtc --corner slow``, extracted layout.
+
+Result: every select line held the new code at 15 ns, but the bench gave no value at slow: the code-255 edge left at 18.6 ns and the bench stops at 18 ns. With the bench stopped at 20 ns the range is 4.884 ns at slow and 3.752 ns at tt. With the wider inverter alone and the pass gates at 1 um, ``sel4`` finished low again (4.438 ns at slow).
+
+Analysis: the code-255 delay at slow on the extracted layout is 7.4 ns, so the bench must run to 20 ns. Every later run used a copy of the bench that stops at 20 ns, which costs 11 to 12 s of CPU a corner.
+
+Attempt 5
+---------
+
+Change: attempt 4, with the idle NOR at twice the width (``dtc_nor`` takes a ``size`` parameter, 2 for ``xi0``, 1 for ``xs1``).
+
+Run: ``signoff run signoff/dtc.toml -j 2``, extracted layout, bench to 20 ns.
+
+Result: DRC clean, LVS match. The range is 3.783 ns at tt, 4.938 ns at slow and 2.884 ns at fast. At slow ``idle`` rises 0.54 ns after ``tap15`` falls, and the select lines cross half the supply by 11.30 ns, 0.74 ns before ``idle`` falls. A third edge at code 255, run to 30 ns, left 31 ps later than the second at slow and 16 ps later at fast.
+
+The same change with the reset pmos placed first in the cell, which widens the block to 588.1 um, gave 3.827 ns (tt), 4.988 ns (slow) and 2.922 ns (fast) in ``signoff run signoff/dtc.toml -j 2``, with DRC clean and an LVS match.
+
+Analysis: on that layout the reset at slow takes 1.55 ns from ``start`` falling to ``tap15`` falling. During the reset every cell's input is still high, so the starved 50 uA pull-down fights the 1 um reset pmos, and ``mid`` of the last cell rises 0.61 ns after ``clear_n`` falls. The complementary select lines cross half the supply at 11.67 to 12.04 ns, around the rise of ``start`` at 11.77 ns.
+
+Attempt 6
+---------
+
+Change: attempt 5, with the reset pmos at 2 um in two fingers, placed first in the cell.
+
+Run: ``signoff run signoff/dtc.toml -j 2``, extracted layout, bench to 20 ns. ``signoff sim signoff/dtc.toml dtc --corner tt,slow,fast --schematic`` for the schematic.
+
+Result: met at every corner with DRC clean and an LVS match. The block grows from 547.2 um to 594.2 um by 21.7 um (12,921 um2), and the wiring adds 1,156 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range, extracted
+     - Code-0 delay, extracted
+     - Range, schematic
+     - Code-0 delay, schematic
+     - LSB, schematic
+   * - tt
+     - 3.869 ns
+     - 1.804 ns
+     - 3.414 ns
+     - 0.802 ns
+     - 13.39 ps
+   * - slow
+     - 5.027 ns
+     - 2.557 ns
+     - 4.417 ns
+     - 1.107 ns
+     - 17.32 ps
+   * - fast
+     - 2.966 ns
+     - 1.257 ns
+     - 2.618 ns
+     - 0.582 ns
+     - 10.27 ps
+
+Against attempt 1 on the schematic, the code-0 delay moves by +66 ps (tt), +92 ps (slow) and +51 ps (fast), and the LSB by +0.36 ps, +0.51 ps and +0.26 ps (13.03, 16.81 and 10.01 ps before). The wider latch and idle NOR load ``start``, and the reset pmos adds its drain to every ``mid``.
+
+The table gives the crossing times at slow on the extracted layout, in simulation time (the first reference edge starts at 1 ns), from copies of the range bench with extra measure lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event at slow
+     - Attempt 1
+     - Attempt 6
+   * - ``start`` falls
+     - 7.29 ns
+     - 7.80 ns
+   * - ``tap15`` falls
+     - 11.14 ns
+     - 8.87 ns
+   * - ``idle_n`` falls, latch open
+     - never
+     - 10.21 ns
+   * - last select line crosses half the supply
+     - never
+     - 11.05 ns
+   * - last complementary select line crosses half the supply
+     - never
+     - 11.76 ns
+   * - ``start`` rises
+     - 11.69 ns
+     - 11.77 ns
+   * - ``idle`` falls, latch closing
+     - never rose
+     - 12.06 ns
+
+A third edge at code 255 left 28 ps later than the second at slow and 15 ps later at fast. With the bench stopped at 18 ns, as in the tree, the slow corner gives no value.
+
+Two parts were taken out one at a time at slow (extracted, bench to 20 ns). Without the wider idle NOR, ``idle`` rose 1.0 ns after ``tap15`` fell and the range fell to 4.987 ns, with the complementary select lines crossing after ``start`` rose. Without the wider latch inverter the range was 5.026 ns, but the complementary select lines crossed 0.3 ns later (up to 12.08 ns), after ``start`` rose. Both parts stay.
+
+Effect on the loop's other rows
+-------------------------------
+
+Attempt 6 was applied to the tree (``doc/attempts/dtc_range_drawn_attempt6.diff``, for ``patch -p1``) and the model, range and glitch benches were run on the schematic at every corner (``signoff sim signoff/veera.toml model dtc dtc_glitch --corner tt,slow,fast``). The range and glitch rows held (3.414, 4.417 and 2.618 ns, no extra edge), but the model, fitted to the changed DTC, missed two rows at slow: lms 3.867% (limit 1%, was 1.138%) and switch 5.139 us (limit 5 us, was 2.701 us), with the spur at -33.86 dBc (was -36.82 dBc). At tt and fast the model gave lms 0.690% and 0.934%, spur -36.96 and -34.42 dBc, and switch 1.779 and 2.249 us. The change is therefore not applied, and the row stays missed at slow on the drawn DTC until the model's slow-corner rows are understood with the new delay curve.
+
+Glitch bench
+------------
+
+The change was also run on the schematic glitch bench (``benches/dtc_glitch.sp``, row dtc_glitch_edges) with ``signoff sim signoff/veera.toml dtc_glitch`` at tt, slow and fast, and attempt 1 at tt and slow for comparison. Every corner gives 22 refd edges for 22 reference edges, so no edge is added or lost. The bench also prints ``bad_delays``, the edges whose delay is more than 5 ps from the first edge at the same code. No row reads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Attempt 1
+     - Attempt 6
+     - CPU time, attempt 6
+   * - tt
+     - 4, up to 190 ps off
+     - 2, up to 180 ps off
+     - 60 s
+   * - slow
+     - 5, up to 530 ps off
+     - 12, at most 13 ps off
+     - 67 s
+   * - fast
+     - not run
+     - 1, 74 ps off
+     - 59 s
+
+At slow the edges of attempt 6 that count as bad are within 13 ps of the first edge, while attempt 1 gave three edges 230 to 530 ps off.

@@ -31,7 +31,7 @@ Every figure below names its run and says where it comes from. Transistor figure
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.546 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
 | dtc_range | DTC range, code 0 to 255 | 3.322 / 4.286 / 2.552 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_range.sp`) |
-| dtc_range (drawn) | DTC range, code 0 to 255, on the extracted layout | 3.635 / -0.149 / 2.787 ns | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml`; missed at slow, listed; DRC 0 errors, LVS match, 547.2 x 21.7 um (`doc/layout.rst`) |
+| dtc_range (drawn) | DTC range, code 0 to 255, on the extracted layout | 3.635 / -0.149 / 2.787 ns | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml`; missed at slow, listed with six attempts in `doc/attempts/dtc_range_drawn.rst`; DRC 0 errors, LVS match, 547.2 x 21.7 um (`doc/layout.rst`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
 | lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -32.64 / -0.09 / -27.77 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
 | lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 31.17 / 47.82 / 18.17 ps | at most 100 ps | same runs |
@@ -122,27 +122,28 @@ The three runs of the loop bench go at once. The committed `doc/lock_transient.p
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench. The table is the CPU table of the clean-clone CI run of this release (`bash .ci/run` with an empty HOME, 8 cores, 43 minutes).
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table is the CPU table of the last clean-clone CI run of this release (`bash .ci/run` with an empty HOME, 8 cores, 44 minutes).
 
 | Bench | runs | CPU min |
 |---|---|---|
-| loop (preset, settling run, transistor cycles, model fit and step response; 1962 / 2248 / 2282 s at tt / slow / fast) | 3 | 108.18 |
-| obuf | 63 | 26.46 |
-| model | 3 | 10.19 |
-| vco_drift | 3 | 9.74 |
-| fault lf_zero_resistor (model bench again) | 3 | 9.45 |
-| standby | 3 | 7.03 |
-| power | 1 | 6.62 |
-| vco | 3 | 4.56 |
-| dtc_glitch | 3 | 4.21 |
-| bbpd_sweep | 33 | 3.38 |
-| coupling | 1 | 1.95 |
-| dtc | 13 | 1.70 |
-| logic, and the two logic faults | 3 | 1.84 |
-| fault dtc_coarse_cap | 3 | 0.34 |
-| total | 138 | 195.64 |
+| loop (preset, settling run, transistor cycles, model fit and step response; 1778 / 2045 / 2044 s at tt / slow / fast) | 3 | 97.79 |
+| obuf | 63 | 24.82 |
+| fault lf_zero_resistor (model bench again) | 3 | 10.34 |
+| model | 3 | 10.07 |
+| vco_drift | 3 | 9.06 |
+| standby | 3 | 6.43 |
+| power | 1 | 5.72 |
+| vco | 3 | 4.93 |
+| dtc_glitch | 3 | 3.38 |
+| bbpd_sweep | 33 | 2.89 |
+| coupling | 1 | 1.93 |
+| logic, and the two logic faults | 3 | 1.98 |
+| dtc | 13 | 1.40 |
+| fault dtc_coarse_cap | 3 | 0.37 |
+| total of `signoff/veera.toml` | 138 | 181.10 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.70 |
 
-The whole of CI's simulation is over the 150 core-minutes it is held to, which is listed in `signoff/pending` with the three attempts of `doc/attempts/ci_cpu.rst`. The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The whole of CI's simulation, 181.8 core-minutes, is over the 150 it is held to, which is listed in `signoff/pending` with the three attempts of `doc/attempts/ci_cpu.rst`. The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. An earlier clean-clone CI run of the same benches on a busier machine printed 195.6 core-minutes. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## Blocks
 
