@@ -134,7 +134,7 @@ Two parts were taken out one at a time at slow (extracted, bench to 20 ns). With
 Effect on the loop's other rows
 -------------------------------
 
-Attempt 6 was applied to the tree (``doc/attempts/dtc_range_drawn_attempt6.diff``, for ``patch -p1``) and the model, range and glitch benches were run on the schematic at every corner (``signoff sim signoff/veera.toml model dtc dtc_glitch --corner tt,slow,fast``). The range and glitch rows held (3.414, 4.417 and 2.618 ns, no extra edge), but the model, fitted to the changed DTC, missed two rows at slow: lms 3.867% (limit 1%, was 1.138%) and switch 5.139 us (limit 5 us, was 2.701 us), with the spur at -33.86 dBc (was -36.82 dBc). At tt and fast the model gave lms 0.690% and 0.934%, spur -36.96 and -34.42 dBc, and switch 1.779 and 2.249 us. The change is therefore not applied, and the row stays missed at slow on the drawn DTC until the model's slow-corner rows are understood with the new delay curve.
+Attempt 6 was applied to the tree (``doc/attempts/dtc_range_drawn_attempt6.diff``, for ``patch -p1``) and the model, range and glitch benches were run on the schematic at every corner (``signoff sim signoff/veera.toml model dtc dtc_glitch --corner tt,slow,fast``). The range and glitch rows held (3.414, 4.417 and 2.618 ns, no extra edge), but the model, fitted to the changed DTC, missed two rows at slow: lms 3.867% (limit 1%, was 1.138%) and switch 5.139 us (limit 5 us, was 2.701 us), with the spur at -33.86 dBc (was -36.82 dBc). At tt and fast the model gave lms 0.690% and 0.934%, spur -36.96 and -34.42 dBc, and switch 1.779 and 2.249 us. Both misses sit on the 450.0 MHz channel, whose accumulator visits two residues only: the lms run from +30% ended at 127.50 codes against a reference gain of 122.75 with the trim moved from 15 to 12, and the worst switch was 450.0 to 597.3 MHz (5.139 us), while every other switch at slow stayed within 3.321 us. The change is therefore not applied, and the row stays missed at slow on the drawn DTC until the model's slow-corner rows are understood with the new delay curve.
 
 Glitch bench
 ------------
