@@ -65,7 +65,7 @@ xw_refd refd 0 cparasitic c=10f
 set num_threads=1
 echo "dtc_range: running codes 0 and 255"
 * A 50 ps step limit moved the delays by up to 80 ps. A 20 ps limit moves them by under 5 ps from 10 ps (tt).
-tran 5p 18n 0 20p
+tran 5p 20n 0 20p
 
 * delay of the first edge at code 0 and the second at code 255
 let half = v(vdd)[0]/2

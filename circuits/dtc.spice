@@ -14,8 +14,12 @@ xmnd nbias nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=2          ; 5 uA a finger 
 xs0 vdd vss en ref_buf start start_n dtc_nor_enable
 xs1 vdd vss tap15 start_n start dtc_nor
 
+* clear for the whole chain once start falls
+xcp clear_n start_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xcn clear_n start_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; 16 reset gates and the wire along the chain
+
 * idle window for the code latch
-xi0 vdd vss start tap15 idle dtc_nor
+xi0 vdd vss start tap15 idle dtc_nor size=2    ; lifts the 70 fF idle wire soon after tap15 falls
 xi1 idle_n idle vdd vss sg13g2_inv_1
 
 * code latch, transparent while idle
@@ -29,22 +33,22 @@ xl1 vdd vss code1 idle idle_n fine1 fine1_n dtc_latch
 xl0 vdd vss code0 idle idle_n fine0 fine0_n dtc_latch
 
 * coarse chain
-xc0 vdd vss nbias start tap0 dtc_cell
-xc1 vdd vss nbias tap0 tap1 dtc_cell
-xc2 vdd vss nbias tap1 tap2 dtc_cell
-xc3 vdd vss nbias tap2 tap3 dtc_cell
-xc4 vdd vss nbias tap3 tap4 dtc_cell
-xc5 vdd vss nbias tap4 tap5 dtc_cell
-xc6 vdd vss nbias tap5 tap6 dtc_cell
-xc7 vdd vss nbias tap6 tap7 dtc_cell
-xc8 vdd vss nbias tap7 tap8 dtc_cell
-xc9 vdd vss nbias tap8 tap9 dtc_cell
-xc10 vdd vss nbias tap9 tap10 dtc_cell
-xc11 vdd vss nbias tap10 tap11 dtc_cell
-xc12 vdd vss nbias tap11 tap12 dtc_cell
-xc13 vdd vss nbias tap12 tap13 dtc_cell
-xc14 vdd vss nbias tap13 tap14 dtc_cell
-xc15 vdd vss nbias tap14 tap15 dtc_cell
+xc0 vdd vss nbias clear_n start tap0 dtc_cell
+xc1 vdd vss nbias clear_n tap0 tap1 dtc_cell
+xc2 vdd vss nbias clear_n tap1 tap2 dtc_cell
+xc3 vdd vss nbias clear_n tap2 tap3 dtc_cell
+xc4 vdd vss nbias clear_n tap3 tap4 dtc_cell
+xc5 vdd vss nbias clear_n tap4 tap5 dtc_cell
+xc6 vdd vss nbias clear_n tap5 tap6 dtc_cell
+xc7 vdd vss nbias clear_n tap6 tap7 dtc_cell
+xc8 vdd vss nbias clear_n tap7 tap8 dtc_cell
+xc9 vdd vss nbias clear_n tap8 tap9 dtc_cell
+xc10 vdd vss nbias clear_n tap9 tap10 dtc_cell
+xc11 vdd vss nbias clear_n tap10 tap11 dtc_cell
+xc12 vdd vss nbias clear_n tap11 tap12 dtc_cell
+xc13 vdd vss nbias clear_n tap12 tap13 dtc_cell
+xc14 vdd vss nbias clear_n tap13 tap14 dtc_cell
+xc15 vdd vss nbias clear_n tap14 tap15 dtc_cell
 
 * tap mux
 xm0 vdd vss tap0 tap1 sel4 sel4_n pair0 dtc_mux
@@ -71,28 +75,29 @@ xu0 vdd vss fine fine0 fine0_n top0 dtc_switch fingers=1
 xu1 vdd vss fine fine1 fine1_n top1 dtc_switch fingers=2
 xu2 vdd vss fine fine2 fine2_n top2 dtc_switch fingers=4
 xu3 vdd vss fine fine3 fine3_n top3 dtc_switch fingers=8
-xk0 top0 vss cap_cmim w=1.57u l=1.57u    ; close to the 1.14 um minimum side
-xk1 top1 vss cap_cmim w=1.57u l=1.57u
-xk2 top1 vss cap_cmim w=1.57u l=1.57u
-xk3 top2 vss cap_cmim w=1.57u l=1.57u
-xk4 top2 vss cap_cmim w=1.57u l=1.57u
-xk5 top2 vss cap_cmim w=1.57u l=1.57u
-xk6 top2 vss cap_cmim w=1.57u l=1.57u
-xk7 top3 vss cap_cmim w=1.57u l=1.57u
-xk8 top3 vss cap_cmim w=1.57u l=1.57u
-xk9 top3 vss cap_cmim w=1.57u l=1.57u
-xk10 top3 vss cap_cmim w=1.57u l=1.57u
-xk11 top3 vss cap_cmim w=1.57u l=1.57u
-xk12 top3 vss cap_cmim w=1.57u l=1.57u
-xk13 top3 vss cap_cmim w=1.57u l=1.57u
-xk14 top3 vss cap_cmim w=1.57u l=1.57u
+xk0 top0 vss cap_cmim w=1.66u l=1.66u    ; sixteen units span one coarse step at every corner
+xk1 top1 vss cap_cmim w=1.66u l=1.66u
+xk2 top1 vss cap_cmim w=1.66u l=1.66u
+xk3 top2 vss cap_cmim w=1.66u l=1.66u
+xk4 top2 vss cap_cmim w=1.66u l=1.66u
+xk5 top2 vss cap_cmim w=1.66u l=1.66u
+xk6 top2 vss cap_cmim w=1.66u l=1.66u
+xk7 top3 vss cap_cmim w=1.66u l=1.66u
+xk8 top3 vss cap_cmim w=1.66u l=1.66u
+xk9 top3 vss cap_cmim w=1.66u l=1.66u
+xk10 top3 vss cap_cmim w=1.66u l=1.66u
+xk11 top3 vss cap_cmim w=1.66u l=1.66u
+xk12 top3 vss cap_cmim w=1.66u l=1.66u
+xk13 top3 vss cap_cmim w=1.66u l=1.66u
+xk14 top3 vss cap_cmim w=1.66u l=1.66u
 
 * output drive
 xop refd fine vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; two flip-flop clocks and the wire
 xon refd fine vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends
 
-.subckt dtc_cell vdd vss nbias in out
+.subckt dtc_cell vdd vss nbias clear_n in out
+xmr mid clear_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2    ; resets every cell at once, not one after another
 xmp mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; fast reset of the chain
 xmn mid in source vss sg13_lv_nmos w=1u l=0.13u ng=1
 xms source nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=10    ; 50 uA starves the falling edge of mid
@@ -109,10 +114,10 @@ xpb out sel_n b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends
 
 .subckt dtc_latch vdd vss d clock clock_n q q_n
-xmg q clock d vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpg q clock_n d vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmp q_n q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmn q_n q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmg q clock d vss sg13_lv_nmos w=2u l=0.13u ng=1    ; settles 70 fF of select line early in the idle window
+xpg q clock_n d vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmp q_n q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmn q_n q vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; complement settles before the chain starts at slow
 xkp q q_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; keeper holds the select lines against coupling from the mux
 xkn q q_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends
@@ -123,11 +128,11 @@ xmn node sel top vss sg13_lv_nmos w={fingers*0.5u} l=0.13u ng={fingers}
 xmp node sel_n top vdd sg13_lv_pmos w={fingers*0.5u} l=0.13u ng={fingers}
 .ends
 
-.subckt dtc_nor vdd vss a b out
-xmpa inner a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmpb out b inner vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmna out a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmnb out b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.subckt dtc_nor vdd vss a b out size=1
+xmpa inner a vdd vdd sg13_lv_pmos w={size*1u} l=0.13u ng=1
+xmpb out b inner vdd sg13_lv_pmos w={size*1u} l=0.13u ng=1
+xmna out a vss vss sg13_lv_nmos w={size*0.5u} l=0.13u ng=1
+xmnb out b vss vss sg13_lv_nmos w={size*0.5u} l=0.13u ng=1
 .ends
 
 .subckt dtc_nor_enable vdd vss en a b out

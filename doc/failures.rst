@@ -220,7 +220,10 @@ DTC layout
      - Sorted.
    * - The range is -0.149 ns at slow on the extracted layout (3.635 ns at tt, 2.787 ns at fast).
      - The chain's last tap falls 2.3 ns later than on the schematic, so the idle window of the code latch shrinks to 0.55 ns, in which the idle NOR can't lift its 72 fF wire. The latch never opens and the code-255 edge leaves at code 0.
-     - Open. A chain that resets every cell at once, with a wider latch and idle NOR, holds the range on the extracted layout but moves the model's lms and switch rows at slow past their limits (``doc/attempts/dtc_range_drawn.rst``).
+     - A reset pmos in every chain cell, driven by its own clear line so that the cells reset at once, a latch at twice the width and an idle NOR at twice the width (``doc/attempts/dtc_range_drawn.rst``, attempt 6). The range is then 3.883, 5.044 and 2.979 ns with attempt 7's fine units.
+   * - With the chain of attempt 6, the model at slow missed lms (3.867%) and switch (5.139 us), both on 450.0 MHz.
+     - The reset pmos slowed each coarse step to 268 to 287 ps, while the sixteen fine codes spanned 265 ps. Every coarse boundary was one LSB long, and on 450.0 MHz the sign-sign LMS stopped where the low code crossed such a boundary.
+     - The fine unit capacitor is 1.66 um a side (from 1.57 um), so that sixteen fine codes span one coarse step at every corner. Switch at slow is 3.051 us again.
 
 Divider and output buffer
 -------------------------

@@ -40,9 +40,9 @@ PMOS_Y = 7.0       # nwell 0.31 um from the tallest nmos, gate pads 0.25 um apar
 TOP_REACH = 4.5    # tracks also run over the pmos row
 CHAIN_OFFSET = 2.5 # output gate of a chain cell, beside its input gate
 
-# Left to right: bias, start and idle gates, the high code latches, the chain
+# Left to right: bias, start, clear and idle gates, the high code latches, the chain
 # with its mux tree in order, then the low code latches and the fine stage.
-ORDER = ["xmsw", "xmpd", "xmpo", "xmpm", "xmnd", "xs0", "xs1", "xi0", "xi1",
+ORDER = ["xmsw", "xmpd", "xmpo", "xmpm", "xmnd", "xs0", "xs1", "xcp", "xcn", "xi0", "xi1",
          "xl7", "xl6", "xl5", "xl4",
          "xc0", "xc1", "xm0", "xc2", "xc3", "xm1", "xm8",
          "xc4", "xc5", "xm2", "xc6", "xc7", "xm3", "xm9", "xm12",
@@ -247,8 +247,7 @@ def draw_capacitor(drawing, device, top_x, bottom_x, y0):
     drawing.place(drawing.pcell("cmim", {"w": "%gu" % side, "l": "%gu" % side}), x0, y0)
     island = y0 - 2.02
 
-    # Widen the top plate to 1.64 um, because the cell draws a 1.57 um unit's
-    # plate narrower than TopMetal1 may be.
+    # lead the top plate down on TopMetal1
     drawing.box("TopMetal1", top_x - 0.82, y0 + side - 0.155, top_x + 0.82, island - 0.82)
     drawing.box("Metal5", top_x - 0.82, island - 0.82, top_x + 0.82, island + 0.82)
     drawing.square("TopVia1", top_x, island, 0.42)
@@ -376,7 +375,8 @@ def main():
         groups.append(group)
 
     # A chain cell's two gates sit side by side and share the mid column, so
-    # the chain's slow node has one column between the rows and no more.
+    # the chain's slow node needs one column between its inverters. The reset
+    # pmos stands in a slot of its own and adds a second.
     offsets = {}
     for group in list(groups):
         head = group[0]["name"]

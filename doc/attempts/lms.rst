@@ -98,7 +98,20 @@ Run: as in attempt 2.
 
 Result: slow -0.348% in all four cases. Fast +0.773% from -30% and +1.241% from +30%. At fast the mean delay step of the codes near 111 and 225 puts the LMS about 1% above the reference, whose pair (223 and 111) misses by 0.05 ps against 2.89 ps for the nearest other pair, because of the DTC's own DNL. This change lies outside the LMS and dithers the code by one LSB at 797.3 MHz too, so it was not kept.
 
+Attempt 4
+---------
+
+This attempt was made on the converter of doc/attempts/dtc_range_drawn.rst, attempt 7, whose sixteen fine codes span one coarse step. On that converter the LMS of attempt 1 gives 0.932% at tt, 2.246% at slow and 1.281% at fast, again on 450.0 MHz alone. At slow from +30% the gain ends at 125.52 codes (codes 126 and 63), from -30% at 124.52 codes (codes 125 and 62), against a reference of 122.76 codes (codes 123 and 61). Each of these pairs is 62 or 63 codes apart, and their steps lie within 6 ps of half a period. On a channel with two residues the loop takes up any constant delay, so only the step between the two codes reaches the sampler, and every gain whose pair has the right step looks the same to it. The gain is therefore observable to about one code of the low residue, 1.6% at slow, and no sign-sign LMS that sees only the phase error can hold it to 1% on that channel.
+
+Change, in a scratch copy of ``rtl/veera_dtc_code.sv``: first-order error feedback of the code's rounding remainder, as in attempt 3, on the new converter.
+
+Run: ``signoff sim signoff/veera.toml model --corner slow`` from the scratch copy.
+
+Result: 2.250% at slow, with the gain at 125.52 and 124.48 codes, as without the change. The error feedback moves its quantisation error to half the reference rate, which is exactly the rate at which the two residues alternate, so the code step that the sampler sees keeps its error. The other channels moved by at most 0.19 points (797.3 MHz: 0.421 to 0.565%), and the switch at slow rose from 3.051 us to 3.671 us. The change was not kept.
+
 Best figures
 ------------
 
-The LMS of attempt 1 is kept: 0.890% at tt, 1.138% at slow and 1.233% at fast. The remaining error at slow and fast is at 450.0 MHz alone, where only two codes are used and the LMS settles on a pair whose residue is within about 3 ps of the reference pair but whose gain is more than 1% away from it.
+On the converter of attempt 7 the LMS of attempt 1 gives 0.932% at tt, 2.246% at slow and 1.281% at fast. Before that converter it gave 0.890%, 1.138% and 1.233%, with the DTC's DNL of one LSB at every coarse boundary, which attempt 7 of the range record removed because it stopped the switch row at slow.
+
+The LMS of attempt 1 is kept. The remaining error at slow and fast is at 450.0 MHz alone, where only two codes are used and the LMS settles on a pair whose step is within a few picoseconds of the reference pair's but whose gain is more than 1% away from it.
