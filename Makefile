@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/veera.toml
 LOOP_RUN := build/signoff/veera.sim.loop/spec/loop/tt
 
-.PHONY: all deps build dtc-layout test lock lock-full logic model-params noise tuning droop signoff clean
+.PHONY: all deps build dtc-layout test lock lock-full logic model-params noise tuning droop flow pulling crossings signoff clean
 
 all: build
 
@@ -62,6 +62,25 @@ tuning: deps
 # filter droop over 1 ms in standby at 125 C, every corner
 droop:
 	signoff sim $(CONFIG) standby_droop --corner tt,slow,fast --at temp=125
+
+# loop logic through the stock OpenROAD flow, about 20 minutes on 2 cores
+flow:
+	signoff sim $(CONFIG) flow
+
+# The coupled loop at 5, 20 and 50 MHz on transistors, three cores for about
+# 40 minutes; its figures are recorded in doc/pulling.rst.
+pulling: deps build
+	signoff sim $(CONFIG) pulling_runs --corner tt
+
+# block benches at the crossings of the specification's ranges, outside CI (doc/crossings.rst)
+CROSSINGS := slow_cold fast_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES := vco dtc obuf bbpd_sweep dtc_glitch standby_droop coupling
+
+crossings: build
+	status=0; for corner in $(CROSSINGS); do \
+	    signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 1 \
+	        --out build/signoff/crossings.sim.$$corner || status=1; \
+	done; exit $$status
 
 signoff: build
 	signoff run $(CONFIG)

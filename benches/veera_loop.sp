@@ -82,6 +82,10 @@ xbuf_freq freq_lock freq_lock_a vdd vss sg13g2_buf_1
 .nodeset v(xveera.xdtc.start)=0
 .ic v(vctrl)={vctrl0} @IC_LINES@
 
+* Hold the phase detector in reset for the operating point. Left free, the solver may leave one of its flops
+* set, and the pump current moved VCTRL by up to 165 mV before the first reference edge.
+.ic v(xveera.xpfd.reset_b)=0
+
 .options method=trap
 .control
 set num_threads=1

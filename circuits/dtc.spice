@@ -20,7 +20,8 @@ xcn clear_n start_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; 16 reset gates a
 
 * idle window for the code latch
 xi0 vdd vss start tap15 idle dtc_nor size=2    ; lifts the 70 fF idle wire soon after tap15 falls
-xi1 idle_n idle vdd vss sg13g2_inv_1
+xip idle_n idle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2    ; closes the latches within 0.3 ns of start at slow
+xin idle_n idle vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * code latch, transparent while idle
 xl7 vdd vss code7 idle idle_n sel7 sel7_n dtc_latch
@@ -114,12 +115,18 @@ xpb out sel_n b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends
 
 .subckt dtc_latch vdd vss d clock clock_n q q_n
-xmg q clock d vss sg13_lv_nmos w=2u l=0.13u ng=1    ; settles 70 fF of select line early in the idle window
-xpg q clock_n d vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmp q_n q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn q_n q vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; complement settles before the chain starts at slow
-xkp q q_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; keeper holds the select lines against coupling from the mux
-xkn q q_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmg store clock d vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; small storage node, so the code buffer settles it early
+xpg store clock_n d vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmp store_n store vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmn store_n store vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xkp store store_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1    ; long keeper loses to the pass gate
+xkn store store_n vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+
+* select line drivers
+xqp q store_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; 70 fF of select line in under 0.3 ns at slow
+xqn q store_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnp q_n store vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xnn q_n store vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends
 
 * The deselected capacitor floats at the idle level of the fine node, which is high whenever the latch is open.

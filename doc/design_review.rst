@@ -48,7 +48,7 @@ The last column names the test or run that covers the finding, or the part that 
      - With beta-multiplier currents the DTC is shortest at slow and its range falls below 2.5 ns.
      - breaks dtc_range
      - CP, DTC and VCO take k*VDD/R currents from an rppd matched to the filter's, so the DTC delay follows R*C.
-     - ``circuits/bias.spice`` and the row ``dtc_range`` at every corner (``benches/dtc_range.sp``). The crossings are not run yet.
+     - ``circuits/bias.spice`` and the row ``dtc_range`` at every corner (``benches/dtc_range.sp``). At the crossings (``doc/crossings.rst``) the DTC at ss and -40 C finds no operating point, and with a shunt on every node its cycle is 11.18 ns, over the 10 ns period.
    * - R8
      - With beta-multiplier currents Icp*R moves by 0.62x to 1.79x and the phase margin falls to 40 deg at slow.
      - breaks phase margin

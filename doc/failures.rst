@@ -224,6 +224,124 @@ DTC layout
    * - With the chain of attempt 6, the model at slow missed lms (3.867%) and switch (5.139 us), both on 450.0 MHz.
      - The reset pmos slowed each coarse step to 268 to 287 ps, while the sixteen fine codes spanned 265 ps. Every coarse boundary was one LSB long, and on 450.0 MHz the sign-sign LMS stopped where the low code crossed such a boundary.
      - The fine unit capacitor is 1.66 um a side (from 1.57 um), so that sixteen fine codes span one coarse step at every corner. Switch at slow is 3.051 us again.
+   * - On the extracted layout at slow the glitch bench counted five extra refd edges, and the complementary select lines still moved 1.4 ns into the next cycle.
+     - The kit inverter that drove ``idle_n`` closed the latches 1.3 to 1.5 ns after the reference edge, and the pass gates drove 70 fF select lines straight from the code inputs.
+     - Each latch holds its code on a small node and drives its select lines from its own inverters, and a drawn inverter drives ``idle_n``. No extra edge at slow.
+   * - NBL.a at the right end of the wider block.
+     - The last well tap's own well passed the end of the row's well.
+     - The row of taps stops where a tap's well still fits.
+   * - On the extracted layout the fine bits weigh 1 : 1.82 : 2.93 : 5.33, and the step from code 7 to code 8 is negative.
+     - Each bit's top-plate net carries 8 to 26 fF of track and columns against 4.6 fF a unit.
+     - Open. The loop still simulates the DTC's schematic. A switch under each unit, with its own lead, is the planned mend.
+
+DTC linearity bench
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A curve composed from the coarse taps and the fine bits missed directly measured codes by up to 1.6 LSB.
+     - The fine stage's reach depends on the selected tap (185, 222 and 188 ps for fine code 15 on taps 0, 8 and 15 at tt), and the fine bits do not add.
+     - Every code of the list is measured directly.
+   * - The first edges of the linearity run came out early, code 255 by 50 ps (tt).
+     - The chain's bias node starts 4.7 mV above its level under repeated edges.
+     - Two leading edges, at codes 0 and 255, before the measured ones.
+   * - On the extracted layout at slow, a code that moved 1 ns after the reference edge delayed that edge by 0.22 ns.
+     - The latch was still open 0.95 ns after ref_buf.
+     - The code moves 2 ns after the edge, while the chain runs.
+   * - A period set from the 0 to 255 change with 0.5 ns to spare left 0.29 ns on the extracted layout at tt.
+     - Other code changes (16 to 32) settle up to 0.55 ns later.
+     - 1 ns to spare.
+   * - A 50 ps step limit put the linearity 2 LSB off.
+     - Edge timing error.
+     - The 20 ps limit stays, within 0.05 LSB of a 5 ps run.
+
+Logic flow
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Setup -2.31 ns after clock tree synthesis at slow, -2.13 ns after routing.
+     - The 16 x 16 DTC code product, with the accumulator sum ahead of it, sits in one 7.5 ns clk_fb cycle.
+     - Open. The logic needs a pipeline stage in the product (``doc/attempts/flow_setup.rst``).
+   * - Timing repair after global routing ran more than 600 iterations without moving the slack.
+     - The same path.
+     - ``SKIP_INCREMENTAL_REPAIR = 1``. The repair after clock tree synthesis covers both corners.
+   * - Handshake data missed the one-period crossing bound by up to 2.1 ns.
+     - That data (``point_switch.next_*``, ``fb_core.gain_snapshot``) is read no earlier than the third edge after its toggle, so one period is too tight.
+     - A 15 ns bound on those registers.
+   * - ``report_worst_slack -corner`` was refused (STA-0562).
+     - This OpenSTA has no corner option on that command.
+     - ``sta::worst_slack -corner``.
+   * - The KLayout deck flagged 13 global density and fill-coverage rules on the block.
+     - Chip-level rules checked on an unfilled block.
+     - Counted apart as ``gds_density``.
+
+Pulling
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The coupled loop never locked with the copy at 847 MHz. clk_out ran at 735 to 764 MHz and VCTRL reached 0.97 V.
+     - Each end of the 400 um rhigh carries about 19 fF of its own, which slows the ring by about a tenth, so band 4 from the unloaded tuning bench could not reach 797.3 MHz.
+     - Both rings are tuned on the tuning bench with the resistor on and its far end at VDD/2, and the probe uses the coupled deck.
+   * - Short records at 50 MHz scattered by up to 6 dB.
+     - Over two or three beat periods, twice the beat falls on the reference's 100 MHz ripple within the fit's resolution.
+     - Five beat periods (100 ns), within 0.8 dB of a 200 ns record.
+   * - A run of the 50 MHz bench started 25 MHz off lock.
+     - A refd edge 0.99 ns into the run, before any reference edge, set the phase detector until the first fb edge and lifted VCTRL by 160 mV.
+     - The probe ignores refd edges within 1 ns of the reference's first edge, and the bench fails a record whose phase error passes 0.2 ns.
+
+Loop bench
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the converter's latch drivers the transistor cycles at slow moved the filter the wrong way (correction sign -1), and at tt the phase error rose from 200 ps to 1.37 ns.
+     - The operating point left one phase detector flop set, and its pump current moved VCTRL by 135 to 165 mV before the first reference edge.
+     - Both flops are held low for the operating point (``.ic`` in ``benches/veera_loop.sp``).
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The output buffer stalled at 800 MHz at ss, 1.14 V and -40 C, with a 20.33-cycle start-up.
+     - The skew node's swing (about 0.6 V) crosses the next gate's threshold only over part of the VCTRL span.
+     - Open. Half the skew capacitor mends it on the nominal bench.
+   * - The DTC benches found no operating point at ss and -40 C.
+     - Not isolated.
+     - Open. With rshunt=1e12 the operating point is found, and the converter's cycle is then 11.18 ns, over the 10 ns period.
+   * - The coupling fit failed at ss with bcs passives.
+     - The bench's fixed VCTRL offset falls inside the lock range there.
+     - None needed for the tt row.
+   * - The loop's transistor cycles at ff with wcs passives stopped with 9 reference edges after a 0.1 us settling run.
+     - The settling run was too short to give the cycles run its ten edges.
+     - The settling run is cut to 0.2 us there.
 
 Divider and output buffer
 -------------------------

@@ -1,7 +1,7 @@
 DTC layout
 ==========
 
-The DTC is the one drawn block of VEERA. The script ``layout/dtc.py`` reads the DTC schematic, flattens it, and draws every device from the kit's KLayout parameterised cells (``nmos``, ``pmos``, ``cmim``, ``ptap1`` and ``ntap1`` of the SG13_dev library). The idle inverter is the kit's ``sg13g2_inv_1``, copied from the standard-cell GDS. The script draws all the wiring itself, and every size is the schematic's, including the finger counts.
+The DTC is the one drawn block of VEERA. The script ``layout/dtc.py`` reads the DTC schematic, flattens it, and draws every device from the kit's KLayout parameterised cells (``nmos``, ``pmos``, ``cmim``, ``ptap1`` and ``ntap1`` of the SG13_dev library). The script draws all the wiring itself, and every size is the schematic's, including the finger counts.
 
 .. image:: dtc_layout.png
    :width: 100%
@@ -9,9 +9,9 @@ The DTC is the one drawn block of VEERA. The script ``layout/dtc.py`` reads the 
 Floorplan
 ---------
 
-The transistors stand in two rows: the nmos row on a Metal1 vss rail with substrate taps, and the pmos row under a Metal1 vdd rail with well taps, in one n-well. Each transistor has its rail-side diffusion strapped on Metal1 toward its rail, and its other diffusion and its gate strapped toward the space between the rows. An nmos and a pmos of one gate that share two nets stand one above the other and share their Metal2 columns. The two inverters of a chain cell stand side by side and share one column for ``mid``, with an empty column on each side of it to reduce the Miller coupling to the cell's input and output.
+The transistors stand in two rows: the nmos row on a Metal1 vss rail with substrate taps, and the pmos row under a Metal1 vdd rail with well taps, in one n-well. Each transistor has its rail-side diffusion strapped on Metal1 toward its rail, and its other diffusion and its gate strapped toward the space between the rows. An nmos and a pmos of one gate that share two nets stand one above the other and share their Metal2 columns. The two inverters of a chain cell stand side by side and share one column for ``mid``, with an empty column on each side of it to reduce the Miller coupling to the cell's input and output. The cell's reset pmos stands first, in a slot of its own.
 
-From left to right the order follows the signal: the bias mirror, the start and idle gates, the high code latches, the sixteen chain cells with the mux tree in order (each mux after the two cells or muxes that feed it), the low code latches, the fine stage and the output driver.
+From left to right the order follows the signal: the bias mirror, the start gates, the clear inverter and the idle gates, the high code latches, the sixteen chain cells with the mux tree in order (each mux after the two cells or muxes that feed it), the low code latches, the fine stage and the output driver.
 
 Every net of a slot is led on its own Metal2 column to a horizontal track. Tracks lie on a 0.5 um grid over both rows. Even slots carry Metal3, odd slots carry Metal4, and each net takes the free track nearest to the mean height of its pins. The table lists what each layer carries.
 
@@ -46,7 +46,7 @@ While you change the layout, ``signoff extract signoff/dtc.toml dtc`` runs the L
 Results
 -------
 
-The block measures 547.2 um by 21.7 um (11,899 um2). The extracted wiring adds 1,026 fF in all. These figures and the ones below come from ``signoff run signoff/dtc.toml -j 2`` on the extracted layout (capacitance only).
+The block measures 622.5 um by 21.7 um (13,536 um2). The figures below come from ``signoff run signoff/dtc.toml --only drc,lvs`` and ``signoff sim signoff/dtc.toml dtc --corner C`` on the extracted layout (capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -65,32 +65,18 @@ The block measures 547.2 um by 21.7 um (11,899 um2). The extracted wiring adds 1
      -
      -
    * - ``dtc_range`` (at least 2.5 ns)
-     - 3.635 ns
-     - -0.149 ns, missed
-     - 2.787 ns
+     - 4.008 ns
+     - 5.215 ns
+     - 3.067 ns
 
-The range bench costs 10 to 12 s of CPU at each corner.
+The range bench costs 12 to 13 s of CPU at each corner. A planted fault (``tests/faults/dtc_layout_fine_open.patch``) leaves out the column and via of the least significant fine unit's top plate, and ``signoff run signoff/dtc.toml`` catches it in LVS.
 
 Slow corner
 -----------
 
-At slow the converter no longer completes its cycle within the 10 ns reference period. The table compares the schematic with the extracted layout on the range bench at slow, with crossing times of the chain added to the deck.
+The first drawn converter reset its chain one cell after another. At slow the wiring of the chain's own nodes (5.2 to 5.7 fF on each ``mid``, 7.8 to 9.7 fF on each tap) and the diffusion of the drawn devices slowed both the forward run and the reset by about 0.9 ns, so the code latch was left 0.6 ns instead of 2.7 ns, the idle NOR did not lift its 72 fF wire in time, and the code-255 edge left at code 0 (-0.149 ns). The converter now resets every chain cell at once from its own clear line, its idle NOR is twice as wide, and each code latch drives its select line and complement from its own inverters. In the crossing-time run of that change at slow on the extracted layout (attempt 6 of the record below), the latch opened at 10.2 ns and the last select line crossed half the supply at 11.8 ns, before the chain started again. The reset pmos lengthened each coarse step, so the fine unit capacitor grew from 1.57 um to 1.66 um a side, which keeps the sixteen fine codes within one coarse step at every corner. The attempts are recorded in ``doc/attempts/dtc_range_drawn.rst``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 52 24 24
+Curve of the drawn converter
+----------------------------
 
-   * - Interval at slow
-     - Schematic
-     - Extracted
-   * - chain forward, ``tap0`` to ``tap15`` rising
-     - 4.02 ns
-     - 4.96 ns
-   * - chain reset, ``tap0`` to ``tap15`` falling
-     - 2.67 ns
-     - 3.57 ns
-   * - ``tap15`` falling, measured from the first reference edge
-     - 7.87 ns
-     - 10.14 ns
-
-The code latch is open from the fall of ``tap15`` to the next rise of ``start``, which comes 10.5 ns (schematic) to 10.7 ns (extracted) after the first reference edge. The schematic leaves the latch 2.7 ns for the new code, and the extracted layout leaves 0.6 ns. In that time the idle NOR can't lift its 72 fF wire to half the supply, so the latch never opens, every select line stays low and the edge at code 255 leaves at code 0. The extra time comes from the chain's own nodes: 5.2 to 5.7 fF of wiring on each ``mid``, 7.8 to 9.7 fF on each tap, and the diffusion capacitance of the drawn devices, which the schematic run leaves out. Closing the slow corner needs a change in the schematic, such as a faster reset of the chain, rather than in the layout. A change that resets every chain cell at once and widens the code latch and the idle NOR holds the range at every corner on the extracted layout (3.869, 5.027 and 2.966 ns), but on the schematic it moves the model's lms and switch rows at slow past their limits, so it is not applied yet (``doc/attempts/dtc_range_drawn.rst``).
+The loop configuration still simulates the DTC's schematic, because the drawn fine stage does not keep its binary weights. Each fine bit's top plates share one net, whose track and columns carry 8 to 26 fF of wiring against 4.6 fF for one unit, so on the extracted layout the fine bits weigh 1 : 1.82 : 2.93 : 5.33 (tt) and the step from code 7 to code 8 is negative. The coarse steps of taps 8 to 15 are also 16% longer than those of taps 3 to 8. A switch drawn under each fine unit, with its own short lead, is the planned mend. The figures and runs are in ``doc/attempts/dtc_range_drawn.rst``, attempt 8.

@@ -18,7 +18,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "dtc.spice")
 GDS = os.path.join(ROOT, "build", "gds", "dtc.gds")
 PNG = os.path.join(ROOT, "doc", "dtc_layout.png")
-STDCELLS = KIT + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 LAYER_PROPERTIES = KIT + "/libs.tech/klayout/tech/sg13g2.lyp"
 
 LAYERS = {
@@ -42,7 +41,7 @@ CHAIN_OFFSET = 2.5 # output gate of a chain cell, beside its input gate
 
 # Left to right: bias, start, clear and idle gates, the high code latches, the chain
 # with its mux tree in order, then the low code latches and the fine stage.
-ORDER = ["xmsw", "xmpd", "xmpo", "xmpm", "xmnd", "xs0", "xs1", "xcp", "xcn", "xi0", "xi1",
+ORDER = ["xmsw", "xmpd", "xmpo", "xmpm", "xmnd", "xs0", "xs1", "xcp", "xcn", "xi0", "xip", "xin",
          "xl7", "xl6", "xl5", "xl4",
          "xc0", "xc1", "xm0", "xc2", "xc3", "xm1", "xm8",
          "xc4", "xc5", "xm2", "xc6", "xc7", "xm3", "xm9", "xm12",
@@ -115,9 +114,6 @@ def read_schematic(path):
             elif model == "cap_cmim":
                 devices.append({"name": name, "kind": "c", "top": net(pins[0]),
                                 "bottom": net(pins[1]), "w": value(args["w"], local)})
-            elif model == "sg13g2_inv_1":
-                devices.append({"name": name, "kind": "inv", "y": net(pins[0]),
-                                "a": net(pins[1]), "vdd": net(pins[2]), "vss": net(pins[3])})
             else:
                 sizes = {k: str(value(v, local)) for k, v in args.items()}
                 expand(model, name + "/", [net(p) for p in pins[:-1]], sizes)
@@ -219,25 +215,6 @@ def draw_transistor(drawing, device, x0, column_of, row_y, rail):
     return pins
 
 
-# kit inverter standing on the vss rail
-
-def draw_inverter(drawing, device, cell, columns, rail_y):
-    origin_x = columns[0] - 0.465
-    origin_y = rail_y - 0.4
-    drawing.place(cell, origin_x, origin_y)
-    a = (columns[0], origin_y + 1.685)
-    y = (origin_x + 0.97, origin_y + 2.6)
-    supply = (columns[2], origin_y + 3.78)
-    drawing.via("Metal1", "Via1", "Metal2", *a)
-
-    # the Y pin is 0.23 um wide, so its via gets no wider Metal1
-    drawing.square("Via1", y[0], y[1], VIA)
-    drawing.box("Metal2", y[0] - 0.1, y[1] - PAD / 2, y[0] + 0.1, y[1] + PAD / 2)
-    drawing.box("Metal1", origin_x + 1.3, supply[1] - 0.22, supply[0] + 0.15, supply[1] + 0.22)
-    drawing.via("Metal1", "Via1", "Metal2", *supply)
-    return [(device["a"],) + a, (device["y"],) + y, (device["vdd"],) + supply]
-
-
 # MIM unit above the pmos row, with its top plate led down to a Metal5 island
 # and both plates dropped to Metal2 columns
 
@@ -307,8 +284,6 @@ def signal_nets(device):
 
 
 def pin_rows(device):
-    if device["kind"] == "inv":
-        return [(device["a"], "n"), (device["y"], "n"), (device["vdd"], "n")]
     rail = "vss" if device["kind"] == "n" else "vdd"
     nets = {device["d"], device["g"], device["s"]} - {rail}
     return [(net, device["kind"]) for net in nets]
@@ -333,18 +308,13 @@ def main():
     ports, devices = read_schematic(args.schematic)
     transistors = [d for d in devices if d["kind"] in "np"]
     capacitors = [d for d in devices if d["kind"] == "c"]
-    print("dtc: read %d transistors, %d capacitors and %d kit cells" %
-          (len(transistors), len(capacitors), len(devices) - len(transistors) - len(capacitors)))
+    print("dtc: read %d transistors and %d capacitors" % (len(transistors), len(capacitors)))
     drawing = Drawing()
-    stdcells = db.Layout()
-    stdcells.read(STDCELLS)
-    inverter = drawing.layout.create_cell("sg13g2_inv_1")
-    inverter.copy_tree(stdcells.cell("sg13g2_inv_1"))
 
     # place slots left to right, each net of a slot on its own Metal2 column
     cursor = {"n": 0.0, "p": 0.0}
     last_column = [-COLUMN / 2]
-    slots, rail_taps, keep_out, placements = [], {"n": [], "p": []}, [], []
+    slots, rail_taps, placements = [], {"n": [], "p": []}, []
 
     def take(rows, count, body):
         start = snap(max([cursor[row] for row in rows] + [last_column[0] + COLUMN / 2]))
@@ -395,13 +365,6 @@ def main():
         if device["kind"] == "c":
             columns = take([], rim_column(device) + 1, 0.0)[1]
             placements.append((device, columns[0], columns[-1]))
-            continue
-        if device["kind"] == "inv":
-            start, columns = take(["n"], 3, 2.6)
-            slots.append((device, start, columns))
-            keep_out.append((start - 0.5, start + 3.1))
-            column_nets += [(device["a"], columns[0]), (device["y"], columns[0] + 0.505),
-                            (device["vdd"], columns[2])]
             continue
         nets = []
         for member in sorted(group, key=lambda m: (offsets.get(m["name"], 0.0), m["kind"])):
@@ -471,9 +434,7 @@ def main():
     # devices
     pins = []
     for device, x0, columns in slots:
-        if device["kind"] == "inv":
-            pins += draw_inverter(drawing, device, inverter, columns, -RAIL_GAP)
-        elif device["kind"] == "n":
+        if device["kind"] == "n":
             pins += draw_transistor(drawing, device, x0, columns, 0.0, "vss")
         else:
             pins += draw_transistor(drawing, device, x0, columns, pmos_y, "vdd")
@@ -492,10 +453,10 @@ def main():
         pins.append(("vdd", x, sum(vdd_rail) / 2))
     ptap = drawing.pcell("ptap1", {"w": "0.78u", "l": "0.78u"})
     ntap = drawing.pcell("ntap1", {"w": "1u", "l": "1u"})
+    # stop where a tap's own well, 0.24 um round its metal, would pass the row's
     x = 0.0
-    while x + 1.0 < right:
-        if not any(left < x + 0.8 and x < stop for left, stop in keep_out):
-            drawing.place(ptap, x, vss_rail[0] + 0.01)
+    while x + 1.24 < right:
+        drawing.place(ptap, x, vss_rail[0] + 0.01)
         drawing.place(ntap, x, vdd_rail[0] + 0.1)
         x += 4.0
     drawing.box("NWell", -0.5, pmos_y - 3.6, right, vdd_rail[1] + 0.6)

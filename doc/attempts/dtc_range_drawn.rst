@@ -207,3 +207,19 @@ Result: DRC clean, LVS match, 594.2 um by 21.7 um. The range on the extracted la
      - 1.759 us
 
 The switch row is met again at slow (3.051 us, from 5.139 us), and the spur improves by 2 to 4 dB at tt and fast against the tree before attempt 6. The lms row is still missed at slow and fast, on 450.0 MHz alone, and doc/attempts/lms.rst, attempt 4, gives the reason.
+
+Attempt 8
+---------
+
+Analysis of attempt 7 on the extracted layout at slow, from a copy of the glitch bench that records the chain, the idle flags and the select lines over twenty cycles. Each cycle takes from the reference edge: ``start`` up at 0.44 ns, ``tap15`` up at 6.3 ns, ``tap15`` down at 7.65 ns, ``idle_n`` down (latch open) at 8.85 ns, and the select lines settle at up to 10.0 ns, against the next ``start`` at 10.44 ns. The latch closed only when ``idle_n`` rose 1.3 to 1.5 ns after the next reference edge, because the kit inverter drove ``idle_n`` and eight 2 um pmos pass gates, and the complementary select lines still moved up to 1.4 ns into the next cycle, while the chain ran. The glitch bench (``signoff sim signoff/veera.toml dtc_glitch --corner slow``) counted five extra edges on the extracted layout.
+
+Change: each code latch keeps its code on a small storage node behind 0.5 um pass gates, with a long-channel keeper, and drives its select line and complement from its own inverters (2 um pmos, 1 um nmos). ``idle_n`` comes from a drawn inverter (2 um pmos in two fingers, 1 um nmos) in place of the kit's ``sg13g2_inv_1``. The layout script stops the row of well taps where a tap's own well would pass the row's, which the wider block needed for NBL.a.
+
+Run: ``signoff run signoff/dtc.toml --only drc,lvs``, ``signoff sim signoff/dtc.toml dtc --corner C`` (extracted layout), and the glitch bench and the recording copy at slow on the extracted netlist.
+
+Result: DRC clean, LVS match, 622.5 um by 21.7 um (13,536 um2). The range on the extracted layout is 4.008 ns at tt, 5.215 ns at slow and 3.067 ns at fast. At slow the latch now opens at 8.7 ns and the select lines settle by 9.9 ns, 0.5 ns before the next ``start``. The glitch bench at slow counts no extra edge on the extracted layout (22 refd edges for 22 reference edges). ``idle_n`` still rises 1.25 ns after the reference edge, 0.3 ns after ``tap0``, because ``idle`` itself falls slowly with ``start``. A code that changes in that window can still reach the mux, which the loop never does, since its code changes after refd.
+
+Curve of the drawn converter
+----------------------------
+
+The model's DTC fit deck (``benches/fit_dtc.sp``) was run on the extracted netlist of attempt 8 at tt and slow. The coarse steps run 229 to 267 ps at tt and 298 to 348 ps at slow, and the taps from 8 to 15 take 16% longer than those from 3 to 8. The fine bits give 33, 61, 97 and 177 ps at tt (45, 82, 133 and 239 ps at slow), in the ratios 1 : 1.82 : 2.93 : 5.33 where the schematic has 1 : 1.92 : 3.7 : 7.5. Each fine bit's top-plate net carries 8.3, 12.7, 16.8 and 25.8 fF of wiring against 4.6 fF for one unit, so the small bits weigh far too much, the step from code 7 to code 8 is negative, and the sixteen fine codes span 402 ps at tt against a coarse step of 250 ps. With the layout key set in the loop configuration, the model bench at slow (``signoff sim signoff/veera.toml model --corner slow``) gave lms errors of 2.6 to 3.9% on 437.0, 450.0 and 597.3 MHz and -8.5% on 450.0 MHz from -30%, and its switch run did not settle, so the bench stopped. The loop configuration therefore still simulates the DTC's schematic. A switch drawn under each fine unit, with its own short top-plate lead, would make every unit carry the same wiring and restore the binary weights. It is not drawn yet.

@@ -1,0 +1,342 @@
+VEERA clock generator datasheet
+===============================
+
+VEERA is a fractional-N clock generator for one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 100 MHz reference by N = 4.0 to 8.0 and delivers 400 to 800 MHz on ``clk_out``. A first-order accumulator toggles the divider between N and N+1. A digital-to-time converter (DTC) in the reference path delays each reference edge by the accumulator's residue, which cancels the quantisation error before the phase detector sees it. A sign-sign LMS loop trims the DTC gain from a bang-bang sampler. The oscillator is a three-stage single-ended ring with a 5-bit band bank, because no LC tank tunes 2 to 1.
+
+You place two parts in the tile: the analog IP (the ``veera`` subcircuit) and its loop logic (``veera_logic``). The logic starts the IP, finds the oscillator band, closes and watches the loop, and holds four stored operating points. You control it through a small register port on the reference clock.
+
+::
+
+     ref ─► REFBUF ─ref_buf─► DTC ─refd─► PFD ─up/dn─► CP ─► LF ─vctrl─► VCO ─ckv─► OBUF ─► clk_out
+              │(always on)     ▲code       ▲ │           ▲trim             │  ▲band
+              │                │           │ └─► BBPD ─sign, window─┐    ▼
+              ▼ clk_ref        │           └──────── fb ◄── MMD ◄───┼── ckv
+            veera_logic (clk_ref, clk_fb) ◄─────────────── ▲mod ────┘
+              ▲ addr, wdata, we
+            host
+     BIAS: beta-multiplier core, k*VDD/R currents for CP, DTC, VCO and OBUF, VMID for the band search
+
+.. csv-table:: Frequency plan and loop (design values)
+   :header: "Quantity", "Value"
+   :widths: 30, 70
+
+   "Reference", "100 MHz, CMOS levels"
+   "Output", "400 to 800 MHz, N = n_int + frac/65536 from 4.0 to 8.0, steps of 1.53 kHz"
+   "Loop", "type II, third order, 2 MHz bandwidth"
+   "Charge pump", "50 uA current steering, 5-bit down-current trim of about 0.25% a step"
+   "Loop filter", "9 kOhm rppd, 36 pF and 2.4 pF cap_cmim, T-switch for standby"
+   "Oscillator", "three current-starved stages, 32 bands (band 0 fastest), VCTRL 0.30 to 0.84 V"
+   "Divider", "three 2/3 cells with range extension, first cell in TSPC logic"
+   "DTC", "8 bits: 16 coarse taps (code7..code4) and 16 fine steps (code3..code0)"
+   "Operating range", "1.2 V +-5%, -40 to 125 C"
+
+Features
+--------
+
+- 400 to 800 MHz from a 100 MHz reference at every process corner, with a 16-bit fraction.
+- Quantisation error cancelled by an 8-bit DTC, whose gain is trimmed in the background by sign-sign LMS.
+- Charge-pump up/down balance trimmed in the background by an offset loop.
+- Automatic band search with a calibration-failure flag, so the logic never waits for a lock that cannot come.
+- Four operating points of band, N and DTC gain, switched at one fb edge without reopening the loop.
+- Standby that keeps every code, the accumulator and the LMS state, isolates the filter capacitor and wakes with a phase-aligned divider restart.
+- Lock, frequency-lock and sticky loss-of-lock flags.
+- One 1.2 V supply. The reference buffer and bias stay on in standby.
+
+Ports
+-----
+
+Analog IP
+~~~~~~~~~
+
+The ``veera`` subcircuit in ``circuits/veera.spice`` wires the blocks. Every bus lists its most significant bit first.
+
+.. csv-table::
+   :header: "Port", "Direction", "Function"
+   :widths: 22, 12, 66
+
+   "vdd, vss", "supply", "1.2 V supply and ground of every block"
+   "ref", "in", "100 MHz reference"
+   "en", "in", "powers the DTC, the charge-pump core, the oscillator and the output buffer"
+   "guard_en", "in", "powers the bias block and the pump's guard buffer, which drives the middle node of the filter's T-switch"
+   "hold", "in", "opens the filter's T-switch, isolating its capacitors"
+   "vmid_en", "in", "forces VCTRL to VMID (8/19 of VDD) for the band search"
+   "mmd_rst", "in", "holds the divider in reset"
+   "band4..band0", "in", "oscillator band"
+   "code7..code0", "in", "DTC code, taken by the converter's latch while its chain is idle"
+   "mod3..mod0", "in", "divider modulus for the next fb period"
+   "trim4..trim0", "in", "charge-pump down-current trim"
+   "clk_ref", "out", "buffered reference, a 1.5 ns pulse on each rising edge of ref"
+   "fb", "out", "divider output"
+   "sign", "out", "sampler sign, 1 when refd leads fb"
+   "window", "out", "sampler lock window, 1 when refd and fb are close"
+   "vctrl", "out", "filter voltage, brought out for observation only"
+   "clk_out", "out", "output clock"
+
+Loop logic
+~~~~~~~~~~
+
+The top of the logic is ``veera_logic`` in ``rtl/veera_logic.sv``. Its analog outputs carry the names of the IP ports they drive.
+
+.. csv-table::
+   :header: "Port", "Direction", "Function"
+   :widths: 30, 12, 58
+
+   "clk_ref", "in", "clk_ref of the IP"
+   "clk_fb", "in", "fb of the IP"
+   "rst_n", "in", "asynchronous reset, active low, released synchronously in each clock domain"
+   "sign, window", "in", "sampler outputs of the IP"
+   "addr[5:0], wdata[31:0], we", "in", "register port, sampled on clk_ref"
+   "rdata[31:0]", "out", "read data, registered, for the address of the previous clk_ref cycle"
+   "en, guard_en, hold, vmid_en, mmd_rst", "out", "enables and switches of the IP, each from a clk_ref flop"
+   "band[4:0], code[7:0], mod[3:0], trim[4:0]", "out", "band, DTC code, modulus and pump trim of the IP"
+   "lock, freq_lock", "out", "phase lock and frequency lock"
+   "cal_done, cal_fail", "out", "the last start closed the loop, or ended in a failed band search"
+   "in_standby", "out", "the IP is powered down with its codes held"
+   "busy", "out", "a start, a band search or a switch is in progress"
+
+Register map
+------------
+
+Addresses are word addresses. Entry i of the operating-point table (i = 0 to 3) sits at 0x10 + 4i. The document *Loop logic and registers* (``doc/registers.rst``) gives the clock-domain crossings and the logic bench.
+
+.. csv-table::
+   :header: "Address", "Register", "Field", "Bits", "Access", "Reset", "Function"
+   :widths: 9, 10, 14, 7, 7, 7, 46
+
+   "0x00", "CONTROL", "lms_enable", "0", "rw", "1", "LMS trims the DTC gain in frequency lock"
+   "", "", "offset_enable", "1", "rw", "1", "offset loop sets the pump trim in frequency lock"
+   "", "", "standby", "2", "rw", "0", "1 puts the running loop into standby, 0 wakes it"
+   "", "", "point", "5:4", "rw", "0", "target entry of the next start or switch"
+   "", "", "trim", "12:8", "rw", "16", "pump trim preset, taken at the next start"
+   "0x01", "COMMAND", "start", "0", "w", "0", "powers up, searches the bands and closes the loop on the target"
+   "", "", "switch", "1", "w", "0", "moves the running loop to the target"
+   "", "", "stop", "2", "w", "0", "powers the IP down and clears cal_done and cal_fail"
+   "", "", "clear", "3", "w", "0", "clears lock_lost and switch_error"
+   "0x02", "STATUS", "lock, freq_lock", "0, 1", "r", "0", "lock detector outputs"
+   "", "", "cal_done, cal_fail", "2, 3", "r", "0", "result of the last start"
+   "", "", "in_standby, busy", "4, 5", "r", "0", "as the output ports"
+   "", "", "lock_lost", "6", "r", "0", "lock fell while the loop ran (sticky)"
+   "", "", "switch_error", "7", "r", "0", "switch to an entry with no band, or a handshake time-out (sticky)"
+   "", "", "active point", "9:8", "r", "0", "entry the loop runs on"
+   "", "", "failed point", "11:10", "r", "0", "entry whose band search failed"
+   "", "", "state", "15:12", "r", "0", "sequencer state: 0 off, 1 bias, 2 to 4 search, 5 and 6 loop close, 7 run, 8 switch, 9 standby"
+   "", "", "band", "20:16", "r", "0", "band on the band outputs"
+   "0x03", "SEARCH", "band", "4:0", "r", "16", "band found by the last search"
+   "", "", "error", "31:8", "r", "0", "signed error of that band, 256 x (count x modulus - 256 N)"
+   "0x10 + 4i", "FREQ", "frac", "15:0", "rw", "0", "fraction of N in 1/65536"
+   "", "", "n_int", "19:16", "rw", "0", "integer part of N"
+   "", "", "valid", "31", "rw", "0", "entry is searched at every start. A write to FREQ clears calibrated and converged."
+   "0x11 + 4i", "BAND", "band", "4:0", "rw", "0", "oscillator band, written by the band search"
+   "", "", "calibrated", "8", "rw", "0", "band is known, so the loop can switch to the entry"
+   "0x12 + 4i", "GAIN", "gain", "15:0", "rw", "0", "DTC gain in 1/64 code per VCO period"
+   "", "", "converged", "16", "rw", "0", "gain came from the LMS and is loaded as it is on a switch"
+
+Operation
+---------
+
+Start-up and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+After reset the IP is off, with en and guard_en low and the divider in reset. Write each operating point you need into the table with its valid bit set. Write its DTC gain too, as 64 times the VCO period over the DTC LSB, because the LMS is specified from a start within 30% of the right gain (the DTC section gives the LSB at each corner). Set the target entry in CONTROL and write start to COMMAND. A start is taken only in state 0, so write stop first to restart a running loop.
+
+The sequencer then powers up the IP with VCTRL forced to VMID and the filter isolated, and waits 32 reference cycles for the bias. It searches the band of every valid entry and of the target, and stores each with its calibrated bit. It loads the target, releases the divider on a reference edge as vmid_en and hold fall, and sets cal_done.
+
+The band search counts fb over 256 reference cycles with the divider at the rounded modulus (n_int + frac[15]), so one count resolves 0.4% of the frequency. It sets the five band bits from the top, then counts the band it ended on and the next slower one, and keeps the nearer. Each entry takes 7 x 272 reference cycles, about 19 us. clk_fb reaches 270 MHz during a search (band 0 at modulus 4), so the logic holds its clk_fb core in reset then. If the kept band misses its target by more than 1/16 (6.25%), the target lies outside every band. The sequencer then sets cal_fail and the failed point, powers the IP down and returns to state 0.
+
+Lock and loss of lock
+~~~~~~~~~~~~~~~~~~~~~
+
+lock is asserted once the window flag has read in-window for 32 reference cycles in a row. freq_lock is asserted when the fb count over a 32-cycle block equals 32. The LMS and the offset loop adapt only in frequency lock, and only where their enable bits are set. lock falls after 4 out-of-window cycles within 32, or at once when a block's fb count differs from 32 (a cycle slip). A fall while the loop runs sets lock_lost, which stays until you write clear. The loop keeps running, and lock returns by itself once the window settles.
+
+Operating-point switching
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Set the target entry in CONTROL and write switch to COMMAND while the loop runs. The target must be calibrated, otherwise switch_error is set and nothing changes. The logic reads the running DTC gain and writes it back to the active entry, marked converged once the LMS has adapted on that entry for 16384 reference cycles. The new gain is the target's own if it is converged, and otherwise the running gain scaled by N_old/N_new. Band, n_int, frac and gain are loaded at one fb edge, and the filter voltage is left where it was. The lock detector restarts, and the LMS and offset loop pause until frequency lock returns. A handshake that sees no fb edge for 255 reference cycles ends the switch with switch_error.
+
+Standby and wake
+~~~~~~~~~~~~~~~~
+
+Set standby in CONTROL to enter standby. The LMS and offset loop freeze and hold opens the filter's T-switch. Four cycles later en falls and mmd_rst rises, which stops clk_fb and powers down the oscillator, divider, DTC and pump core. guard_en stays high, so the bias and the guard buffer stay on. clk_ref keeps running, because the reference buffer has no enable. The accumulator, DTC code, modulus, band, trim and LMS state stay in their clk_fb flops.
+
+Clear standby to wake. en rises with the divider still in reset, and the IP gets 24 reference cycles (240 ns) to start. The divider is then released on a reference edge and hold falls two cycles later. The first divider period after every divider reset is two VCO periods longer than its modulus, so the first fb edge follows the refd edge and the detector's stale up pulse closes without a slip. The loop removes those two periods as a phase error. The lock detector restarts at wake, and the filter's droop over the standby time sets the relock time.
+
+Integration
+-----------
+
+Supply
+   Connect vdd to the 1.2 V tile supply. Every block draws from it. The bias block follows guard_en, not en, and stays on in standby. The power row covers the IP alone, and the logic's power will come from the OpenROAD flow, which is not built yet (to be updated).
+
+Reference
+   Drive ref with a 100 MHz CMOS clock. The input is about the size of an sg13g2_inv_1 gate. The loop benches drive it through 1 kOhm with 100 ps edges. clk_ref runs whenever the supply is up.
+
+Output
+   clk_out is rated for one sg13g2_buf_8 input and 250 fF of wire, and the duty and power rows hold at that load. Buffer it there before the clock tree.
+
+Logic
+   Connect clk_ref and fb of the IP to clk_ref and clk_fb of the logic, and every other control by name. Constrain clk_ref at 10 ns and clk_fb at 7.5 ns, because the shortest fb period in lock is 8 ns. The code bus must settle within 6 ns of the rising fb edge, so that the DTC's latch holds it before the next reference edge. The divider takes mod 3.5 VCO periods into the fb period (4.4 ns at 800 MHz), and mod must be stable by then.
+
+vctrl
+   Leave vctrl unloaded. A probe on it loads the filter.
+
+Model
+   ``model/veera_model.sv`` has the ports of the IP in real-number SystemVerilog and runs with the logic in Verilator. The document *Real-number model* (``doc/model.rst``) describes it.
+
+Electrical characteristics
+--------------------------
+
+Each row names its figure, its corners (tt / slow / fast unless stated), its source (model, schematic or extracted layout) and its run. `How the figures were made`_ defines the corners and runs. Apart from dtc_range, the blocks are simulated as schematics with the kit's junction areas and estimated wire loads. The model is fitted at each corner to the blocks' own transistor benches in the same run. A stretch row is printed and gates nothing. band_hold, obuf_startup, dtc_glitch_edges, the two loop_cycles rows and the four bbpd rows are the project's own rows, and every other row is the specification's.
+
+.. csv-table:: Frequency range, output and pulling
+   :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
+   :widths: 14, 30, 24, 10, 22
+
+   "vco_low", "lowest frequency, band 31 at 0.30 V", "281.55 / 213.22 / 376.64 MHz", "at most 400 MHz", "schematic, ``vco``, CI run 3"
+   "vco_high", "highest frequency, band 0 at 0.84 V", "1083.80 / 826.74 / 1375.21 MHz", "at least 800 MHz", "schematic, ``vco``, CI run 3"
+   "vco_overlap", "smallest overlap of adjacent bands in 400 to 800 MHz", "11.45 / 5.00 / 16.26%", "at least 3%", "schematic, ``vco``, CI run 3"
+   "band_hold", "margin by which a band found at VMID at -40, 25 or 125 C still reaches its target over -40 to 125 C", "+1.18 / +1.00 / +1.07%", "at least 0%", "schematic, ``vco_drift``, CI run 3"
+   "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 3. The slow maximum is read while the 800 MHz duty loop still rings."
+   "obuf_startup", "ckv cycles from en to the first whole clk_out cycle at 400, 600 and 800 MHz", "0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91", "at most 3", "schematic, ``obuf``, CI run 3"
+   "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.546 mW (tt) (to be updated)", "at most 14 mW", "schematic, ``power`` (whole transistor loop, four reference cycles), CI run 3"
+   "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh near 797 MHz", "1.964 MHz (tt), alpha/Q 0.00493", "1.8 to 2.2 MHz", "schematic, ``coupling``, CI run 3"
+   "pulling (stretch)", "model's pulling sideband against transistor loop runs at 5, 20 and 50 MHz offset", "not measured (to be updated)", "within 3 dB", "listed in ``signoff/pending``"
+
+.. csv-table:: Loop dynamics, noise and operating points
+   :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
+   :widths: 14, 30, 24, 10, 22
+
+   "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, this run"
+   "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, this run"
+   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-37.94 / -34.83 / -38.57 dBc", "at most -32 dBc", "model with the schematic DTC curve, ``model``, this run"
+   "lms", "gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz", "0.932 / 2.246 / 1.281%, missed at slow and fast on 450.0 MHz", "at most 1%", "model, ``model``, this run"
+   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with lock set", "2.179 / 3.051 / 1.759 us", "at most 5 us", "model with the logic, ``model``, this run"
+   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, to 100 ppm with lock set", "1.669 / 1.730 / 1.390 us", "at most 3 us", "model with the logic, ``standby``, CI run 3"
+
+.. csv-table:: Closed loop on transistors
+   :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
+   :widths: 14, 30, 24, 10, 22
+
+   "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-32.64 / -0.09 / -27.77 ppm (to be updated)", "at most 100 ppm", "schematic with the phase-domain stand-in, settling run of ``loop`` (1.2 / 1.83 / 1.2 us), CI run 3"
+   "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "31.17 / 47.82 / 18.17 ps (to be updated)", "at most 100 ps", "same runs"
+   "lock_flag, lock_typical_flag", "lock flag at the end", "1 / 1 / 1 (to be updated)", "1", "same runs"
+   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "11.64 / 14.68 / 9.67% (to be updated)", "at most 20%", "model and schematic with the stand-in, ``loop``, CI run 3"
+   "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0 (to be updated)", "0", "schematic, transistor run of ``loop``, CI run 3"
+   "loop_cycles_correction", "filter moves against the phase error over those cycles", "1 / 1 / 1 (to be updated)", "1", "same runs"
+
+The lock_typical rows are judged at tt alone and the lock rows at every corner. Both read the same figures.
+
+.. csv-table:: DTC and phase detection
+   :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
+   :widths: 14, 30, 24, 10, 22
+
+   "dtc_range", "delay from code 0 to code 255", "3.883 / 5.044 / 2.979 ns", "at least 2.5 ns", "extracted layout, ``dtc`` of ``signoff/dtc.toml``, this run"
+   "dtc_inl (stretch)", "INL before trim over 10 mismatch samples", "not measured (to be updated)", "at most 1 LSB", "listed in ``signoff/pending``"
+   "dtc_glitch_edges", "extra or missing refd edges while the code jumps by 90 codes at the worst instants", "0 / 0 / 0 (to be updated)", "0", "schematic, ``dtc_glitch``, CI run 3"
+   "bbpd_sign_lead, bbpd_sign_lag", "sampler sign at +-0.05, +-0.5 and +-2 ns", "right at every point and corner", "right sign", "schematic, ``bbpd_sweep``, CI run 3"
+   "bbpd_window_in, bbpd_window_out", "window at -0.2, 0.0 and +0.2 ns, and beyond +-0.8 ns", "in and out as required at every corner", "in, out", "schematic, ``bbpd_sweep``, CI run 3"
+
+.. csv-table:: Logic
+   :header: "Row", "Figure", "Result", "Limit", "Source and run"
+   :widths: 14, 30, 24, 10, 22
+
+   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0 of 279", "0", "model and RTL, ``logic``, CI run 3"
+   "logic_reset", "output bits still X or Z after reset in Icarus", "0", "0", "RTL, ``logic``, CI run 3"
+   "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "not built (to be updated)", "0, at least 0 ns, at least 0 ns", "listed in ``signoff/pending``"
+
+.. csv-table:: Typical block figures (not specification rows)
+   :header: "Block", "Figure", "tt", "slow", "fast", "Source and run"
+   :widths: 8, 30, 14, 14, 14, 20
+
+   "vco", "797.3 MHz preset", "band 4 at 0.635 V, 252 MHz/V", "band 0 at 0.66 V, 164 MHz/V", "not recorded", "schematic, preset of ``loop``, block runs"
+   "vco", "impulse sensitivity Gamma_rms and Gamma_dc at 797.3 MHz", "1.08, -0.14", "1.06, -0.04", "not run", "schematic, ``noise``, block runs"
+   "vco", "free-running L(1 MHz), estimate", "-79.1 dBc/Hz", "-81.3 dBc/Hz", "not run", "schematic, ``noise``, block runs"
+   "loop", "integrated jitter with the design's pump and filter, estimate", "29.33 ps", "28.10 ps", "not run", "schematic, ``noise``, block runs"
+   "lf", "droop over 1 ms at 125 C, filter at 0.64 V", "-15.3 mV", "-3.6 mV", "-57.5 mV", "schematic, ``standby_droop``, block runs"
+   "dtc", "coarse step", "208 to 221 ps", "268 to 287 ps", "159 to 168 ps", "schematic, DTC fit of ``model``, this run"
+   "dtc", "span of the sixteen fine codes", "210 ps", "282 ps", "167 ps", "schematic, DTC fit of ``model``, this run"
+   "cp", "up/down mismatch at trim 16 over VCTRL 0.30 to 0.84 V", "-0.11 to +0.17%", "-0.26 to +0.19%", "-0.01 to +0.26%", "schematic, ``benches/cp_trim.sp``, block runs"
+   "pfd", "up/dn overlap in lock", "0.47 ns", "0.66 ns", "0.34 ns", "schematic, ``bbpd_sweep``, block runs"
+   "mmd", "highest input tested, moduli 4 to 9", "1.5 GHz", "1.2 GHz", "1.7 GHz", "schematic, ``benches/mmd_count.sp``, block runs"
+
+The droop is larger than the 10 mV that the standby budget allows, from gate current of the oscillator's V-to-I device, and the relock row is met with the measured droop.
+
+Plots
+-----
+
+.. figure:: vco_tuning.png
+   :width: 70%
+
+   Tuning curves of all 32 bands at tt (schematic, ``make tuning``, which runs ``signoff sim signoff/veera.toml vco --corner tt --at points=4``). The dashed lines mark 400 and 800 MHz.
+
+.. figure:: lock_transient.png
+   :width: 70%
+
+   Settling run at 797.3 MHz at tt (schematic with the phase-domain stand-in of oscillator and divider, ``make lock``), drawn before the DTC rework. The phase error falls from 0.50 ns to under 0.1 ns in 11 reference cycles (to be updated).
+
+.. figure:: phase_noise.png
+   :width: 70%
+
+   Phase noise at 797.3 MHz by source at tt, an estimate from .noise and the impulse sensitivity function on the schematic (``make noise``). The ring's tuning mirrors and bias dominate from 10 kHz to 50 MHz.
+
+.. figure:: dtc_layout.png
+   :width: 100%
+
+   The drawn DTC (``make dtc-layout``). The coarse chain runs from left to right with its MIM loads above the pmos row, and the fine MIM units form the row at the right end.
+
+DTC
+---
+
+The DTC has 16 current-starved coarse cells with cap_cmim loads and a 16:1 tap mux (code7..code4), and a fine stage of 15 switched cap_cmim units in binary groups (code3..code0). The fine unit is 1.66 um a side, so that the sixteen fine codes span one coarse step at every corner. The LSB is one sixteenth of that span in the typical block figures, about 13.1 ps at tt, 17.6 ps at slow and 10.4 ps at fast. A clear line resets every chain cell at once. A code latch is transparent only while the chain is idle, so a code that changes while an edge is in the chain applies to the next edge.
+
+The DTC is the one drawn block. ``layout/dtc.py`` draws every device from the kit's KLayout parameterised cells and copies the idle inverter from the kit's sg13g2_inv_1. Its own configuration, ``signoff/dtc.toml``, checks it and runs the range bench on the extracted netlist (capacitance only). The document *DTC layout* (``doc/layout.rst``) describes the floorplan and the routing.
+
+.. csv-table:: Drawn DTC
+   :header: "Check", "Result", "Run"
+   :widths: 30, 40, 30
+
+   "size", "594.2 um x 21.7 um (12,922 um2)", "``layout/dtc.py``, this run"
+   "DRC, kit KLayout deck", "0 errors", "``signoff run signoff/dtc.toml --only drc,lvs``, this run"
+   "LVS, Magic and netgen", "match", "same run"
+
+The range on the extracted layout is the dtc_range row above. The model rows of this run were fitted to the DTC's schematic.
+
+Rows not met
+------------
+
+The rows below are printed as unmet or are not built yet. Their figures are in the tables above, and ``signoff/pending`` lists each with its reason.
+
+.. csv-table::
+   :header: "Row", "Where", "Cause", "Attempt record"
+   :widths: 16, 12, 52, 20
+
+   "jitter", "tt", "The ring's tuning path gives 26 to 29 ps of the estimate. A low-noise ring meets the row in the noise bench but fails the band drift bench, so it is not in the design yet.", "*jitter*, attempt 3 (``doc/attempts/jitter.rst``)"
+   "lms", "slow, fast", "On 450.0 MHz the accumulator visits two residues, and the sampler sees only the step between their two codes. The gain is observable to about one code of the low residue (1.6% at slow).", "*lms*, attempt 4 (``doc/attempts/lms.rst``)"
+   "flow_violations, flow_setup, flow_hold", "slow and fast Liberty corners", "not built (to be updated)", "none"
+   "dtc_inl (stretch)", "tt", "not measured (to be updated)", "none"
+   "pulling (stretch)", "tt", "not measured (to be updated)", "none"
+
+How the figures were made
+-------------------------
+
+The project's sign-off tool, ``signoff``, runs every bench and holds each figure to its row. ``signoff/veera.toml`` holds the specification's rows and the project's own rows on the schematic blocks and the model. ``signoff/dtc.toml`` holds the drawn DTC: DRC, LVS and dtc_range on the extracted layout. A row runs at every corner unless it names its corners. duty runs 20 mismatch samples at each corner and dtc_inl runs 10 at tt.
+
+.. csv-table:: Corners
+   :header: "Corner", "Process", "Supply", "Temperature", "Resistors, capacitors, HBT"
+   :widths: 15, 15, 15, 20, 35
+
+   "tt", "tt", "1.2 V", "25 C", "typical"
+   "slow", "ss", "1.14 V", "125 C", "wcs"
+   "fast", "ff", "1.26 V", "-40 C", "bcs"
+
+.. csv-table:: Runs
+   :header: "Run", "What was run"
+   :widths: 15, 85
+
+   "CI run 3", "``bash .ci/run`` on a clean clone of the tree at commit ccf9165, which runs ``signoff run`` on every configuration. The DTC then had its first chain, before the rework described above."
+   "this run", "``layout/dtc.py``, ``signoff sim signoff/veera.toml model --corner C``, ``signoff sim signoff/dtc.toml dtc --corner C`` and ``signoff run signoff/dtc.toml --only drc,lvs``, one corner at a time, on the tree at commit 93fc82d with the reworked DTC"
+   "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on the release of CI run 3"
+
+ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter and phase-noise figures are therefore estimates from .noise at bias points along the ring's cycle and its impulse sensitivity function, and never a jitter measured in a transient.
+
+The whole loop on transistors runs for hours a corner, so the loop rows take two runs in its place. The settling run keeps every block on transistors except the oscillator and divider, which one phase-domain stand-in replaces, fitted to the oscillator bench at the same corner. It starts from the preset with a 0.5 ns phase error and runs until the error has settled. The transistor run has every block on transistors with the logic co-simulated through d_cosim and Verilator, starts in lock and runs ten reference cycles. The model then runs the settling run's own phase step for the agreement row.
+
+CI run 3 took 181.8 core-minutes of simulation, against the 150 that CI is held to, which is listed with three attempts in *CI simulation time* (``doc/attempts/ci_cpu.rst``). In this run the model bench took 264.5 s of CPU at tt, 175.2 s at slow and 184.3 s at fast, and the range bench on the extracted DTC 10 to 13 s a corner.

@@ -145,6 +145,14 @@ Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage o
 
 The whole of CI's simulation, 181.8 core-minutes, is over the 150 it is held to, which is listed in `signoff/pending` with the three attempts of `doc/attempts/ci_cpu.rst`. The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. An earlier clean-clone CI run of the same benches on a busier machine printed 195.6 core-minutes. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
+## The logic flow
+
+`scripts/flow.py` runs the logic top `veera_logic` through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, configured in `flow/`. Yosys synthesises the RTL, and the flow places it at 35% utilisation, builds both clock trees, routes on Metal2 to Metal5 and repairs timing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners loaded together. clk_ref is constrained at 10 ns and clk_fb at 7.5 ns, every path carries a 5% derate (early 0.95, late 1.05), and the crossings between the clocks are bounded without clock latency and have no hold check. The bench then runs the flow's `make drc` with the platform's KLayout deck. It reads the router's DRC report, the antenna check after routing, the KLayout report and each corner's final slack, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`. The deck's global density and fill-coverage rules judge a whole chip after its fill, so they are printed apart as `gds_density` and not counted. The flow's `make lvs` is not used, because as installed the platform leaves its KLayout LVS deck unset and the target only writes "LVS not supported". The run stays in `build/flow/run`, and nothing it writes is committed. `make flow` runs the bench in about 20 minutes on 2 cores. Setup misses at slow on the DTC code product, whose attempts are in `doc/attempts/flow_setup.rst`.
+
+## Pulling
+
+`benches/pulling.py` compares the model's closed-loop pulling sideband with the whole transistor loop at 797.3 MHz, coupled through the rhigh resistor of the coupling bench to a free-running copy 5, 20 or 50 MHz above it. The model is Adler's pulled oscillator, with the pair's lock range measured in the same command, suppressed by the closed-loop error transfer of the model fitted at tt. The transistor sideband is read from clk_out's phase over whole beat periods after lock. `make pulling` runs the three offsets, one core each for about 40 minutes, and `doc/pulling.rst` records their figures and runs. The 50 MHz offset alone (`signoff sim signoff/veera.toml pulling_short --corner tt`) costs 11 core-minutes, so it stays out of CI and the row is listed.
+
 ## Blocks
 
 | Block | Ports | Design |
