@@ -266,7 +266,6 @@ def tune_ring(corner, target, measured=None):
     the coupling resistor on. measured keeps the frequencies at VMID by band,
     so that the copy's search reuses the loop ring's.
     """
-    low, high = 0, 31
     measured = {} if measured is None else measured
 
     def at_vmid(band):
@@ -274,14 +273,7 @@ def tune_ring(corner, target, measured=None):
             measured[band] = loaded_frequency(corner, band, loop_bench.BAND_VMID)
         return measured[band]
 
-    # higher band codes run slower
-    while low < high:
-        middle = (low + high + 1) // 2
-        if at_vmid(middle) >= target:
-            low = middle
-        else:
-            high = middle - 1
-    band = min([code for code in (low, low + 1) if code <= 31], key=lambda code: abs(at_vmid(code) - target))
+    band = loop_bench.search_band(at_vmid, target)
 
     # secant on the control voltage from VMID
     v_low, v_high = loop_bench.VCTRL_RANGE

@@ -249,16 +249,9 @@ def oscillator_frequency(corner, band, vctrl):
     return figure(figures, "f_mhz", label) * 1e6
 
 
-def find_band(corner, target):
-    """Binary search over the band at VMID, then the nearer of the last two bands."""
+def search_band(at_vmid, target):
+    """Binary search over the band by its frequency at VMID, then the nearer of the last two bands."""
     low, high = 0, 31
-    measured = {}
-
-    def at_vmid(band):
-        if band not in measured:
-            measured[band] = oscillator_frequency(corner, band, BAND_VMID)
-            log(f"band {band} at {BAND_VMID} V: {measured[band] / 1e6:.1f} MHz")
-        return measured[band]
 
     # higher band codes run slower
     while low < high:
@@ -269,6 +262,19 @@ def find_band(corner, target):
             high = middle - 1
     candidates = [band for band in (low, low + 1) if band <= 31]
     return min(candidates, key=lambda band: abs(at_vmid(band) - target))
+
+
+def find_band(corner, target):
+    """The band nearest target at VMID, on the oscillator bench."""
+    measured = {}
+
+    def at_vmid(band):
+        if band not in measured:
+            measured[band] = oscillator_frequency(corner, band, BAND_VMID)
+            log(f"band {band} at {BAND_VMID} V: {measured[band] / 1e6:.1f} MHz")
+        return measured[band]
+
+    return search_band(at_vmid, target)
 
 
 def find_vctrl(corner, band, target):

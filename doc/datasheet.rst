@@ -164,7 +164,7 @@ Integration
 -----------
 
 Supply
-   Connect vdd to the 1.2 V tile supply. Every block draws from it. The bias block follows guard_en, not en, and stays on in standby. The power row covers the IP alone, and the logic's power will come from the OpenROAD flow, which is not built yet (to be updated).
+   Connect vdd to the 1.2 V tile supply. Every block draws from it. The bias block follows guard_en, not en, and stays on in standby. The power row covers the IP alone. The logic's power is not estimated yet: the OpenROAD flow's power report uses the tool's default switching activity, so it is not quoted.
 
 Reference
    Drive ref with a 100 MHz CMOS clock. The input is about the size of an sg13g2_inv_1 gate. The loop benches drive it through 1 kOhm with 100 ps edges. clk_ref runs whenever the supply is up.
@@ -285,19 +285,22 @@ Plots
 DTC
 ---
 
-The DTC has 16 current-starved coarse cells with cap_cmim loads and a 16:1 tap mux (code7..code4), and a fine stage of 15 switched cap_cmim units in binary groups (code3..code0). The fine unit is 1.66 um a side, so that the sixteen fine codes span one coarse step at every corner. The LSB is one sixteenth of that span in the typical block figures, about 13.1 ps at tt, 17.6 ps at slow and 10.4 ps at fast. A clear line resets every chain cell at once. A code latch is transparent only while the chain is idle, so a code that changes while an edge is in the chain applies to the next edge.
+The DTC has 16 current-starved coarse cells with cap_cmim loads and a 16:1 tap mux (code7..code4), and a fine stage of 15 switched cap_cmim units in binary groups (code3..code0). The fine unit is 1.66 um a side, so that the sixteen fine codes span one coarse step at every corner. The LSB is one sixteenth of that span in the typical block figures, about 13.1 ps at tt, 17.6 ps at slow and 10.4 ps at fast. A clear line resets every chain cell at once. A code latch is transparent only while the chain is idle, so a code that changes while an edge is in the chain applies to the next edge. Each latch keeps its bit on a small storage node and drives its select line and complement from its own inverters.
 
-The DTC is the one drawn block. ``layout/dtc.py`` draws every device from the kit's KLayout parameterised cells and copies the idle inverter from the kit's sg13g2_inv_1. Its own configuration, ``signoff/dtc.toml``, checks it and runs the range bench on the extracted netlist (capacitance only). The document *DTC layout* (``doc/layout.rst``) describes the floorplan and the routing.
+The DTC is the one drawn block. ``layout/dtc.py`` draws every device from the kit's KLayout parameterised cells. Its own configuration, ``signoff/dtc.toml``, checks it and runs the range bench on the extracted netlist (capacitance only). The document *DTC layout* (``doc/layout.rst``) describes the floorplan and the routing.
 
 .. csv-table:: Drawn DTC
    :header: "Check", "Result", "Run"
    :widths: 30, 40, 30
 
-   "size", "594.2 um x 21.7 um (12,922 um2)", "``layout/dtc.py``, this run"
-   "DRC, kit KLayout deck", "0 errors", "``signoff run signoff/dtc.toml --only drc,lvs``, this run"
-   "LVS, Magic and netgen", "match", "same run"
+   "size", "622.5 um x 21.7 um (13,536 um2)", "``layout/dtc.py``, CI run 4"
+   "extracted wiring", "1,202 fF", "CI run 4"
+   "DRC, kit KLayout deck", "0 errors", "CI run 4"
+   "LVS, Magic and netgen", "match", "CI run 4"
+   "planted layout fault (least significant fine unit left open)", "caught by LVS", "CI run 4"
+   "release bars", "SIGNOFF PASS", "``signoff run signoff/dtc.toml --release``"
 
-The range on the extracted layout is the dtc_range row above. The model rows of this run were fitted to the DTC's schematic.
+The range on the extracted layout is the dtc_range row above. The loop configuration still simulates the DTC's schematic, because the drawn fine stage does not keep its binary weights: each fine bit's top-plate net carries 8 to 26 fF of wiring against 4.6 fF a unit, so on the extracted netlist the bits weigh 1 : 1.82 : 2.93 : 5.33 at tt and the step from code 7 to code 8 is negative (``doc/attempts/dtc_range_drawn.rst``, attempt 8). A switch drawn under each fine unit is the planned mend.
 
 Rows not met
 ------------

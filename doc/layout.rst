@@ -46,7 +46,7 @@ While you change the layout, ``signoff extract signoff/dtc.toml dtc`` runs the L
 Results
 -------
 
-The block measures 622.5 um by 21.7 um (13,536 um2). The figures below come from ``signoff run signoff/dtc.toml --only drc,lvs`` and ``signoff sim signoff/dtc.toml dtc --corner C`` on the extracted layout (capacitance only).
+The block measures 622.5 um by 21.7 um (13,536 um2), and the extracted wiring adds 1,202 fF in all. ``signoff run signoff/dtc.toml --release`` passes (SIGNOFF PASS). The figures below come from ``signoff run signoff/dtc.toml --only drc,lvs`` and ``signoff sim signoff/dtc.toml dtc --corner C`` on the extracted layout (capacitance only).
 
 .. list-table::
    :header-rows: 1

@@ -194,7 +194,7 @@ The loop bench fits the blocks once at its corner and runs the model from the se
 Results
 -------
 
-Every figure below comes from the model fitted to the schematic (no block is drawn yet), in the clean-clone CI run of this release (``signoff run signoff/veera.toml``): the model bench at each corner, and the standby bench at each corner at 125 C.
+Every figure below comes from the model fitted to the schematic (the loop configuration still simulates the DTC's schematic), in the clean-clone CI run of this release (``signoff run signoff/veera.toml``): the model bench at each corner, and the standby bench at each corner at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -211,17 +211,17 @@ Every figure below comes from the model fitted to the schematic (no block is dra
      - 58.82 deg
      - at least 50 deg
    * - LMS gain error
-     - 0.890%
-     - 1.138%
-     - 1.233%
+     - 0.923%
+     - 2.246%
+     - 0.704%
      - at most 1%
    * - Fractional spur
-     - -35.68 dBc
-     - -36.82 dBc
-     - -38.70 dBc
+     - -41.48 dBc
+     - -37.51 dBc
+     - -39.87 dBc
      - at most -32 dBc
    * - Switch time, worst of twelve
-     - 2.229 us
+     - 2.179 us
      - 2.701 us
      - 1.760 us
      - at most 5 us
@@ -251,11 +251,11 @@ Every figure below comes from the model fitted to the schematic (no block is dra
      - 131 s
      -
 
-The worst cases are band 15 at 437.8 MHz for the margin at tt, 400.3 MHz (tt), 799.7 MHz (slow) and 701.0 MHz (fast) for the spur, and for the switch the step from 797.3 to 597.3 MHz at tt (2.229 us) and from 797.3 to 437.0 MHz at slow (2.701 us), by the bench's log of each switch.
+The worst cases are band 15 at 437.8 MHz for the margin at tt, 599.0 MHz (tt), 799.7 MHz (slow) and 599.9 MHz (fast) for the spur, and for the switch the step from 797.3 to 597.3 MHz at tt (2.179 us), from 797.3 to 437.0 MHz at slow (2.701 us) and from 437.0 to 450.0 MHz at fast (1.760 us), by the bench's log of each switch.
 
-Three figures miss their limit.
+Two figures miss their limit.
 
-* LMS at slow and fast: on 450.0 MHz the gain ends 1.138% short at slow (from the -30% start) and 1.233% over at fast (from the +30% start). That channel visits two residues only, whose codes are rounded apart, so the step between the two codes moves up and down with the gain, and the sign-sign LMS stops at the first code pair whose step crosses half a period. At fast the code of the larger residue would pass 255 from the +30% start, and the gain ceiling of 16352 keeps the loop from running away. The three attempts are in ``doc/attempts/lms.rst``.
+* LMS at slow: on 450.0 MHz the gain ends 2.246% over at slow (from the +30% start, 1.430% from -30%). That channel visits two residues only. The loop takes up any constant delay, so only the step between their two codes reaches the sampler, and code pairs with the same step but gains up to 2.4% apart look alike to it. At fast the code of the larger residue would pass 255 from the +30% start, and the gain ceiling of 16352 keeps the loop from running away. The four attempts are in ``doc/attempts/lms.rst``.
 * Jitter: the estimate is 31.0 ps, of which 30.5 ps is noise referred to the oscillator's control input (tuning mirrors and bias). The ring's own devices give 5.0 ps (white) and 3.0 ps (flicker), and the pump 1.3 ps.
 
 The planted fault ``tests/faults/lf_zero_resistor.patch`` draws the zero resistor a quarter as long. In a hand run of the model bench on a patched copy at tt, the filter fit gave 2.313 kOhm and the phase margin fell to 26.62 deg.

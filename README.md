@@ -13,7 +13,7 @@ VEERA is a fractional-N clock generator for one tile of a many-tile accelerator,
 
 ## Results
 
-Every figure below names its run and says where it comes from. Transistor figures are from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Model figures are from the real-number model in `model/`, fitted in the same run to the blocks' own transistor benches at that corner. The DTC is drawn (`doc/layout.rst`) and checked on its own. The loop still simulates its schematic, so only the row marked drawn comes from an extracted layout. The specification and project rows are from the last clean-clone CI run (`bash .ci/run`, `signoff run signoff/veera.toml`) of this release's circuits; the other figures are from `signoff sim signoff/veera.toml BENCH --corner C` of the bench named.
+Every figure below names its run and says where it comes from. Transistor figures are from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Model figures are from the real-number model in `model/`, fitted in the same run to the blocks' own transistor benches at that corner. The DTC is drawn (`doc/layout.rst`) and checked on its own configuration, `signoff/dtc.toml`. Its drawn fine stage does not keep its binary weights yet, so the loop configuration still simulates the DTC's schematic, and only the row marked drawn comes from an extracted layout. The datasheet, `doc/datasheet.rst`, gives the IP as a user picks it for a tile: ports, register map, operating modes, integration and every row's figure with its run. The specification and project rows are from the last clean-clone CI run (`bash .ci/run`, `signoff run signoff/veera.toml`) of this release's circuits; the other figures are from `signoff sim signoff/veera.toml BENCH --corner C` of the bench named.
 
 ### Specification rows
 
@@ -84,7 +84,7 @@ make lock     # the closed loop at 797.3 MHz at the typical corner, and doc/lock
 make test     # the measurement, logic and co-simulation tests
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the CPU time of each bench (`scripts/cpu_table.py`, from the `cpu_s` line that every run prints) and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner. `make logic`, `make noise`, `make tuning`, `make droop` and `make model-params` run the longer block benches and redraw their plots, and `make dtc-layout` draws the DTC and `doc/dtc_layout.png`.
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the CPU time of each bench (`scripts/cpu_table.py`, from the `cpu_s` line that every run prints) and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner. `make logic`, `make noise`, `make tuning`, `make droop` and `make model-params` run the longer block benches and redraw their plots, and `make dtc-layout` draws the DTC and `doc/dtc_layout.png`. `make flow` runs the logic through the stock OpenROAD flow (it needs OpenROAD-flow-scripts under `FLOW_HOME`), `make pulling` runs the coupled loop at three offsets (`doc/pulling.rst`), and `make crossings` runs the block benches at the crossings of the specification's ranges (`crossings/crossings.toml`, `doc/crossings.rst`).
 
 `make lock-full` runs the whole loop on transistors for 2.5 us. It takes hours on one core, so it stays out of CI.
 
@@ -100,11 +100,13 @@ make test     # the measurement, logic and co-simulation tests
 | `budget/` | the Python loop, noise, spur and pulling budget (`doc/budget.rst`) |
 | `tests/` | pytest tests of the measurements, fits and budget, logic testbenches, the co-simulation smoke test, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `scripts/` | plots, the CPU table of CI and the CPU line of the decks |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `flow/` | the OpenROAD flow's configuration for the logic, run by `scripts/flow.py` |
+| `crossings/` | the configuration that adds the crossing corners, run by hand and never in CI |
 | `layout/` | `dtc.py`, which draws the DTC from the kit's parameterised cells (`make dtc-layout`; `make build` draws it for CI), and `signoff/dtc.toml` checks it |
-| `doc/` | design review, design failures, attempt records, register map, model and budget guides, and plots |
+| `doc/` | datasheet, design review, design failures, attempt records, register map, model, budget, layout, pulling and crossings guides, and plots |
 
-Four planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half size (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`, caught by the logic bench at slow, where a target 0.4% above band 1 kept band 0). The layout fault on the drawn DTC is not planted yet, and is listed.
+Five planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half size (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`, caught by the logic bench at slow, where a target 0.4% above band 1 kept band 0). On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) is caught by LVS in `signoff run signoff/dtc.toml`.
 
 ## The lock run
 
