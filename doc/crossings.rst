@@ -51,7 +51,7 @@ or one bench at one crossing with::
 Results
 -------
 
-Every figure below comes from the schematic unless it is marked extracted, in which case the DTC is its extracted layout (``layout/dtc.py``, Magic extraction) and every other block is its schematic. The DTC range comes from ``benches/dtc_range.sp`` (the first edge at code 0 and the second at code 255). CPU time is the ``cpu_s`` line of the run as summed by ``scripts/cpu_table.py``. The droop deck prints no CPU line, so its wall time on an idle core is given. Each command below is ``signoff sim crossings/crossings.toml`` followed by the bench and the flags in the last column.
+Every figure below comes from the schematic unless it is marked extracted, in which case the DTC is its extracted layout (``layout/dtc.py``, Magic extraction) and every other block is its schematic. The DTC range comes from ``benches/dtc_range.sp`` (the first edge at code 0 and the second at code 255). The sign-off configuration's ``dtc`` bench has since moved to ``benches/dtc_linearity.sp``, which reads the range the same way before its linearity run. The extracted DTC of these runs is the drawing before the code latches got their own select-line drivers, and the crossings have not been run again on the present drawing. CPU time is the ``cpu_s`` line of the run as summed by ``scripts/cpu_table.py``. The droop deck prints no CPU line, so its wall time on an idle core is given. Each command below is ``signoff sim crossings/crossings.toml`` followed by the bench and the flags in the last column.
 
 Slow and cold
 ~~~~~~~~~~~~~

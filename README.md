@@ -24,26 +24,28 @@ Every figure below names its run and says where it comes from. Transistor figure
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt) | at most 12 ps | model, `model`; missed, listed |
-| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -35.68 / -36.82 / -38.70 dBc | at most -32 dBc | model with the schematic DTC curve, `model` |
-| lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.890 / 1.138 / 1.233% | at most 1% | model, `model`; missed at slow and fast on 450.0 MHz, listed |
-| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.229 / 2.701 / 1.760 us | at most 5 us | model with the logic, `model` |
-| relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.669 / 1.730 / 1.390 us | at most 3 us | model with the logic, `standby` |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -41.48 / -37.51 / -39.87 dBc | at most -32 dBc | model with the schematic DTC curve, `model` |
+| lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.923 / 2.246 / 0.704% | at most 1% | model, `model`; missed at slow on 450.0 MHz, listed with four attempts |
+| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.179 / 2.701 / 1.760 us | at most 5 us | model with the logic, `model` |
+| relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.689 / 1.740 / 1.479 us | at most 3 us | model with the logic, `standby` |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
-| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.546 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
-| dtc_range | DTC range, code 0 to 255 | 3.322 / 4.286 / 2.552 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_range.sp`) |
-| dtc_range (drawn) | DTC range, code 0 to 255, on the extracted layout | 3.635 / -0.149 / 2.787 ns | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml`; missed at slow, listed with six attempts in `doc/attempts/dtc_range_drawn.rst`; DRC 0 errors, LVS match, 547.2 x 21.7 um (`doc/layout.rst`) |
+| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.598 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
+| dtc_range | DTC range, code 0 to 255 | 3.439 / 4.452 / 2.639 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_linearity.sp`) |
+| dtc_range (drawn) | DTC range, code 0 to 255, on the extracted layout | 4.008 / 5.215 / 3.067 ns | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 622.5 x 21.7 um (`doc/layout.rst`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
-| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -32.64 / -0.09 / -27.77 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
-| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 31.17 / 47.82 / 18.17 ps | at most 100 ps | same runs |
+| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -34.29 / +1.11 / -14.82 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
+| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 34.13 / 52.76 / 27.38 ps | at most 100 ps | same runs |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
-| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 11.64 / 14.68 / 9.67% | at most 20% | model and schematic with the phase-domain stand-in, `loop` |
+| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 13.63 / 15.11 / 8.82% | at most 20% | model and schematic with the phase-domain stand-in, `loop` |
 | logic_bench | failed checks of the logic bench around the model | 0 of 279 (93 on each of the tt, slow and fast fits) | 0 | model and RTL, `logic` |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
-| flow_violations, flow_setup, flow_hold | the logic through the stock OpenROAD flow | not built | 0 | listed |
-| dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples | not measured | at most 1 LSB | listed |
-| pulling (stretch) | model's pulling sideband against transistor runs | not measured | within 3 dB | listed |
+| flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
+| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | -2.129 ns (slow), +2.391 ns (fast) | at least 0 | routed layout, `flow`; missed on the DTC code product, listed with three attempts (`doc/attempts/flow_setup.rst`) |
+| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.149 ns (slow), +0.052 ns (fast) | at least 0 | same run |
+| dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 1.40 to 3.74 LSB (tt); nominal 2.31 / 1.61 / 2.96 LSB | at most 1 LSB | schematic, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
+| pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC; no CI bench prints it, listed |
 
-Every loop row holds at every corner on the first run of each settling run (largest step 90 ps).
+Every loop row holds at every corner on the first run of each settling run (largest step 90 ps). The loop deck holds the phase detector in reset for the operating point, because a flop left set by the solver moved VCTRL by up to 165 mV before the first reference edge.
 
 ### Project rows
 
@@ -66,7 +68,7 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | vco | free-running L(1 MHz), estimate | -79.1 dBc/Hz | -81.3 dBc/Hz | | schematic, `noise` |
 | loop | integrated jitter, estimate | 29.33 ps | 28.10 ps | | `noise` with the plan's pump and filter; 26.1 to 28.7 ps of it from the ring's tuning path |
 | lf | droop over 1 ms at 125 C, filter at 0.64 V | -15.3 mV | -3.6 mV | -57.5 mV | schematic, `standby_droop` at 125 C; the plan budgets 10 mV |
-| dtc | LSB on the bias block | 13.0 ps | 16.8 ps | 10.0 ps | schematic, `benches/dtc_sweep.sp` |
+| dtc | LSB, end-point line of the linearity run | 13.73 ps | 17.68 ps | 10.59 ps | schematic, `dtc` |
 | cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | schematic, `benches/cp_trim.sp` |
 | pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | schematic, `bbpd_sweep` |
 | mmd | highest input tested, moduli 4 to 9 | 1.5 GHz | 1.2 GHz | 1.7 GHz | schematic, `benches/mmd_count.sp` |
@@ -124,28 +126,29 @@ The three runs of the loop bench go at once. The committed `doc/lock_transient.p
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table is the CPU table of the last clean-clone CI run of this release (`bash .ci/run` with an empty HOME, 8 cores, 44 minutes).
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table is the CPU table of the last clean-clone CI run of this release (`bash .ci/run` on commit 5c0cd59 with an empty HOME, 8 cores, 41 minutes).
 
 | Bench | runs | CPU min |
 |---|---|---|
-| loop (preset, settling run, transistor cycles, model fit and step response; 1778 / 2045 / 2044 s at tt / slow / fast) | 3 | 97.79 |
-| obuf | 63 | 24.82 |
-| fault lf_zero_resistor (model bench again) | 3 | 10.34 |
-| model | 3 | 10.07 |
-| vco_drift | 3 | 9.06 |
-| standby | 3 | 6.43 |
-| power | 1 | 5.72 |
-| vco | 3 | 4.93 |
-| dtc_glitch | 3 | 3.38 |
-| bbpd_sweep | 33 | 2.89 |
-| coupling | 1 | 1.93 |
-| logic, and the two logic faults | 3 | 1.98 |
-| dtc | 13 | 1.40 |
-| fault dtc_coarse_cap | 3 | 0.37 |
-| total of `signoff/veera.toml` | 138 | 181.10 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.70 |
+| loop (preset, settling run, transistor cycles, model fit and step response; 1588 / 1766 / 1653 s at tt / slow / fast) | 3 | 83.44 |
+| obuf | 63 | 27.69 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 26.47 |
+| dtc (range and linearity, three corners and ten samples at tt) | 13 | 18.73 |
+| model | 3 | 11.59 |
+| standby | 3 | 9.25 |
+| vco_drift | 3 | 8.64 |
+| fault lf_zero_resistor (model bench again) | 3 | 8.38 |
+| power | 1 | 8.02 |
+| vco | 3 | 5.20 |
+| dtc_glitch | 3 | 5.13 |
+| bbpd_sweep | 33 | 3.47 |
+| fault dtc_coarse_cap | 3 | 2.28 |
+| coupling | 1 | 2.13 |
+| logic, and the two logic faults | 3 | 1.54 |
+| total of `signoff/veera.toml` | 139 | 221.97 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.68 |
 
-The whole of CI's simulation, 181.8 core-minutes, is over the 150 it is held to, which is listed in `signoff/pending` with the three attempts of `doc/attempts/ci_cpu.rst`. The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. An earlier clean-clone CI run of the same benches on a busier machine printed 195.6 core-minutes. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+CI's total, 222.7 core-minutes (196.2 of them simulation, the rest the logic flow), is over the 150 that its simulation is held to, which is listed in `signoff/pending` with the three attempts of `doc/attempts/ci_cpu.rst`. On a machine with 2 cores the run would take at least 111 minutes, close to the 120 it must end within. The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
@@ -161,7 +164,7 @@ The whole of CI's simulation, 181.8 core-minutes, is over the 150 it is held to,
 |---|---|---|
 | bias | vdd vss en ibias_cp ibias_vco ibias_dtc ibias_buf vmid | beta-multiplier core with start-up, an error amplifier forcing 5/19 of VDD across an rppd, and cascode sinks of 10 uA each. vmid is 8/19 of VDD. Its en is wired to guard_en, so it stays on in standby |
 | refbuf | vdd vss ref ref_buf | always-on input buffer and 1.5 ns pulse shaper. ref_buf clocks the logic and feeds the DTC |
-| dtc | vdd vss en ref_buf code7..code0 ibias refd | 16 current-starved coarse cells with cap_cmim loads and a 16:1 mux, a 4-bit switched cap_cmim fine stage, and a code latch that is transparent only while the chain is idle |
+| dtc | vdd vss en ref_buf code7..code0 ibias refd | 16 current-starved coarse cells with cap_cmim loads, reset at once by a clear line, and a 16:1 mux, a 4-bit switched cap_cmim fine stage of 1.66 um units, and a code latch that is transparent only while the chain is idle and drives its select lines from its own inverters |
 | pfd | vdd vss refd fb up upb dn dnb | tri-state detector of two kit flip-flops with a delayed reset; the up side's split is skewed so that the pump's pmos up switch conducts as long as its nmos down switch (-0.16 fC a cycle at zero phase error, tt) |
 | cp | vdd vss en guard_en up upb dn dnb trim4..trim0 ibias vctrl out guard | 50 uA current-steering pump with a replica loop for up/down match, a 5-bit down-current trim of about 0.25% a step, and a unity-gain buffer that guards the filter's T-switch in standby |
 | lf | vdd vss cp_out vctrl guard hold vmid_en vmid | 9 kOhm rppd, 36 pF and 2.4 pF cap_cmim, a T-switch for standby and a VMID switch for band search |
