@@ -27,3 +27,8 @@ Attempt 3
 Analysis: the settling run costs about 16 core-minutes a microsecond. A 60 ns run at tt took 2751 time points (1998 accepted, 753 rejected) and 10,738 Newton iterations, 88% of the time in loading the devices. Runs that each changed one thing gave 1880 to 1999 accepted points: the stand-in's fb and read edges three times softer, its threshold integrators four times slower, the 24 logic output cells replaced by resistors, and a 200 ps largest step. The steps are therefore set by the edges of the transistor reference buffer, DTC, PFD, pump and sampler, about 320 a reference cycle, which the specification keeps on transistors in the settling run. The DTC's fit (six runs of about 63 s) must keep its 10 ps step, since 20 ps moved the lms figure by 0.015 points.
 
 Result: no change found that keeps every figure. The clean-clone CI runs of this release took 195.6 and 181.8 core-minutes, the second on a quieter machine: loop 97.8, obuf 24.8, the other block benches 23.6, model, standby and power 22.2, logic 0.6, the fault reruns 12.1 and the drawn DTC's own configuration 0.7.
+
+Later figures
+-------------
+
+The clean-clone CI run of commit 5c0cd59 took 222.7 core-minutes in 41 minutes on 8 cores. The loop bench fell to 83.4 core-minutes, and three benches were added: the OpenROAD flow of the logic (26.5), the DTC's linearity run in its range bench with ten mismatch samples at tt (18.7 for the whole bench), and the drawn DTC's layout fault (LVS only). Simulation alone took 196.2 core-minutes. The coupled-loop bench for the pulling row (11 core-minutes) was left out of CI. On 2 cores the whole run would take at least 111 minutes.
