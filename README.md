@@ -79,7 +79,7 @@ The rows that are not met yet, the parts of the specification that are not built
 
 ## Getting started
 
-The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, Icarus Verilog and the project's sign-off tool `signoff`. Two commands do the rest of the set-up (Python packages and the co-simulation library) on a fresh machine:
+The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, Icarus Verilog, KLayout with its Python module in `PYTHON_EXE`, OpenROAD-flow-scripts under `FLOW_HOME`, and the project's sign-off tool `signoff`. Two commands do the rest of the set-up (Python packages and the co-simulation library) on a fresh machine:
 
 ```
 make lock     # the closed loop at 797.3 MHz at the typical corner, and doc/lock_transient.png
