@@ -232,7 +232,16 @@ DTC layout
      - The row of taps stops where a tap's well still fits.
    * - On the extracted layout the fine bits weigh 1 : 1.82 : 2.93 : 5.33, and the step from code 7 to code 8 is negative.
      - Each bit's top-plate net carries 8 to 26 fF of track and columns against 4.6 fF a unit.
-     - Open. The loop still simulates the DTC's schematic. A switch under each unit, with its own lead, is the planned mend.
+     - A switch under each unit, with its own lead, gives 1 : 2.2 : 4.4 : 9.4 at tt (``doc/attempts/dtc_range_drawn.rst``, attempts 9 to 11). Not applied, see the next two rows.
+   * - With a switch under each unit, the coarse steps of the drawn chain still bump by 30 to 40 ps at tt, at the taps after a mux of the second or third level.
+     - The tree's nodes beside the chain switch through pass gates at times that the code's select lines set. With every coupling capacitor tied to ground the bumps are gone.
+     - Open. Inverting muxes, which drive every long tree wire from a gate, leave 265 to 319 ps.
+   * - The unit that spans one coarse step at tt spans 0.84 of it at slow and 1.07 at fast on the extracted layout, and the model at slow then misses lms (5.25%) and spur (-24.29 dBc), and its switch run does not settle.
+     - The per-unit switches and leads weigh about as much as the unit's plate, and they scale with the corner unlike the chain cell's capacitor.
+     - Open. The unit size only moves the spread (1.4 to 1.58 um tried), and a fine output nmos with the chain cell's threshold did not change it. The loop keeps the schematic of attempt 8.
+   * - With the 1.4 um unit, TM1.a failed on every fine unit.
+     - The lead started 0.155 um below the unit's top edge, so the cmim cell's 1.26 um top plate stood out above it.
+     - The lead starts at the top of the cell's own plate (in the attempt 11 patch).
 
 DTC linearity bench
 -------------------
@@ -272,10 +281,16 @@ Logic flow
      - Fix
    * - Setup -2.31 ns after clock tree synthesis at slow, -2.13 ns after routing.
      - The 16 x 16 DTC code product, with the accumulator sum ahead of it, sits in one 7.5 ns clk_fb cycle.
-     - Open. The logic needs a pipeline stage in the product (``doc/attempts/flow_setup.rst``).
+     - The product is split over two fb periods, from operands taken exactly one period early, so the code is unchanged at every edge. Setup is +0.139 ns at slow (``doc/attempts/flow_setup.rst``, attempt 6).
    * - Timing repair after global routing ran more than 600 iterations without moving the slack.
      - The same path.
      - ``SKIP_INCREMENTAL_REPAIR = 1``. The repair after clock tree synthesis covers both corners.
+   * - The first split of the product missed setup by 0.22 ns at slow.
+     - Its first stage held the adder of the accumulator's copy and four 16 x 4 products, each with its carry-propagate adder.
+     - Two gain-byte products kept in carry-save form, summed in the second stage.
+   * - Setup at slow fell from -0.05 ns after clock tree synthesis to -0.99 ns after routing.
+     - The repair after clock tree synthesis chained 35 single buffers on a net of the product's first stage (226 buffers inserted in all), and routing lengthened the chain.
+     - The carry-save first stage. Its repair inserted 9 buffers.
    * - Handshake data missed the one-period crossing bound by up to 2.1 ns.
      - That data (``point_switch.next_*``, ``fb_core.gain_snapshot``) is read no earlier than the third edge after its toggle, so one period is too tight.
      - A 15 ns bound on those registers.

@@ -244,6 +244,13 @@ The band search counts fb over 256 reference cycles with the divider at the roun
 
 If the kept band misses the target frequency by more than 1/16 (6.25%), the target lies outside every band. The sequencer then sets cal_fail and the failed point, powers the IP down and returns to state 0. Nothing waits for a lock that cannot come.
 
+DTC code
+--------
+
+At every fb edge the clk_fb core registers the code for the next reference edge, round(gain x r / 2^22) clamped at 255, where r is the bitwise complement of the accumulator after that edge and gain is the LMS gain before it. The product is computed over two fb periods, because one 16 x 16 product with its rounding does not fit in the 7.5 ns period at the slow corner. One period earlier, the first stage registers r times each byte of the gain, each product kept as a sum row and a carry row. The accumulator keeps a copy of acc + frac for this, and the first stage takes the fraction of the coming period, which is the staged frac in the period of a load. The LMS moves the gain by at most one LSB at an edge, so the first stage takes the gain without that step, and the second stage adds or subtracts r once as it sums the rows. The code is therefore exactly the one-period product at every edge, including the first edge after a start and the edge of a switch.
+
+The first stage and the accumulator's copy leave reset one fb edge before the rest of the core, at the first of its two reset flops, so that they hold the first period's operands at the first edge. The staged frac and gain must therefore be stable from that flop's release. The sequencer stages them before it releases the core, and the loop-logic top used by the co-simulation (``rtl/veera_loop_logic.sv``) takes its frac and gain preset as static inputs.
+
 Switching operating points
 --------------------------
 

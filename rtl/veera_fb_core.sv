@@ -26,6 +26,7 @@ module veera_fb_core #(
 );
 
     logic [1:0]  reset_stages;
+    logic        rst_early_n;
     logic        rst_fb_n;
     logic        lms_run_fb;
     logic        offset_run_fb;
@@ -39,8 +40,12 @@ module veera_fb_core #(
     logic [15:0] active_frac;
     logic [3:0]  point_n_int;
     logic [15:0] point_frac;
-    logic [15:0] residue_ahead;
+    logic        load_point;
+    logic [15:0] residue_lead;
     logic [15:0] residue;
+    logic [15:0] gain_ahead;
+    logic        gain_rising;
+    logic        gain_falling;
     logic [3:0]  mod_running;
     logic [7:0]  code_running;
     logic [9:0]  code_reset;
@@ -53,7 +58,8 @@ module veera_fb_core #(
         else        reset_stages <= {reset_stages[0], 1'b1};
     end
 
-    assign rst_fb_n = reset_stages[1];
+    assign rst_early_n = reset_stages[0];
+    assign rst_fb_n    = reset_stages[1];
 
     // synchronise the adaptation enables and the request toggle
     veera_sync lms_sync     (.clk(clk_fb), .rst_n(rst_fb_n), .data(lms_run),    .synced(lms_run_fb));
@@ -76,6 +82,8 @@ module veera_fb_core #(
     end
 
     // load the operating point at the first edge or on a request
+    assign load_point = !started || reload;
+
     always_ff @(posedge clk_fb or negedge rst_fb_n) begin
         if (!rst_fb_n) begin
             started      <= 1'b0;
@@ -84,7 +92,7 @@ module veera_fb_core #(
             active_frac  <= '0;
         end else begin
             started <= 1'b1;
-            if (!started || reload) begin
+            if (load_point) begin
                 active_band  <= next_band;
                 active_n_int <= next_n_int;
                 active_frac  <= next_frac;
@@ -106,17 +114,24 @@ module veera_fb_core #(
     veera_accumulator accumulator (
         .clk_fb        (clk_fb),
         .rst_n         (rst_fb_n),
+        .rst_early_n   (rst_early_n),
         .n_int         (point_n_int),
         .frac          (point_frac),
+        .frac_kept     (active_frac),
+        .frac_loaded   (next_frac),
+        .load          (load_point),
         .mod           (mod_running),
-        .residue_ahead (residue_ahead)
+        .residue_lead  (residue_lead)
     );
 
     veera_dtc_code dtc_code (
         .clk_fb        (clk_fb),
         .rst_n         (rst_fb_n),
-        .residue_ahead (residue_ahead),
-        .gain          (gain),
+        .rst_early_n   (rst_early_n),
+        .residue_lead  (residue_lead),
+        .gain_ahead    (gain_ahead),
+        .gain_rising   (gain_rising),
+        .gain_falling  (gain_falling),
         .residue       (residue),
         .code          (code_running)
     );
@@ -140,14 +155,17 @@ module veera_fb_core #(
     assign code = started ? code_running : ((code_reset > 10'd255) ? 8'd255 : code_reset[7:0]);
 
     veera_lms lms (
-        .clk_fb      (clk_fb),
-        .rst_n       (rst_fb_n),
-        .enable      (lms_run_fb && !reload),
-        .reload      (reload),
-        .sign_sample (sign_sample),
-        .residue     (residue),
-        .gain_preset (next_gain),
-        .gain        (gain)
+        .clk_fb       (clk_fb),
+        .rst_n        (rst_fb_n),
+        .enable       (lms_run_fb && !reload),
+        .reload       (reload),
+        .sign_sample  (sign_sample),
+        .residue      (residue),
+        .gain_preset  (next_gain),
+        .gain         (gain),
+        .gain_ahead   (gain_ahead),
+        .gain_rising  (gain_rising),
+        .gain_falling (gain_falling)
     );
 
     veera_offset_loop offset_loop (

@@ -10,7 +10,10 @@ module veera_lms #(
     input  logic        sign_sample,
     input  logic [15:0] residue,
     input  logic [15:0] gain_preset,
-    output logic [15:0] gain
+    output logic [15:0] gain,
+    output logic [15:0] gain_ahead,
+    output logic        gain_rising,
+    output logic        gain_falling
 );
 
     localparam int LP_BITS = 19;
@@ -30,6 +33,8 @@ module veera_lms #(
     logic [15:0]                 paired;
     logic                        outlier;
     logic                        increase;
+    logic                        step_up;
+    logic                        step_down;
 
     // keep the residues until their sign arrives
     always_ff @(posedge clk_fb or negedge rst_n) begin
@@ -65,22 +70,32 @@ module veera_lms #(
     // step the gain by one LSB on each outlier, down only above the ceiling
     assign increase = (sign_sample == !difference[DIFF_BITS-1]);
 
+    always_comb begin
+        step_up   = 1'b0;
+        step_down = 1'b0;
+        if (!reload && enable && outlier) begin
+            if (gain > CEILING) step_down = 1'b1;
+            else if (increase && gain < CEILING) step_up = 1'b1;
+            else if (!increase && gain != 16'h0000) step_down = 1'b1;
+        end
+    end
+
+    // The DTC code multiplies by the gain one edge before it applies, so
+    // it takes the gain without the coming step, and adds the step a
+    // period later from the registered direction.
+    assign gain_ahead = reload ? gain_preset : gain;
+
     always_ff @(posedge clk_fb or negedge rst_n) begin
         if (!rst_n) begin
             loaded        <= 1'b0;
             gain_register <= '0;
+            gain_rising   <= 1'b0;
+            gain_falling  <= 1'b0;
         end else begin
-            loaded <= 1'b1;
-            if (reload) begin
-                gain_register <= gain_preset;
-            end else if (enable && outlier) begin
-                if (gain > CEILING) gain_register <= gain - 16'd1;
-                else if (increase && gain < CEILING) gain_register <= gain + 16'd1;
-                else if (!increase && gain != 16'h0000) gain_register <= gain - 16'd1;
-                else gain_register <= gain;
-            end else begin
-                gain_register <= gain;
-            end
+            loaded        <= 1'b1;
+            gain_register <= step_up ? gain_ahead + 16'd1 : step_down ? gain_ahead - 16'd1 : gain_ahead;
+            gain_rising   <= step_up;
+            gain_falling  <= step_down;
         end
     end
 

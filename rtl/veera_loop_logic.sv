@@ -26,12 +26,16 @@ module veera_loop_logic #(
     logic [1:0]  reset_ref_stages;
     logic [1:0]  reset_fb_stages;
     logic        rst_ref_n;
+    logic        rst_early_n;
     logic        rst_fb_n;
     logic [1:0]  freq_lock_stages;
     logic        freq_lock_fb;
     logic        sign_sample;
-    logic [15:0] residue_ahead;
+    logic [15:0] residue_lead;
     logic [15:0] residue;
+    logic [15:0] gain_ahead;
+    logic        gain_rising;
+    logic        gain_falling;
     logic [3:0]  mod_running;
     logic [7:0]  code_running;
     logic [9:0]  code_reset;
@@ -48,8 +52,9 @@ module veera_loop_logic #(
         else        reset_fb_stages <= {reset_fb_stages[0], 1'b1};
     end
 
-    assign rst_ref_n = reset_ref_stages[1];
-    assign rst_fb_n  = reset_fb_stages[1];
+    assign rst_ref_n   = reset_ref_stages[1];
+    assign rst_early_n = reset_fb_stages[0];
+    assign rst_fb_n    = reset_fb_stages[1];
 
     // synchronise freq_lock into clk_fb
     always_ff @(posedge clk_fb or negedge rst_fb_n) begin
@@ -66,22 +71,31 @@ module veera_loop_logic #(
         else           sign_sample <= sign;
     end
 
+    // Hold frac while the core runs, because the code's first stage reads
+    // it one fb period early.
     veera_accumulator #(
         .MOD_LATENCY (MOD_LATENCY)
     ) accumulator (
         .clk_fb        (clk_fb),
         .rst_n         (rst_fb_n),
+        .rst_early_n   (rst_early_n),
         .n_int         (n_int),
         .frac          (frac),
+        .frac_kept     (frac),
+        .frac_loaded   (frac),
+        .load          (1'b0),
         .mod           (mod_running),
-        .residue_ahead (residue_ahead)
+        .residue_lead  (residue_lead)
     );
 
     veera_dtc_code dtc_code (
         .clk_fb        (clk_fb),
         .rst_n         (rst_fb_n),
-        .residue_ahead (residue_ahead),
-        .gain          (gain),
+        .rst_early_n   (rst_early_n),
+        .residue_lead  (residue_lead),
+        .gain_ahead    (gain_ahead),
+        .gain_rising   (gain_rising),
+        .gain_falling  (gain_falling),
         .residue       (residue),
         .code          (code_running)
     );
@@ -102,14 +116,17 @@ module veera_loop_logic #(
     veera_lms #(
         .SIGN_LATENCY (SIGN_LATENCY)
     ) lms (
-        .clk_fb      (clk_fb),
-        .rst_n       (rst_fb_n),
-        .enable      (lms_enable && freq_lock_fb),
-        .reload      (1'b0),
-        .sign_sample (sign_sample),
-        .residue     (residue),
-        .gain_preset (gain_preset),
-        .gain        (gain)
+        .clk_fb       (clk_fb),
+        .rst_n        (rst_fb_n),
+        .enable       (lms_enable && freq_lock_fb),
+        .reload       (1'b0),
+        .sign_sample  (sign_sample),
+        .residue      (residue),
+        .gain_preset  (gain_preset),
+        .gain         (gain),
+        .gain_ahead   (gain_ahead),
+        .gain_rising  (gain_rising),
+        .gain_falling (gain_falling)
     );
 
     veera_offset_loop offset_loop (

@@ -26,7 +26,34 @@ Result: setup 0.5 ns worse than attempt 1. Not kept.
 
 A fourth run with one site of cell padding in global and detailed placement cut the flow's CPU time by 24%, and gave -2.466 ns at slow with hold at +0.051 ns. It is not applied.
 
+Attempt 4
+---------
+
+Change: the code is computed over two fb periods. The accumulator keeps a copy of acc + frac, stepped by the fraction of the coming period, so that the residue of the period after next is known one period early. The first stage registers that residue times the gain in four 16 x 4 products. The gain it takes is the LMS gain without the step of the coming edge, and the LMS registers the direction of that step, so the second stage adds or subtracts the residue once as it sums the products, rounds and clamps. The first stage and the copy leave reset one fb edge before the rest of the core.
+
+Run: ``python3 scripts/flow.py --cores 2`` on a copy of the logic. A copy of the logic bench that prints the code, modulus, band, trim and gain after every fb edge, built once with the logic of attempt 1 and once with this one, gave the same values at all 115,969 fb edges on the tt, slow and fast fits.
+
+Result: setup -0.218 ns at slow (two endpoints) and +2.456 ns at fast, hold +0.167 ns and +0.038 ns, no routing, antenna or GDS violation. The second stage has 0.47 ns to spare at slow. The first stage misses: its path runs from the request synchroniser through the load select, the fraction multiplexer, the 16-bit adder of the copy and one 16 x 4 product with its carry-propagate adder. Not kept.
+
+Attempt 5
+---------
+
+Change: as attempt 4, with both sums of the copy (with the held and with the staged fraction) formed ahead of the load select.
+
+Run: ``python3 scripts/flow.py --cores 2`` on a copy of the logic.
+
+Result: -0.05 ns at slow after clock tree synthesis, as in attempt 4, but -0.992 ns at slow after routing, with ten endpoints failing, +2.526 ns at fast, hold +0.176 ns and +0.054 ns. The repair after clock tree synthesis had put a chain of 35 single buffers on a net of the first stage, which routing made about 4 ns long. Synthesis also merges the select back into the adder, so the change gains nothing. Not kept.
+
+Attempt 6
+---------
+
+Change: as attempt 5, but the first stage multiplies the residue by each byte of the gain and keeps each product in carry-save form, a sum row and a carry row reduced through four full-adder levels, with no carry-propagate adder. The second stage sums the four rows with the step correction in one carry-save tree.
+
+Run: ``python3 scripts/flow.py --cores 2`` on a copy of the logic, and again on the logic as it now stands, which differs from that copy only in comments and port alignment. Both runs gave the figures below. The traced copy of the logic bench gave the same values as with the logic of attempt 1 at all 115,969 fb edges. The model of ``benches/veera_model.py`` with its loop logic gave the same per-cycle records with both logics over 3000 reference cycles on 797.3, 450.0 and 437.0 MHz, each from a gain 30% low and 30% high with the LMS running.
+
+Result: setup +0.139 ns at slow and +2.622 ns at fast, hold +0.149 ns and +0.047 ns, no failing endpoint, and no routing, antenna or GDS violation (13 global density and fill-coverage markers, counted apart as before). Synthesis gave 10,752 cells with 1057 flip-flops (attempt 1 had 939). At slow the first stage has 0.14 ns to spare (through the load select and the adder of the copy), the LMS gain register 0.15 ns and the second stage 0.74 ns. The row is met by these runs (657 s wall and 1171 s of CPU for the second).
+
 Best figure
 -----------
 
--2.129 ns at slow (attempt 1). The product needs a pipeline stage inside it, for example two registered 16 x 8 partial products. That costs one fb edge of latency unless the residue is taken two edges ahead, which the accumulator does not give exactly in the first period after a reload, and the LMS pairs each sign with its residue by the same latency. It is not built yet.
++0.139 ns at slow and +2.622 ns at fast, with hold at +0.149 ns and +0.047 ns (attempt 6). The first stage still carries the 16-bit adder of the accumulator's copy, so it and the LMS's gain update are the paths to watch when the fb core grows.

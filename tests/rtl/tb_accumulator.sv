@@ -10,12 +10,16 @@ module tb_accumulator;
 
     logic        clk_fb = 1'b0;
     logic        rst_n = 1'b0;
+    logic        rst_early_n = 1'b0;
     logic [3:0]  n_int = 4'(N_INT);
     logic [15:0] frac;
+    logic [15:0] frac_ahead;
     logic [15:0] gain = 16'(GAIN);
+    logic        gain_rising = 1'b0;
+    logic        gain_falling = 1'b0;
 
     logic [3:0]  mod_current, mod_next;
-    logic [15:0] ahead_current, ahead_next;
+    logic [15:0] lead_current, lead_next;
     logic [15:0] residue_current, residue_next;
     logic [7:0]  code_current, code_next;
 
@@ -23,22 +27,41 @@ module tb_accumulator;
     int failed = 0;
 
     veera_accumulator #(.MOD_LATENCY(0)) accumulator_current (
-        .clk_fb(clk_fb), .rst_n(rst_n), .n_int(n_int), .frac(frac),
-        .mod(mod_current), .residue_ahead(ahead_current));
+        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .n_int(n_int), .frac(frac),
+        .frac_kept(frac), .frac_loaded(frac_ahead), .load(frac_ahead != frac), .mod(mod_current), .residue_lead(lead_current));
     veera_dtc_code dtc_code_current (
-        .clk_fb(clk_fb), .rst_n(rst_n), .residue_ahead(ahead_current), .gain(gain),
+        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .residue_lead(lead_current),
+        .gain_ahead(gain), .gain_rising(gain_rising), .gain_falling(gain_falling),
         .residue(residue_current), .code(code_current));
 
     veera_accumulator #(.MOD_LATENCY(1)) accumulator_next (
-        .clk_fb(clk_fb), .rst_n(rst_n), .n_int(n_int), .frac(frac),
-        .mod(mod_next), .residue_ahead(ahead_next));
+        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .n_int(n_int), .frac(frac),
+        .frac_kept(frac), .frac_loaded(frac_ahead), .load(frac_ahead != frac), .mod(mod_next), .residue_lead(lead_next));
     veera_dtc_code dtc_code_next (
-        .clk_fb(clk_fb), .rst_n(rst_n), .residue_ahead(ahead_next), .gain(gain),
+        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .residue_lead(lead_next),
+        .gain_ahead(gain), .gain_rising(gain_rising), .gain_falling(gain_falling),
         .residue(residue_next), .code(code_next));
 
     always #5 clk_fb = ~clk_fb;
 
     `include "check.svh"
+
+    // Release the code's first stage one edge before the rest, as the
+    // two reset flops of the core do.
+    task automatic reset_core();
+        rst_n       = 1'b0;
+        rst_early_n = 1'b0;
+        repeat (3) @(negedge clk_fb);
+        rst_early_n = 1'b1;
+        @(negedge clk_fb);
+        rst_n = 1'b1;
+    endtask
+
+    function automatic int ideal_code(input longint gain_value, input longint residue_value);
+        longint rounded;
+        rounded = (gain_value * residue_value + 2097152) >> 22;
+        return (rounded > 255) ? 255 : int'(rounded);
+    endfunction
 
     // run one fraction and record every fb period
     task automatic run_fraction(input int fraction, input logic [0:7][7:0] expected_mod, input logic [0:7][7:0] expected_code);
@@ -55,10 +78,9 @@ module tb_accumulator;
         int    expected;
 
         $display("frac %0d: reset and run %0d fb edges", fraction, EDGES);
-        frac  = 16'(fraction);
-        rst_n = 1'b0;
-        repeat (3) @(negedge clk_fb);
-        rst_n = 1'b1;
+        frac       = 16'(fraction);
+        frac_ahead = 16'(fraction);
+        reset_core();
 
         for (int j = 0; j < EDGES; j++) begin
             @(negedge clk_fb);
@@ -119,7 +141,78 @@ module tb_accumulator;
         check($sformatf("frac %0d codes equal round(gain x r)", fraction), codes_ok);
     endtask
 
+    // Walk the gain as the LMS does, with one step at most an edge and a
+    // jump on a reload, and change the fraction now and then, announced
+    // one period ahead as the fb core does. Every code must equal the
+    // rounded product of the gain before its edge and the residue after it.
+    logic [15:0] gain_now;
+    logic [15:0] gain_base;
+    int          step;
+
+    always @(posedge clk_fb) begin
+        gain_rising  <= (step > 0);
+        gain_falling <= (step < 0);
+        gain_now     <= 16'(int'(gain_base) + step);
+        frac         <= frac_ahead;
+    end
+
+    task automatic run_walk(input int edges);
+        int          seed;
+        int          steps;
+        int          jumps;
+        int          changes;
+        bit          codes_ok;
+        bit          residues_ok;
+        logic [15:0] gain_before;
+        logic [15:0] acc_before;
+
+        $display("walk: %0d fb edges with gain steps and jumps and fraction changes", edges);
+        seed        = 7;
+        steps       = 0;
+        jumps       = 0;
+        changes     = 0;
+        codes_ok    = 1'b1;
+        residues_ok = 1'b1;
+        frac        = 16'd63766;
+        frac_ahead  = 16'd63766;
+        gain_now    = 16'd6164;
+        gain_base   = 16'd6164;
+        gain        = 16'd6164;
+        step        = 0;
+        reset_core();
+
+        for (int j = 0; j < edges; j++) begin
+            @(negedge clk_fb);
+            if (j > 0) begin
+                if (code_current != 8'(ideal_code(gain_before, residue_current))
+                    || code_next != 8'(ideal_code(gain_before, residue_next))) codes_ok = 1'b0;
+                if (residue_current != ~accumulator_current.acc || residue_next != ~acc_before) residues_ok = 1'b0;
+            end
+            gain_before = gain_now;
+            acc_before  = accumulator_current.acc;
+
+            // pick the gain and fraction for the coming period
+            gain_base = ($unsigned($random(seed)) % 64 == 0) ? 16'($unsigned($random(seed)) % 20000) : gain_now;
+            if (gain_base != gain_now) jumps++;
+            step = int'($unsigned($random(seed)) % 3) - 1;
+            if (gain_base == 16'd0 && step < 0) step = 0;
+            if (step != 0) steps++;
+            gain = gain_base;
+            if ($unsigned($random(seed)) % 50 == 0) begin
+                frac_ahead = 16'($unsigned($random(seed)));
+                changes++;
+            end
+        end
+        $display("  %0d gain steps, %0d jumps, %0d fraction changes", steps, jumps, changes);
+        check("walk: codes equal round(gain x r) of the gain before each edge", codes_ok);
+        check("walk: residues follow the accumulator through fraction changes", residues_ok);
+        step      = 0;
+        gain_base = 16'(GAIN);
+    endtask
+
     initial begin
+        gain_base = 16'(GAIN);
+        step      = 0;
         run_fraction(63766, {8'd7, 8'd8, 8'd8, 8'd8, 8'd8, 8'd8, 8'd8, 8'd8},
                      {8'd3, 8'd5, 8'd8, 8'd10, 8'd13, 8'd15, 8'd18, 8'd20});
         run_fraction(32768, {8'd7, 8'd8, 8'd7, 8'd8, 8'd7, 8'd8, 8'd7, 8'd8},
@@ -127,13 +220,14 @@ module tb_accumulator;
 
         // clamp a gain that overflows the code range
         $display("gain 65535: check the clamp");
-        gain  = 16'hffff;
-        frac  = 16'd32768;
-        rst_n = 1'b0;
-        repeat (2) @(negedge clk_fb);
-        rst_n = 1'b1;
+        gain       = 16'hffff;
+        frac       = 16'd32768;
+        frac_ahead = 16'd32768;
+        reset_core();
         repeat (4) @(negedge clk_fb);
         check("code clamps at 255", code_current == 8'd255 && code_next == 8'd255);
+
+        run_walk(4000);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
