@@ -69,7 +69,10 @@ xw_vmid vmid 0 cparasitic c=1p
 
 * Skip the plain Newton try at each operating point. With the ring held it fails at every point,
 * and gmin stepping finds the point.
-.options method=trap noopiter
+.options method=trap noopiter autostop
+
+* Stop each run at the last edge that the frequency reads.
+.meas tran last_edge when v(ckv)={vdd/2} rise=11
 .control
 set num_threads=1
 option noinit
@@ -168,4 +171,7 @@ end
 
 * report the run's own CPU time
 shell sh $ROOT/scripts/ngspice_cpu.sh
+
+* Quit here, because batch mode would run last_edge once more with no analysis left and fail.
+quit
 .endc

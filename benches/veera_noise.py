@@ -65,13 +65,13 @@ def kick_train(period):
     return starts, " ".join(points), stop
 
 
-def isf_run(corner, band, vctrl):
+def isf_run(corner, band, vctrl, spice=run_spice):
     period = 1 / TARGET_HZ
     starts, points, stop = kick_train(period)
     label = f"isf_b{band}_v{vctrl:.3f}"
     params = {"band": band, "vctrl": f"{vctrl:.4f}", "tstop": f"{stop * 1e9:.2f}n",
               "tmax": f"{period / STEPS_PER_CYCLE * 1e12:.2f}p", "KICKS": points}
-    folder, figures = run_spice(corner, ISF_DECK, params, label, 10)
+    folder, figures = spice(corner, ISF_DECK, params, label, 10)
     figure(figures, "ckv_high", label)
     names = ["v(xvco.ring1)", "v(xvco_ref.ring1)", "v(xvco_ref.ring2)", "v(xvco_ref.ring3)"]
     data = measure.read_wrdata(folder / "isf.txt", names)
@@ -90,7 +90,7 @@ def operating_point(corner):
     return band, vctrl, kvco
 
 
-def oscillator_point(corner, loop_params):
+def oscillator_point(corner, loop_params, spice=run_spice):
     """Band and control voltage of 797.3 MHz, then the kicked run there."""
     if "band" in loop_params and "vctrl" in loop_params:
         band, vctrl = int(loop_params["band"]), float(loop_params["vctrl"])
@@ -100,7 +100,7 @@ def oscillator_point(corner, loop_params):
 
     # step the control voltage along the gain until the ring is close enough
     for _ in range(3):
-        times, nodes, starts, fit = isf_run(corner, band, vctrl)
+        times, nodes, starts, fit = isf_run(corner, band, vctrl, spice)
         frequency = 1 / fit["period"]
         log(f"band {band} at {vctrl:.4f} V: {frequency / 1e6:.2f} MHz, "
             f"delay spread in a gap {fit['spread'] * 1e15:.1f} fs")
@@ -137,12 +137,12 @@ def read_table(path, names):
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(names)}
 
 
-def noise_run(corner, band, vctrl, levels):
+def noise_run(corner, band, vctrl, levels, spice=run_spice):
     label = f"noise_b{band}"
     params = {"band": band, "vctrl": f"{vctrl:.4f}", "vcp": f"{vctrl:.4f}", "POINTS": len(levels[0])}
     for index, level in enumerate(levels, start=1):
         params[f"LEVELS{index}"] = " ".join(f"{value:.5f}" for value in level)
-    folder, figures = run_spice(corner, NOISE_DECK, params, label, 10)
+    folder, figures = spice(corner, NOISE_DECK, params, label, 10)
     if int(figure(figures, "noise_points", label)) != len(levels[0]):
         raise BenchError(f"{label}: the deck ran {figures['noise_points']} points, not {len(levels[0])}")
     frequencies, pump = read_table(folder / "noise_cp.txt", ["total"])
@@ -167,13 +167,13 @@ def noise_run(corner, band, vctrl, levels):
     return frequencies, pump["total"], tuning, {name: np.array(rows) for name, rows in groups.items()}
 
 
-def estimate(corner, loop_params):
+def estimate(corner, loop_params, spice=run_spice):
     """Phase noise by source at the output and the integrated jitter, with the figures behind them."""
     parameters = loop_model.check_loop(loop_params)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "25")) + 273.15
 
     # oscillator sensitivity and its cycle
-    band, vctrl, times, nodes, starts, fit = oscillator_point(corner, loop_params)
+    band, vctrl, times, nodes, starts, fit = oscillator_point(corner, loop_params, spice)
     frequency = 1 / fit["period"]
     reference = fit["reference_edges"][fit["reference_edges"] < starts[0]][-2]
     bias_phases, levels = noise.cycle_levels(times, nodes, reference, fit["period"], BIAS_POINTS)
@@ -183,7 +183,7 @@ def estimate(corner, loop_params):
     log(f"node {capacitance * 1e15:.1f} fF, swing {swing:.3f} V, Gamma_rms {gamma_rms:.3f}, Gamma_dc {gamma_dc:.3f}")
 
     # device noise at the bias points, and the pump
-    frequencies, pump, tuning, ring = noise_run(corner, band, vctrl, levels)
+    frequencies, pump, tuning, ring = noise_run(corner, band, vctrl, levels, spice)
     parts = noise.oscillator_phase_noise(OFFSETS_HZ, fit["phases"], fit["sensitivity"], bias_phases, frequencies,
                                          ring)
 
@@ -216,7 +216,7 @@ def estimate(corner, loop_params):
     return total, breakdown, details
 
 
-def measure_jitter(corner, loop_params):
+def measure_jitter(corner, loop_params, spice=run_spice):
     """Integrated jitter (ps rms, 10 kHz to 50 MHz at 797.3 MHz) and its breakdown by source.
 
     An estimate from the ring's simulated impulse sensitivity and the devices'
@@ -225,7 +225,7 @@ def measure_jitter(corner, loop_params):
     vctrl for 797.3 MHz. Without them the typical corner takes the loop
     bench's preset and other corners search for them.
     """
-    total, breakdown, _ = estimate(corner, loop_params)
+    total, breakdown, _ = estimate(corner, loop_params, spice)
     return total, breakdown
 
 

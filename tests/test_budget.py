@@ -411,9 +411,9 @@ def test_noise_table_refuses_other_columns():
         veera_noise.read_table(ROOT / "tests" / "cases" / "budget_noise_ring.txt", ["pull_up", "total"])
 
 
-def test_noise_run_refuses_a_missing_figure(monkeypatch, tmp_path):
+def test_noise_run_refuses_a_missing_figure(tmp_path):
     print("a noise deck that printed no noise_points is refused")
     import veera_noise
-    monkeypatch.setattr(veera_noise, "run_spice", lambda *arguments, **keywords: (tmp_path, {}))
+    empty_run = lambda *arguments, **keywords: (tmp_path, {})  # noqa: E731
     with pytest.raises(veera_noise.BenchError):
-        veera_noise.noise_run(None, 4, 0.635, [[0.1] * 4, [0.6] * 4, [1.1] * 4])
+        veera_noise.noise_run(None, 4, 0.635, [[0.1] * 4, [0.6] * 4, [1.1] * 4], spice=empty_run)
