@@ -44,7 +44,9 @@ MODULUS_SAMPLE = 1.5e-9
 FILTER_NODES = ["xveera.xlf.zero"]
 POWER_CURRENT = "i(vdd_ip)"
 POWER_VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", POWER_CURRENT]
-POWER_SETTLE = 15e-9
+# The average starts at the second reference edge. The first reference cycle
+# after the aligned start already draws within the spread of the later ones (tt).
+POWER_SETTLE = 5e-9
 POWER_CYCLES = 4
 PROBE_TREF0 = 0.5e-9
 PROBE_STOP = 16e-9
@@ -546,7 +548,8 @@ def loop(corner, arguments):
 def model_fit(corner):
     """The real-number model's parameters, from the block benches at this corner."""
     import veera_model
-    return veera_model.fit_blocks(corner)
+    from veera_shared import shared_spice
+    return veera_model.fit_blocks(corner, shared_spice)
 
 
 def step_agreement(corner, preset, params, pairs):

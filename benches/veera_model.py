@@ -15,13 +15,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import veera_measure as measure  # noqa: E402
 from veera_bench import BenchError, Corner, figure, log, run_spice  # noqa: E402
+from veera_shared import shared_builds, shared_spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 100e6
 PIVOT_V = 0.57
 VCTRL_POINTS = (0.30, 0.57, 0.84)
 BAND_BITS = (1, 2, 4, 8, 16)
-DTC_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 128, 240, 255)
+DTC_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 128, 240, 255)
+
+# every tap, and every fine code on tap 8, for the converter's own curve
+CURVE_CODES = tuple(16 * tap for tap in range(16)) + tuple(range(129, 144))
 PFD_ERRORS_NS = (0.05, -0.05, 0.02, -0.02, 0.3, -0.3, 0.35, -0.35, 0.4, -0.4, 0.45, -0.45, 0.5, -0.5, 0.6, -0.6,
                  0.8, -0.8)
 PFD_PERIOD = 5e-9
@@ -63,6 +67,10 @@ FIXED = {
 
 class FitError(BenchError):
     """Block data that can't be fitted"""
+
+
+class NotSettledError(FitError):
+    """A record that ends before the loop settles"""
 
 
 # Fits
@@ -344,7 +352,7 @@ def settle_time(start, compares, window=SETTLE_WINDOW, limit_ppm=SETTLE_PPM, aft
     while settled > 0 and good[settled - 1]:
         settled -= 1
     if len(good) - settled < after:
-        raise FitError(f"settling: not settled for {after} comparisons by the end of the record")
+        raise NotSettledError(f"settling: not settled for {after} comparisons by the end of the record")
     return compares[settled + window][0] - start
 
 
@@ -384,17 +392,18 @@ def log_values(path, tag, columns):
 
 
 # Block measurements
-def measure_vco(corner):
-    folder, _ = run_spice(corner, ROOT / "benches" / "fit_vco.sp",
-                          {"POINTS": " ".join(f"{volts}" for volts in VCTRL_POINTS),
-                           "BANDS": " ".join(str(band) for band in (0,) + BAND_BITS)}, "fit_vco", 10)
+def measure_vco(corner, spice=run_spice):
+    folder, _ = spice(corner, ROOT / "benches" / "fit_vco.sp",
+                      {"POINTS": " ".join(f"{volts}" for volts in VCTRL_POINTS),
+                       "BANDS": " ".join(str(band) for band in (0,) + BAND_BITS)}, "fit_vco", 10)
     points = {(int(band), round(volts, 3)): frequency
               for band, volts, frequency in log_values(folder / "run.log", "vco_point", 3)}
     return vco_table(points)
 
 
-def measure_dtc(corner):
-    codes = (0,) + DTC_CODES
+def dtc_delays(corner, codes, spice=run_spice, label="fit_dtc"):
+    """Delay from ref_buf to refd at each code, one code a reference cycle, after a first cycle at code 0."""
+    codes = (0,) + tuple(codes)
     params = {"TSTOP": f"{len(codes) * 10}n"}
     for bit in range(8):
         points = []
@@ -407,7 +416,7 @@ def measure_dtc(corner):
             points.append(f"{change:.2f}n {points[-1].split()[1]}")
             points.append(f"{change + 0.05:.2f}n {level}")
         params[f"PWL{bit}"] = " ".join(points)
-    folder, _ = run_spice(corner, ROOT / "benches" / "fit_dtc.sp", params, "fit_dtc", 10)
+    folder, _ = spice(corner, ROOT / "benches" / "fit_dtc.sp", params, label, 10)
     data = measure.read_wrdata(folder / "dtc.txt", ["v(ref)", "v(ref_buf)", "v(refd)"])
     half, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
     edges = {name: measure.rising_edges(data["time"], data[name], half, hysteresis)
@@ -415,16 +424,44 @@ def measure_dtc(corner):
     if len(edges["v(ref_buf)"]) < len(codes):
         raise FitError(f"DTC: {len(edges['v(ref_buf)'])} ref_buf edges for {len(codes)} codes")
     delays = paired_delays(edges["v(ref_buf)"][:len(codes)], edges["v(refd)"])
-    measured = {code: delay for code, delay in zip(codes[1:], delays[1:])}
-    curve = dtc_curve(measured)
     refbuf_delay = sum(paired_delays(edges["v(ref)"][1:len(codes)], edges["v(ref_buf)"])) / (len(codes) - 1)
+    return {code: delay for code, delay in zip(codes[1:], delays[1:])}, refbuf_delay
+
+
+def measure_dtc(corner, spice=run_spice):
+    measured, refbuf_delay = dtc_delays(corner, DTC_CODES, spice)
+    curve = dtc_curve(measured)
     log(f"DTC: {curve[0] * 1e9:.3f} ns at code 0, {curve[255] * 1e9:.3f} ns at 255, "
         f"composed 255 off the measured one by {(curve[255] - measured[255]) * 1e12:.1f} ps")
     return curve, refbuf_delay
 
 
-def measure_cp(corner, volts=PIVOT_V):
-    folder, figures = run_spice(corner, ROOT / "benches" / "fit_cp.sp", {"VOUT": f"{volts:.4f}"}, "fit_cp", 5)
+def curve_steps(delays):
+    """Coarse steps, fine bits and fine span on tap 8 from the delays at CURVE_CODES, in seconds."""
+    missing = [code for code in CURVE_CODES if code not in delays]
+    if missing:
+        raise FitError(f"DTC curve: no delay at code {missing[0]}")
+    coarse = [delays[16 * tap] for tap in range(16)]
+    steps = [later - earlier for earlier, later in zip(coarse, coarse[1:])]
+    bits = [delays[128 + bit] - delays[128] for bit in (1, 2, 4, 8)]
+    span = delays[143] - delays[128] + bits[0]
+    return steps, bits, span, coarse[9] - coarse[8]
+
+
+def curve_bench(corner):
+    delays, _ = dtc_delays(corner, CURVE_CODES, label="dtc_curve")
+    steps, bits, span, step = curve_steps(delays)
+    log("DTC coarse steps from tap 0 to 15 (ps): " + " ".join(f"{value * 1e12:.0f}" for value in steps))
+    log("DTC fine bits on tap 8 (ps): " + " ".join(f"{value * 1e12:.1f}" for value in bits))
+    for code in CURVE_CODES:
+        log(f"dtc_delay {code} {delays[code]:.6e}")
+    print(f"coarse_step_min_ps = {min(steps) * 1e12:.1f}", flush=True)
+    print(f"coarse_step_max_ps = {max(steps) * 1e12:.1f}", flush=True)
+    print(f"fine_span_ratio = {span / step:.3f}", flush=True)
+
+
+def measure_cp(corner, volts=PIVOT_V, spice=run_spice):
+    folder, figures = spice(corner, ROOT / "benches" / "fit_cp.sp", {"VOUT": f"{volts:.4f}"}, "fit_cp", 5)
     up = figure(figures, "cp_up_a", "fit_cp")
     rows = log_values(folder / "run.log", "cp_down", 2)
     down = {int(code): current for code, current in rows}
@@ -433,13 +470,13 @@ def measure_cp(corner, volts=PIVOT_V):
     return up, [down[code] for code in range(32)]
 
 
-def measure_filter(corner):
-    folder, _ = run_spice(corner, ROOT / "benches" / "fit_lf.sp", {}, "fit_lf", 5)
+def measure_filter(corner, spice=run_spice):
+    folder, _ = spice(corner, ROOT / "benches" / "fit_lf.sp", {}, "fit_lf", 5)
     rows = log_values(folder / "run.log", "lf_point", 3)
     return filter_fit([(frequency, complex(real, imaginary)) for frequency, real, imaginary in rows])
 
 
-def measure_pfd(corner):
+def measure_pfd(corner, spice=run_spice):
     edge = 80e-12
     refd_points, fb_points = ["0 0"], ["0 0"]
     for index, error_ns in enumerate(PFD_ERRORS_NS):
@@ -449,9 +486,9 @@ def measure_pfd(corner):
             points += [f"{start * 1e9:.4f}n 0", f"{(start + edge) * 1e9:.4f}n {corner.vdd}",
                        f"{(start + width) * 1e9:.4f}n {corner.vdd}", f"{(start + width + edge) * 1e9:.4f}n 0"]
     stop = PFD_START + len(PFD_ERRORS_NS) * PFD_PERIOD
-    folder, _ = run_spice(corner, ROOT / "benches" / "fit_pfd.sp",
-                          {"REFD_PWL": " ".join(refd_points), "FB_PWL": " ".join(fb_points),
-                           "TSTOP": f"{stop * 1e9:.1f}n"}, "fit_pfd", 5)
+    folder, _ = spice(corner, ROOT / "benches" / "fit_pfd.sp",
+                      {"REFD_PWL": " ".join(refd_points), "FB_PWL": " ".join(fb_points),
+                       "TSTOP": f"{stop * 1e9:.1f}n"}, "fit_pfd", 5)
     names = ["v(refd)", "v(fb)", "v(up)", "v(dn)", "v(sign)", "v(window)"]
     data = measure.read_wrdata(folder / "pfd.txt", names)
     times = data["time"]
@@ -516,12 +553,12 @@ def edge_delay(starts, stops):
     return sum(delays) / len(delays)
 
 
-def measure_mmd(corner):
+def measure_mmd(corner, spice=run_spice):
     """Delay from the last ckv edge of a period to fb, and the fb pulse width, at 600 MHz and modulus 4."""
     period = 1 / 600e6
-    folder, _ = run_spice(corner, ROOT / "benches" / "fit_mmd.sp",
-                          {"PERIOD": f"{period:.6e}", "TSTOP": f"{(6e-9 + 3 * 4 * period) * 1e9:.3f}n",
-                           "TMAX": f"{period / 50 * 1e12:.2f}p"}, "fit_mmd", 5)
+    folder, _ = spice(corner, ROOT / "benches" / "fit_mmd.sp",
+                      {"PERIOD": f"{period:.6e}", "TSTOP": f"{(6e-9 + 3 * 4 * period) * 1e9:.3f}n",
+                       "TMAX": f"{period / 50 * 1e12:.2f}p"}, "fit_mmd", 5)
     data = measure.read_wrdata(folder / "mmd.txt", ["v(ckv)", "v(fb)"])
     times = data["time"]
     half, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
@@ -538,15 +575,15 @@ def measure_mmd(corner):
     return delay, width
 
 
-def fit_blocks(corner):
+def fit_blocks(corner, spice=run_spice):
     """Measure every block at the corner and return the model's parameters."""
     params = dict(FIXED)
-    table = measure_vco(corner)
-    curve, refbuf_delay = measure_dtc(corner)
-    up, down = measure_cp(corner)
-    resistance, c1, c2 = measure_filter(corner)
-    overlap, offset, lead, lag, resolve = measure_pfd(corner)
-    mmd_delay, mmd_width = measure_mmd(corner)
+    table = measure_vco(corner, spice)
+    curve, refbuf_delay = measure_dtc(corner, spice)
+    up, down = measure_cp(corner, spice=spice)
+    resistance, c1, c2 = measure_filter(corner, spice)
+    overlap, offset, lead, lag, resolve = measure_pfd(corner, spice)
+    mmd_delay, mmd_width = measure_mmd(corner, spice)
     log(f"filter: R {resistance / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
     log(f"charge pump: up {up * 1e6:.2f} uA, down {down[0] * 1e6:.2f} to {down[31] * 1e6:.2f} uA")
     params.update({
@@ -611,6 +648,12 @@ def params_table(params):
 
 
 # Model runs
+def top_sources(top):
+    _, testbench, logic_sources = top
+    return [str(ROOT / "model" / name) for name in MODEL_SOURCES + [testbench]] + \
+        [str(ROOT / "rtl" / name) for name in logic_sources]
+
+
 def verilate(folder, tops):
     """Build each (top, testbench, logic sources) of tops in one object folder, and return the binaries.
 
@@ -621,8 +664,7 @@ def verilate(folder, tops):
         raise BenchError("verilator not found")
     objects = folder / "obj"
     for top, testbench, logic_sources in tops:
-        sources = [str(ROOT / "model" / name) for name in MODEL_SOURCES + [testbench]] + \
-            [str(ROOT / "rtl" / name) for name in logic_sources]
+        sources = top_sources((top, testbench, logic_sources))
         missing = [source for source in sources if not Path(source).is_file()]
         if missing:
             raise BenchError(f"model sources missing: {missing}")
@@ -660,16 +702,6 @@ def system_top():
 def build_model(folder):
     """Build the model with the loop logic once for all runs."""
     return verilate(folder, [MODEL_TOP])[0]
-
-
-def build_system(folder):
-    """Build the model with the logic top, for operating-point switches and standby."""
-    return verilate(folder, [system_top()])[0]
-
-
-def build_both(folder):
-    """Build the model with the loop logic and with the logic top, sharing one runtime."""
-    return verilate(folder, [MODEL_TOP, system_top()])
 
 
 class Channel:
@@ -858,7 +890,7 @@ def jitter(corner, params):
             "c2_f": params["lf_c2_f"], "kvco_hz_per_v": slope + 2 * curvature * (channel.vctrl - PIVOT_V),
             "n": STEP_TARGET_HZ / REFERENCE_HZ, "band": channel.band, "vctrl": channel.vctrl}
     try:
-        total, breakdown = veera_noise.measure_jitter(corner, loop)
+        total, breakdown = veera_noise.measure_jitter(corner, loop, shared_spice)
     except ValueError as error:
         raise BenchError(f"jitter: {error}") from None
     log("jitter by source: " + ", ".join(f"{name} {value:.2f} ps" for name, value in breakdown.items()))
@@ -881,12 +913,12 @@ def budget_function(module, name):
 
 # Benches
 def prepare(corner):
-    params = fit_blocks(corner)
+    params = fit_blocks(corner, shared_spice)
     params_file = corner.folder / "model.params"
     write_params(params_file, params, corner.name)
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
-    binary, system = build_both(folder)
+    binary, system = shared_builds(folder, [MODEL_TOP, system_top()], verilate, top_sources)
     return params, params_file, folder, binary, system
 
 
@@ -905,7 +937,12 @@ def model_bench(corner):
     if tone_function is not None:
         print(f"spur_dbc = {spur(binary, folder, params_file, params, tone_function):.2f}", flush=True)
 
-    print(f"switch_us = {switch_time(system, folder, params_file, params) * 1e6:.3f}", flush=True)
+    # A switch that never settles leaves the row without a figure, so it fails,
+    # while the rows already measured are still judged.
+    try:
+        print(f"switch_us = {switch_time(system, folder, params_file, params) * 1e6:.3f}", flush=True)
+    except NotSettledError as error:
+        log(f"switch: {error}, so no switch_us is printed")
 
     if corner.name == "tt":
         print(f"jitter_ps = {jitter(corner, params):.3f}", flush=True)
@@ -915,7 +952,7 @@ def standby_bench(corner):
     deck = ROOT / "benches" / "standby_droop.sp"
     if not deck.is_file():
         raise BenchError(f"{deck}: the droop deck is not there yet, so relock can't be measured")
-    params = fit_blocks(corner)
+    params = fit_blocks(corner, shared_spice)
     channel = Channel(SWITCH_POINTS_HZ[0], params)
     _, figures = run_spice(corner, deck, {"vctrl0": f"{channel.vctrl:.4f}"}, "standby_droop", 20)
     droop = figure(figures, "droop_mv", "standby_droop")
@@ -927,7 +964,7 @@ def standby_bench(corner):
     write_params(params_file, params, corner.name)
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
-    binary = build_system(folder)
+    binary, = shared_builds(folder, [system_top()], verilate, top_sources)
     sections = run_system(binary, folder, params_file, params, "standby", "standby",
                           [f"+standby_cycles={STANDBY_CYCLES}"])
     start, compares = sections[1]
@@ -985,13 +1022,15 @@ def phase_step_response(corner, params, preset, phase_s, cycles):
 
 def main():
     parser = argparse.ArgumentParser(description="VEERA model bench")
-    parser.add_argument("mode", choices=["model", "standby"])
+    parser.add_argument("mode", choices=["model", "standby", "curve"])
     arguments = parser.parse_args()
     status = 0
     try:
         corner = Corner()
         if arguments.mode == "model":
             model_bench(corner)
+        elif arguments.mode == "curve":
+            curve_bench(corner)
         else:
             standby_bench(corner)
     except (BenchError, measure.MeasureError) as error:

@@ -79,4 +79,8 @@ The first drawn converter reset its chain one cell after another. At slow the wi
 Curve of the drawn converter
 ----------------------------
 
-The loop configuration still simulates the DTC's schematic, because the drawn fine stage does not keep its binary weights. Each fine bit's top plates share one net, whose track and columns carry 8 to 26 fF of wiring against 4.6 fF for one unit, so on the extracted layout the fine bits weigh 1 : 1.82 : 2.93 : 5.33 (tt) and the step from code 7 to code 8 is negative. The coarse steps of taps 8 to 15 are also 16% longer than those of taps 3 to 8. A switch drawn under each fine unit, with its own short lead, is the planned mend. The figures and runs are in ``doc/attempts/dtc_range_drawn.rst``, attempt 8.
+The loop configuration still simulates the DTC's schematic. On the drawn layout of this release each fine bit's top plates share one net, whose track and columns carry 8 to 26 fF of wiring against 4.6 fF for one unit, so the fine bits weigh 1 : 1.82 : 2.93 : 5.33 (tt) and the step from code 7 to code 8 is negative.
+
+A switch under each fine unit, with its own short lead, restores the weights (1 : 2.2 : 4.4 : 9.4 at tt on tap 8), and inverting muxes placed halfway between their inputs even the tree's paths. That converter is kept as a patch, ``doc/attempts/dtc_range_drawn_attempt11.diff``, because two faults remain on its extracted layout. The coarse steps differ by up to 55 ps at tt, as the tree nodes beside the chain switch at times that the code sets, and the sixteen fine codes span 0.95 of a coarse step at tt, 0.84 at slow and 1.07 at fast. With it the model meets lms, spur and switch at tt and fast, but at slow it gives lms 5.25% and spur -24.29 dBc, and its switch run does not settle.
+
+Run the DTC curve bench to see the curve of whichever netlist the loop configuration simulates: ``signoff sim signoff/veera.toml dtc_curve --corner C`` prints the smallest and largest coarse step and the span of the sixteen fine codes on tap 8 over the step from tap 8, and logs every tap's step and the fine bits. The attempts, their runs and figures are in ``doc/attempts/dtc_range_drawn.rst``, attempts 8 to 11.

@@ -117,6 +117,37 @@ def test_dtc_curve_keeps_fine_coarse_mismatch():
     assert curve[16] - curve[15] == pytest.approx(13e-12 * 16 - 11.7e-12 * 15)
 
 
+def test_curve_steps_linear_and_worst_in_both_orders():
+    lsb = 13e-12
+    linear = {code: 1e-9 + lsb * code for code in bench.CURVE_CODES}
+    steps, bits, span, step = bench.curve_steps(linear)
+    assert len(steps) == 15
+    assert all(value == pytest.approx(16 * lsb) for value in steps)
+    assert bits == pytest.approx([lsb, 2 * lsb, 4 * lsb, 8 * lsb])
+    assert span / step == pytest.approx(1.0)
+
+    # a long step early or late is found either way
+    for tap in (3, 12):
+        bumped = {code: delay + (20e-12 if code >= 16 * tap else 0.0) for code, delay in linear.items()}
+        steps = bench.curve_steps(bumped)[0]
+        assert max(steps) == pytest.approx(16 * lsb + 20e-12)
+        assert steps.index(max(steps)) == tap - 1
+
+    # fine codes at half weight give half the span
+    half = {code: (delay if code < 129 or code > 143 else linear[128] + (delay - linear[128]) / 2)
+            for code, delay in linear.items()}
+    _, bits, span, step = bench.curve_steps(half)
+    assert bits[3] == pytest.approx(4 * lsb)
+    assert span / step == pytest.approx(0.5)
+
+
+def test_curve_steps_rejects_missing_code():
+    delays = {code: 1e-9 + 13e-12 * code for code in bench.CURVE_CODES}
+    del delays[144]
+    with pytest.raises(bench.FitError):
+        bench.curve_steps(delays)
+
+
 def test_dtc_curve_rejects_missing_or_falling():
     delays = {code: 1e-9 + 13e-12 * code for code in bench.DTC_CODES}
     short = dict(delays)
@@ -248,14 +279,18 @@ def test_settle_time_waits_for_lock_and_sign():
 
 
 def test_settle_time_rejects_unsettled_or_short():
-    with pytest.raises(bench.FitError):
+    with pytest.raises(bench.NotSettledError):
         bench.settle_time(1e-6, ramp_compares(390, 1000.0))
-    with pytest.raises(bench.FitError):
+
+    # a short or garbled record is an error of its own, never a loop that did not settle
+    with pytest.raises(bench.FitError) as short:
         bench.settle_time(1e-6, ramp_compares(10, 1000.0, count=100))
+    assert not isinstance(short.value, bench.NotSettledError)
     backwards = ramp_compares(100, 1000.0)
     backwards[50] = (0.0, 0.0, 1)
-    with pytest.raises(bench.FitError):
+    with pytest.raises(bench.FitError) as garbled:
         bench.settle_time(1e-6, backwards)
+    assert not isinstance(garbled.value, bench.NotSettledError)
 
 
 # reference gain

@@ -223,3 +223,55 @@ Curve of the drawn converter
 ----------------------------
 
 The model's DTC fit deck (``benches/fit_dtc.sp``) was run on the extracted netlist of attempt 8 at tt and slow. The coarse steps run 229 to 267 ps at tt and 298 to 348 ps at slow, and the taps from 8 to 15 take 16% longer than those from 3 to 8. The fine bits give 33, 61, 97 and 177 ps at tt (45, 82, 133 and 239 ps at slow), in the ratios 1 : 1.82 : 2.93 : 5.33 where the schematic has 1 : 1.92 : 3.7 : 7.5. Each fine bit's top-plate net carries 8.3, 12.7, 16.8 and 25.8 fF of wiring against 4.6 fF for one unit, so the small bits weigh far too much, the step from code 7 to code 8 is negative, and the sixteen fine codes span 402 ps at tt against a coarse step of 250 ps. With the layout key set in the loop configuration, the model bench at slow (``signoff sim signoff/veera.toml model --corner slow``) gave lms errors of 2.6 to 3.9% on 437.0, 450.0 and 597.3 MHz and -8.5% on 450.0 MHz from -30%, and its switch run did not settle, so the bench stopped. The loop configuration therefore still simulates the DTC's schematic. A switch drawn under each fine unit, with its own short top-plate lead, would make every unit carry the same wiring and restore the binary weights. It is not drawn yet.
+
+The attempts below aim at the curve of the drawn converter, so that the loop configuration can simulate the extracted netlist. Each was drawn and checked on a copy of the schematic and layout script, with ``signoff run signoff/dtc.toml --only drc,lvs,pex``. The curves of attempts 9 and 10 come from a copy of ``benches/fit_dtc.sp`` with 62 codes (every fine code on taps 0, 8 and 15, and every tap), run with ``signoff sim`` on the extracted netlist. Attempt 11's curve comes from the DTC curve bench (``signoff sim signoff/veera.toml dtc_curve --corner C``), which runs every tap and every fine code on tap 8. The model figures come from ``signoff sim`` of the model bench on a configuration that gives the DTC its layout.
+
+Attempt 9
+---------
+
+Change: the fine stage has one 0.5 um switch under each of its fifteen units, each unit with its own top-plate lead (``unit0`` to ``unit14``), so that every unit carries the same wiring. The unit capacitor is 1.4 um a side (tried at 1.66, 1.45 and 1.4 um), because the switch junctions and the short lead now add about as much as the plate. Each mux of the tree stands halfway between its two inputs, and two inverters after the root drive the wire to the fine stage, since the root now stands in the middle of the chain.
+
+Result: DRC clean, LVS match, 671.7 um by 21.7 um. The fine bits weigh 18, 36, 70 and 133 ps at tt on tap 8 (1 : 2.0 : 3.9 : 7.4, from 1 : 1.82 : 2.93 : 5.33), and the sixteen fine codes span 1.03 of a coarse step at tt, 0.94 at slow and 1.14 at fast. The coarse steps still run from 247 to 305 ps at tt. The model at tt gave lms 1.417%, spur -29.56 dBc and switch 4.301 us, at fast lms 0.868%, spur -32.21 dBc and switch 3.611 us, and at slow the switch run did not settle.
+
+Attempt 10
+----------
+
+Analysis: with every coupling capacitor of the extracted netlist tied to ground, the steps at tt no longer bump by 30 to 40 ps, and only an alternation between odd and even taps (246 to 289 ps) remains. With no wiring at all they are 177 to 197 ps, like the schematic's.
+
+Change: every chain cell's ``mid`` and tap take fixed tracks, with only a supply track or an empty slot beside them along the chain, and every tap's track is padded to the longest tap's length.
+
+Result: 671.7 um by 26.2 um. The steps moved but did not even out (264 to 356 ps at tt). The bumps sit at the steps into taps 2, 6, 10 and 12, each after a mux of the second or third level, whose nodes switch through pass gates at times set by the code.
+
+Attempt 11
+----------
+
+Change: each mux of the tree inverts, so that every long wire of the tree is driven by a gate (2 um pmos, 1 um nmos) and not through pass gates. Four levels give back the tap's polarity.
+
+Result: DRC clean, LVS match, 716.0 um by 26.2 um (18,790 um2). The DTC curve bench gives the figures below on the extracted layout. The range is 4.96 ns at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Coarse steps, taps 0 to 14
+     - Fine bits on tap 8
+     - Sixteen fine codes over the step from tap 8
+   * - tt
+     - 265 to 319 ps
+     - 15.3, 33.0, 66.6, 143.6 ps
+     - 0.954
+   * - slow
+     - 350 to 407 ps
+     - 8.1, 27.9, 67.4, 158.9 ps
+     - 0.838
+   * - fast
+     - 200 to 244 ps
+     - 13.6, 29.4, 58.3, 124.0 ps
+     - 1.072
+
+With the layout in the loop configuration the model meets lms, spur and switch at tt (0.915%, -32.06 dBc, 2.210 us) and at fast (0.915%, -34.94 dBc, 1.959 us). At slow it gives lms 5.250% on 450.0 MHz, spur -24.29 dBc, and its switch run does not settle. Units of 1.5 and 1.58 um gave the same at slow (lms 5.229% and 2.894%, spur -26.19 and -27.52 dBc, no settled switch). A fine output nmos of 1 um in place of 2 um, which gives the fine stage the chain cell's switching threshold, moved the fine span to 0.92, 0.81 and 1.02 of a step, so the spread between slow and fast stayed at 25%. On the schematic the same converter misses spur at slow (-28.95 dBc) and lms at fast (1.263%), and its switch run at tt does not settle, because its units were sized for the extracted netlist.
+
+Where it stands
+---------------
+
+The loop configuration keeps the schematic of attempt 8, on which every row but jitter and lms at slow is met. Attempt 11 is kept as a patch (``doc/attempts/dtc_range_drawn_attempt11.diff``) and not applied. Two faults remain in the drawn converter. The sixteen fine codes span 0.84 of a coarse step at slow and 1.07 at fast, a spread that the unit size only moves, and the coarse steps of the drawn chain differ by up to 55 ps at tt, with the code's select lines setting which tree nodes switch beside the chain.
