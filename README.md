@@ -24,9 +24,9 @@ Every figure below names its run and says where it comes from. Transistor figure
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt) | at most 12 ps | model, `model`; missed, listed |
-| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -41.48 / -37.51 / -39.87 dBc | at most -32 dBc | model with the schematic DTC curve, `model` |
-| lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.923 / 2.246 / 0.704% | at most 1% | model, `model`; missed at slow on 450.0 MHz, listed with four attempts |
-| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.179 / 2.701 / 1.760 us | at most 5 us | model with the logic, `model` |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -38.88 / -34.94 / -39.66 dBc (CI run of 0c95ea1, fit with taps 4 to 7 measured) | at most -32 dBc | model with the schematic DTC curve, `model` |
+| lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.936 / 2.208 / 0.696% (CI run of 0c95ea1) | at most 1% | model, `model`; missed at slow on 450.0 MHz, listed with four attempts |
+| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.169 / 2.490 / 1.790 us (CI run of 0c95ea1) | at most 5 us | model with the logic, `model` |
 | relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.689 / 1.740 / 1.479 us | at most 3 us | model with the logic, `standby` |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.598 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
@@ -40,8 +40,8 @@ Every figure below names its run and says where it comes from. Transistor figure
 | logic_bench | failed checks of the logic bench around the model | 0 of 279 (93 on each of the tt, slow and fast fits) | 0 | model and RTL, `logic` |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
-| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | -2.129 ns (slow), +2.391 ns (fast) | at least 0 | routed layout, `flow`; missed on the DTC code product, listed with three attempts (`doc/attempts/flow_setup.rst`) |
-| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.149 ns (slow), +0.052 ns (fast) | at least 0 | same run |
+| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.139 ns (slow), +2.622 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit 0c95ea1; met by the two-stage DTC code product (`doc/attempts/flow_setup.rst`, attempt 6) |
+| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.149 ns (slow), +0.047 ns (fast) | at least 0 | same run |
 | dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 1.40 to 3.74 LSB (tt); nominal 2.31 / 1.61 / 2.96 LSB | at most 1 LSB | schematic, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
 | pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC; no CI bench prints it, listed |
 
@@ -148,11 +148,11 @@ Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage o
 | total of `signoff/veera.toml` | 139 | 221.97 |
 | dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.68 |
 
-CI's total, 222.7 core-minutes (196.2 of them simulation, the rest the logic flow), is over the 150 that its simulation is held to, which is listed in `signoff/pending` with the three attempts of `doc/attempts/ci_cpu.rst`. On a machine with 2 cores the run would take at least 111 minutes, close to the 120 it must end within. The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The clean-clone CI run of commit 0c95ea1 (8 cores, 22 minutes) took 119.9 core-minutes for `signoff/veera.toml` including the logic flow (20.8), and 0.4 for `signoff/dtc.toml`, within the 150 that its simulation is held to: loop 48.9, obuf 14.3, dtc 8.7, model 6.0, vco_drift 4.1, power 3.6, standby 2.8, the other benches and fault reruns 10.8. Block fits, noise runs and model builds are shared between benches (`benches/veera_shared.py`, `doc/attempts/ci_cpu.rst`, attempt 4); the table above is from the run of commit 5c0cd59. On a machine with 2 cores the run would take at least 111 minutes, close to the 120 it must end within. The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
-`scripts/flow.py` runs the logic top `veera_logic` through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, configured in `flow/`. Yosys synthesises the RTL, and the flow places it at 35% utilisation, builds both clock trees, routes on Metal2 to Metal5 and repairs timing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners loaded together. clk_ref is constrained at 10 ns and clk_fb at 7.5 ns, every path carries a 5% derate (early 0.95, late 1.05), and the crossings between the clocks are bounded without clock latency and have no hold check. The bench then runs the flow's `make drc` with the platform's KLayout deck. It reads the router's DRC report, the antenna check after routing, the KLayout report and each corner's final slack, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`. The deck's global density and fill-coverage rules judge a whole chip after its fill, so they are printed apart as `gds_density` and not counted. The flow's `make lvs` is not used, because as installed the platform leaves its KLayout LVS deck unset and the target only writes "LVS not supported". The run stays in `build/flow/run`, and nothing it writes is committed. `make flow` runs the bench in about 20 minutes on 2 cores. Setup misses at slow on the DTC code product, whose attempts are in `doc/attempts/flow_setup.rst`.
+`scripts/flow.py` runs the logic top `veera_logic` through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, configured in `flow/`. Yosys synthesises the RTL, and the flow places it at 35% utilisation, builds both clock trees, routes on Metal2 to Metal5 and repairs timing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners loaded together. clk_ref is constrained at 10 ns and clk_fb at 7.5 ns, every path carries a 5% derate (early 0.95, late 1.05), and the crossings between the clocks are bounded without clock latency and have no hold check. The bench then runs the flow's `make drc` with the platform's KLayout deck. It reads the router's DRC report, the antenna check after routing, the KLayout report and each corner's final slack, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`. The deck's global density and fill-coverage rules judge a whole chip after its fill, so they are printed apart as `gds_density` and not counted. The flow's `make lvs` is not used, because as installed the platform leaves its KLayout LVS deck unset and the target only writes "LVS not supported". The run stays in `build/flow/run`, and nothing it writes is committed. `make flow` runs the bench in about 20 minutes on 2 cores. Setup is met at both corners since the DTC code product was split over two fb periods (`doc/attempts/flow_setup.rst`).
 
 ## Pulling
 
