@@ -240,8 +240,8 @@ DTC layout
      - The per-unit switches and leads weigh about as much as the unit's plate, and they scale with the corner unlike the chain cell's capacitor.
      - Open. The unit size only moves the spread (1.4 to 1.58 um tried), and a fine output nmos with the chain cell's threshold did not change it. The loop keeps the schematic of attempt 8.
    * - With the 1.4 um unit, TM1.a failed on every fine unit.
-     - The lead started 0.155 um below the unit's top edge, so the cmim cell's 1.26 um top plate stood out above it.
-     - The lead starts at the top of the cell's own plate (in the attempt 11 patch).
+     - The TopMetal1 strap started 0.155 um below the unit's top edge, so the cmim cell's 1.26 um top plate stood out above it.
+     - The strap starts at the top of the cell's own plate (in the attempt 11 patch).
 
 DTC linearity bench
 -------------------
