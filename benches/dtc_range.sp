@@ -36,8 +36,9 @@ xc0 code0 code_src vdd 0 sg13g2_buf_1
 
 * converter under test
 xdtc vdd 0 en ref_buf code7 code6 code5 code4 code3 code2 code1 code0 ibias refd dtc
-* The start flag closes a loop through the chain, so seed it low for the operating point.
-.nodeset v(xdtc.start)=0
+* The start flag's latch also balances with its output halfway, an operating point that the
+* extracted converter settled on at slow; hold the flag low for it, as the enable does on chip.
+.ic v(xdtc.start)=0
 
 * loads on refd as in the loop: the input stages of phase detector and sampler, and the wire
 * Only their input gates load refd, and the whole blocks cost as much time as the converter itself.

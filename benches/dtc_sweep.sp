@@ -41,8 +41,9 @@ vc0 code0 0 pwl(0 {b0*vdd} 18n {b0*vdd} 18.05n 0 28n 0 28.05n {vdd})
 
 * converter under test
 xdtc vdd_dtc 0 en ref_buf code7 code6 code5 code4 code3 code2 code1 code0 ibias refd dtc
-* The start flag closes a loop through the chain, so seed it low for the operating point.
-.nodeset v(xdtc.start)=0
+* The start flag's latch also balances with its output halfway, an operating point that the
+* extracted converter settled on at slow; hold the flag low for it, as the enable does on chip.
+.ic v(xdtc.start)=0
 
 * load: two flip-flop clocks and the wire
 xpfd q0 qn0 refd vdd vdd vdd 0 sg13g2_dfrbp_1
@@ -53,7 +54,8 @@ xwd refd 0 cparasitic c=10f
 .control
 set num_threads=1
 * A 50 ps step limit moved the delays by up to 80 ps: keep it at 10 ps.
-tran 5p 38n 0 10p
+* Code 255 fires up to 8.6 ns after the fourth edge at slow on the extracted layout.
+tran 5p 42n 0 10p
 
 * measure each edge
 let half = v(vdd)[0]/2

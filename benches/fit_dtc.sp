@@ -37,8 +37,9 @@ xb0 code0 code0_source vdd 0 sg13g2_buf_1
 
 * converter under test
 xdtc vdd_dtc 0 en ref_buf code7 code6 code5 code4 code3 code2 code1 code0 ibias refd dtc
-* The start flag closes a loop through the chain, so seed it low for the operating point.
-.nodeset v(xdtc.start)=0
+* The start flag's latch also balances with its output halfway, an operating point that the
+* extracted converter settled on at slow; hold the flag low for it, as the enable does on chip.
+.ic v(xdtc.start)=0
 
 * load: two flip-flop clocks and the wire
 xpfd q0 qn0 refd vdd vdd vdd 0 sg13g2_dfrbp_1

@@ -78,8 +78,10 @@ xbuf_t0 trim0 ot0 vdd vss sg13g2_buf_1
 xbuf_lock lock lock_a vdd vss sg13g2_buf_1
 xbuf_freq freq_lock freq_lock_a vdd vss sg13g2_buf_1
 
-* filter preset, and the DTC start flag, whose loop with the chain has no DC solution of its own
-.nodeset v(xveera.xdtc.start)=0
+* filter preset, and the DTC start flag, held low for the operating point: its latch also
+* balances halfway, and the extracted converter settled there at slow and fired 3.5 ns before
+* the first reference edge
+.ic v(xveera.xdtc.start)=0
 .ic v(vctrl)={vctrl0} @IC_LINES@
 
 * Hold the phase detector in reset for the operating point. Left free, the solver may leave one of its flops

@@ -66,31 +66,48 @@ xm10 vdd vss pair4 pair5 sel5 sel5_n quad2 dtc_mux
 xm11 vdd vss pair6 pair7 sel5 sel5_n quad3 dtc_mux
 xm12 vdd vss quad0 quad1 sel6 sel6_n half0 dtc_mux
 xm13 vdd vss quad2 quad3 sel6 sel6_n half1 dtc_mux
-xm14 vdd vss half0 half1 sel7 sel7_n coarse dtc_mux
+xm14 vdd vss half0 half1 sel7 sel7_n tree dtc_mux
+
+* buffer from the middle of the chain to the fine stage
+xtp tree_n tree vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; light load on the mux tree
+xtn tree_n tree vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdp coarse tree_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; drives half the block's length of wire
+xdn coarse tree_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * fine stage
-xfp fine coarse vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xfp fine coarse vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; recharges the fine node and its selected units before the next edge at slow
 xfn fine coarse fine_source vss sg13_lv_nmos w=2u l=0.13u ng=1
 xfs fine_source nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=20    ; twice the cell current, so the unit capacitor stays near minimum size
-xu0 vdd vss fine fine0 fine0_n top0 dtc_switch fingers=1
-xu1 vdd vss fine fine1 fine1_n top1 dtc_switch fingers=2
-xu2 vdd vss fine fine2 fine2_n top2 dtc_switch fingers=4
-xu3 vdd vss fine fine3 fine3_n top3 dtc_switch fingers=8
-xk0 top0 vss cap_cmim w=1.66u l=1.66u    ; sixteen units span one coarse step at every corner
-xk1 top1 vss cap_cmim w=1.66u l=1.66u
-xk2 top1 vss cap_cmim w=1.66u l=1.66u
-xk3 top2 vss cap_cmim w=1.66u l=1.66u
-xk4 top2 vss cap_cmim w=1.66u l=1.66u
-xk5 top2 vss cap_cmim w=1.66u l=1.66u
-xk6 top2 vss cap_cmim w=1.66u l=1.66u
-xk7 top3 vss cap_cmim w=1.66u l=1.66u
-xk8 top3 vss cap_cmim w=1.66u l=1.66u
-xk9 top3 vss cap_cmim w=1.66u l=1.66u
-xk10 top3 vss cap_cmim w=1.66u l=1.66u
-xk11 top3 vss cap_cmim w=1.66u l=1.66u
-xk12 top3 vss cap_cmim w=1.66u l=1.66u
-xk13 top3 vss cap_cmim w=1.66u l=1.66u
-xk14 top3 vss cap_cmim w=1.66u l=1.66u
+xw0 vdd vss fine fine0 fine0_n unit0 dtc_switch    ; one switch a unit, so every unit carries the same lead
+xw1 vdd vss fine fine1 fine1_n unit1 dtc_switch
+xw2 vdd vss fine fine1 fine1_n unit2 dtc_switch
+xw3 vdd vss fine fine2 fine2_n unit3 dtc_switch
+xw4 vdd vss fine fine2 fine2_n unit4 dtc_switch
+xw5 vdd vss fine fine2 fine2_n unit5 dtc_switch
+xw6 vdd vss fine fine2 fine2_n unit6 dtc_switch
+xw7 vdd vss fine fine3 fine3_n unit7 dtc_switch
+xw8 vdd vss fine fine3 fine3_n unit8 dtc_switch
+xw9 vdd vss fine fine3 fine3_n unit9 dtc_switch
+xw10 vdd vss fine fine3 fine3_n unit10 dtc_switch
+xw11 vdd vss fine fine3 fine3_n unit11 dtc_switch
+xw12 vdd vss fine fine3 fine3_n unit12 dtc_switch
+xw13 vdd vss fine fine3 fine3_n unit13 dtc_switch
+xw14 vdd vss fine fine3 fine3_n unit14 dtc_switch
+xk0 unit0 vss cap_cmim w=1.4u l=1.4u    ; sixteen units span one coarse step at tt on the extracted layout
+xk1 unit1 vss cap_cmim w=1.4u l=1.4u
+xk2 unit2 vss cap_cmim w=1.4u l=1.4u
+xk3 unit3 vss cap_cmim w=1.4u l=1.4u
+xk4 unit4 vss cap_cmim w=1.4u l=1.4u
+xk5 unit5 vss cap_cmim w=1.4u l=1.4u
+xk6 unit6 vss cap_cmim w=1.4u l=1.4u
+xk7 unit7 vss cap_cmim w=1.4u l=1.4u
+xk8 unit8 vss cap_cmim w=1.4u l=1.4u
+xk9 unit9 vss cap_cmim w=1.4u l=1.4u
+xk10 unit10 vss cap_cmim w=1.4u l=1.4u
+xk11 unit11 vss cap_cmim w=1.4u l=1.4u
+xk12 unit12 vss cap_cmim w=1.4u l=1.4u
+xk13 unit13 vss cap_cmim w=1.4u l=1.4u
+xk14 unit14 vss cap_cmim w=1.4u l=1.4u
 
 * output drive
 xop refd fine vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; two flip-flop clocks and the wire
@@ -107,11 +124,16 @@ xop out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; stiff tap, so the mux lo
 xon out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends
 
+* The mux inverts, so that each long wire of the tree is driven by a gate and not
+* through a pass gate, where the edges of its neighbours moved the tap delays by up
+* to 40 ps depending on the code. Four levels give back the tap's polarity.
 .subckt dtc_mux vdd vss a b sel sel_n out
-xna out sel_n a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpa out sel a vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnb out sel b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpb out sel_n b vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xna pass sel_n a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpa pass sel a vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnb pass sel b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpb pass sel_n b vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xop out pass vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; 25 fF of wire to the next level
+xon out pass vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends
 
 .subckt dtc_latch vdd vss d clock clock_n q q_n
@@ -130,9 +152,9 @@ xnn q_n store vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends
 
 * The deselected capacitor floats at the idle level of the fine node, which is high whenever the latch is open.
-.subckt dtc_switch vdd vss node sel sel_n top fingers=1
-xmn node sel top vss sg13_lv_nmos w={fingers*0.5u} l=0.13u ng={fingers}
-xmp node sel_n top vdd sg13_lv_pmos w={fingers*0.5u} l=0.13u ng={fingers}
+.subckt dtc_switch vdd vss node sel sel_n top
+xmn node sel top vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp node sel_n top vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends
 
 .subckt dtc_nor vdd vss a b out size=1

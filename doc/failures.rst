@@ -232,16 +232,31 @@ DTC layout
      - The row of taps stops where a tap's well still fits.
    * - On the extracted layout the fine bits weigh 1 : 1.82 : 2.93 : 5.33, and the step from code 7 to code 8 is negative.
      - Each bit's top-plate net carries 8 to 26 fF of track and columns against 4.6 fF a unit.
-     - A switch under each unit, with its own lead, gives 1 : 2.2 : 4.4 : 9.4 at tt (``doc/attempts/dtc_range_drawn.rst``, attempts 9 to 11). Not applied, see the next two rows.
+     - A switch under each unit, with its own lead, gives 1 : 2.2 : 4.4 : 9.4 at tt (``doc/attempts/dtc_range_drawn.rst``, attempts 9 to 11), in the drawing since attempt 12.
    * - With a switch under each unit, the coarse steps of the drawn chain still bump by 30 to 40 ps at tt, at the taps after a mux of the second or third level.
      - The tree's nodes beside the chain switch through pass gates at times that the code's select lines set. With every coupling capacitor tied to ground the bumps are gone.
      - Open. Inverting muxes, which drive every long tree wire from a gate, leave 265 to 319 ps.
    * - The unit that spans one coarse step at tt spans 0.84 of it at slow and 1.07 at fast on the extracted layout, and the model at slow then misses lms (5.25%) and spur (-24.29 dBc), and its switch run does not settle.
      - The per-unit switches and leads weigh about as much as the unit's plate, and they scale with the corner unlike the chain cell's capacitor.
-     - Open. The unit size only moves the spread (1.4 to 1.58 um tried), and a fine output nmos with the chain cell's threshold did not change it. The loop keeps the schematic of attempt 8.
+     - Partly. The unit size only moves the spread (1.4 to 1.58 um tried), and a fine output nmos with the chain cell's threshold did not change it. Part of the loss at slow came from the fine node's recharge, see the next rows; with it mended the span is 0.87 of a step at slow and 1.08 at fast (attempt 12).
    * - With the 1.4 um unit, TM1.a failed on every fine unit.
      - The TopMetal1 strap started 0.155 um below the unit's top edge, so the cmim cell's 1.26 um top plate stood out above it.
-     - The strap starts at the top of the cell's own plate (in the attempt 11 patch).
+     - The strap starts at the top of the cell's own plate (attempt 11).
+   * - At slow on the extracted layout the fine node still stood at 0.3 to 0.7 V at the next reference edge.
+     - It is recharged only when the tree's output falls after the whole chain has cleared, 0.6 to 0.9 ns before that edge at slow, and its pmos was 0.5 um.
+     - A 2 um pmos (attempt 12). The node is back at the supply within about 0.3 ns.
+   * - On the extracted layout the edge of tap 8 moves by up to 19 ps at slow and 8.6 ps at fast with the codes of the cycles before, and the model at slow misses lms (5.254%) and spur (-24.09 dBc) on the curve that its fit reads.
+     - Not isolated. Part of the shift is on the start flag already, after a cycle whose root select line rose or whose fine bits fell. Ideal decoupling of nbias and pbias takes a third of it off; an ideal bias current, grounding the start flag's couplings, or a buffer between each tap and its mux do not remove it.
+     - Open, listed in ``signoff/pending``.
+   * - The loop bench's preset at slow stopped on the extracted layout: the DTC sweep deck's code-255 measure fell outside the run.
+     - Code 255 fires up to 8.6 ns after the fourth reference edge at slow, and the deck stopped at 38 ns.
+     - The deck runs to 42 ns.
+   * - In the loop bench at slow the extracted DTC fired 3.5 ns before the first reference edge, and the step agreement was 91.01%.
+     - The start flag's latch also balances with its output halfway (0.54 V), and with a nodeset alone the operating point settled there. The flag later resolved high, and the early edge kicked the filter.
+     - Every bench holds the flag low for the operating point with an initial condition, as the enable does on chip. Agreement 17.53% at slow.
+   * - The planted layout fault no longer opened a fine unit.
+     - Its patch named the net top0, which became unit0 with the switch under each unit.
+     - The patch names unit0, and LVS fails with it.
 
 DTC linearity bench
 -------------------

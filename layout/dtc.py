@@ -39,16 +39,17 @@ PMOS_Y = 7.0       # nwell 0.31 um from the tallest nmos, gate pads 0.25 um apar
 TOP_REACH = 4.5    # tracks also run over the pmos row
 CHAIN_OFFSET = 2.5 # output gate of a chain cell, beside its input gate
 
-# Left to right: bias, start, clear and idle gates, the high code latches, the chain
-# with its mux tree in order, then the low code latches and the fine stage.
+# Left to right: bias, start, clear and idle gates, the high code latches, the chain,
+# then the low code latches and the fine stage. Each mux stands halfway between its
+# two inputs, so that every tap reaches the tree's root through the same length of
+# wire; a mux at the end of its inputs made the taps from 8 to 15 up to 120 ps early.
 ORDER = ["xmsw", "xmpd", "xmpo", "xmpm", "xmnd", "xs0", "xs1", "xcp", "xcn", "xi0", "xip", "xin",
          "xl7", "xl6", "xl5", "xl4",
-         "xc0", "xc1", "xm0", "xc2", "xc3", "xm1", "xm8",
-         "xc4", "xc5", "xm2", "xc6", "xc7", "xm3", "xm9", "xm12",
-         "xc8", "xc9", "xm4", "xc10", "xc11", "xm5", "xm10",
-         "xc12", "xc13", "xm6", "xc14", "xc15", "xm7", "xm11", "xm13", "xm14",
-         "xl3", "xl2", "xl1", "xl0", "xfp", "xfn", "xfs",
-         "xu0", "xu1", "xu2", "xu3", "xop", "xon"]
+         "xc0", "xm0", "xc1", "xm8", "xc2", "xm1", "xc3", "xm12",
+         "xc4", "xm2", "xc5", "xm9", "xc6", "xm3", "xc7", "xm14", "xtp", "xtn", "xdp", "xdn",
+         "xc8", "xm4", "xc9", "xm10", "xc10", "xm5", "xc11", "xm13",
+         "xc12", "xm6", "xc13", "xm11", "xc14", "xm7", "xc15",
+         "xl3", "xl2", "xl1", "xl0", "xfp", "xfn", "xfs", "xop", "xon"]
 
 # Long nets that switch run on Metal4 between the Metal3 tracks, 1 um apart,
 # to keep their coupling off the select lines and the idle flag.
@@ -58,8 +59,21 @@ UPPER = ["idle", "idle_n", "sel4", "sel4_n", "sel5", "sel5_n", "sel6", "sel6_n",
 # nets that switch the opposite way at the same time, kept off neighbouring tracks
 APART = [("idle", "tap15"), ("idle", "idle_n"), ("idle_n", "tap15")]
 
-# unit order of the fine capacitors, centred on the middle unit
+# slots of the chain's mid and tap nets from the middle track, and the slots kept
+# clear beside them along the chain
+CHAIN_MID = -4
+CHAIN_TAP = (4, 6)
+CHAIN_KEEP_CLEAR = (-6, -5, -3, 3, 5, 7, 8)
+CHAIN_EXTRA = 5
+
+# fine bits in unit order, centred on the middle unit
 FINE_ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
+FINE_UNITS = {0: [0], 1: [1, 2], 2: [3, 4, 5, 6], 3: list(range(7, 15))}
+
+# each fine unit beside its own switch, after the output drive
+for bit in FINE_ORDER:
+    unit = FINE_UNITS[bit].pop(0)
+    ORDER += ["xw%d" % unit, "xk%d" % unit]
 
 
 def snap(value):
@@ -221,11 +235,13 @@ def draw_transistor(drawing, device, x0, column_of, row_y, rail):
 def draw_capacitor(drawing, device, top_x, bottom_x, y0):
     side = device["w"]
     x0 = top_x - side / 2
-    drawing.place(drawing.pcell("cmim", {"w": "%gu" % side, "l": "%gu" % side}), x0, y0)
+    cell = drawing.pcell("cmim", {"w": "%gu" % side, "l": "%gu" % side})
+    drawing.place(cell, x0, y0)
     island = y0 - 2.02
 
-    # lead the top plate down on TopMetal1
-    drawing.box("TopMetal1", top_x - 0.82, y0 + side - 0.155, top_x + 0.82, island - 0.82)
+    # lead the top plate down on TopMetal1, covering the whole plate, which is narrower than TM1.a
+    plate_top = max(b.top for b in drawing.boxes(cell, "TopMetal1"))
+    drawing.box("TopMetal1", top_x - 0.82, y0 + plate_top, top_x + 0.82, island - 0.82)
     drawing.box("Metal5", top_x - 0.82, island - 0.82, top_x + 0.82, island + 0.82)
     drawing.square("TopVia1", top_x, island, 0.42)
     rim = y0 + side / 2
@@ -250,11 +266,21 @@ def density(events):
     return most
 
 
+def chain_net(net):
+    """Slot offset from the middle track for the chain's own nets, else None."""
+    match = re.match(r"(?:xc(\d+)/mid|tap(\d+))$", net)
+    if not match or net == "tap15":
+        return None
+    if match.group(1) is not None:
+        return CHAIN_MID
+    return CHAIN_TAP[int(match.group(2)) % 2]
+
+
 def assign_tracks(spans, heights):
     events = sorted(spans.items(), key=lambda item: (item[1][0], item[0]))
-    lower = [e for e in events if e[0] not in UPPER]
+    lower = [e for e in events if e[0] not in UPPER and chain_net(e[0]) is None]
     upper = [e for e in events if e[0] in UPPER]
-    count = 2 * max(density(lower) + 1, density(upper) + 2) + 1
+    count = 2 * max(density(lower) + 1, density(upper) + 2) + 1 + 2 * CHAIN_EXTRA
 
     # nbias runs between vss and vdd, so no edge couples into the starved chain
     middle = 2 * (count // 4)
@@ -262,6 +288,18 @@ def assign_tracks(spans, heights):
     ends = [None] * count
     for k in list(track.values()) + [middle - 1, middle + 1]:
         ends[k] = float("inf")
+
+    # Every chain cell's mid and tap take the same slots, with only supplies or
+    # empty slots beside them along the chain, so each cell sees the same coupling.
+    chain_end = max(right for net, (left, right) in spans.items() if chain_net(net) is not None)
+    for net, _ in events:
+        if chain_net(net) is not None:
+            track[net] = middle + chain_net(net)
+    for offset in CHAIN_KEEP_CLEAR:
+        ends[middle + offset] = chain_end
+    for offset in set(CHAIN_TAP + (CHAIN_MID,)):
+        ends[middle + offset] = float("inf")
+
     for net, (left, right) in lower + upper:
         if net in track:
             continue
@@ -325,7 +363,7 @@ def main():
         return start, columns
 
     # an nmos and a pmos of one gate that share two nets share their columns
-    ordered = sorted((d for d in devices if "/" in d["name"] or d["kind"] != "c"), key=rank)
+    ordered = sorted(devices, key=rank)
     groups, partner = [], {}
     for device in ordered:
         if device["name"] in partner:
@@ -362,9 +400,13 @@ def main():
     column_nets = []
     for group in groups:
         device = group[0]
-        if device["kind"] == "c":
+        if device["kind"] == "c" and "/" in device["name"]:
             columns = take([], rim_column(device) + 1, 0.0)[1]
             placements.append((device, columns[0], columns[-1]))
+            continue
+        if device["kind"] == "c":
+            columns = take([], 7, 0.0)[1]
+            placements.append((device, columns[0], columns[rim_column(device)]))
             continue
         nets = []
         for member in sorted(group, key=lambda m: (offsets.get(m["name"], 0.0), m["kind"])):
@@ -399,13 +441,6 @@ def main():
     for net, x in column_nets:
         reach(net, x)
 
-    # fine units interleaved by weight, after the last gate
-    fine = [c for c in capacitors if "/" not in c["name"]]
-    for group in FINE_ORDER:
-        unit = next(c for c in fine if c["top"] == "top%d" % group)
-        fine.remove(unit)
-        columns = take([], 7, 0.0)[1]
-        placements.append((unit, columns[0], columns[rim_column(unit)]))
     for unit, top_x, bottom_x in placements:
         reach(unit["top"], top_x)
         reach(unit["bottom"], bottom_x)
@@ -413,6 +448,13 @@ def main():
         spans.setdefault(net, [0.0, 0.0])
     for span in spans.values():
         span[1] = max(span[1], span[0] + 0.8)
+
+    # Pad every chain tap's track to the longest one's length, because the odd taps
+    # run back to their mux and would otherwise carry more wire than the even ones.
+    taps = [net for net in spans if net.startswith("tap") and chain_net(net) is not None]
+    longest = max(spans[net][1] - spans[net][0] for net in taps)
+    for net in taps:
+        spans[net][1] = spans[net][0] + longest
 
     # set the pmos row from the track count, then the height each net prefers
     heights = {}

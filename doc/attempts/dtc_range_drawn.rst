@@ -271,7 +271,40 @@ Result: DRC clean, LVS match, 716.0 um by 26.2 um (18,790 um2). The DTC curve be
 
 With the layout in the loop configuration the model meets lms, spur and switch at tt (0.915%, -32.06 dBc, 2.210 us) and at fast (0.915%, -34.94 dBc, 1.959 us). At slow it gives lms 5.250% on 450.0 MHz, spur -24.29 dBc, and its switch run does not settle. Units of 1.5 and 1.58 um gave the same at slow (lms 5.229% and 2.894%, spur -26.19 and -27.52 dBc, no settled switch). A fine output nmos of 1 um in place of 2 um, which gives the fine stage the chain cell's switching threshold, moved the fine span to 0.92, 0.81 and 1.02 of a step, so the spread between slow and fast stayed at 25%. On the schematic the same converter misses spur at slow (-28.95 dBc) and lms at fast (1.263%), and its switch run at tt does not settle, because its units were sized for the extracted netlist.
 
+Attempt 12
+----------
+
+Analysis of attempt 11 at slow, from copies of the DTC sweep deck on the extracted netlist that record the fine node, the tree's output and the start flag. The fine node is recharged only when the tree's output falls, after the whole chain has cleared, and at slow that comes 0.6 to 0.9 ns before the next reference edge. Through the 0.5 um pmos the fine node then stood at 0.3 to 0.7 V at that edge, and units deselected in that window kept the low level.
+
+Change: attempt 11, with the fine stage's pmos at 2 um (from 0.5 um), so that the fine node and its selected units are back at the supply within about 0.3 ns. The loop configuration gives the DTC its layout key, so every bench of the loop simulates the extracted netlist.
+
+Result: DRC clean, LVS match, 716.0 um by 26.2 um (18,790 um2). The DTC curve bench gives, on the extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Coarse steps, taps 0 to 14
+     - Fine bits on tap 8
+     - Sixteen fine codes over the step from tap 8
+   * - tt
+     - 265 to 358 ps
+     - 15.4, 33.2, 66.9, 144.3 ps
+     - 0.957
+   * - slow
+     - 350 to 476 ps
+     - 8.3, 28.2, 67.9, 159.6 ps
+     - 0.873
+   * - fast
+     - 200 to 268 ps
+     - 13.6, 29.5, 58.5, 124.4 ps
+     - 1.075
+
+The model then meets lms, spur and switch at tt (0.900%, -32.05 dBc, 2.210 us) and at fast (0.904%, -34.93 dBc, 1.959 us). At slow it gives lms 5.254% and spur -24.09 dBc, and its switch run does not settle. The loop bench locks at every corner on the extracted netlist, once the start flag is held low for the operating point (``doc/failures.rst``, DTC layout).
+
+Analysis of what is left, from sequences of codes chosen so that one code follows several others (copies of the sweep deck on the extracted netlist at slow and fast). The time from the tree's output to refd is the same for a code whatever came before it (386 to 388 ps for code 128 at slow), and the fine stage adds 20.7 ps a code at slow and 15.0 ps at fast, so the fine stage itself is linear. The edge of tap 8 moves with the codes of the cycles before: by up to 19 ps at slow and 8.6 ps at fast. It is late after a cycle whose root select line went from 0 to 1, or whose fine bits fell, and part of the shift is already on the start flag (up to 10 ps). Ideal decoupling capacitors on nbias (3 pF) and pbias (1 pF) take about a third of it off; an ideal bias current, grounding the start flag's coupling capacitors, or a buffer between each tap and its mux do not remove it. The first selection level also loads the taps that it selects, so the coarse steps alternate between even and odd taps by about 25 ps at slow. The model's fit reads these shifts into its curve, and on 450.0 MHz the sign-sign LMS stops at the resulting steps.
+
 Where it stands
 ---------------
 
-The loop configuration keeps the schematic of attempt 8, on which every row but jitter and lms at slow is met. Attempt 11 is kept as a patch (``doc/attempts/dtc_range_drawn_attempt11.diff``) and not applied. Two faults remain in the drawn converter. The sixteen fine codes span 0.84 of a coarse step at slow and 1.07 at fast, a spread that the unit size only moves, and the coarse steps of the drawn chain differ by up to 55 ps at tt, with the code's select lines setting which tree nodes switch beside the chain.
+The loop configuration simulates the extracted netlist of attempt 12. The spur row therefore uses the extracted DTC curve, and lms, spur and switch at slow are missed and listed in ``signoff/pending``. The two faults of the drawn converter that remain are the shift of the chain's edges with the codes before, not isolated, and the spread of the fine span against the coarse step (0.87 at slow, 1.08 at fast).
