@@ -184,42 +184,42 @@ Model
 Electrical characteristics
 --------------------------
 
-Each row names its figure, its corners (tt / slow / fast unless stated), its source (model, schematic or extracted layout) and its run. `How the figures were made`_ defines the corners and runs. Apart from dtc_range, the blocks are simulated as schematics with the kit's junction areas and estimated wire loads. The model is fitted at each corner to the blocks' own transistor benches in the same run. A stretch row is printed and gates nothing. band_hold, obuf_startup, dtc_glitch_edges, the two loop_cycles rows and the four bbpd rows are the project's own rows, and every other row is the specification's.
+Each row names its figure, its corners (tt / slow / fast unless stated), its source (model, schematic or extracted layout) and its run. `How the figures were made`_ defines the corners and runs. The DTC is simulated as its extracted layout (capacitance only) in every bench that holds it, and the other blocks as schematics with the kit's junction areas and estimated wire loads; ``signoff`` labels such figures schematic. The model is fitted at each corner to the blocks' own transistor benches in the same run. A stretch row is printed and gates nothing. band_hold, obuf_startup, dtc_glitch_edges, the two loop_cycles rows and the four bbpd rows are the project's own rows, and every other row is the specification's.
 
 .. csv-table:: Frequency range, output and pulling
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "vco_low", "lowest frequency, band 31 at 0.30 V", "281.55 / 213.22 / 376.64 MHz", "at most 400 MHz", "schematic, ``vco``, CI run 4"
-   "vco_high", "highest frequency, band 0 at 0.84 V", "1083.80 / 826.74 / 1375.21 MHz", "at least 800 MHz", "schematic, ``vco``, CI run 4"
-   "vco_overlap", "smallest overlap of adjacent bands in 400 to 800 MHz", "11.45 / 5.00 / 16.26%", "at least 3%", "schematic, ``vco``, CI run 4"
-   "band_hold", "margin by which a band found at VMID at -40, 25 or 125 C still reaches its target over -40 to 125 C", "+1.18 / +1.00 / +1.07%", "at least 0%", "schematic, ``vco_drift``, CI run 4"
-   "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 4. The slow maximum is read while the 800 MHz duty loop still rings."
-   "obuf_startup", "ckv cycles from en to the first whole clk_out cycle at 400, 600 and 800 MHz", "0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91", "at most 3", "schematic, ``obuf``, CI run 4"
-   "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.598 mW (tt)", "at most 14 mW", "schematic, ``power`` (whole transistor loop, four reference cycles), CI run 4"
-   "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh near 797 MHz", "1.964 MHz (tt), alpha/Q 0.00493", "1.8 to 2.2 MHz", "schematic, ``coupling``, CI run 4"
+   "vco_low", "lowest frequency, band 31 at 0.30 V", "281.55 / 213.22 / 376.64 MHz", "at most 400 MHz", "schematic, ``vco``, CI run 5"
+   "vco_high", "highest frequency, band 0 at 0.84 V", "1083.80 / 826.74 / 1375.21 MHz", "at least 800 MHz", "schematic, ``vco``, CI run 5"
+   "vco_overlap", "smallest overlap of adjacent bands in 400 to 800 MHz", "11.45 / 5.00 / 16.26%", "at least 3%", "schematic, ``vco``, CI run 5"
+   "band_hold", "margin by which a band found at VMID at -40, 25 or 125 C still reaches its target over -40 to 125 C", "+1.18 / +1.00 / +1.07%", "at least 0%", "schematic, ``vco_drift``, CI run 5"
+   "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 5. The slow maximum is read while the 800 MHz duty loop still rings."
+   "obuf_startup", "ckv cycles from en to the first whole clk_out cycle at 400, 600 and 800 MHz", "0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91", "at most 3", "schematic, ``obuf``, CI run 5"
+   "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.758 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power`` (whole transistor loop, four reference cycles), CI run 5"
+   "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh near 797 MHz", "1.964 MHz (tt), alpha/Q 0.00493", "1.8 to 2.2 MHz", "schematic, ``coupling``, CI run 5"
    "pulling (stretch)", "model's pulling sideband against transistor loop runs at 5, 20 and 50 MHz offset", "1.27 dB (tt), from -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc at 5 / 20 / 50 MHz; listed", "within 3 dB", "schematic and model, ``make pulling`` on an earlier revision of the DTC (``doc/pulling.rst``); no CI bench prints it"
 
 .. csv-table:: Loop dynamics, noise and operating points
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, CI run 4"
-   "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 4"
-   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-41.48 / -37.51 / -39.87 dBc", "at most -32 dBc", "model with the schematic DTC curve, ``model``, CI run 4"
-   "lms", "gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz", "0.923 / 2.246 / 0.704%, missed at slow on 450.0 MHz", "at most 1%", "model, ``model``, CI run 4"
-   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with lock set", "2.179 / 2.701 / 1.760 us", "at most 5 us", "model with the logic, ``model``, CI run 4"
-   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, to 100 ppm with lock set", "1.689 / 1.740 / 1.479 us", "at most 3 us", "model with the logic, ``standby``, CI run 4"
+   "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, CI run 5"
+   "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 5"
+   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-32.37 / -24.34 / -34.88 dBc, missed at slow", "at most -32 dBc", "model with the extracted DTC curve, ``model``, CI run 5"
+   "lms", "gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz", "0.893 / 5.256 / 0.910%, missed at slow on 450.0 MHz", "at most 1%", "model, ``model``, CI run 5"
+   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with lock set", "2.210 us / not settled / 1.959 us, missed at slow", "at most 5 us", "model with the logic and the extracted DTC curve, ``model``, CI run 5"
+   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, to 100 ppm with lock set", "1.460 us / not settled / 1.950 us, missed at slow", "at most 3 us", "model with the logic and the extracted DTC curve, ``standby``, CI run 5"
 
 .. csv-table:: Closed loop on transistors
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-34.29 / +1.11 / -14.82 ppm", "at most 100 ppm", "schematic with the phase-domain stand-in, settling run of ``loop`` (1.2 / 1.83 / 1.2 us), CI run 4"
-   "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "34.13 / 52.76 / 27.38 ps", "at most 100 ps", "same runs"
+   "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-40.66 / -5.47 / -25.63 ppm", "at most 100 ppm", "extracted DTC, schematic blocks and the phase-domain stand-in, settling run of ``loop`` (1.2 / 1.83 / 1.2 us), CI run 5"
+   "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "36.93 / 79.38 / 28.71 ps", "at most 100 ps", "same runs"
    "lock_flag, lock_typical_flag", "lock flag at the end", "1 / 1 / 1", "1", "same runs"
-   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "13.63 / 15.11 / 8.82%", "at most 20%", "model and schematic with the stand-in, ``loop``, CI run 4"
-   "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 4"
+   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "16.08 / 17.53 / 11.39%", "at most 20%", "model and the settling run, ``loop``, CI run 5"
+   "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 5"
    "loop_cycles_correction", "filter moves against the phase error over those cycles", "1 / 1 / 1", "1", "same runs"
 
 The lock_typical rows are judged at tt alone and the lock rows at every corner. Both read the same figures.
@@ -228,19 +228,19 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "dtc_range", "delay from code 0 to code 255", "4.008 / 5.215 / 3.067 ns", "at least 2.5 ns", "extracted layout, ``dtc`` of ``signoff/dtc.toml``, CI run 4"
-   "dtc_inl (stretch)", "INL before trim over 10 mismatch samples", "1.40 to 3.74 LSB over the samples (tt), nominal 2.31 / 1.61 / 2.96 LSB, worst at code 143; listed", "at most 1 LSB", "schematic, ``dtc``, CI run 4"
-   "dtc_glitch_edges", "extra or missing refd edges while the code jumps by 90 codes at the worst instants", "0 / 0 / 0", "0", "schematic, ``dtc_glitch``, CI run 4"
-   "bbpd_sign_lead, bbpd_sign_lag", "sampler sign at +-0.05, +-0.5 and +-2 ns", "right at every point and corner", "right sign", "schematic, ``bbpd_sweep``, CI run 4"
-   "bbpd_window_in, bbpd_window_out", "window at -0.2, 0.0 and +0.2 ns, and beyond +-0.8 ns", "in and out as required at every corner", "in, out", "schematic, ``bbpd_sweep``, CI run 4"
+   "dtc_range", "delay from code 0 to code 255", "4.678 / 6.060 / 3.574 ns (``signoff/dtc.toml``); 4.685 / 6.068 / 3.578 ns (``signoff/veera.toml``)", "at least 2.5 ns", "extracted layout, ``dtc`` of both configurations, CI run 5"
+   "dtc_inl (stretch)", "INL before trim over 10 mismatch samples", "3.62 to 5.13 LSB over the samples (tt), nominal 4.23 / 3.95 / 6.11 LSB; listed", "at most 1 LSB", "extracted layout, ``dtc``, CI run 5"
+   "dtc_glitch_edges", "extra or missing refd edges while the code jumps by 90 codes at the worst instants", "0 / 0 / 0", "0", "extracted layout, ``dtc_glitch``, CI run 5"
+   "bbpd_sign_lead, bbpd_sign_lag", "sampler sign at +-0.05, +-0.5 and +-2 ns", "right at every point and corner", "right sign", "schematic, ``bbpd_sweep``, CI run 5"
+   "bbpd_window_in, bbpd_window_out", "window at -0.2, 0.0 and +0.2 ns, and beyond +-0.8 ns", "in and out as required at every corner", "in, out", "schematic, ``bbpd_sweep``, CI run 5"
 
 .. csv-table:: Logic
    :header: "Row", "Figure", "Result", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0 of 279", "0", "model and RTL, ``logic``, CI run 4"
-   "logic_reset", "output bits still X or Z after reset in Icarus", "0", "0", "RTL, ``logic``, CI run 4"
-   "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup -2.129 ns (slow), +2.391 ns (fast), missed; hold +0.149 ns (slow), +0.052 ns (fast)", "0, at least 0 ns, at least 0 ns", "routed layout, ``flow``, CI run 4"
+   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0 of 279", "0", "model and RTL, ``logic``, CI run 5"
+   "logic_reset", "output bits still X or Z after reset in Icarus", "0", "0", "RTL, ``logic``, CI run 5"
+   "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.139 ns (slow), +2.622 ns (fast); hold +0.149 ns (slow), +0.047 ns (fast)", "0, at least 0 ns, at least 0 ns", "routed layout, ``flow``, CI run 5"
 
 .. csv-table:: Typical block figures (not specification rows)
    :header: "Block", "Figure", "tt", "slow", "fast", "Source and run"
@@ -251,8 +251,8 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    "vco", "free-running L(1 MHz), estimate", "-79.1 dBc/Hz", "-81.3 dBc/Hz", "not run", "schematic, ``noise``, block runs"
    "loop", "integrated jitter with the design's pump and filter, estimate", "29.33 ps", "28.10 ps", "not run", "schematic, ``noise``, block runs"
    "lf", "droop over 1 ms at 125 C, filter at 0.64 V", "-15.3 mV", "-3.6 mV", "-57.5 mV", "schematic, ``standby_droop``, block runs"
-   "dtc", "LSB, end-point line of the linearity run", "13.73 ps", "17.68 ps", "10.59 ps", "schematic, ``dtc``, CI run 4"
-   "dtc", "span of the sixteen fine codes against one coarse step", "210 against 208 to 221 ps", "282 against 268 to 287 ps", "167 against 159 to 168 ps", "schematic, DTC fit of the model bench before the latch drivers (``doc/attempts/dtc_range_drawn.rst``, attempt 7)"
+   "dtc", "LSB, end-point line of the linearity run", "18.49 ps", "23.88 ps", "14.20 ps", "extracted layout, ``dtc``, CI run 5"
+   "dtc", "span of the sixteen fine codes on tap 8 over the step from tap 8; coarse steps", "0.957; 265 to 358 ps", "0.873; 350 to 476 ps", "1.075; 200 to 268 ps", "extracted layout, ``dtc_curve`` (``doc/attempts/dtc_range_drawn.rst``, attempt 12)"
    "cp", "up/down mismatch at trim 16 over VCTRL 0.30 to 0.84 V", "-0.11 to +0.17%", "-0.26 to +0.19%", "-0.01 to +0.26%", "schematic, ``benches/cp_trim.sp``, block runs"
    "pfd", "up/dn overlap in lock", "0.47 ns", "0.66 ns", "0.34 ns", "schematic, ``bbpd_sweep``, block runs"
    "mmd", "highest input tested, moduli 4 to 9", "1.5 GHz", "1.2 GHz", "1.7 GHz", "schematic, ``benches/mmd_count.sp``, block runs"
@@ -270,7 +270,7 @@ Plots
 .. figure:: lock_transient.png
    :width: 70%
 
-   Settling run at 797.3 MHz at tt (schematic with the phase-domain stand-in of oscillator and divider, the loop bench of CI run 4, drawn by ``scripts/plot_lock.py``). The phase error falls from 0.51 ns to under 0.1 ns in 11 reference cycles.
+   Settling run at 797.3 MHz at tt (schematic with the phase-domain stand-in of oscillator and divider, the loop bench of CI run 4 on the DTC schematic, drawn by ``scripts/plot_lock.py``). The phase error falls from 0.51 ns to under 0.1 ns in 11 reference cycles.
 
 .. figure:: phase_noise.png
    :width: 70%
@@ -285,7 +285,7 @@ Plots
 DTC
 ---
 
-The DTC has 16 current-starved coarse cells with cap_cmim loads and a 16:1 tap mux (code7..code4), and a fine stage of 15 switched cap_cmim units in binary groups (code3..code0). The fine unit is 1.66 um a side, so that the sixteen fine codes span one coarse step at every corner. The LSB is one sixteenth of that span in the typical block figures, about 13.1 ps at tt, 17.6 ps at slow and 10.4 ps at fast. A clear line resets every chain cell at once. A code latch is transparent only while the chain is idle, so a code that changes while an edge is in the chain applies to the next edge. Each latch keeps its bit on a small storage node and drives its select line and complement from its own inverters.
+The DTC has 16 current-starved coarse cells with cap_cmim loads and a 16:1 tap mux (code7..code4), and a fine stage of 15 switched cap_cmim units in binary groups (code3..code0). Each fine unit is 1.4 um a side with its own switch, so that the sixteen fine codes span one coarse step at tt on the extracted layout (0.957 of it; 0.873 at slow and 1.075 at fast). The LSB of the linearity run is 18.49 ps at tt, 23.88 ps at slow and 14.20 ps at fast. The mux tree inverts at each level, and a 2 um pmos recharges the fine node before the next edge. A clear line resets every chain cell at once. A code latch is transparent only while the chain is idle, so a code that changes while an edge is in the chain applies to the next edge. Each latch keeps its bit on a small storage node and drives its select line and complement from its own inverters.
 
 The DTC is the one drawn block. ``layout/dtc.py`` draws every device from the kit's KLayout parameterised cells. Its own configuration, ``signoff/dtc.toml``, checks it and runs the range bench on the extracted netlist (capacitance only). The document *DTC layout* (``doc/layout.rst``) describes the floorplan and the routing.
 
@@ -293,14 +293,14 @@ The DTC is the one drawn block. ``layout/dtc.py`` draws every device from the ki
    :header: "Check", "Result", "Run"
    :widths: 30, 40, 30
 
-   "size", "622.5 um x 21.7 um (13,536 um2)", "``layout/dtc.py``, CI run 4"
-   "extracted wiring", "1,202 fF", "CI run 4"
-   "DRC, kit KLayout deck", "0 errors", "CI run 4"
-   "LVS, Magic and netgen", "match", "CI run 4"
-   "planted layout fault (least significant fine unit left open)", "caught by LVS", "CI run 4"
+   "size", "716.0 um x 26.2 um (18,790 um2)", "``layout/dtc.py``, CI run 5"
+   "extracted wiring", "1,486 fF", "CI run 5"
+   "DRC, kit KLayout deck", "0 errors", "CI run 5"
+   "LVS, Magic and netgen", "match", "CI run 5"
+   "planted layout fault (least significant fine unit left open)", "caught by LVS", "CI run 5"
    "release bars", "SIGNOFF PASS", "``signoff run signoff/dtc.toml --release``"
 
-The range on the extracted layout is the dtc_range row above. The loop configuration still simulates the DTC's schematic, because the drawn fine stage does not keep its binary weights: each fine bit's top-plate net carries 8 to 26 fF of wiring against 4.6 fF a unit, so on the extracted netlist the bits weigh 1 : 1.82 : 2.93 : 5.33 at tt and the step from code 7 to code 8 is negative (``doc/attempts/dtc_range_drawn.rst``, attempt 8). A switch drawn under each fine unit is the planned mend.
+The range on the extracted layout is the dtc_range row above. Every bench of the loop configuration simulates the extracted netlist. On it the chain's edges move by up to 19 ps at slow with the codes of the cycles before, and the coarse steps alternate by about 25 ps between even and odd taps, so the model misses lms, spur, switch and relock at slow (``doc/attempts/dtc_range_drawn.rst``, attempt 12).
 
 Rows not met
 ------------
@@ -312,9 +312,11 @@ The rows below are printed as unmet or are not built yet. Their figures are in t
    :widths: 16, 12, 52, 20
 
    "jitter", "tt", "The ring's tuning path gives 26 to 29 ps of the estimate. A low-noise ring meets the row in the noise bench but fails the band drift bench, so it is not in the design yet.", "*jitter*, attempt 3 (``doc/attempts/jitter.rst``)"
-   "lms", "slow", "On 450.0 MHz the accumulator visits two residues, and the sampler sees only the step between their two codes. The gain is observable to about one code of the low residue (1.6% at slow).", "*lms*, attempt 4 (``doc/attempts/lms.rst``)"
-   "flow_setup", "slow Liberty corner", "The 16 x 16 DTC code product, with the accumulator sum ahead of it, takes one 7.5 ns clk_fb cycle and arrives 2.13 ns late. It needs a pipeline stage in the logic.", "*flow_setup*, attempt 3 (``doc/attempts/flow_setup.rst``)"
-   "dtc_inl (stretch)", "tt", "Fine code 15 on tap 8 lands 1.7 LSB past tap 8, and the fine stage's reach depends on the selected tap.", "listed in ``signoff/pending``"
+   "lms", "slow", "On 450.0 MHz the sampler sees only the step between two codes, and the sign-sign LMS stops at the steps that the drawn chain's code-dependent edge shifts put into the fitted curve.", "*dtc_range on the drawn DTC*, attempt 12 (``doc/attempts/dtc_range_drawn.rst``), and *lms* (``doc/attempts/lms.rst``)"
+   "spur, switch, relock", "slow", "The same shifts of the drawn chain's edges, up to 19 ps at slow, and coarse steps alternating by about 25 ps; met at every corner with the schematic DTC.", "*dtc_range on the drawn DTC*, attempt 12"
+   "fault dtc_coarse_cap", "fast", "The coarse capacitor at a quarter of its area leaves 2.584 ns on the drawn converter, above the 2.5 ns bar, so dtc_range no longer catches it.", "listed in ``signoff/pending``"
+   "CI simulation time", "CI", "168.4 core-minutes against 150, from the extracted DTC in the loop and dtc benches.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
+   "dtc_inl (stretch)", "tt", "The coarse steps run 265 to 358 ps at tt against a fine span of 0.957 of the step on tap 8.", "listed in ``signoff/pending``"
    "pulling (stretch)", "tt", "The transistor runs meet the row (1.27 dB) but were made on an earlier revision of the DTC, and the short bench costs 11 core-minutes and stays out of CI.", "``doc/pulling.rst``"
 
 How the figures were made
@@ -334,11 +336,12 @@ The project's sign-off tool, ``signoff``, runs every bench and holds each figure
    :header: "Run", "What was run"
    :widths: 15, 85
 
-   "CI run 4", "``bash .ci/run`` on a clean clone of the tree at commit 5c0cd59, with an empty HOME, which runs ``signoff run`` on every configuration: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0, every planted fault caught"
+   "CI run 4", "``bash .ci/run`` on a clean clone of the tree at commit 5c0cd59, on the DTC schematic; only the lock plot still comes from it"
+   "CI run 5", "``bash .ci/run`` on a clean clone of the tree at commit c74c251, with an empty HOME, 8 cores, 33 minutes, which runs ``signoff run`` on every configuration: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; four of five planted faults caught"
    "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on an earlier release; their circuits are unchanged since"
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter and phase-noise figures are therefore estimates from .noise at bias points along the ring's cycle and its impulse sensitivity function, and never a jitter measured in a transient.
 
 The whole loop on transistors runs for hours a corner, so the loop rows take two runs in its place. The settling run keeps every block on transistors except the oscillator and divider, which one phase-domain stand-in replaces, fitted to the oscillator bench at the same corner. It starts from the preset with a 0.5 ns phase error and runs until the error has settled. The transistor run has every block on transistors with the logic co-simulated through d_cosim and Verilator, starts in lock and runs ten reference cycles. The model then runs the settling run's own phase step for the agreement row.
 
-CI run 4 took 222.7 core-minutes (196.2 of them simulation, the rest the logic flow) against the 150 that its simulation is held to, which is listed with three attempts in *CI simulation time* (``doc/attempts/ci_cpu.rst``). The loop bench took 1588, 1766 and 1653 s of CPU at tt, slow and fast, and the range bench on the extracted DTC 13 to 15 s a corner.
+CI run 5 took 168.4 core-minutes for ``signoff/veera.toml`` (21.9 of them the logic flow) against the 150 that its simulation is held to, which is listed. The loop bench took 72.9 core-minutes over its three corners and the dtc bench 21.5.

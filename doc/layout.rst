@@ -11,7 +11,7 @@ Floorplan
 
 The transistors stand in two rows: the nmos row on a Metal1 vss rail with substrate taps, and the pmos row under a Metal1 vdd rail with well taps, in one n-well. Each transistor has its rail-side diffusion strapped on Metal1 toward its rail, and its other diffusion and its gate strapped toward the space between the rows. An nmos and a pmos of one gate that share two nets stand one above the other and share their Metal2 columns. The two inverters of a chain cell stand side by side and share one column for ``mid``, with an empty column on each side of it to reduce the Miller coupling to the cell's input and output. The cell's reset pmos stands first, in a slot of its own.
 
-From left to right the order follows the signal: the bias mirror, the start gates, the clear inverter and the idle gates, the high code latches, the sixteen chain cells with the mux tree in order (each mux after the two cells or muxes that feed it), the low code latches, the fine stage and the output driver.
+From left to right the order follows the signal: the bias mirror, the start gates, the clear inverter and the idle gates, the high code latches, the sixteen chain cells with the mux tree among them, the low code latches, the fine stage and the output driver. Each mux stands halfway between its two inputs, so that every tap reaches the root through the same length of wire, and each mux inverts, so that every long wire of the tree is driven by a gate. The root stands in the middle of the chain, and two inverters there drive the wire to the fine stage.
 
 Every net of a slot is led on its own Metal2 column to a horizontal track. Tracks lie on a 0.5 um grid over both rows. Even slots carry Metal3, odd slots carry Metal4, and each net takes the free track nearest to the mean height of its pins. The table lists what each layer carries.
 
@@ -32,7 +32,7 @@ Every net of a slot is led on its own Metal2 column to a horizontal track. Track
    * - Metal5, TopMetal1
      - MIM bottom plates, and the top-plate leads to their Metal5 islands
 
-The MIM units stand above the pmos row. Each coarse unit is placed over the columns of its own chain cell. The fifteen fine units form one row at the right end, with the binary weights interleaved about the middle unit (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, by bit), so the four groups share one centroid. Both plates of every unit drop on their own Metal2 columns to their tracks.
+The MIM units stand above the pmos row. Each coarse unit is placed over the columns of its own chain cell. The fifteen fine units form one row at the right end, each beside its own switch, with the binary weights interleaved about the middle unit (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, by bit), so the four groups share one centroid. Every fine unit has its own short top-plate lead to its switch, so each carries the same wiring. Both plates of every unit drop on their own Metal2 columns to their tracks. The chain's ``mid`` and tap nets take fixed tracks, with only a supply track or an empty slot beside them along the chain.
 
 Every port of the ``dtc`` subcircuit is labelled with its own name on Metal3, at the left end of its track.
 
@@ -46,7 +46,7 @@ While you change the layout, ``signoff extract signoff/dtc.toml dtc`` runs the L
 Results
 -------
 
-The block measures 622.5 um by 21.7 um (13,536 um2), and the extracted wiring adds 1,202 fF in all. ``signoff run signoff/dtc.toml --release`` passes (SIGNOFF PASS). The figures below come from ``signoff run signoff/dtc.toml --only drc,lvs`` and ``signoff sim signoff/dtc.toml dtc --corner C`` on the extracted layout (capacitance only).
+The block measures 716.0 um by 26.2 um (18,790 um2), and the extracted wiring adds 1,486 fF in all. The figures below come from ``signoff run signoff/dtc.toml`` in the clean-clone CI run of commit c74c251, which gave SIGNOFF PASS, on the extracted layout (capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -65,11 +65,11 @@ The block measures 622.5 um by 21.7 um (13,536 um2), and the extracted wiring ad
      -
      -
    * - ``dtc_range`` (at least 2.5 ns)
-     - 4.008 ns
-     - 5.215 ns
-     - 3.067 ns
+     - 4.678 ns
+     - 6.060 ns
+     - 3.574 ns
 
-The range bench costs 12 to 13 s of CPU at each corner. A planted fault (``tests/faults/dtc_layout_fine_open.patch``) leaves out the column and via of the least significant fine unit's top plate, and ``signoff run signoff/dtc.toml`` catches it in LVS.
+The range bench cost 25 s of CPU over the three corners in that run. A planted fault (``tests/faults/dtc_layout_fine_open.patch``) leaves out the column and via of the least significant fine unit's top plate, and ``signoff run signoff/dtc.toml`` catches it in LVS.
 
 Slow corner
 -----------
@@ -79,8 +79,6 @@ The first drawn converter reset its chain one cell after another. At slow the wi
 Curve of the drawn converter
 ----------------------------
 
-The loop configuration still simulates the DTC's schematic. On the drawn layout of this release each fine bit's top plates share one net, whose track and columns carry 8 to 26 fF of wiring against 4.6 fF for one unit, so the fine bits weigh 1 : 1.82 : 2.93 : 5.33 (tt) and the step from code 7 to code 8 is negative.
+Every bench of the loop configuration simulates the extracted netlist of this drawing. The first drawing gave each fine bit's top plates one shared net, whose wiring (8 to 26 fF against 4.6 fF a unit) left the bits at 1 : 1.82 : 2.93 : 5.33. A switch under each unit restores the binary weights, and the fine stage's 2 um pmos recharges the fine node before the next edge at slow. On the DTC curve bench (``signoff sim signoff/veera.toml dtc_curve --corner C``, extracted layout, 2026-12-23) the coarse steps run 265 to 358 ps at tt, 350 to 476 ps at slow and 200 to 268 ps at fast, and the sixteen fine codes on tap 8 span 0.957, 0.873 and 1.075 of the step from tap 8. Two faults remain. The chain's edges move with the codes of the cycles before, by up to 19 ps at slow and 8.6 ps at fast, and the first level of the tree loads the taps it selects, so the steps alternate by about 25 ps at slow between even and odd taps. On that curve the model misses lms, spur and switch at slow (``signoff/pending``).
 
-A switch under each fine unit, with its own short lead, restores the weights (1 : 2.2 : 4.4 : 9.4 at tt on tap 8), and inverting muxes placed halfway between their inputs even the tree's paths. That converter is kept as a patch, ``doc/attempts/dtc_range_drawn_attempt11.diff``, because two faults remain on its extracted layout. The coarse steps differ by up to 55 ps at tt, as the tree nodes beside the chain switch at times that the code sets, and the sixteen fine codes span 0.95 of a coarse step at tt, 0.84 at slow and 1.07 at fast. With it the model meets lms, spur and switch at tt and fast, but at slow it gives lms 5.25% and spur -24.29 dBc, and its switch run does not settle.
-
-Run the DTC curve bench to see the curve of whichever netlist the loop configuration simulates: ``signoff sim signoff/veera.toml dtc_curve --corner C`` prints the smallest and largest coarse step and the span of the sixteen fine codes on tap 8 over the step from tap 8, and logs every tap's step and the fine bits. The attempts, their runs and figures are in ``doc/attempts/dtc_range_drawn.rst``, attempts 8 to 11.
+Run the DTC curve bench to see the curve of the netlist the loop configuration simulates: ``signoff sim signoff/veera.toml dtc_curve --corner C`` prints the smallest and largest coarse step and the span of the sixteen fine codes on tap 8 over the step from tap 8, and logs every tap's step and the fine bits. The attempts, their runs and figures are in ``doc/attempts/dtc_range_drawn.rst``, attempts 8 to 12.

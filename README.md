@@ -13,7 +13,7 @@ VEERA is a fractional-N clock generator for one tile of a many-tile accelerator,
 
 ## Results
 
-Every figure below names its run and says where it comes from. Transistor figures are from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Model figures are from the real-number model in `model/`, fitted in the same run to the blocks' own transistor benches at that corner. The DTC is drawn (`doc/layout.rst`) and checked on its own configuration, `signoff/dtc.toml`. Its drawn fine stage does not keep its binary weights yet, so the loop configuration still simulates the DTC's schematic, and only the row marked drawn comes from an extracted layout. The datasheet, `doc/datasheet.rst`, gives the IP as a user picks it for a tile: ports, register map, operating modes, integration and every row's figure with its run. The specification and project rows are from the last clean-clone CI run (`bash .ci/run`, `signoff run signoff/veera.toml`) of this release's circuits; the other figures are from `signoff sim signoff/veera.toml BENCH --corner C` of the bench named.
+Every figure below names its run and says where it comes from. Transistor figures are from the schematic (transistors with the kit's junction areas and the estimated wire loads of `circuits/veera.spice`). Model figures are from the real-number model in `model/`, fitted in the same run to the blocks' own transistor benches at that corner. The DTC is drawn (`doc/layout.rst`) and checked on its own configuration, `signoff/dtc.toml`, and every bench of the loop configuration simulates its extracted netlist (capacitance only): rows whose bench holds the DTC come from the extracted DTC with the other blocks as schematics, although `signoff` labels them schematic. `circuits/veera.spice` keeps estimated wire loads only for the top wiring between blocks. The datasheet, `doc/datasheet.rst`, gives the IP as a user picks it for a tile: ports, register map, operating modes, integration and every row's figure with its run. The specification and project rows are from the last clean-clone CI run (`bash .ci/run`, `signoff run signoff/veera.toml`) of this release's circuits; the other figures are from `signoff sim signoff/veera.toml BENCH --corner C` of the bench named.
 
 ### Specification rows
 
@@ -24,25 +24,25 @@ Every figure below names its run and says where it comes from. Transistor figure
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt) | at most 12 ps | model, `model`; missed, listed |
-| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -38.88 / -34.94 / -39.66 dBc (CI run of 0c95ea1, fit with taps 4 to 7 measured) | at most -32 dBc | model with the schematic DTC curve, `model` |
-| lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.936 / 2.208 / 0.696% (CI run of 0c95ea1) | at most 1% | model, `model`; missed at slow on 450.0 MHz, listed with four attempts |
-| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.169 / 2.490 / 1.790 us (CI run of 0c95ea1) | at most 5 us | model with the logic, `model` |
-| relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.689 / 1.740 / 1.479 us | at most 3 us | model with the logic, `standby` |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -32.37 / -24.34 / -34.88 dBc (CI run of c74c251) | at most -32 dBc | model with the extracted DTC curve, `model`; missed at slow, listed |
+| lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.893 / 5.256 / 0.910% (CI run of c74c251) | at most 1% | model with the extracted DTC curve, `model`; missed at slow on 450.0 MHz, listed |
+| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.210 us / not settled / 1.959 us (CI run of c74c251) | at most 5 us | model with the logic and the extracted DTC curve, `model`; missed at slow, listed |
+| relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.460 us / not settled / 1.950 us (CI run of c74c251) | at most 3 us | model with the logic and the extracted DTC curve, `standby`; missed at slow, listed |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
-| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.598 mW (tt) | at most 14 mW | schematic, `power` (whole transistor loop, four reference cycles) |
-| dtc_range | DTC range, code 0 to 255 | 3.439 / 4.452 / 2.639 ns | at least 2.5 ns | schematic, `dtc` (`benches/dtc_linearity.sp`) |
-| dtc_range (drawn) | DTC range, code 0 to 255, on the extracted layout | 4.008 / 5.215 / 3.067 ns | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 622.5 x 21.7 um (`doc/layout.rst`) |
+| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.758 mW (tt, CI run of c74c251) | at most 14 mW | extracted DTC and schematic blocks, `power` (whole transistor loop, four reference cycles) |
+| dtc_range | DTC range, code 0 to 255 | 4.685 / 6.068 / 3.578 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
+| dtc_range (own configuration) | DTC range, code 0 to 255, on the extracted layout | 4.678 / 6.060 / 3.574 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 716.0 x 26.2 um (`doc/layout.rst`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
-| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -34.29 / +1.11 / -14.82 ppm | at most 100 ppm | schematic with the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
-| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 34.13 / 52.76 / 27.38 ps | at most 100 ps | same runs |
+| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -40.66 / -5.47 / -25.63 ppm (CI run of c74c251) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
+| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 36.93 / 79.38 / 28.71 ps | at most 100 ps | same runs |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
-| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 13.63 / 15.11 / 8.82% | at most 20% | model and schematic with the phase-domain stand-in, `loop` |
+| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 16.08 / 17.53 / 11.39% (CI run of c74c251) | at most 20% | model and the settling run, `loop` |
 | logic_bench | failed checks of the logic bench around the model | 0 of 279 (93 on each of the tt, slow and fast fits) | 0 | model and RTL, `logic` |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
 | flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.139 ns (slow), +2.622 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit 0c95ea1; met by the two-stage DTC code product (`doc/attempts/flow_setup.rst`, attempt 6) |
 | flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.149 ns (slow), +0.047 ns (fast) | at least 0 | same run |
-| dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 1.40 to 3.74 LSB (tt); nominal 2.31 / 1.61 / 2.96 LSB | at most 1 LSB | schematic, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
+| dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 3.62 to 5.13 LSB (tt); nominal 4.23 / 3.95 / 6.11 LSB (CI run of c74c251) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
 | pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC; no CI bench prints it, listed |
 
 Every loop row holds at every corner on the first run of each settling run (largest step 90 ps). The loop deck holds the phase detector in reset for the operating point, because a flop left set by the solver moved VCTRL by up to 165 mV before the first reference edge.
@@ -51,11 +51,11 @@ Every loop row holds at every corner on the first run of each settling run (larg
 
 | Row | Figure | Result (tt / slow / fast) | Limit | Source and run |
 |---|---|---|---|---|
-| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 | 0 | schematic, transistor cycles of `loop` |
+| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 (CI run of c74c251) | 0 | extracted DTC and schematic blocks, transistor cycles of `loop` |
 | loop_cycles_correction | filter moves against the phase error over those cycles | 1 / 1 / 1 | 1 | same runs |
 | obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
 | band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.18 / +1.00 / +1.07% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
-| dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 | 0 | schematic, `dtc_glitch` |
+| dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 (CI run of c74c251) | 0 | extracted layout, `dtc_glitch` |
 | bbpd_sign_lead, bbpd_sign_lag | sampler sign at +-0.05, +-0.5 and +-2 ns | right at every point and corner | right sign | schematic, `bbpd_sweep` |
 | bbpd_window_in, bbpd_window_out | window at -0.2, 0.0, +0.2 ns and beyond +-0.8 ns | in and out as required at every corner | in, out | schematic, `bbpd_sweep` |
 
@@ -68,7 +68,7 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | vco | free-running L(1 MHz), estimate | -79.1 dBc/Hz | -81.3 dBc/Hz | | schematic, `noise` |
 | loop | integrated jitter, estimate | 29.33 ps | 28.10 ps | | `noise` with the plan's pump and filter; 26.1 to 28.7 ps of it from the ring's tuning path |
 | lf | droop over 1 ms at 125 C, filter at 0.64 V | -15.3 mV | -3.6 mV | -57.5 mV | schematic, `standby_droop` at 125 C; the plan budgets 10 mV |
-| dtc | LSB, end-point line of the linearity run | 13.73 ps | 17.68 ps | 10.59 ps | schematic, `dtc` |
+| dtc | LSB, end-point line of the linearity run | 18.49 ps | 23.88 ps | 14.20 ps | extracted layout, `dtc`, CI run of c74c251 |
 | cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | schematic, `benches/cp_trim.sp` |
 | pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | schematic, `bbpd_sweep` |
 | mmd | highest input tested, moduli 4 to 9 | 1.5 GHz | 1.2 GHz | 1.7 GHz | schematic, `benches/mmd_count.sp` |
@@ -108,7 +108,7 @@ make test     # the measurement, logic and co-simulation tests
 | `layout/` | `dtc.py`, which draws the DTC from the kit's parameterised cells (`make dtc-layout`; `make build` draws it for CI), and `signoff/dtc.toml` checks it |
 | `doc/` | datasheet, design review, design failures, attempt records, register map, model, budget, layout, pulling and crossings guides, and plots |
 
-Five planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half size (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`, caught by the logic bench at slow, where a target 0.4% above band 1 kept band 0). On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) is caught by LVS in `signoff run signoff/dtc.toml`.
+Five planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half its side (`tests/faults/dtc_coarse_cap.patch`, meant for dtc_range, which no longer catches it on the drawn converter: 2.584 ns at fast, listed), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`, caught by the logic bench at slow, where a target 0.4% above band 1 kept band 0). On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) is caught by LVS in `signoff run signoff/dtc.toml`.
 
 ## The lock run
 
@@ -126,29 +126,29 @@ The three runs of the loop bench go at once. The committed `doc/lock_transient.p
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table is the CPU table of the last clean-clone CI run of this release (`bash .ci/run` on commit 5c0cd59 with an empty HOME, 8 cores, 41 minutes).
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table is the CPU table of the last clean-clone CI run (`bash .ci/run` on commit c74c251 with an empty HOME, 8 cores, 33 minutes), the first in which every loop bench simulates the extracted DTC.
 
 | Bench | runs | CPU min |
 |---|---|---|
-| loop (preset, settling run, transistor cycles, model fit and step response; 1588 / 1766 / 1653 s at tt / slow / fast) | 3 | 83.44 |
-| obuf | 63 | 27.69 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 26.47 |
-| dtc (range and linearity, three corners and ten samples at tt) | 13 | 18.73 |
-| model | 3 | 11.59 |
-| standby | 3 | 9.25 |
-| vco_drift | 3 | 8.64 |
-| fault lf_zero_resistor (model bench again) | 3 | 8.38 |
-| power | 1 | 8.02 |
-| vco | 3 | 5.20 |
-| dtc_glitch | 3 | 5.13 |
-| bbpd_sweep | 33 | 3.47 |
-| fault dtc_coarse_cap | 3 | 2.28 |
-| coupling | 1 | 2.13 |
-| logic, and the two logic faults | 3 | 1.54 |
-| total of `signoff/veera.toml` | 139 | 221.97 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.68 |
+| loop (preset, settling run, transistor cycles, model fit and step response) | 3 | 72.94 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 21.89 |
+| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 21.50 |
+| obuf | 63 | 14.72 |
+| model | 3 | 8.45 |
+| standby | 3 | 4.75 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 4.66 |
+| power | 1 | 4.38 |
+| vco_drift | 3 | 4.27 |
+| dtc_glitch | 3 | 3.90 |
+| vco | 3 | 2.41 |
+| bbpd_sweep | 33 | 1.64 |
+| coupling | 1 | 1.19 |
+| fault lf_zero_resistor (model bench again) | 3 | 0.73 |
+| logic, and the two logic faults | 3 | 0.93 |
+| total of `signoff/veera.toml` | 139 | 168.37 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.42 |
 
-The clean-clone CI run of commit 0c95ea1 (8 cores, 22 minutes) took 119.9 core-minutes for `signoff/veera.toml` including the logic flow (20.8), and 0.4 for `signoff/dtc.toml`, within the 150 that its simulation is held to: loop 48.9, obuf 14.3, dtc 8.7, model 6.0, vco_drift 4.1, power 3.6, standby 2.8, the other benches and fault reruns 10.8. Block fits, noise runs and model builds are shared between benches (`benches/veera_shared.py`, `doc/attempts/ci_cpu.rst`, attempt 4); the table above is from the run of commit 5c0cd59. On a machine with 2 cores the run would take at least 111 minutes, close to the 120 it must end within. The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+That is 18.4 core-minutes over the 150 that CI's simulation is held to, and it is listed in `signoff/pending`. The extracted DTC put 24 core-minutes on the loop bench (48.9 in the CI run of 0c95ea1, on the schematic DTC) and 13 on the dtc bench. Block fits, noise runs and model builds are shared between benches (`benches/veera_shared.py`, `doc/attempts/ci_cpu.rst`, attempt 4). The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
@@ -164,7 +164,7 @@ The clean-clone CI run of commit 0c95ea1 (8 cores, 22 minutes) took 119.9 core-m
 |---|---|---|
 | bias | vdd vss en ibias_cp ibias_vco ibias_dtc ibias_buf vmid | beta-multiplier core with start-up, an error amplifier forcing 5/19 of VDD across an rppd, and cascode sinks of 10 uA each. vmid is 8/19 of VDD. Its en is wired to guard_en, so it stays on in standby |
 | refbuf | vdd vss ref ref_buf | always-on input buffer and 1.5 ns pulse shaper. ref_buf clocks the logic and feeds the DTC |
-| dtc | vdd vss en ref_buf code7..code0 ibias refd | 16 current-starved coarse cells with cap_cmim loads, reset at once by a clear line, and a 16:1 mux, a 4-bit switched cap_cmim fine stage of 1.66 um units, and a code latch that is transparent only while the chain is idle and drives its select lines from its own inverters |
+| dtc | vdd vss en ref_buf code7..code0 ibias refd | 16 current-starved coarse cells with cap_cmim loads, reset at once by a clear line, and a 16:1 tree of inverting muxes, a 4-bit fine stage of fifteen 1.4 um cap_cmim units, each with its own switch, and a code latch that is transparent only while the chain is idle and drives its select lines from its own inverters |
 | pfd | vdd vss refd fb up upb dn dnb | tri-state detector of two kit flip-flops with a delayed reset; the up side's split is skewed so that the pump's pmos up switch conducts as long as its nmos down switch (-0.16 fC a cycle at zero phase error, tt) |
 | cp | vdd vss en guard_en up upb dn dnb trim4..trim0 ibias vctrl out guard | 50 uA current-steering pump with a replica loop for up/down match, a 5-bit down-current trim of about 0.25% a step, and a unity-gain buffer that guards the filter's T-switch in standby |
 | lf | vdd vss cp_out vctrl guard hold vmid_en vmid | 9 kOhm rppd, 36 pF and 2.4 pF cap_cmim, a T-switch for standby and a VMID switch for band search |
