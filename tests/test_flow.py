@@ -43,26 +43,26 @@ def test_antenna_missing_check_fails():
 
 
 def test_drc_database_counts_items():
-    assert flow.read_drc_database(case("flow_drc_two.lyrdb")) == (2, 0)
+    assert flow.read_drc_database(case("flow_drc_two.xml")) == (2, 0)
 
 
 def test_drc_database_clean():
-    assert flow.read_drc_database(case("flow_drc_clean.lyrdb")) == (0, 0)
+    assert flow.read_drc_database(case("flow_drc_clean.xml")) == (0, 0)
 
 
 def test_drc_database_counts_density_apart():
-    assert flow.read_drc_database(case("flow_drc_density.lyrdb")) == (2, 1)
+    assert flow.read_drc_database(case("flow_drc_density.xml")) == (2, 1)
 
 
 def test_drc_database_marker_without_rule_fails():
-    text = case("flow_drc_two.lyrdb").replace("<category>'M2.b'</category>", "<category/>", 1)
+    text = case("flow_drc_two.xml").replace("<category>'M2.b'</category>", "<category/>", 1)
     with pytest.raises(flow.FlowError):
         flow.read_drc_database(text)
 
 
 def test_drc_database_garbled_fails():
     with pytest.raises(flow.FlowError):
-        flow.read_drc_database(case("flow_drc_two.lyrdb")[:400])
+        flow.read_drc_database(case("flow_drc_two.xml")[:400])
 
 
 def test_drc_database_without_items_fails():
@@ -110,7 +110,7 @@ def test_missing_report_fails(tmp_path):
 
 
 def test_drc_database_counts_multiplicity():
-    text = case("flow_drc_two.lyrdb").replace("<multiplicity>1</multiplicity>", "<multiplicity>3</multiplicity>", 1)
+    text = case("flow_drc_two.xml").replace("<multiplicity>1</multiplicity>", "<multiplicity>3</multiplicity>", 1)
     assert flow.read_drc_database(text) == (4, 0)
 
 
@@ -123,7 +123,7 @@ def fake_run(folder, drop=None):
     files = {
         reports / "5_route_drc.rpt": "flow_route_drc_two.rpt",
         logs / "5_2_route.log": "flow_antenna_route.log",
-        reports / "6_drc.lyrdb": "flow_drc_density.lyrdb",
+        reports / "6_drc.lyrdb": "flow_drc_density.xml",
         reports / "6_corner_slack.rpt": "flow_corner_slack_reversed.rpt",
     }
     for path, name in files.items():
