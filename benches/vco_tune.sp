@@ -44,7 +44,9 @@ xload_div2 load_div2 ckv vdd 0 sg13g2_inv_2
 xload_buf load_buf ckv vdd 0 sg13g2_inv_2
 xw ckv 0 cparasitic c=20f
 
-.options method=trap
+* Stop at the last edge that the frequency reads.
+.options method=trap autostop
+.meas tran last_edge when v(ckv)={vdd/2} rise=21 td=12n
 .control
 set num_threads=1
 

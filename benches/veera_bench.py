@@ -35,6 +35,8 @@ PHASE_NODES = ["xveera.xvco_mmd.phase", "xveera.xvco_mmd.threshold", "xveera.xvc
 FULL_VECTORS = ["v(xveera.refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "v(lock)"]
 CYCLES_VECTORS = ["v(xveera.refd)", "v(fb)", "v(xveera.ckv)", "v(vctrl)", "v(xveera.xlf.zero)", "v(mod3)",
                   "v(mod2)", "v(mod1)", "v(mod0)"]
+POWER_CURRENT = "i(vdd_ip)"
+TRANSISTOR_VECTORS = CYCLES_VECTORS + ["v(ref)", "v(clk_out)", POWER_CURRENT]
 CYCLES_SKIP = 3
 CYCLES_COUNT = 10
 CYCLES_PHASE = 0.2e-9
@@ -42,8 +44,6 @@ STEP_CYCLES = 80
 CYCLES_STOP = 150e-9
 MODULUS_SAMPLE = 1.5e-9
 FILTER_NODES = ["xveera.xlf.zero"]
-POWER_CURRENT = "i(vdd_ip)"
-POWER_VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", POWER_CURRENT]
 # The average starts at the second reference edge. The first reference cycle
 # after the aligned start already draws within the spread of the later ones (tt).
 POWER_SETTLE = 5e-9
@@ -243,10 +243,16 @@ def figure(figures, name, label):
     return figures[name]
 
 
+def block_run(corner, body_file, params, label, minutes):
+    """run_spice for the preset, shared with any bench that ran the same deck at the corner (loop and power at tt)."""
+    from veera_shared import shared_spice
+    return shared_spice(corner, body_file, params, label, minutes)
+
+
 # Preset: band and control voltage
 def oscillator_frequency(corner, band, vctrl):
     label = f"vco_b{band}_v{vctrl:.3f}"
-    _, figures = run_spice(corner, ROOT / "benches" / "vco_tune.sp", {"band": band, "vctrl": f"{vctrl:.4f}"},
+    _, figures = block_run(corner, ROOT / "benches" / "vco_tune.sp", {"band": band, "vctrl": f"{vctrl:.4f}"},
                            label, 5)
     return figure(figures, "f_mhz", label) * 1e6
 
@@ -313,7 +319,7 @@ def dtc_gain(corner, period):
     delays = {}
     for code in (0, 255):
         label = f"dtc_code{code}"
-        _, figures = run_spice(corner, ROOT / "benches" / "dtc_sweep.sp", {"code": code}, label, 5)
+        _, figures = block_run(corner, ROOT / "benches" / "dtc_sweep.sp", {"code": code}, label, 5)
         delays[code] = figure(figures, "delay_ns", label) * 1e-9
     lsb = (delays[255] - delays[0]) / 255
     if lsb <= 0:
@@ -327,7 +333,7 @@ def dtc_gain(corner, period):
 def cp_trim(corner, vctrl):
     def mismatch(trim):
         label = f"cp_trim{trim}"
-        _, figures = run_spice(corner, ROOT / "benches" / "cp_trim.sp", {"trim": trim, "vout": f"{vctrl:.4f}"},
+        _, figures = block_run(corner, ROOT / "benches" / "cp_trim.sp", {"trim": trim, "vout": f"{vctrl:.4f}"},
                                label, 5)
         return figure(figures, "mismatch_pct", label)
 
@@ -344,7 +350,7 @@ def cp_trim(corner, vctrl):
     return trim
 
 
-def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors, step=20e-12):
+def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors, step=20e-12, shared=False):
     # Hold the stand-in's integrators in the operating point. Left free, they
     # make it singular, and the gmin-stepped solution (the pump's up source at
     # 1.19 V, not 0.80 V) drove the first phase errors at tt up to 1.26 ns.
@@ -369,8 +375,15 @@ def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors, s
         "standin_vvco": f"{preset['vctrl_point']:.5f}",
         "standin_kvco": f"{preset['kvco']:.6e}",
     }
-    folder, _ = run_spice(corner, ROOT / "benches" / "veera_loop.sp", params, label, arguments.minutes,
-                          standins, [COSIM_LIBRARY], standin_params)
+    if shared:
+        from veera_shared import shared_spice
+        if standins:
+            raise BenchError(f"{label}: only a transistor run is shared")
+        folder, _ = shared_spice(corner, ROOT / "benches" / "veera_loop.sp", params, label, arguments.minutes,
+                                 [COSIM_LIBRARY])
+    else:
+        folder, _ = run_spice(corner, ROOT / "benches" / "veera_loop.sp", params, label, arguments.minutes,
+                              standins, [COSIM_LIBRARY], standin_params)
     data = measure.read_wrdata(folder / "loop.txt", vectors)
     half, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
     edges = {name: measure.rising_edges(data["time"], data[name], half, hysteresis)
@@ -378,7 +391,7 @@ def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors, s
     return data, edges
 
 
-def aligned_start(corner, arguments, preset, standins, phase, label, probes=2):
+def aligned_start(corner, arguments, preset, standins, phase, label, probes=2, shared=False):
     """Move the reference so that its first edge leads the first fb edge by phase.
 
     The first probe starts the reference early, so its first edge pumps up
@@ -389,7 +402,7 @@ def aligned_start(corner, arguments, preset, standins, phase, label, probes=2):
     stop = tref0 + PROBE_STOP
     for attempt in range(1, probes + 1):
         _, edges = loop_run(corner, arguments, preset, tref0, stop, f"{label}{attempt}", standins,
-                            ["v(xveera.refd)", "v(fb)"])
+                            ["v(xveera.refd)", "v(fb)"], shared=shared)
         refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
         if not refd or not fb:
             raise BenchError(f"{label}{attempt}: {len(refd)} refd and {len(fb)} fb edges")
@@ -462,11 +475,24 @@ def settle(corner, arguments, preset, standins, label):
     return freq_error, phase_error, lock_flag, pairs
 
 
+def transistor_run(corner, arguments, preset):
+    """The whole loop on transistors, started in lock with a small phase error.
+
+    The loop bench's cycles and the power bench at tt read the same run. One
+    probe places the reference, because both need a small lead, not exactly
+    0.2 ns.
+    """
+    label = "loop_cycles"
+    tref0 = aligned_start(corner, arguments, preset, [], CYCLES_PHASE, f"{label}_probe", probes=1, shared=True)
+    data, edges = loop_run(corner, arguments, preset, tref0, tref0 + CYCLES_STOP, label, [], TRANSISTOR_VECTORS,
+                           shared=True)
+    return tref0, data, edges
+
+
 def cycles(corner, arguments, preset):
     """Ten reference cycles on transistors alone, started in lock with a small phase error."""
     label = "loop_cycles"
-    tref0 = aligned_start(corner, arguments, preset, [], CYCLES_PHASE, f"{label}_probe")
-    data, edges = loop_run(corner, arguments, preset, tref0, tref0 + CYCLES_STOP, label, [], CYCLES_VECTORS)
+    _, data, edges = transistor_run(corner, arguments, preset)
     refd, fb, ckv = edges["v(xveera.refd)"], edges["v(fb)"], edges["v(xveera.ckv)"]
     times = data["time"]
 
@@ -577,9 +603,7 @@ def power(corner, arguments):
     """Supply power of the IP in lock, with the rated load on clk_out."""
     preset = measure_preset(corner, arguments)
     label = "power"
-    tref0 = aligned_start(corner, arguments, preset, [], CYCLES_PHASE, f"{label}_probe", probes=1)
-    stop = tref0 + POWER_SETTLE + (POWER_CYCLES + 1) / REFERENCE_HZ
-    data, edges = loop_run(corner, arguments, preset, tref0, stop, label, [], POWER_VECTORS)
+    tref0, data, edges = transistor_run(corner, arguments, preset)
     times = data["time"]
 
     # average over whole reference cycles once the start has settled

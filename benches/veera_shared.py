@@ -164,10 +164,17 @@ def store(source, entry, write):
         raise
 
 
-def shared_spice(corner, body_file, params, label, minutes):
+def run_key(corner, body, libraries=()):
+    """Key of one stored run: its fit key, and the libraries that the deck loads (the logic's d_cosim model)."""
+    if not libraries:
+        return fit_key(corner, body)
+    return digest([fit_key(corner, body), *file_marks(libraries)])
+
+
+def shared_spice(corner, body_file, params, label, minutes, libraries=()):
     """run_spice, or the same run's results where an earlier run had exactly this deck at this corner."""
     body = set_params(Path(body_file).read_text(), params)
-    entry = STORE / "fits" / fit_key(corner, body)
+    entry = STORE / "fits" / run_key(corner, body, libraries)
     with locked(entry.with_name(entry.name + ".lock")):
         if entry.is_dir():
             folder = corner.next_folder(label)
@@ -180,7 +187,7 @@ def shared_spice(corner, body_file, params, label, minutes):
                 raise SharedError(f"{entry}: stored run without readable figures") from None
             log(f"run {folder.name} taken from {entry.name}, an earlier run of the same deck and cells")
             return folder, figures
-        folder, figures = run_spice(corner, body_file, params, label, minutes)
+        folder, figures = run_spice(corner, body_file, params, label, minutes, libraries=libraries)
 
         def write(source, scratch):
             shutil.copytree(source, scratch, symlinks=True, dirs_exist_ok=True)

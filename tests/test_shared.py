@@ -98,7 +98,7 @@ def test_shared_spice_runs_once(store, tmp_path, monkeypatch):
     deck.write_text("* fit\n.param level=1\nxdut in out outer\n")
     runs = []
 
-    def fake_run(corner, body_file, params, label, minutes):
+    def fake_run(corner, body_file, params, label, minutes, libraries=()):
         folder = corner.next_folder(label)
         folder.mkdir()
         (folder / "run.log").write_text(f"level = {params['level']}\n")
@@ -117,6 +117,32 @@ def test_shared_spice_runs_once(store, tmp_path, monkeypatch):
     assert first != second
     assert (second / "run.log").read_text() == "level = 1\n"
     assert (other / "run.log").read_text() == "level = 2\n"
+
+
+def test_shared_spice_keys_the_loaded_library(store, tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    deck.write_text("* loop\nxdut in out outer\n")
+    library = tmp_path / "logic.so"
+    runs = []
+
+    def fake_run(corner, body_file, params, label, minutes, libraries=()):
+        folder = corner.next_folder(label)
+        folder.mkdir()
+        runs.append([Path(path).read_text() for path in libraries])
+        return folder, {}
+
+    monkeypatch.setattr(shared, "run_spice", fake_run)
+    corner = FakeCorner(tmp_path, NETLIST)
+    print("running one deck with a library, again, and with the library rebuilt")
+    library.write_text("first build")
+    shared.shared_spice(corner, deck, {}, "loop", 5, [library])
+    shared.shared_spice(corner, deck, {}, "loop", 5, [library])
+    library.write_text("second build, longer")
+    shared.shared_spice(corner, deck, {}, "loop", 5, [library])
+    assert runs == [["first build"], ["second build, longer"]]
+    library.unlink()
+    with pytest.raises(shared.SharedError):
+        shared.shared_spice(corner, deck, {}, "loop", 5, [library])
 
 
 def test_shared_spice_refuses_a_stored_run_without_figures(store, tmp_path, monkeypatch):

@@ -112,15 +112,15 @@ Five planted faults are judged by `signoff run`, each a patch applied to a copy:
 
 ## The lock run
 
-`benches/veera_bench.py loop` is the loop bench. At the corner that `signoff` gives it, it first measures its preset on the blocks' own benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the band nearest 797.3 MHz at VMID (the binary search, then the nearer of its last two bands), VCTRL for 797.3 MHz with the local KVCO, the DTC gain from the delays at codes 0 and 255, and the charge-pump trim that balances up and down at that VCTRL. It then runs the loop deck `benches/veera_loop.sp`, in which the reference arrives through 1 kOhm with 100 ps edges, clk_out drives one sg13g2_buf_8 and 250 fF, and the logic of `rtl/` runs in Verilator through d_cosim. Its outputs reach the blocks through kit buffers, and its inputs are taken through adc_bridge with every delay set.
+`benches/veera_bench.py loop` is the loop bench. At the corner that `signoff` gives it, it first measures its preset on the blocks' own benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the band nearest 797.3 MHz at VMID (the binary search, then the nearer of its last two bands), VCTRL for 797.3 MHz with the local KVCO, the DTC gain from the delays at codes 0 and 255, and the charge-pump trim that balances up and down at that VCTRL. Each of these block runs is kept in `build/shared` under a key of its whole deck, corner and tools (`benches/veera_shared.py`), so a point that a search asks for twice, and the power bench's preset at tt, are read instead of simulated again. It then runs the loop deck `benches/veera_loop.sp`, in which the reference arrives through 1 kOhm with 100 ps edges, clk_out drives one sg13g2_buf_8 and 250 fF, and the logic of `rtl/` runs in Verilator through d_cosim. Its outputs reach the blocks through kit buffers, and its inputs are taken through adc_bridge with every delay set.
 
 The whole loop on transistors runs for hours on one core, far past 30 minutes a corner, so the loop rows take the specification's two-run form:
 
 1. The settling run replaces the oscillator and the divider by one phase-domain stand-in, `vco_mmd_standin` in `model/spice/standins.spice`, and keeps every other block as transistors. The stand-in integrates the ring's phase from VCTRL along the line fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). It raises fb for two ring cycles whenever that phase reaches the sum of the moduli that the logic gave, and it takes each modulus three and a half ring cycles into the period, as the real divider does. It holds ckv low, so the output buffer is idle and no node toggles at 800 MHz. The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge. It lasts 1.2 us where the preset band's KVCO is 250 MHz/V or more, and is stretched by 250 MHz/V over the KVCO below that, because the loop's bandwidth falls with it (1.83 us at slow, where band 0 has 164 MHz/V). It gives `freq_error_ppm` (the mean frequency of the stand-in's integrated phase over the last 0.5 us, since the run has no ckv or clk_out), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`. Its largest time step is 90 ps. Where the solver stops the run with a time step too small, as it did at tt with 100 ps, the run is made again with 72 ps and then 54 ps, and the log says so, but sign-off voids the figures of such a run.
-2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles. Both rows hold at every corner.
+2. The transistor run has every block as transistors, starts in lock with the reference about 0.2 ns ahead (one probe run places it, 0.277 ns at tt), and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles. Both rows hold at every corner.
 3. The model's step response. The bench fits the real-number model to the blocks at its corner, as the model bench does, and runs it from the settling run's own start (the preset band, DTC gain and trim, the VCTRL at which the fitted curve gives 797.3 MHz, and the settling run's first phase error). `step_error_pct` is the largest difference of the two phase-error responses over the first 80 reference cycles, in percent of the step.
 
-The IP has its own supply source (`vdd_ip`) in the loop deck. `veera_bench.py power` takes the same preset, aligns the reference 0.2 ns ahead with one probe, runs the whole transistor loop with the rated load, and averages the current of `vdd_ip` over four whole reference cycles from 15 ns after the start (`power_mw`). It fails if clk_out does not toggle at 797.3 MHz.
+The IP has its own supply source (`vdd_ip`) in the loop deck. `veera_bench.py power` takes the same preset and reads the loop bench's transistor run at tt, which drives the rated load and records the current of `vdd_ip`. Both benches ask the shared store for that run, so whichever comes first simulates it and the other reads it. The bench averages the current over four whole reference cycles from the second reference edge after the aligned start (`power_mw`). It fails if clk_out does not toggle at 797.3 MHz.
 
 The three runs of the loop bench go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop --corner tt,slow,fast`, schematic, phase-domain stand-in of oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in 11 reference cycles, and over the last ten cycles it lies between 0.9 and 31.2 ps (mean 13.8 ps). In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
 
