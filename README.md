@@ -152,7 +152,7 @@ That is 18.4 core-minutes over the 150 that CI's simulation is held to, and it i
 
 ## The logic flow
 
-`scripts/flow.py` runs the logic top `veera_logic` through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, configured in `flow/`. Yosys synthesises the RTL, and the flow places it at 35% utilisation, builds both clock trees, routes on Metal2 to Metal5 and repairs timing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners loaded together. clk_ref is constrained at 10 ns and clk_fb at 7.5 ns, every path carries a 5% derate (early 0.95, late 1.05), and the crossings between the clocks are bounded without clock latency and have no hold check. The bench then runs the flow's `make drc` with the platform's KLayout deck. It reads the router's DRC report, the antenna check after routing, the KLayout report and each corner's final slack, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`. The deck's global density and fill-coverage rules judge a whole chip after its fill, so they are printed apart as `gds_density` and not counted. The flow's `make lvs` is not used, because as installed the platform leaves its KLayout LVS deck unset and the target only writes "LVS not supported". The run stays in `build/flow/run`, and nothing it writes is committed. `make flow` runs the bench in about 20 minutes on 2 cores. Setup is met at both corners since the DTC code product was split over two fb periods (`doc/attempts/flow_setup.rst`).
+`scripts/flow.py` runs the logic top `veera_logic` through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, configured in `flow/`. Yosys synthesises the RTL, and the flow places it at 35% utilisation, builds both clock trees, routes on Metal2 to Metal5 and repairs timing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners loaded together. clk_ref is constrained at 10 ns and clk_fb at 7.5 ns, every path carries a 5% derate (early 0.95, late 1.05), and the crossings between the clocks are bounded without clock latency and have no hold check. The bench then runs the flow's `make drc` with the platform's KLayout deck. It reads the router's DRC report, the antenna check after routing, the KLayout report and each corner's final slack, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`. The deck's global density and fill-coverage rules judge a whole chip after its fill, so they are printed apart as `gds_density` and not counted. The flow's `make lvs` is not used, because as installed the platform leaves its KLayout LVS deck unset and the target only writes "LVS not supported". The run stays in `build/flow/run`, and nothing it writes is committed. Global routing keeps 85% of Metal2 free for pin access, so that long vertical runs go to Metal4 and leave the pin columns to the detailed router. `make flow` runs the bench in about 15 minutes on 2 cores. Setup is met at both corners since the DTC code product was split over two fb periods (`doc/attempts/flow_setup.rst`).
 
 ## Pulling
 
