@@ -478,12 +478,12 @@ def settle(corner, arguments, preset, standins, label):
 def transistor_run(corner, arguments, preset):
     """The whole loop on transistors, started in lock with a small phase error.
 
-    The loop bench's cycles and the power bench at tt read the same run. One
-    probe places the reference, because both need a small lead, not exactly
-    0.2 ns.
+    The loop bench's cycles and the power bench at tt read the same run.
     """
     label = "loop_cycles"
-    tref0 = aligned_start(corner, arguments, preset, [], CYCLES_PHASE, f"{label}_probe", probes=1, shared=True)
+
+    # Keep both probes. With one, the first phase error was 0.28 ns at tt but 1.17 ns at slow.
+    tref0 = aligned_start(corner, arguments, preset, [], CYCLES_PHASE, f"{label}_probe", shared=True)
     data, edges = loop_run(corner, arguments, preset, tref0, tref0 + CYCLES_STOP, label, [], TRANSISTOR_VECTORS,
                            shared=True)
     return tref0, data, edges

@@ -144,3 +144,109 @@ Other ideas that were tried or read and not taken:
 - A 40 ps largest step in the power bench's transistor run gave 4557 time points against 4833 with 20 ps, because the block edges set the steps.
 - The loop bench fits the same six blocks at the same three corners for its step response (74 to 84 s a corner here), and 26 of the power bench's 28 runs are the loop's own preset runs at tt (band search, VCTRL bisection, DTC gain and pump trim). Both could read the same store, which would save an estimated 7 and 4 core-minutes in CI. The loop's paths were left as they are in this attempt.
 - The DTC benches, the glitch bench, the sampler sweep and the coupling bench were not changed.
+
+The clean-clone CI run of commit c74c251, the first in which every loop bench simulates the extracted DTC, took 168.4 core-minutes on 8 cores (loop 72.9, logic flow 21.9, dtc 21.5, obuf 14.7). The extracted DTC has 531 transistors in the loop's netlist against 328 in its schematic, because each finger of a multi-finger device is extracted as a device of its own, and 2,051 wiring capacitors.
+
+Attempt 5
+---------
+
+Analysis: a 150 ns cut of the tt settling deck took 6,213 time points (4,494 accepted, 1,719 rejected) and 24,334 Newton iterations in 178.6 s, and the same cut with the DTC schematic took 6,748 points and 25,970 iterations in 141.0 s. A profile of the extracted cut put 59% of the time in the PSP model's evaluation and its power, log and exp calls, so the cost follows the number of transistors, about 1,200 in the settling run. Raising ``itl4`` to 30 or 100 left the time points exactly the same, so the rejected points come from the truncation error, not from Newton failures. The 150 ns transistor cut at tt took 3,994 points and 15,544 iterations in 181.3 s, 11.7 ms an iteration against 7.3 ms in the settling run, because the ring, the divider and the output buffer are transistors there.
+
+On this machine, with other runs beside it, one loop bench at tt printed 2,814 core-seconds: the settling run 1,511 s, the transistor run 634 s and its two probes 129 s, the settling run's two probes 67 s, the block fits 260 s and the preset about 190 s. Its figures were those of the CI run of c74c251 to the last digit.
+
+Change: runs that two benches made alike are made once, and two preset decks stop at their last edge. No circuit and no figure's deck changed.
+
+- The preset's block runs (oscillator tuning, DTC sweep and pump trim) go through the shared store of attempt 4. The power bench at tt asks for the loop bench's whole preset, and a search asks twice for some points (band 4 at VMID, trims 14 and 15 at tt).
+- The tuning deck stops at the 21st ckv edge after 12 ns, which ends its frequency reading. The DTC sweep deck holds its code from the start and stops at the second refd edge, the one that the preset's delay reads. It no longer steps the code to 0 and 255 after that edge, because nothing read those figures.
+- The transistor run's deck also records the reference, clk_out and the current of ``vdd_ip``, and the run and its probes go through the shared store with the d_cosim library in their key. The power bench at tt reads that same run instead of making its own 60 ns run and probe.
+- The transistor run was first placed by one probe instead of two. That started it 277 ps ahead at tt and 409 ps at fast, but 1,166 ps at slow, where the first probe's early reference edge pumps the loop for longer before fb arrives. A run that starts more than a tenth of a period off is no start in lock, so both probes were put back.
+- The logic flow's global router keeps 85% of Metal2 for pin access. At 0.3 it put nearly every vertical run on Metal2, where every pin's Via1 pad sits, and the detailed router's first iteration left 3,255 violations (1,016 shorts and 1,026 line-end spacings at the pin columns), which took four iterations of 5 to 7 core-minutes to clear. With 0.85, long vertical runs go to Metal4, the first three iterations leave 1,965, 279 and 201, and the run ends with no violation.
+
+Run: each change on its own, on this machine beside other work (load average 3 to 6 on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+     - Figures
+   * - preset at tt, slow and fast (committed and changed benches side by side)
+     - 218.1, 234.7 and 227.5 core-seconds
+     - 117.2, 127.0 and 107.3 core-seconds
+     - the same at every corner: band 4, 0.6354 V, 252 MHz/V, gain 4381, trim 15 (tt); band 0, 0.6607 V, 164 MHz/V, gain 3380, trim 16 (slow); band 9, 0.5637 V, 309 MHz/V, gain 5736, trim 14 (fast)
+   * - transistor run at tt with its probes
+     - 763 core-seconds (two probes)
+     - 693.5 core-seconds (one probe, not kept)
+     - 0 count errors and the right correction sign, as before
+   * - power bench at tt, after the loop bench
+     - preset, probe and 60 ns run
+     - 0.1 core-seconds for the transistor run, read from the store
+     - power_mw 1.758, as before
+   * - logic flow, 2 threads
+     - 2,453 core-seconds, 1,374 s wall
+     - 1,481 core-seconds, 873 s wall
+     - violations 0, setup +0.2274 ns (slow) and +2.5527 ns (fast), hold +0.1817 and +0.0511 ns
+
+In every flow run one Metal3 spacing violation, between the clk_fb input pin on the die's left edge and a via stack of the power ring about 0.4 um away, is cleared only in the router's 16th iteration, after about 3 core-minutes. Moving it means constraining where the pins go, which was not tried.
+
+Result: the clean-clone CI run of commit ab1ec32 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores, 55 minutes, with one probe) printed 272.1 core-minutes for ``signoff/veera.toml`` and 0.9 for ``signoff/dtc.toml``, so the budget is still missed as printed. Every row's figure was that of the CI run of c74c251 except the flow's slack (+0.2274 ns setup and +0.0511 ns hold) and the transistor run's first phase errors. The machine was slower than in that run. The benches that this attempt did not touch (dtc, obuf, vco, vco_drift, dtc_glitch, bbpd_sweep, coupling and the dtc_coarse_cap rerun) took 101.3 core-minutes against 54.3, 1.87 times as long. The changed benches took 170.8 core-minutes against 114.1, which is 91.5 at the speed of the earlier run, so the attempt saved about 22.6 core-minutes there and the whole run scales to about 146. That is an estimate from the ratio, not a figure that CI printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - c74c251 (core-minutes)
+     - ab1ec32 (core-minutes)
+   * - loop
+     - 72.94
+     - 106.45
+   * - flow
+     - 21.89
+     - 22.89
+   * - dtc
+     - 21.50
+     - 42.78
+   * - obuf
+     - 14.72
+     - 27.01
+   * - model
+     - 8.45
+     - 16.36
+   * - power
+     - 4.38
+     - 12.95
+   * - standby
+     - 4.75
+     - 8.72
+   * - dtc_glitch
+     - 3.90
+     - 7.79
+   * - vco_drift
+     - 4.27
+     - 7.45
+   * - fault dtc_coarse_cap
+     - 4.66
+     - 7.14
+   * - vco
+     - 2.41
+     - 4.27
+   * - bbpd_sweep
+     - 1.64
+     - 2.86
+   * - coupling
+     - 1.19
+     - 2.00
+   * - fault lf_zero_resistor
+     - 0.73
+     - 1.57
+   * - logic and its two faults
+     - 0.93
+     - 1.83
+   * - total
+     - 168.37
+     - 272.08
+
+In the ab1ec32 run the power bench ran the transistor run at tt and the loop bench read it, so the run's 663 core-seconds stand under power. The settling runs took 1,480, 1,934 and 1,444 core-seconds at tt, slow and fast, 30% of the whole, and the transistor runs 663, 548 and 808.
+
+What is left is the settling run, which the specification keeps on transistors but for the oscillator and divider. Its cost follows the transistor count, and the extracted DTC carries 203 more devices than its schematic because each finger is extracted apart (16 chain cells with a 10-finger current source and two 2-finger devices, and a 20-finger fine tail). Drawing those devices with fewer, wider fingers would cut the settling run by up to a fifth (the 150 ns cut with the DTC schematic, which has neither the extra fingers nor the wiring, took 141.0 s against 178.6 s) and the DTC benches by more, but it changes the converter's curve, on which lms at tt stands at 0.893% against 1%, so it belongs with the converter's redesign and was not tried here.

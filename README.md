@@ -40,8 +40,8 @@ Every figure below names its run and says where it comes from. Transistor figure
 | logic_bench | failed checks of the logic bench around the model | 0 of 279 (93 on each of the tt, slow and fast fits) | 0 | model and RTL, `logic` |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
-| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.139 ns (slow), +2.622 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit 0c95ea1; met by the two-stage DTC code product (`doc/attempts/flow_setup.rst`, attempt 6) |
-| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.149 ns (slow), +0.047 ns (fast) | at least 0 | same run |
+| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2274 ns (slow), +2.5527 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit ab1ec32; met by the two-stage DTC code product (`doc/attempts/flow_setup.rst`, attempt 6) |
+| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1817 ns (slow), +0.0511 ns (fast) | at least 0 | same run |
 | dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 3.62 to 5.13 LSB (tt); nominal 4.23 / 3.95 / 6.11 LSB (CI run of c74c251) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
 | pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC; no CI bench prints it, listed |
 
@@ -117,7 +117,7 @@ Five planted faults are judged by `signoff run`, each a patch applied to a copy:
 The whole loop on transistors runs for hours on one core, far past 30 minutes a corner, so the loop rows take the specification's two-run form:
 
 1. The settling run replaces the oscillator and the divider by one phase-domain stand-in, `vco_mmd_standin` in `model/spice/standins.spice`, and keeps every other block as transistors. The stand-in integrates the ring's phase from VCTRL along the line fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). It raises fb for two ring cycles whenever that phase reaches the sum of the moduli that the logic gave, and it takes each modulus three and a half ring cycles into the period, as the real divider does. It holds ckv low, so the output buffer is idle and no node toggles at 800 MHz. The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge. It lasts 1.2 us where the preset band's KVCO is 250 MHz/V or more, and is stretched by 250 MHz/V over the KVCO below that, because the loop's bandwidth falls with it (1.83 us at slow, where band 0 has 164 MHz/V). It gives `freq_error_ppm` (the mean frequency of the stand-in's integrated phase over the last 0.5 us, since the run has no ckv or clk_out), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`. Its largest time step is 90 ps. Where the solver stops the run with a time step too small, as it did at tt with 100 ps, the run is made again with 72 ps and then 54 ps, and the log says so, but sign-off voids the figures of such a run.
-2. The transistor run has every block as transistors, starts in lock with the reference about 0.2 ns ahead (one probe run places it, 0.277 ns at tt), and runs 150 ns. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles. Both rows hold at every corner.
+2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. The power bench at tt reads the same run. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles. Both rows hold at every corner.
 3. The model's step response. The bench fits the real-number model to the blocks at its corner, as the model bench does, and runs it from the settling run's own start (the preset band, DTC gain and trim, the VCTRL at which the fitted curve gives 797.3 MHz, and the settling run's first phase error). `step_error_pct` is the largest difference of the two phase-error responses over the first 80 reference cycles, in percent of the step.
 
 The IP has its own supply source (`vdd_ip`) in the loop deck. `veera_bench.py power` takes the same preset and reads the loop bench's transistor run at tt, which drives the rated load and records the current of `vdd_ip`. Both benches ask the shared store for that run, so whichever comes first simulates it and the other reads it. The bench averages the current over four whole reference cycles from the second reference edge after the aligned start (`power_mw`). It fails if clk_out does not toggle at 797.3 MHz.
@@ -126,29 +126,29 @@ The three runs of the loop bench go at once. The committed `doc/lock_transient.p
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table is the CPU table of the last clean-clone CI run (`bash .ci/run` on commit c74c251 with an empty HOME, 8 cores, 33 minutes), the first in which every loop bench simulates the extracted DTC.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table gives the last two clean-clone CI runs (`bash .ci/run` with an empty HOME, 8 cores): c74c251, the first in which every loop bench simulates the extracted DTC (33 minutes), and ab1ec32, with the shared preset and transistor runs and the flow's Metal2 reservation of `doc/attempts/ci_cpu.rst`, attempt 5 (55 minutes). The machine ran the second one slower: the benches that attempt 5 left alone took 1.87 times as long.
 
-| Bench | runs | CPU min |
-|---|---|---|
-| loop (preset, settling run, transistor cycles, model fit and step response) | 3 | 72.94 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 21.89 |
-| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 21.50 |
-| obuf | 63 | 14.72 |
-| model | 3 | 8.45 |
-| standby | 3 | 4.75 |
-| fault dtc_coarse_cap (dtc bench again) | 3 | 4.66 |
-| power | 1 | 4.38 |
-| vco_drift | 3 | 4.27 |
-| dtc_glitch | 3 | 3.90 |
-| vco | 3 | 2.41 |
-| bbpd_sweep | 33 | 1.64 |
-| coupling | 1 | 1.19 |
-| fault lf_zero_resistor (model bench again) | 3 | 0.73 |
-| logic, and the two logic faults | 3 | 0.93 |
-| total of `signoff/veera.toml` | 139 | 168.37 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.42 |
+| Bench | runs | c74c251, CPU min | ab1ec32, CPU min |
+|---|---|---|---|
+| loop (preset, settling run, transistor cycles, model fit and step response) | 3 | 72.94 | 106.45 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 21.89 | 22.89 |
+| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 21.50 | 42.78 |
+| obuf | 63 | 14.72 | 27.01 |
+| model | 3 | 8.45 | 16.36 |
+| standby | 3 | 4.75 | 8.72 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 4.66 | 7.14 |
+| power (in ab1ec32 it made the transistor run at tt that the loop bench read) | 1 | 4.38 | 12.95 |
+| vco_drift | 3 | 4.27 | 7.45 |
+| dtc_glitch | 3 | 3.90 | 7.79 |
+| vco | 3 | 2.41 | 4.27 |
+| bbpd_sweep | 33 | 1.64 | 2.86 |
+| coupling | 1 | 1.19 | 2.00 |
+| fault lf_zero_resistor (model bench again) | 3 | 0.73 | 1.57 |
+| logic, and the two logic faults | 3 | 0.93 | 1.83 |
+| total of `signoff/veera.toml` | 139 | 168.37 | 272.08 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.42 | 0.90 |
 
-That is 18.4 core-minutes over the 150 that CI's simulation is held to, and it is listed in `signoff/pending`. The extracted DTC put 24 core-minutes on the loop bench (48.9 in the CI run of 0c95ea1, on the schematic DTC) and 13 on the dtc bench. Block fits, noise runs and model builds are shared between benches (`benches/veera_shared.py`, `doc/attempts/ci_cpu.rst`, attempt 4). The settling run costs about 16 core-minutes a microsecond, because its time steps are set by the edges of the transistor blocks, and the slow corner's settling run lasts 1.83 us. On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+Both totals are over the 150 core-minutes that CI's simulation is held to, and the gap is listed in `signoff/pending`. Scaled by the slower machine's 1.87, the second run comes to about 146 core-minutes, an estimate that CI did not print. The settling runs alone took 81 core-minutes in the second run (1,480, 1,934 and 1,444 core-seconds at tt, slow and fast), because their time steps are set by the edges of the transistor blocks, their cost follows the transistor count, and the slow corner's run lasts 1.83 us. The extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. Block fits, noise runs, model builds, the preset's block runs and the transistor run are shared between benches through `build/shared` (`benches/veera_shared.py`). On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
