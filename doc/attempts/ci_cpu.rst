@@ -250,3 +250,5 @@ Result: the clean-clone CI run of commit ab1ec32 (``bash .ci/run`` with an empty
 In the ab1ec32 run the power bench ran the transistor run at tt and the loop bench read it, so the run's 663 core-seconds stand under power. The settling runs took 1,480, 1,934 and 1,444 core-seconds at tt, slow and fast, 30% of the whole, and the transistor runs 663, 548 and 808.
 
 What is left is the settling run, which the specification keeps on transistors but for the oscillator and divider. Its cost follows the transistor count, and the extracted DTC carries 203 more devices than its schematic because each finger is extracted apart (16 chain cells with a 10-finger current source and two 2-finger devices, and a 20-finger fine tail). Drawing those devices with fewer, wider fingers would cut the settling run by up to a fifth (the 150 ns cut with the DTC schematic, which has neither the extra fingers nor the wiring, took 141.0 s against 178.6 s) and the DTC benches by more, but it changes the converter's curve, on which lms at tt stands at 0.893% against 1%, so it belongs with the converter's redesign and was not tried here.
+
+The clean-clone CI run of commit 369d2d5, the same tree with both probes back (54 minutes), printed 273.2 core-minutes for ``signoff/veera.toml`` and 0.7 for ``signoff/dtc.toml``. Every row's figure was again that of the CI run of c74c251, and the transistor runs started 200, 201 and 200 ps ahead at tt, slow and fast. The untouched benches took 103.4 core-minutes against 54.3 (1.90 times as long), and the changed ones 169.8 against 114.1, which is 89.1 at the earlier speed. Scaled by that ratio the run comes to about 143 core-minutes, again an estimate and not a printed figure. The settling runs took 1,472, 1,781 and 1,366 core-seconds, and the transistor runs 701, 529 and 744. The power bench made the preset and the transistor run at tt, and the loop bench read both.

@@ -29,7 +29,7 @@ Every figure below names its run and says where it comes from. Transistor figure
 | switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.210 us / not settled / 1.959 us (CI run of c74c251) | at most 5 us | model with the logic and the extracted DTC curve, `model`; missed at slow, listed |
 | relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.460 us / not settled / 1.950 us (CI run of c74c251) | at most 3 us | model with the logic and the extracted DTC curve, `standby`; missed at slow, listed |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
-| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.758 mW (tt, CI run of c74c251) | at most 14 mW | extracted DTC and schematic blocks, `power` (whole transistor loop, four reference cycles) |
+| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.758 mW (tt, CI runs of c74c251 and 369d2d5) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the loop bench's transistor run at tt) |
 | dtc_range | DTC range, code 0 to 255 | 4.685 / 6.068 / 3.578 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
 | dtc_range (own configuration) | DTC range, code 0 to 255, on the extracted layout | 4.678 / 6.060 / 3.574 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 716.0 x 26.2 um (`doc/layout.rst`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
@@ -40,7 +40,7 @@ Every figure below names its run and says where it comes from. Transistor figure
 | logic_bench | failed checks of the logic bench around the model | 0 of 279 (93 on each of the tt, slow and fast fits) | 0 | model and RTL, `logic` |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
-| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2274 ns (slow), +2.5527 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit ab1ec32; met by the two-stage DTC code product (`doc/attempts/flow_setup.rst`, attempt 6) |
+| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2274 ns (slow), +2.5527 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit 369d2d5; met by the two-stage DTC code product (`doc/attempts/flow_setup.rst`, attempt 6) |
 | flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1817 ns (slow), +0.0511 ns (fast) | at least 0 | same run |
 | dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 3.62 to 5.13 LSB (tt); nominal 4.23 / 3.95 / 6.11 LSB (CI run of c74c251) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
 | pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC; no CI bench prints it, listed |
@@ -126,29 +126,29 @@ The three runs of the loop bench go at once. The committed `doc/lock_transient.p
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table gives the last two clean-clone CI runs (`bash .ci/run` with an empty HOME, 8 cores): c74c251, the first in which every loop bench simulates the extracted DTC (33 minutes), and ab1ec32, with the shared preset and transistor runs and the flow's Metal2 reservation of `doc/attempts/ci_cpu.rst`, attempt 5 (55 minutes). The machine ran the second one slower: the benches that attempt 5 left alone took 1.87 times as long.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table gives the last two clean-clone CI runs (`bash .ci/run` with an empty HOME, 8 cores): c74c251, the first in which every loop bench simulates the extracted DTC (33 minutes), and 369d2d5, with the shared preset and transistor runs and the flow's Metal2 reservation of `doc/attempts/ci_cpu.rst`, attempt 5 (54 minutes). The machine ran the second one slower: the benches that attempt 5 left alone took 1.90 times as long.
 
-| Bench | runs | c74c251, CPU min | ab1ec32, CPU min |
+| Bench | runs | c74c251, CPU min | 369d2d5, CPU min |
 |---|---|---|---|
-| loop (preset, settling run, transistor cycles, model fit and step response) | 3 | 72.94 | 106.45 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 21.89 | 22.89 |
-| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 21.50 | 42.78 |
-| obuf | 63 | 14.72 | 27.01 |
-| model | 3 | 8.45 | 16.36 |
-| standby | 3 | 4.75 | 8.72 |
-| fault dtc_coarse_cap (dtc bench again) | 3 | 4.66 | 7.14 |
-| power (in ab1ec32 it made the transistor run at tt that the loop bench read) | 1 | 4.38 | 12.95 |
-| vco_drift | 3 | 4.27 | 7.45 |
-| dtc_glitch | 3 | 3.90 | 7.79 |
-| vco | 3 | 2.41 | 4.27 |
-| bbpd_sweep | 33 | 1.64 | 2.86 |
-| coupling | 1 | 1.19 | 2.00 |
-| fault lf_zero_resistor (model bench again) | 3 | 0.73 | 1.57 |
-| logic, and the two logic faults | 3 | 0.93 | 1.83 |
-| total of `signoff/veera.toml` | 139 | 168.37 | 272.08 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.42 | 0.90 |
+| loop (preset, settling run, transistor cycles, model fit and step response) | 3 | 72.94 | 105.86 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 21.89 | 21.96 |
+| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 21.50 | 44.32 |
+| obuf | 63 | 14.72 | 25.15 |
+| model | 3 | 8.45 | 15.11 |
+| standby | 3 | 4.75 | 9.23 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 4.66 | 9.07 |
+| power (in 369d2d5 it made the preset and transistor run at tt that the loop bench read) | 1 | 4.38 | 14.35 |
+| vco_drift | 3 | 4.27 | 7.35 |
+| dtc_glitch | 3 | 3.90 | 8.88 |
+| vco | 3 | 2.41 | 3.87 |
+| bbpd_sweep | 33 | 1.64 | 2.79 |
+| coupling | 1 | 1.19 | 1.99 |
+| fault lf_zero_resistor (model bench again) | 3 | 0.73 | 1.47 |
+| logic, and the two logic faults | 3 | 0.93 | 1.78 |
+| total of `signoff/veera.toml` | 139 | 168.37 | 273.18 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.42 | 0.70 |
 
-Both totals are over the 150 core-minutes that CI's simulation is held to, and the gap is listed in `signoff/pending`. Scaled by the slower machine's 1.87, the second run comes to about 146 core-minutes, an estimate that CI did not print. The settling runs alone took 81 core-minutes in the second run (1,480, 1,934 and 1,444 core-seconds at tt, slow and fast), because their time steps are set by the edges of the transistor blocks, their cost follows the transistor count, and the slow corner's run lasts 1.83 us. The extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. Block fits, noise runs, model builds, the preset's block runs and the transistor run are shared between benches through `build/shared` (`benches/veera_shared.py`). On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+Both totals are over the 150 core-minutes that CI's simulation is held to, and the gap is listed in `signoff/pending`. Scaled by the slower machine's 1.90, the second run comes to about 143 core-minutes, an estimate that CI did not print. The settling runs alone took 77 core-minutes in the second run (1,472, 1,781 and 1,366 core-seconds at tt, slow and fast), because their time steps are set by the edges of the transistor blocks, their cost follows the transistor count, and the slow corner's run lasts 1.83 us. The extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. Block fits, noise runs, model builds, the preset's block runs and the transistor run are shared between benches through `build/shared` (`benches/veera_shared.py`). On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
