@@ -240,7 +240,7 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
 
    "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0 of 279", "0", "model and RTL, ``logic``, CI run 5"
    "logic_reset", "output bits still X or Z after reset in Icarus", "0", "0", "RTL, ``logic``, CI run 5"
-   "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.139 ns (slow), +2.622 ns (fast); hold +0.149 ns (slow), +0.047 ns (fast)", "0, at least 0 ns, at least 0 ns", "routed layout, ``flow``, CI run 5"
+   "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.2274 ns (slow), +2.5527 ns (fast); hold +0.1817 ns (slow), +0.0511 ns (fast)", "0, at least 0 ns, at least 0 ns", "routed layout, ``flow``, clean-clone CI run of 369d2d5"
 
 .. csv-table:: Typical block figures (not specification rows)
    :header: "Block", "Figure", "tt", "slow", "fast", "Source and run"
