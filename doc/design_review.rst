@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4. Later reviews of the drawn converter (D1 to D5), the ring (N1 to N5), standby wake and mode changes (W1 to W5) and the logic (G1 to G6) follow last. Their fixes are not built yet, so their last column names the run that showed each case and the key in ``signoff/pending`` that lists it.
 
 The last column names the test or run that covers the finding, or the part that will carry it where that part is not built yet. Parts not built yet are listed in ``signoff/pending``.
 
@@ -104,3 +104,108 @@ The last column names the test or run that covers the finding, or the part that 
      - gap in coverage
      - The window is sampled at a fixed time after the compared edges, apart from the sign.
      - row ``bbpd_window_in`` at -0.2, 0.0 and 0.2 ns at every corner
+   * - D1
+     - On the extracted DTC at slow the code latch opens 9.18 to 9.21 ns after ref_buf and closes 1.34 ns after the next edge. Through the extracted coupling to idle, idle_n and clear_n, every rise of sel7 delays the next start by 6.6 to 9.0 ps and tap 0 by 9.3 to 10.7 ps for one cycle.
+     - breaks lms and spur at slow
+     - Latch the code early enough that the select lines settle before the next start at every corner, and shield idle, idle_n and clear_n from the select lines.
+     - fit run on the extracted netlist at slow with chosen predecessor codes; ``review_drawn_dtc``
+   * - D2
+     - The fine stage's tail shares nbias with the chain. After three cycles at code 255, code 128 reads +7.6, +3.8, +1.8, +0.9 and +0.4 ps above its steady delay on the following cycles at slow.
+     - breaks lms and spur at slow
+     - Give the fine stage its own bias branch and isolate the chain's nbias.
+     - the same fit run; ``review_drawn_dtc``
+   * - D3
+     - At slow sixteen fine codes span 331 ps against coarse steps of 350 to 381 ps (0.87 of a step, 1.08 at fast), and steps across first-level mux pairs are about 22 ps shorter than steps within a pair. Tap 15 carries 53 fF against about 11 fF on the other taps.
+     - breaks spur
+     - A fine span of 1.1 to 1.3 coarse steps at every corner, equal loads on every mux pair, tap 15 buffered, and a calibrated table of coarse-tap offsets in the logic.
+     - ``signoff sim signoff/veera.toml dtc_curve`` at slow; ``review_drawn_dtc``
+   * - D4
+     - The model's DTC fit measures each code after its predecessor in the list and refers the fine bits to that code, so it reads the history of D1 and D2 as static curve (code 128 after 112 reads +8.8 ps against steady).
+     - gap in coverage
+     - Hold each code for three cycles in the fit, measure every tap and the fine bits on the taps in use, and model the history term apart.
+     - reading of ``benches/veera_model.py``; ``review_drawn_dtc``
+   * - D5
+     - At fast dtc_range has 43% margin, so the coarse capacitor at a quarter of its area (2.584 ns) passes it. At slow the range is 6.07 ns where the loop needs about 3.3 ns, and one code of the 450 MHz residue is 2.15% of the gain.
+     - weak row, breaks lms at slow
+     - A range that tracks the corner, and a second entry of the fault aimed at a row on the coarse steps.
+     - the dtc bench on a patched copy at fast (listed as ``veera:faults:dtc_coarse_cap``); ``review_drawn_dtc``
+   * - N1
+     - Of 29.35 ps of jitter at tt the tuning path gives 28.76 ps. The whole ring current of about 46 uA runs through the unfiltered bias chain, of which only 11.3 uA is steered by VCTRL, and flicker gives 82% of the tuning noise at 100 kHz.
+     - breaks jitter
+     - Filter the fixed part of the ring current and carry only the tuning share through the V-to-I.
+     - ``signoff sim signoff/veera.toml noise --corner tt`` and a per-device .noise of the tuning path; ``veera:spec:jitter``
+   * - N2
+     - The low-noise ring of the jitter attempts mirrors from a 2 um device into a 0.5 um one, so its starve current moves by +43% from -40 to 125 C and its bands drift by 14.6 to 19.0%. The drift bench then divided by zero, which the records had put down to a missing cycle window.
+     - breaks band_hold
+     - Mirror between equal lengths, and correct the record.
+     - ``vco_drift`` at tt on a patched copy of the ring; ``review_ring``
+   * - N3
+     - In standby at fast and 125 C, 2.57 nA of the 2.54 nA that leaves VCTRL flows into the V-to-I gate (-66 mV/ms at fast, -16 mV/ms at tt).
+     - breaks relock margin
+     - Park the V-to-I gate in standby.
+     - ``benches/standby_droop.sp`` at 125 C; ``standby_droop``
+   * - N4
+     - The DTC, reference buffer and divider terms of the noise budget are set values (150 uA, 1.5 mS, a 3.32 ns ramp) with no flicker and no term from the DTC's shared bias.
+     - gap in coverage
+     - Take each term from a .noise run of the block.
+     - reading of ``budget/``; ``review_ring``
+   * - N5
+     - With a 5 ns loop delay the crossover runs 1.21 to 2.08 MHz at slow and 2.48 to 3.46 MHz at fast, and the lowest margin is 52.6 deg. The phase_margin row leaves the loop delay out (3 to 5 deg).
+     - weak row
+     - Scale the pump current with the band's gain, and put the loop delay into the margin.
+     - the fitted parameters of the model bench; ``review_ring``
+   * - W1
+     - On wake the divider is held in reset for 24 reference cycles with en high and hold high, so up stays set and nothing holds cp_out. The filter takes 85 fC at tt and 174 fC at slow (about 700 and 900 ppm).
+     - breaks relock
+     - Hold the phase detector in reset until the first fb edge after release, and keep cp_out tied to VCTRL through the guard while hold is high.
+     - schematic runs of PFD, pump, filter and bias driven as the standby controller drives them, at tt and slow; ``review_wake``
+   * - W2
+     - The pump's gate line is parked at VDD in standby and recharges through 10 uA into about 2 pF, so the loop closes with part of its pump current (0.815 V at 260 ns against 0.782 V settled, tt).
+     - breaks relock margin
+     - Keep the gate line biased in standby and gate the pump at its switches.
+     - the same runs; ``review_wake``
+   * - W3
+     - At ss, 1.14 V and -40 C the output buffer starts after 20.33 cycles and stops and restarts, with 39.6% duty at 800 MHz.
+     - breaks duty at a crossing
+     - Half the skew capacitor, which mends it on the nominal bench.
+     - ``make crossings``; ``crossings_obuf_slow_cold``
+   * - W4
+     - The VMID switch hangs 38.6 pF on the string that also sets vref, so the bias currents move at band-search entry, and VMID settles in about 0.7 us at slow against the model's 50 ns.
+     - model error
+     - Buffer VMID or give it its own string, and fit the model's time constant.
+     - bias runs at every corner; ``model_simplifications``
+   * - W5
+     - At slow and 0.84 V the pump trim uses 95% of its range at zero phase error, and the pump's gain falls to 38 to 39 uA. The divider's count bench is in no CI run.
+     - weak margin
+     - Widen the trim or raise the pump's compliance, so a third of the trim range stays at every corner.
+     - ``benches/cp_trim.sp`` at slow; ``review_wake``
+   * - G1
+     - The logic bench reads model parameters last fitted before three DTC revisions, so its switch and wake cases pass at slow where the model bench's do not settle.
+     - gap in coverage
+     - Fit the model in the same sign-off run at each corner.
+     - reading of ``benches/veera_logic.py``; ``review_logic``
+   * - G2
+     - The register block accepts any integer part from 0 to 15. At 9 the loop would lock near 900 MHz and report lock, and N = 0 divides by zero in the point switch.
+     - breaks a user's configuration
+     - Refuse a divide ratio outside 4.0 to 8.0 with an error bit, and let only the band search set the calibrated bit.
+     - reading of ``rtl/``; ``review_logic``
+   * - G3
+     - The co-simulation and the model runs use veera_loop_logic, with its own copy of the feedback core's glue, while the flow synthesises veera_logic, and nothing simulates the synthesised netlist.
+     - gap in coverage
+     - One logic top, and the synthesised netlist run in Icarus with the kit's cells.
+     - reading of ``rtl/`` and ``scripts/flow.py``; ``review_logic``
+   * - G4
+     - The oscillator model's injection term is fixed at zero, and the pulling comparison computes its sideband in Python.
+     - gap in coverage
+     - Run the injection term in the model.
+     - reading of ``benches/veera_model.py`` and ``benches/pulling.py``; ``pulling_ci_bench``
+   * - G5
+     - The reset test counts unknown outputs only after reset, window enters through one flop, the window's input delay assumes a 4.2 ns converter (6.07 ns at slow), and one failing entry aborts the whole start-up.
+     - gap in coverage
+     - Count during reset, a two-flop synchroniser, input delays from the drawn converter, and a failure that aborts only its entry.
+     - reading of ``rtl/`` and ``flow/veera_logic.sdc``; ``review_logic``
+   * - G6
+     - The bench scripts import one another in a circle.
+     - maintenance
+     - Split the shared parts into one module.
+     - reading of ``benches/``; ``review_logic``

@@ -6,7 +6,7 @@ Integrated jitter from 10 kHz to 50 MHz at 797.3 MHz, at most 12 ps at tt. Every
 State
 -----
 
-The ring of attempt 3 meets the row in the noise bench but is not in ``circuits/vco.spice``, so the row stays pending at the first cut's 29.33 ps. With the ring of attempt 3 in place of the first cut, the band drift bench (``signoff sim signoff/veera.toml vco_drift``, VMID at 8/19 of VDD) stopped at tt and slow with failed measures (a band that made no cycles in its window, so its drift could not be divided out) and gave band_hold -7.07% at fast, against +1.19%, +1.00% and +1.10% for the first cut. The same runs gave the noise bench 10.10 ps at tt with the preset searched at 797.3 MHz, the vco rows met at tt (273.1 MHz, 1089.5 MHz, 14.35%) and the coupling bench 1.981 MHz. The ring must first pass the drift bench, with the drift bench's settling sized for its slower tuning mirrors, and then the loop, model and standby benches on the new ring, before it replaces the first cut. Its change to ``circuits/vco.spice`` is kept as ``doc/attempts/jitter_attempt3_vco.diff`` (apply with ``patch -p1``).
+The ring of attempt 3 meets the row in the noise bench but is not in ``circuits/vco.spice``, so the row stays pending at the first cut's 29.33 ps. With the ring of attempt 3 in place of the first cut, the band drift bench (``signoff sim signoff/veera.toml vco_drift``, VMID at 8/19 of VDD) stopped at tt and slow with failed measures. A later run of the drift bench at tt on a copy with ``doc/attempts/jitter_attempt3_vco.diff`` applied (design review, finding N2) found the cause in the circuit: ``xmn_tune`` (17.2u/2u) mirrors into ``xmn_starve`` (13u/0.5u), so the starve current moves by +43% from -40 to 125 C (125.3, 150.7 and 179.8 uA, against +3.8% for the first cut) and the bands drift by 14.6 to 19.0%. A band that serves 400 MHz at 125 C was then never measured at -40 C, and the bench's report divided by zero and gave band_hold -7.07% at fast, against +1.19%, +1.00% and +1.10% for the first cut. The same runs gave the noise bench 10.10 ps at tt with the preset searched at 797.3 MHz, the vco rows met at tt (273.1 MHz, 1089.5 MHz, 14.35%) and the coupling bench 1.981 MHz. The ring must first pass the drift bench, with the drift bench's settling sized for its slower tuning mirrors, and then the loop, model and standby benches on the new ring, before it replaces the first cut. Its change to ``circuits/vco.spice`` is kept as ``doc/attempts/jitter_attempt3_vco.diff`` (apply with ``patch -p1``).
 
 Design of attempt 3
 -------------------
