@@ -32,7 +32,7 @@ def level_at(points, time):
     return points[-1][1]
 
 
-def write_run(folder, codes=history.CODES, shifts=None, latched=None, drop=None, extra=None):
+def write_run(folder, codes=history.CODES, shifts=None, latched=None, drop=None, extra=None, lines_move=-1.7e-9):
     """Waveform file of a run with steady delays plus the given shifts at some edges."""
     shifts = shifts or {}
     latched = latched or {}
@@ -52,7 +52,7 @@ def write_run(folder, codes=history.CODES, shifts=None, latched=None, drop=None,
             ramp(refd, start + delay + 2.5e-9, 0.0)
         value = latched.get(index, code)
         for bit, points in zip(range(7, -1, -1), lines):
-            ramp(points, start - 1.7e-9, VDD * (value >> bit & 1))
+            ramp(points, start + lines_move, VDD * (value >> bit & 1))
     stop = len(codes) * 10e-9
     for points in [ref, refd] + lines:
         points.append((stop, points[-1][1]))
@@ -110,6 +110,14 @@ def test_known_shifts(monkeypatch, capsys, tmp_path):
     assert figures["shift_edge11_ps"] == pytest.approx(0.0, abs=0.01)
     assert figures["history_ps"] == pytest.approx(7.0, abs=0.01)
     assert figures["history_edge"] == 29
+
+
+def test_lines_settling_after_the_reference_edge(monkeypatch, capsys, tmp_path):
+    print("select lines that move 0.3 ns after each reference edge, as at slow")
+    write_run(tmp_path, shifts={15: 5e-12}, lines_move=0.3e-9)
+    status, output, figures = run(monkeypatch, capsys, tmp_path)
+    assert status == 0, output
+    assert figures["history_ps"] == pytest.approx(5.0, abs=0.01)
 
 
 def test_shifted_reference_moves_every_shift(monkeypatch, capsys, tmp_path):
