@@ -34,7 +34,7 @@ MODEL_SOURCES = ["veera_model_params.sv", "veera_bias_model.sv", "veera_refbuf_m
                  "veera_pfd_model.sv", "veera_bbpd_model.sv", "veera_cp_model.sv", "veera_lf_model.sv",
                  "veera_vco_model.sv", "veera_mmd_model.sv", "veera_obuf_model.sv", "veera_model.sv"]
 LOGIC_SOURCES = ["veera_accumulator.sv", "veera_dtc_code.sv", "veera_lms.sv", "veera_offset_loop.sv",
-                 "veera_lock_detect.sv", "veera_loop_logic.sv"]
+                 "veera_lock_detect.sv", "veera_tap_table.sv", "veera_loop_logic.sv"]
 LMS_CHANNELS_HZ = (437.0e6, 450.0e6, 597.3e6, 797.3e6)
 LMS_CYCLES = 30000
 LMS_START_ERRORS = (0.30, -0.30)

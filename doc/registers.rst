@@ -1,7 +1,7 @@
 Loop logic and registers
 ========================
 
-The loop logic (``rtl/veera_logic.sv``) starts the IP, finds the oscillator band, closes the loop, and then holds it in lock, in standby or on the way between two stored operating points. It runs on two clocks. clk_ref is ref_buf from the always-on reference buffer and never stops. clk_fb is the divider output, which stops whenever the divider is held in reset or the oscillator is powered down. The register port, the operating-point table, the sequencer, the band search, the standby controller and the lock detector run on clk_ref. The accumulator, the DTC code, the LMS and the charge-pump offset loop run on clk_fb.
+The loop logic (``rtl/veera_logic.sv``) starts the IP, finds the oscillator band, closes the loop, and then holds it in lock, in standby or on the way between two stored operating points. It runs on two clocks. clk_ref is ref_buf from the always-on reference buffer and never stops. clk_fb is the divider output, which stops whenever the divider is held in reset or the oscillator is powered down. The register port, the operating-point table, the sequencer, the band search, the standby controller and the lock detector run on clk_ref. The accumulator, the DTC code, the LMS, the coarse-tap table and the charge-pump offset loop run on clk_fb.
 
 Ports
 -----
@@ -121,6 +121,12 @@ Addresses are word addresses. Entry i of the operating-point table (i = 0 to 3) 
      - w
      - 0
      - clears lock_lost and switch_error
+   * -
+     - clear taps
+     - 4
+     - w
+     - 0
+     - sets every entry of the coarse-tap table to zero
    * - 0x02 STATUS
      - lock, freq_lock
      - 0, 1
@@ -187,6 +193,18 @@ Addresses are word addresses. Entry i of the operating-point table (i = 0 to 3) 
      - r
      - 0
      - signed error of that band, 256 (count x modulus - 256 N)
+   * - 0x04 TAPS
+     - tap
+     - 3:0
+     - rw
+     - 0
+     - coarse tap whose entry is read
+   * -
+     - offset
+     - 31:8
+     - r
+     - 0
+     - signed entry of that tap, in eighths of a code. Read it with lms_enable cleared, because the entry is taken from clk_fb flops without a synchroniser.
    * - 0x10 + 4i FREQ
      - frac
      - 15:0
@@ -249,7 +267,18 @@ DTC code
 
 At every fb edge the clk_fb core registers the code for the next reference edge, round(gain x r / 2^22) clamped at 255, where r is the bitwise complement of the accumulator after that edge and gain is the LMS gain before it. The product is computed over two fb periods, because one 16 x 16 product with its rounding does not fit in the 7.5 ns period at the slow corner. One period earlier, the first stage registers r times each byte of the gain, each product kept as a sum row and a carry row. The accumulator keeps a copy of acc + frac for this, and the first stage takes the fraction of the coming period, which is the staged frac in the period of a load. The LMS moves the gain by at most one LSB at an edge, so the first stage takes the gain without that step, and the second stage adds or subtracts r once as it sums the rows. The code is therefore exactly the one-period product at every edge, including the first edge after a start and the edge of a switch.
 
+The register holds the code in eighths of a code. Behind it, the entry of the coarse tap that the code falls in (code bits 7 to 4) is added, and the sum is rounded down to whole codes and clamped to 0 to 255. The table is indexed by the uncorrected code, so a corrected code can cross into the next tap without a loop through the table. The adder sits between the register and the code port, which has until the DTC's code latch closes 6 ns after the fb edge.
+
 The first stage and the accumulator's copy leave reset one fb edge before the rest of the core, at the first of its two reset flops, so that they hold the first period's operands at the first edge. The staged frac and gain must therefore be stable from that flop's release. The sequencer stages them before it releases the core, and the loop-logic top used by the co-simulation (``rtl/veera_loop_logic.sv``) takes its frac and gain preset as static inputs.
+
+Coarse-tap table
+----------------
+
+The DTC's sixteen coarse taps are not evenly spaced, and at the slow corner the sixteen fine codes span less than one coarse step, so the delay jumps at each coarse boundary. The coarse-tap table holds a signed offset for each tap, in eighths of a code from -8 to +7.875 codes, which is added to every code of that tap. An eighth is about 3 ps at the slow corner (LSB near 24 ps), fine against the errors of 20 to 50 ps at a boundary, and eight codes cover a boundary error several times over. Each entry keeps one bit below the eighth, so that the applied offset moves by an eighth every second step of the adaptation, which halves the dither of a settled entry.
+
+The table adapts from the same sampled sign as the LMS, on the first three comparisons after the code crosses into a neighbouring tap. A sign that says refd led raises the entry of the tap entered and lowers the entry of the tap left by one step, and the opposite sign does the reverse. Later comparisons in the same tap are not used, because the loop takes up a step between taps within about ten reference cycles. A jump over several taps, at the residue's wrap or on a channel with only a few residues (450 MHz has two), is not used either, because that step belongs to the gain. The table's sum therefore stays at zero, so that its common part cannot drift against the loop's phase. Its first moment (the sum of tap times entry) looks to the loop like a gain error, so it is held within 4 eighths, and the LMS keeps the gain.
+
+The table adapts only while the LMS runs, and only after a block of 1024 fb cycles in which the gain's net steps stayed under 64. A gain far from its value moves every step between taps too, and a table that followed it would take over part of the gain. The table is shared by every operating point, is not reloaded by a switch, and keeps its entries through standby, because its clk_fb flops simply stop with the clock. A stop resets it with the rest of the clk_fb core. Write clear taps to COMMAND to empty it, and read an entry through TAPS.
 
 Switching operating points
 --------------------------
@@ -265,7 +294,7 @@ The lock detector restarts at the switch, so lock is earned again at the new poi
 Standby
 -------
 
-Set standby in CONTROL to enter standby, and clear it to wake. On entry the LMS and the offset loop are frozen and hold opens the filter's T-switch. Four cycles later en falls and mmd_rst rises, which stops clk_fb and powers down the oscillator, divider, DTC and charge-pump core. guard_en stays high, so the charge pump's guard buffer keeps driving the T-switch's middle node. The accumulator, the DTC code, the modulus, the band, the trim and the LMS state stay in their clk_fb flops, because their clock has stopped.
+Set standby in CONTROL to enter standby, and clear it to wake. On entry the LMS and the offset loop are frozen and hold opens the filter's T-switch. Four cycles later en falls and mmd_rst rises, which stops clk_fb and powers down the oscillator, divider, DTC and charge-pump core. guard_en stays high, so the charge pump's guard buffer keeps driving the T-switch's middle node. The accumulator, the DTC code, the modulus, the band, the trim, the LMS state and the coarse-tap table stay in their clk_fb flops, because their clock has stopped.
 
 On wake, en rises with the divider still in reset, and the IP gets 24 cycles (240 ns) to start, because the bias block restarts with en (150 ns in the model's typical fit). The divider is then released on a reference edge and hold falls two cycles later. Note that the DTC runs during those 24 cycles, so the detector holds up asserted from the last refd edge. A first fb edge ahead of the next refd edge would close that stale pulse and pair every later fb edge with the refd edge before its own, which is a cycle slip at once. The first divider period after every divider reset is therefore two VCO periods longer than the modulus, which puts the first fb edge just after the refd edge. The accumulator does not count those two periods, and the loop takes them out as a phase error of up to two VCO periods. The lock detector restarts at wake.
 
@@ -302,6 +331,12 @@ Clock-domain crossings
    * - staged band, n_int, frac, gain and trim
      - clk_ref to clk_fb
      - changed only while the clk_fb core is in reset or inside a request
+   * - coarse-tap table clear (toggle)
+     - clk_ref to clk_fb
+     - two flops
+   * - coarse-tap table entry for TAPS
+     - clk_fb to clk_ref
+     - none. Read it with the LMS off.
    * - fb counts for the band search and the lock detector
      - clk_fb to clk_ref
      - Gray code through two flops
@@ -331,7 +366,7 @@ The logic bench (``tests/rtl/tb_logic.sv``) closes the loops of the logic around
    * - slip
      - one fb pulse is removed on its way to the logic: lock falls within 64 cycles, lock_lost is set, lock returns
    * - standby and wake
-     - accumulator carried on from the run, LMS gain, trim and band kept, en low, hold high, guard_en high and the divider in reset for 300 cycles with no fb edge and every clk_fb register unchanged, the accumulator continuing from its held value, the first phase error on the filter within 2.5 ns, lock within 300 cycles (3 us) and frequency within 100 ppm
+     - accumulator carried on from the run, LMS gain, trim and band kept, en low, hold high, guard_en high and the divider in reset for 300 cycles with no fb edge and every clk_fb register unchanged (the coarse-tap table included), the accumulator continuing from its held value, the first phase error on the filter within 2.5 ns, lock within 300 cycles (3 us) and frequency within 100 ppm
    * - cold start at 437.0 MHz
      - as at 797.3 MHz, with 797.3 MHz stored and searched beside it
    * - switch from 437.0 to 797.3 MHz

@@ -8,7 +8,9 @@ module veera_dtc_code (
     input  logic [15:0] gain_ahead,
     input  logic        gain_rising,
     input  logic        gain_falling,
+    input  logic signed [6:0] offset,
     output logic [15:0] residue,
+    output logic [3:0]  tap,
     output logic [7:0]  code
 );
 
@@ -22,7 +24,9 @@ module veera_dtc_code (
     logic [32:0] correction;
     logic [32:0] total;
     logic [10:0] rounded;
-    logic [7:0]  clamped;
+    logic [10:0] clamped;
+    logic [10:0] eighths;
+    logic signed [9:0]  corrected;
 
     // One carry-save adder level on three rows
     function automatic logic [47:0] add_rows(input logic [23:0] a, input logic [23:0] b, input logic [23:0] c);
@@ -78,17 +82,24 @@ module veera_dtc_code (
     assign total = {9'd0, low_sum} + {9'd0, low_carry} + {1'b0, high_sum, 8'd0} + {1'b0, high_carry, 8'd0}
                  + correction + {32'd0, gain_falling} + 33'd2097152;
     assign rounded = 11'(total >> 22);
-    assign clamped = (rounded > 11'd255) ? 8'd255 : rounded[7:0];
+    assign clamped = (rounded > 11'd255) ? 11'h7ff : 11'(total >> 19);
 
-    // register the code for the next reference edge
+    // register the code in eighths for the next reference edge
     always_ff @(posedge clk_fb or negedge rst_n) begin
         if (!rst_n) begin
             residue <= '0;
-            code    <= '0;
+            eighths <= '0;
         end else begin
             residue <= residue_ahead;
-            code    <= clamped;
+            eighths <= clamped;
         end
     end
+
+    // The tap's offset is added after the register, so that the table is
+    // indexed by the uncorrected code and the sum can cross into the next
+    // tap without a loop. The code has until the DTC latch closes.
+    assign tap       = eighths[10:7];
+    assign corrected = 10'(($signed({2'b00, eighths}) + 13'(offset)) >>> 3);
+    assign code      = corrected[9] ? 8'd0 : (corrected[8] ? 8'd255 : corrected[7:0]);
 
 endmodule

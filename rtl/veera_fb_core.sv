@@ -16,6 +16,9 @@ module veera_fb_core #(
     input  logic [15:0] next_frac,
     input  logic [15:0] next_gain,
     input  logic [4:0]  next_trim,
+    input  logic        clear_taps,
+    input  logic [3:0]  read_tap,
+    output logic [6:0]  read_offset,
     output logic        acknowledge,
     output logic [15:0] gain_snapshot,
     output logic [4:0]  band,
@@ -46,6 +49,10 @@ module veera_fb_core #(
     logic [15:0] gain_ahead;
     logic        gain_rising;
     logic        gain_falling;
+    logic [3:0]  tap;
+    logic signed [6:0] tap_offset;
+    logic        clear_taps_fb;
+    logic        clear_taps_seen;
     logic [3:0]  mod_running;
     logic [7:0]  code_running;
     logic [9:0]  code_reset;
@@ -65,6 +72,13 @@ module veera_fb_core #(
     veera_sync lms_sync     (.clk(clk_fb), .rst_n(rst_fb_n), .data(lms_run),    .synced(lms_run_fb));
     veera_sync offset_sync  (.clk(clk_fb), .rst_n(rst_fb_n), .data(offset_run), .synced(offset_run_fb));
     veera_sync request_sync (.clk(clk_fb), .rst_n(rst_fb_n), .data(request),    .synced(request_fb));
+    veera_sync clear_sync   (.clk(clk_fb), .rst_n(rst_fb_n), .data(clear_taps), .synced(clear_taps_fb));
+
+    // the table clear arrives as a toggle
+    always_ff @(posedge clk_fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) clear_taps_seen <= 1'b0;
+        else           clear_taps_seen <= clear_taps_fb;
+    end
 
     assign request_pending = request_fb != acknowledge;
     assign reload          = request_pending && request_load;
@@ -132,7 +146,9 @@ module veera_fb_core #(
         .gain_ahead    (gain_ahead),
         .gain_rising   (gain_rising),
         .gain_falling  (gain_falling),
+        .offset        (tap_offset),
         .residue       (residue),
+        .tap           (tap),
         .code          (code_running)
     );
 
@@ -168,8 +184,24 @@ module veera_fb_core #(
         .gain_falling (gain_falling)
     );
 
+    // The table is shared by every point and left alone by a reload, so it
+    // keeps its entries over a switch and through standby.
+    veera_tap_table tap_table (
+        .clk_fb       (clk_fb),
+        .rst_n        (rst_fb_n),
+        .enable       (lms_run_fb && !reload),
+        .clear        (clear_taps_fb != clear_taps_seen),
+        .gain_rising  (gain_rising),
+        .gain_falling (gain_falling),
+        .sign_sample  (sign_sample),
+        .tap          (tap),
+        .read_tap     (read_tap),
+        .offset       (tap_offset),
+        .read_offset  (read_offset)
+    );
+
     veera_offset_loop offset_loop (
-        .clk_fb      (clk_fb),
+        .clk_fb       (clk_fb),
         .rst_n       (rst_fb_n),
         .enable      (offset_run_fb),
         .sign_sample (sign_sample),

@@ -2,11 +2,12 @@
 //
 // Registers (word address, clk_ref domain, rdata one cycle after addr)
 //   0x00 CONTROL  rw  [0] lms_enable [1] offset_enable [2] standby [5:4] point [12:8] trim
-//   0x01 COMMAND  wo  [0] start [1] switch [2] stop [3] clear flags
+//   0x01 COMMAND  wo  [0] start [1] switch [2] stop [3] clear flags [4] clear tap table
 //   0x02 STATUS   ro  [0] lock [1] freq_lock [2] cal_done [3] cal_fail [4] in_standby
 //                     [5] busy [6] lock_lost [7] switch_error [9:8] active point
 //                     [11:10] failed point [15:12] state [20:16] band
 //   0x03 SEARCH   ro  [4:0] band found [31:8] signed count error
+//   0x04 TAPS     rw  [3:0] coarse tap, ro [31:8] its signed offset in eighths of a code
 //   0x10+4i FREQ  rw  [15:0] frac [19:16] n_int [31] valid
 //   0x11+4i BAND  rw  [4:0] band [8] calibrated
 //   0x12+4i GAIN  rw  [15:0] gain [16] converged
@@ -60,6 +61,10 @@ module veera_logic (
     logic             switch_point;
     logic             stop;
     logic             clear_flags;
+    logic             clear_taps;
+    logic             clear_taps_toggle;
+    logic [3:0]       read_tap;
+    logic [6:0]       read_offset;
     logic             write_freq;
     logic             write_band;
     logic             write_gain;
@@ -161,11 +166,14 @@ module veera_logic (
         .switch_point    (switch_point),
         .stop            (stop),
         .clear_flags     (clear_flags),
+        .clear_taps      (clear_taps),
         .write_freq      (write_freq),
         .write_band      (write_band),
         .write_gain      (write_gain),
         .write_index     (write_index),
         .write_data      (write_data),
+        .read_tap        (read_tap),
+        .read_offset     (read_offset),
         .status          ({11'd0, band, state_code, fail_index, active_index, switch_error,
                            lock_lost, busy, in_standby, cal_fail, cal_done, freq_lock, lock}),
         .search_result   ({search_error, 3'd0, search_band}),
@@ -314,6 +322,12 @@ module veera_logic (
         .woken         (standby_woken)
     );
 
+    // hand the table clear to clk_fb as a toggle
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n)      clear_taps_toggle <= 1'b0;
+        else if (clear_taps) clear_taps_toggle <= !clear_taps_toggle;
+    end
+
     // show the trial band while the search runs
     assign core_band = searching ? search_band : next_band;
 
@@ -331,6 +345,9 @@ module veera_logic (
         .next_frac     (next_frac),
         .next_gain     (next_gain),
         .next_trim     (next_trim),
+        .clear_taps    (clear_taps_toggle),
+        .read_tap      (read_tap),
+        .read_offset   (read_offset),
         .acknowledge   (acknowledge),
         .gain_snapshot (gain_snapshot),
         .band          (band),

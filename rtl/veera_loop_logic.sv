@@ -36,6 +36,11 @@ module veera_loop_logic #(
     logic [15:0] gain_ahead;
     logic        gain_rising;
     logic        gain_falling;
+    logic [3:0]  tap;
+    logic signed [6:0] tap_offset;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [6:0]  read_offset;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [3:0]  mod_running;
     logic [7:0]  code_running;
     logic [9:0]  code_reset;
@@ -96,7 +101,9 @@ module veera_loop_logic #(
         .gain_ahead    (gain_ahead),
         .gain_rising   (gain_rising),
         .gain_falling  (gain_falling),
+        .offset        (tap_offset),
         .residue       (residue),
+        .tap           (tap),
         .code          (code_running)
     );
 
@@ -129,8 +136,24 @@ module veera_loop_logic #(
         .gain_falling (gain_falling)
     );
 
+    veera_tap_table #(
+        .SIGN_LATENCY (SIGN_LATENCY)
+    ) tap_table (
+        .clk_fb       (clk_fb),
+        .rst_n        (rst_fb_n),
+        .enable       (lms_enable && freq_lock_fb),
+        .clear        (1'b0),
+        .gain_rising  (gain_rising),
+        .gain_falling (gain_falling),
+        .sign_sample  (sign_sample),
+        .tap          (tap),
+        .read_tap     (4'd0),
+        .offset       (tap_offset),
+        .read_offset  (read_offset)
+    );
+
     veera_offset_loop offset_loop (
-        .clk_fb      (clk_fb),
+        .clk_fb       (clk_fb),
         .rst_n       (rst_fb_n),
         .enable      (offset_enable && freq_lock_fb),
         .sign_sample (sign_sample),

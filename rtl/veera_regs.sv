@@ -20,6 +20,7 @@ module veera_regs (
     output logic             switch_point,
     output logic             stop,
     output logic             clear_flags,
+    output logic             clear_taps,
 
     // table writes
     output logic             write_freq,
@@ -27,6 +28,10 @@ module veera_regs (
     output logic             write_gain,
     output logic [1:0]       write_index,
     output logic [31:0]      write_data,
+
+    // coarse-tap table
+    output logic [3:0]       read_tap,
+    input  logic [6:0]       read_offset,
 
     // status
     input  logic [31:0]      status,
@@ -44,6 +49,7 @@ module veera_regs (
     localparam logic [5:0] COMMAND = 6'h01;
     localparam logic [5:0] STATUS  = 6'h02;
     localparam logic [5:0] SEARCH  = 6'h03;
+    localparam logic [5:0] TAPS    = 6'h04;
 
     logic       table_space;
     logic [1:0] entry;
@@ -75,6 +81,7 @@ module veera_regs (
             switch_point <= 1'b0;
             stop         <= 1'b0;
             clear_flags  <= 1'b0;
+            clear_taps   <= 1'b0;
             write_freq   <= 1'b0;
             write_band   <= 1'b0;
             write_gain   <= 1'b0;
@@ -83,10 +90,17 @@ module veera_regs (
             switch_point <= we && addr == COMMAND && wdata[1];
             stop         <= we && addr == COMMAND && wdata[2];
             clear_flags  <= we && addr == COMMAND && wdata[3];
+            clear_taps   <= we && addr == COMMAND && wdata[4];
             write_freq   <= we && table_space && addr[1:0] == 2'd0;
             write_band   <= we && table_space && addr[1:0] == 2'd1;
             write_gain   <= we && table_space && addr[1:0] == 2'd2;
         end
+    end
+
+    // select the coarse tap to read
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)                  read_tap <= '0;
+        else if (we && addr == TAPS) read_tap <= wdata[3:0];
     end
 
     // hold the data and entry for the table write
@@ -117,6 +131,7 @@ module veera_regs (
                                    offset_enable, lms_enable};
                 STATUS:  rdata <= status;
                 SEARCH:  rdata <= search_result;
+                TAPS:    rdata <= {{17{read_offset[6]}}, read_offset, 4'd0, read_tap};
                 default: rdata <= '0;
             endcase
         end

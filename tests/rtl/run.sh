@@ -24,7 +24,7 @@ for top in veera_loop_logic veera_logic veera_cosim; do
 done
 
 # run each testbench in Icarus
-for bench in tb_accumulator tb_lms tb_offset_loop tb_lock_detect tb_reset tb_reset_logic; do
+for bench in tb_accumulator tb_lms tb_tap_table tb_offset_loop tb_lock_detect tb_reset tb_reset_logic; do
     echo "run $bench"
     if ! iverilog -g2012 -I "$root/tests/rtl" -o "$work/$bench.vvp" -s "$bench" "$root/tests/rtl/$bench.sv" "$root"/rtl/*.sv \
             2> "$work/$bench.compile.log"; then

@@ -166,6 +166,14 @@ module tb_logic;
     logic [3:0]  held_mod;
     logic [4:0]  held_trim;
     logic [4:0]  held_band;
+    logic [127:0] held_taps;
+
+    // pack the coarse-tap table for a comparison
+    function automatic logic [127:0] tap_entries();
+        logic [127:0] entries;
+        for (int k = 0; k < 16; k++) entries[8*k +: 8] = 8'(dut.fb_core.tap_table.entries[k]);
+        return entries;
+    endfunction
 
     always @(posedge clk_fb) begin
         logic_fb_edges++;
@@ -177,12 +185,13 @@ module tb_logic;
         held_mod     = dut.fb_core.mod_base;
         held_trim    = trim;
         held_band    = band;
+        held_taps    = tap_entries();
     end
 
     function automatic bit state_held();
         return held_acc == dut.fb_core.accumulator.acc && held_gain == dut.fb_core.gain
                && held_lowpass == dut.fb_core.lms.lowpass && held_code == code && held_mod == dut.fb_core.mod_base
-               && held_trim == trim && held_band == band;
+               && held_trim == trim && held_band == band && held_taps == tap_entries();
     endfunction
 
     // Watch an operating-point switch edge by edge: the fb edge after which
@@ -475,7 +484,7 @@ module tb_logic;
         end
         check("standby: en low, hold high, guard_en high, divider in reset", controls_right);
         check("standby: fb stopped", fb_edges == fb_before);
-        check("standby: accumulator, LMS state and codes held", held);
+        check("standby: accumulator, LMS state, tap table and codes held", held);
         check("standby: lock flag low", !lock);
         sleep_acc = dut.fb_core.accumulator.acc;
 
