@@ -280,6 +280,35 @@ The table adapts from the same sampled sign as the LMS, on the first three compa
 
 The table adapts only while the LMS runs, and only after a block of 1024 fb cycles in which the gain's net steps stayed under 64. A gain far from its value moves every step between taps too, and a table that followed it would take over part of the gain. The table is shared by every operating point, is not reloaded by a switch, and keeps its entries through standby, because its clk_fb flops simply stop with the clock. A stop resets it with the rest of the clk_fb core. Write clear taps to COMMAND to empty it, and read an entry through TAPS.
 
+The table was measured on the model, not on transistors, with ``signoff sim signoff/veera.toml model --corner C`` at slow, tt and fast, once on the logic without the table (commit b79587c) and once with it. lms_error_pct is the worst gain error over the 16 LMS runs, each started 30% off, and spur_dbc the largest output spur over the 24 near-integer channels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+   * - lms_error_pct, without and with the table
+     - 5.256, 5.256
+     - 0.893, 0.893
+     - 0.910, 0.910
+   * - gain error at 797.3 MHz, worst of four runs (%)
+     - +2.255, +0.952
+     - +0.614, +0.074
+     - +0.493, -0.088
+   * - gain error at 597.3 MHz, worst of four runs (%)
+     - +1.010, -0.225
+     - +0.093, +0.045
+     - +0.303, +0.026
+   * - spur_dbc, without and with the table
+     - -24.34, -24.34
+     - -32.37, -32.41
+     - -34.88, -36.29
+
+The table brings the gain at 597.3 and 797.3 MHz within 1% at every corner, but the worst gain error is set at 450 MHz, whose two residues never cross between neighbouring taps. At slow the LMS stops there 5.256% high, because a gain step moves the codes of both residues across coarse boundaries and the delay step between them is not monotonic in the gain. The channels 1 MHz from an integer gain up to 3.7 dB at slow, 7 to 21 dB at tt and up to 10 dB at fast, where the code crosses taps often enough for the table to settle. The worst channels, 0.3 MHz from an integer, gain little, and no channel loses more than 1.9 dB (699.7 MHz at fast). At slow the sixteen fine codes span 0.87 of a coarse step, so the error grows along every tap and an offset added to the whole tap can only centre it. A run of the model bench's 700.3 MHz channel at slow, on a scratch copy of the logic whose table was loaded from the mean error of each tap in the fitted curve and held, gave -27.67 dBc, so about 3 dB is the most an offset table can recover there. Both rows stay missed at slow.
+
 Switching operating points
 --------------------------
 

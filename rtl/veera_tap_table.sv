@@ -21,6 +21,9 @@ module veera_tap_table #(
     output logic signed [6:0] read_offset
 );
 
+    // Entries count in steps of a sixteenth of a code and are applied in
+    // eighths (about 3 ps at slow), fine against boundary errors of 20 to
+    // 50 ps, over -8 to +7.875 codes.
     localparam int COUNT_BITS = $clog2(BLOCK);
     localparam int ENTRY_BITS = 7 + FRACTION;
     localparam int RAMP_BITS  = ENTRY_BITS + 1;
@@ -63,7 +66,8 @@ module veera_tap_table #(
 
     assign entered  = history[SIGN_LATENCY];
     assign previous = history[SIGN_LATENCY+1];
-    assign crossing = ({1'b0, entered} == {1'b0, previous} + 5'd1) || ({1'b0, previous} == {1'b0, entered} + 5'd1);
+    assign crossing = ({1'b0, entered} == {1'b0, previous} + 5'd1)
+                   || ({1'b0, previous} == {1'b0, entered} + 5'd1);
 
     // Count the comparisons since the code crossed into a neighbouring tap.
     // A jump over several taps (the residue's wrap, or a channel with few
@@ -88,12 +92,14 @@ module veera_tap_table #(
     assign settling = crossing || (entered == previous && since < 3'(SPAN));
     assign left     = crossing ? previous : crossed_from;
     assign upward   = entered > left;
-    assign raise    = sign_sample;
 
-    // Move the pair apart or together by one eighth, so that the table's
-    // sum stays at zero and cannot drift against the loop's own phase. The
-    // sum of tap times entry is a gain error, which is left to the LMS, so
-    // it is held within RAMP_LIMIT eighths.
+    // A refd that led means the tap entered is short against the tap left.
+    assign raise = sign_sample;
+
+    // Move the pair apart or together by one step, so that the table's sum
+    // stays at zero and cannot drift against the loop's own phase. The sum
+    // of tap times entry is a gain error, which is left to the LMS, so it is
+    // held within RAMP_LIMIT eighths.
     assign entered_next = raise ? entries[entered] + STEP : entries[entered] - STEP;
     assign left_next    = raise ? entries[left] - STEP : entries[left] + STEP;
     assign ramp_next    = (raise == upward) ? ramp + RAMP_STEP : ramp - RAMP_STEP;
