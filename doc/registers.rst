@@ -265,9 +265,9 @@ If the kept band misses the target frequency by more than 1/16 (6.25%), the targ
 DTC code
 --------
 
-At every fb edge the clk_fb core registers the code for the next reference edge, round(gain x r / 2^22) clamped at 255, where r is the bitwise complement of the accumulator after that edge and gain is the LMS gain before it. The product is computed over two fb periods, because one 16 x 16 product with its rounding does not fit in the 7.5 ns period at the slow corner. One period earlier, the first stage registers r times each byte of the gain, each product kept as a sum row and a carry row. The accumulator keeps a copy of acc + frac for this, and the first stage takes the fraction of the coming period, which is the staged frac in the period of a load. The LMS moves the gain by at most one LSB at an edge, so the first stage takes the gain without that step, and the second stage adds or subtracts r once as it sums the rows. The code is therefore exactly the one-period product at every edge, including the first edge after a start and the edge of a switch.
+At every fb edge the clk_fb core registers the code for the next reference edge, round(gain x r / 2^22) clamped at 255 and then corrected by the coarse-tap table, where r is the bitwise complement of the accumulator after that edge and gain is the LMS gain before it. The product is computed over two fb periods, because one 16 x 16 product with its rounding does not fit in the 7.5 ns period at the slow corner. One period earlier, the first stage registers r times each byte of the gain, each product kept as a sum row and a carry row. The accumulator keeps a copy of acc + frac for this, and the first stage takes the fraction of the coming period, which is the staged frac in the period of a load. The LMS moves the gain by at most one LSB at an edge, so the first stage takes the gain without that step, and the second stage adds or subtracts r once as it sums the rows. The code is therefore exactly the one-period product at every edge, including the first edge after a start and the edge of a switch.
 
-The register holds the code in eighths of a code. Behind it, the entry of the coarse tap that the code falls in (code bits 7 to 4) is added, and the sum is rounded down to whole codes and clamped to 0 to 255. The table is indexed by the uncorrected code, so a corrected code can cross into the next tap without a loop through the table. The adder sits between the register and the code port, which has until the DTC's code latch closes 6 ns after the fb edge.
+The register holds the rounded product in eighths of a code, before its clamp. Behind it, the entry of the coarse tap that the code falls in (code bits 7 to 4) is added, and the sum is rounded down to whole codes and clamped to 0 to 255. A product past 255 gives 255 whatever its tap. The table is indexed by the uncorrected code, so a corrected code can cross into the next tap without a loop through the table. The clamp and the adder sit between the register and the code port, which has until the DTC's code latch closes 6 ns after the fb edge, because the sum of the second stage leaves no time for them at slow.
 
 The first stage and the accumulator's copy leave reset one fb edge before the rest of the core, at the first of its two reset flops, so that they hold the first period's operands at the first edge. The staged frac and gain must therefore be stable from that flop's release. The sequencer stages them before it releases the core, and the loop-logic top used by the co-simulation (``rtl/veera_loop_logic.sv``) takes its frac and gain preset as static inputs.
 

@@ -11,6 +11,7 @@ module veera_dtc_code (
     input  logic signed [6:0] offset,
     output logic [15:0] residue,
     output logic [3:0]  tap,
+    output logic        overflow,
     output logic [7:0]  code
 );
 
@@ -23,10 +24,10 @@ module veera_dtc_code (
     logic [47:0] high_partial;
     logic [32:0] correction;
     logic [32:0] total;
-    logic [10:0] rounded;
-    logic [10:0] clamped;
-    logic [10:0] eighths;
-    logic signed [9:0]  corrected;
+    logic [13:0] eighths;
+    logic        carry_in;
+    logic [4:0]  low;
+    logic [4:0]  high;
 
     // One carry-save adder level on three rows
     function automatic logic [47:0] add_rows(input logic [23:0] a, input logic [23:0] b, input logic [23:0] c);
@@ -81,8 +82,6 @@ module veera_dtc_code (
     // sum the rows and round in 10.6 codes per VCO period
     assign total = {9'd0, low_sum} + {9'd0, low_carry} + {1'b0, high_sum, 8'd0} + {1'b0, high_carry, 8'd0}
                  + correction + {32'd0, gain_falling} + 33'd2097152;
-    assign rounded = 11'(total >> 22);
-    assign clamped = (rounded > 11'd255) ? 11'h7ff : 11'(total >> 19);
 
     // register the code in eighths for the next reference edge
     always_ff @(posedge clk_fb or negedge rst_n) begin
@@ -91,15 +90,34 @@ module veera_dtc_code (
             eighths <= '0;
         end else begin
             residue <= residue_ahead;
-            eighths <= clamped;
+            eighths <= 14'(total >> 19);
         end
     end
 
-    // The tap's offset is added after the register, so that the table is
-    // indexed by the uncorrected code and the sum can cross into the next
-    // tap without a loop. The code has until the DTC latch closes.
-    assign tap       = eighths[10:7];
-    assign corrected = 10'(($signed({2'b00, eighths}) + 13'(offset)) >>> 3);
-    assign code      = corrected[9] ? 8'd0 : (corrected[8] ? 8'd255 : corrected[7:0]);
+    // The clamp and the tap's offset follow the register, because the sum
+    // above has no time left for them at slow and the code has until the
+    // DTC latch closes. The table is indexed by the uncorrected code, so the
+    // corrected code can cross into the next tap without a loop. A code past
+    // 255 is forced to 255 at the very end, to keep the overflow test off
+    // the adder's path, so its tap and offset do not matter.
+    assign overflow = eighths[13:11] != 3'd0;
+    assign tap      = eighths[10:7];
+
+    // Add the offset as whole codes and a carry from the eighths. The high
+    // nibble can only step by one either way, so it is chosen from its three
+    // values by the low nibble's carry, which keeps the code path short.
+    assign carry_in = ({1'b0, eighths[2:0]} + {1'b0, offset[2:0]}) > 4'd7;
+    assign low      = {1'b0, eighths[6:3]} + {1'b0, offset[6:3]} + {4'd0, carry_in};
+
+    always_comb begin
+        case ({offset[6], low[4]})
+            2'b01:   high = {1'b0, eighths[10:7]} + 5'd1;
+            2'b10:   high = {1'b0, eighths[10:7]} - 5'd1;
+            default: high = {1'b0, eighths[10:7]};
+        endcase
+    end
+
+    // a negative sum is below tap 0, and a high of 16 is past the top
+    assign code = overflow ? 8'd255 : (high == 5'h1f) ? 8'd0 : high[4] ? 8'd255 : {high[3:0], low[3:0]};
 
 endmodule

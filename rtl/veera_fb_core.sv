@@ -50,6 +50,7 @@ module veera_fb_core #(
     logic        gain_rising;
     logic        gain_falling;
     logic [3:0]  tap;
+    logic        overflow;
     logic signed [6:0] tap_offset;
     logic        clear_taps_fb;
     logic        clear_taps_seen;
@@ -149,6 +150,7 @@ module veera_fb_core #(
         .offset        (tap_offset),
         .residue       (residue),
         .tap           (tap),
+        .overflow      (overflow),
         .code          (code_running)
     );
 
@@ -195,6 +197,7 @@ module veera_fb_core #(
         .gain_falling (gain_falling),
         .sign_sample  (sign_sample),
         .tap          (tap),
+        .overflow     (overflow),
         .read_tap     (read_tap),
         .offset       (tap_offset),
         .read_offset  (read_offset)

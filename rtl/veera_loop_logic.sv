@@ -37,6 +37,7 @@ module veera_loop_logic #(
     logic        gain_rising;
     logic        gain_falling;
     logic [3:0]  tap;
+    logic        overflow;
     logic signed [6:0] tap_offset;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [6:0]  read_offset;
@@ -104,6 +105,7 @@ module veera_loop_logic #(
         .offset        (tap_offset),
         .residue       (residue),
         .tap           (tap),
+        .overflow      (overflow),
         .code          (code_running)
     );
 
@@ -147,6 +149,7 @@ module veera_loop_logic #(
         .gain_falling (gain_falling),
         .sign_sample  (sign_sample),
         .tap          (tap),
+        .overflow     (overflow),
         .read_tap     (4'd0),
         .offset       (tap_offset),
         .read_offset  (read_offset)

@@ -16,6 +16,7 @@ module veera_tap_table #(
     input  logic              gain_falling,
     input  logic              sign_sample,
     input  logic [3:0]        tap,
+    input  logic              overflow,
     input  logic [3:0]        read_tap,
     output logic signed [6:0] offset,
     output logic signed [6:0] read_offset
@@ -54,12 +55,12 @@ module veera_tap_table #(
     logic signed [COUNT_BITS+1:0] drift;
     logic                         steady;
 
-    // keep the taps until their sign arrives
+    // keep the taps until their sign arrives, a code past 255 in tap 15
     always_ff @(posedge clk_fb or negedge rst_n) begin
         if (!rst_n) begin
             for (int i = 0; i <= SIGN_LATENCY + 1; i++) history[i] <= '0;
         end else begin
-            history[0] <= tap;
+            history[0] <= overflow ? 4'd15 : tap;
             for (int i = 1; i <= SIGN_LATENCY + 1; i++) history[i] <= history[i-1];
         end
     end

@@ -53,7 +53,22 @@ Run: ``python3 scripts/flow.py --cores 2`` on a copy of the logic, and again on 
 
 Result: setup +0.139 ns at slow and +2.622 ns at fast, hold +0.149 ns and +0.047 ns, no failing endpoint, and no routing, antenna or GDS violation (13 global density and fill-coverage markers, counted apart as before). Synthesis gave 10,752 cells with 1057 flip-flops (attempt 1 had 939). At slow the first stage has 0.14 ns to spare (through the load select and the adder of the copy), the LMS gain register 0.15 ns and the second stage 0.74 ns. The row is met by these runs (657 s wall and 1171 s of CPU for the second).
 
+Attempt 7
+---------
+
+The coarse-tap table of doc/registers.rst was added to the fb core, with its offset added between the code register and the code port. Before it, ``signoff sim signoff/veera.toml flow`` on commit b79587c (run as ``python3 scripts/flow.py --cores 1``) gave setup +0.2274 ns at slow and +2.5527 ns at fast, hold +0.1817 ns and +0.0511 ns, 10,752 cells with 1057 flip-flops, and a design area of 160,324 um2 in a core of 430,031 um2.
+
+Change, first form: the register holds the clamped code in eighths, and a 13-bit adder and a clamp behind it add the tap's offset.
+
+Result (``signoff sim signoff/veera.toml flow``): setup -0.0812 ns at slow and +2.5173 ns at fast, hold +0.1416 ns and +0.0494 ns, no routing, antenna or GDS violation. The failing path runs from the code register through the table's multiplexer and the adder to code[0], and the repair after clock tree synthesis put a chain of about twenty single buffers on it. After clock tree synthesis the second stage of the product also missed by 0.11 ns into the register's new low bits. Not kept.
+
+Change, second form: the product's clamp moved behind the register as well. After clock tree synthesis the code path missed by 0.55 ns, through the clamp, the table's multiplexer and a ripple adder, and the run was stopped there. Not kept.
+
+Change, third form: the register holds the unclamped product in eighths. The offset is added as whole codes plus the carry of the eighths, the high nibble is chosen from its three possible values by the low nibble's carry, and a product past 255 forces 255 at the last gate, so that the overflow test no longer feeds the table's multiplexer. An exhaustive comparison over every register value and offset gave the same code as the first form, apart from the forced 255.
+
+Result (``signoff sim signoff/veera.toml flow``, 1181 s wall and 2026 s CPU on 2 threads): setup +0.110 ns at slow and +2.4698 ns at fast, hold +0.1796 ns and +0.0485 ns, no routing, antenna or GDS violation (13 density markers, counted apart). After clock tree synthesis the code path had +0.05 ns, the repair's margin. Synthesis gave 12,908 cells with 1251 flip-flops, and the design area grew by 21% to 194,437 um2 in a core of 523,291 um2. Kept.
+
 Best figure
 -----------
 
-+0.139 ns at slow and +2.622 ns at fast, with hold at +0.149 ns and +0.047 ns (attempt 6). The first stage still carries the 16-bit adder of the accumulator's copy, so it and the LMS's gain update are the paths to watch when the fb core grows.
++0.139 ns at slow and +2.622 ns at fast, with hold at +0.149 ns and +0.047 ns (attempt 6). With the coarse-tap table the row reads +0.110 ns at slow and +2.4698 ns at fast (attempt 7). The first stage still carries the 16-bit adder of the accumulator's copy, so it, the LMS's gain update and the code path behind the register are the paths to watch when the fb core grows.

@@ -109,9 +109,44 @@ Run: ``signoff sim signoff/veera.toml model --corner slow`` from the scratch cop
 
 Result: 2.250% at slow, with the gain at 125.52 and 124.48 codes, as without the change. The error feedback moves its quantisation error to half the reference rate, which is exactly the rate at which the two residues alternate, so the code step that the sampler sees keeps its error. The other channels moved by at most 0.19 points (797.3 MHz: 0.421 to 0.565%), and the switch at slow rose from 3.051 us to 3.671 us. The change was not kept.
 
+Attempt 5
+---------
+
+This attempt was made on the drawn converter as it now stands, whose sixteen fine codes span 0.87 of a coarse step at slow. On it the row read 5.256% at slow, 0.893% at tt and 0.910% at fast (``signoff sim signoff/veera.toml model --corner C`` on commit b79587c), again set at 450.0 MHz. At slow the gain from +30% stops at 95.52 codes (codes 95 and 48, the last code of tap 5 and the first of tap 3) against a reference of 90.75 codes (codes 91 and 45).
+
+Change: the coarse-tap table of doc/registers.rst, which adds a signed offset in eighths of a code to every code of a coarse tap and adapts it where the code crosses into a neighbouring tap.
+
+Run: the same command with the table, one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel, worst of four runs
+     - slow
+     - tt
+     - fast
+   * - 437.0 MHz, without and with the table
+     - -0.034%, -0.034%
+     - +0.082%, +0.082%
+     - -0.077%, -0.077%
+   * - 450.0 MHz
+     - +5.256%, +5.256%
+     - +0.893%, +0.893%
+     - -0.910%, -0.910%
+   * - 597.3 MHz
+     - +1.010%, -0.225%
+     - +0.093%, +0.045%
+     - +0.303%, +0.026%
+   * - 797.3 MHz
+     - +2.255%, +0.952%
+     - +0.614%, +0.074%
+     - +0.493%, -0.088%
+
+Result: the row is unchanged, because the two residues of 450.0 MHz lie three taps apart and the table never adapts there. It must not, since on two codes the table and the gain cannot be told apart. The two channels whose residues sweep through the taps end within 1% at every corner. Two other forms were tried in a scratch copy with the model bench's own build and run functions. With every comparison of a tap adapting its entry, the entries ran to the ends of their range within one spur run, because the loop takes up a step between taps within about ten cycles and the signs of the rest of the stay then pull the wrong way. With adaptation on crossings but no hold on the first moment, the table took over part of the gain, and 797.3 MHz at slow ended 5.3% high.
+
 Best figures
 ------------
 
 On the converter of attempt 7 the LMS of attempt 1 gives 0.932% at tt, 2.246% at slow and 1.281% at fast. Before that converter it gave 0.890%, 1.138% and 1.233%, with the DTC's DNL of one LSB at every coarse boundary, which attempt 7 of the range record removed because it stopped the switch row at slow.
 
-The LMS of attempt 1 is kept. The remaining error at slow and fast is at 450.0 MHz alone, where only two codes are used and the LMS settles on a pair whose step is within a few picoseconds of the reference pair's but whose gain is more than 1% away from it.
+With the coarse-tap table of attempt 5 on the present converter, the row reads 5.256% at slow, 0.893% at tt and 0.910% at fast, and every channel other than 450.0 MHz ends within 1%. The LMS of attempt 1 is kept. The remaining error at slow and fast is at 450.0 MHz alone, where only two codes are used and the LMS settles on a pair whose step is within a few picoseconds of the reference pair's but whose gain is more than 1% away from it.

@@ -32,7 +32,7 @@ module tb_accumulator;
     veera_dtc_code dtc_code_current (
         .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .residue_lead(lead_current),
         .gain_ahead(gain), .gain_rising(gain_rising), .gain_falling(gain_falling), .offset(7'sd0),
-        .residue(residue_current), .tap(), .code(code_current));
+        .residue(residue_current), .tap(), .overflow(), .code(code_current));
 
     veera_accumulator #(.MOD_LATENCY(1)) accumulator_next (
         .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .n_int(n_int), .frac(frac),
@@ -40,7 +40,7 @@ module tb_accumulator;
     veera_dtc_code dtc_code_next (
         .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .residue_lead(lead_next),
         .gain_ahead(gain), .gain_rising(gain_rising), .gain_falling(gain_falling), .offset(7'sd0),
-        .residue(residue_next), .tap(), .code(code_next));
+        .residue(residue_next), .tap(), .overflow(), .code(code_next));
 
     always #5 clk_fb = ~clk_fb;
 
