@@ -108,7 +108,7 @@ The last column names the test or run that covers the finding, or the part that 
      - On the extracted DTC at slow the code latch opens 9.18 to 9.21 ns after ref_buf and closes 1.34 ns after the next edge. Through the extracted coupling to idle, idle_n and clear_n, every rise of sel7 delays the next start by 6.6 to 9.0 ps and tap 0 by 9.3 to 10.7 ps for one cycle.
      - breaks lms and spur at slow
      - Latch the code early enough that the select lines settle before the next start at every corner, and shield idle, idle_n and clear_n from the select lines.
-     - fit run on the extracted netlist at slow with chosen predecessor codes; ``review_drawn_dtc``
+     - fit run on the extracted netlist at slow with chosen predecessor codes, and the history bench (``signoff sim signoff/veera.toml dtc_history --corner C``: 18.31 / 8.47 / 7.03 ps at slow / tt / fast); ``review_drawn_dtc``, ``dtc_project_rows``
    * - D2
      - The fine stage's tail shares nbias with the chain. After three cycles at code 255, code 128 reads +7.6, +3.8, +1.8, +0.9 and +0.4 ps above its steady delay on the following cycles at slow.
      - breaks lms and spur at slow
@@ -118,7 +118,7 @@ The last column names the test or run that covers the finding, or the part that 
      - At slow sixteen fine codes span 331 ps against coarse steps of 350 to 381 ps (0.87 of a step, 1.08 at fast), and steps across first-level mux pairs are about 22 ps shorter than steps within a pair. Tap 15 carries 53 fF against about 11 fF on the other taps.
      - breaks spur
      - A fine span of 1.1 to 1.3 coarse steps at every corner, equal loads on every mux pair, tap 15 buffered, and a calibrated table of coarse-tap offsets in the logic.
-     - ``signoff sim signoff/veera.toml dtc_curve`` at slow; ``review_drawn_dtc``
+     - ``signoff sim signoff/veera.toml dtc_curve`` at slow; the coarse-tap table is built (``tests/rtl/tb_tap_table.sv``, ``doc/registers.rst``), the converter's part is not; ``review_drawn_dtc``
    * - D4
      - The model's DTC fit measures each code after its predecessor in the list and refers the fine bits to that code, so it reads the history of D1 and D2 as static curve (code 128 after 112 reads +8.8 ps against steady).
      - gap in coverage

@@ -1,0 +1,67 @@
+Steady edges of the drawn DTC
+=============================
+
+The drawn converter's edges moved with the codes of earlier cycles, and its coarse steps and fine span were uneven (findings D1 to D3 of the design review). The project rows that judge this are ``dtc_step_ratio`` (largest over smallest coarse step, at most 1.3), ``dtc_fine_span`` (sixteen fine codes over the coarse step, 1.1 to 1.3) and ``dtc_history`` (largest shift of an edge by the codes of the three cycles before, at most 2 ps), on the extracted layout at every corner and at -40 and 125 C.
+
+Unless stated otherwise, the steady figures below come from a copy of the model's fit deck (``benches/fit_dtc.sp``) in which each code is held for two reference cycles and read on the second, with the coarse taps at fine 0, codes 143 and 255, and a 10 ps largest step. The fine span is (delay of 143 minus delay of 128) times 16/15, over the step from tap 8 to tap 9. "Extracted" means the netlist that ``signoff extract signoff/dtc.toml dtc`` wrote from the drawing of ``layout/dtc.py``, and every drawing below passed ``signoff run signoff/dtc.toml --only drc,lvs``. History figures come from the history bench (``signoff sim signoff/veera.toml dtc_history --corner slow``).
+
+Starting point
+--------------
+
+The converter of commit b79587c, extracted, at slow: coarse steps 350 to 476 ps (ratio 1.36, the longest into tap 15), fine span 0.873, range 6.07 ns, and ``history_ps`` 18.31 (a run of code 0 into 192). At tt and fast the history bench read 8.47 and 7.03 ps. The extracted netlist holds 531 transistors.
+
+On the schematic the same converter gives fine spans of 0.975, 0.923 and 1.047 at tt, slow and fast, and coarse steps that alternate by 17 to 23 ps between steps within a first-level mux pair and steps across pairs, so part of finding D3 is in the schematic itself.
+
+Attempt 1
+---------
+
+Change (schematic only): the fine tail gets its own mirror branch (``xmpf``, ``xmnf``, node ``fbias``) in place of the chain's ``nbias``. The chain's current source goes from 10 um to 12 um in six 2 um fingers, and the reset pmos, clear and idle drivers lose their second finger. The return of tap 15 to the start flag and the idle gate goes through two inverters, so that tap 15 carries a load like the other taps.
+
+Result (schematic): the fine span fell to 0.704, 0.736 and 0.726 at tt, slow and fast, because the fine tail no longer shared the chain's node. The spread over the corners dropped from 13% to 5%. With the fine tail at 12 um the spans were 1.188, 1.141 and 1.252, with coarse step ratios of 1.12 to 1.14. A history sequence on the schematic at slow (code 128 after runs of 255, 0 and 127) moved no edge by more than 1 ps, against 2 to 3 ps on the schematic of the starting point.
+
+Attempt 2
+---------
+
+Change: attempt 1 drawn, with the fine tail at 12 um.
+
+Result (extracted): the fine span rose to 2.06, 1.74 and 2.45 at tt, slow and fast. Each drawn fine unit carries about as much wiring and via capacitance on its top plate as its own capacitor, which the schematic does not hold. The coarse steps were uneven (ratio 1.52, 1.29 and 1.84), with the step from tap 7 to tap 8 the longest at every corner.
+
+Attempt 3
+---------
+
+Change: attempt 2 with the fine mirror placed beside the fine tail at the right end, the tree drivers moved beside it, and the clear and idle drivers about twice as wide.
+
+Result (extracted): the edges no longer repeated from one cycle to the next (code 143 read 156 ps later on its second cycle at slow). The local mirror hangs ``fbias`` off a long ``pbias`` line. The change was split: with the mirror back at the left end (and the tree drivers either in the middle or at the right end) the edges repeated within 11 ps again.
+
+Attempt 4
+---------
+
+Change: attempt 3's drivers, the fine mirror at the left end, the tree drivers in the middle, and the fine tail back at 20 um.
+
+Result (extracted): coarse step ratios 1.116 at slow and 1.207 at fast, with the long step into tap 8 gone, which shows that it came from the weak fine stage, not from the tree's wiring. Fine span 0.911 at slow and 1.212 at fast. The history bench at slow read 6.09 ps, against 18.31: every coarse history stayed under 1 ps, and what was left came from the fine bits (code 128 after 143, 4.53 ps, and after a run of 255, 6.09 ps).
+
+Attempt 5
+---------
+
+Change: attempt 4 with a 0.3 um pmos on the top plate of each fine unit that holds it at vdd while the unit is deselected. At slow the latch opens at 8.32 ns, before the fine node has recharged (8.89 ns), so a unit dropped then kept a low level and gave its charge back on a later cycle.
+
+Result (extracted): history 3.91 ps at slow (0.79 ps or less for every coarse history, 2.57 ps for 128 after 143, 3.91 ps after a run of 255). Coarse step ratio 1.113 at slow and 1.314 at fast, fine span 1.131 at slow and 1.550 at fast, range 5.27 ns at slow and 3.04 ns at fast. The extracted netlist holds 463 transistors, against 531.
+
+Loop and model runs of attempt 5 (``signoff sim signoff/veera.toml loop --corner C`` and ``model --corner slow`` on commit b79587c with this converter, before the model's new DTC fit and the coarse-tap table): the loop locks at slow with lock_freq -13.5 ppm, lock_phase 71.89 ps and agreement 18.84%, and at fast with -47.78 ppm, 97.05 ps and 13.16%, the transistor cycles count right with the right sign at both corners, and at slow the model gives lms 0.715% (was 5.256%), switch 2.801 us (was not settled) and spur -30.61 dBc (was -24.34 dBc). The fast lock_phase is close to its 100 ps limit, because the fine span of 1.55 leaves a backward step of about 100 ps at every coarse boundary until the coarse-tap table has learnt it, and the settling run is too short for that. The dtc bench at fast (``signoff sim signoff/dtc.toml dtc --corner fast``) gives a range of 3.039 ns, and the coarse capacitor at a quarter of its area (``tests/faults/dtc_coarse_cap.patch``) brings it down to 2.201 ns, so ``dtc_range`` now catches that fault. The glitch bench at slow gives 0 extra edges.
+
+Attempt 6
+---------
+
+Change: attempt 5 with the fine tail at 24 um, to bring the fine span at fast nearer 1.
+
+Result (extracted): fine span 1.025, 0.915 and 1.205 at tt, slow and fast, coarse step ratio 1.114, 1.119 and 1.173, range 3.94, 5.22 and 3.01 ns, and a history of 2.94 ps at slow. With the model's new DTC fit and the coarse-tap table the model at slow gave lms 4.454% and spur -25.67 dBc, and its switch run did not settle: a fine span under 1 at slow leaves a gap at every coarse boundary, which the gain LMS on the 450 MHz channel cannot cross. 
+What is left: the fine span spreads by 37% over the corners, against a window of 18%, because the chain's step holds the gate delay of its output stage, which grows at slow, while the fine span is charge over current alone. A fine-current trim set at start-up, or the range trim that finding D5 asks for, is needed to hold it within 1.1 to 1.3 at every corner. The remaining history comes from the fine node still recharging when the code latch opens at slow, so the latch must open earlier, not after the whole chain has reset.
+
+Attempt 5 with the model's new fit and the coarse-tap table
+-----------------------------------------------------------
+
+A DTC fit that reads every coarse tap and the fine bits of tap 3 after a settled code, and fits the code-history term apart (a decaying term of earlier fine codes and a one-cycle term for each rising select bit), was built and tested on the converter of the starting point. There it left lms at 0.745 / 5.251 / 0.894% and spur at -30.80 / -24.26 / -37.79 dBc at tt / slow / fast together with the coarse-tap table, and the fast switch run took 8.001 us (``signoff sim signoff/veera.toml model --corner C``). Its fit costs about twice the CPU of the present one (372.9 against 187.6 core-seconds at slow).
+
+With attempt 5's converter, that fit and the coarse-tap table, the model gave lms 7.76 / 6.297 / 2.958% and spur -18.9 / -21.14 / -18.52 dBc at tt / slow / fast, and no switch run settled (same command). A fine span well over 1 puts a backward step at every coarse boundary, and the table, which adapts only on the first comparisons after a crossing into a neighbouring tap, did not remove it within the model's runs.
+
+Neither the converter of attempt 5 nor the new fit is in the project yet. The next step is a fine span within 1.0 to 1.3 at every corner (a fine-current trim or a range that tracks the corner), with the new fit and the table run together on it before it replaces the drawn converter.
