@@ -112,6 +112,7 @@ Addresses are word addresses. Entry i of the operating-point table (i = 0 to 3) 
    "", "", "switch", "1", "w", "0", "moves the running loop to the target"
    "", "", "stop", "2", "w", "0", "powers the IP down and clears cal_done and cal_fail"
    "", "", "clear", "3", "w", "0", "clears lock_lost and switch_error"
+   "", "", "clear taps", "4", "w", "0", "sets every entry of the coarse-tap table to zero"
    "0x02", "STATUS", "lock, freq_lock", "0, 1", "r", "0", "lock detector outputs"
    "", "", "cal_done, cal_fail", "2, 3", "r", "0", "result of the last start"
    "", "", "in_standby, busy", "4, 5", "r", "0", "as the output ports"
@@ -123,6 +124,8 @@ Addresses are word addresses. Entry i of the operating-point table (i = 0 to 3) 
    "", "", "band", "20:16", "r", "0", "band on the band outputs"
    "0x03", "SEARCH", "band", "4:0", "r", "16", "band found by the last search"
    "", "", "error", "31:8", "r", "0", "signed error of that band, 256 x (count x modulus - 256 N)"
+   "0x04", "TAPS", "tap", "3:0", "rw", "0", "coarse tap whose entry is read"
+   "", "", "offset", "31:8", "r", "0", "signed entry of that tap in eighths of a code; read it with lms_enable cleared"
    "0x10 + 4i", "FREQ", "frac", "15:0", "rw", "0", "fraction of N in 1/65536"
    "", "", "n_int", "19:16", "rw", "0", "integer part of N"
    "", "", "valid", "31", "rw", "0", "entry is searched at every start. A write to FREQ clears calibrated and converged."
@@ -206,10 +209,10 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
 
    "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, CI run 5"
    "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 5"
-   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-32.37 / -24.34 / -34.88 dBc, missed at slow", "at most -32 dBc", "model with the extracted DTC curve, ``model``, CI run 5"
-   "lms", "gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz", "0.893 / 5.256 / 0.910%, missed at slow on 450.0 MHz", "at most 1%", "model, ``model``, CI run 5"
-   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with lock set", "2.210 us / not settled / 1.959 us, missed at slow", "at most 5 us", "model with the logic and the extracted DTC curve, ``model``, CI run 5"
-   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, to 100 ppm with lock set", "1.460 us / not settled / 1.950 us, missed at slow", "at most 3 us", "model with the logic and the extracted DTC curve, ``standby``, CI run 5"
+   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-32.41 / -24.34 / -36.29 dBc, missed at slow", "at most -32 dBc", "model with the extracted DTC curve and the coarse-tap table, ``model``, clean-clone CI run of bd512dc"
+   "lms", "gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz", "0.893 / 5.256 / 0.910%, missed at slow on 450.0 MHz", "at most 1%", "model, ``model``, clean-clone CI run of bd512dc"
+   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with lock set", "2.210 us / not settled / 1.959 us, missed at slow", "at most 5 us", "model with the logic and the extracted DTC curve, ``model``, clean-clone CI run of bd512dc"
+   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, to 100 ppm with lock set", "1.440 us / not settled / 1.890 us, missed at slow", "at most 3 us", "model with the logic and the extracted DTC curve, ``standby``, clean-clone CI run of bd512dc"
 
 .. csv-table:: Closed loop on transistors
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
@@ -240,7 +243,7 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
 
    "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0 of 279", "0", "model and RTL, ``logic``, CI run 5"
    "logic_reset", "output bits still X or Z after reset in Icarus", "0", "0", "RTL, ``logic``, CI run 5"
-   "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.2274 ns (slow), +2.5527 ns (fast); hold +0.1817 ns (slow), +0.0511 ns (fast)", "0, at least 0 ns, at least 0 ns", "routed layout, ``flow``, clean-clone CI run of 369d2d5"
+   "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.110 ns (slow), +2.4698 ns (fast); hold +0.1796 ns (slow), +0.0485 ns (fast)", "0, at least 0 ns, at least 0 ns", "routed layout, ``flow``, clean-clone CI run of bd512dc"
 
 .. csv-table:: Typical block figures (not specification rows)
    :header: "Block", "Figure", "tt", "slow", "fast", "Source and run"
@@ -285,7 +288,7 @@ Plots
 DTC
 ---
 
-The DTC has 16 current-starved coarse cells with cap_cmim loads and a 16:1 tap mux (code7..code4), and a fine stage of 15 switched cap_cmim units in binary groups (code3..code0). Each fine unit is 1.4 um a side with its own switch, so that the sixteen fine codes span one coarse step at tt on the extracted layout (0.957 of it; 0.873 at slow and 1.075 at fast). The LSB of the linearity run is 18.49 ps at tt, 23.88 ps at slow and 14.20 ps at fast. The mux tree inverts at each level, and a 2 um pmos recharges the fine node before the next edge. A clear line resets every chain cell at once. A code latch is transparent only while the chain is idle, so a code that changes while an edge is in the chain applies to the next edge. Each latch keeps its bit on a small storage node and drives its select line and complement from its own inverters.
+The DTC has 16 current-starved coarse cells with cap_cmim loads and a 16:1 tap mux (code7..code4), and a fine stage of 15 switched cap_cmim units in binary groups (code3..code0). Each fine unit is 1.4 um a side with its own switch, so that the sixteen fine codes span one coarse step at tt on the extracted layout (0.957 of it; 0.873 at slow and 1.075 at fast). The LSB of the linearity run is 18.49 ps at tt, 23.88 ps at slow and 14.20 ps at fast. The mux tree inverts at each level, and a 2 um pmos recharges the fine node before the next edge. A clear line resets every chain cell at once. A code latch is transparent only while the chain is idle, so a code that changes while an edge is in the chain applies to the next edge. Each latch keeps its bit on a small storage node and drives its select line and complement from its own inverters. The logic adds a learnt offset to every code of each coarse tap, from the coarse-tap table (``doc/registers.rst``), which on the model brings the LMS gain at 597.3 and 797.3 MHz within 1% at every corner (450.0 MHz, whose two residues jump several taps, is not helped).
 
 The DTC is the one drawn block. ``layout/dtc.py`` draws every device from the kit's KLayout parameterised cells. Its own configuration, ``signoff/dtc.toml``, checks it and runs the range bench on the extracted netlist (capacitance only). The document *DTC layout* (``doc/layout.rst``) describes the floorplan and the routing.
 

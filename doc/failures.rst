@@ -257,6 +257,15 @@ DTC layout
    * - The planted layout fault no longer opened a fine unit.
      - Its patch named the net top0, which became unit0 with the switch under each unit.
      - The patch names unit0, and LVS fails with it.
+   * - With the fine tail's mirror moved beside the fine stage, the drawn converter's edges no longer repeated from one cycle to the next (code 143 read 156 ps later on its second cycle at slow).
+     - The local mirror took its gate from a pbias line that ran the length of the block.
+     - The fine mirror stays beside the chain's mirror at the left end (``doc/attempts/dtc_steady_edges.rst``, attempt 3). Not applied yet.
+   * - A fine stage on its own bias branch spanned twice as many picoseconds on the drawn converter as on its schematic.
+     - Each drawn fine unit carries about as much wiring and via capacitance on its top plate as its own capacitor.
+     - The fine tail is sized on the extracted layout (attempts 4 and 5 of the same record). Not applied yet.
+   * - With a fine span of 1.55 at fast, the model's lms reached 7.76% at tt with the coarse-tap table and the new DTC fit.
+     - A fine span well over one coarse step leaves a backward step at every boundary, and the table adapts only on the first comparisons after a crossing.
+     - Open. The converter is not applied until its fine span holds near 1.0 to 1.3 at every corner.
 
 DTC linearity bench
 -------------------

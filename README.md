@@ -24,10 +24,10 @@ Every figure below names its run and says where it comes from. Transistor figure
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt) | at most 12 ps | model, `model`; missed, listed |
-| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -32.37 / -24.34 / -34.88 dBc (CI run of c74c251) | at most -32 dBc | model with the extracted DTC curve, `model`; missed at slow, listed |
-| lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.893 / 5.256 / 0.910% (CI run of c74c251) | at most 1% | model with the extracted DTC curve, `model`; missed at slow on 450.0 MHz, listed |
-| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.210 us / not settled / 1.959 us (CI run of c74c251) | at most 5 us | model with the logic and the extracted DTC curve, `model`; missed at slow, listed |
-| relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.460 us / not settled / 1.950 us (CI run of c74c251) | at most 3 us | model with the logic and the extracted DTC curve, `standby`; missed at slow, listed |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -32.41 / -24.34 / -36.29 dBc (CI run of bd512dc, with the coarse-tap table) | at most -32 dBc | model with the extracted DTC curve, `model`; missed at slow, listed |
+| lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.893 / 5.256 / 0.910% (CI run of bd512dc) | at most 1% | model with the extracted DTC curve, `model`; missed at slow on 450.0 MHz, listed |
+| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.210 us / not settled / 1.959 us (CI run of bd512dc) | at most 5 us | model with the logic and the extracted DTC curve, `model`; missed at slow, listed |
+| relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.440 us / not settled / 1.890 us (CI run of bd512dc) | at most 3 us | model with the logic and the extracted DTC curve, `standby`; missed at slow, listed |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.758 mW (tt, CI runs of c74c251 and 369d2d5) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the loop bench's transistor run at tt) |
 | dtc_range | DTC range, code 0 to 255 | 4.685 / 6.068 / 3.578 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
@@ -40,8 +40,8 @@ Every figure below names its run and says where it comes from. Transistor figure
 | logic_bench | failed checks of the logic bench around the model | 0 of 279 (93 on each of the tt, slow and fast fits) | 0 | model and RTL, `logic` |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
-| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2274 ns (slow), +2.5527 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit 369d2d5; met by the two-stage DTC code product (`doc/attempts/flow_setup.rst`, attempt 6) |
-| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1817 ns (slow), +0.0511 ns (fast) | at least 0 | same run |
+| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.110 ns (slow), +2.4698 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit bd512dc, with the coarse-tap table behind the code register (`doc/attempts/flow_setup.rst`, attempt 7) |
+| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1796 ns (slow), +0.0485 ns (fast) | at least 0 | same run |
 | dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 3.62 to 5.13 LSB (tt); nominal 4.23 / 3.95 / 6.11 LSB (CI run of c74c251) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
 | pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC; no CI bench prints it, listed |
 
@@ -68,6 +68,7 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | vco | free-running L(1 MHz), estimate | -79.1 dBc/Hz | -81.3 dBc/Hz | | schematic, `noise` |
 | loop | integrated jitter, estimate | 29.33 ps | 28.10 ps | | `noise` with the plan's pump and filter; 26.1 to 28.7 ps of it from the ring's tuning path |
 | lf | droop over 1 ms at 125 C, filter at 0.64 V | -15.3 mV | -3.6 mV | -57.5 mV | schematic, `standby_droop` at 125 C; the plan budgets 10 mV |
+| dtc | largest shift of an edge by the codes of the three cycles before (no row yet, listed) | 8.47 ps | 18.31 ps | 7.03 ps | extracted layout, `signoff sim signoff/veera.toml dtc_history --corner C` (`benches/dtc_history.sp`) |
 | dtc | LSB, end-point line of the linearity run | 18.49 ps | 23.88 ps | 14.20 ps | extracted layout, `dtc`, CI run of c74c251 |
 | cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | schematic, `benches/cp_trim.sp` |
 | pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | schematic, `bbpd_sweep` |
@@ -96,7 +97,7 @@ make test     # the measurement, logic and co-simulation tests
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `veera.spice`, which wires them with the estimated wire loads |
 | `benches/` | ngspice block benches, `veera_bench.py` (loop and power), `veera_model.py` (model and standby), `veera_noise.py`, `coupling.py` and `veera_logic.py` |
-| `rtl/` | synthesisable SystemVerilog of the loop logic: the top `veera_logic` (registers in `doc/registers.rst`) and the preset-mode `veera_loop_logic` of the co-simulation |
+| `rtl/` | synthesisable SystemVerilog of the loop logic: the top `veera_logic` (registers in `doc/registers.rst`) and the preset-mode `veera_loop_logic` of the co-simulation, both with the accumulator, the gain LMS, the offset loop and the coarse-tap table of the DTC code |
 | `cosim/` | the d_cosim wrapper and the build of its Verilator library |
 | `model/` | the real-number SystemVerilog model of every block (`doc/model.rst`), its testbenches, and in `model/spice/` the behavioural stand-ins of the settling run |
 | `budget/` | the Python loop, noise, spur and pulling budget (`doc/budget.rst`) |
@@ -126,29 +127,29 @@ The three runs of the loop bench go at once. The committed `doc/lock_transient.p
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table gives the last two clean-clone CI runs (`bash .ci/run` with an empty HOME, 8 cores): c74c251, the first in which every loop bench simulates the extracted DTC (33 minutes), and 369d2d5, with the shared preset and transistor runs and the flow's Metal2 reservation of `doc/attempts/ci_cpu.rst`, attempt 5 (54 minutes). The machine ran the second one slower: the benches that attempt 5 left alone took 1.90 times as long.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table gives the last three clean-clone CI runs (`bash .ci/run` with an empty HOME, 8 cores): c74c251, the first in which every loop bench simulates the extracted DTC (33 minutes), 369d2d5, with the shared preset and transistor runs and the flow's Metal2 reservation of `doc/attempts/ci_cpu.rst`, attempt 5 (54 minutes), and bd512dc, which adds the coarse-tap table to the logic (65 minutes). The machine ran the second one slower: the benches that attempt 5 left alone took 1.90 times as long.
 
-| Bench | runs | c74c251, CPU min | 369d2d5, CPU min |
-|---|---|---|---|
-| loop (preset, settling run, transistor cycles, model fit and step response) | 3 | 72.94 | 105.86 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 21.89 | 21.96 |
-| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 21.50 | 44.32 |
-| obuf | 63 | 14.72 | 25.15 |
-| model | 3 | 8.45 | 15.11 |
-| standby | 3 | 4.75 | 9.23 |
-| fault dtc_coarse_cap (dtc bench again) | 3 | 4.66 | 9.07 |
-| power (in 369d2d5 it made the preset and transistor run at tt that the loop bench read) | 1 | 4.38 | 14.35 |
-| vco_drift | 3 | 4.27 | 7.35 |
-| dtc_glitch | 3 | 3.90 | 8.88 |
-| vco | 3 | 2.41 | 3.87 |
-| bbpd_sweep | 33 | 1.64 | 2.79 |
-| coupling | 1 | 1.19 | 1.99 |
-| fault lf_zero_resistor (model bench again) | 3 | 0.73 | 1.47 |
-| logic, and the two logic faults | 3 | 0.93 | 1.78 |
-| total of `signoff/veera.toml` | 139 | 168.37 | 273.18 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.42 | 0.70 |
+| Bench | runs | c74c251, CPU min | 369d2d5, CPU min | bd512dc, CPU min |
+|---|---|---|---|---|
+| loop (preset, settling run, transistor cycles, model fit and step response) | 3 | 72.94 | 105.86 | 133.78 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 21.89 | 21.96 | 34.37 |
+| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 21.50 | 44.32 | 50.11 |
+| obuf | 63 | 14.72 | 25.15 | 25.68 |
+| model | 3 | 8.45 | 15.11 | 16.06 |
+| standby | 3 | 4.75 | 9.23 | 10.40 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 4.66 | 9.07 | 10.32 |
+| power (in 369d2d5 it made the preset and transistor run at tt that the loop bench read) | 1 | 4.38 | 14.35 | 15.91 |
+| vco_drift | 3 | 4.27 | 7.35 | 9.27 |
+| dtc_glitch | 3 | 3.90 | 8.88 | 9.64 |
+| vco | 3 | 2.41 | 3.87 | 4.09 |
+| bbpd_sweep | 33 | 1.64 | 2.79 | 3.99 |
+| coupling | 1 | 1.19 | 1.99 | 2.22 |
+| fault lf_zero_resistor (model bench again) | 3 | 0.73 | 1.47 | 2.24 |
+| logic, and the two logic faults | 3 | 0.93 | 1.78 | 2.27 |
+| total of `signoff/veera.toml` | 139 | 168.37 | 273.18 | 330.34 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.42 | 0.70 | 0.99 |
 
-Both totals are over the 150 core-minutes that CI's simulation is held to, and the gap is listed in `signoff/pending`. Scaled by the slower machine's 1.90, the second run comes to about 143 core-minutes, an estimate that CI did not print. The settling runs alone took 77 core-minutes in the second run (1,472, 1,781 and 1,366 core-seconds at tt, slow and fast), because their time steps are set by the edges of the transistor blocks, their cost follows the transistor count, and the slow corner's run lasts 1.83 us. The extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. Block fits, noise runs, model builds, the preset's block runs and the transistor run are shared between benches through `build/shared` (`benches/veera_shared.py`). On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+All three totals are over the 150 core-minutes that CI's simulation is held to, and the gap is listed in `signoff/pending`. Scaled by the slower machine's 1.90, the second run comes to about 143 core-minutes, an estimate that CI did not print. The settling runs alone took 77 core-minutes in the second run (1,472, 1,781 and 1,366 core-seconds at tt, slow and fast), because their time steps are set by the edges of the transistor blocks, their cost follows the transistor count, and the slow corner's run lasts 1.83 us. In the run of bd512dc the settling runs lasted 1,843, 2,323 and 1,808 s from deck to log (wall time of one single-threaded ngspice each, so close to their CPU time), with no change to their decks or circuits, and the larger logic made the flow 34.4 core-minutes. The extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. Block fits, noise runs, model builds, the preset's block runs and the transistor run are shared between benches through `build/shared` (`benches/veera_shared.py`). On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
@@ -168,9 +169,9 @@ Both totals are over the 150 core-minutes that CI's simulation is held to, and t
 | pfd | vdd vss refd fb up upb dn dnb | tri-state detector of two kit flip-flops with a delayed reset; the up side's split is skewed so that the pump's pmos up switch conducts as long as its nmos down switch (-0.16 fC a cycle at zero phase error, tt) |
 | cp | vdd vss en guard_en up upb dn dnb trim4..trim0 ibias vctrl out guard | 50 uA current-steering pump with a replica loop for up/down match, a 5-bit down-current trim of about 0.25% a step, and a unity-gain buffer that guards the filter's T-switch in standby |
 | lf | vdd vss cp_out vctrl guard hold vmid_en vmid | 9 kOhm rppd, 36 pF and 2.4 pF cap_cmim, a T-switch for standby and a VMID switch for band search |
-| vco | vdd vss en vctrl band4..band0 ibias ckv | three current-starved stages at twice minimum length with a 5-bit cap_cmim band bank on each |
+| vco | vdd vss en vctrl band4..band0 ibias ckv | three current-starved stages at twice minimum length with a 5-bit cap_cmim band bank on each | 4.09 |
 | mmd | vdd vss ckv rst mod3..mod0 fb | three 2/3 cells with range extension, the first in TSPC logic |
 | bbpd | vdd vss up dn refd fb sign window | arbiter on up and dn for the sign, and two single-phase flip-flops clocked through buffered RC delays for the lock window |
-| obuf | vdd vss en ckv ibias clk_out | inverter chain with duty-cycle correction, rated for one sg13g2_buf_8 input and 250 fF; a replica hold keeps the duty integrator at its balance point until clk_out toggles |
+| obuf | vdd vss en ckv ibias clk_out | inverter chain with duty-cycle correction, rated for one sg13g2_buf_8 input and 250 fF; a replica hold keeps the duty integrator at its balance point until clk_out toggles | 25.68 |
 
 Band 0 is the fastest band. Every bus lists its most significant bit first.
