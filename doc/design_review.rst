@@ -118,7 +118,7 @@ The last column names the test or run that covers the finding, or the part that 
      - At slow sixteen fine codes span 331 ps against coarse steps of 350 to 381 ps (0.87 of a step, 1.08 at fast), and steps across first-level mux pairs are about 22 ps shorter than steps within a pair. Tap 15 carries 53 fF against about 11 fF on the other taps.
      - breaks spur
      - A fine span of 1.1 to 1.3 coarse steps at every corner, equal loads on every mux pair, tap 15 buffered, and a calibrated table of coarse-tap offsets in the logic.
-     - ``signoff sim signoff/veera.toml dtc_curve`` at slow; the coarse-tap table is built (``tests/rtl/tb_tap_table.sv``, ``doc/registers.rst``), the converter's part is not; ``review_drawn_dtc``
+     - ``signoff sim signoff/veera.toml dtc_curve`` at slow (on the converter of attempt 5 of the steady-edge record: coarse steps 309 to 346 ps, fine span 1.138, the second fine bit 1.6 units); the coarse-tap table is built (``tests/rtl/tb_tap_table.sv``, ``doc/registers.rst``); a fine-span gain in the logic and that converter were run on the model and are recorded, not applied ("Fine-span gain of the DTC code"); ``review_drawn_dtc``
    * - D4
      - The model's DTC fit measures each code after its predecessor in the list and refers the fine bits to that code, so it reads the history of D1 and D2 as static curve (code 128 after 112 reads +8.8 ps against steady).
      - gap in coverage

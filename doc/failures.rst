@@ -266,6 +266,9 @@ DTC layout
    * - With a fine span of 1.55 at fast, the model's lms reached 7.76% at tt with the coarse-tap table and the new DTC fit.
      - A fine span well over one coarse step leaves a backward step at every boundary, and the table adapts only on the first comparisons after a crossing.
      - Open. The converter is not applied until its fine span holds near 1.0 to 1.3 at every corner.
+   * - A fine-span gain trimmed from the outer quarters of a tap settled about 12% under its ideal value and wandered from 144 to 195 over the spur channels at fast (model).
+     - It used only comparisons that stay in one tap, which happen where the code sweeps slowly, and there the loop follows the converter's error within its bandwidth.
+     - The gain adapts from the steps at crossings into neighbouring taps and from the outer quarters only where the code jumps over two taps or more. It then settled within 2% (attempts 4 and 6 of "Fine-span gain of the DTC code"). Not applied, since fast still misses lms and spur.
 
 DTC linearity bench
 -------------------

@@ -1,0 +1,98 @@
+Fine-span gain of the DTC code
+==============================
+
+The converter of attempt 5 in "Steady edges of the drawn DTC" (own fine bias branch, deselected fine units held at vdd, buffered return of tap 15, faster reset, 12 um chain sources) removes most of the code history, but its sixteen fine codes span 1.13 coarse steps at slow and 1.55 at fast (extracted). A span over one step puts a backward step at every coarse boundary, and the spread over the corners can't be closed by one size of the fine tail, because the coarse step holds a gate delay that the fine ramp does not. The attempts below scale the fine position in the logic by a fine-span gain (1/256 units, 128 to 256), so that the fine bits sent to the converter are the wanted position divided by the span, and trim that gain from the sampled sign.
+
+Every figure comes from the model bench (``signoff sim signoff/veera.toml model --corner C``) on the extracted netlist of that converter, with the coarse-tap table of the logic, and is given as slow / tt / fast. The model's DTC curve comes from its present fit unless stated. lms is the worst gain error of the 16 LMS runs, spur the largest output spur of the 24 near-integer channels, and switch the slowest of the 12 point switches; "none" means that at least one switch did not settle in its record, so no figure was printed. The whole change of attempt 6 is kept as a patch against commit 0c7b048 (``doc/attempts/dtc_fine_gain.diff``) and is not applied.
+
+The limits are lms 1%, spur -32 dBc and switch 5 us. On the converter in the project (clean-clone CI run of bd512dc) they read 5.256 / 0.893 / 0.910%, -24.34 / -32.41 / -36.29 dBc and none / 2.210 / 1.959 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Attempt
+     - lms (%)
+     - spur (dBc)
+     - switch (us)
+   * - 1. converter alone, no fine gain
+     - 0.715 / 6.304 / 8.542
+     - -33.89 / -22.42 / -20.13
+     - 2.551 / none / none
+   * - 2. gain from the outer quarters of a tap
+     - 3.876 / 0.884 / 0.975
+     - -32.96 / -29.69 / -30.06
+     - none / none / none
+   * - 3. gain held at the curve's ideal value
+     - 0.715 / 0.798 / 2.464
+     - -33.89 / -33.32 / -29.57
+     - none / none / none
+   * - 3a. the same, fine tail 22 um
+     - 3.356 / 4.201 / 0.548
+     - -28.97 / -34.19 / -32.71
+     - none / none / none
+   * - 3b. the same, fine tail 24 um
+     - 3.361 / 1.978 / 1.647
+     - -24.86 / -34.69 / -34.03
+     - none / none / 3.170
+   * - 4. gain from tap crossings
+     - 3.876 / 0.884 / 1.182
+     - -35.42 / -33.67 / -31.12
+     - none / none / none
+   * - 5. attempt 4 with the model's new DTC fit
+     - 2.264 / 3.498 / 0.841
+     - -23.02 / -24.15 / -25.67
+     - none / none / none
+   * - 6. gain from crossings and jumps
+     - 0.751 / 0.619 / 1.243
+     - -35.31 / -33.69 / -31.09
+     - 7.941 / none / none
+
+Attempt 1
+---------
+
+Change: the converter of attempt 5 in "Steady edges of the drawn DTC" in place of the drawn one, with the logic of commit 0c7b048 (coarse-tap table, no fine gain).
+
+Result: every row is met at slow, where sixteen fine codes span about one step in the model's fit. At tt and fast the backward step at each boundary (about 0.3 and 0.55 of a step) stops the LMS and raises the spur. The DTC curve bench at slow (``signoff sim signoff/veera.toml dtc_curve --corner slow``, 412 core-seconds) read coarse steps of 309 to 346 ps, still alternating by about 25 ps between even and odd taps, a fine span of 1.138, and fine bits of 21.7, 36.8, 93.0 and 183.7 ps on tap 8, so the second bit carries 1.6 units instead of 2. The range is 5.226 / 3.961 / 3.039 ns (``signoff run signoff/dtc.toml``, SIGNOFF PASS).
+
+Attempt 2
+---------
+
+Change: the DTC code scales the fine position in eighths (after the tap's offset) by the fine gain, and a new block adapts the gain by sign-sign LMS. It uses comparisons that stay in one tap and whose position lies in the outer quarters: a span that falls short leaves high positions short (refd leads), so the gain rises when the sign says lead in the high quarter or lag in the low quarter. Six bits below the LSB, preset 200, frozen with the LMS, kept in standby and shared by every point. The model and loop benches preset it (the loop bench from codes 0, 240 and 255 of the DTC sweep), and the model's reference gain passes the codes through the logic's scaling at the curve's ideal value.
+
+Result: the gain settled about 12% under its ideal value wherever it adapted (148 against 168 at fast, 184 against 205 at tt) and wandered from 144 to 195 over the spur channels at fast. Only channels whose code sweeps slowly through a tap stay in one tap, and there the loop follows the converter's error within its bandwidth, so the sign no longer tells the position's own error. Channels whose code jumps (437 and 450 MHz) never adapted, and at slow the preset left gaps at every boundary (lms 3.876% at 450 MHz).
+
+Attempt 3
+---------
+
+Change: the gain held at the ideal value of the model's curve, with no adaptation in the loop logic, to bound what a single fine gain can give. The same with the fine tail at 22 and at 24 um (span about 1.02 and 0.92 at slow, 1.37 and 1.21 at fast).
+
+Result: at 20 um slow and tt meet lms and spur, but fast misses both, because only about ten of the sixteen fine codes are used and the second fine bit is short, so the fine steps are up to 1.6 times the tt LSB and uneven. A shorter span mends fast but opens gaps at slow, since the model's span at slow falls under one. No single tail meets every corner. The switch runs use the product's logic, which still adapted from the preset of 200, and none settled.
+
+Attempt 4
+---------
+
+Change: the gain adapts from the step at a crossing into a neighbouring tap, on the first three comparisons after it, the comparisons that the coarse-tap table uses. The step holds the tap's own offset, which the table takes, and the span's error, which is the same at every boundary: a span over one leaves the tap entered short on the way up and long on the way down. Four bits below the LSB.
+
+Result: the gain settled within about 2% of its ideal value on every channel that crosses taps, and slow and tt met spur. Channels whose code jumps still kept the preset, so 450 MHz at slow and every switch into 437 MHz stayed off.
+
+Attempt 5
+---------
+
+Change: attempt 4 (and attempt 6's estimator) with the model's new DTC fit of "Steady edges of the drawn DTC", which reads every tap after a settled code and fits a code-history term.
+
+Result: much worse at every corner. On this converter the new fit reads fine bits of 10.5, 32.4, 99.6 and 219.4 ps at slow and a history of 7.4 ps a fine code that decays by 0.9 a cycle, while the history bench reads at most 3.91 ps (attempt 5 of that record) and the curve bench the fine bits of attempt 1. The new fit is not a fair curve for this converter.
+
+Attempt 6
+---------
+
+Change: attempt 4 with a second source of samples. Where the code jumps over two taps or more, the loop can't follow the converter's error, so the outer-quarter sign of attempt 2 is used there too, except where the code returns every second cycle (a channel of two residues, whose gain belongs to the LMS). The LMS row's reference gain is taken through the fine gain that the run settled on, because the gain that cancels the residue depends on it, and the fine gain does not adapt on 450 MHz.
+
+Result: the fine gain settled at 238, 201 and 164 against ideal values of 256, 205 and 168 at slow, tt and fast. lms and spur are met at slow and tt. Fast misses both (1.243% at 597.3 MHz from -30%, -31.09 dBc), for the reason of attempt 3. The switch runs, in which the product's logic starts its fine gain at 200, settled only at slow, in 7.941 us (450.0 to 597.3 MHz), and the switch from 597.3 to 437.0 MHz at tt stayed over 100 ppm: the phase error at 437 MHz wanders by about 50 ps with the converter's fine steps, and the switch criterion reads 64 ps over 64 cycles as 100 ppm. Against the converter in the project this gains slow and loses tt and fast, so it is not applied. With it the RTL testbenches (``bash tests/rtl/run.sh``) fail 16 of 79 checks, 6 of tb_fine_gain, 7 of tb_lms and 3 of tb_tap_table. They were written or passed with attempt 2's estimator, and these failures were not looked into.
+
+The fine-gain block was placed behind the tap offset's adder, where the flow (``make flow``) found that the product misses setup at slow. A version that rebuilds a 16-entry fine table from the gain, rotated by the register's whole codes, was built to meet it; it is not in the patch.
+
+What is left
+------------
+
+A fine gain removes the span's error at every corner, but the converter must also give fine steps fine enough at fast and binary enough (the second bit), and the switch criterion needs a steadier phase at 437 MHz. The next steps are a fine stage whose span follows the coarse step (for example interpolation between neighbouring taps), the second fine bit's units drawn like the others, and a preset of the fine gain measured at start-up, so that a point with jumping codes doesn't run on the preset.
