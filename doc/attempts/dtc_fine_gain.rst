@@ -60,6 +60,8 @@ Attempt 2
 
 Change: the DTC code scales the fine position in eighths (after the tap's offset) by the fine gain, and a new block adapts the gain by sign-sign LMS. It uses comparisons that stay in one tap and whose position lies in the outer quarters: a span that falls short leaves high positions short (refd leads), so the gain rises when the sign says lead in the high quarter or lag in the low quarter. Six bits below the LSB, preset 200, frozen with the LMS, kept in standby and shared by every point. The model and loop benches preset it (the loop bench from codes 0, 240 and 255 of the DTC sweep), and the model's reference gain passes the codes through the logic's scaling at the curve's ideal value.
 
+In its own Icarus testbench, with fine positions drawn at random within one tap and 20 ps rms of noise on the sampler, the gain settled at 227.44 and 166.04 against 256/s of 226.55 and 165.16 for spans of 1.13 and 1.55. With a noiseless sampler it settled 2.6 LSB high at 1.13, because the sign then follows the fine code's whole steps.
+
 Result: the gain settled about 12% under its ideal value wherever it adapted (148 against 168 at fast, 184 against 205 at tt) and wandered from 144 to 195 over the spur channels at fast. Only channels whose code sweeps slowly through a tap stay in one tap, and there the loop follows the converter's error within its bandwidth, so the sign no longer tells the position's own error. Channels whose code jumps (437 and 450 MHz) never adapted, and at slow the preset left gaps at every boundary (lms 3.876% at 450 MHz).
 
 Attempt 3
@@ -90,9 +92,9 @@ Change: attempt 4 with a second source of samples. Where the code jumps over two
 
 Result: the fine gain settled at 238, 201 and 164 against ideal values of 256, 205 and 168 at slow, tt and fast. lms and spur are met at slow and tt. Fast misses both (1.243% at 597.3 MHz from -30%, -31.09 dBc), for the reason of attempt 3. The switch runs, in which the product's logic starts its fine gain at 200, settled only at slow, in 7.941 us (450.0 to 597.3 MHz), and the switch from 597.3 to 437.0 MHz at tt stayed over 100 ppm: the phase error at 437 MHz wanders by about 50 ps with the converter's fine steps, and the switch criterion reads 64 ps over 64 cycles as 100 ppm. Against the converter in the project this gains slow and loses tt and fast, so it is not applied. With it the RTL testbenches (``bash tests/rtl/run.sh``) fail 16 of 79 checks, 6 of tb_fine_gain, 7 of tb_lms and 3 of tb_tap_table. They were written or passed with attempt 2's estimator, and these failures were not looked into.
 
-The fine-gain block was placed behind the tap offset's adder, where the flow (``make flow``) found that the product misses setup at slow. A version that rebuilds a 16-entry fine table from the gain, rotated by the register's whole codes, was built to meet it; it is not in the patch.
+The scaling sits behind the tap offset's adder, where the routed logic misses setup at slow: -1.9904 ns with the product, and -0.5968 ns at best with a 16-entry fine table rebuilt from the gain and rotated by the register's whole codes (attempt 8 of the flow's setup record, ``signoff sim signoff/veera.toml flow``). The patch holds the product form. The fine gain needs its own pipeline stage before it can be applied.
 
 What is left
 ------------
 
-A fine gain removes the span's error at every corner, but the converter must also give fine steps fine enough at fast and binary enough (the second bit), and the switch criterion needs a steadier phase at 437 MHz. The next steps are a fine stage whose span follows the coarse step (for example interpolation between neighbouring taps), the second fine bit's units drawn like the others, and a preset of the fine gain measured at start-up, so that a point with jumping codes doesn't run on the preset.
+A fine gain removes the span's error at every corner, but the converter must also give fine steps fine enough at fast and binary enough (the second bit), and the switch criterion needs a steadier phase at 437 MHz. The next steps are a pipeline stage for the fine scaling, a fine stage whose span follows the coarse step (for example interpolation between neighbouring taps), the second fine bit's units drawn like the others, and a preset of the fine gain measured at start-up, so that a point with jumping codes doesn't run on the preset.

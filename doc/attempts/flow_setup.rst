@@ -68,7 +68,28 @@ Change, third form: the register holds the unclamped product in eighths. The off
 
 Result (``signoff sim signoff/veera.toml flow``, 1181 s wall and 2026 s CPU on 2 threads): setup +0.110 ns at slow and +2.4698 ns at fast, hold +0.1796 ns and +0.0485 ns, no routing, antenna or GDS violation (13 density markers, counted apart). After clock tree synthesis the code path had +0.05 ns, the repair's margin. Synthesis gave 12,908 cells with 1251 flip-flops, and the design area grew by 21% to 194,437 um2 in a core of 523,291 um2. Kept.
 
+Attempt 8
+---------
+
+The fine-span gain of "Fine-span gain of the DTC code" scales the fine bits of the code behind the coarse-tap offset. Every run below is ``signoff sim signoff/veera.toml flow`` on 2 threads, in a working copy; none of these forms is in the project.
+
+Change, first form: the fine bits are the product of the position after the offset and the 9-bit gain, rounded down, behind the offset adder.
+
+Result (1188 s wall and 1999.8 s CPU): setup -1.9904 ns at slow and +2.5666 ns at fast, hold +0.1234 ns and +0.0448 ns, no routing, antenna or GDS violation (13 density markers, counted apart). The code path runs from the register through the table's multiplexer, the offset adder and the product, which alone took about 3.7 ns at slow, and arrived 8.24 ns after clk_fb against 5.90 ns required after clock tree synthesis. Synthesis gave 13,313 cells with 1285 flip-flops, and the design area was 200,963 um2 in a core of 534,724 um2. Not kept.
+
+Change, second form: the fine bits are looked up in a 16-entry table, rebuilt from the gain one entry per fb cycle, which holds for each whole code of the position its fine bits and the eighth at which they step. The low nibble out of the offset adder picks the entry.
+
+Result: -0.74 ns at slow after clock tree synthesis, on code[3], through the offset adder into the selects of the table's multiplexer. The run was stopped there. Not kept.
+
+Change, third form: as the second, with the entry picked for both values of the eighths' carry. Result: -0.52 ns at slow after clock tree synthesis, and the run was stopped there. Synthesis merged the two selects back into one adder. Not kept.
+
+Change, fourth form: the table is rotated by the register's whole codes, and the offset's whole codes pick the entry, with no adder in the select. Result: -0.90 ns at slow after clock tree synthesis, and the run was stopped there. The eighths, their comparison with each entry's step and the increment still sat ahead of the multiplexer. Not kept.
+
+Change, fifth form: as the fourth, with each rotated entry spelt out as its fine bits, the same plus one, and a mask of the eighths at which it steps. The offset's whole codes pick two neighbouring entries, the eighths' carry picks one, and the eighths pick within it last.
+
+Result (1153 s wall and 1937.3 s CPU): setup -0.5968 ns at slow and +2.415 ns at fast, hold +0.1278 ns and +0.0555 ns, no routing, antenna or GDS violation (28 density markers, counted apart). After clock tree synthesis the slow path missed by 0.93 ns, starting at the register's whole codes, which drive 128 multiplexers of the rotation through a buffer tree, and running through the rotation, the pick by the offset and the clamp. Synthesis gave 15,421 cells with 1438 flip-flops, and the design area grew by 21% over attempt 7 to 234,471 um2 in a core of 613,323 um2. It is the only table form with a routed figure. Not applied, so the row keeps attempt 7's figure.
+
 Best figure
 -----------
 
-+0.139 ns at slow and +2.622 ns at fast, with hold at +0.149 ns and +0.047 ns (attempt 6). With the coarse-tap table the row reads +0.110 ns at slow and +2.4698 ns at fast (attempt 7). The first stage still carries the 16-bit adder of the accumulator's copy, so it, the LMS's gain update and the code path behind the register are the paths to watch when the fb core grows.
++0.139 ns at slow and +2.622 ns at fast, with hold at +0.149 ns and +0.047 ns (attempt 6). With the coarse-tap table the row reads +0.110 ns at slow and +2.4698 ns at fast (attempt 7). The first stage still carries the 16-bit adder of the accumulator's copy, so it, the LMS's gain update and the code path behind the register are the paths to watch when the fb core grows. A fine-span gain behind the offset misses at slow in every form tried (best routed -0.5968 ns, attempt 8), so it needs its own pipeline stage, for example with the code formed one period earlier.
