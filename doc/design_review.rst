@@ -108,12 +108,12 @@ The last column names the test or run that covers the finding, or the part that 
      - On the extracted DTC at slow the code latch opens 9.18 to 9.21 ns after ref_buf and closes 1.34 ns after the next edge. Through the extracted coupling to idle, idle_n and clear_n, every rise of sel7 delays the next start by 6.6 to 9.0 ps and tap 0 by 9.3 to 10.7 ps for one cycle.
      - breaks lms and spur at slow
      - Latch the code early enough that the select lines settle before the next start at every corner, and shield idle, idle_n and clear_n from the select lines.
-     - fit run on the extracted netlist at slow with chosen predecessor codes, and the history bench (``signoff sim signoff/veera.toml dtc_history --corner C``: 18.31 / 8.47 / 7.03 ps at slow / tt / fast); ``review_drawn_dtc``, ``dtc_project_rows``
+     - fit run on the extracted netlist at slow with chosen predecessor codes, and the history bench (``signoff sim signoff/veera.toml dtc_history --corner C``: 18.31 / 8.47 / 7.03 ps at slow / tt / fast on the drawn converter, 1.19 / 1.00 / 0.82 ps on attempt 9 of the steady-edge record, not applied); ``review_drawn_dtc``, ``dtc_project_rows``
    * - D2
      - The fine stage's tail shares nbias with the chain. After three cycles at code 255, code 128 reads +7.6, +3.8, +1.8, +0.9 and +0.4 ps above its steady delay on the following cycles at slow.
      - breaks lms and spur at slow
      - Give the fine stage its own bias branch and isolate the chain's nbias.
-     - the same fit run; ``review_drawn_dtc``
+     - the same fit run, and a trace of ``fbias`` and ``nbias`` on attempts 8 and 9 of the steady-edge record (history at or under 0.14 ps from the fine codes); ``review_drawn_dtc``
    * - D3
      - At slow sixteen fine codes span 331 ps against coarse steps of 350 to 381 ps (0.87 of a step, 1.08 at fast), and steps across first-level mux pairs are about 22 ps shorter than steps within a pair. Tap 15 carries 53 fF against about 11 fF on the other taps.
      - breaks spur

@@ -65,3 +65,85 @@ A DTC fit that reads every coarse tap and the fine bits of tap 3 after a settled
 With attempt 5's converter, that fit and the coarse-tap table, the model gave lms 7.76 / 6.297 / 2.958% and spur -18.9 / -21.14 / -18.52 dBc at tt / slow / fast, and no switch run settled (same command). A fine span well over 1 puts a backward step at every coarse boundary, and the table, which adapts only on the first comparisons after a crossing into a neighbouring tap, did not remove it within the model's runs.
 
 Neither the converter of attempt 5 nor the new fit is in the project yet. The next step is a fine span within 1.0 to 1.3 at every corner (a fine-current trim or a range that tracks the corner), with the new fit and the table run together on it before it replaces the drawn converter.
+
+Attempt 7
+---------
+
+Change: attempt 5 with the code latch about twice as wide (pass gates 1 um, storage inverter 1 um and 0.6 um). At slow the select lines followed the code 1.3 to 2.2 ns after the latch opened, so a rising select line settled only 0.1 ns before the next reference edge.
+
+Result (extracted, slow): the select lines now settle 0.6 to 1.0 ns after the latch opens (9.09 ns after ref_buf at the latest, against 9.91 ns). The history bench read 3.80 ps (edge 29, code 128 after a run of 255), and 2.49 ps for 128 after 143, against 3.91 and 2.57 ps. The select lines' timing is therefore not what is left.
+
+Attempt 8
+---------
+
+A trace of ``fbias`` at slow (codes 128, 143 and 255 in turn) showed what was left. Just before code 128's coarse edge, ``fbias`` read 0.4409 V when 128 was held, 0.4394 V one cycle after 143 and 0.4375 V one cycle after a run of 255. Each fine discharge kicks ``fbias`` through the tail's gate-drain capacitance, and a longer discharge leaves a larger negative step. The diode of the fine branch recovers with a time constant of about 2.6 ns at slow, so part of the step is still there at the next edge.
+
+Change: attempt 7 with the fine mirror branch at four times its current (``xmpf`` 8 um and ``xmnf`` 4 um, eight fingers each), so that its diode's transconductance is four times higher. The tail stays at 20 um, so the tail current is unchanged.
+
+Result (extracted): ``fbias`` before code 128's coarse edge now reads the same within 0.1 mV after 128, 143 and 255 (slow). The history bench read 1.72, 1.90 and 1.64 ps at slow, tt and fast. The fine histories are gone (128 after 143 reads -0.02, -0.02 and 0.00 ps). What is left comes from the select lines. A falling select line in the idle window moves the next edges earlier and a rising one later, by 1.0 to 1.9 ps on the first edge and about 0.5 ps on the second, at every corner.
+
+Attempt 9
+---------
+
+Change: attempt 8 with the chain's mirror branch at four times its current as well (``xmpm`` 8 um and ``xmnd`` 4 um, eight fingers each). ``nbias`` carries the gates of all sixteen current sources, about 1 pF, so its diode recovered with a time constant of several nanoseconds, and a select line that switched in the idle window still moved the edge of the cycle after next by about 0.5 ps. Every mirror finger still carries 5 uA and the chain's current is unchanged. The two bias branches now draw 80 uA together, against 20 uA.
+
+Result (extracted). Every figure below was read on the extracted layout of this drawing in a working copy, with ``--out`` in a scratch folder. The change of attempts 7 to 9 is kept as a patch (``doc/attempts/dtc_steady_edges_attempt9.diff``), to be applied after the converter part of the patch of "Fine-span gain of the DTC code". It is not in the project. The steady figures come from a deck of the kind described at the top, with each code held for two cycles and read on the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+   * - ``history_ps`` (``signoff sim signoff/veera.toml dtc_history --corner C``)
+     - 1.19 (edge 29)
+     - 1.00 (edge 21)
+     - 0.82 (edge 21)
+   * - CPU of that run
+     - 402.7 s
+     - 369.0 s
+     - 364.8 s
+   * - ``range_ns`` (``signoff sim signoff/dtc.toml dtc --corner C``)
+     - 5.271
+     - 4.000
+     - 3.080
+   * - CPU of that run
+     - 14.1 s
+     - 12.3 s
+     - 14.1 s
+   * - ``extra_edges`` (``signoff sim signoff/veera.toml dtc_glitch --corner C``)
+     - 0
+     - not run
+     - 0
+   * - CPU of that run
+     - 147.5 s
+     -
+     - 134.5 s
+   * - fine span (steady deck)
+     - 1.137
+     - not run
+     - 1.519
+   * - coarse step ratio (steady deck)
+     - 1.125
+     - not run
+     - 1.140
+   * - CPU of the steady deck
+     - 497.2 s
+     -
+     - 381.8 s
+
+The coarse steps run from 308 to 346 ps at slow and from 177 to 202 ps at fast. The fine histories stay at or under 0.14 ps, every edge two cycles after a code change is within 0.1 ps of its steady delay, and what is left is the first edge after a select line has switched (128 after 192, 127 or a run of 255, and 192 after 128).
+
+At ss, 1.14 V and -40 C the history bench finds no operating point, as the converter of attempt 5 does too, and as the crossing record reports for both DTC benches. A copy of the history deck with ``.options rshunt=1e10`` runs (``--corner slow --at temp=-40``, 328.3 s) and gives ``history_ps`` 1.59 (edge 11, 192 after 128). With ``rshunt=1e12`` it still found no operating point. A copy of the trace deck with ``rshunt=1e12`` at the same crossing (78.3 s) gives the cycle. The chain and its reset take about as long as at slow, because the bias follows the temperature. Start rises 0.55 ns after ref_buf, the latch opens at 8.02 to 8.09 ns, the fine node has recharged (half rail) by 9.01 ns, and the last rising select line settles at 9.42 ns. The cycle from start to the settled latch is therefore 8.87 ns, and the select lines are settled 1.1 ns before the next start.
+
+The same trace on attempt 5's converter (89.5 s) shows why the wider latch of attempt 7 matters at this crossing. There no select or fine line rose in the whole run, so every rising code bit was lost and the converter kept the falling bits alone.
+
+Attempt 10
+----------
+
+Change: attempt 9 with the latch's storage inverter at 1.5 um and 1 um and its select line drivers at 3 um and 1.5 um, to settle the select lines sooner at ss and -40 C.
+
+Result (extracted): in the trace at ss, 1.14 V and -40 C (a copy with ``rshunt=1e10``, since ``rshunt=1e12`` found no operating point on this drawing, 102.0 s) the last rising select line settled at 9.22 ns after ref_buf, against 9.42 ns. The history bench read 1.22, 1.00 and 0.86 ps at slow, tt and fast (318.2, 305.2 and 356.7 s), the glitch bench 0 extra edges at slow and fast (137.1 and 140.1 s), the range 5.275 and 3.083 ns at slow and fast (15.0 and 16.4 s), and the steady deck at slow a fine span of 1.151 and a coarse step ratio of 1.127 (449.8 s). In the glitch bench at fast, the code that flips 0.3 ns after the reference edge now reaches the select lines in part before the latch shuts, and that edge reads 11 ps from both steady delays (one such edge, against none for attempt 9). The 0.2 ns gained does not pay for that, so attempt 9's latch is kept.
+
+What is left after attempt 9: about 1 ps on the first edge after a select line switches, at every corner, whose path was not found. Taking the chain's clear from tap 15, to open the latch earlier, cut tap 15's pulse so short that at fast code 255 gave no refd edge or a 20 ps pulse, and was dropped before it was measured further. Glitch, fine span and step ratio at tt, and the history at 125 C, were not run. The bias branches of attempt 9 would apply to the converter in the project as well, where the chain's nbias also carries the fine tail; that was not run.
