@@ -147,3 +147,10 @@ Change: attempt 9 with the latch's storage inverter at 1.5 um and 1 um and its s
 Result (extracted): in the trace at ss, 1.14 V and -40 C (a copy with ``rshunt=1e10``, since ``rshunt=1e12`` found no operating point on this drawing, 102.0 s) the last rising select line settled at 9.22 ns after ref_buf, against 9.42 ns. The history bench read 1.22, 1.00 and 0.86 ps at slow, tt and fast (318.2, 305.2 and 356.7 s), the glitch bench 0 extra edges at slow and fast (137.1 and 140.1 s), the range 5.275 and 3.083 ns at slow and fast (15.0 and 16.4 s), and the steady deck at slow a fine span of 1.151 and a coarse step ratio of 1.127 (449.8 s). In the glitch bench at fast, the code that flips 0.3 ns after the reference edge now reaches the select lines in part before the latch shuts, and that edge reads 11 ps from both steady delays (one such edge, against none for attempt 9). The 0.2 ns gained does not pay for that, so attempt 9's latch is kept.
 
 What is left after attempt 9: about 1 ps on the first edge after a select line switches, at every corner, whose path was not found. Taking the chain's clear from tap 15, to open the latch earlier, cut tap 15's pulse so short that at fast code 255 gave no refd edge or a 20 ps pulse, and was dropped before it was measured further. Glitch, fine span and step ratio at tt, and the history at 125 C, were not run. The bias branches of attempt 9 would apply to the converter in the project as well, where the chain's nbias also carries the fine tail; that was not run.
+
+Attempt 11
+----------
+
+Change: the converter in the project (not attempt 5's) with attempt 7's wider code latch and the chain's mirror branch of attempt 9 at four times its current. In that converter the fine tail shares ``nbias`` with the chain.
+
+Result (extracted): the history bench at slow read 10.94 ps (``signoff sim signoff/veera.toml dtc_history --corner slow``, 440.8 s), against 18.31 ps. On the model (``signoff sim signoff/veera.toml model --corner C``) lms read 5.256 / 0.900 / 0.917% at slow / tt / fast, spur -23.51 / -29.31 / -36.62 dBc and switch none / 2.200 / 1.959 us. Slow did not gain, and the tt spur went from -32.41 to -29.31 dBc, under its limit, so it is not applied. The model's fit reads the edges differently once part of the history is gone, and the tt spur channel's fine span of the drawn converter (about 0.96) is left as the largest error.

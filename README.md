@@ -149,7 +149,7 @@ Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage o
 | total of `signoff/veera.toml` | 139 | 168.37 | 273.18 | 330.34 |
 | dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.42 | 0.70 | 0.99 |
 
-All three totals are over the 150 core-minutes that CI's simulation is held to, and the gap is listed in `signoff/pending`. Scaled by the slower machine's 1.90, the second run comes to about 143 core-minutes, an estimate that CI did not print. The settling runs alone took 77 core-minutes in the second run (1,472, 1,781 and 1,366 core-seconds at tt, slow and fast), because their time steps are set by the edges of the transistor blocks, their cost follows the transistor count, and the slow corner's run lasts 1.83 us. In the run of bd512dc the settling runs lasted 1,843, 2,323 and 1,808 s from deck to log (wall time of one single-threaded ngspice each, so close to their CPU time), with no change to their decks or circuits, and the larger logic made the flow 34.4 core-minutes. The extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. Block fits, noise runs, model builds, the preset's block runs and the transistor run are shared between benches through `build/shared` (`benches/veera_shared.py`). On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+All three totals are over the 150 core-minutes that CI's simulation is held to, and the gap is listed in `signoff/pending`. Scaled by the slower machine's 1.90, the second run comes to about 143 core-minutes, an estimate that CI did not print. The settling runs alone took 77 core-minutes in the second run (1,472, 1,781 and 1,366 core-seconds at tt, slow and fast), because their time steps are set by the edges of the transistor blocks, their cost follows the transistor count, and the slow corner's run lasts 1.83 us. In the run of bd512dc the settling runs lasted 1,843, 2,323 and 1,808 s from deck to log (wall time of one single-threaded ngspice each, so close to their CPU time), with no change to their decks or circuits, and the larger logic made the flow 34.4 core-minutes. The extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. Block fits, noise runs, model builds, the preset's block runs and the transistor run are shared between benches through `build/shared` (`benches/veera_shared.py`). The clean-clone CI run of dde632a, which changed no bench, circuit or logic after bd512dc, printed 280.6 core-minutes (loop 114.3, dtc 41.4, flow 28.3, obuf 24.4), so the same work varies by about 15% between runs on this machine. On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
