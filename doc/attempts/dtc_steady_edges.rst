@@ -153,4 +153,4 @@ Attempt 11
 
 Change: the converter in the project (not attempt 5's) with attempt 7's wider code latch and the chain's mirror branch of attempt 9 at four times its current. In that converter the fine tail shares ``nbias`` with the chain.
 
-Result (extracted): the history bench at slow read 10.94 ps (``signoff sim signoff/veera.toml dtc_history --corner slow``, 440.8 s), against 18.31 ps. On the model (``signoff sim signoff/veera.toml model --corner C``) lms read 5.256 / 0.900 / 0.917% at slow / tt / fast, spur -23.51 / -29.31 / -36.62 dBc and switch none / 2.200 / 1.959 us. Slow did not gain, and the tt spur went from -32.41 to -29.31 dBc, under its limit, so it is not applied. The model's fit reads the edges differently once part of the history is gone, and the tt spur channel's fine span of the drawn converter (about 0.96) is left as the largest error.
+Result (extracted): the history bench at slow read 10.94 ps (``signoff sim signoff/veera.toml dtc_history --corner slow``, 440.8 s), against 18.31 ps. On the model (``signoff sim signoff/veera.toml model --corner C``) lms read 5.256 / 0.900 / 0.917% at slow / tt / fast, spur -23.51 / -29.31 / -36.62 dBc and switch none / 2.200 / 1.959 us. Slow did not gain, and the tt spur went from -32.41 to -29.31 dBc, under its limit, so it is not applied. Why the tt spur grew was not looked into.
