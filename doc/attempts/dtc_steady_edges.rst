@@ -154,3 +154,20 @@ Attempt 11
 Change: the converter in the project (not attempt 5's) with attempt 7's wider code latch and the chain's mirror branch of attempt 9 at four times its current. In that converter the fine tail shares ``nbias`` with the chain.
 
 Result (extracted): the history bench at slow read 10.94 ps (``signoff sim signoff/veera.toml dtc_history --corner slow``, 440.8 s), against 18.31 ps. On the model (``signoff sim signoff/veera.toml model --corner C``) lms read 5.256 / 0.900 / 0.917% at slow / tt / fast, spur -23.51 / -29.31 / -36.62 dBc and switch none / 2.200 / 1.959 us. Slow did not gain, and the tt spur went from -32.41 to -29.31 dBc, under its limit, so it is not applied. Why the tt spur grew was not looked into.
+
+Attempt 12
+----------
+
+Change: the converter of attempt 9 (attempt 5's converter with the wider latch and both bias branches at four times their current), with the fine tail's own bias taken from a resistor into a narrow diode in place of the mirror of ``ibias``: ``rppd`` 1 x 64 um from vdd through a pmos switch that opens when the converter is disabled, into a 0.5 / 0.5 um nmos diode, mirrored ten times into a tail of ten 0.5 um fingers. The diode's drop is about half the supply, so the fine current falls at slow and rises at fast, as the chain's gate delays do. The drawing places the resistor along the block under the vss rail, and draws Metal2 columns shorter than 1.2 um pad wide (0.8 um before), which removed a Metal2 notch beside the diode. The whole change is kept as a patch against commit 4e514be (``doc/attempts/dtc_steady_edges_attempt12.diff``) and is not applied. ``signoff run signoff/dtc.toml --only drc,lvs`` passed on the drawing.
+
+A dc operating point of candidate branches at ss, 1.14 V, 125 C (res and cap wcs), tt, and ff, 1.26 V, -40 C (bcs) gave the diode current over the ``ibias`` current, relative to tt, as 0.87 / 1.11 (slow / fast) for a 0.5 / 0.5 um diode at about 30 uA, 0.83 / 1.14 for a 0.3 / 0.5 um diode, and 0.74 / 1.23 for a 0.3 / 1 um diode, against 0.89 / 1.18 needed to bring attempt 9's spans of 1.113 / 1.263 / 1.484 to about 1.2. The 1 um diodes were left out, because the tail is 0.5 um long.
+
+Result (curve bench, ``signoff sim signoff/veera.toml dtc_curve --corner C``, slow / tt / fast):
+
+* Attempt 9's converter as it is, extracted: fine span 1.113 / 1.263 / 1.484, coarse steps 308 to 347, 231 to 255 and 177 to 201 ps (484.5, 482.4 and 438.5 s).
+* The same extracted netlist edited by hand (the fine mirror's pmos removed, one diode finger kept, the tail cut to ten 0.5 um fingers, the resistor added, no switch): fine span 1.729 / 1.603 / 1.595 with a 60 um resistor and seven tail fingers, and 1.263 / 1.138 / 1.119 with a 64 um resistor and ten fingers, which is within 1.1 to 1.3 at every corner (379.7, 392.8 and 375.1 s).
+* The drawing of this change, extracted: fine span 1.066 / 0.890 / 0.828, coarse steps 279 to 354, 209 to 263 and 160 to 202 ps (ratio 1.27, 1.26 and 1.27), with the step from tap 7 to tap 8 the shortest at every corner, and fine bits of 19.7, 40.1, 74.1 and 171.3 ps on tap 8 at slow (380.9, 307.3 and 341.2 s).
+
+Model (``signoff sim signoff/veera.toml model --corner C``, with the coarse-tap table of the logic in the project): on attempt 9's converter as it is, lms 1.347 / 4.441 / 0.68%, spur -32.13 / -24.98 / -22.95 dBc, switch 2.921 us / none / none; on the drawing of this change, lms 1.047 / 1.292 / 0.423%, spur -31.7 / -30.74 / -30.06 dBc, switch 3.022 us / none / none (220.0, 172.2 and 191.2 s). The spread of lms and spur over the corners is much smaller than on either earlier converter, but every corner still misses lms or spur, and against the converter in the project tt and fast lose, so it is not applied.
+
+What is left: the drawing gives spans about 0.2 lower than the edited netlist and a short step into tap 8 that the edited netlist did not have. The drawing moved every column to the right of the bias (three more transistors, the resistor's two columns) and widened the short Metal2 columns, and the pmos switch adds its resistance; which of these shortens the step into tap 8 and lowers the span was not looked into. The span falls by 1.29 from slow to fast on the drawing, against 1.13 on the edited netlist, so the tracking itself also differs. The next runs are the curve bench on a drawing with the 0.8 um column rule kept and the diode placed apart from the chain, and a longer resistor to bring the span back to 1.2.
