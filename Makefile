@@ -25,8 +25,10 @@ test: deps build
 	bash tests/rtl/run.sh
 	$(PYTHON) tests/cosim/run_smoke.py
 
+# The bench's log is followed on the terminal while sign-off runs it.
 lock: deps build
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt & sim=$$!; \
+	    tail -F -n +1 --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null; wait $$sim
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/loop_settle_transient.csv doc/lock_transient.png \
 	    --title "VEERA settling run at 797.3 MHz, typical corner"
 

@@ -36,7 +36,7 @@ FULL_VECTORS = ["v(xveera.refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "v(lock)"]
 CYCLES_VECTORS = ["v(xveera.refd)", "v(fb)", "v(xveera.ckv)", "v(vctrl)", "v(xveera.xlf.zero)", "v(mod3)",
                   "v(mod2)", "v(mod1)", "v(mod0)"]
 POWER_CURRENT = "i(vdd_ip)"
-TRANSISTOR_VECTORS = CYCLES_VECTORS + ["v(ref)", "v(clk_out)", POWER_CURRENT]
+POWER_VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", POWER_CURRENT]
 CYCLES_SKIP = 3
 CYCLES_COUNT = 10
 CYCLES_PHASE = 0.2e-9
@@ -48,13 +48,23 @@ FILTER_NODES = ["xveera.xlf.zero"]
 # after the aligned start already draws within the spread of the later ones (tt).
 POWER_SETTLE = 5e-9
 POWER_CYCLES = 4
+POWER_STOP = 52e-9
 PROBE_TREF0 = 0.5e-9
 PROBE_STOP = 16e-9
 PROBE_MARGIN = 4e-9
-COSIM_LIBRARY = ROOT / "build" / "cosim" / "veera_cosim.so"
+PROBE_VECTORS = ["v(xveera.refd)", "v(fb)"]
+PROBE_HELD = 1e-6
+PROBE_EARLIEST = PROBE_TREF0
+COSIM_LIBRARY = "veera_cosim.so"
 
 
 SETTLE_STEP_SCALES = (1.0, 0.8, 0.6)
+
+# Preset searches. The bisection that the VCTRL search replaces ended within
+# 2.1 mV, 0.07% of 797.3 MHz at 250 MHz/V.
+SEED_REACH = 2
+VCTRL_TOLERANCE = 5e-4
+VCTRL_STEPS = 8
 
 # The loop's bandwidth scales with the oscillator gain, so the settling run
 # is stretched where the preset band is slower than this.
@@ -86,6 +96,7 @@ class Corner:
                 raise BenchError(f"{path}: missing")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
+        self.done = {}
         self.lock = threading.Lock()
 
     def next_folder(self, label):
@@ -192,8 +203,13 @@ def kit_cells(folder, body, netlist):
     return [".include kit_cells.spice"]
 
 
-def run_spice(corner, body_file, params, label, minutes, standins=(), libraries=(), standin_params=None):
-    """Run one deck body with the corner's header, netlist and the top wiring."""
+def run_spice(corner, body_file, params, label, minutes, standins=(), libraries=(), standin_params=None,
+              progress=None):
+    """Run one deck body with the corner's header, netlist and the top wiring.
+
+    With progress (the run's stop time in seconds), ngspice runs without -b,
+    so that it prints its simulated time, and the log tells it every 5%.
+    """
     folder = corner.next_folder(label)
     if folder.exists():
         shutil.rmtree(folder)
@@ -201,7 +217,7 @@ def run_spice(corner, body_file, params, label, minutes, standins=(), libraries=
     write_spiceinit(folder)
     for library in libraries:
         if not Path(library).is_file():
-            raise BenchError(f"{library}: missing, run make build")
+            raise BenchError(f"{library}: missing")
         (folder / Path(library).name).symlink_to(library)
     body = set_params(Path(body_file).read_text(), params)
     deck = "\n".join([
@@ -216,16 +232,15 @@ def run_spice(corner, body_file, params, label, minutes, standins=(), libraries=
     ])
     (folder / "run.sp").write_text(deck)
     log(f"run {folder.name}")
+    command = ["ngspice", "-b", "run.sp"] if progress is None else ["ngspice", "run.sp"]
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=minutes * 60)
+        returncode, output = ngspice(command, folder, minutes, label, progress)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{label}: ngspice ran past {minutes} minutes") from None
-    output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        stopped = " (Timestep too small)" if "Timestep too small" in output else ""
-        raise BenchError(f"{label}: ngspice exit {result.returncode}{stopped}, see {folder / 'run.log'}")
+    stopped = " (Timestep too small)" if "Timestep too small" in output else ""
+    if returncode != 0 or stopped or "simulation(s) aborted" in output:
+        raise BenchError(f"{label}: ngspice exit {returncode}{stopped}, see {folder / 'run.log'}")
     for line in output.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BenchError(f"{label}: {line.strip()} (see {folder / 'run.log'})")
@@ -237,6 +252,57 @@ def run_spice(corner, body_file, params, label, minutes, standins=(), libraries=
     return folder, figures
 
 
+PROGRESS_STEPS = 20
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def ngspice(command, folder, minutes, label, progress):
+    """Run ngspice in folder and return its exit code and output, without its progress lines."""
+    if progress is None:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60,
+                                stdin=subprocess.DEVNULL)
+        return result.returncode, result.stdout + result.stderr
+
+    # Interactive ngspice writes "Reference value : T" lines ended by a
+    # carriage return while the transient runs.
+    process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT)
+    expired = threading.Event()
+
+    def stop():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(minutes * 60, stop)
+    timer.start()
+    kept, pending, told = [], "", 0
+    try:
+        for chunk in iter(lambda: os.read(process.stdout.fileno(), 4096), b""):
+            pending += chunk.decode(errors="replace")
+            pieces = re.split(r"(\r|\n)", pending)
+            pending = pieces.pop()
+            for piece in pieces:
+                found = REFERENCE_VALUE.search(piece)
+                if found is None:
+                    kept.append(piece)
+                    continue
+                share = float(found.group(1)) / progress
+                if share >= (told + 1) / PROGRESS_STEPS:
+                    told = min(PROGRESS_STEPS, int(share * PROGRESS_STEPS))
+                    log(f"{label}: {told * 100 // PROGRESS_STEPS}% of {progress * 1e6:.2f} us simulated")
+        kept.append(pending)
+        process.wait()
+    finally:
+        timer.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(command, minutes * 60)
+    output = "".join(kept).replace("\r", "\n")
+    return process.returncode, re.sub(r"\n{3,}", "\n\n", output)
+
+
 def figure(figures, name, label):
     if name not in figures:
         raise BenchError(f"{label}: the deck printed no {name}")
@@ -244,9 +310,9 @@ def figure(figures, name, label):
 
 
 def block_run(corner, body_file, params, label, minutes):
-    """run_spice for the preset, shared with any bench that ran the same deck at the corner (loop and power at tt)."""
-    from veera_shared import shared_spice
-    return shared_spice(corner, body_file, params, label, minutes)
+    """run_spice for a block deck, simulated once in this bench's process where a search asks for a point twice."""
+    key = (str(body_file), tuple(sorted((name, str(value)) for name, value in params.items())))
+    return remembered(corner, key, lambda: run_spice(corner, body_file, params, label, minutes))
 
 
 # Preset: band and control voltage
@@ -255,6 +321,12 @@ def oscillator_frequency(corner, band, vctrl):
     _, figures = block_run(corner, ROOT / "benches" / "vco_tune.sp", {"band": band, "vctrl": f"{vctrl:.4f}"},
                            label, 5)
     return figure(figures, "f_mhz", label) * 1e6
+
+
+def nearer_band(at_vmid, target, low):
+    """The nearer to target at VMID of the last band at or above it and the next, slower one."""
+    candidates = [band for band in (low, low + 1) if band <= 31]
+    return min(candidates, key=lambda band: abs(at_vmid(band) - target))
 
 
 def search_band(at_vmid, target):
@@ -268,12 +340,30 @@ def search_band(at_vmid, target):
             low = middle
         else:
             high = middle - 1
-    candidates = [band for band in (low, low + 1) if band <= 31]
-    return min(candidates, key=lambda band: abs(at_vmid(band) - target))
+    return nearer_band(at_vmid, target, low)
 
 
-def find_band(corner, target):
-    """The band nearest target at VMID, on the oscillator bench."""
+def seeded_band(at_vmid, target, predicted, reach=SEED_REACH):
+    """The band search started from the fitted frequencies at VMID, or None where it strays past reach bands."""
+    seed = max((band for band in range(32) if predicted[band] >= target), default=0)
+    low = seed
+    while low > 0 and at_vmid(low) < target:
+        low -= 1
+        if seed - low > reach:
+            return None
+    while low < 31 and at_vmid(low + 1) >= target:
+        low += 1
+        if low - seed > reach:
+            return None
+    return nearer_band(at_vmid, target, low)
+
+
+def find_band(corner, target, predicted=None):
+    """The band nearest target at VMID, on the oscillator bench.
+
+    predicted maps each band to its fitted frequency at VMID. The search starts
+    there and falls back to the binary search where the fit is too far off.
+    """
     measured = {}
 
     def at_vmid(band):
@@ -282,24 +372,49 @@ def find_band(corner, target):
             log(f"band {band} at {BAND_VMID} V: {measured[band] / 1e6:.1f} MHz")
         return measured[band]
 
+    if predicted is not None:
+        band = seeded_band(at_vmid, target, predicted)
+        if band is not None:
+            return band
+        log("band search: the oscillator fit is off by more than "
+            f"{SEED_REACH} bands, so the binary search runs")
     return search_band(at_vmid, target)
 
 
+def fitted_frequencies(corner):
+    """Every band's frequency at VMID from the oscillator fit, the model's first block run."""
+    import veera_model
+    table = veera_model.measure_vco(corner, block_run)
+    return {band: veera_model.band_frequency(table, band, BAND_VMID) for band in range(32)}
+
+
 def find_vctrl(corner, band, target):
-    """Bisect the control voltage of one band to the target frequency."""
+    """The control voltage of one band for the target, by false position from the two ends of its range."""
     low, high = VCTRL_RANGE
     f_low = oscillator_frequency(corner, band, low)
     f_high = oscillator_frequency(corner, band, high)
     if not f_low <= target <= f_high:
         raise BenchError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz, not {target / 1e6:.1f}")
-    for _ in range(7):
-        middle = (low + high) / 2
-        if oscillator_frequency(corner, band, middle) < target:
-            low = middle
+
+    # The Illinois step halves the end that stays, so a curved band converges from both sides.
+    moved = None
+    for _ in range(VCTRL_STEPS):
+        vctrl = low + (target - f_low) * (high - low) / (f_high - f_low)
+        f_vctrl = oscillator_frequency(corner, band, vctrl)
+        if abs(f_vctrl / target - 1) <= VCTRL_TOLERANCE:
+            break
+        if f_vctrl < target:
+            low, f_low = vctrl, f_vctrl
+            if moved == "low":
+                f_high = target + (f_high - target) / 2
+            moved = "low"
         else:
-            high = middle
-    vctrl = (low + high) / 2
-    f_vctrl = oscillator_frequency(corner, band, vctrl)
+            high, f_high = vctrl, f_vctrl
+            if moved == "high":
+                f_low = target + (f_low - target) / 2
+            moved = "high"
+    else:
+        raise BenchError(f"band {band}: {f_vctrl / 1e6:.2f} MHz at {vctrl:.4f} V after {VCTRL_STEPS} steps")
 
     # take the slope over +-30 mV for the behavioural oscillator
     step = 0.03
@@ -331,26 +446,35 @@ def dtc_gain(corner, period):
 
 # Preset: charge-pump balance
 def cp_trim(corner, vctrl):
-    def mismatch(trim):
-        label = f"cp_trim{trim}"
-        _, figures = block_run(corner, ROOT / "benches" / "cp_trim.sp", {"trim": trim, "vout": f"{vctrl:.4f}"},
-                               label, 5)
-        return figure(figures, "mismatch_pct", label)
-
-    # the mismatch rises with the trim code
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if mismatch(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    trim = min((low, high), key=lambda code: abs(mismatch(code)))
-    log(f"CP trim {trim} at {vctrl:.3f} V")
-    return trim
+    """The pump trim with the smallest up/down mismatch at vctrl, bisected inside the trim deck."""
+    label = "cp_trim"
+    _, figures = block_run(corner, ROOT / "benches" / "cp_trim.sp", {"search": 1, "vout": f"{vctrl:.4f}"},
+                           label, 5)
+    trim = figure(figures, "trim", label)
+    if trim != int(trim) or not 0 <= trim <= 31:
+        raise BenchError(f"{label}: trim {trim} is not a code from 0 to 31")
+    log(f"CP trim {int(trim)} at {vctrl:.3f} V, mismatch {figure(figures, 'mismatch_pct', label):.3f}%")
+    return int(trim)
 
 
-def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors, step=20e-12, shared=False):
+def build_cosim(corner):
+    """The logic's d_cosim library, built from rtl/ in this bench's own run folder."""
+    folder = corner.folder / "cosim"
+    log(f"building the logic's co-simulation library in {folder}")
+    result = subprocess.run(["make", "-C", str(ROOT / "cosim"), f"BUILD={folder}"], capture_output=True, text=True)
+    (corner.folder / "cosim_build.log").write_text(result.stdout + result.stderr)
+    library = folder / COSIM_LIBRARY
+    if result.returncode != 0 or not library.is_file():
+        raise BenchError(f"co-simulation library build failed, see {corner.folder / 'cosim_build.log'}")
+    return library
+
+
+def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors, step=20e-12, remember=False):
+    """One run of the loop deck, and the rising edges of its clocks.
+
+    With remember, a run asked for again with the same deck in this bench's
+    process waits for the first one and takes its results.
+    """
     # Hold the stand-in's integrators in the operating point. Left free, they
     # make it singular, and the gmin-stepped solution (the pump's up source at
     # 1.19 V, not 0.80 V) drove the first phase errors at tt up to 1.26 ns.
@@ -375,24 +499,34 @@ def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors, s
         "standin_vvco": f"{preset['vctrl_point']:.5f}",
         "standin_kvco": f"{preset['kvco']:.6e}",
     }
-    if shared:
-        from veera_shared import shared_spice
-        if standins:
-            raise BenchError(f"{label}: only a transistor run is shared")
-        folder, _ = shared_spice(corner, ROOT / "benches" / "veera_loop.sp", params, label, arguments.minutes,
-                                 [COSIM_LIBRARY])
-    else:
+
+    def simulate():
         folder, _ = run_spice(corner, ROOT / "benches" / "veera_loop.sp", params, label, arguments.minutes,
-                              standins, [COSIM_LIBRARY], standin_params)
-    data = measure.read_wrdata(folder / "loop.txt", vectors)
-    half, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
-    edges = {name: measure.rising_edges(data["time"], data[name], half, hysteresis)
-             for name in vectors if name in EDGE_VECTORS}
-    return data, edges
+                              standins, [preset["cosim"]], standin_params, progress=stop)
+        data = measure.read_wrdata(folder / "loop.txt", vectors)
+        half, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
+        edges = {name: measure.rising_edges(data["time"], data[name], half, hysteresis)
+                 for name in vectors if name in EDGE_VECTORS}
+        return data, edges
+
+    if not remember:
+        return simulate()
+    key = ("veera_loop.sp", tuple(standins), tuple(sorted(params.items())), tuple(sorted(standin_params.items())))
+    return remembered(corner, key, simulate)
 
 
-def aligned_start(corner, arguments, preset, standins, phase, label, probes=2, shared=False):
-    """Move the reference so that its first edge leads the first fb edge by phase.
+def remembered(corner, key, make):
+    """make(), once for each key in this bench's process; a second caller waits for the first one's result."""
+    with corner.lock:
+        entry = corner.done.setdefault(key, {"lock": threading.Lock()})
+    with entry["lock"]:
+        if "result" not in entry:
+            entry["result"] = make()
+        return entry["result"]
+
+
+def aligned_start(corner, arguments, preset, standins, phase, label):
+    """Move the reference so that its first edge leads the first fb edge by phase, on the stand-in.
 
     The first probe starts the reference early, so its first edge pumps up
     until fb arrives. The second probe starts it where the first one said,
@@ -400,9 +534,9 @@ def aligned_start(corner, arguments, preset, standins, phase, label, probes=2, s
     """
     tref0 = PROBE_TREF0
     stop = tref0 + PROBE_STOP
-    for attempt in range(1, probes + 1):
+    for attempt in (1, 2):
         _, edges = loop_run(corner, arguments, preset, tref0, stop, f"{label}{attempt}", standins,
-                            ["v(xveera.refd)", "v(fb)"], shared=shared)
+                            PROBE_VECTORS, remember=attempt == 1)
         refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
         if not refd or not fb:
             raise BenchError(f"{label}{attempt}: {len(refd)} refd and {len(fb)} fb edges")
@@ -422,6 +556,42 @@ def aligned_start(corner, arguments, preset, standins, phase, label, probes=2, s
     return tref0
 
 
+def reference_delay(corner, arguments, preset):
+    """Delay from the first reference edge to refd, from the settling run's first probe.
+
+    That edge comes before the first fb edge, so the logic still holds the DTC
+    at its reset code, as it does for the first edge of a transistor run.
+    """
+    standins = ["mmd", "vco"]
+    _, edges = loop_run(corner, arguments, preset, PROBE_TREF0, PROBE_TREF0 + PROBE_STOP, "loop_settle_probe1",
+                        standins, PROBE_VECTORS, remember=True)
+    refd = edges["v(xveera.refd)"]
+    if not refd:
+        raise BenchError("reference delay: no refd edge in the stand-in's first probe")
+    return refd[0] - PROBE_TREF0
+
+
+def transistor_start(corner, arguments, preset, phase, label):
+    """Place the first reference edge phase ahead of the transistor loop's first fb edge.
+
+    One probe with the reference held off gives that fb edge undisturbed by the
+    pump, and the stand-in's probe gives the delay from the reference to refd.
+    """
+    delay = reference_delay(corner, arguments, preset)
+    _, edges = loop_run(corner, arguments, preset, PROBE_HELD, PROBE_STOP, label, [], PROBE_VECTORS)
+    if edges["v(xveera.refd)"]:
+        raise BenchError(f"{label}: refd toggled with the reference held off")
+    fb = edges["v(fb)"]
+    if not fb:
+        raise BenchError(f"{label}: no fb edge within {PROBE_STOP * 1e9:.1f} ns")
+    tref0 = fb[0] - phase - delay
+    if tref0 < PROBE_EARLIEST:
+        tref0 += 1 / REFERENCE_HZ
+    log(f"{label}: first fb {fb[0] * 1e9:.3f} ns, reference to refd {delay * 1e9:.3f} ns, "
+        f"reference from {tref0 * 1e9:.3f} ns")
+    return tref0
+
+
 def write_transient(path, data, pairs):
     times = data["time"]
     with path.open("w") as handle:
@@ -433,13 +603,25 @@ def write_transient(path, data, pairs):
             handle.write(f"{reference:.6e},{error:.6e},{data['v(vctrl)'][index]:.5f}\n")
 
 
+def settle_length(stop_us, measure_us, kvco):
+    """Length of the settling run, stretched as a whole where the preset band is slow.
+
+    Stretching the settling part alone (0.7 us at 250 MHz/V) left the slow
+    corner's frequency error at -51.8 ppm against -5.5 ppm over the whole
+    stretched run, so the loop's slow tail needs the whole stretch.
+    """
+    if not 0 < measure_us < stop_us:
+        raise BenchError(f"settling run of {stop_us} us can't end in a measured span of {measure_us} us")
+    stretch = max(1.0, SETTLE_KVCO / kvco)
+    return math.ceil(round(stop_us * 100 * stretch, 6)) * 1e-8
+
+
 def settle(corner, arguments, preset, standins, label):
     """Lock from the preset with a phase error, and judge the end of the run."""
     phase_domain = "vco" in standins and "mmd" in standins
     step = arguments.settle_step_ps * 1e-12 if phase_domain else 20e-12
     tref0 = aligned_start(corner, arguments, preset, standins, arguments.phase_ns * 1e-9, f"{label}_probe")
-    stretch = max(1.0, SETTLE_KVCO / preset["kvco"])
-    length = math.ceil(round(arguments.stop_us * 100 * stretch, 6)) * 1e-8
+    length = settle_length(arguments.stop_us, arguments.measure_us, preset["kvco"])
     log(f"{label}: {length * 1e6:.2f} us for KVCO {preset['kvco'] / 1e6:.0f} MHz/V")
     # Retry with a shorter largest step where the solver gives up, because a
     # "Timestep too small" stop depends on the step sequence, not on the loop.
@@ -475,24 +657,18 @@ def settle(corner, arguments, preset, standins, label):
     return freq_error, phase_error, lock_flag, pairs
 
 
-def transistor_run(corner, arguments, preset):
-    """The whole loop on transistors, started in lock with a small phase error.
-
-    The loop bench's cycles and the power bench at tt read the same run.
-    """
-    label = "loop_cycles"
-
-    # Keep both probes. With one, the first phase error was 0.28 ns at tt but 1.17 ns at slow.
-    tref0 = aligned_start(corner, arguments, preset, [], CYCLES_PHASE, f"{label}_probe", shared=True)
-    data, edges = loop_run(corner, arguments, preset, tref0, tref0 + CYCLES_STOP, label, [], TRANSISTOR_VECTORS,
-                           shared=True)
+def transistor_run(corner, arguments, preset, label, length, vectors):
+    """The whole loop on transistors for length, started in lock with a small phase error."""
+    log(f"{label}: transistor run, {length * 1e9:.0f} ns from the first reference edge")
+    tref0 = transistor_start(corner, arguments, preset, CYCLES_PHASE, f"{label}_probe")
+    data, edges = loop_run(corner, arguments, preset, tref0, tref0 + length, label, [], vectors)
     return tref0, data, edges
 
 
 def cycles(corner, arguments, preset):
     """Ten reference cycles on transistors alone, started in lock with a small phase error."""
     label = "loop_cycles"
-    _, data, edges = transistor_run(corner, arguments, preset)
+    _, data, edges = transistor_run(corner, arguments, preset, label, CYCLES_STOP, CYCLES_VECTORS)
     refd, fb, ckv = edges["v(xveera.refd)"], edges["v(fb)"], edges["v(xveera.ckv)"]
     times = data["time"]
 
@@ -523,9 +699,10 @@ def cycles(corner, arguments, preset):
 
 def measure_preset(corner, arguments):
     """Band, control voltage, DTC gain and pump trim for the target, from the block benches."""
+    log("stage: preset from the block benches")
     preset = {}
     if arguments.band is None:
-        preset["band"] = find_band(corner, TARGET_HZ)
+        preset["band"] = find_band(corner, TARGET_HZ, fitted_frequencies(corner))
     else:
         preset["band"] = arguments.band
     preset["vctrl_point"], preset["f_point"], preset["kvco"] = find_vctrl(corner, preset["band"], TARGET_HZ)
@@ -539,15 +716,19 @@ def measure_preset(corner, arguments):
 
 def loop(corner, arguments):
     preset = measure_preset(corner, arguments)
+    log("stage: co-simulation library")
+    preset["cosim"] = build_cosim(corner)
 
     # whole transistor loop, or the settling run and the transistor cycles
     if arguments.full:
+        log("stage: whole loop on transistors")
         freq_error, phase_error, lock_flag, _ = settle(corner, arguments, preset, [], "loop_full")
         print(f"freq_error_ppm = {freq_error:.2f}")
         print(f"phase_error_ps = {phase_error * 1e12:.2f}")
         print(f"lock_flag = {lock_flag}")
         return
     standins = sorted(set(["vco", "mmd"] + arguments.standin))
+    log("stage: settling run, transistor cycles and model fit, side by side")
     with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, corner, arguments, preset, standins, "loop_settle")
         counting = None if arguments.no_cycles else pool.submit(cycles, corner, arguments, preset)
@@ -556,17 +737,19 @@ def loop(corner, arguments):
         failure = None
         try:
             freq_error, phase_error, lock_flag, pairs = settling.result()
-            print(f"freq_error_ppm = {freq_error:.2f}")
-            print(f"phase_error_ps = {phase_error * 1e12:.2f}")
-            print(f"lock_flag = {lock_flag}")
+            print(f"freq_error_ppm = {freq_error:.2f}", flush=True)
+            print(f"phase_error_ps = {phase_error * 1e12:.2f}", flush=True)
+            print(f"lock_flag = {lock_flag}", flush=True)
             if fitting is not None:
-                print(f"step_error_pct = {step_agreement(corner, preset, fitting.result(), pairs):.2f}")
+                params = fitting.result()
+                log("stage: model step response")
+                print(f"step_error_pct = {step_agreement(corner, preset, params, pairs):.2f}", flush=True)
         except (BenchError, measure.MeasureError) as error:
             failure = error
         if counting is not None:
             count_errors, correction = counting.result()
-            print(f"cycles_count_errors = {count_errors}")
-            print(f"cycles_correction_sign = {correction}")
+            print(f"cycles_count_errors = {count_errors}", flush=True)
+            print(f"cycles_correction_sign = {correction}", flush=True)
         if failure is not None:
             raise failure
 
@@ -574,8 +757,8 @@ def loop(corner, arguments):
 def model_fit(corner):
     """The real-number model's parameters, from the block benches at this corner."""
     import veera_model
-    from veera_shared import shared_spice
-    return veera_model.fit_blocks(corner, shared_spice)
+    log("stage: model fit")
+    return veera_model.fit_blocks(corner, block_run)
 
 
 def step_agreement(corner, preset, params, pairs):
@@ -602,8 +785,10 @@ def step_agreement(corner, preset, params, pairs):
 def power(corner, arguments):
     """Supply power of the IP in lock, with the rated load on clk_out."""
     preset = measure_preset(corner, arguments)
+    log("stage: co-simulation library")
+    preset["cosim"] = build_cosim(corner)
     label = "power"
-    tref0, data, edges = transistor_run(corner, arguments, preset)
+    tref0, data, edges = transistor_run(corner, arguments, preset, label, POWER_STOP, POWER_VECTORS)
     times = data["time"]
 
     # average over whole reference cycles once the start has settled

@@ -2,9 +2,12 @@
 """VEERA model bench"""
 
 import argparse
+import hashlib
+import inspect
 import itertools
 import math
 import numbers
+import re
 import resource
 import shutil
 import subprocess
@@ -13,9 +16,13 @@ import traceback
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+# let the noise estimate, imported later, share this module
+if __name__ == "__main__":
+    sys.modules["veera_model"] = sys.modules["__main__"]
+
 import veera_measure as measure  # noqa: E402
 from veera_bench import BenchError, Corner, figure, log, run_spice  # noqa: E402
-from veera_shared import shared_builds, shared_spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 100e6
@@ -618,8 +625,40 @@ def fit_blocks(corner, spice=run_spice):
     return params
 
 
+# what the block fits rest on, besides the kit
+FIT_FILES = ("circuits/*.spice", "layout/dtc.py", "benches/fit_*.sp")
+
+
+def fit_digest():
+    """Hash of the circuits, the drawn converter's generator, the fit decks and the fit code."""
+    code = (fit_blocks, measure_vco, vco_table, quadratic, measure_dtc, dtc_delays, dtc_curve, paired_delays,
+            measure_cp, measure_filter, filter_fit, measure_pfd, sign_offset, window_edges, measure_mmd,
+            edge_delay, log_values)
+    hashed = hashlib.sha256()
+    files = sorted(path for pattern in FIT_FILES for path in ROOT.glob(pattern))
+    if not files:
+        raise FitError(f"none of {FIT_FILES} found under {ROOT}")
+    for path in files:
+        hashed.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+    for function in code:
+        hashed.update(inspect.getsource(function).encode() + b"\0")
+    constants = (FIXED, VCTRL_POINTS, BAND_BITS, DTC_CODES, PFD_ERRORS_NS, PFD_PERIOD, PFD_START, PIVOT_V)
+    hashed.update(repr(constants).encode())
+    return hashed.hexdigest()[:16]
+
+
+def params_digest(path):
+    """The fit digest that a parameter file was written with, or None."""
+    for line in Path(path).read_text().splitlines()[:3]:
+        found = re.match(r"^# fits of the tree ([0-9a-f]{16})$", line)
+        if found:
+            return found.group(1)
+    return None
+
+
 def write_params(path, params, corner_name):
-    lines = [f"# VEERA model parameters at {corner_name}, written by benches/veera_model.py from the block fits"]
+    lines = [f"# VEERA model parameters at {corner_name}, written by benches/veera_model.py from the block fits",
+             f"# fits of the tree {fit_digest()}"]
     lines += [f"{name} {value:.9e}" for name, value in params.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -888,9 +927,10 @@ def jitter(corner, params):
     center, slope, curvature = params_table(params)[channel.band]
     loop = {"icp_a": params["cp_up_a"], "r_ohm": params["lf_r_ohm"], "c1_f": params["lf_c1_f"],
             "c2_f": params["lf_c2_f"], "kvco_hz_per_v": slope + 2 * curvature * (channel.vctrl - PIVOT_V),
-            "n": STEP_TARGET_HZ / REFERENCE_HZ, "band": channel.band, "vctrl": channel.vctrl}
+            "n": STEP_TARGET_HZ / REFERENCE_HZ, "band": channel.band, "vctrl": channel.vctrl,
+            "pfd_overlap_s": params["pfd_overlap_s"]}
     try:
-        total, breakdown = veera_noise.measure_jitter(corner, loop, shared_spice)
+        total, breakdown = veera_noise.measure_jitter(corner, loop)
     except ValueError as error:
         raise BenchError(f"jitter: {error}") from None
     log("jitter by source: " + ", ".join(f"{name} {value:.2f} ps" for name, value in breakdown.items()))
@@ -913,12 +953,12 @@ def budget_function(module, name):
 
 # Benches
 def prepare(corner):
-    params = fit_blocks(corner, shared_spice)
+    params = fit_blocks(corner)
     params_file = corner.folder / "model.params"
     write_params(params_file, params, corner.name)
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
-    binary, system = shared_builds(folder, [MODEL_TOP, system_top()], verilate, top_sources)
+    binary, system = verilate(folder, [MODEL_TOP, system_top()])
     return params, params_file, folder, binary, system
 
 
@@ -952,7 +992,7 @@ def standby_bench(corner):
     deck = ROOT / "benches" / "standby_droop.sp"
     if not deck.is_file():
         raise BenchError(f"{deck}: the droop deck is not there yet, so relock can't be measured")
-    params = fit_blocks(corner, shared_spice)
+    params = fit_blocks(corner)
     channel = Channel(SWITCH_POINTS_HZ[0], params)
     _, figures = run_spice(corner, deck, {"vctrl0": f"{channel.vctrl:.4f}"}, "standby_droop", 20)
     droop = figure(figures, "droop_mv", "standby_droop")
@@ -964,7 +1004,7 @@ def standby_bench(corner):
     write_params(params_file, params, corner.name)
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
-    binary, = shared_builds(folder, [system_top()], verilate, top_sources)
+    binary, = verilate(folder, [system_top()])
     sections = run_system(binary, folder, params_file, params, "standby", "standby",
                           [f"+standby_cycles={STANDBY_CYCLES}"])
     start, compares = sections[1]

@@ -12,8 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-from veera_bench import BenchError, Corner, find_band, find_vctrl, figure, run_spice  # noqa: E402
+from veera_bench import BenchError, Corner, figure, find_band, find_vctrl, fitted_frequencies, run_spice  # noqa: E402
 import veera_measure as measure  # noqa: E402
+import veera_model  # noqa: E402
 from budget import loop as loop_model  # noqa: E402
 from budget import noise  # noqa: E402
 
@@ -35,9 +36,6 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 # Bias points along the cycle and the offsets of the budget
 BIAS_POINTS = 24
 OFFSETS_HZ = np.logspace(4, math.log10(50e6), 241)
-
-# PFD up and down overlap in lock, from the sampler bench
-PFD_OVERLAP = {"tt": 0.47e-9, "slow": 0.66e-9, "fast": 0.34e-9}
 
 # Edge jitter of the reference path and divider. These are estimates from
 # device figures, not simulated: the cell current, a 0.2 V overdrive for gm,
@@ -85,7 +83,7 @@ def isf_run(corner, band, vctrl, spice=run_spice):
 
 def operating_point(corner):
     """Band, control voltage and oscillator gain of 797.3 MHz, searched as the loop bench's preset is."""
-    band = find_band(corner, TARGET_HZ)
+    band = find_band(corner, TARGET_HZ, fitted_frequencies(corner))
     vctrl, _, kvco = find_vctrl(corner, band, TARGET_HZ)
     return band, vctrl, kvco
 
@@ -170,6 +168,9 @@ def noise_run(corner, band, vctrl, levels, spice=run_spice):
 def estimate(corner, loop_params, spice=run_spice):
     """Phase noise by source at the output and the integrated jitter, with the figures behind them."""
     parameters = loop_model.check_loop(loop_params)
+    overlap = loop_params.get("pfd_overlap_s")
+    if isinstance(overlap, bool) or not isinstance(overlap, (int, float)) or not 0 < overlap < 2e-9:
+        raise BenchError(f"PFD overlap {overlap!r} s: the loop parameters need the PFD's fitted overlap")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "25")) + 273.15
 
     # oscillator sensitivity and its cycle
@@ -193,7 +194,6 @@ def estimate(corner, loop_params, spice=run_spice):
     oscillator["vco_tuning"] = noise.tuning_phase_noise(OFFSETS_HZ, parameters["kvco_hz_per_v"], frequencies,
                                                          tuning["upper"])
     lower = noise.tuning_phase_noise(OFFSETS_HZ, parameters["kvco_hz_per_v"], frequencies, tuning["lower"])
-    overlap = PFD_OVERLAP.get(corner.name, PFD_OVERLAP["tt"])
     pump_psd = np.exp(np.interp(np.log(OFFSETS_HZ), np.log(frequencies), np.log(pump))) * overlap * REFERENCE_HZ
     resistor_psd = np.full(OFFSETS_HZ.size, 4 * noise.BOLTZMANN * temperature * parameters["r_ohm"])
     jitter = {name: noise.edge_jitter_s(temperature_k=temperature, **figures)
@@ -221,9 +221,9 @@ def measure_jitter(corner, loop_params, spice=run_spice):
 
     An estimate from the ring's simulated impulse sensitivity and the devices'
     .noise densities, not a random jitter measured in a transient. loop_params
-    holds icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v and n, and may hold band and
-    vctrl for 797.3 MHz. Without them the typical corner takes the loop
-    bench's preset and other corners search for them.
+    holds icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, n and the PFD's fitted
+    up/down overlap pfd_overlap_s, and may hold band and vctrl for 797.3 MHz.
+    Without them the oscillator bench's search finds them.
     """
     total, breakdown, _ = estimate(corner, loop_params, spice)
     return total, breakdown
@@ -242,11 +242,12 @@ def main():
     try:
         corner = Corner()
 
-        # take the plan's loop with the oscillator's own point and gain
+        # take the plan's loop with the oscillator's own point and gain, and the PFD's own overlap
         band, vctrl, kvco = operating_point(corner)
         log(f"band {band} at {vctrl:.4f} V, KVCO {kvco / 1e6:.0f} MHz/V")
+        overlap = veera_model.measure_pfd(corner)[0]
         loop_params = dict(loop_model.DESIGN_LOOP, n=TARGET_HZ / REFERENCE_HZ, kvco_hz_per_v=kvco, band=band,
-                           vctrl=vctrl)
+                           vctrl=vctrl, pfd_overlap_s=overlap)
         total, breakdown, details = estimate(corner, loop_params)
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"veera_noise: error: {error}", file=sys.stderr)

@@ -199,7 +199,7 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "band_hold", "margin by which a band found at VMID at -40, 25 or 125 C still reaches its target over -40 to 125 C", "+1.18 / +1.00 / +1.07%", "at least 0%", "schematic, ``vco_drift``, CI run 5"
    "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 5. The slow maximum is read while the 800 MHz duty loop still rings."
    "obuf_startup", "ckv cycles from en to the first whole clk_out cycle at 400, 600 and 800 MHz", "0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91", "at most 3", "schematic, ``obuf``, CI run 5"
-   "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.758 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power`` (whole transistor loop, four reference cycles), CI run 5"
+   "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.758 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power`` (whole transistor loop, four reference cycles of its own run), CI run 6"
    "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh near 797 MHz", "1.964 MHz (tt), alpha/Q 0.00493", "1.8 to 2.2 MHz", "schematic, ``coupling``, CI run 5"
    "pulling (stretch)", "model's pulling sideband against transistor loop runs at 5, 20 and 50 MHz offset", "1.27 dB (tt), from -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc at 5 / 20 / 50 MHz; listed", "within 3 dB", "schematic and model, ``make pulling`` on an earlier revision of the DTC (``doc/pulling.rst``); no CI bench prints it"
 
@@ -208,7 +208,7 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    :widths: 14, 30, 24, 10, 22
 
    "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, CI run 5"
-   "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 5"
+   "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 6"
    "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-32.41 / -24.34 / -36.29 dBc, missed at slow", "at most -32 dBc", "model with the extracted DTC curve and the coarse-tap table, ``model``, clean-clone CI run of bd512dc"
    "lms", "gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz", "0.893 / 5.256 / 0.910%, missed at slow on 450.0 MHz", "at most 1%", "model, ``model``, clean-clone CI run of bd512dc"
    "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with lock set", "2.210 us / not settled / 1.959 us, missed at slow", "at most 5 us", "model with the logic and the extracted DTC curve, ``model``, clean-clone CI run of bd512dc"
@@ -218,11 +218,11 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-40.66 / -5.47 / -25.63 ppm", "at most 100 ppm", "extracted DTC, schematic blocks and the phase-domain stand-in, settling run of ``loop`` (1.2 / 1.83 / 1.2 us), CI run 5"
-   "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "36.93 / 79.38 / 28.71 ps", "at most 100 ps", "same runs"
+   "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-40.52 / -4.79 / -23.19 ppm", "at most 100 ppm", "extracted DTC, schematic blocks and the phase-domain stand-in, settling run of ``loop`` (1.2 / 1.83 / 1.2 us), CI run 6"
+   "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "36.84 / 81.77 / 27.71 ps", "at most 100 ps", "same runs"
    "lock_flag, lock_typical_flag", "lock flag at the end", "1 / 1 / 1", "1", "same runs"
-   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "16.08 / 17.53 / 11.39%", "at most 20%", "model and the settling run, ``loop``, CI run 5"
-   "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 5"
+   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "15.83 / 17.26 / 10.92%", "at most 20%", "model and the settling run, ``loop``, CI run 6"
+   "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 6"
    "loop_cycles_correction", "filter moves against the phase error over those cycles", "1 / 1 / 1", "1", "same runs"
 
 The lock_typical rows are judged at tt alone and the lock rows at every corner. Both read the same figures.
@@ -241,7 +241,7 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    :header: "Row", "Figure", "Result", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0 of 279", "0", "model and RTL, ``logic``, CI run 5"
+   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "2 of 279 (1 at slow, 1 at fast), missed", "0", "model and RTL, ``logic``, on the fits of the present tree"
    "logic_reset", "output bits still X or Z after reset in Icarus", "0", "0", "RTL, ``logic``, CI run 5"
    "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.110 ns (slow), +2.4698 ns (fast); hold +0.1796 ns (slow), +0.0485 ns (fast)", "0, at least 0 ns, at least 0 ns", "routed layout, ``flow``, clean-clone CI run of bd512dc"
 
@@ -341,6 +341,7 @@ The project's sign-off tool, ``signoff``, runs every bench and holds each figure
 
    "CI run 4", "``bash .ci/run`` on a clean clone of the tree at commit 5c0cd59, on the DTC schematic; only the lock plot still comes from it"
    "CI run 5", "``bash .ci/run`` on a clean clone of the tree at commit c74c251, with an empty HOME, 8 cores, 33 minutes, which runs ``signoff run`` on every configuration: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; four of five planted faults caught"
+   "CI run 6", "``bash .ci/run`` on a clean clone of the tree at commit a5c0824, with an empty HOME, 8 cores, 69 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every bench makes all of its own runs; one of four planted faults of ``signoff/veera.toml`` caught, the others listed"
    "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on an earlier release; their circuits are unchanged since"
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter and phase-noise figures are therefore estimates from .noise at bias points along the ring's cycle and its impulse sensitivity function, and never a jitter measured in a transient.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4. Later reviews of the drawn converter (D1 to D5), the ring (N1 to N5), standby wake and mode changes (W1 to W5) and the logic (G1 to G6) follow last. Their fixes are not built yet, so their last column names the run that showed each case and the key in ``signoff/pending`` that lists it.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4. Later reviews of the drawn converter (D1 to D5), the ring (N1 to N5), standby wake and mode changes (W1 to W5) and the logic (G1 to G6) follow. Where their fixes are not built yet, their last column names the run that showed each case and the key in ``signoff/pending`` that lists it. The review of the benches (B1 to B4) comes last.
 
 The last column names the test or run that covers the finding, or the part that will carry it where that part is not built yet. Parts not built yet are listed in ``signoff/pending``.
 
@@ -182,8 +182,8 @@ The last column names the test or run that covers the finding, or the part that 
    * - G1
      - The logic bench reads model parameters last fitted before three DTC revisions, so its switch and wake cases pass at slow where the model bench's do not settle.
      - gap in coverage
-     - Fit the model in the same sign-off run at each corner.
-     - reading of ``benches/veera_logic.py``; ``review_logic``
+     - Each committed parameter file carries a digest of the circuits, the converter's generator, the fit decks and the fit code it came from, and a test fails when the tree differs. The files were fitted again on the present tree (``make model-params``).
+     - ``tests/test_logic_bench.py`` (``test_committed_fits_belong_to_this_tree``, ``test_fit_digest_follows_the_fit_decks``)
    * - G2
      - The register block accepts any integer part from 0 to 15. At 9 the loop would lock near 900 MHz and report lock, and N = 0 divides by zero in the point switch.
      - breaks a user's configuration
@@ -209,3 +209,23 @@ The last column names the test or run that covers the finding, or the part that 
      - maintenance
      - Split the shared parts into one module.
      - reading of ``benches/``; ``review_logic``
+   * - B1
+     - The model, standby, loop and power benches and the ``lf_zero_resistor`` fault rerun read block fits, noise runs, preset runs, the transistor run and the Verilator builds that another bench, corner or the clean run had stored under ``build/shared``.
+     - figure not its bench's own
+     - The store is gone. Each bench simulates its own presets, fits, noise runs and transistor runs, and builds its own Verilator binaries and co-simulation library in its own run folder. A point that one bench's search asks for twice is kept in that process's memory only.
+     - ``tests/test_bench_runs.py`` (``test_two_benches_run_in_their_own_folders_and_read_nothing_of_each_other``, ``test_a_point_asked_twice_runs_once_in_one_bench``) and the clean-clone CI run
+   * - B2
+     - The store's key opened ``$SIGNOFF_NETLIST``, so a bench that simulated nothing still read as having read its netlist, and the CPU table counted only the runs that a bench made itself.
+     - gap in coverage
+     - Removed with the store. Every bench's ``cpu_s`` now covers every run that its figures rest on.
+     - the CPU table of the clean-clone CI run
+   * - B3
+     - A clean-clone CI run of 26f38ad printed 304.4 core-minutes, and without the store the work it rests on is 20 to 37 more. On 2 cores that would not end inside the 120-minute cut.
+     - CI cost
+     - The preset by false position with a fit-seeded band search, the pump trim bisected inside its deck, one transistor probe with the reference held off, and the other cuts of ``doc/attempts/ci_cpu.rst``, attempt 6.
+     - the CPU table of the clean-clone CI run; ``ci_cpu``
+   * - B4
+     - The logic bench reads old fits (G1), the jitter estimate takes the PFD overlap from a constant table, the dtc bench's comment says its codes are measured one by one, and the CPU table gives no total over every configuration.
+     - gap in coverage
+     - The fits carry their tree's digest (G1). The estimate takes the overlap of its own bench's PFD fit and refuses to run without one. The comment says that the codes are stepped through in one transient. ``scripts/cpu_table.py`` prints one total over every configuration that ``.ci/run`` names.
+     - ``tests/test_bench_runs.py`` (``test_noise_estimate_needs_the_fitted_overlap``, ``test_model_jitter_takes_the_overlap_of_its_own_fit``), ``tests/test_cpu_table.py`` (``test_one_total_over_every_configuration``) and the G1 tests

@@ -98,7 +98,7 @@ The tuning law of band :math:`b` is a parabola about 0.57 V through the three me
 Parameters
 ----------
 
-The parameter file holds one ``name value`` line for each number, and tables as ``name_index``. Lines beginning with ``#`` are comments. The model stops at time zero when a name is missing. ``tests/cases/model_tt.params``, ``model_slow.params`` and ``model_fast.params`` are the files written by the model bench at the three corners, and the logic bench runs on each. ``make model-params`` writes them again.
+The parameter file holds one ``name value`` line for each number, and tables as ``name_index``. Lines beginning with ``#`` are comments. The model stops at time zero when a name is missing. ``tests/cases/model_tt.params``, ``model_slow.params`` and ``model_fast.params`` are the files written by the model bench at the three corners, and the logic bench runs on each. ``make model-params`` writes them again. Each file's second line carries a digest of the circuits, ``layout/dtc.py``, the fit decks and the fit code that it came from, and ``tests/test_logic_bench.py`` fails when the tree gives another digest, so that the logic bench never runs on fits of an older tree. The kit is not in the digest.
 
 .. list-table::
    :header-rows: 1

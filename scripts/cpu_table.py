@@ -83,22 +83,31 @@ def table(benches):
         lines.append(f"{name:<40} {entry['runs']:>5} {entry['missing']:>8} {entry['seconds'] / 60:>9.2f}")
     missing = sum(entry["missing"] for entry in benches.values())
     lines.append(f"{'total':<40} {sum(e['runs'] for e in benches.values()):>5} {missing:>8} {total / 60:>9.2f}")
-    verdict = "within" if total / 60 <= BUDGET_MINUTES else "over"
-    lines.append(f"simulation CPU {total / 60:.1f} core-minutes, {verdict} the budget of {BUDGET_MINUTES}")
     if missing:
         lines.append(f"{missing} runs printed no CPU time (a run that stopped early, or a deck without the CPU line)")
     return "\n".join(lines), total
 
 
+def verdict(seconds, folders):
+    """The one line that holds the sum over every configuration against the budget."""
+    judged = "within" if seconds / 60 <= BUDGET_MINUTES else "over"
+    return (f"simulation CPU {seconds / 60:.1f} core-minutes over {folders} configurations, "
+            f"{judged} the budget of {BUDGET_MINUTES}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="CPU time of each bench in a sign-off run")
-    parser.add_argument("folders", nargs="+", type=Path, help="sign-off run folders, e.g. build/signoff/veera")
+    parser.add_argument("folders", nargs="+", type=Path,
+                        help="sign-off run folders, one for each configuration, e.g. build/signoff/veera")
     arguments = parser.parse_args()
     try:
+        overall = 0.0
         for folder in arguments.folders:
             print(f"cpu_table: {folder}")
-            text, _ = table(collect(folder))
+            text, total = table(collect(folder))
             print(text)
+            overall += total
+        print(verdict(overall, len(arguments.folders)))
     except TableError as error:
         print(f"cpu_table: error: {error}", file=sys.stderr)
         return 1

@@ -55,13 +55,22 @@ def test_last_line_counts_and_fault_copies_are_apart(tmp_path):
     assert benches["faults/lf_zero/veera/model"]["seconds"] == pytest.approx(25.0)
 
 
-def test_over_budget_is_said(tmp_path):
-    write_log(tmp_path, "spec/loop/tt", f"cpu_s = {151 * 60}\n")
-    text, _ = cpu_table.table(cpu_table.collect(tmp_path))
-    assert "over the budget" in text
-    write_log(tmp_path, "spec/loop/tt", f"cpu_s = {149 * 60}\n")
-    text, _ = cpu_table.table(cpu_table.collect(tmp_path))
-    assert "within the budget" in text
+def test_over_budget_is_said():
+    assert "over the budget" in cpu_table.verdict(151 * 60, 1)
+    assert "within the budget" in cpu_table.verdict(149 * 60, 1)
+
+
+def test_one_total_over_every_configuration(tmp_path, capsys, monkeypatch):
+    print("100 and 60 core-minutes in two configurations give one total of 160, over the budget")
+    write_log(tmp_path / "veera", "spec/loop/tt", f"cpu_s = {100 * 60}\n")
+    write_log(tmp_path / "dtc", "spec/dtc/tt", f"cpu_s = {60 * 60}\n")
+    monkeypatch.setattr(sys, "argv", ["cpu_table", str(tmp_path / "veera"), str(tmp_path / "dtc")])
+    assert cpu_table.main() == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-1] == "simulation CPU 160.0 core-minutes over 2 configurations, over the budget of 150"
+    assert sum(line.startswith("simulation CPU") for line in printed) == 1
+    monkeypatch.setattr(sys, "argv", ["cpu_table", str(tmp_path / "veera"), str(tmp_path / "absent")])
+    assert cpu_table.main() == 1
 
 
 def test_garbled_time_fails(tmp_path):

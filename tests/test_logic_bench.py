@@ -92,3 +92,45 @@ def test_default_parameter_files_are_the_generated_fits():
         assert header.startswith(f"# VEERA model parameters at {name}, written by benches/veera_model.py")
     tt, slow, fast = (band_zero_hz(path) for path in bench.DEFAULT_PARAMS)
     assert slow < tt < fast
+
+
+def test_committed_fits_belong_to_this_tree():
+    print("each committed parameter file carries the digest of the circuits, decks and fit code it came from")
+    import veera_model
+    digest = veera_model.fit_digest()
+    stale = [path.name for path in bench.DEFAULT_PARAMS if veera_model.params_digest(path) != digest]
+    assert not stale, f"{stale} were fitted on another tree: run make model-params and commit them"
+
+
+def test_fit_digest_follows_the_fit_decks(tmp_path, monkeypatch):
+    print("a changed fit deck or circuit gives another digest; a tree without them fails")
+    import shutil
+    import veera_model
+    root = Path(__file__).resolve().parents[1]
+    for pattern in veera_model.FIT_FILES:
+        for path in root.glob(pattern):
+            target = tmp_path / path.relative_to(root)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(path, target)
+    monkeypatch.setattr(veera_model, "ROOT", tmp_path)
+    first = veera_model.fit_digest()
+    deck = tmp_path / "benches" / "fit_lf.sp"
+    deck.write_text(deck.read_text() + "* edited\n")
+    assert veera_model.fit_digest() != first
+    (tmp_path / "circuits" / "lf.spice").write_text("* lf\n")
+    assert veera_model.fit_digest() != first
+    shutil.rmtree(tmp_path / "circuits")
+    shutil.rmtree(tmp_path / "benches")
+    shutil.rmtree(tmp_path / "layout")
+    with pytest.raises(veera_model.FitError):
+        veera_model.fit_digest()
+
+
+def test_params_digest_reads_only_its_own_line(tmp_path):
+    import veera_model
+    good = tmp_path / "good.params"
+    good.write_text("# VEERA model parameters at tt\n# fits of the tree 0123456789abcdef\ncp_up_a 5e-05\n")
+    assert veera_model.params_digest(good) == "0123456789abcdef"
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text("# VEERA model parameters at tt\n# fits of the tree 01234\ncp_up_a 5e-05\n")
+    assert veera_model.params_digest(garbled) is None

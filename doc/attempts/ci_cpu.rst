@@ -252,3 +252,100 @@ In the ab1ec32 run the power bench ran the transistor run at tt and the loop ben
 What is left is the settling run, which the specification keeps on transistors but for the oscillator and divider. Its cost follows the transistor count, and the extracted DTC carries 203 more devices than its schematic because each finger is extracted apart (16 chain cells with a 10-finger current source and two 2-finger devices, and a 20-finger fine tail). Drawing those devices with fewer, wider fingers would cut the settling run by up to a fifth (the 150 ns cut with the DTC schematic, which has neither the extra fingers nor the wiring, took 141.0 s against 178.6 s) and the DTC benches by more, but it changes the converter's curve, on which lms at tt stands at 0.893% against 1%, so it belongs with the converter's redesign and was not tried here.
 
 The clean-clone CI run of commit 369d2d5, the same tree with both probes back (54 minutes), printed 273.2 core-minutes for ``signoff/veera.toml`` and 0.7 for ``signoff/dtc.toml``. Every row's figure was again that of the CI run of c74c251, and the transistor runs started 200, 201 and 200 ps ahead at tt, slow and fast. The untouched benches took 103.4 core-minutes against 54.3 (1.90 times as long), and the changed ones 169.8 against 114.1, which is 89.1 at the earlier speed. Scaled by that ratio the run comes to about 143 core-minutes, again an estimate and not a printed figure. The settling runs took 1,472, 1,781 and 1,366 core-seconds, and the transistor runs 701, 529 and 744. The power bench made the preset and the transistor run at tt, and the loop bench read both.
+
+Attempt 6
+---------
+
+Change: the shared store of attempts 4 and 5 is gone, because a bench must rest on runs that it made itself. Every bench now simulates its own preset, block fits, noise runs and transistor run, and builds its own Verilator binaries and co-simulation library in its own run folder. A point that one bench's search asks for twice is kept in that process's memory only. To pay for part of that, the searches were cut.
+
+- The band search starts at the band that the oscillator fit puts nearest 797.3 MHz at VMID, walks to the last band at or above the target and keeps the nearer of it and the next one. It falls back to the binary search where the fit is more than two bands off. In the loop bench the fit is the model fit's own first run, so it costs nothing there.
+- VCTRL is found by false position (Illinois) from the two ends of the band's range to within 0.05% of the target, instead of seven bisection steps. The bisection had ended within 2.1 mV, about 0.07%.
+- The pump trim is bisected inside one run of ``benches/cp_trim.sp``, which measures up and down at each trim with ``alter`` and ``op``. It gives the same trim at every corner in 3.2 s of wall time against 5.9 s for the six runs before (tt).
+- The transistor run is placed by one transistor probe instead of two. The probe holds the reference off, so its first fb edge is not moved by the pump, and the delay from the reference to refd comes from the settling run's first probe, which the bench keeps in memory. Both first reference edges come before the first fb edge, while the logic holds the converter at its reset code. The power bench makes that stand-in probe itself.
+- The power bench's transistor run lasts 52 ns from the first reference edge, the four averaged cycles from the second edge and a margin.
+
+Run: the preset searches of the committed and changed benches side by side at every corner on this machine (six processes at once, corner netlists of ``signoff sim``), and ``signoff sim signoff/veera.toml BENCH --corner tt,slow,fast`` of the changed loop, model, standby and power benches, all at once beside other work (load average 10 to 12 on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+     - Figures
+   * - preset at tt
+     - 26 runs, 110.4 core-seconds
+     - 12 runs with the oscillator fit, 109.8 core-seconds
+     - band 4, gain 4381 and trim 15 in both; point 0.6354 V at 797.49 MHz and 252.3 MHz/V before, 0.6353 V at 797.46 MHz and 252.6 MHz/V after; preset VCTRL 0.63463 and 0.63468 V
+   * - preset at slow
+     - 27 runs, 124.9 core-seconds
+     - 14 runs, 118.8 core-seconds
+     - band 0, gain 3380 and trim 16 in both; preset VCTRL 0.66261 and 0.66249 V, 164.1 and 164.0 MHz/V
+   * - preset at fast
+     - 26 runs, 108.8 core-seconds
+     - 12 runs, 95.5 core-seconds
+     - band 9, gain 5736 and trim 14 in both; preset VCTRL 0.56354 and 0.56365 V, 309.3 and 309.0 MHz/V
+   * - transistor run's start at tt, slow and fast
+     - two transistor probes, 200, 201 and 200 ps ahead (CI run of 369d2d5)
+     - one transistor probe, 201.0, 192.8 and 198 ps ahead
+     - 0 count errors and the right correction sign at every corner
+   * - model bench at tt, slow and fast
+     - 365.8, 287.1 and 317.0 core-seconds, fits of one corner's run and builds read from the store
+     - 478.4, 383.2 and 364.7 core-seconds, everything its own
+     - the same to the last digit (phase margin, lms, spur, switch) except jitter, 31.031 and 31.032 ps, since the estimate now takes the PFD overlap of its own fit (0.489 ns) in place of the table's 0.47 ns
+   * - standby bench at tt, slow and fast (125 C)
+     - not run side by side
+     - 347.5, 326.5 and 313.2 core-seconds
+     - relock 1.440 us, not settled and 1.890 us, as in the CI run of bd512dc
+   * - power bench at tt
+     - the loop bench's run read from the store
+     - 522.9 core-seconds with its own preset, probes and 52 ns run
+     - power_mw 1.758, as before
+   * - loop bench at tt and fast
+     - not run side by side
+     - 2,856.0 and 3,129.7 core-seconds
+     - lock_freq -40.52 and -23.19 ppm (-40.66 and -25.63 before), lock_phase 36.84 and 27.71 ps (36.93 and 28.71), agreement 15.83 and 10.92% (16.08 and 11.39), cycles as before
+
+The model bench's "before" ran alone on a quiet machine and the "after" beside the loop benches, so the pair says little about the cost of the change. The small moves of the loop figures at tt and fast follow the preset's VCTRL, which moved by up to 0.12 mV, and the stand-in's KVCO, which moved by up to 0.3%.
+
+Tried and not kept:
+
+- The settling run stretched in its settling part only: its first 0.7 us by 250 MHz/V over the KVCO and its measured 0.5 us not, which made the slow corner's run 1.57 us instead of 1.83 us. At slow that gave lock_freq -51.79 ppm against -5.47 ppm, lock_phase 55.31 ps against 79.38 ps and agreement 17.26% against 17.53% (``signoff sim`` of the loop bench, 2,876.9 core-seconds). The frequency error has a slow tail there, so the run needs its whole stretch, and the change was taken back.
+- The logic's pins placed off the left and right edges of the die, so that no net needs the router's antenna repair and its second detailed route (``PLACE_PINS_ARGS`` in ``flow/config.mk``, each a whole ``signoff sim signoff/veera.toml flow`` on a clone). The review read the flow's last pass as a Metal3 repair. In this run it was a second detailed route after one antenna diode on the net from the logic to an output buffer near the right edge, 360 of the flow's 1,953 core-seconds. The table gives the four runs. Every run had 0 violations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - CPU (s)
+     - Wall (s)
+     - Setup, slow and fast (ns)
+     - Hold, slow and fast (ns)
+   * - as committed
+     - 1,952.7
+     - 1,146.8
+     - +0.110, +2.4698
+     - +0.1796, +0.0485
+   * - off the left and right edges
+     - 1,479.1
+     - 910.8
+     - -0.216, +2.4692
+     - +0.1428, +0.0419
+   * - the same, 4 tracks apart
+     - 1,615.6
+     - 994.0
+     - -0.0902, +2.4349
+     - +0.1557, +0.0437
+   * - off the right edge
+     - 1,940.9
+     - 1,166.2
+     - +0.0695, +2.5243
+     - +0.149, +0.053
+
+The first two pin placements miss setup at slow on the converter code's low bits, whose slack after clock tree synthesis is already within 0.06 ns of zero and moves by up to 0.2 ns with the placement. The third keeps the rows but saves nothing. The pins can move once that path has margin.
+
+Result: the clean-clone CI run of commit a5c0824 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores) ended with exit 0 in 69 minutes and printed 340.7 core-minutes over both configurations (339.94 for ``signoff/veera.toml`` and 0.78 for ``signoff/dtc.toml``), so the budget is still missed, and the wall time is 9 minutes over its 60. The loop bench took 146.3 core-minutes, the ``lf_zero_resistor`` rerun 17.8 (it now fits and builds everything itself at every corner), standby 15.0, model 16.7 and power 7.8. Every row's figure equals that of the earlier CI runs except the loop rows and jitter: lock_freq -40.52, -4.79 and -23.19 ppm (-40.66, -5.47 and -25.63 before), lock_phase 36.84, 81.77 and 27.71 ps (36.93, 79.38 and 28.71), agreement 15.83, 17.26 and 10.92% (16.08, 17.53 and 11.39), and jitter 31.032 ps (31.031). The loop rows move with the preset's VCTRL and KVCO, and jitter with the fitted overlap. The transistor runs started 201, 193 and 198 ps ahead at tt, slow and fast. The logic bench, now on parameters fitted on the present tree, fails 2 checks, and its two faults are listed (``signoff/pending``).
+
+Every run of that CI was read for what it takes in: the 211 decks under ``build/signoff/veera/spec`` include only their own bench point's header and netlist, the kit and the project's sources, every library they load lies in their own bench point's folder, and no ``build/shared`` exists.
+
+In the run the veera configuration's rows took 56 minutes and its faults 11. Sign-off starts the runs in the order of the rows, so the loop bench started about 13 minutes after the first benches, and its settling run at slow (1.83 us, 2,315 s from deck to log) ended the rows. The settling runs remain the largest single cost, set by the transistor count of the extracted converter.

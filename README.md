@@ -23,21 +23,21 @@ Every figure below names its run and says where it comes from. Transistor figure
 | vco_high | highest frequency, band 0 at 0.84 V | 1083.80 / 826.74 / 1375.21 MHz | at least 800 MHz | same runs |
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
-| jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt) | at most 12 ps | model, `model`; missed, listed |
+| jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt, CI run of a5c0824, with the PFD overlap of the bench's own fit) | at most 12 ps | model, `model`; missed, listed |
 | spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -32.41 / -24.34 / -36.29 dBc (CI run of bd512dc, with the coarse-tap table) | at most -32 dBc | model with the extracted DTC curve, `model`; missed at slow, listed |
 | lms | gain error after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz | 0.893 / 5.256 / 0.910% (CI run of bd512dc) | at most 1% | model with the extracted DTC curve, `model`; missed at slow on 450.0 MHz, listed |
 | switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, to 100 ppm with the lock flag | 2.210 us / not settled / 1.959 us (CI run of bd512dc) | at most 5 us | model with the logic and the extracted DTC curve, `model`; missed at slow, listed |
 | relock | after 1 ms of standby at 125 C, with the droop measured on transistors | 1.440 us / not settled / 1.890 us (CI run of bd512dc) | at most 3 us | model with the logic and the extracted DTC curve, `standby`; missed at slow, listed |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
-| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.758 mW (tt, CI runs of c74c251 and 369d2d5) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the loop bench's transistor run at tt) |
+| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.758 mW (tt, CI run of a5c0824) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the bench's own 52 ns transistor run at tt) |
 | dtc_range | DTC range, code 0 to 255 | 4.685 / 6.068 / 3.578 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
 | dtc_range (own configuration) | DTC range, code 0 to 255, on the extracted layout | 4.678 / 6.060 / 3.574 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 716.0 x 26.2 um (`doc/layout.rst`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
-| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -40.66 / -5.47 / -25.63 ppm (CI run of c74c251) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
-| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 36.93 / 79.38 / 28.71 ps | at most 100 ps | same runs |
+| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -40.52 / -4.79 / -23.19 ppm (CI run of a5c0824) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
+| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 36.84 / 81.77 / 27.71 ps | at most 100 ps | same runs |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
-| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 16.08 / 17.53 / 11.39% (CI run of c74c251) | at most 20% | model and the settling run, `loop` |
-| logic_bench | failed checks of the logic bench around the model | 0 of 279 (93 on each of the tt, slow and fast fits) | 0 | model and RTL, `logic` |
+| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 15.83 / 17.26 / 10.92% (CI run of a5c0824) | at most 20% | model and the settling run, `loop` |
+| logic_bench | failed checks of the logic bench around the model | 2 of 279: 0 on the tt fit, 1 on the slow fit (the wake's first phase error 9.221 ns against 2.5 ns) and 1 on the fast fit (the cold start at 437.0 MHz at -113.2 ppm against 100 ppm) | 0 | model and RTL, `logic`, on the fits of the present tree; missed, listed |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
 | flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.110 ns (slow), +2.4698 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit bd512dc, with the coarse-tap table behind the code register (`doc/attempts/flow_setup.rst`, attempt 7) |
@@ -51,7 +51,7 @@ Every loop row holds at every corner on the first run of each settling run (larg
 
 | Row | Figure | Result (tt / slow / fast) | Limit | Source and run |
 |---|---|---|---|---|
-| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 (CI run of c74c251) | 0 | extracted DTC and schematic blocks, transistor cycles of `loop` |
+| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 (CI run of a5c0824) | 0 | extracted DTC and schematic blocks, transistor cycles of `loop` |
 | loop_cycles_correction | filter moves against the phase error over those cycles | 1 / 1 / 1 | 1 | same runs |
 | obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
 | band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.18 / +1.00 / +1.07% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
@@ -109,47 +109,48 @@ make test     # the measurement, logic and co-simulation tests
 | `layout/` | `dtc.py`, which draws the DTC from the kit's parameterised cells (`make dtc-layout`; `make build` draws it for CI), and `signoff/dtc.toml` checks it |
 | `doc/` | datasheet, design review, design failures, attempt records, register map, model, budget, layout, pulling and crossings guides, and plots |
 
-Five planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half its side (`tests/faults/dtc_coarse_cap.patch`, meant for dtc_range, which no longer catches it on the drawn converter: 2.584 ns at fast, listed), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`, caught by the logic bench), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`, caught by the logic bench at slow, where a target 0.4% above band 1 kept band 0). On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) is caught by LVS in `signoff run signoff/dtc.toml`.
+Five planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half its side (`tests/faults/dtc_coarse_cap.patch`, meant for dtc_range, which no longer catches it on the drawn converter: 2.584 ns at fast, listed), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`). The two logic faults make the logic bench fail 12 and 17 checks against 2 without them, but since the bench misses without them too, `signoff` counts no catch and both are listed. On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) is caught by LVS in `signoff run signoff/dtc.toml`.
 
 ## The lock run
 
-`benches/veera_bench.py loop` is the loop bench. At the corner that `signoff` gives it, it first measures its preset on the blocks' own benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the band nearest 797.3 MHz at VMID (the binary search, then the nearer of its last two bands), VCTRL for 797.3 MHz with the local KVCO, the DTC gain from the delays at codes 0 and 255, and the charge-pump trim that balances up and down at that VCTRL. Each of these block runs is kept in `build/shared` under a key of its whole deck, corner and tools (`benches/veera_shared.py`), so a point that a search asks for twice, and the power bench's preset at tt, are read instead of simulated again. It then runs the loop deck `benches/veera_loop.sp`, in which the reference arrives through 1 kOhm with 100 ps edges, clk_out drives one sg13g2_buf_8 and 250 fF, and the logic of `rtl/` runs in Verilator through d_cosim. Its outputs reach the blocks through kit buffers, and its inputs are taken through adc_bridge with every delay set.
+`benches/veera_bench.py loop` is the loop bench. At the corner that `signoff` gives it, it first measures its preset on the blocks' own benches through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the band nearest 797.3 MHz at VMID, VCTRL for 797.3 MHz with the local KVCO, the DTC gain from the delays at codes 0 and 255, and the charge-pump trim that balances up and down at that VCTRL. The band search starts at the band that the oscillator fit (`benches/fit_vco.sp`, the model fit's first run) puts nearest, walks to the last band at or above 797.3 MHz and keeps the nearer of it and the next one. Where the fit is more than two bands off, the binary search over all 32 bands runs instead. VCTRL is found by false position from the two ends of the band's range to within 0.05% of the target, and the pump trim is bisected inside one run of `benches/cp_trim.sp`. A point that one search asks for twice is simulated once and kept in the bench's memory. No bench reads another bench's runs. It builds the logic's co-simulation library in its own run folder and then runs the loop deck `benches/veera_loop.sp`, in which the reference arrives through 1 kOhm with 100 ps edges, clk_out drives one sg13g2_buf_8 and 250 fF, and the logic of `rtl/` runs in Verilator through d_cosim. Its outputs reach the blocks through kit buffers, and its inputs are taken through adc_bridge with every delay set.
 
 The whole loop on transistors runs for hours on one core, far past 30 minutes a corner, so the loop rows take the specification's two-run form:
 
 1. The settling run replaces the oscillator and the divider by one phase-domain stand-in, `vco_mmd_standin` in `model/spice/standins.spice`, and keeps every other block as transistors. The stand-in integrates the ring's phase from VCTRL along the line fitted to the oscillator bench at the same corner (the measured point and slope of the preset band). It raises fb for two ring cycles whenever that phase reaches the sum of the moduli that the logic gave, and it takes each modulus three and a half ring cycles into the period, as the real divider does. It holds ckv low, so the output buffer is idle and no node toggles at 800 MHz. The run starts with the filter at the preset VCTRL and the reference edge 0.5 ns ahead of the first fb edge. It lasts 1.2 us where the preset band's KVCO is 250 MHz/V or more, and is stretched by 250 MHz/V over the KVCO below that, because the loop's bandwidth falls with it (1.83 us at slow, where band 0 has 164 MHz/V). It gives `freq_error_ppm` (the mean frequency of the stand-in's integrated phase over the last 0.5 us, since the run has no ckv or clk_out), `phase_error_ps` (the largest PFD error over the last ten reference cycles) and `lock_flag`. Its largest time step is 90 ps. Where the solver stops the run with a time step too small, as it did at tt with 100 ps, the run is made again with 72 ps and then 54 ps, and the log says so, but sign-off voids the figures of such a run.
-2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. The power bench at tt reads the same run. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles. Both rows hold at every corner.
+2. The transistor run has every block as transistors, starts in lock with the reference 0.2 ns ahead, and runs 150 ns. Its start is placed by one transistor probe with the reference held off, which gives the first fb edge undisturbed by the pump, and by the delay from the reference to refd that the settling run's first probe measured. Both first edges come before the first fb edge, while the logic holds the converter at its reset code. It gives `cycles_count_errors`, the fb periods whose ckv count differs from the modulus that the logic gave them plus any slipped cycle, and `cycles_correction_sign`, which is 1 when the filter's integrating node moves the way that cancels the phase error over ten cycles. Both rows hold at every corner.
 3. The model's step response. The bench fits the real-number model to the blocks at its corner, as the model bench does, and runs it from the settling run's own start (the preset band, DTC gain and trim, the VCTRL at which the fitted curve gives 797.3 MHz, and the settling run's first phase error). `step_error_pct` is the largest difference of the two phase-error responses over the first 80 reference cycles, in percent of the step.
 
-The IP has its own supply source (`vdd_ip`) in the loop deck. `veera_bench.py power` takes the same preset and reads the loop bench's transistor run at tt, which drives the rated load and records the current of `vdd_ip`. Both benches ask the shared store for that run, so whichever comes first simulates it and the other reads it. The bench averages the current over four whole reference cycles from the second reference edge after the aligned start (`power_mw`). It fails if clk_out does not toggle at 797.3 MHz.
+The IP has its own supply source (`vdd_ip`) in the loop deck. `veera_bench.py power` measures its own preset as the loop bench does, and makes its own transistor run, placed as above and 52 ns long, which drives the rated load and records the current of `vdd_ip`. The bench averages the current over four whole reference cycles from the second reference edge after the aligned start (`power_mw`). It fails if clk_out does not toggle at 797.3 MHz.
 
-The three runs of the loop bench go at once. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop --corner tt,slow,fast`, schematic, phase-domain stand-in of oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in 11 reference cycles, and over the last ten cycles it lies between 0.9 and 31.2 ps (mean 13.8 ps). In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
+The three runs of the loop bench go at once. The bench logs each stage as it starts, and each loop run's simulated time every 5% of its length, and `make lock` follows that log on the terminal. The committed `doc/lock_transient.png` was drawn by `scripts/plot_lock.py` from the settling run at tt (`signoff sim signoff/veera.toml loop --corner tt,slow,fast`, schematic, phase-domain stand-in of oscillator and divider), as `make lock` does: the phase error falls from 0.50 ns to under 0.1 ns in 11 reference cycles, and over the last ten cycles it lies between 0.9 and 31.2 ps (mean 13.8 ps). In the whole transistor loop's first 0.3 us at tt (`veera_bench.py loop --full --stop-us 0.3`) the phase error fell from 0.60 ns to within 20 ps in 29 reference cycles. `doc/loop_bringup.rst` tells how the loop was first closed on stand-ins and swapped to transistors, and what each step showed.
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration. The table gives the last three clean-clone CI runs (`bash .ci/run` with an empty HOME, 8 cores): c74c251, the first in which every loop bench simulates the extracted DTC (33 minutes), 369d2d5, with the shared preset and transistor runs and the flow's Metal2 reservation of `doc/attempts/ci_cpu.rst`, attempt 5 (54 minutes), and bd512dc, which adds the coarse-tap table to the logic (65 minutes). The machine ran the second one slower: the benches that attempt 5 left alone took 1.90 times as long.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Every bench makes every run that its figures rest on, so the table counts all of them. The table gives the clean-clone CI runs (`bash .ci/run` with an empty HOME, CI=true, 8 cores) of bd512dc (65 minutes), in which benches still shared their runs through a store, and of a5c0824 (69 minutes), in which no bench reads another's runs. The review of the benches put a third run, of 26f38ad on another idle 8-core machine, at 304.4 core-minutes in 58 minutes with the store.
 
-| Bench | runs | c74c251, CPU min | 369d2d5, CPU min | bd512dc, CPU min |
-|---|---|---|---|---|
-| loop (preset, settling run, transistor cycles, model fit and step response) | 3 | 72.94 | 105.86 | 133.78 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 21.89 | 21.96 | 34.37 |
-| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 21.50 | 44.32 | 50.11 |
-| obuf | 63 | 14.72 | 25.15 | 25.68 |
-| model | 3 | 8.45 | 15.11 | 16.06 |
-| standby | 3 | 4.75 | 9.23 | 10.40 |
-| fault dtc_coarse_cap (dtc bench again) | 3 | 4.66 | 9.07 | 10.32 |
-| power (in 369d2d5 it made the preset and transistor run at tt that the loop bench read) | 1 | 4.38 | 14.35 | 15.91 |
-| vco_drift | 3 | 4.27 | 7.35 | 9.27 |
-| dtc_glitch | 3 | 3.90 | 8.88 | 9.64 |
-| vco | 3 | 2.41 | 3.87 | 4.09 |
-| bbpd_sweep | 33 | 1.64 | 2.79 | 3.99 |
-| coupling | 1 | 1.19 | 1.99 | 2.22 |
-| fault lf_zero_resistor (model bench again) | 3 | 0.73 | 1.47 | 2.24 |
-| logic, and the two logic faults | 3 | 0.93 | 1.78 | 2.27 |
-| total of `signoff/veera.toml` | 139 | 168.37 | 273.18 | 330.34 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.42 | 0.70 | 0.99 |
+| Bench | runs | bd512dc, CPU min | a5c0824, CPU min |
+|---|---|---|---|
+| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 133.78 | 146.30 |
+| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 50.11 | 43.79 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 34.37 | 30.33 |
+| obuf | 63 | 25.68 | 26.04 |
+| fault lf_zero_resistor (the whole model bench again) | 3 | 2.24 | 17.75 |
+| model | 3 | 16.06 | 16.74 |
+| standby | 3 | 10.40 | 15.02 |
+| dtc_glitch | 3 | 9.64 | 8.90 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 10.32 | 8.04 |
+| power (in bd512dc it made the preset and transistor run at tt that the loop bench read) | 1 | 15.91 | 7.84 |
+| vco_drift | 3 | 9.27 | 7.70 |
+| vco | 3 | 4.09 | 4.10 |
+| bbpd_sweep | 33 | 3.99 | 3.24 |
+| coupling | 1 | 2.22 | 2.22 |
+| logic, and the two logic faults | 3 | 2.27 | 1.90 |
+| total of `signoff/veera.toml` | 139 | 330.34 | 339.94 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.99 | 0.78 |
+| total over both configurations | | 331.33 | 340.7 |
 
-All three totals are over the 150 core-minutes that CI's simulation is held to, and the gap is listed in `signoff/pending`. Scaled by the slower machine's 1.90, the second run comes to about 143 core-minutes, an estimate that CI did not print. The settling runs alone took 77 core-minutes in the second run (1,472, 1,781 and 1,366 core-seconds at tt, slow and fast), because their time steps are set by the edges of the transistor blocks, their cost follows the transistor count, and the slow corner's run lasts 1.83 us. In the run of bd512dc the settling runs lasted 1,843, 2,323 and 1,808 s from deck to log (wall time of one single-threaded ngspice each, so close to their CPU time), with no change to their decks or circuits, and the larger logic made the flow 34.4 core-minutes. The extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. Block fits, noise runs, model builds, the preset's block runs and the transistor run are shared between benches through `build/shared` (`benches/veera_shared.py`). The clean-clone CI run of dde632a, which changed no bench, circuit or logic after bd512dc, printed 280.6 core-minutes (loop 114.3, dtc 41.4, flow 28.3, obuf 24.4), so the same work varies by about 15% between runs on this machine. On a machine with 2 cores the run would take at least 85 minutes of simulation alone. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The total is over the 150 core-minutes that CI's simulation is held to, and the run of a5c0824 took 69 minutes against the 60 it is held to on 8 cores. Both are listed in `signoff/pending` under ci_cpu. In that run the veera configuration's rows took 56 minutes and its four faults 11. The loop bench's runs wait about 13 minutes in the queue behind the benches of the rows before them, and its settling run at slow lasts 1.83 us, so the slow loop bench sets the wall time. Its settling runs lasted 1,715, 2,315 and 1,679 s from deck to log at tt, slow and fast (wall time of one single-threaded ngspice each, so close to their CPU time). Their cost follows the transistor count, and the extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. The cuts tried for this run, and those kept, are recorded in `doc/attempts/ci_cpu.rst`, attempt 6. CPU time varies by about 15% between runs of the same tree on this machine, and by more between machines. On a machine with 2 cores the run would take at least 170 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
