@@ -43,9 +43,10 @@ lock-full: deps build
 logic: build
 	signoff sim $(CONFIG) logic --corner tt
 
-# refit the model at every corner and keep its parameters for the logic bench
+# refit the model at every corner and keep its parameters for the logic bench;
+# a row that misses does not stop the copy, and a corner without its fits does
 model-params: deps
-	signoff sim $(CONFIG) model --corner tt,slow,fast
+	-signoff sim $(CONFIG) model --corner tt,slow,fast
 	for corner in tt slow fast; do \
 	    cp build/signoff/veera.sim.model/spec/model/$$corner/model.params tests/cases/model_$$corner.params; \
 	done

@@ -75,8 +75,18 @@ class BenchError(Exception):
     """A bench step that failed"""
 
 
+_printing = threading.Lock()
+
+
+def say(line):
+    """Print one whole line, so that a figure and the log lines of runs side by side never run into each other."""
+    with _printing:
+        sys.stdout.write(f"{line}\n")
+        sys.stdout.flush()
+
+
 def log(message):
-    print(f"veera_bench: {message}", flush=True)
+    say(f"veera_bench: {message}")
 
 
 class Corner:
@@ -373,6 +383,9 @@ def find_band(corner, target, predicted=None):
         return measured[band]
 
     if predicted is not None:
+        # the seed and the next band are nearly always both needed, so measure them side by side
+        seed = max((band for band in range(32) if predicted[band] >= target), default=0)
+        side_by_side(at_vmid, [band for band in (seed, seed + 1) if band <= 31])
         band = seeded_band(at_vmid, target, predicted)
         if band is not None:
             return band
@@ -391,8 +404,7 @@ def fitted_frequencies(corner):
 def find_vctrl(corner, band, target):
     """The control voltage of one band for the target, by false position from the two ends of its range."""
     low, high = VCTRL_RANGE
-    f_low = oscillator_frequency(corner, band, low)
-    f_high = oscillator_frequency(corner, band, high)
+    f_low, f_high = side_by_side(lambda volts: oscillator_frequency(corner, band, volts), (low, high))
     if not f_low <= target <= f_high:
         raise BenchError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz, not {target / 1e6:.1f}")
 
@@ -418,8 +430,8 @@ def find_vctrl(corner, band, target):
 
     # take the slope over +-30 mV for the behavioural oscillator
     step = 0.03
-    slope = (oscillator_frequency(corner, band, vctrl + step) -
-             oscillator_frequency(corner, band, vctrl - step)) / (2 * step)
+    above, below = side_by_side(lambda volts: oscillator_frequency(corner, band, volts), (vctrl + step, vctrl - step))
+    slope = (above - below) / (2 * step)
     log(f"band {band}: {vctrl:.4f} V gives {f_vctrl / 1e6:.2f} MHz, KVCO {slope / 1e6:.0f} MHz/V")
     return vctrl, f_vctrl, slope
 
@@ -431,11 +443,12 @@ def preset_vctrl(measured):
 
 # Preset: DTC gain
 def dtc_gain(corner, period):
-    delays = {}
-    for code in (0, 255):
+    def delay(code):
         label = f"dtc_code{code}"
         _, figures = block_run(corner, ROOT / "benches" / "dtc_sweep.sp", {"code": code}, label, 5)
-        delays[code] = figure(figures, "delay_ns", label) * 1e-9
+        return figure(figures, "delay_ns", label) * 1e-9
+
+    delays = dict(zip((0, 255), side_by_side(delay, (0, 255))))
     lsb = (delays[255] - delays[0]) / 255
     if lsb <= 0:
         raise BenchError(f"DTC delay does not rise with code: {delays}")
@@ -460,7 +473,7 @@ def cp_trim(corner, vctrl):
 def build_cosim(corner):
     """The logic's d_cosim library, built from rtl/ in this bench's own run folder."""
     folder = corner.folder / "cosim"
-    log(f"building the logic's co-simulation library in {folder}")
+    log(f"stage: the logic's co-simulation library, built in {folder}")
     result = subprocess.run(["make", "-C", str(ROOT / "cosim"), f"BUILD={folder}"], capture_output=True, text=True)
     (corner.folder / "cosim_build.log").write_text(result.stdout + result.stderr)
     library = folder / COSIM_LIBRARY
@@ -525,6 +538,36 @@ def remembered(corner, key, make):
         return entry["result"]
 
 
+LEAF_WORKERS = max(1, len(os.sched_getaffinity(0)))
+_leaves = ThreadPoolExecutor(max_workers=LEAF_WORKERS, thread_name_prefix="leaf")
+_in_leaf = threading.local()
+
+
+def side_by_side(function, items):
+    """[function(item) for item in items], at most one per core at once; the first error raises once all end.
+
+    Each call is a leaf: one inside another runs its items one after the
+    other, so that no leaf waits for a place that only it could free.
+    """
+    items = list(items)
+    if getattr(_in_leaf, "inside", False) or len(items) < 2:
+        return [function(item) for item in items]
+
+    def leaf(item):
+        _in_leaf.inside = True
+        try:
+            return function(item)
+        finally:
+            _in_leaf.inside = False
+
+    futures = [_leaves.submit(leaf, item) for item in items]
+    errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
+
+
 def aligned_start(corner, arguments, preset, standins, phase, label):
     """Move the reference so that its first edge leads the first fb edge by phase, on the stand-in.
 
@@ -577,8 +620,10 @@ def transistor_start(corner, arguments, preset, phase, label):
     One probe with the reference held off gives that fb edge undisturbed by the
     pump, and the stand-in's probe gives the delay from the reference to refd.
     """
-    delay = reference_delay(corner, arguments, preset)
-    _, edges = loop_run(corner, arguments, preset, PROBE_HELD, PROBE_STOP, label, [], PROBE_VECTORS)
+    # the two probes need nothing of each other
+    delay, (_, edges) = side_by_side(lambda probe: probe(), [
+        lambda: reference_delay(corner, arguments, preset),
+        lambda: loop_run(corner, arguments, preset, PROBE_HELD, PROBE_STOP, label, [], PROBE_VECTORS)])
     if edges["v(xveera.refd)"]:
         raise BenchError(f"{label}: refd toggled with the reference held off")
     fb = edges["v(fb)"]
@@ -701,31 +746,41 @@ def measure_preset(corner, arguments):
     """Band, control voltage, DTC gain and pump trim for the target, from the block benches."""
     log("stage: preset from the block benches")
     preset = {}
-    if arguments.band is None:
-        preset["band"] = find_band(corner, TARGET_HZ, fitted_frequencies(corner))
-    else:
-        preset["band"] = arguments.band
-    preset["vctrl_point"], preset["f_point"], preset["kvco"] = find_vctrl(corner, preset["band"], TARGET_HZ)
-    preset["vctrl"] = preset_vctrl(preset)
-    preset["gain"] = arguments.gain if arguments.gain is not None else dtc_gain(corner, 1 / TARGET_HZ)[0]
-    preset["trim"] = arguments.trim if arguments.trim is not None else cp_trim(corner, preset["vctrl"])
+    with ThreadPoolExecutor(max_workers=1) as side:
+        # the DTC gain needs nothing of the oscillator's search, so it runs beside it
+        gain = None if arguments.gain is not None else side.submit(dtc_gain, corner, 1 / TARGET_HZ)
+        if arguments.band is None:
+            preset["band"] = find_band(corner, TARGET_HZ, fitted_frequencies(corner))
+        else:
+            preset["band"] = arguments.band
+        preset["vctrl_point"], preset["f_point"], preset["kvco"] = find_vctrl(corner, preset["band"], TARGET_HZ)
+        preset["vctrl"] = preset_vctrl(preset)
+        preset["trim"] = arguments.trim if arguments.trim is not None else cp_trim(corner, preset["vctrl"])
+        preset["gain"] = arguments.gain if gain is None else gain.result()[0]
     log(f"preset: band {preset['band']}, vctrl {preset['vctrl']:.4f} V, gain {preset['gain']}, "
         f"trim {preset['trim']}, KVCO {preset['kvco'] / 1e6:.0f} MHz/V")
     return preset
 
 
+def preset_and_library(corner, arguments):
+    """The preset, and the logic's co-simulation library built beside its searches."""
+    with ThreadPoolExecutor(max_workers=1) as builder:
+        library = builder.submit(build_cosim, corner)
+        preset = measure_preset(corner, arguments)
+        preset["cosim"] = library.result()
+    return preset
+
+
 def loop(corner, arguments):
-    preset = measure_preset(corner, arguments)
-    log("stage: co-simulation library")
-    preset["cosim"] = build_cosim(corner)
+    preset = preset_and_library(corner, arguments)
 
     # whole transistor loop, or the settling run and the transistor cycles
     if arguments.full:
         log("stage: whole loop on transistors")
         freq_error, phase_error, lock_flag, _ = settle(corner, arguments, preset, [], "loop_full")
-        print(f"freq_error_ppm = {freq_error:.2f}")
-        print(f"phase_error_ps = {phase_error * 1e12:.2f}")
-        print(f"lock_flag = {lock_flag}")
+        say(f"freq_error_ppm = {freq_error:.2f}")
+        say(f"phase_error_ps = {phase_error * 1e12:.2f}")
+        say(f"lock_flag = {lock_flag}")
         return
     standins = sorted(set(["vco", "mmd"] + arguments.standin))
     log("stage: settling run, transistor cycles and model fit, side by side")
@@ -737,33 +792,37 @@ def loop(corner, arguments):
         failure = None
         try:
             freq_error, phase_error, lock_flag, pairs = settling.result()
-            print(f"freq_error_ppm = {freq_error:.2f}", flush=True)
-            print(f"phase_error_ps = {phase_error * 1e12:.2f}", flush=True)
-            print(f"lock_flag = {lock_flag}", flush=True)
+            say(f"freq_error_ppm = {freq_error:.2f}")
+            say(f"phase_error_ps = {phase_error * 1e12:.2f}")
+            say(f"lock_flag = {lock_flag}")
             if fitting is not None:
-                params = fitting.result()
+                fitted = fitting.result()
                 log("stage: model step response")
-                print(f"step_error_pct = {step_agreement(corner, preset, params, pairs):.2f}", flush=True)
+                say(f"step_error_pct = {step_agreement(corner, preset, fitted, pairs):.2f}")
         except (BenchError, measure.MeasureError) as error:
             failure = error
         if counting is not None:
             count_errors, correction = counting.result()
-            print(f"cycles_count_errors = {count_errors}", flush=True)
-            print(f"cycles_correction_sign = {correction}", flush=True)
+            say(f"cycles_count_errors = {count_errors}")
+            say(f"cycles_correction_sign = {correction}")
         if failure is not None:
             raise failure
 
 
 def model_fit(corner):
-    """The real-number model's parameters, from the block benches at this corner."""
+    """The real-number model's parameters, from the block benches at this corner, and its step binary."""
     import veera_model
     log("stage: model fit")
-    return veera_model.fit_blocks(corner, block_run)
+    with ThreadPoolExecutor(max_workers=1) as builder:
+        building = builder.submit(veera_model.build_step_model, corner)
+        params = veera_model.fit_blocks(corner, block_run)
+        return params, building.result()
 
 
-def step_agreement(corner, preset, params, pairs):
+def step_agreement(corner, preset, fitted, pairs):
     """Largest difference of the model's phase-step response from the settling run's, in % of the step."""
     import veera_model
+    params, binary = fitted
     if len(pairs) < STEP_CYCLES:
         raise BenchError(f"step: {len(pairs)} compared edges in the settling run, need {STEP_CYCLES}")
     loop_errors = [error for _, error in pairs[:STEP_CYCLES]]
@@ -775,7 +834,7 @@ def step_agreement(corner, preset, params, pairs):
     if vctrl is None:
         raise BenchError(f"step: band {preset['band']} does not reach {TARGET_HZ / 1e6:.1f} MHz in the model")
     start = {"band": preset["band"], "vctrl": vctrl, "gain": preset["gain"], "trim": preset["trim"]}
-    model_errors = veera_model.phase_step_response(corner, params, start, step, STEP_CYCLES)
+    model_errors = veera_model.phase_step_response(corner, params, start, step, STEP_CYCLES, binary)
     log("step: cycle, model and settling run (ps): " + " ".join(
         f"{index}:{model * 1e12:.0f}/{loop * 1e12:.0f}"
         for index, (model, loop) in enumerate(zip(model_errors, loop_errors)) if index % 5 == 0))
@@ -784,9 +843,7 @@ def step_agreement(corner, preset, params, pairs):
 
 def power(corner, arguments):
     """Supply power of the IP in lock, with the rated load on clk_out."""
-    preset = measure_preset(corner, arguments)
-    log("stage: co-simulation library")
-    preset["cosim"] = build_cosim(corner)
+    preset = preset_and_library(corner, arguments)
     label = "power"
     tref0, data, edges = transistor_run(corner, arguments, preset, label, POWER_STOP, POWER_VECTORS)
     times = data["time"]
@@ -806,7 +863,7 @@ def power(corner, arguments):
     expected = TARGET_HZ * (end - start)
     if abs(len(out) - expected) > 2:
         raise BenchError(f"{label}: {len(out)} clk_out edges where {expected:.0f} are due")
-    print(f"power_mw = {-current * corner.vdd * 1e3:.3f}")
+    say(f"power_mw = {-current * corner.vdd * 1e3:.3f}")
 
 
 def cpu_seconds():
@@ -848,7 +905,7 @@ def main():
         print(f"veera_bench: error: {error}", file=sys.stderr)
         status = 1
     finally:
-        print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+        say(f"cpu_s = {cpu_seconds():.1f}")
     return status
 
 

@@ -13,6 +13,7 @@ import shutil
 import subprocess
 import sys
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -22,7 +23,7 @@ if __name__ == "__main__":
     sys.modules["veera_model"] = sys.modules["__main__"]
 
 import veera_measure as measure  # noqa: E402
-from veera_bench import BenchError, Corner, figure, log, run_spice  # noqa: E402
+from veera_bench import LEAF_WORKERS, BenchError, Corner, figure, log, run_spice, say, side_by_side  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 100e6
@@ -462,9 +463,9 @@ def curve_bench(corner):
     log("DTC fine bits on tap 8 (ps): " + " ".join(f"{value * 1e12:.1f}" for value in bits))
     for code in CURVE_CODES:
         log(f"dtc_delay {code} {delays[code]:.6e}")
-    print(f"coarse_step_min_ps = {min(steps) * 1e12:.1f}", flush=True)
-    print(f"coarse_step_max_ps = {max(steps) * 1e12:.1f}", flush=True)
-    print(f"fine_span_ratio = {span / step:.3f}", flush=True)
+    say(f"coarse_step_min_ps = {min(steps) * 1e12:.1f}")
+    say(f"coarse_step_max_ps = {max(steps) * 1e12:.1f}")
+    say(f"fine_span_ratio = {span / step:.3f}")
 
 
 def measure_cp(corner, volts=PIVOT_V, spice=run_spice):
@@ -585,12 +586,9 @@ def measure_mmd(corner, spice=run_spice):
 def fit_blocks(corner, spice=run_spice):
     """Measure every block at the corner and return the model's parameters."""
     params = dict(FIXED)
-    table = measure_vco(corner, spice)
-    curve, refbuf_delay = measure_dtc(corner, spice)
-    up, down = measure_cp(corner, spice=spice)
-    resistance, c1, c2 = measure_filter(corner, spice)
-    overlap, offset, lead, lag, resolve = measure_pfd(corner, spice)
-    mmd_delay, mmd_width = measure_mmd(corner, spice)
+    measures = (measure_vco, measure_dtc, measure_cp, measure_filter, measure_pfd, measure_mmd)
+    table, (curve, refbuf_delay), (up, down), (resistance, c1, c2), (overlap, offset, lead, lag, resolve), \
+        (mmd_delay, mmd_width) = side_by_side(lambda measure_block: measure_block(corner, spice=spice), measures)
     log(f"filter: R {resistance / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
     log(f"charge pump: up {up * 1e6:.2f} uA, down {down[0] * 1e6:.2f} to {down[31] * 1e6:.2f} uA")
     params.update({
@@ -694,7 +692,7 @@ def top_sources(top):
 
 
 def verilate(folder, tops):
-    """Build each (top, testbench, logic sources) of tops in one object folder, and return the binaries.
+    """Build each (top, testbench, logic sources) of tops in one object folder, and return the binaries in folder.
 
     Every top is generated before any is compiled, so the Verilator runtime is
     compiled once: make rebuilds it for any generated makefile newer than it.
@@ -717,7 +715,8 @@ def verilate(folder, tops):
     binaries = []
     for top, _, _ in tops:
         log(f"compiling {top}")
-        result = subprocess.run(["make", "-C", str(objects), "-f", f"V{top}.mk", "OPT_FAST=-O2", "OPT_GLOBAL=-O2"],
+        result = subprocess.run(["make", "-C", str(objects), "-j", str(LEAF_WORKERS), "-f", f"V{top}.mk",
+                                 "OPT_FAST=-O2", "OPT_GLOBAL=-O2"],
                                 capture_output=True, text=True)
         with open(folder / f"build_{top}.log", "a") as build_log:
             build_log.write(result.stdout + result.stderr)
@@ -725,7 +724,14 @@ def verilate(folder, tops):
         if result.returncode != 0 or not binary.is_file():
             raise BenchError(f"{top} build failed, see {folder / f'build_{top}.log'}")
         binaries.append(binary)
-    return binaries
+
+    # keep the binaries and drop the objects, about 300 MB a build
+    kept = []
+    for binary in binaries:
+        kept.append(folder / binary.name)
+        shutil.move(binary, kept[-1])
+    shutil.rmtree(objects)
+    return kept
 
 
 MODEL_TOP = ("veera_model_tb", "veera_model_tb.sv", LOGIC_SOURCES)
@@ -809,22 +815,24 @@ def run_model(binary, folder, params_file, params, channel, label, cycles, gain_
 
 def lms_error(binary, folder, params_file, params):
     """Worst DTC gain error after the LMS run, over channels, starts and mismatch signs."""
-    errors = []
-    for target in LMS_CHANNELS_HZ:
+    runs = [(target, start_error, trim_step) for target in LMS_CHANNELS_HZ for start_error in LMS_START_ERRORS
+            for trim_step in (TRIM_OFFSET, -TRIM_OFFSET)]
+
+    def one(run):
+        target, start_error, trim_step = run
         channel = Channel(target, params)
-        for start_error in LMS_START_ERRORS:
-            for trim_step in (TRIM_OFFSET, -TRIM_OFFSET):
-                trim = max(0, min(31, channel.trim + trim_step))
-                gain = int(round(channel.gain * (1 + start_error)))
-                label = f"lms_{target / 1e6:.1f}_{start_error:+.2f}_{trim_step:+d}"
-                rows = run_model(binary, folder, params_file, params, channel, label, LMS_CYCLES, gain, trim)
-                tail = [row["gain"] / 64 for row in rows[-1000:]]
-                error = gain_error_pct(tail, channel.gain / 64)
-                log(f"{label}: band {channel.band}, gain {gain / 64:.1f} to {sum(tail) / len(tail):.2f} codes "
-                    f"against {channel.gain / 64:.2f}, error {error:+.3f}%, trim {rows[-1]['trim']}, "
-                    f"lock {rows[-1]['lock']}")
-                errors.append(error)
-    return worst_magnitude(errors)
+        trim = max(0, min(31, channel.trim + trim_step))
+        gain = int(round(channel.gain * (1 + start_error)))
+        label = f"lms_{target / 1e6:.1f}_{start_error:+.2f}_{trim_step:+d}"
+        rows = run_model(binary, folder, params_file, params, channel, label, LMS_CYCLES, gain, trim)
+        tail = [row["gain"] / 64 for row in rows[-1000:]]
+        error = gain_error_pct(tail, channel.gain / 64)
+        log(f"{label}: band {channel.band}, gain {gain / 64:.1f} to {sum(tail) / len(tail):.2f} codes "
+            f"against {channel.gain / 64:.2f}, error {error:+.3f}%, trim {rows[-1]['trim']}, "
+            f"lock {rows[-1]['lock']}")
+        return error
+
+    return worst_magnitude(side_by_side(one, runs))
 
 
 def run_system(binary, folder, params_file, params, mode, label, extra=(), points=SWITCH_POINTS_HZ[:2]):
@@ -863,18 +871,21 @@ def run_system(binary, folder, params_file, params, mode, label, extra=(), point
 
 def switch_time(binary, folder, params_file, params):
     """Worst settling time over a switch each way between every pair of stored points."""
-    times = []
-    for first, second in itertools.combinations(SWITCH_POINTS_HZ, 2):
+    def one(pair):
+        first, second = pair
         label = f"switch_{first / 1e6:.1f}_{second / 1e6:.1f}"
         sections = run_system(binary, folder, params_file, params, "switch", label, points=(first, second))
         if len(sections) != 2:
             raise BenchError(f"{label}: {len(sections)} transitions recorded, expected two")
+        times = []
         for position, (_, (start, compares)) in enumerate(sorted(sections.items())):
             times.append(settle_time(start, compares))
             source, target = (first, second) if position == 0 else (second, first)
             log(f"switch {source / 1e6:.1f} to {target / 1e6:.1f} MHz: within {SETTLE_PPM:.0f} ppm with lock "
                 f"after {times[-1] * 1e6:.3f} us")
-    return max(times)
+        return max(times)
+
+    return max(side_by_side(one, itertools.combinations(SWITCH_POINTS_HZ, 2)))
 
 
 def spur_channels():
@@ -890,8 +901,7 @@ def spur_channels():
 
 def spur(binary, folder, params_file, params, find_tone):
     """Largest output spur after LMS over the near-integer channels."""
-    worst = None
-    for target in spur_channels():
+    def one(target):
         channel = Channel(target, params)
         label = f"spur_{target / 1e6:.1f}"
         rows = run_model(binary, folder, params_file, params, channel, label,
@@ -900,8 +910,9 @@ def spur(binary, folder, params_file, params, find_tone):
         value = output_spur_dbc(errors, REFERENCE_HZ, target, find_tone)
         log(f"{label}: band {channel.band}, spur {value:.2f} dBc, gain {rows[-1]['gain'] / 64:.2f} codes "
             f"against {channel.gain / 64:.2f}, lock {rows[-1]['lock']}")
-        worst = value if worst is None else max(worst, value)
-    return worst
+        return value
+
+    return max(side_by_side(one, spur_channels()))
 
 
 def phase_margin(params, margin_function):
@@ -952,64 +963,73 @@ def budget_function(module, name):
 
 
 # Benches
-def prepare(corner):
-    params = fit_blocks(corner)
-    params_file = corner.folder / "model.params"
-    write_params(params_file, params, corner.name)
+def fit_and_build(corner, tops):
+    """The block fits at the corner, and the model's binaries for tops, built while the blocks are measured."""
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
-    binary, system = verilate(folder, [MODEL_TOP, system_top()])
-    return params, params_file, folder, binary, system
+    with ThreadPoolExecutor(max_workers=1) as builder:
+        building = builder.submit(verilate, folder, tops)
+        params = fit_blocks(corner)
+        binaries = building.result()
+    return params, folder, binaries
 
 
 def model_bench(corner):
-    params, params_file, folder, binary, system = prepare(corner)
+    params, folder, (binary, system) = fit_and_build(corner, [MODEL_TOP, system_top()])
+    params_file = corner.folder / "model.params"
+    write_params(params_file, params, corner.name)
 
     margin_function = budget_function("loop", "phase_margin")
     if margin_function is not None:
-        print(f"phase_margin_deg = {phase_margin(params, margin_function):.2f}", flush=True)
+        say(f"phase_margin_deg = {phase_margin(params, margin_function):.2f}")
 
-    print(f"lms_error_pct = {abs(lms_error(binary, folder, params_file, params)):.3f}", flush=True)
-
-    # The output's own time error is used, not the PFD error: pump-side tones
-    # (trim and LMS dither) sit in the PFD error but never reach the output.
+    # The model runs side by side. Each figure is printed in this order once
+    # its runs end, and one that fails leaves the others standing.
+    # The output's own time error is used for the spur, not the PFD error:
+    # pump-side tones (trim and LMS dither) sit in the PFD error but never
+    # reach the output.
     tone_function = budget_function("spur", "find_tone")
-    if tone_function is not None:
-        print(f"spur_dbc = {spur(binary, folder, params_file, params, tone_function):.2f}", flush=True)
-
-    # A switch that never settles leaves the row without a figure, so it fails,
-    # while the rows already measured are still judged.
-    try:
-        print(f"switch_us = {switch_time(system, folder, params_file, params) * 1e6:.3f}", flush=True)
-    except NotSettledError as error:
-        log(f"switch: {error}, so no switch_us is printed")
-
-    if corner.name == "tt":
-        print(f"jitter_ps = {jitter(corner, params):.3f}", flush=True)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        figures = [("lms_error_pct", "{:.3f}", pool.submit(lambda: abs(lms_error(binary, folder, params_file, params))))]
+        if tone_function is not None:
+            figures.append(("spur_dbc", "{:.2f}", pool.submit(spur, binary, folder, params_file, params, tone_function)))
+        figures.append(("switch_us", "{:.3f}",
+                        pool.submit(lambda: switch_time(system, folder, params_file, params) * 1e6)))
+        if corner.name == "tt":
+            figures.append(("jitter_ps", "{:.3f}", pool.submit(jitter, corner, params)))
+        failure = None
+        for name, form, future in figures:
+            try:
+                say(f"{name} = {form.format(future.result())}")
+            except NotSettledError as error:
+                # a switch that never settles leaves its row without a figure, so the row fails
+                log(f"{name}: {error}, so no {name} is printed")
+            except (BenchError, measure.MeasureError) as error:
+                log(f"{name}: {error}")
+                failure = failure or error
+    if failure is not None:
+        raise failure
 
 
 def standby_bench(corner):
     deck = ROOT / "benches" / "standby_droop.sp"
     if not deck.is_file():
         raise BenchError(f"{deck}: the droop deck is not there yet, so relock can't be measured")
-    params = fit_blocks(corner)
+    params, folder, (binary,) = fit_and_build(corner, [system_top()])
     channel = Channel(SWITCH_POINTS_HZ[0], params)
     _, figures = run_spice(corner, deck, {"vctrl0": f"{channel.vctrl:.4f}"}, "standby_droop", 20)
     droop = figure(figures, "droop_mv", "standby_droop")
-    print(f"droop_mv = {droop:.3f}", flush=True)
+    say(f"droop_mv = {droop:.3f}")
 
     # the deck gives the change over 1 ms, the model takes a rate
     params["lf_droop_v_per_s"] = droop * 1e-3 / 1e-3
     params_file = corner.folder / "model.params"
     write_params(params_file, params, corner.name)
-    folder = corner.folder / "model"
-    folder.mkdir(exist_ok=True)
-    binary, = verilate(folder, [system_top()])
     sections = run_system(binary, folder, params_file, params, "standby", "standby",
                           [f"+standby_cycles={STANDBY_CYCLES}"])
     start, compares = sections[1]
     relock = settle_time(start, compares)
-    print(f"relock_us = {relock * 1e6:.3f}", flush=True)
+    say(f"relock_us = {relock * 1e6:.3f}")
 
 
 def fitted_band(params, target=STEP_TARGET_HZ):
@@ -1034,12 +1054,23 @@ def check_preset(preset):
     return int(band), float(vctrl), int(gain), int(trim)
 
 
-def phase_step_response(corner, params, preset, phase_s, cycles):
+STEP_FOLDER = "model_step"
+
+
+def build_step_model(corner):
+    """The model binary of the phase-step response, in this corner's own run folder."""
+    folder = corner.folder / STEP_FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    return build_model(folder)
+
+
+def phase_step_response(corner, params, preset, phase_s, cycles, binary=None):
     """PFD phase errors, one a reference cycle, at 797.3 MHz from preset, the reference edge phase_s ahead.
 
     params are those of fit_blocks at the corner. preset holds the band, VCTRL,
     DTC gain (codes a period times 64) and pump trim that the run starts from,
-    and each is used as given.
+    and each is used as given. binary is the model of build_step_model, else
+    built here.
     """
     band, vctrl, gain, trim = check_preset(preset)
     if isinstance(phase_s, bool) or not isinstance(phase_s, numbers.Real) or not math.isfinite(phase_s) or \
@@ -1047,11 +1078,11 @@ def phase_step_response(corner, params, preset, phase_s, cycles):
         raise BenchError(f"step: phase {phase_s!r} s is not within half a reference period")
     if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
         raise BenchError(f"step: {cycles!r} cycles")
-    folder = corner.folder / "model_step"
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = corner.folder / STEP_FOLDER
+    if binary is None:
+        binary = build_step_model(corner)
     params_file = folder / "model.params"
     write_params(params_file, params, corner.name)
-    binary = build_model(folder)
     channel = Channel(STEP_TARGET_HZ, params, {"band": band, "vctrl": vctrl, "gain": gain, "trim": trim})
     rows = run_model(binary, folder, params_file, params, channel, "step", int(cycles) + 2, gain, trim,
                      phase_s=float(phase_s))
@@ -1080,7 +1111,7 @@ def main():
         traceback.print_exc()
         status = 1
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}", flush=True)
+    say(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
     return status
 
 

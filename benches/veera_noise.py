@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-from veera_bench import BenchError, Corner, figure, find_band, find_vctrl, fitted_frequencies, run_spice  # noqa: E402
+from veera_bench import BenchError, Corner, figure, find_band, find_vctrl, fitted_frequencies, run_spice, say  # noqa: E402
 import veera_measure as measure  # noqa: E402
 import veera_model  # noqa: E402
 from budget import loop as loop_model  # noqa: E402
@@ -48,7 +48,7 @@ REFERENCE_PATH = {
 
 
 def log(message):
-    print(f"veera_noise: {message}", flush=True)
+    say(f"veera_noise: {message}")
 
 
 def kick_train(period):

@@ -225,6 +225,39 @@ def test_remembered_makes_each_key_once_across_threads():
     assert made == [1] and bench.remembered(Holder, "key", make) == 1
 
 
+def test_side_by_side_keeps_the_order_and_runs_at_once():
+    values = [3, 1, 2][:min(3, bench.LEAF_WORKERS)]
+    started = threading.Barrier(len(values), timeout=10)
+
+    def slow_square(value):
+        # all of them must be running together to pass the barrier
+        started.wait()
+        return value * value
+
+    assert bench.side_by_side(slow_square, values) == [value * value for value in values]
+
+
+def test_side_by_side_raises_the_first_error_once_all_have_ended():
+    ended = []
+
+    def work(value):
+        if value in (2, 4):
+            raise ValueError(f"bad {value}")
+        ended.append(value)
+        return value
+
+    with pytest.raises(ValueError, match="bad 2"):
+        bench.side_by_side(work, [1, 2, 3, 4, 5])
+    assert sorted(ended) == [1, 3, 5]
+
+
+def test_side_by_side_inside_a_leaf_runs_in_turn():
+    # more outer items than leaf workers, each asking for inner items: none may wait for a place
+    outer = list(range(2 * bench.LEAF_WORKERS + 1))
+    results = bench.side_by_side(lambda value: bench.side_by_side(lambda inner: value + inner, [10, 20]), outer)
+    assert results == [[value + 10, value + 20] for value in outer]
+
+
 def test_two_benches_run_in_their_own_folders_and_read_nothing_of_each_other(fake_ngspice, monkeypatch):
     print("two benches of one run simulate the same point each in its own folder")
     deck = figure_deck(fake_ngspice, "f_mhz", "800")

@@ -349,3 +349,50 @@ Result: the clean-clone CI run of commit a5c0824 (``bash .ci/run`` with an empty
 Every run of that CI was read for what it takes in: the 211 decks under ``build/signoff/veera/spec`` include only their own bench point's header and netlist, the kit and the project's sources, every library they load lies in their own bench point's folder, and no ``build/shared`` exists.
 
 In the run the veera configuration's rows took 56 minutes and its faults 11. Sign-off starts the runs in the order of the rows, so the loop bench started about 13 minutes after the first benches, and its settling run at slow (1.83 us, 2,315 s from deck to log) ended the rows. The settling runs remain the largest single cost, set by the transistor count of the extracted converter.
+
+Attempt 7
+---------
+
+Analysis: in the CI run of attempt 6 the wall time is set by one chain. Sign-off starts the runs in the order of the rows, so the loop bench starts only once the benches of the rows before it (about 116 core-minutes: the DTC bench's 13 runs 43.8, the buffer's 63 runs 26.0, model 16.7, standby 15.0, power 7.8 and the oscillator and coupling benches) have filled the eight cores for about 13 minutes. The loop bench at slow then takes about 42 minutes: its preset searches and co-simulation build about 1.7 minutes one after the other, two stand-in probes about 1.6 minutes, the settling run 33.5 to 38.6 minutes (48,187 time points, 1.83 us), and the model's step response, whose Verilator build came after the settling run, about 0.5 minutes. The faults then take 11 minutes, set by the ``lf_zero_resistor`` rerun: four faults share the eight cores, two each, so its model bench runs at tt and slow together and then at fast, and each model bench ran its six block fits, two Verilator builds and 48 model runs one after the other (9.6 minutes at tt on a quiet machine, 4.3 of them in the DTC fit). The DTC fit keeps its 10 ps step: on the DTC fit deck at tt a 5 ps step moves the sixteen delays by -0.4 to +1.4 ps, a 20 ps step with trtol = 1 by +1.8 to +6.3 ps and a 40 ps step by +6.1 to +14.4 ps, so a longer step would move the figures.
+
+Change: nothing that a figure rests on; the runs that need nothing of each other run side by side inside a bench, and CI's own steps overlap.
+
+- The model bench runs its six block fits side by side, builds its two Verilator binaries while they run, then runs the LMS, spur, switch and jitter runs side by side. The standby bench does the same for its fits and build. At most one run a core goes at once inside a bench, and a bench that holds one core (``taskset``) runs them one by one.
+- The loop and power benches' presets run the DTC gain beside the oscillator search, measure the seed band and the next one, the two ends of the control range and the two slope points in pairs, and build the co-simulation library beside the searches. The transistor start's two probes run side by side. The loop bench builds the model of its step response during the model fit, so only the model run follows the settling run.
+- The Verilator object folders, about 300 MB a build, are deleted once the binaries are moved out, so a fault's copy of the project is smaller.
+- Each log and figure line is written whole, since lines of runs side by side had run into each other.
+- ``.ci/run`` runs ``make test`` and the DTC's configuration beside the loop configuration's sign-off, each into its own log, printed whole as it ends, with every exit status counted.
+
+Run: ``signoff sim signoff/veera.toml BENCH --corner C`` before and after on this machine, beside other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (wall, CPU)
+     - After (wall, CPU)
+     - Figures after
+   * - model at tt
+     - 9 min 37 s, 415 s
+     - 4 min 37 s, 378.6 s
+     - phase margin 58.71 deg, lms 0.893%, spur -32.41 dBc, switch 2.21 us, jitter 31.032 ps: the same
+   * - model at slow
+     - not run
+     - 3 min 42 s, 330.7 s
+     - 59.98 deg, 5.256%, -24.34 dBc, switch not settled: as in the CI run of a5c0824
+   * - model at tt, slow and fast in one ``signoff sim``
+     - not run
+     - 5 min 28 s
+     - fast 58.82 deg, 0.91%, -36.29 dBc, 1.959 us; the parameter files of ``tests/cases`` written again from it hold the same values, under the new digest of the fit code
+   * - standby at tt and slow (125 C)
+     - not run
+     - 3 min 58 s and 3 min 43 s
+     - relock 1.44 us at tt, not settled at slow: the same
+   * - power at tt
+     - not run
+     - 6 min 3 s, 406.4 s
+     - 1.758 mW: the same
+   * - loop at tt (after) and slow (before)
+     - slow 37 min 15 s, settling run 33.5 min
+     - tt 27 min 28 s; preset and library 44 s against about 100 s at slow before
+     - tt -40.52 ppm, 36.84 ps, agreement 15.83%, 0 count errors, right sign: the same as the CI run of a5c0824

@@ -87,7 +87,7 @@ make lock     # the closed loop at 797.3 MHz at the typical corner, and doc/lock
 make test     # the measurement, logic and co-simulation tests
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the CPU time of each bench (`scripts/cpu_table.py`, from the `cpu_s` line that every run prints) and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner. `make logic`, `make noise`, `make tuning`, `make droop` and `make model-params` run the longer block benches and redraw their plots, and `make dtc-layout` draws the DTC and `doc/dtc_layout.png`. `make flow` runs the logic through the stock OpenROAD flow (it needs OpenROAD-flow-scripts under `FLOW_HOME`), `make pulling` runs the coupled loop at three offsets (`doc/pulling.rst`), and `make crossings` runs the block benches at the crossings of the specification's ranges (`crossings/crossings.toml`, `doc/crossings.rst`).
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, builds, runs `make test` and `signoff run` on every configuration in `signoff/` side by side (the loop configuration in front with its output live, the others into logs printed as each ends, every exit status counted), prints the CPU time of each bench (`scripts/cpu_table.py`, from the `cpu_s` line that every run prints) and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner. `make logic`, `make noise`, `make tuning`, `make droop` and `make model-params` run the longer block benches and redraw their plots, and `make dtc-layout` draws the DTC and `doc/dtc_layout.png`. `make flow` runs the logic through the stock OpenROAD flow (it needs OpenROAD-flow-scripts under `FLOW_HOME`), `make pulling` runs the coupled loop at three offsets (`doc/pulling.rst`), and `make crossings` runs the block benches at the crossings of the specification's ranges (`crossings/crossings.toml`, `doc/crossings.rst`).
 
 `make lock-full` runs the whole loop on transistors for 2.5 us. It takes hours on one core, so it stays out of CI.
 
