@@ -270,13 +270,13 @@ def ngspice(command, folder, minutes, label, progress):
     """Run ngspice in folder and return its exit code and output, without its progress lines."""
     if progress is None:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60,
-                                stdin=subprocess.DEVNULL)
+                                stdin=subprocess.DEVNULL, preexec_fn=tool_start())
         return result.returncode, result.stdout + result.stderr
 
     # Interactive ngspice writes "Reference value : T" lines ended by a
     # carriage return while the transient runs.
     process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT)
+                               stderr=subprocess.STDOUT, preexec_fn=tool_start())
     expired = threading.Event()
 
     def stop():
@@ -543,22 +543,78 @@ _leaves = ThreadPoolExecutor(max_workers=LEAF_WORKERS, thread_name_prefix="leaf"
 _in_leaf = threading.local()
 
 
-def side_by_side(function, items):
-    """[function(item) for item in items], at most one per core at once; the first error raises once all end.
+# The settling run sets the loop bench's time. The runs beside it that no
+# figure waits for until it ends (the transistor cycles, the model fit) start
+# their tools this much nicer, so that on a full machine they yield to it.
+BACKGROUND_NICE = 5
+_priority = threading.local()
 
-    Each call is a leaf: one inside another runs its items one after the
-    other, so that no leaf waits for a place that only it could free.
+
+def background(function, *arguments):
+    """function(*arguments), with every tool it starts in this thread and its leaves at BACKGROUND_NICE."""
+    _priority.nice = BACKGROUND_NICE
+    try:
+        return function(*arguments)
+    finally:
+        _priority.nice = 0
+
+
+def with_priority(function):
+    """function, made to run in another thread at this thread's niceness."""
+    nice = getattr(_priority, "nice", 0)
+
+    def run(*arguments):
+        _priority.nice = nice
+        try:
+            return function(*arguments)
+        finally:
+            _priority.nice = 0
+
+    return run
+
+
+def tool_start():
+    """The preexec_fn for a tool started from this thread: its niceness, or None."""
+    nice = getattr(_priority, "nice", 0)
+    return (lambda: os.nice(nice)) if nice else None
+
+
+def idle_cores(loadavg=Path("/proc/loadavg")):
+    """Cores that no runnable process holds at this moment, at least one.
+
+    The kernel's count of runnable processes includes the one that reads it.
+    Where it can't be read, every core counts as idle.
+    """
+    try:
+        running = int(loadavg.read_text().split()[3].split("/")[0])
+    except (OSError, ValueError, IndexError):
+        return LEAF_WORKERS
+    return max(1, min(LEAF_WORKERS, LEAF_WORKERS - running + 1))
+
+
+def side_by_side(function, items):
+    """[function(item) for item in items], on the cores idle when called; the first error raises once all end.
+
+    On a full machine the items run one after the other, so that a bench's
+    own runs never take more than its share from the runs of other benches
+    (sign-off starts one bench a core). Each call is a leaf: one inside
+    another runs its items in turn, so that no leaf waits for a place that
+    only it could free.
     """
     items = list(items)
-    if getattr(_in_leaf, "inside", False) or len(items) < 2:
+    workers = 1 if getattr(_in_leaf, "inside", False) else min(len(items), idle_cores())
+    if workers < 2:
         return [function(item) for item in items]
+    places = threading.BoundedSemaphore(workers)
+    nice = getattr(_priority, "nice", 0)
 
     def leaf(item):
-        _in_leaf.inside = True
-        try:
-            return function(item)
-        finally:
-            _in_leaf.inside = False
+        with places:
+            _in_leaf.inside, _priority.nice = True, nice
+            try:
+                return function(item)
+            finally:
+                _in_leaf.inside, _priority.nice = False, 0
 
     futures = [_leaves.submit(leaf, item) for item in items]
     errors = [future.exception() for future in futures]
@@ -606,8 +662,13 @@ def reference_delay(corner, arguments, preset):
     at its reset code, as it does for the first edge of a transistor run.
     """
     standins = ["mmd", "vco"]
-    _, edges = loop_run(corner, arguments, preset, PROBE_TREF0, PROBE_TREF0 + PROBE_STOP, "loop_settle_probe1",
-                        standins, PROBE_VECTORS, remember=True)
+    # the settling run waits for this probe too, so it runs at full priority whoever asks first
+    saved, _priority.nice = getattr(_priority, "nice", 0), 0
+    try:
+        _, edges = loop_run(corner, arguments, preset, PROBE_TREF0, PROBE_TREF0 + PROBE_STOP, "loop_settle_probe1",
+                            standins, PROBE_VECTORS, remember=True)
+    finally:
+        _priority.nice = saved
     refd = edges["v(xveera.refd)"]
     if not refd:
         raise BenchError("reference delay: no refd edge in the stand-in's first probe")
@@ -786,8 +847,8 @@ def loop(corner, arguments):
     log("stage: settling run, transistor cycles and model fit, side by side")
     with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, corner, arguments, preset, standins, "loop_settle")
-        counting = None if arguments.no_cycles else pool.submit(cycles, corner, arguments, preset)
-        fitting = None if arguments.no_model else pool.submit(model_fit, corner)
+        counting = None if arguments.no_cycles else pool.submit(background, cycles, corner, arguments, preset)
+        fitting = None if arguments.no_model else pool.submit(background, model_fit, corner)
         # report each run on its own, so that one failing run does not void the other's rows
         failure = None
         try:
@@ -814,7 +875,7 @@ def model_fit(corner):
     import veera_model
     log("stage: model fit")
     with ThreadPoolExecutor(max_workers=1) as builder:
-        building = builder.submit(veera_model.build_step_model, corner)
+        building = builder.submit(with_priority(veera_model.build_step_model), corner)
         params = veera_model.fit_blocks(corner, block_run)
         return params, building.result()
 

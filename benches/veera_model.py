@@ -23,7 +23,8 @@ if __name__ == "__main__":
     sys.modules["veera_model"] = sys.modules["__main__"]
 
 import veera_measure as measure  # noqa: E402
-from veera_bench import LEAF_WORKERS, BenchError, Corner, figure, log, run_spice, say, side_by_side  # noqa: E402
+from veera_bench import (BenchError, Corner, figure, idle_cores, log, run_spice, say, side_by_side,  # noqa: E402
+                         tool_start, with_priority)
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 100e6
@@ -46,6 +47,7 @@ LOGIC_SOURCES = ["veera_accumulator.sv", "veera_dtc_code.sv", "veera_lms.sv", "v
 LMS_CHANNELS_HZ = (437.0e6, 450.0e6, 597.3e6, 797.3e6)
 LMS_CYCLES = 30000
 LMS_START_ERRORS = (0.30, -0.30)
+LMS_TAIL = 1000
 TRIM_OFFSET = 8
 SPUR_OFFSETS_HZ = (0.1e6, 0.3e6, 1.0e6)
 SPUR_SETTLE_CYCLES = 6000
@@ -333,6 +335,35 @@ def gain_error_pct(gains, reference):
     return (sum(gains) / len(gains) / reference - 1) * 100
 
 
+def least_squares_slope(xs, ys):
+    """Slope of the least-squares line through (x, y), its intercept free."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise FitError(f"slope: {len(xs)} x and {len(ys)} y values, need two or more pairs")
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread <= 0:
+        raise FitError("slope: every x is the same")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+
+
+def realised_gain_error_pct(codes, residues, curve, period):
+    """The DTC's realised gain less one, in percent.
+
+    That gain is the least-squares slope of the delay applied (curve at each
+    code) against the residue it came from times the VCO period, intercept
+    free, so the delay at code 0 drops out. residues are the accumulator's
+    16-bit residues, each registered with its code.
+    """
+    if period <= 0:
+        raise FitError(f"realised gain: VCO period {period}")
+    if any(not 0 <= code < len(curve) for code in codes):
+        raise FitError(f"realised gain: a code outside 0 to {len(curve) - 1}")
+    if any(not 0 <= residue < 65536 for residue in residues):
+        raise FitError("realised gain: a residue outside 0 to 65535")
+    slope = least_squares_slope([residue / 65536 * period for residue in residues], [curve[code] for code in codes])
+    return (slope - 1) * 100
+
+
 def worst_magnitude(values):
     """The value of largest magnitude, with its sign."""
     if not values:
@@ -340,12 +371,35 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
-def settle_time(start, compares, window=SETTLE_WINDOW, limit_ppm=SETTLE_PPM, after=SETTLE_AFTER):
-    """Time from start until the frequency stays within limit_ppm with the lock flag set.
+def synthesised_hz(target):
+    """The frequency that the divider's integer and 16-bit fraction for target give."""
+    ratio = target / REFERENCE_HZ
+    n_int = math.floor(ratio)
+    return REFERENCE_HZ * (n_int + round((ratio - n_int) * 65536) / 65536)
 
-    compares holds (time_s, phase_error_s, lock) of each comparison. The
-    frequency error is the slope of the phase error over the last window
-    comparisons, because fb itself moves by a VCO period with the fraction.
+
+def output_ppm(compares, target):
+    """The output's frequency error against target in ppm, from the least-squares slope of its own time error.
+
+    compares holds (time_s, phase_error_s, lock, fb_s, output_cycles) of each
+    comparison: fb_s is the last fb edge and output_cycles the output's count
+    up to it, so fb_s less output_cycles periods of target is the output's time
+    error, which falls as the output runs fast.
+    """
+    if target <= 0:
+        raise FitError(f"output frequency: target {target}")
+    times = [compare[3] for compare in compares]
+    errors = [compare[3] - compare[4] / target for compare in compares]
+    return -least_squares_slope(times, errors) * 1e6
+
+
+def settle_time(start, compares, target, window=SETTLE_WINDOW, limit_ppm=SETTLE_PPM, after=SETTLE_AFTER):
+    """Time from start until the output's frequency stays within limit_ppm of target with the lock flag set.
+
+    compares holds (time_s, phase_error_s, lock, fb_s, output_cycles) of each
+    comparison. The frequency is that of output_ppm over the last window
+    comparisons: the PFD error carries the converter's pattern, which is no
+    frequency, and the output's own edges do not.
     """
     if len(compares) < window + after:
         raise FitError(f"settling: {len(compares)} comparisons, need {window + after}")
@@ -353,9 +407,8 @@ def settle_time(start, compares, window=SETTLE_WINDOW, limit_ppm=SETTLE_PPM, aft
         raise FitError("settling: comparison times do not rise")
     good = []
     for index in range(window, len(compares)):
-        (first, first_error, _), (last, last_error, lock) = compares[index - window], compares[index]
-        ppm = (last_error - first_error) / (last - first) * 1e6
-        good.append(abs(ppm) < limit_ppm and lock == 1)
+        ppm = output_ppm(compares[index - window:index + 1], target)
+        good.append(abs(ppm) < limit_ppm and compares[index][2] == 1)
     settled = len(good)
     while settled > 0 and good[settled - 1]:
         settled -= 1
@@ -708,16 +761,16 @@ def verilate(folder, tops):
         command = ["verilator", "--cc", "--exe", "--main", "--timing", "-O3", "-Wno-fatal", "-Wno-lint",
                    "-Wno-style", "--top-module", top, "-Mdir", str(objects), "-o", top] + sources
         log(f"generating {top}")
-        result = subprocess.run(command, capture_output=True, text=True)
+        result = subprocess.run(command, capture_output=True, text=True, preexec_fn=tool_start())
         (folder / f"build_{top}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"{top} build failed, see {folder / f'build_{top}.log'}")
     binaries = []
     for top, _, _ in tops:
         log(f"compiling {top}")
-        result = subprocess.run(["make", "-C", str(objects), "-j", str(LEAF_WORKERS), "-f", f"V{top}.mk",
+        result = subprocess.run(["make", "-C", str(objects), "-j", str(idle_cores()), "-f", f"V{top}.mk",
                                  "OPT_FAST=-O2", "OPT_GLOBAL=-O2"],
-                                capture_output=True, text=True)
+                                capture_output=True, text=True, preexec_fn=tool_start())
         with open(folder / f"build_{top}.log", "a") as build_log:
             build_log.write(result.stdout + result.stderr)
         binary = objects / top
@@ -802,19 +855,28 @@ def run_model(binary, folder, params_file, params, channel, label, cycles, gain_
     rows = []
     for line in record.read_text().splitlines()[1:]:
         fields = line.split()
-        if len(fields) != 12:
+        if len(fields) != 13:
             raise BenchError(f"{label}: garbled record line: {line}")
         rows.append({"time": float(fields[0]), "error": float(fields[1]), "gain": int(fields[2]),
                      "trim": int(fields[3]), "lock": int(fields[4]), "freq_lock": int(fields[5]),
-                     "vctrl": float(fields[6]), "frequency": float(fields[7]),
-                     "output": float(fields[10]) * 1e-9 - int(fields[11]) / channel.target})
+                     "vctrl": float(fields[6]), "frequency": float(fields[7]), "code": int(fields[8]),
+                     "output": float(fields[10]) * 1e-9 - int(fields[11]) / channel.target,
+                     "residue": int(fields[12])})
     if len(rows) < cycles // 2:
         raise BenchError(f"{label}: {len(rows)} comparisons in {cycles} reference cycles")
     return rows
 
 
 def lms_error(binary, folder, params_file, params):
-    """Worst DTC gain error after the LMS run, over channels, starts and mismatch signs."""
+    """Worst realised DTC gain error after the LMS run, and worst error of the gain register, in percent.
+
+    Each is over channels, starts and mismatch signs. The realised gain is the
+    one that the spur sees: the slope of the delay applied against the residue
+    over the last 1000 cycles. The register is compared with the reference gain
+    among those that tie on the best code pair, which is not observable within
+    about one code where only two residues occur.
+    """
+    curve = [params[f"dtc_delay_s_{code}"] for code in range(256)]
     runs = [(target, start_error, trim_step) for target in LMS_CHANNELS_HZ for start_error in LMS_START_ERRORS
             for trim_step in (TRIM_OFFSET, -TRIM_OFFSET)]
 
@@ -825,14 +887,18 @@ def lms_error(binary, folder, params_file, params):
         gain = int(round(channel.gain * (1 + start_error)))
         label = f"lms_{target / 1e6:.1f}_{start_error:+.2f}_{trim_step:+d}"
         rows = run_model(binary, folder, params_file, params, channel, label, LMS_CYCLES, gain, trim)
-        tail = [row["gain"] / 64 for row in rows[-1000:]]
-        error = gain_error_pct(tail, channel.gain / 64)
-        log(f"{label}: band {channel.band}, gain {gain / 64:.1f} to {sum(tail) / len(tail):.2f} codes "
-            f"against {channel.gain / 64:.2f}, error {error:+.3f}%, trim {rows[-1]['trim']}, "
+        tail = rows[-LMS_TAIL:]
+        realised = realised_gain_error_pct([row["code"] for row in tail], [row["residue"] for row in tail],
+                                           curve, 1 / target)
+        register = gain_error_pct([row["gain"] / 64 for row in tail], channel.gain / 64)
+        log(f"{label}: band {channel.band}, gain {gain / 64:.1f} to "
+            f"{sum(row['gain'] for row in tail) / len(tail) / 64:.2f} codes against {channel.gain / 64:.2f}, "
+            f"realised gain {realised:+.3f}%, register {register:+.3f}%, trim {rows[-1]['trim']}, "
             f"lock {rows[-1]['lock']}")
-        return error
+        return realised, register
 
-    return worst_magnitude(side_by_side(one, runs))
+    results = side_by_side(one, runs)
+    return worst_magnitude([realised for realised, _ in results]), worst_magnitude([register for _, register in results])
 
 
 def run_system(binary, folder, params_file, params, mode, label, extra=(), points=SWITCH_POINTS_HZ[:2]):
@@ -858,8 +924,9 @@ def run_system(binary, folder, params_file, params, mode, label, extra=(), point
         try:
             if fields[0] == "start" and len(fields) == 3:
                 sections[int(fields[1])] = (float(fields[2]) * 1e-9, [])
-            elif fields[0] == "compare" and len(fields) == 5:
-                sections[int(fields[1])][1].append((float(fields[2]) * 1e-9, float(fields[3]), int(fields[4])))
+            elif fields[0] == "compare" and len(fields) == 7:
+                sections[int(fields[1])][1].append((float(fields[2]) * 1e-9, float(fields[3]), int(fields[4]),
+                                                    float(fields[5]) * 1e-9, int(fields[6])))
             else:
                 raise ValueError
         except (ValueError, KeyError, IndexError):
@@ -879,8 +946,8 @@ def switch_time(binary, folder, params_file, params):
             raise BenchError(f"{label}: {len(sections)} transitions recorded, expected two")
         times = []
         for position, (_, (start, compares)) in enumerate(sorted(sections.items())):
-            times.append(settle_time(start, compares))
             source, target = (first, second) if position == 0 else (second, first)
+            times.append(settle_time(start, compares, synthesised_hz(target)))
             log(f"switch {source / 1e6:.1f} to {target / 1e6:.1f} MHz: within {SETTLE_PPM:.0f} ppm with lock "
                 f"after {times[-1] * 1e6:.3f} us")
         return max(times)
@@ -968,7 +1035,7 @@ def fit_and_build(corner, tops):
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=1) as builder:
-        building = builder.submit(verilate, folder, tops)
+        building = builder.submit(with_priority(verilate), folder, tops)
         params = fit_blocks(corner)
         binaries = building.result()
     return params, folder, binaries
@@ -990,17 +1057,21 @@ def model_bench(corner):
     # reach the output.
     tone_function = budget_function("spur", "find_tone")
     with ThreadPoolExecutor(max_workers=4) as pool:
-        figures = [("lms_error_pct", "{:.3f}", pool.submit(lambda: abs(lms_error(binary, folder, params_file, params))))]
+        lms = pool.submit(lms_error, binary, folder, params_file, params)
+        figures = [("lms_error_pct", "{:.3f}", lms, lambda found: abs(found[0])),
+                   ("lms_register_error_pct", "{:.3f}", lms, lambda found: abs(found[1]))]
         if tone_function is not None:
-            figures.append(("spur_dbc", "{:.2f}", pool.submit(spur, binary, folder, params_file, params, tone_function)))
-        figures.append(("switch_us", "{:.3f}",
-                        pool.submit(lambda: switch_time(system, folder, params_file, params) * 1e6)))
+            figures.append(("spur_dbc", "{:.2f}", pool.submit(spur, binary, folder, params_file, params,
+                                                              tone_function), None))
+        figures.append(("switch_us", "{:.3f}", pool.submit(switch_time, system, folder, params_file, params),
+                        lambda found: found * 1e6))
         if corner.name == "tt":
-            figures.append(("jitter_ps", "{:.3f}", pool.submit(jitter, corner, params)))
+            figures.append(("jitter_ps", "{:.3f}", pool.submit(jitter, corner, params), None))
         failure = None
-        for name, form, future in figures:
+        for name, form, future, pick in figures:
             try:
-                say(f"{name} = {form.format(future.result())}")
+                value = future.result()
+                say(f"{name} = {form.format(pick(value) if pick else value)}")
             except NotSettledError as error:
                 # a switch that never settles leaves its row without a figure, so the row fails
                 log(f"{name}: {error}, so no {name} is printed")
@@ -1028,7 +1099,7 @@ def standby_bench(corner):
     sections = run_system(binary, folder, params_file, params, "standby", "standby",
                           [f"+standby_cycles={STANDBY_CYCLES}"])
     start, compares = sections[1]
-    relock = settle_time(start, compares)
+    relock = settle_time(start, compares, synthesised_hz(SWITCH_POINTS_HZ[0]))
     say(f"relock_us = {relock * 1e6:.3f}")
 
 

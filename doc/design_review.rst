@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4. Later reviews of the drawn converter (D1 to D5), the ring (N1 to N5), standby wake and mode changes (W1 to W5) and the logic (G1 to G6) follow. Where their fixes are not built yet, their last column names the run that showed each case and the key in ``signoff/pending`` that lists it. The review of the benches (B1 to B4) comes last.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4. Later reviews of the drawn converter (D1 to D5), the ring (N1 to N5), standby wake and mode changes (W1 to W5) and the logic (G1 to G6) follow. Where their fixes are not built yet, their last column names the run that showed each case and the key in ``signoff/pending`` that lists it. The review of the benches (B1 to B4) and the review of the model's measures (M1 to M5) come last.
 
 The last column names the test or run that covers the finding, or the part that will carry it where that part is not built yet. Parts not built yet are listed in ``signoff/pending``.
 
@@ -229,3 +229,28 @@ The last column names the test or run that covers the finding, or the part that 
      - gap in coverage
      - The fits carry their tree's digest (G1). The estimate takes the overlap of its own bench's PFD fit and refuses to run without one. The comment says that the codes are stepped through in one transient. ``scripts/cpu_table.py`` prints one total over every configuration that ``.ci/run`` names.
      - ``tests/test_bench_runs.py`` (``test_noise_estimate_needs_the_fitted_overlap``, ``test_model_jitter_takes_the_overlap_of_its_own_fit``), ``tests/test_cpu_table.py`` (``test_one_total_over_every_configuration``) and the G1 tests
+   * - M1
+     - The model's DTC fit holds each code for one cycle after a different code, so it reads the chain's memory of earlier codes as curve: on the drawn converter at slow, fine bit 0 on tap 8 reads 8.3 ps against 20.7 ps a code from held codes. It measures taps 0 to 8 and 15, interpolates taps 9 to 14 and copies the fine bits of tap 0 onto every tap.
+     - figure not what it names
+     - Hold each code for three reference cycles and read the last edge, measure all sixteen taps and the fine bits on taps 0, 8 and 15, and interpolate nothing; the history bench judges what held codes leave out.
+     - not built: ``review_model_fit``
+   * - M2
+     - The lms figure compares the gain register with a reference gain chosen among gains that tie on the best code pair. On 450.0 MHz only the step between two codes reaches the sampler, so the register is not observable within about one code, and an ideal converter reads 1.1%.
+     - figure not what it names
+     - The figure is the gain that the converter realises: the least-squares slope of the delay applied (the fitted curve at each code applied) against the residue times the VCO period over the last 1000 cycles, intercept free, less one. The testbench logs each code with the residue it came from. The register's error is printed beside it as ``lms_register_error_pct``, which no row reads.
+     - ``tests/test_model_fits.py`` (``test_realised_gain_of_an_ideal_and_a_two_percent_converter``: under 0.1% for an ideal converter, +2.0% and -2.0% for converters 2% off; ``test_realised_gain_reads_the_miss_of_a_code_pair``: the pair 14.61 ps short on 450.0 MHz reads -1.315%; ``test_realised_gain_refuses_bad_input``), ``tests/test_model.py`` (``test_model_records_each_code_with_its_residue``) and the model bench at every corner
+   * - M3
+     - The switch and relock runs took the frequency from a two-point slope of the PFD error over 64 comparisons, which reads the converter's pattern as frequency: 64 ps of wander read as 100 ppm, and a switch from 597.3 to 437.0 MHz at tt never settled.
+     - figure not what it names
+     - The testbench logs at each comparison the last fb edge and the clk_out cycles counted up to it, and the output's frequency is the least-squares slope of its own time error over the 64 comparisons against the frequency that the divider's integer and fraction give. The 100 ppm, the lock flag and the 5 us and 3 us stay.
+     - ``tests/test_model_fits.py`` (``test_settling_under_the_converter_sawtooth``: 150 ppm under a 50 ps sawtooth reads 150 ppm within 16 and never settles, 50 ppm under it settles; ``test_output_ppm_reads_an_offset_with_its_sign``, ``test_settle_time_after_a_step_and_a_late_lock``, ``test_settle_time_rejects_unsettled_or_short``) and the model and standby benches at every corner
+   * - M4
+     - No combination of the converter changes was ever run on the model: attempt 12 of the steady-edge record, its hand-edited netlist and the fine-span gain of the fine-gain record were each judged alone against a tree that missed for other causes.
+     - decision not made
+     - Run, on the corrected model at every corner, the converter in the project, attempt 9 and attempt 12 as drawn and as hand-edited, each with and without the fine-span gain, and the history bench on attempt 12, and name the combination that the converter's redesign builds.
+     - not run: ``review_model_fit``
+   * - M5
+     - The drawing of attempt 12 gives fine spans 16 to 26% below its hand-edited netlist and a short step into tap 8: the resistor and diode sit at the block's left end while the fine tail is at its right, so one diode finger mirrors across most of the block, and the Metal2 column rule and every column moved.
+     - design gap
+     - Compare the extracted resistor, diode and tail lines with the hand edit before the next drawing.
+     - not run: ``review_model_fit``

@@ -173,19 +173,19 @@ The reference DTC gain of a channel is the gain that best cancels the residue wi
    * - ``phase_margin_deg``
      - ``budget.loop.phase_margin`` with the fitted Icp, R, C1 and C2, at both ends of the part of 400 to 800 MHz that each band covers, with the local oscillator gain and N. The smallest is printed.
    * - ``lms_error_pct``
-     - 30,000 reference cycles at 437.0, 450.0, 597.3 and 797.3 MHz, from a gain 30% high and 30% low, with the trim 8 steps (about 2%) each side of balance and the offset loop running. The error is the mean gain of the last 1000 cycles against the reference gain, and the largest magnitude is printed.
+     - 30,000 reference cycles at 437.0, 450.0, 597.3 and 797.3 MHz, from a gain 30% high and 30% low, with the trim 8 steps (about 2%) each side of balance and the offset loop running. The error is that of the gain the converter realises: over the last 1000 cycles, the least-squares slope of the delay applied (the fitted curve at each code applied) against the residue that the code came from times the VCO period, with a free intercept, less one. The largest magnitude is printed. ``lms_register_error_pct`` beside it is the mean gain register of the same cycles against the reference gain, which no row reads: on 450.0 MHz only the step between two codes reaches the sampler, so the register is not observable within about one code there, and an ideal converter reads 1.1% on it.
    * - ``spur_dbc``
      - Every channel at k x 100 MHz plus or minus 0.1, 0.3 and 1.0 MHz inside 400 to 800 MHz (24 channels), from the reference gain. The LMS runs 6000 cycles, and the next 10,000 give the output's time error at each fb edge (the fb time less the clk_out cycles counted up to it over the channel frequency). After its mean and drift are removed, ``budget.spur.find_tone`` finds its largest tone of amplitude :math:`a`, and the spur is :math:`20 \log_{10}(\pi f_\mathrm{out} a)`. The largest over the channels is printed.
    * - ``switch_us``
-     - The four stored points are 797.3, 437.0, 450.0 and 597.3 MHz. For every pair, ``veera_logic`` holds the two as points 0 and 1, locks on point 0 from a cold start, then switches to point 1 and back. The time runs from the command to the last moment after which the frequency error stays within 100 ppm with the lock flag set, for 200 more cycles. The worst of the twelve switches is printed.
+     - The four stored points are 797.3, 437.0, 450.0 and 597.3 MHz. For every pair, ``veera_logic`` holds the two as points 0 and 1, locks on point 0 from a cold start, then switches to point 1 and back. The time runs from the command to the last moment after which the output's frequency stays within 100 ppm of the new point's with the lock flag set, for 200 more cycles. The worst of the twelve switches is printed.
    * - ``jitter_ps``
      - ``measure_jitter`` of ``benches/veera_noise.py`` (the ring's impulse sensitivity and .noise at bias points) with the fitted loop, at the typical corner only. It is an estimate, not a jitter seen in a transient.
 
-The frequency error is the slope of the PFD phase error over 64 reference cycles, because fb itself moves by up to one oscillator period with the fraction.
+The output's frequency in the switch and relock runs is the least-squares slope of its own time error over the last 64 comparisons: at each comparison the testbench logs the last fb edge and the clk_out cycles counted up to it, and the time error is that edge less the count over the frequency that the divider's integer and fraction give. The PFD error is not used, because it carries the converter's pattern of up to about 64 ps, which a two-point slope over 64 cycles read as up to 100 ppm.
 
 Note that the spur is taken from the output, not from the PFD error. The output follows the PFD error times the open-loop gain only for errors that enter at the reference. The trim loop and the LMS dither the pump at a few hundred kHz, and those steps appear in the PFD error while the loop keeps them off the output. In a hand run of the model with the slow corner's fit, on 699.9 MHz the PFD error times the fitted loop's gain gave +6.1 dBc while the output's own time error gave -39.6 dBc. On 799.7 MHz, where the residue dominates, the two agreed (-37.0 and -36.8 dBc).
 
-The standby bench runs at 125 C at every corner. It fits the model, runs ``benches/standby_droop.sp`` at the control voltage of 797.3 MHz, and gives the model the measured droop (``droop_mv`` over 1 ms) as a rate. ``veera_logic`` locks on 797.3 MHz, stays 100,000 reference cycles (1 ms) in standby, and wakes. ``relock_us`` is the time from the wake to 100 ppm with the lock flag set, in the same way as a switch.
+The standby bench runs at 125 C at every corner. It fits the model, runs ``benches/standby_droop.sp`` at the control voltage of 797.3 MHz, and gives the model the measured droop (``droop_mv`` over 1 ms) as a rate. ``veera_logic`` locks on 797.3 MHz, stays 100,000 reference cycles (1 ms) in standby, and wakes. ``relock_us`` is the time from the wake to 100 ppm of the output's frequency with the lock flag set, in the same way as a switch.
 
 ``fitted_band(params)`` gives the band and VCTRL of 797.3 MHz on the fitted curves. ``phase_step_response(corner, params, preset, phase_s, cycles)`` takes the parameters of ``fit_blocks`` at the corner and a preset of band, VCTRL, DTC gain (codes a period times 64) and trim, uses each as given, places the reference edge ``phase_s`` ahead, and returns the PFD phase error of each of the first ``cycles`` comparisons.
 

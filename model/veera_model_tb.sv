@@ -107,7 +107,7 @@ module veera_model_tb;
         if ($value$plusargs("record=%s", path)) begin
             record = $fopen(path, "w");
             if (record == 0) $fatal(1, "veera_model_tb: can't open %s", path);
-            $fwrite(record, "time_s phase_error_s gain trim lock freq_lock vctrl_v frequency_hz code mod fb_ns output_cycles\n");
+            $fwrite(record, "time_s phase_error_s gain trim lock freq_lock vctrl_v frequency_hz code mod fb_ns output_cycles residue\n");
         end
         $display("veera_model_tb: band %0d n_int %0d frac %0d gain %0d trim %0d lms %0d offset %0d cycles %0d",
                  band, n_int, frac, gain_preset, trim_preset, lms_enable, offset_enable, cycles);
@@ -151,11 +151,14 @@ module veera_model_tb;
         fb_time      = $realtime;
     end
 
-    // log every comparison, skipping the strobe's first value at time zero
+    // log every comparison, skipping the strobe's first value at time zero;
+    // the code and the residue were registered together on the last fb edge,
+    // for the next reference edge
     always @(phase_strobe) begin
         if (record != 0 && $realtime > 0.0)
-            $fwrite(record, "%0.6e %0.6e %0d %0d %0d %0d %0.6f %0.6e %0d %0d %0.6f %0d\n", $realtime * 1e-9, phase_error,
-                    gain, trim, lock, freq_lock, vctrl, frequency, code, mod, fb_time, cycles_at_fb);
+            $fwrite(record, "%0.6e %0.6e %0d %0d %0d %0d %0.6f %0.6e %0d %0d %0.6f %0d %0d\n", $realtime * 1e-9,
+                    phase_error, gain, trim, lock, freq_lock, vctrl, frequency, code, mod, fb_time, cycles_at_fb,
+                    logic_under_test.dtc_code.residue);
     end
 
 endmodule

@@ -106,9 +106,22 @@ module veera_system_tb;
 
     always #(REF_PERIOD / 2.0) reference = ~reference;
 
+    // count output cycles up to each fb edge, for the output's own time error
+    int          output_cycles = 0;
+    int          cycles_at_fb = 0;
+    real         fb_time = 0.0;
+
+    always @(posedge clk_out) output_cycles++;
+
+    always @(posedge fb) begin
+        cycles_at_fb = output_cycles;
+        fb_time      = $realtime;
+    end
+
     // log every comparison while a transition is watched
     always @(phase_strobe) begin
-        if (watching) $fwrite(record, "compare %0d %0.6f %0.6e %0d\n", section, $realtime, phase_error, lock);
+        if (watching) $fwrite(record, "compare %0d %0.6f %0.6e %0d %0.6f %0d\n", section, $realtime, phase_error, lock,
+                              fb_time, cycles_at_fb);
     end
 
     task automatic write_register(input logic [5:0] address, input logic [31:0] data);

@@ -225,7 +225,34 @@ def test_remembered_makes_each_key_once_across_threads():
     assert made == [1] and bench.remembered(Holder, "key", make) == 1
 
 
-def test_side_by_side_keeps_the_order_and_runs_at_once():
+def test_idle_cores_from_the_runnable_count(tmp_path):
+    loadavg = tmp_path / "loadavg"
+    loadavg.write_text("3.10 2.00 1.00 3/200 12345\n")
+    assert bench.idle_cores(loadavg) == max(1, bench.LEAF_WORKERS - 2)
+    loadavg.write_text("9.50 9.00 9.00 20/300 12345\n")
+    assert bench.idle_cores(loadavg) == 1
+    loadavg.write_text("0.00 0.00 0.00 1/100 12345\n")
+    assert bench.idle_cores(loadavg) == bench.LEAF_WORKERS
+    # where the count can't be read, every core counts as idle
+    loadavg.write_text("garbled\n")
+    assert bench.idle_cores(loadavg) == bench.LEAF_WORKERS
+    assert bench.idle_cores(tmp_path / "missing") == bench.LEAF_WORKERS
+
+
+def test_side_by_side_runs_in_turn_on_a_full_machine(monkeypatch):
+    monkeypatch.setattr(bench, "idle_cores", lambda: 1)
+    threads = set()
+
+    def where(value):
+        threads.add(threading.current_thread().name)
+        return -value
+
+    assert bench.side_by_side(where, [1, 2, 3]) == [-1, -2, -3]
+    assert threads == {threading.current_thread().name}
+
+
+def test_side_by_side_keeps_the_order_and_runs_at_once(monkeypatch):
+    monkeypatch.setattr(bench, "idle_cores", lambda: bench.LEAF_WORKERS)
     values = [3, 1, 2][:min(3, bench.LEAF_WORKERS)]
     started = threading.Barrier(len(values), timeout=10)
 
@@ -237,7 +264,8 @@ def test_side_by_side_keeps_the_order_and_runs_at_once():
     assert bench.side_by_side(slow_square, values) == [value * value for value in values]
 
 
-def test_side_by_side_raises_the_first_error_once_all_have_ended():
+def test_side_by_side_raises_the_first_error_once_all_have_ended(monkeypatch):
+    monkeypatch.setattr(bench, "idle_cores", lambda: bench.LEAF_WORKERS)
     ended = []
 
     def work(value):
@@ -251,11 +279,32 @@ def test_side_by_side_raises_the_first_error_once_all_have_ended():
     assert sorted(ended) == [1, 3, 5]
 
 
-def test_side_by_side_inside_a_leaf_runs_in_turn():
+def test_side_by_side_inside_a_leaf_runs_in_turn(monkeypatch):
+    monkeypatch.setattr(bench, "idle_cores", lambda: bench.LEAF_WORKERS)
     # more outer items than leaf workers, each asking for inner items: none may wait for a place
     outer = list(range(2 * bench.LEAF_WORKERS + 1))
     results = bench.side_by_side(lambda value: bench.side_by_side(lambda inner: value + inner, [10, 20]), outer)
     assert results == [[value + 10, value + 20] for value in outer]
+
+
+def niceness_of_a_tool():
+    """The niceness that a tool started from this thread gets."""
+    import subprocess
+    result = subprocess.run([sys.executable, "-c", "import os; print(os.nice(0))"], capture_output=True, text=True,
+                            check=True, preexec_fn=bench.tool_start())
+    return int(result.stdout)
+
+
+def test_background_runs_start_their_tools_nicer(monkeypatch):
+    monkeypatch.setattr(bench, "idle_cores", lambda: bench.LEAF_WORKERS)
+    own = os.nice(0)
+    assert bench.tool_start() is None
+    assert niceness_of_a_tool() == own
+    inside = bench.background(lambda: [niceness_of_a_tool()] + bench.side_by_side(
+        lambda _: niceness_of_a_tool(), [1, 2]))
+    assert inside == [own + bench.BACKGROUND_NICE] * 3
+    # the thread is back at full priority afterwards
+    assert niceness_of_a_tool() == own
 
 
 def test_two_benches_run_in_their_own_folders_and_read_nothing_of_each_other(fake_ngspice, monkeypatch):

@@ -37,6 +37,21 @@ def test_model_locks_at_797_mhz(binary):
     assert tail[-1]["freq_lock"] == 1
 
 
+def test_model_records_each_code_with_its_residue(binary):
+    folder, executable = binary
+    params = bench.read_params(PARAMS)
+    channel = bench.Channel(TARGET_HZ, params)
+    rows = bench.run_model(executable, folder, PARAMS, params, channel, "residue", 400, int(round(channel.gain)),
+                           channel.trim, phase_s=0.3e-9)
+    tail = rows[-200:]
+    curve = [params[f"dtc_delay_s_{code}"] for code in range(256)]
+    realised = bench.realised_gain_error_pct([row["code"] for row in tail], [row["residue"] for row in tail], curve,
+                                             1 / TARGET_HZ)
+    print(f"realised gain {realised:+.3f}% over the last 200 of 400 cycles from the channel's own gain")
+    # a residue one cycle off its code, or a swapped one, reads tens of percent
+    assert abs(realised) < 5
+
+
 def test_model_start_follows_the_phase(binary):
     folder, executable = binary
     params = bench.read_params(PARAMS)

@@ -248,49 +248,131 @@ def test_read_params_rejects_garbled(tmp_path):
 
 
 # settling
-def ramp_compares(settle_index, drift_ppm, count=400, lock_from=None):
-    """Comparisons whose phase error drifts at drift_ppm until settle_index, then stays flat."""
+TARGET = 797.3e6
+
+
+def output_compares(ppm_of, count=400, lock_from=0, saw_ps=0.0, saw_period=13, target=TARGET):
+    """Comparisons of an output that runs ppm_of(index) off target, fb's edge moved by a sawtooth of saw_ps.
+
+    Each comparison keeps the time of the last output edge before it and the
+    output's count up to that edge, as the system testbench logs them.
+    """
     compares = []
-    error = 0.0
+    phase, time = 0.0, 1e-6
     for index in range(count):
-        if index < settle_index:
-            error += drift_ppm * 1e-6 * 10e-9
-        lock = 1 if index >= (settle_index if lock_from is None else lock_from) else 0
-        compares.append((1e-6 + index * 10e-9, error, lock))
+        frequency = target * (1 + ppm_of(index) * 1e-6)
+        cycles = math.floor(phase)
+        edge = time - (phase - cycles) / frequency + saw_ps * 1e-12 * (index % saw_period) / saw_period
+        compares.append((time + 2e-9, 0.0, 1 if index >= lock_from else 0, edge, cycles))
+        phase += frequency * 10e-9
+        time += 10e-9
     return compares
 
 
-def test_settle_time_known_answer():
-    print("settling after 100 comparisons of 1000 ppm drift")
-    start = 1e-6
-    compares = ramp_compares(100, 1000.0)
-    # a 64-comparison window holding six drifting steps reads 94 ppm
-    assert bench.settle_time(start, compares) == pytest.approx((99 - 6 + 64) * 10e-9, abs=1e-12)
+def test_output_ppm_reads_an_offset_with_its_sign():
+    for ppm in (150.0, -150.0, 40.0):
+        assert bench.output_ppm(output_compares(lambda index: ppm, count=65), TARGET) == pytest.approx(ppm, abs=0.01)
+    with pytest.raises(bench.FitError):
+        bench.output_ppm(output_compares(lambda index: 0.0, count=65), 0.0)
+    with pytest.raises(bench.FitError):
+        bench.output_ppm(output_compares(lambda index: 0.0, count=1), TARGET)
 
 
-def test_settle_time_waits_for_lock_and_sign():
+def test_settling_under_the_converter_sawtooth():
+    print("150 ppm under a 50 ps sawtooth reads 150 ppm and never settles; 50 ppm under it settles at once")
+    # a two-point slope over the window would read up to 78 ppm off; the fitted one stays within 16
+    fast = output_compares(lambda index: 150.0, saw_ps=50.0)
+    for first in range(0, len(fast) - 64, 7):
+        assert bench.output_ppm(fast[first:first + 65], TARGET) == pytest.approx(150.0, abs=16.0)
+    with pytest.raises(bench.NotSettledError):
+        bench.settle_time(1e-6, fast, TARGET)
+    near = output_compares(lambda index: 50.0, saw_ps=50.0)
+    for first in range(0, len(near) - 64, 7):
+        assert bench.output_ppm(near[first:first + 65], TARGET) == pytest.approx(50.0, abs=16.0)
+    assert bench.settle_time(1e-6, near, TARGET) == pytest.approx(near[64][0] - 1e-6)
+
+
+def test_settle_time_after_a_step_and_a_late_lock():
     start = 1e-6
-    late_lock = bench.settle_time(start, ramp_compares(100, 1000.0, count=500, lock_from=250))
-    assert late_lock == pytest.approx(250 * 10e-9, abs=1e-12)
-    falling = bench.settle_time(start, ramp_compares(100, -1000.0))
-    assert falling == pytest.approx(bench.settle_time(start, ramp_compares(100, 1000.0)))
-    slow = bench.settle_time(start, ramp_compares(100, 90.0, lock_from=0))
-    assert slow == pytest.approx(64 * 10e-9, abs=1e-12)
+    step = output_compares(lambda index: 1000.0 if index < 100 else 0.0)
+    settled = bench.settle_time(start, step, TARGET)
+    # the window reads under 100 ppm only once nearly all of it lies after the step
+    assert 100 * 10e-9 < settled <= (100 + 64) * 10e-9 + 2e-9
+    falling = bench.settle_time(start, output_compares(lambda index: -1000.0 if index < 100 else 0.0), TARGET)
+    assert falling == pytest.approx(settled)
+    late = bench.settle_time(start, output_compares(lambda index: 0.0, count=500, lock_from=250), TARGET)
+    assert late == pytest.approx(250 * 10e-9 + 2e-9, abs=1e-12)
 
 
 def test_settle_time_rejects_unsettled_or_short():
     with pytest.raises(bench.NotSettledError):
-        bench.settle_time(1e-6, ramp_compares(390, 1000.0))
+        bench.settle_time(1e-6, output_compares(lambda index: 1000.0 if index < 390 else 0.0), TARGET)
 
     # a short or garbled record is an error of its own, never a loop that did not settle
     with pytest.raises(bench.FitError) as short:
-        bench.settle_time(1e-6, ramp_compares(10, 1000.0, count=100))
+        bench.settle_time(1e-6, output_compares(lambda index: 0.0, count=100), TARGET)
     assert not isinstance(short.value, bench.NotSettledError)
-    backwards = ramp_compares(100, 1000.0)
-    backwards[50] = (0.0, 0.0, 1)
+    backwards = output_compares(lambda index: 0.0)
+    backwards[50] = (0.0,) + backwards[50][1:]
     with pytest.raises(bench.FitError) as garbled:
-        bench.settle_time(1e-6, backwards)
+        bench.settle_time(1e-6, backwards, TARGET)
     assert not isinstance(garbled.value, bench.NotSettledError)
+
+
+def test_synthesised_frequency():
+    assert bench.synthesised_hz(797.3e6) == pytest.approx(100e6 * (7 + 63767 / 65536))
+    assert bench.synthesised_hz(450.0e6) == pytest.approx(450.0e6)
+
+
+# realised DTC gain
+def ideal_codes(target, gain_codes, count=1000):
+    """Residues of the accumulator at target and the codes that a gain of gain_codes a VCO period gives them."""
+    frac = round((target / 100e6 % 1) * 65536)
+    residues, codes, accumulator = [], [], 0
+    for _ in range(count):
+        accumulator = (accumulator + frac) % 65536
+        residues.append(accumulator)
+        codes.append(min(255, round(accumulator * gain_codes / 65536)))
+    return codes, residues
+
+
+def test_realised_gain_of_an_ideal_and_a_two_percent_converter():
+    target = 597.3e6
+    period = 1 / target
+    gain_codes = 120.0
+    codes, residues = ideal_codes(target, gain_codes)
+    ideal = [200e-12 + code * period / gain_codes for code in range(256)]
+    assert abs(bench.realised_gain_error_pct(codes, residues, ideal, period)) < 0.1
+    long = [200e-12 + code * 1.02 * period / gain_codes for code in range(256)]
+    assert bench.realised_gain_error_pct(codes, residues, long, period) == pytest.approx(2.0, abs=0.1)
+    short = [200e-12 + code * 0.98 * period / gain_codes for code in range(256)]
+    assert bench.realised_gain_error_pct(codes, residues, short, period) == pytest.approx(-2.0, abs=0.1)
+
+
+def test_realised_gain_reads_the_miss_of_a_code_pair():
+    print("450.0 MHz at slow: codes 128 and 64 on residues 65535 and 32767, a pair 14.61 ps short")
+    period = 1 / 450.0e6
+    curve = [1e-9 + code * 20e-12 for code in range(256)]
+    curve[128] = curve[64] + period / 2 - 14.61e-12
+    codes, residues = [128, 64] * 500, [65535, 32767] * 500
+    assert bench.realised_gain_error_pct(codes, residues, curve, period) == pytest.approx(
+        -14.61e-12 / (period / 2) * 100, abs=0.01)
+    # the codes in the other order against the residues read a slope of the other sign
+    assert bench.realised_gain_error_pct([64, 128] * 500, residues, curve, period) < -150
+
+
+def test_realised_gain_refuses_bad_input():
+    curve = [code * 1e-11 for code in range(256)]
+    with pytest.raises(bench.FitError):
+        bench.realised_gain_error_pct([1, 2], [100, 200, 300], curve, 1e-9)
+    with pytest.raises(bench.FitError):
+        bench.realised_gain_error_pct([1, 1], [100, 100], curve, 1e-9)
+    with pytest.raises(bench.FitError):
+        bench.realised_gain_error_pct([1, 300], [100, 200], curve, 1e-9)
+    with pytest.raises(bench.FitError):
+        bench.realised_gain_error_pct([1, 2], [100, 70000], curve, 1e-9)
+    with pytest.raises(bench.FitError):
+        bench.realised_gain_error_pct([1, 2], [100, 200], curve, 0.0)
 
 
 # reference gain

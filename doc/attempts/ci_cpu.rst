@@ -396,3 +396,12 @@ Run: ``signoff sim signoff/veera.toml BENCH --corner C`` before and after on thi
      - slow 37 min 15 s, settling run 33.5 min
      - tt 27 min 28 s; preset and library 44 s against about 100 s at slow before
      - tt -40.52 ppm, 36.84 ps, agreement 15.83%, 0 count errors, right sign: the same as the CI run of a5c0824
+
+Result: the clean-clone CI run of commit c980f50 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores) ended with exit 0 in 72.5 minutes, against 69 for a5c0824, and printed 399.9 core-minutes (398.84 for ``signoff/veera.toml`` and 1.04 for ``signoff/dtc.toml``). The faults took 8.1 minutes instead of 11, and the tests and the DTC's configuration ran beside the rows. The rows took 64 minutes instead of 56. The loop bench's runs started 17 minutes after the first benches instead of 13, and its settling run at slow started 22 minutes in and ended at 64 minutes, because the block fits, model runs and searches side by side put 14 to 16 runnable processes on the eight cores while the loop bench ran: its settling runs got about 60% of a core for their first 20 minutes. The benches whose decks did not change took 18 to 22% more CPU time than in the run of a5c0824 (dtc 53.7 against 43.8 core-minutes, obuf 31.1 against 26.0, flow 36.2 against 30.3), so the host ran slower for the same work, by load or by its own speed; the loop bench took 170.3. Every figure equals that of the run of a5c0824. So runs side by side help only where cores are idle, and on a full machine they take the settling run's share. Every deck of the run (266, under ``build/signoff/veera``) was read for what it takes in: none includes or links a file of another bench point.
+
+Attempt 8
+---------
+
+Change: a bench runs its independent runs side by side only on the cores idle when it asks (the kernel's count of runnable processes), and one after the other on a full machine, so it never takes more than the one core that sign-off gave it while the machine is full. The loop bench starts the tools of its transistor cycles and its model fit at a niceness of 5, so that on a full machine they yield to the settling run, which sets the bench's time; the first stand-in probe, which the settling run waits for, runs at full priority whichever run asks for it first.
+
+Run: the clean-clone CI run given under Result, and ``signoff sim`` of the changed benches at one corner each beside other work.
