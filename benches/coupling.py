@@ -5,6 +5,7 @@ import math
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -291,10 +292,14 @@ def run_rings(label, stop, environment):
         tmax=f"{1 / (STEPS_PER_CYCLE * F_STEP_GUESS):.4g}", tstop=f"{stop:.4g}", waveforms="rings.txt")
     (folder / "run.sp").write_text(deck)
     log(f"run {label} to {stop * 1e9:.0f} ns")
+    # stopped after MINUTES of its own CPU time, so that load never stops it
+    limit = (MINUTES * 60, MINUTES * 60 + 1)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=MINUTES * 60)
+                            preexec_fn=lambda: resource.setrlimit(resource.RLIMIT_CPU, limit))
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
+    if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise BenchError(f"{label}: ngspice used more than {MINUTES} minutes of CPU, see {folder / 'run.log'}")
     if result.returncode != 0:
         raise BenchError(f"{label}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
     for line in output.splitlines():
@@ -334,7 +339,7 @@ def main():
         beat = beat_frequency(edges["victim"], edges["copy"], SETTLE, STOP)
         lock_range_beat = adler_lock_range(abs(offset), beat)
         log(f"beat {beat / 1e6:.4f} MHz, closed-form lock range {lock_range_beat / 1e6:.4f} MHz")
-    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+    except (BenchError, measure.MeasureError) as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1
 

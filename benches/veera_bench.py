@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -243,11 +244,10 @@ def run_spice(corner, body_file, params, label, minutes, standins=(), libraries=
     (folder / "run.sp").write_text(deck)
     log(f"run {folder.name}")
     command = ["ngspice", "-b", "run.sp"] if progress is None else ["ngspice", "run.sp"]
-    try:
-        returncode, output = ngspice(command, folder, minutes, label, progress)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{label}: ngspice ran past {minutes} minutes") from None
+    returncode, output = ngspice(command, folder, minutes, label, progress)
     (folder / "run.log").write_text(output)
+    if returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise BenchError(f"{label}: ngspice used more than {minutes} minutes of CPU, see {folder / 'run.log'}")
     stopped = " (Timestep too small)" if "Timestep too small" in output else ""
     if returncode != 0 or stopped or "simulation(s) aborted" in output:
         raise BenchError(f"{label}: ngspice exit {returncode}{stopped}, see {folder / 'run.log'}")
@@ -267,24 +267,20 @@ REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 
 
 def ngspice(command, folder, minutes, label, progress):
-    """Run ngspice in folder and return its exit code and output, without its progress lines."""
+    """Run ngspice in folder and return its exit code and output, without its progress lines.
+
+    The run is stopped after minutes of its own CPU time, not of the clock,
+    so that a loaded machine never stops a run that an idle one finishes.
+    """
     if progress is None:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60,
-                                stdin=subprocess.DEVNULL, preexec_fn=tool_start())
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, preexec_fn=spice_start(minutes))
         return result.returncode, result.stdout + result.stderr
 
     # Interactive ngspice writes "Reference value : T" lines ended by a
     # carriage return while the transient runs.
     process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, preexec_fn=tool_start())
-    expired = threading.Event()
-
-    def stop():
-        expired.set()
-        process.kill()
-
-    timer = threading.Timer(minutes * 60, stop)
-    timer.start()
+                               stderr=subprocess.STDOUT, preexec_fn=spice_start(minutes))
     kept, pending, told = [], "", 0
     try:
         for chunk in iter(lambda: os.read(process.stdout.fileno(), 4096), b""):
@@ -303,12 +299,9 @@ def ngspice(command, folder, minutes, label, progress):
         kept.append(pending)
         process.wait()
     finally:
-        timer.cancel()
         if process.poll() is None:
             process.kill()
             process.wait()
-    if expired.is_set():
-        raise subprocess.TimeoutExpired(command, minutes * 60)
     output = "".join(kept).replace("\r", "\n")
     return process.returncode, re.sub(r"\n{3,}", "\n\n", output)
 
@@ -577,6 +570,24 @@ def tool_start():
     """The preexec_fn for a tool started from this thread: its niceness, or None."""
     nice = getattr(_priority, "nice", 0)
     return (lambda: os.nice(nice)) if nice else None
+
+
+def spice_start(minutes):
+    """The preexec_fn for a simulator run: this thread's niceness, and a limit of minutes of CPU time.
+
+    The kernel stops the run with SIGXCPU at the limit, and kills it a
+    second later if it goes on.
+    """
+    nice = getattr(_priority, "nice", 0)
+    seconds = int(minutes * 60)
+    if seconds <= 0:
+        raise BenchError(f"CPU limit of {minutes} minutes")
+
+    def start():
+        if nice:
+            os.nice(nice)
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 1))
+    return start
 
 
 def idle_cores(loadavg=Path("/proc/loadavg")):

@@ -31,7 +31,16 @@ REFERENCE_HZ = 100e6
 PIVOT_V = 0.57
 VCTRL_POINTS = (0.30, 0.57, 0.84)
 BAND_BITS = (1, 2, 4, 8, 16)
-DTC_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 128, 240, 255)
+# The model's DTC curve: every tap, and the four fine bits on taps 0, 8 and 15.
+# Each code is held for DTC_HOLD_CYCLES reference cycles and read on the last,
+# so that no edge carries the code before it; the history bench judges what
+# this leaves out. The codes run in DTC_FIT_RUNS decks side by side.
+DTC_TAPS = tuple(range(16))
+DTC_FINE_TAPS = (0, 8, 15)
+FINE_BITS = (1, 2, 4, 8)
+DTC_CODES = tuple(16 * tap for tap in DTC_TAPS) + tuple(16 * tap + bit for tap in DTC_FINE_TAPS for bit in FINE_BITS)
+DTC_HOLD_CYCLES = 3
+DTC_FIT_RUNS = 4
 
 # every tap, and every fine code on tap 8, for the converter's own curve
 CURVE_CODES = tuple(16 * tap for tap in range(16)) + tuple(range(129, 144))
@@ -183,28 +192,34 @@ def paired_delays(starts, stops):
     return delays
 
 
+def fine_tap(tap):
+    """The measured tap whose fine bits a tap's codes take: the nearest, the lower one on a tie."""
+    return min(DTC_FINE_TAPS, key=lambda measured: (abs(measured - tap), measured))
+
+
 def dtc_curve(delays):
-    """256 delays from the measured codes: coarse steps interpolated, fine bits composed."""
+    """256 delays from the held codes: each tap measured, fine bits taken from the nearest measured tap.
+
+    Nothing is interpolated. A code's delay is its tap's delay plus the
+    weights of its fine bits, measured one bit at a time on taps 0, 8 and 15.
+    """
     for code in DTC_CODES:
         if code not in delays:
             raise FitError(f"DTC: no delay at code {code}")
-    coarse_known = sorted(code // 16 for code in DTC_CODES if code % 16 == 0)
-    coarse = []
-    for step in range(16):
-        if step in coarse_known:
-            coarse.append(delays[16 * step])
-            continue
-        below = max(known for known in coarse_known if known < step)
-        above = min(known for known in coarse_known if known > step)
-        share = (step - below) / (above - below)
-        coarse.append(delays[16 * below] + share * (delays[16 * above] - delays[16 * below]))
-    weights = [delays[bit] - delays[0] for bit in (1, 2, 4, 8)]
-    if any(later <= earlier for earlier, later in zip(coarse, coarse[1:])) or min(weights) <= 0:
-        raise FitError("DTC: a coarse step or a fine bit does not add delay")
+    coarse = [delays[16 * tap] for tap in DTC_TAPS]
+    weights = {tap: [delays[16 * tap + bit] - delays[16 * tap] for bit in FINE_BITS] for tap in DTC_FINE_TAPS}
+    if any(later <= earlier for earlier, later in zip(coarse, coarse[1:])):
+        raise FitError("DTC: a coarse step does not add delay")
+    for tap, bits in weights.items():
+        if min(bits) <= 0:
+            raise FitError(f"DTC: a fine bit on tap {tap} does not add delay")
 
     # A fine range longer than a coarse step is kept: it is the converter's own DNL.
-    fine = [sum(weight for weight, bit in zip(weights, (1, 2, 4, 8)) if value & bit) for value in range(16)]
-    return [coarse[code // 16] + fine[code % 16] for code in range(256)]
+    curve = []
+    for code in range(256):
+        bits = weights[fine_tap(code // 16)]
+        curve.append(coarse[code // 16] + sum(weight for weight, bit in zip(bits, FINE_BITS) if code % 16 & bit))
+    return curve
 
 
 def dtc_slope(curve, period):
@@ -462,39 +477,78 @@ def measure_vco(corner, spice=run_spice):
     return vco_table(points)
 
 
-def dtc_delays(corner, codes, spice=run_spice, label="fit_dtc"):
-    """Delay from ref_buf to refd at each code, one code a reference cycle, after a first cycle at code 0."""
-    codes = (0,) + tuple(codes)
-    params = {"TSTOP": f"{len(codes) * 10}n"}
+def dtc_schedule(codes, hold, vdd):
+    """PWL sources for the code bits and the reference cycle read for each code.
+
+    Each code is held for hold cycles, changing 2 ns before a reference edge,
+    and read on its last cycle. One cycle at code 0 comes first when a code
+    is held for a single cycle, so that the first read follows a known code.
+    """
+    if hold < 1 or not codes:
+        raise FitError(f"DTC schedule: {len(codes)} codes held {hold} cycles")
+    if any(not 0 <= code <= 255 for code in codes):
+        raise FitError(f"DTC schedule: a code out of 0 to 255 in {codes}")
+    first = 1 if hold == 1 else 0
+    entries = [(0, 0)] if first else []
+    entries += [(first + hold * index, code) for index, code in enumerate(codes)]
+    cycles = first + hold * len(codes)
+    params = {"TSTOP": f"{cycles * 10}n"}
     for bit in range(8):
-        points = []
-        for index, code in enumerate(codes):
-            level = corner.vdd * ((code >> bit) & 1)
-            if index == 0:
-                points.append(f"0 {level}")
-                continue
-            change = index * 10 - 2.0
-            points.append(f"{change:.2f}n {points[-1].split()[1]}")
-            points.append(f"{change + 0.05:.2f}n {level}")
+        points = [f"0 {vdd * ((entries[0][1] >> bit) & 1)}"]
+        for (_, before), (cycle, code) in zip(entries, entries[1:]):
+            change = cycle * 10 - 2.0
+            points.append(f"{change:.2f}n {vdd * ((before >> bit) & 1)}")
+            points.append(f"{change + 0.05:.2f}n {vdd * ((code >> bit) & 1)}")
         params[f"PWL{bit}"] = " ".join(points)
+    reads = [first + hold * index + hold - 1 for index in range(len(codes))]
+    return params, cycles, reads
+
+
+def dtc_delays(corner, codes, spice=run_spice, label="fit_dtc", hold=1):
+    """Delay from ref_buf to refd at each code, each held for hold reference cycles and read on the last."""
+    params, cycles, reads = dtc_schedule(tuple(codes), hold, corner.vdd)
     folder, _ = spice(corner, ROOT / "benches" / "fit_dtc.sp", params, label, 10)
     data = measure.read_wrdata(folder / "dtc.txt", ["v(ref)", "v(ref_buf)", "v(refd)"])
     half, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
     edges = {name: measure.rising_edges(data["time"], data[name], half, hysteresis)
              for name in ("v(ref)", "v(ref_buf)", "v(refd)")}
-    if len(edges["v(ref_buf)"]) < len(codes):
-        raise FitError(f"DTC: {len(edges['v(ref_buf)'])} ref_buf edges for {len(codes)} codes")
-    delays = paired_delays(edges["v(ref_buf)"][:len(codes)], edges["v(refd)"])
-    refbuf_delay = sum(paired_delays(edges["v(ref)"][1:len(codes)], edges["v(ref_buf)"])) / (len(codes) - 1)
-    return {code: delay for code, delay in zip(codes[1:], delays[1:])}, refbuf_delay
+    if len(edges["v(ref_buf)"]) < cycles:
+        raise FitError(f"DTC: {len(edges['v(ref_buf)'])} ref_buf edges for {cycles} cycles")
+    starts = edges["v(ref_buf)"][:cycles]
+    for cycle, start in enumerate(starts):
+        if not 0 <= start - cycle * 10e-9 < 5e-9:
+            raise FitError(f"DTC: ref_buf edge at {start * 1e9:.3f} ns is not in cycle {cycle}")
+    delays = paired_delays(starts, edges["v(refd)"])
+    refbuf_delay = sum(paired_delays(edges["v(ref)"][1:cycles], edges["v(ref_buf)"])) / (cycles - 1)
+    return {code: delays[read] for code, read in zip(codes, reads)}, refbuf_delay
+
+
+def dtc_fit_runs():
+    """The held codes split into DTC_FIT_RUNS decks, every DTC_FIT_RUNS-th code in each."""
+    return [DTC_CODES[index::DTC_FIT_RUNS] for index in range(DTC_FIT_RUNS)]
+
+
+def measure_dtc_part(corner, index, spice=run_spice):
+    """One deck of the held-code fit: its delays and its mean reference buffer delay."""
+    return dtc_delays(corner, dtc_fit_runs()[index], spice, f"fit_dtc_{index}", DTC_HOLD_CYCLES)
+
+
+def dtc_from_parts(parts):
+    """The composed curve and the reference buffer delay from the decks of the held-code fit."""
+    measured = {}
+    for delays, _ in parts:
+        measured.update(delays)
+    refbuf_delay = sum(delay for _, delay in parts) / len(parts)
+    curve = dtc_curve(measured)
+    log(f"DTC: {curve[0] * 1e9:.3f} ns at code 0, {curve[255] * 1e9:.3f} ns at 255, "
+        f"composed 255 off the measured 240 by {(curve[255] - measured[240]) * 1e12:.1f} ps")
+    for code in sorted(measured):
+        log(f"dtc_held_delay {code} {measured[code]:.9e}")
+    return curve, refbuf_delay
 
 
 def measure_dtc(corner, spice=run_spice):
-    measured, refbuf_delay = dtc_delays(corner, DTC_CODES, spice)
-    curve = dtc_curve(measured)
-    log(f"DTC: {curve[0] * 1e9:.3f} ns at code 0, {curve[255] * 1e9:.3f} ns at 255, "
-        f"composed 255 off the measured one by {(curve[255] - measured[255]) * 1e12:.1f} ps")
-    return curve, refbuf_delay
+    return dtc_from_parts([measure_dtc_part(corner, index, spice) for index in range(DTC_FIT_RUNS)])
 
 
 def curve_steps(delays):
@@ -639,9 +693,14 @@ def measure_mmd(corner, spice=run_spice):
 def fit_blocks(corner, spice=run_spice):
     """Measure every block at the corner and return the model's parameters."""
     params = dict(FIXED)
-    measures = (measure_vco, measure_dtc, measure_cp, measure_filter, measure_pfd, measure_mmd)
-    table, (curve, refbuf_delay), (up, down), (resistance, c1, c2), (overlap, offset, lead, lag, resolve), \
-        (mmd_delay, mmd_width) = side_by_side(lambda measure_block: measure_block(corner, spice=spice), measures)
+    # the DTC's decks are the longest runs, so they start first
+    dtc_parts = [lambda corner, spice, index=index: measure_dtc_part(corner, index, spice)
+                 for index in range(DTC_FIT_RUNS)]
+    measures = dtc_parts + [measure_vco, measure_cp, measure_filter, measure_pfd, measure_mmd]
+    results = side_by_side(lambda measure_block: measure_block(corner, spice=spice), measures)
+    curve, refbuf_delay = dtc_from_parts(results[:DTC_FIT_RUNS])
+    table, (up, down), (resistance, c1, c2), (overlap, offset, lead, lag, resolve), \
+        (mmd_delay, mmd_width) = results[DTC_FIT_RUNS:]
     log(f"filter: R {resistance / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
     log(f"charge pump: up {up * 1e6:.2f} uA, down {down[0] * 1e6:.2f} to {down[31] * 1e6:.2f} uA")
     params.update({
@@ -682,7 +741,8 @@ FIT_FILES = ("circuits/*.spice", "layout/dtc.py", "benches/fit_*.sp")
 
 def fit_digest():
     """Hash of the circuits, the drawn converter's generator, the fit decks and the fit code."""
-    code = (fit_blocks, measure_vco, vco_table, quadratic, measure_dtc, dtc_delays, dtc_curve, paired_delays,
+    code = (fit_blocks, measure_vco, vco_table, quadratic, measure_dtc, measure_dtc_part, dtc_from_parts,
+            dtc_fit_runs, dtc_schedule, dtc_delays, dtc_curve, fine_tap, paired_delays,
             measure_cp, measure_filter, filter_fit, measure_pfd, sign_offset, window_edges, measure_mmd,
             edge_delay, log_values)
     hashed = hashlib.sha256()
@@ -693,7 +753,8 @@ def fit_digest():
         hashed.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
     for function in code:
         hashed.update(inspect.getsource(function).encode() + b"\0")
-    constants = (FIXED, VCTRL_POINTS, BAND_BITS, DTC_CODES, PFD_ERRORS_NS, PFD_PERIOD, PFD_START, PIVOT_V)
+    constants = (FIXED, VCTRL_POINTS, BAND_BITS, DTC_CODES, DTC_HOLD_CYCLES, DTC_FIT_RUNS, PFD_ERRORS_NS, PFD_PERIOD,
+                 PFD_START, PIVOT_V)
     hashed.update(repr(constants).encode())
     return hashed.hexdigest()[:16]
 

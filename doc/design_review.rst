@@ -232,8 +232,8 @@ The last column names the test or run that covers the finding, or the part that 
    * - M1
      - The model's DTC fit holds each code for one cycle after a different code, so it reads the chain's memory of earlier codes as curve: on the drawn converter at slow, fine bit 0 on tap 8 reads 8.3 ps against 20.7 ps a code from held codes. It measures taps 0 to 8 and 15, interpolates taps 9 to 14 and copies the fine bits of tap 0 onto every tap.
      - figure not what it names
-     - Hold each code for three reference cycles and read the last edge, measure all sixteen taps and the fine bits on taps 0, 8 and 15, and interpolate nothing; the history bench judges what held codes leave out.
-     - not built: ``review_model_fit``
+     - Each code is held for three reference cycles and read on the last edge; all sixteen taps and the fine bits on taps 0, 8 and 15 are measured (28 codes in four decks run side by side), each code takes the fine bits of its nearest measured tap, and nothing is interpolated; the history bench judges what held codes leave out.
+     - ``tests/test_model_fits.py`` (``test_held_schedule_reads_the_last_cycle_of_each_code``, ``test_held_fit_reads_the_settled_edge_not_the_first``: a wave whose first edge after each change is 40 ps late and whose second is 10 ps late reads the settled delay; ``test_dtc_curve_measures_every_tap_and_interpolates_nothing``, ``test_fine_bits_come_from_the_nearest_measured_tap``, ``test_dtc_curve_rejects_a_dead_fine_bit_on_any_measured_tap``, ``test_fit_runs_hold_every_code_once``, ``test_held_schedule_refuses_bad_input``, ``test_held_fit_fails_on_missing_or_short_waves``) and the model bench at every corner
    * - M2
      - The lms figure compares the gain register with a reference gain chosen among gains that tie on the best code pair. On 450.0 MHz only the step between two codes reaches the sampler, so the register is not observable within about one code, and an ideal converter reads 1.1%.
      - figure not what it names

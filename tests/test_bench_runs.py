@@ -19,6 +19,12 @@ import re, sys
 deck = open(sys.argv[-1]).read()
 with open("calls.txt", "a") as calls:
     calls.write(" ".join(sys.argv[1:]) + "\\n")
+if "* spin" in deck:
+    while True:
+        pass
+if "* sleep" in deck:
+    import time
+    time.sleep(2.5)
 if "@STOP@" in deck or "stall" in deck:
     print("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
 if "-b" not in sys.argv:
@@ -393,3 +399,27 @@ def test_model_jitter_takes_the_overlap_of_its_own_fit(monkeypatch):
     for overlap in (0.47e-9, 0.66e-9):
         veera_model.jitter(None, dict(params, pfd_overlap_s=overlap))
     assert handed == [0.47e-9, 0.66e-9]
+
+
+@pytest.mark.parametrize("progress", [None, 100e-9])
+def test_a_run_stops_on_its_cpu_time_and_not_on_the_clock(fake_ngspice, monkeypatch, progress):
+    print("a run that spins past its second of CPU fails and names it; one that waits 2.5 s on the clock does not")
+    corner = bench_corner(fake_ngspice / "run", monkeypatch)
+    spin = fake_ngspice / "spin.sp"
+    spin.write_text("* spin\n")
+    with pytest.raises(bench.BenchError, match="more than .* minutes of CPU"):
+        bench.run_spice(corner, spin, {}, "spin", 1 / 60, progress=progress)
+    wait = fake_ngspice / "wait.sp"
+    wait.write_text("* sleep\n* figure done 1\n")
+    _, figures = bench.run_spice(corner, wait, {}, "wait", 1 / 60, progress=progress)
+    assert figures == {"done": 1.0}
+
+
+def test_cpu_limit_of_a_simulator_run(monkeypatch):
+    print("a simulator run gets minutes x 60 s of CPU as its limit; no limit at all is refused")
+    import subprocess
+    result = subprocess.run([sys.executable, "-c", "import resource; print(resource.getrlimit(resource.RLIMIT_CPU))"],
+                            capture_output=True, text=True, check=True, preexec_fn=bench.spice_start(2))
+    assert result.stdout.strip() == "(120, 121)"
+    with pytest.raises(bench.BenchError):
+        bench.spice_start(0)

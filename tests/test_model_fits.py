@@ -164,6 +164,125 @@ def test_dtc_curve_rejects_missing_or_falling():
         bench.dtc_curve(swapped)
 
 
+def test_fine_bits_come_from_the_nearest_measured_tap():
+    assert [bench.fine_tap(tap) for tap in range(16)] == [0] * 5 + [8] * 7 + [15] * 4
+
+
+def test_dtc_curve_measures_every_tap_and_interpolates_nothing():
+    # a different fine LSB on each measured tap, and one long coarse step into tap 9
+    fine_lsb = {0: 10e-12, 8: 12e-12, 15: 14e-12}
+    coarse = [1e-9 + 200e-12 * tap + (35e-12 if tap >= 9 else 0.0) for tap in range(16)]
+    delays = {}
+    for code in bench.DTC_CODES:
+        tap, fine = divmod(code, 16)
+        delays[code] = coarse[tap] + (fine_lsb[tap] * fine if fine else 0.0)
+    curve = bench.dtc_curve(delays)
+    assert curve[144] - curve[128] == pytest.approx(235e-12)
+    assert curve[160] - curve[144] == pytest.approx(200e-12)
+    assert curve[16 * 4 + 3] - curve[64] == pytest.approx(30e-12)
+    assert curve[16 * 5 + 3] - curve[80] == pytest.approx(36e-12)
+    assert curve[16 * 11 + 15] - curve[176] == pytest.approx(180e-12)
+    assert curve[16 * 12 + 1] - curve[192] == pytest.approx(14e-12)
+    assert curve[255] - curve[240] == pytest.approx(15 * 14e-12)
+
+
+def test_dtc_curve_rejects_a_dead_fine_bit_on_any_measured_tap():
+    delays = {code: 1e-9 + 13e-12 * code for code in bench.DTC_CODES}
+    for tap in bench.DTC_FINE_TAPS:
+        dead = dict(delays)
+        dead[16 * tap + 4] = dead[16 * tap]
+        with pytest.raises(bench.FitError):
+            bench.dtc_curve(dead)
+
+
+def test_held_schedule_reads_the_last_cycle_of_each_code():
+    params, cycles, reads = bench.dtc_schedule((16, 255, 3), 3, 1.2)
+    assert cycles == 9 and reads == [2, 5, 8]
+    assert params["TSTOP"] == "90n"
+    # bit 0 of 16, 255 and 3: low, then high from 2 ns before cycle 3, and no change inside a hold
+    assert params["PWL0"] == "0 0.0 28.00n 0.0 28.05n 1.2 58.00n 1.2 58.05n 1.2"
+    assert params["PWL4"] == "0 1.2 28.00n 1.2 28.05n 1.2 58.00n 1.2 58.05n 0.0"
+
+    # a single cycle a code starts from one cycle at code 0
+    params, cycles, reads = bench.dtc_schedule((16, 255), 1, 1.2)
+    assert cycles == 3 and reads == [1, 2]
+    assert params["PWL4"] == "0 0.0 8.00n 0.0 8.05n 1.2 18.00n 1.2 18.05n 1.2"
+
+
+def test_held_schedule_refuses_bad_input():
+    for codes, hold in (((16,), 0), ((), 3), ((256,), 3), ((-1,), 3)):
+        with pytest.raises(bench.FitError):
+            bench.dtc_schedule(codes, hold, 1.2)
+
+
+def test_fit_runs_hold_every_code_once():
+    runs = bench.dtc_fit_runs()
+    assert len(runs) == bench.DTC_FIT_RUNS
+    assert sorted(code for run in runs for code in run) == sorted(bench.DTC_CODES)
+    assert len(bench.DTC_CODES) == 28
+
+
+class HeldCorner:
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def square_waves(path, cycles, delay_of_cycle, refbuf_delay=80e-12, step=5e-12):
+    """ref, ref_buf and refd as 0/1.2 V squares, refd delayed from ref_buf by delay_of_cycle(cycle)."""
+    def level(time, edges, width=4e-9):
+        return 1.2 if any(edge <= time < edge + width for edge in edges) else 0.0
+
+    ref = [cycle * 10e-9 + 1e-10 for cycle in range(cycles)]
+    ref_buf = [edge + refbuf_delay for edge in ref]
+    refd = [edge + delay_of_cycle(cycle) for cycle, edge in enumerate(ref_buf)]
+    lines = ["time v(ref) v(ref_buf) v(refd)"]
+    for index in range(int(cycles * 10e-9 / step) + 200):
+        time = index * step
+        lines.append(f"{time:.6e} {level(time, ref)} {level(time, ref_buf)} {level(time, refd)}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_held_fit_reads_the_settled_edge_not_the_first(tmp_path):
+    codes = (16, 255)
+    steady = {16: 1.0e-9, 255: 4.0e-9}
+
+    # the first cycle after a change reads 40 ps late, the second 10 ps late
+    def delay_of_cycle(cycle):
+        code = codes[cycle // 3]
+        return steady[code] + {0: 40e-12, 1: 10e-12, 2: 0.0}[cycle % 3]
+
+    def spice(corner, deck, params, label, minutes):
+        folder = tmp_path / label
+        folder.mkdir()
+        square_waves(folder / "dtc.txt", 6, delay_of_cycle)
+        return folder, {}
+
+    delays, refbuf = bench.dtc_delays(HeldCorner(tmp_path), codes, spice, "held", 3)
+    assert delays[16] == pytest.approx(1.0e-9, abs=6e-12)
+    assert delays[255] == pytest.approx(4.0e-9, abs=6e-12)
+    assert refbuf == pytest.approx(80e-12, abs=6e-12)
+
+
+def test_held_fit_fails_on_missing_or_short_waves(tmp_path):
+    def short(corner, deck, params, label, minutes):
+        folder = tmp_path / label
+        folder.mkdir()
+        square_waves(folder / "dtc.txt", 4, lambda cycle: 1e-9)
+        return folder, {}
+
+    def missing(corner, deck, params, label, minutes):
+        folder = tmp_path / label
+        folder.mkdir()
+        return folder, {}
+
+    with pytest.raises(bench.FitError):
+        bench.dtc_delays(HeldCorner(tmp_path), (16, 255), short, "short", 3)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.dtc_delays(HeldCorner(tmp_path), (16, 255), missing, "missing", 3)
+
+
 def test_dtc_curve_keeps_a_long_fine_range():
     # fine range 2% longer than a coarse step, as measured at 125 C
     delays = {code: 1e-9 + 13e-12 * 16 * (code // 16) + 14.2e-12 * (code % 16) for code in bench.DTC_CODES}
@@ -406,11 +525,12 @@ def test_reference_gain_keeps_composed_ties():
     written = [float(f"{delay:.9e}") for delay in curve]
     period = 1 / 450e6
 
-    # two code pairs tie at 450.0 MHz, and the gain is the mean of both
+    # on the held-code curve at tt every gain from 119.5 to 120.5 sends codes 60 and 120
+    # at 450.0 MHz, so they all tie, and the gain is their mean
     exact = bench.reference_gain(curve, 32768, period)
     read_back = bench.reference_gain(written, 32768, period)
     print(f"450.0 MHz reference gain {exact:.4f} in memory, {read_back:.4f} from ten digits")
-    assert 169.5 < exact < 170.5
+    assert 119.9 < exact < 120.1
     assert read_back == pytest.approx(exact, abs=1e-6)
 
 

@@ -171,3 +171,14 @@ Result (curve bench, ``signoff sim signoff/veera.toml dtc_curve --corner C``, sl
 Model (``signoff sim signoff/veera.toml model --corner C``, with the coarse-tap table of the logic in the project): on attempt 9's converter as it is, lms 1.347 / 4.441 / 0.68%, spur -32.13 / -24.98 / -22.95 dBc, switch 2.921 us / none / none; on the drawing of this change, lms 1.047 / 1.292 / 0.423%, spur -31.7 / -30.74 / -30.06 dBc, switch 3.022 us / none / none (220.0, 172.2 and 191.2 s). The spread of lms and spur over the corners is much smaller than on either earlier converter, but every corner still misses lms or spur, and against the converter in the project tt and fast lose, so it is not applied.
 
 What is left: the drawing gives spans about 0.2 lower than the edited netlist and a short step into tap 8 that the edited netlist did not have. The drawing moved every column to the right of the bias (three more transistors, the resistor's two columns) and widened the short Metal2 columns, and the pmos switch adds its resistance; which of these shortens the step into tap 8 and lowers the span was not looked into. The span falls by 1.29 from slow to fast on the drawing, against 1.13 on the edited netlist, so the tracking itself also differs. The next runs are the curve bench on a drawing with the 0.8 um column rule kept and the diode placed apart from the chain, and a longer resistor to bring the span back to 1.2.
+
+Bias lines of attempt 12's drawing against its hand edit
+--------------------------------------------------------
+
+Read: the DTC part of the netlist that ``signoff sim signoff/veera.toml model --corner tt`` extracts from attempt 12's drawing (a copy of the tree with ``doc/attempts/dtc_steady_edges_attempt12.diff`` applied), and the same part extracted from attempt 9's drawing, on which the hand edit was made. The hand-edited netlist itself was not kept, so its lines are those that the record above describes: attempt 9's extraction with the fine mirror's eight pmos fingers removed, one of its eight diode fingers kept, the ten 2 um tail fingers cut to 0.5 um and a 1 x 64 um ``rppd`` from vdd into the diode, with no switch and no wiring of its own.
+
+* Devices: the drawing holds the same diode (one 0.5 / 0.5 um finger), the same ten 0.5 / 0.5 um tail fingers and the same 1 x 64 um resistor, and adds the 2 / 0.13 um pmos switch and its inverter between vdd and the resistor.
+* Wiring on ``fbias``, the tail's gate line: 74.8 fF on the drawing against 73.6 fF on attempt 9's drawing, but with other neighbours. On the drawing the line runs along the block from the diode at its left end to the tail at its right and couples 12.50 fF to ``coarse``, the node whose rise starts the fine ramp, 4.64 fF to ``start``, 4.56 fF to ``half0``, 4.41 fF to ``sel6_n`` and 3.09 fF to ``sel7_n``, with 24.2 fF to vss. On attempt 9's drawing it couples 1.50 fF to ``coarse``, 7.10 fF to ``idle``, 5.30 fF to ``half1`` and 3.13 fF to ``sel7``, with 18.5 fF to vss; ``idle`` and the select lines switch between conversions, not during the ramp.
+* Estimate, not simulated: with about 20 fF of gate on the line, a 1.2 V rise of ``coarse`` lifts ``fbias`` by about 1.2 V x 12.5 / 95 = 0.16 V, and the line recovers through the diode and the resistor (about 3 kOhm together at 24 uA) with a time constant of about 0.3 ns, as long as a fine ramp. The tail then carries more than its dc current during the ramp, and more so for the longer ramps, so sixteen fine codes span less. This has the sign of the drawing's lower spans; how much of the 16 to 26% it accounts for was not run apart from the other changes (the column rule and the moved columns).
+
+For the next drawing: the resistor and the diode beside the fine tail, so that ``fbias`` is short, drawn as fingers in the tail's row; no switching line beside ``fbias``, with a vss line between it and ``coarse``; and the 0.8 um rule for short Metal2 columns kept.
