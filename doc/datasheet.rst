@@ -209,10 +209,10 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
 
    "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, CI run 5"
    "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 6"
-   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-32.41 / -24.34 / -36.29 dBc, missed at slow", "at most -32 dBc", "model with the extracted DTC curve and the coarse-tap table, ``model``, clean-clone CI run of bd512dc"
-   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.351 / 0.476 / 0.279%; gain register against the reference gain 0.893 / 5.256 / 0.910%, read by no row", "at most 1%", "model with the extracted DTC curve, ``model``, ``signoff sim`` of this tree at each corner"
-   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with lock set", "2.100 / 2.481 / 1.730 us", "at most 5 us", "model with the logic and the extracted DTC curve, ``model``, ``signoff sim`` of this tree at each corner"
-   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, the output's own frequency to 100 ppm with lock set", "1.380 / 1.501 / 1.800 us", "at most 3 us", "model with the logic and the extracted DTC curve, ``standby``, ``signoff sim`` of this tree at each corner"
+   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-31.59 / -23.81 / -36.14 dBc, missed at tt and slow", "at most -32 dBc", "model with the extracted DTC curve (held-code fit) and the coarse-tap table, ``model``, clean-clone CI run of 7d6b8a6"
+   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.327 / 0.693 / 0.252%; gain register against the reference gain 0.475 / 2.947 / 0.901%, read by no row", "at most 1%", "model with the extracted DTC curve (held-code fit), ``model``, clean-clone CI run of 7d6b8a6"
+   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with lock set", "2.130 / 2.481 / 1.730 us", "at most 5 us", "model with the logic and the extracted DTC curve (held-code fit), ``model``, clean-clone CI run of 7d6b8a6"
+   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, the output's own frequency to 100 ppm with lock set", "1.370 / 1.511 / 1.790 us", "at most 3 us", "model with the logic and the extracted DTC curve (held-code fit), ``standby``, clean-clone CI run of 7d6b8a6"
 
 .. csv-table:: Closed loop on transistors
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
@@ -221,7 +221,7 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-40.52 / -4.79 / -23.19 ppm", "at most 100 ppm", "extracted DTC, schematic blocks and the phase-domain stand-in, settling run of ``loop`` (1.2 / 1.83 / 1.2 us), CI run 6"
    "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "36.84 / 81.77 / 27.71 ps", "at most 100 ps", "same runs"
    "lock_flag, lock_typical_flag", "lock flag at the end", "1 / 1 / 1", "1", "same runs"
-   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "15.83 / 17.26 / 10.92%", "at most 20%", "model and the settling run, ``loop``, CI run 6"
+   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "15.23 / 17.16 / 10.40%", "at most 20%", "model and the settling run, ``loop``, clean-clone CI run of 7d6b8a6"
    "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 6"
    "loop_cycles_correction", "filter moves against the phase error over those cycles", "1 / 1 / 1", "1", "same runs"
 
@@ -315,10 +315,9 @@ The rows below are printed as unmet or are not built yet. Their figures are in t
    :widths: 16, 12, 52, 20
 
    "jitter", "tt", "The ring's tuning path gives 26 to 29 ps of the estimate. A low-noise ring meets the row in the noise bench but fails the band drift bench, so it is not in the design yet.", "*jitter*, attempt 3 (``doc/attempts/jitter.rst``)"
-   "lms", "slow", "On 450.0 MHz the sampler sees only the step between two codes, and the sign-sign LMS stops at the steps that the drawn chain's code-dependent edge shifts put into the fitted curve.", "*dtc_range on the drawn DTC*, attempt 12 (``doc/attempts/dtc_range_drawn.rst``), and *lms* (``doc/attempts/lms.rst``)"
-   "spur, switch, relock", "slow", "The same shifts of the drawn chain's edges, up to 19 ps at slow, and coarse steps alternating by about 25 ps; met at every corner with the schematic DTC.", "*dtc_range on the drawn DTC*, attempt 12"
+   "spur", "tt, slow", "The worst channels lie near 700 MHz, where the residue sweeps the whole curve, so the drawn converter's uneven coarse steps (ratio 1.33 to 1.36 in the model's held-code fit) and the fine span at each boundary (0.86 to 1.09 of a step) set the tone.", "*The converters on the corrected model* (``doc/attempts/dtc_steady_edges.rst``), which names the converter's redesign"
    "fault dtc_coarse_cap", "fast", "The coarse capacitor at a quarter of its area leaves 2.584 ns on the drawn converter, above the 2.5 ns bar, so dtc_range no longer catches it.", "listed in ``signoff/pending``"
-   "CI simulation time", "CI", "168.4 core-minutes against 150, from the extracted DTC in the loop and dtc benches.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
+   "CI simulation time", "CI", "481.8 core-minutes against 150 and 81.5 minutes against 60 on 8 cores (clean-clone CI run of 7d6b8a6), from the extracted DTC in the loop and dtc benches and the model's held-code DTC fit in twelve fits.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
    "dtc_inl (stretch)", "tt", "The coarse steps run 265 to 358 ps at tt against a fine span of 0.957 of the step on tap 8.", "listed in ``signoff/pending``"
    "pulling (stretch)", "tt", "The transistor runs meet the row (1.27 dB) but were made on an earlier revision of the DTC, and the short bench costs 11 core-minutes and stays out of CI.", "``doc/pulling.rst``"
 

@@ -248,9 +248,9 @@ The last column names the test or run that covers the finding, or the part that 
      - No combination of the converter changes was ever run on the model: attempt 12 of the steady-edge record, its hand-edited netlist and the fine-span gain of the fine-gain record were each judged alone against a tree that missed for other causes.
      - decision not made
      - Run, on the corrected model at every corner, the converter in the project, attempt 9 and attempt 12 as drawn and as hand-edited, each with and without the fine-span gain, and the history bench on attempt 12, and name the combination that the converter's redesign builds.
-     - not run: ``review_model_fit``
+     - ``signoff sim signoff/veera.toml model --corner tt,slow,fast`` on copies of the tree with each converter, and ``dtc_history`` on attempt 12 (``doc/attempts/dtc_steady_edges.rst``, "The converters on the corrected model", which names the combination; ``doc/attempts/dtc_fine_gain.rst``, attempt 7); the fine-span gain on the converter in the project and on attempt 9 is not run: ``review_model_fit``
    * - M5
      - The drawing of attempt 12 gives fine spans 16 to 26% below its hand-edited netlist and a short step into tap 8: the resistor and diode sit at the block's left end while the fine tail is at its right, so one diode finger mirrors across most of the block, and the Metal2 column rule and every column moved.
      - design gap
-     - Compare the extracted resistor, diode and tail lines with the hand edit before the next drawing.
-     - not run: ``review_model_fit``
+     - Compare the extracted resistor, diode and tail lines with the hand edit before the next drawing. Read: the devices match, but the drawn ``fbias`` line couples 12.5 fF to ``coarse``, whose rise starts the fine ramp, against 1.5 fF on the netlist that was edited; the next drawing puts the bias beside the tail and shields ``fbias``.
+     - reading of the extracted netlists of attempts 9 and 12 (``doc/attempts/dtc_steady_edges.rst``, "Bias lines of attempt 12's drawing against its hand edit"); the size of the coupling's effect was estimated, not simulated apart

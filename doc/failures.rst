@@ -536,6 +536,9 @@ Model
    * - Failure
      - Cause
      - Fix
+   * - With the held-code DTC fit, nine model bench runs started together on 8 cores (three converters at three corners) stopped at sign-off's 15 minutes a bench. With a longer bench time-out on those copies, 24 runs started together all stopped in their first fit deck with 'ngspice ran past 10 minutes', after about 3.5 minutes of CPU each; the same deck ends in about 5 minutes of CPU.
+     - Every simulator run was stopped after 10 minutes of the clock, so its outcome depended on the machine's load. The loop bench's model fit, which runs at lower priority beside its settling run, would meet the same limit in CI.
+     - A simulator run is stopped after its minutes of its own CPU time (RLIMIT_CPU), never of the clock; sign-off's time-out per bench still bounds the wall time, and the model and standby benches have 45 minutes. ``tests/test_bench_runs.py`` (``test_a_run_stops_on_its_cpu_time_and_not_on_the_clock``).
    * - The DTC model used the previous cycle's code, so every 37th cycle at 797.3 MHz was off by -1.26 ns.
      - Verilator evaluated an intra-assignment delay before the blocking assignment above it.
      - The delay expression is written in place.

@@ -98,3 +98,16 @@ What is left
 ------------
 
 A fine gain removes the span's error at every corner, but the converter must also give fine steps fine enough at fast and binary enough (the second bit), and the switch criterion needs a steadier phase at 437 MHz. The next steps are a pipeline stage for the fine scaling, a fine stage whose span follows the coarse step (for example interpolation between neighbouring taps), the second fine bit's units drawn like the others, and a preset of the fine gain measured at start-up, so that a point with jumping codes doesn't run on the preset.
+
+Attempt 7
+---------
+
+Change: attempt 6's fine-span gain on the corrected model (held-code DTC fit, realised gain as the lms figure, the output's own frequency in the switch runs). Its logic, co-simulation and RTL testbench parts are those of ``doc/attempts/dtc_fine_gain.diff``, which apply to the tree as they are; the model bench's part was made again on the bench with the held-code fit: the fine gain's clamp and preset, the codes passed through the fine gain in the reference gain, the ideal fine gain of the fitted curve as the spur runs' preset, and the preset of 200 in the LMS runs, as in attempt 6. The whole is kept as ``doc/attempts/dtc_fine_gain_port.diff`` and is not applied.
+
+Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast`` on a copy of the tree with attempt 12 of "Steady edges of the drawn DTC" and this patch, and ``benches/veera_model.py model`` on the same hand-edited netlist as in that record's comparison. Figures are tt / slow / fast.
+
+Result, attempt 12 as drawn: lms 0.406 / 0.252 / 0.323%, spur -29.71 / -31.25 / -30.26 dBc, switch 2.140 / 2.481 / 1.740 us, against 0.275 / 0.242 / 0.201%, -29.38 / -31.79 / -30.25 dBc and 2.110 / 2.481 / 1.741 us without the gain. The drawing's spans are under one at tt and fast (0.77 to 0.86 in the held-code fit), where the gain, which only shortens the span, sits at its top of 256. The gain register of the LMS reads 7.691% off at tt, against 1.017% without the gain, since its reference takes the codes through the ideal fine gain and the runs start at 200; the realised gain, which the row reads, stays within 0.41%. The RTL testbenches fail the 16 checks of attempt 6 with this patch, as recorded there.
+
+Result, attempt 12's hand edit made again (spans 1.07 to 1.18 at every corner in the held-code fit): lms 0.177 / 0.197 / 0.280%, spur -36.09 / -33.99 / -36.40 dBc, switch 2.120 / 2.481 / 1.740 us, every row met at every corner, against 0.345 / 0.583 / 0.350%, -29.17 / -25.13 / -32.56 dBc and 2.140 / 2.481 / 1.731 us without the gain. This is the first converter and logic on which the model meets lms, spur and switch at every corner. It stands on a netlist edited by hand, with no wiring on the new bias lines, and the routed logic still misses setup with the gain in the tap offset's adder (attempt 8 of the flow's setup record), so it is not applied; the converter's redesign draws it and puts the gain in a pipeline stage of its own.
+
+The same gain on the converter in the project and on attempt 9 was started and stopped unfinished, to leave the machine to the CI run, and is not run.

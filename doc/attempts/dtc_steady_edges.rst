@@ -182,3 +182,67 @@ Read: the DTC part of the netlist that ``signoff sim signoff/veera.toml model --
 * Estimate, not simulated: with about 20 fF of gate on the line, a 1.2 V rise of ``coarse`` lifts ``fbias`` by about 1.2 V x 12.5 / 95 = 0.16 V, and the line recovers through the diode and the resistor (about 3 kOhm together at 24 uA) with a time constant of about 0.3 ns, as long as a fine ramp. The tail then carries more than its dc current during the ramp, and more so for the longer ramps, so sixteen fine codes span less. This has the sign of the drawing's lower spans; how much of the 16 to 26% it accounts for was not run apart from the other changes (the column rule and the moved columns).
 
 For the next drawing: the resistor and the diode beside the fine tail, so that ``fbias`` is short, drawn as fingers in the tail's row; no switching line beside ``fbias``, with a vss line between it and ``coarse``; and the 0.8 um rule for short Metal2 columns kept.
+
+The converters on the corrected model
+-------------------------------------
+
+Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast --out build/scratch/model`` on four copies of the tree of the commit that brought the model's held-code DTC fit: as it is (the converter in the project), with the converter part of ``doc/attempts/dtc_fine_gain.diff`` and then ``doc/attempts/dtc_steady_edges_attempt9.diff`` (attempt 9), with ``doc/attempts/dtc_steady_edges_attempt12.diff`` (attempt 12 as drawn), and with attempt 12 and ``doc/attempts/dtc_fine_gain_port.diff`` (the fine-span gain of the fine-gain record, attempt 6). The hand edit of attempt 12 was not kept, so it was made again from its description above on attempt 9's extracted netlist (the extracted netlist of that ``signoff sim`` run, with the fine mirror's eight pmos fingers removed, one of eight diode fingers kept, the ten tail fingers cut from 2 to 0.5 um and a 1 x 64 um ``rppd`` from vdd into the diode), and ``benches/veera_model.py model`` was run on it directly, with the header of that run's corner and the edited netlist in ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST``. The model is the corrected one: its DTC fit holds each code three cycles and reads the last edge on all sixteen taps and the fine bits of taps 0, 8 and 15, lms is the realised gain, and switch reads the output's own frequency. Each figure is tt / slow / fast, all from the extracted converter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Converter
+     - lms (%)
+     - spur (dBc)
+     - switch (us)
+     - fine span, tap 0 / tap 8 (held-code fit)
+     - coarse steps (ps), ratio
+   * - in the project
+     - 0.327 / 0.693 / 0.252
+     - -31.59 / -23.81 / -36.14
+     - 2.130 / 2.481 / 1.730
+     - 0.93 / 0.96, 0.86 / 0.87, 1.06 / 1.09
+     - 268-358, 351-479, 202-267; 1.33, 1.36, 1.32
+   * - attempt 9
+     - 0.784 / 0.371 / 1.140
+     - -24.95 / -32.03 / -23.08
+     - 2.140 / 2.481 / 1.731
+     - 1.16 / 1.15, 1.00 / 1.00, 1.40 / 1.36
+     - 231-254, 308-346, 177-202; 1.10, 1.12, 1.14
+   * - attempt 12, drawn
+     - 0.275 / 0.242 / 0.201
+     - -29.38 / -31.79 / -30.25
+     - 2.110 / 2.481 / 1.741
+     - 0.86 / 0.82, 1.00 / 0.98, 0.80 / 0.77
+     - 210-262, 280-354, 160-202; 1.25, 1.26, 1.26
+   * - attempt 12, drawn, with the fine-span gain
+     - 0.406 / 0.252 / 0.323
+     - -29.71 / -31.25 / -30.26
+     - 2.140 / 2.481 / 1.740
+     - as above
+     - as above
+   * - attempt 12, hand edit made again
+     - 0.345 / 0.583 / 0.350
+     - -29.17 / -25.13 / -32.56
+     - 2.140 / 2.481 / 1.731
+     - 1.08 / 1.07, 1.17 / 1.18, 1.10 / 1.07
+     - 232-255, 308-345, 177-195; 1.10, 1.12, 1.10
+   * - attempt 12, hand edit made again, with the fine-span gain
+     - 0.177 / 0.197 / 0.280
+     - -36.09 / -33.99 / -36.40
+     - 2.120 / 2.481 / 1.740
+     - as above
+     - as above
+
+The model bench took 1454 to 1560 core-seconds a corner on each converter (under load, up to 21 benches at once on 8 cores; 1276.7 s at slow alone on an idle machine), of which the four decks of the held-code fit took about 5 core-minutes each. The history bench on attempt 12 (``signoff sim signoff/veera.toml dtc_history --corner tt,slow,fast`` on the same copy) read 1.08 / 1.27 / 0.88 ps (edge 21, 128 after a run of 255 at tt and slow), within its 2 ps, in 444.5 / 560.2 / 477.4 core-seconds.
+
+The held-code fit reads the spans about 0.1 lower than the curve bench did at slow and tt (attempt 9: 1.00 / 1.16 against 1.113 / 1.263), and the hand edit made again reads 1.17 / 1.08 / 1.10 at slow / tt / fast against the record's 1.263 / 1.138 / 1.119 from the curve bench, so the two edits agree within that offset.
+
+What the runs show:
+
+* Every converter meets lms and switch at every corner on the realised gain, and none meets the spur at every corner. The lms floor that the LSB of 21 to 24 ps at slow was expected to set under 450.0 MHz does not show on the realised gain (0.242% at slow on attempt 12), so the chain's range need not be flattened over the corners for lms.
+* The worst spur channels lie near 600, 700 and 800 MHz, where the residue sweeps the whole curve. Attempt 12 as drawn, whose span is 1.00 at slow, gives -31.79 dBc there and about -30 dBc at tt and fast, where its span is 0.77 to 0.86. The hand edit, with even coarse steps (ratio 1.10 to 1.12) and spans of 1.07 to 1.18, gives -25.13 dBc at slow and -32.56 at fast; attempt 9 with spans of 1.16 and 1.40 gives -24.95 and -23.08 dBc at tt and fast, but -32.03 at slow with a span of 1.00. The converter in the project gives -36.14 dBc at fast with a span of 1.06 to 1.09 and uneven steps. So a span near one helps at most corners, but neither the span nor the steps' spread alone tells the spur; what else sets it (the fine bits' own steps, the first step of each tap) was not looked into.
+* The fine-span gain only shortens the span (128 to 256 in 1/256). On attempt 12's drawing, whose spans are under one at tt and fast, it has nothing to take, and the spur moves by 0.3 dB at tt and -0.5 dB at slow. On the hand edit, whose spans are 1.07 to 1.18 at every corner, it brings them to one, and every row is met at every corner: lms 0.177 / 0.197 / 0.280%, spur -36.09 / -33.99 / -36.40 dBc, switch 2.120 / 2.481 / 1.740 us. That run was made with the model bench at the lowest priority beside the CI run, on the same netlist as the hand edit's run without the gain.
+* Against the converter in the project, attempt 12 as drawn improves the worst corner of the missed row (spur, -23.81 to -29.38 dBc) and of lms (0.693 to 0.275%), and keeps switch at 2.481 us. Its other rows (range, glitch, loop) were not run on it in this comparison, and the converter's redesign builds it, so it is not applied here.
+
+The combination that the converter's redesign builds: attempt 12's converter (the wider code latch and both bias branches at four times their current of attempt 9, and the fine tail biased from a resistor into a narrow diode), drawn with the resistor and the diode beside the fine tail, the diode as fingers in the tail's row, no switching line beside ``fbias`` and a vss line between it and ``coarse``, and the 0.8 um rule for short Metal2 columns; the fine tail sized so that sixteen fine codes span at least one coarse step at every corner (about 1.05 to 1.2, as the hand edit does, which with the gain met every row on the model); the fine-span gain of the fine-gain record in a pipeline stage of its own with a start-up preset, to bring that span to one; and even coarse steps (the mux pairs' wiring of finding D3). The chain's range is not flattened.

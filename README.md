@@ -24,10 +24,10 @@ Every figure below names its run and says where it comes from. Transistor figure
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt, CI run of a5c0824, with the PFD overlap of the bench's own fit) | at most 12 ps | model, `model`; missed, listed |
-| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -32.41 / -24.34 / -36.29 dBc (CI run of c980f50, with the coarse-tap table) | at most -32 dBc | model with the extracted DTC curve, `model`; missed at slow, listed |
-| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.351 / 0.476 / 0.279% (`signoff sim signoff/veera.toml model --corner C` of this tree); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 0.893 / 5.256 / 0.910% | at most 1% | model with the extracted DTC curve, `model` |
-| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with the lock flag | 2.100 / 2.481 / 1.730 us (the same runs; 2.210 us / not settled / 1.959 us when the frequency was read from the PFD error) | at most 5 us | model with the logic and the extracted DTC curve, `model` |
-| relock | after 1 ms of standby at 125 C, with the droop measured on transistors, the output's own frequency to 100 ppm with the lock flag | 1.380 / 1.501 / 1.800 us (`signoff sim signoff/veera.toml standby --corner tt,slow,fast` of this tree; 1.440 us / not settled / 1.890 us from the PFD error) | at most 3 us | model with the logic and the extracted DTC curve, `standby` |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -31.59 / -23.81 / -36.14 dBc (clean-clone CI run of 7d6b8a6, with the coarse-tap table and the held-code DTC fit; -32.41 / -24.34 / -36.29 dBc with the earlier fit, which read code history as curve) | at most -32 dBc | model with the extracted DTC curve, `model`; missed at tt and slow, listed |
+| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.327 / 0.693 / 0.252% (clean-clone CI run of 7d6b8a6, held-code DTC fit; 0.351 / 0.476 / 0.279% with the earlier fit); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 0.475 / 2.947 / 0.901% | at most 1% | model with the extracted DTC curve, `model` |
+| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with the lock flag | 2.130 / 2.481 / 1.730 us (the same run; 2.100 / 2.481 / 1.730 us with the earlier DTC fit, and 2.210 us / not settled / 1.959 us when the frequency was read from the PFD error) | at most 5 us | model with the logic and the extracted DTC curve, `model` |
+| relock | after 1 ms of standby at 125 C, with the droop measured on transistors, the output's own frequency to 100 ppm with the lock flag | 1.370 / 1.511 / 1.790 us (clean-clone CI run of 7d6b8a6; 1.380 / 1.501 / 1.800 us with the earlier DTC fit, and 1.440 us / not settled / 1.890 us from the PFD error) | at most 3 us | model with the logic and the extracted DTC curve, `standby` |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.758 mW (tt, CI run of a5c0824) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the bench's own 52 ns transistor run at tt) |
 | dtc_range | DTC range, code 0 to 255 | 4.685 / 6.068 / 3.578 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
@@ -36,8 +36,8 @@ Every figure below names its run and says where it comes from. Transistor figure
 | lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -40.52 / -4.79 / -23.19 ppm (CI run of a5c0824) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
 | lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 36.84 / 81.77 / 27.71 ps | at most 100 ps | same runs |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
-| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 15.83 / 17.26 / 10.92% (CI run of a5c0824) | at most 20% | model and the settling run, `loop` |
-| logic_bench | failed checks of the logic bench around the model | 2 of 279: 0 on the tt fit, 1 on the slow fit (the wake's first phase error 9.221 ns against 2.5 ns) and 1 on the fast fit (the cold start at 437.0 MHz at -113.2 ppm against 100 ppm) | 0 | model and RTL, `logic`, on the fits of the present tree; missed, listed |
+| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 15.23 / 17.16 / 10.40% (clean-clone CI run of 7d6b8a6, with the model's held-code DTC fit; 15.83 / 17.26 / 10.92% with the earlier fit) | at most 20% | model and the settling run, `loop` |
+| logic_bench | failed checks of the logic bench around the model | 2 of 279: 0 on the tt fit, 1 on the slow fit (the wake's first phase error 9.222 ns against 2.5 ns) and 1 on the fast fit (the cold start at 437.0 MHz at -113.2 ppm against 100 ppm) | 0 | model and RTL, `logic`, on the fits of the present tree; missed, listed |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
 | flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.110 ns (slow), +2.4698 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit bd512dc, with the coarse-tap table behind the code register (`doc/attempts/flow_setup.rst`, attempt 7) |
@@ -127,30 +127,30 @@ The three runs of the loop bench go at once. The bench logs each stage as it sta
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Every bench makes every run that its figures rest on, so the table counts all of them. The table gives the clean-clone CI runs (`bash .ci/run` with an empty HOME, CI=true, 8 cores) of a5c0824 (69 minutes), the first in which no bench reads another's runs, and of c980f50 (72.5 minutes), whose benches ran their independent runs side by side on every core.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Every bench makes every run that its figures rest on, so the table counts all of them. The table gives the clean-clone CI runs (`bash .ci/run` with an empty HOME, CI=true, 8 cores) of a5c0824 (69 minutes), the first in which no bench reads another's runs, of c980f50 (72.5 minutes), whose benches ran their independent runs side by side on every core, and of 7d6b8a6 (81.5 minutes), whose benches run side by side only on idle cores and whose model fits hold each DTC code for three cycles.
 
-| Bench | runs | a5c0824, CPU min | c980f50, CPU min |
-|---|---|---|---|
-| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 146.30 | 170.33 |
-| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 43.79 | 53.70 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 30.33 | 36.20 |
-| obuf | 63 | 26.04 | 31.11 |
-| model | 3 | 16.74 | 21.88 |
-| fault lf_zero_resistor (the whole model bench again) | 3 | 17.75 | 19.04 |
-| standby | 3 | 15.02 | 16.22 |
-| dtc_glitch | 3 | 8.90 | 9.96 |
-| vco_drift | 3 | 7.70 | 9.13 |
-| power | 1 | 7.84 | 8.80 |
-| fault dtc_coarse_cap (dtc bench again) | 3 | 8.04 | 8.40 |
-| vco | 3 | 4.10 | 5.25 |
-| bbpd_sweep | 33 | 3.24 | 3.76 |
-| coupling | 1 | 2.22 | 2.89 |
-| logic, and the two logic faults | 3 | 1.90 | 2.19 |
-| total of `signoff/veera.toml` | 139 | 339.94 | 398.84 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.78 | 1.04 |
-| total over both configurations | | 340.7 | 399.9 |
+| Bench | runs | a5c0824, CPU min | c980f50, CPU min | 7d6b8a6, CPU min |
+|---|---|---|---|---|
+| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 146.30 | 170.33 | 168.34 |
+| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 43.79 | 53.70 | 39.99 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 30.33 | 36.20 | 27.34 |
+| obuf | 63 | 26.04 | 31.11 | 24.74 |
+| model | 3 | 16.74 | 21.88 | 59.14 |
+| fault lf_zero_resistor (the whole model bench again) | 3 | 17.75 | 19.04 | 61.68 |
+| standby | 3 | 15.02 | 16.22 | 58.95 |
+| dtc_glitch | 3 | 8.90 | 9.96 | 7.29 |
+| vco_drift | 3 | 7.70 | 9.13 | 7.16 |
+| power | 1 | 7.84 | 8.80 | 7.64 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 8.04 | 8.40 | 7.94 |
+| vco | 3 | 4.10 | 5.25 | 4.20 |
+| bbpd_sweep | 33 | 3.24 | 3.76 | 2.72 |
+| coupling | 1 | 2.22 | 2.89 | 2.06 |
+| logic, and the two logic faults | 3 | 1.90 | 2.19 | 1.84 |
+| total of `signoff/veera.toml` | 139 | 339.94 | 398.84 | 481.00 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.78 | 1.04 | 0.85 |
+| total over both configurations | | 340.7 | 399.9 | 481.8 |
 
-The total is over the 150 core-minutes that CI's simulation is held to, and both runs took longer than the 60 minutes that CI is held to on 8 cores. Both are listed in `signoff/pending` under ci_cpu. The benches whose decks did not change between the two runs (dtc, obuf, flow) took 18 to 22% more CPU in the second, so the host ran slower for the same work; compare CPU only between runs in one session. Sign-off starts the runs in the order of the rows, so the loop bench's runs wait 13 to 17 minutes behind the benches of the rows before them (about 116 core-minutes), and its settling run at slow lasts 1.83 us (33.5 to 38.6 minutes of one single-threaded ngspice), so the slow loop bench sets the wall time. Their cost follows the transistor count, and the extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. In the second run the faults took 8.1 minutes against 11, but the benches' runs side by side put up to 16 runnable processes on the eight cores and took the settling runs' share, so the rows took 64 minutes against 56. The benches now run side by side only on idle cores, and the loop bench's runs beside its settling run yield to it (`doc/attempts/ci_cpu.rst`, attempts 6 to 8). On a machine with 2 cores the run would take at least 200 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The total is over the 150 core-minutes that CI's simulation is held to, and every run took longer than the 60 minutes that CI is held to on 8 cores; this is listed in `signoff/pending` under ci_cpu. In the run of 7d6b8a6 the host ran about a quarter faster than in that of c980f50 (the benches whose decks did not change took 20 to 29% less), and the twelve model fits (model, standby, loop and the `lf_zero_resistor` rerun at three corners) grew by about 14.6 core-minutes each with the held-code DTC fit, which the model's figures need (finding M1 of `doc/design_review.rst`). The benches whose decks did not change between the two runs (dtc, obuf, flow) took 18 to 22% more CPU in the second, so the host ran slower for the same work; compare CPU only between runs in one session. Sign-off starts the runs in the order of the rows, so the loop bench's runs wait 13 to 17 minutes behind the benches of the rows before them (about 116 core-minutes), and its settling run at slow lasts 1.83 us (33.5 to 38.6 minutes of one single-threaded ngspice), so the slow loop bench sets the wall time. Their cost follows the transistor count, and the extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. In the second run the faults took 8.1 minutes against 11, but the benches' runs side by side put up to 16 runnable processes on the eight cores and took the settling runs' share, so the rows took 64 minutes against 56. The benches now run side by side only on idle cores, and the loop bench's runs beside its settling run yield to it (`doc/attempts/ci_cpu.rst`, attempts 6 to 8). On a machine with 2 cores the run would take about 240 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
