@@ -248,7 +248,7 @@ The last column names the test or run that covers the finding, or the part that 
      - No combination of the converter changes was ever run on the model: attempt 12 of the steady-edge record, its hand-edited netlist and the fine-span gain of the fine-gain record were each judged alone against a tree that missed for other causes.
      - decision not made
      - Run, on the corrected model at every corner, the converter in the project, attempt 9 and attempt 12 as drawn and as hand-edited, each with and without the fine-span gain, and the history bench on attempt 12, and name the combination that the converter's redesign builds.
-     - ``signoff sim signoff/veera.toml model --corner tt,slow,fast`` on copies of the tree with each converter, and ``dtc_history`` on attempt 12 (``doc/attempts/dtc_steady_edges.rst``, "The converters on the corrected model", which names the combination; ``doc/attempts/dtc_fine_gain.rst``, attempt 7); the fine-span gain on the converter in the project and on attempt 9 is not run: ``review_model_fit``
+     - ``signoff sim signoff/veera.toml model --corner tt,slow,fast`` on copies of the tree with each converter, and ``dtc_history`` on attempt 12 (``doc/attempts/dtc_steady_edges.rst``, "The converters on the corrected model", which names the combination; ``doc/attempts/dtc_fine_gain.rst``, attempt 7): attempt 9 as drawn and attempt 12's hand edit, each with the fine-span gain, meet lms, spur and switch at every corner; the hand edit was made again from its record, as the edited netlist was not kept
    * - M5
      - The drawing of attempt 12 gives fine spans 16 to 26% below its hand-edited netlist and a short step into tap 8: the resistor and diode sit at the block's left end while the fine tail is at its right, so one diode finger mirrors across most of the block, and the Metal2 column rule and every column moved.
      - design gap

@@ -108,6 +108,10 @@ Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast`` on a copy of
 
 Result, attempt 12 as drawn: lms 0.406 / 0.252 / 0.323%, spur -29.71 / -31.25 / -30.26 dBc, switch 2.140 / 2.481 / 1.740 us, against 0.275 / 0.242 / 0.201%, -29.38 / -31.79 / -30.25 dBc and 2.110 / 2.481 / 1.741 us without the gain. The drawing's spans are under one at tt and fast (0.77 to 0.86 in the held-code fit), where the gain, which only shortens the span, sits at its top of 256. The gain register of the LMS reads 7.691% off at tt, against 1.017% without the gain, since its reference takes the codes through the ideal fine gain and the runs start at 200; the realised gain, which the row reads, stays within 0.41%. The RTL testbenches fail the 16 checks of attempt 6 with this patch, as recorded there.
 
-Result, attempt 12's hand edit made again (spans 1.07 to 1.18 at every corner in the held-code fit): lms 0.177 / 0.197 / 0.280%, spur -36.09 / -33.99 / -36.40 dBc, switch 2.120 / 2.481 / 1.740 us, every row met at every corner, against 0.345 / 0.583 / 0.350%, -29.17 / -25.13 / -32.56 dBc and 2.140 / 2.481 / 1.731 us without the gain. This is the first converter and logic on which the model meets lms, spur and switch at every corner. It stands on a netlist edited by hand, with no wiring on the new bias lines, and the routed logic still misses setup with the gain in the tap offset's adder (attempt 8 of the flow's setup record), so it is not applied; the converter's redesign draws it and puts the gain in a pipeline stage of its own.
+Result, attempt 12's hand edit made again (spans 1.07 to 1.18 at every corner in the held-code fit): lms 0.177 / 0.197 / 0.280%, spur -36.09 / -33.99 / -36.40 dBc, switch 2.120 / 2.481 / 1.740 us, every row met at every corner, against 0.345 / 0.583 / 0.350%, -29.17 / -25.13 / -32.56 dBc and 2.140 / 2.481 / 1.731 us without the gain. With attempt 9 below, these are the first converters and logic on which the model meets lms, spur and switch at every corner. It stands on a netlist edited by hand, with no wiring on the new bias lines, and the routed logic still misses setup with the gain in the tap offset's adder (attempt 8 of the flow's setup record), so it is not applied; the converter's redesign draws it and puts the gain in a pipeline stage of its own.
 
-The same gain on the converter in the project and on attempt 9 was started and stopped unfinished, to leave the machine to the CI run, and is not run.
+Result, attempt 9 as drawn (spans 1.00 to 1.40 in the held-code fit): lms 0.715 / 0.368 / 0.356%, spur -35.94 / -34.44 / -35.75 dBc, switch 2.110 / 2.481 / 1.731 us, every row met at every corner, against 0.784 / 0.371 / 1.140%, -24.95 / -32.03 / -23.08 dBc and 2.140 / 2.481 / 1.731 us without the gain. This is a drawn converter, extracted from its layout; with the gain in a pipeline stage of its own it is the combination named for the converter's redesign in "Steady edges of the drawn DTC".
+
+Result, the converter in the project (spans 0.86 to 1.09): lms 0.251 / 0.741 / 0.252%, spur -31.18 / -23.91 / -36.61 dBc, switch 2.121 / 2.481 / 1.740 us, against 0.327 / 0.693 / 0.252%, -31.59 / -23.81 / -36.14 dBc and 2.130 / 2.481 / 1.730 us without it: where the span is under one the gain has nothing to take.
+
+These two were started beside the CI run, stopped to leave the machine to it, and run again after it on an idle machine.

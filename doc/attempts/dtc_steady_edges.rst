@@ -186,7 +186,7 @@ For the next drawing: the resistor and the diode beside the fine tail, so that `
 The converters on the corrected model
 -------------------------------------
 
-Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast --out build/scratch/model`` on four copies of the tree of the commit that brought the model's held-code DTC fit: as it is (the converter in the project), with the converter part of ``doc/attempts/dtc_fine_gain.diff`` and then ``doc/attempts/dtc_steady_edges_attempt9.diff`` (attempt 9), with ``doc/attempts/dtc_steady_edges_attempt12.diff`` (attempt 12 as drawn), and with attempt 12 and ``doc/attempts/dtc_fine_gain_port.diff`` (the fine-span gain of the fine-gain record, attempt 6). The hand edit of attempt 12 was not kept, so it was made again from its description above on attempt 9's extracted netlist (the extracted netlist of that ``signoff sim`` run, with the fine mirror's eight pmos fingers removed, one of eight diode fingers kept, the ten tail fingers cut from 2 to 0.5 um and a 1 x 64 um ``rppd`` from vdd into the diode), and ``benches/veera_model.py model`` was run on it directly, with the header of that run's corner and the edited netlist in ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST``. The model is the corrected one: its DTC fit holds each code three cycles and reads the last edge on all sixteen taps and the fine bits of taps 0, 8 and 15, lms is the realised gain, and switch reads the output's own frequency. Each figure is tt / slow / fast, all from the extracted converter.
+Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast --out build/scratch/model`` on six copies of the tree of the commit that brought the model's held-code DTC fit: as it is (the converter in the project), with the converter part of ``doc/attempts/dtc_fine_gain.diff`` and then ``doc/attempts/dtc_steady_edges_attempt9.diff`` (attempt 9), with ``doc/attempts/dtc_steady_edges_attempt12.diff`` (attempt 12 as drawn), and each of the converter in the project, attempt 9 and attempt 12 with ``doc/attempts/dtc_fine_gain_port.diff`` (the fine-span gain of the fine-gain record, attempt 6) as well. The hand edit of attempt 12 was not kept, so it was made again from its description above on attempt 9's extracted netlist (the extracted netlist of that ``signoff sim`` run, with the fine mirror's eight pmos fingers removed, one of eight diode fingers kept, the ten tail fingers cut from 2 to 0.5 um and a 1 x 64 um ``rppd`` from vdd into the diode), and ``benches/veera_model.py model`` was run on it directly, with the header of that run's corner and the edited netlist in ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST``. The model is the corrected one: its DTC fit holds each code three cycles and reads the last edge on all sixteen taps and the fine bits of taps 0, 8 and 15, lms is the realised gain, and switch reads the output's own frequency. Each figure is tt / slow / fast, all from the extracted converter.
 
 .. list-table::
    :header-rows: 1
@@ -203,12 +203,24 @@ Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast --out build/sc
      - 2.130 / 2.481 / 1.730
      - 0.93 / 0.96, 0.86 / 0.87, 1.06 / 1.09
      - 268-358, 351-479, 202-267; 1.33, 1.36, 1.32
+   * - in the project, with the fine-span gain
+     - 0.251 / 0.741 / 0.252
+     - -31.18 / -23.91 / -36.61
+     - 2.121 / 2.481 / 1.740
+     - as above
+     - as above
    * - attempt 9
      - 0.784 / 0.371 / 1.140
      - -24.95 / -32.03 / -23.08
      - 2.140 / 2.481 / 1.731
      - 1.16 / 1.15, 1.00 / 1.00, 1.40 / 1.36
      - 231-254, 308-346, 177-202; 1.10, 1.12, 1.14
+   * - attempt 9, with the fine-span gain
+     - 0.715 / 0.368 / 0.356
+     - -35.94 / -34.44 / -35.75
+     - 2.110 / 2.481 / 1.731
+     - as above
+     - as above
    * - attempt 12, drawn
      - 0.275 / 0.242 / 0.201
      - -29.38 / -31.79 / -30.25
@@ -234,15 +246,15 @@ Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast --out build/sc
      - as above
      - as above
 
-The model bench took 1454 to 1560 core-seconds a corner on each converter (under load, up to 21 benches at once on 8 cores; 1276.7 s at slow alone on an idle machine), of which the four decks of the held-code fit took about 5 core-minutes each. The history bench on attempt 12 (``signoff sim signoff/veera.toml dtc_history --corner tt,slow,fast`` on the same copy) read 1.08 / 1.27 / 0.88 ps (edge 21, 128 after a run of 255 at tt and slow), within its 2 ps, in 444.5 / 560.2 / 477.4 core-seconds.
+The model bench took 1454 to 1560 core-seconds a corner on each converter of the first runs (under load, up to 21 benches at once on 8 cores), 1127 to 1362 s for the two with the gain run last, and 1276.7 s at slow alone on an idle machine, of which the four decks of the held-code fit took about 5 core-minutes each. The history bench on attempt 12 (``signoff sim signoff/veera.toml dtc_history --corner tt,slow,fast`` on the same copy) read 1.08 / 1.27 / 0.88 ps (edge 21, 128 after a run of 255 at tt and slow), within its 2 ps, in 444.5 / 560.2 / 477.4 core-seconds.
 
 The held-code fit reads the spans about 0.1 lower than the curve bench did at slow and tt (attempt 9: 1.00 / 1.16 against 1.113 / 1.263), and the hand edit made again reads 1.17 / 1.08 / 1.10 at slow / tt / fast against the record's 1.263 / 1.138 / 1.119 from the curve bench, so the two edits agree within that offset.
 
 What the runs show:
 
-* Every converter meets lms and switch at every corner on the realised gain, and none meets the spur at every corner. The lms floor that the LSB of 21 to 24 ps at slow was expected to set under 450.0 MHz does not show on the realised gain (0.242% at slow on attempt 12), so the chain's range need not be flattened over the corners for lms.
+* Every converter meets switch at every corner, and every one but attempt 9 without the gain (1.140% at fast) meets lms on the realised gain. Without the fine-span gain none meets the spur at every corner. The lms floor that the LSB of 21 to 24 ps at slow was expected to set under 450.0 MHz does not show on the realised gain (0.242% at slow on attempt 12), so the chain's range need not be flattened over the corners for lms.
 * The worst spur channels lie near 600, 700 and 800 MHz, where the residue sweeps the whole curve. Attempt 12 as drawn, whose span is 1.00 at slow, gives -31.79 dBc there and about -30 dBc at tt and fast, where its span is 0.77 to 0.86. The hand edit, with even coarse steps (ratio 1.10 to 1.12) and spans of 1.07 to 1.18, gives -25.13 dBc at slow and -32.56 at fast; attempt 9 with spans of 1.16 and 1.40 gives -24.95 and -23.08 dBc at tt and fast, but -32.03 at slow with a span of 1.00. The converter in the project gives -36.14 dBc at fast with a span of 1.06 to 1.09 and uneven steps. So a span near one helps at most corners, but neither the span nor the steps' spread alone tells the spur; what else sets it (the fine bits' own steps, the first step of each tap) was not looked into.
-* The fine-span gain only shortens the span (128 to 256 in 1/256). On attempt 12's drawing, whose spans are under one at tt and fast, it has nothing to take, and the spur moves by 0.3 dB at tt and -0.5 dB at slow. On the hand edit, whose spans are 1.07 to 1.18 at every corner, it brings them to one, and every row is met at every corner: lms 0.177 / 0.197 / 0.280%, spur -36.09 / -33.99 / -36.40 dBc, switch 2.120 / 2.481 / 1.740 us. That run was made with the model bench at the lowest priority beside the CI run, on the same netlist as the hand edit's run without the gain.
-* Against the converter in the project, attempt 12 as drawn improves the worst corner of the missed row (spur, -23.81 to -29.38 dBc) and of lms (0.693 to 0.275%), and keeps switch at 2.481 us. Its other rows (range, glitch, loop) were not run on it in this comparison, and the converter's redesign builds it, so it is not applied here.
+* The fine-span gain only shortens the span (128 to 256 in 1/256). On attempt 12's drawing, whose spans are under one at tt and fast, it has nothing to take, and the spur moves by 0.3 dB at tt and -0.5 dB at slow. On the hand edit, whose spans are 1.07 to 1.18 at every corner, it brings them to one, and every row is met at every corner: lms 0.177 / 0.197 / 0.280%, spur -36.09 / -33.99 / -36.40 dBc, switch 2.120 / 2.481 / 1.740 us. That run was made with the model bench at the lowest priority beside the CI run, on the same netlist as the hand edit's run without the gain. On attempt 9 as drawn, whose spans are 1.00 to 1.40, the gain meets every row at every corner as well: lms 0.715 / 0.368 / 0.356%, spur -35.94 / -34.44 / -35.75 dBc, switch 2.110 / 2.481 / 1.731 us (run after the CI run, on an idle machine). On the converter in the project, whose spans are 0.86 to 1.09, it changes little (spur -31.18 / -23.91 / -36.61 dBc).
+* Against the converter in the project, attempt 9 with the fine-span gain meets the missed row (spur, -23.81 to -34.44 dBc at the worst corner) and keeps lms (0.715% at worst) and switch (2.481 us) met. Its range (5.271 / 4.000 / 3.080 ns), glitch (0 extra edges at slow and fast) and history (1.19 / 1.00 / 0.82 ps) were run on its drawing above; its loop rows were not run, and the fine-span gain in the tap offset's adder misses setup in the routed logic (fine-gain record, attempt 6), so it is not applied here: the converter's redesign builds it.
 
-The combination that the converter's redesign builds: attempt 12's converter (the wider code latch and both bias branches at four times their current of attempt 9, and the fine tail biased from a resistor into a narrow diode), drawn with the resistor and the diode beside the fine tail, the diode as fingers in the tail's row, no switching line beside ``fbias`` and a vss line between it and ``coarse``, and the 0.8 um rule for short Metal2 columns; the fine tail sized so that sixteen fine codes span at least one coarse step at every corner (about 1.05 to 1.2, as the hand edit does, which with the gain met every row on the model); the fine-span gain of the fine-gain record in a pipeline stage of its own with a start-up preset, to bring that span to one; and even coarse steps (the mux pairs' wiring of finding D3). The chain's range is not flattened.
+The combination that the converter's redesign builds: attempt 9's converter as drawn (attempt 5's converter with the wider code latch and both bias branches at four times their current), whose sixteen fine codes span one to 1.4 coarse steps over the corners, with the fine-span gain of the fine-gain record in a pipeline stage of its own with a start-up preset, which brings that span to one step; on the model these two meet lms, spur and switch at every corner. The resistor-biased fine tail of attempt 12 narrows the spans' spread (1.07 to 1.18 on its hand edit, which also meets every row with the gain), but as drawn it left them under one step at tt and fast, where the gain, which only shortens the span, can't mend them; if the redesign keeps it, its drawing puts the resistor and the diode beside the fine tail, the diode as fingers in the tail's row, no switching line beside ``fbias`` and a vss line between it and ``coarse``, keeps the 0.8 um rule for short Metal2 columns, and sizes the tail for a span of at least one step at every corner. The chain's range is not flattened. The fewer, wider fingers that would cut the settling runs' and the fit's cost are drawn with it.
