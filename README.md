@@ -150,7 +150,7 @@ Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage o
 | dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.78 | 1.04 | 0.85 |
 | total over both configurations | | 340.7 | 399.9 | 481.8 |
 
-The total is over the 150 core-minutes that CI's simulation is held to, and every run took longer than the 60 minutes that CI is held to on 8 cores; this is listed in `signoff/pending` under ci_cpu. In the run of 7d6b8a6 the host ran about a quarter faster than in that of c980f50 (the benches whose decks did not change took 20 to 29% less), and the twelve model fits (model, standby, loop and the `lf_zero_resistor` rerun at three corners) grew by about 14.6 core-minutes each with the held-code DTC fit, which the model's figures need (finding M1 of `doc/design_review.rst`). The benches whose decks did not change between the two runs (dtc, obuf, flow) took 18 to 22% more CPU in the second, so the host ran slower for the same work; compare CPU only between runs in one session. Sign-off starts the runs in the order of the rows, so the loop bench's runs wait 13 to 17 minutes behind the benches of the rows before them (about 116 core-minutes), and its settling run at slow lasts 1.83 us (33.5 to 38.6 minutes of one single-threaded ngspice), so the slow loop bench sets the wall time. Their cost follows the transistor count, and the extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. In the second run the faults took 8.1 minutes against 11, but the benches' runs side by side put up to 16 runnable processes on the eight cores and took the settling runs' share, so the rows took 64 minutes against 56. The benches now run side by side only on idle cores, and the loop bench's runs beside its settling run yield to it (`doc/attempts/ci_cpu.rst`, attempts 6 to 8). On a machine with 2 cores the run would take about 240 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The total is over the 150 core-minutes that CI's simulation is held to, and every run took longer than the 60 minutes that CI is held to on 8 cores; this is listed in `signoff/pending` under ci_cpu. In the run of 7d6b8a6 the host ran about a quarter faster than in that of c980f50 (the benches whose decks did not change took 20 to 29% less), and the twelve model fits (model, standby, loop and the `lf_zero_resistor` rerun at three corners) grew by about 14.6 core-minutes each with the held-code DTC fit, which the model's figures need (finding M1 of `doc/design_review.rst`). The benches whose decks did not change between the first two runs (dtc, obuf, flow) took 18 to 22% more CPU in the second, so the host's speed varies for the same work; compare CPU only between runs made close together. Sign-off starts the runs in the order of the rows, so the loop bench's runs wait 13 to 17 minutes behind the benches of the rows before them (about 116 core-minutes), and its settling run at slow lasts 1.83 us (33.5 to 38.6 minutes of one single-threaded ngspice), so the slow loop bench sets the wall time. Their cost follows the transistor count, and the extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. In the run of c980f50 the faults took 8.1 minutes against 11, but the benches' runs side by side put up to 16 runnable processes on the eight cores and took the settling runs' share, so the rows took 64 minutes against 56. The benches now run side by side only on idle cores, and the loop bench's runs beside its settling run yield to it (`doc/attempts/ci_cpu.rst`, attempts 6 to 8). On a machine with 2 cores the run would take about 240 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
