@@ -303,7 +303,7 @@ def coupled_preset(corner, vmid_frequencies):
     band, volts, frequency, slope = tune_ring(corner, TARGET_HZ, vmid_frequencies)
     preset = {"band": band, "vctrl_point": volts, "f_point": frequency, "kvco": slope}
     preset["vctrl"] = loop_bench.preset_vctrl(preset)
-    preset["gain"] = loop_bench.dtc_gain(corner, 1 / TARGET_HZ)[0]
+    preset["gain"], _, _, preset["fine"] = loop_bench.dtc_gain(corner, 1 / TARGET_HZ)
     preset["trim"] = loop_bench.cp_trim(corner, preset["vctrl"])
     log(f"preset: band {band}, vctrl {preset['vctrl']:.4f} V, gain {preset['gain']}, trim {preset['trim']}, "
         f"KVCO {slope / 1e6:.0f} MHz/V")
@@ -346,7 +346,8 @@ def coupled_run(corner, arguments, preset, copy, tref0, stop, label):
         "IC_LINES": " ".join(initial),
         "SIM_ARGS": " ".join(f'"+{name}={value}"' for name, value in [
             ("band", preset["band"]), ("n_int", loop_bench.N_INT), ("frac", loop_bench.FRACTION),
-            ("gain", preset["gain"]), ("trim", preset["trim"]), ("lms_enable", 1), ("offset_enable", 1)]),
+            ("gain", preset["gain"]), ("trim", preset["trim"]), ("fine", preset["fine"]), ("lms_enable", 1),
+            ("offset_enable", 1)]),
         "VECTORS": " ".join(VECTORS),
     }
     folder, _ = loop_bench.run_spice(corner, body, params, label, arguments.minutes, (),

@@ -436,18 +436,38 @@ def preset_vctrl(measured):
 
 # Preset: DTC gain
 def dtc_gain(corner, period):
+    """DTC gain (codes a period x 64), delay at code 0, LSB and fine-span gain, from codes 0, 240 and 255."""
     def delay(code):
         label = f"dtc_code{code}"
         _, figures = block_run(corner, ROOT / "benches" / "dtc_sweep.sp", {"code": code}, label, 5)
         return figure(figures, "delay_ns", label) * 1e-9
 
-    delays = dict(zip((0, 255), side_by_side(delay, (0, 255))))
-    lsb = (delays[255] - delays[0]) / 255
-    if lsb <= 0:
+    codes = (0, 240, 255)
+    return dtc_preset(dict(zip(codes, side_by_side(delay, codes))), period)
+
+
+def dtc_preset(delays, period):
+    """Gain, delay at code 0, LSB and fine-span gain from the delays of codes 0, 240 and 255.
+
+    The LSB is a sixteenth of the mean coarse step (codes 0 to 240), and the
+    fine-span gain (1/256) makes sixteen fine codes of tap 15 one such step,
+    as the logic scales them.
+    """
+    import veera_model
+
+    if any(code not in delays for code in (0, 240, 255)):
+        raise BenchError(f"DTC preset needs the delays of codes 0, 240 and 255: {delays}")
+    lsb = (delays[240] - delays[0]) / 240
+    fine = delays[255] - delays[240]
+    if lsb <= 0 or fine <= 0:
         raise BenchError(f"DTC delay does not rise with code: {delays}")
+    span = fine * 16 / 15 / (16 * lsb)
+    low, high = veera_model.FINE_GAIN_RANGE
+    fine_gain = min(high, max(low, round(veera_model.FINE_UNITY / span)))
     gain = round(period / lsb * 64)
-    log(f"DTC: {delays[0] * 1e9:.3f} ns at code 0, LSB {lsb * 1e12:.2f} ps, gain {gain / 64:.2f} codes a period")
-    return gain, delays[0], lsb
+    log(f"DTC: {delays[0] * 1e9:.3f} ns at code 0, LSB {lsb * 1e12:.2f} ps, gain {gain / 64:.2f} codes a period, "
+        f"sixteen fine codes {span:.3f} of a tap, fine gain {fine_gain}")
+    return gain, delays[0], lsb, fine_gain
 
 
 # Preset: charge-pump balance
@@ -497,7 +517,7 @@ def loop_run(corner, arguments, preset, tref0, stop, label, standins, vectors, s
         "IC_LINES": " ".join(initial),
         "SIM_ARGS": " ".join(f'"+{name}={value}"' for name, value in [
             ("band", preset["band"]), ("n_int", N_INT), ("frac", FRACTION), ("gain", preset["gain"]),
-            ("trim", preset["trim"]), ("lms_enable", 1), ("offset_enable", 1)]),
+            ("trim", preset["trim"]), ("fine", preset["fine"]), ("lms_enable", 1), ("offset_enable", 1)]),
         "VECTORS": " ".join(vectors),
     }
     standin_params = {
@@ -820,7 +840,7 @@ def measure_preset(corner, arguments):
     preset = {}
     with ThreadPoolExecutor(max_workers=1) as side:
         # the DTC gain needs nothing of the oscillator's search, so it runs beside it
-        gain = None if arguments.gain is not None else side.submit(dtc_gain, corner, 1 / TARGET_HZ)
+        gain = side.submit(dtc_gain, corner, 1 / TARGET_HZ)
         if arguments.band is None:
             preset["band"] = find_band(corner, TARGET_HZ, fitted_frequencies(corner))
         else:
@@ -828,9 +848,10 @@ def measure_preset(corner, arguments):
         preset["vctrl_point"], preset["f_point"], preset["kvco"] = find_vctrl(corner, preset["band"], TARGET_HZ)
         preset["vctrl"] = preset_vctrl(preset)
         preset["trim"] = arguments.trim if arguments.trim is not None else cp_trim(corner, preset["vctrl"])
-        preset["gain"] = arguments.gain if gain is None else gain.result()[0]
+        measured, _, _, preset["fine"] = gain.result()
+        preset["gain"] = arguments.gain if arguments.gain is not None else measured
     log(f"preset: band {preset['band']}, vctrl {preset['vctrl']:.4f} V, gain {preset['gain']}, "
-        f"trim {preset['trim']}, KVCO {preset['kvco'] / 1e6:.0f} MHz/V")
+        f"fine gain {preset['fine']}, trim {preset['trim']}, KVCO {preset['kvco'] / 1e6:.0f} MHz/V")
     return preset
 
 
@@ -905,7 +926,8 @@ def step_agreement(corner, preset, fitted, pairs):
     vctrl = veera_model.solve_vctrl(veera_model.params_table(params), preset["band"], TARGET_HZ)
     if vctrl is None:
         raise BenchError(f"step: band {preset['band']} does not reach {TARGET_HZ / 1e6:.1f} MHz in the model")
-    start = {"band": preset["band"], "vctrl": vctrl, "gain": preset["gain"], "trim": preset["trim"]}
+    start = {"band": preset["band"], "vctrl": vctrl, "gain": preset["gain"], "trim": preset["trim"],
+             "fine": preset["fine"]}
     model_errors = veera_model.phase_step_response(corner, params, start, step, STEP_CYCLES, binary)
     log("step: cycle, model and settling run (ps): " + " ".join(
         f"{index}:{model * 1e12:.0f}/{loop * 1e12:.0f}"

@@ -42,8 +42,12 @@ DTC_CODES = tuple(16 * tap for tap in DTC_TAPS) + tuple(16 * tap + bit for tap i
 DTC_HOLD_CYCLES = 3
 DTC_FIT_RUNS = 4
 
-# every tap, and every fine code on tap 8, for the converter's own curve
-CURVE_CODES = tuple(16 * tap for tap in range(16)) + tuple(range(129, 144))
+# The converter's own steady curve: every tap, and the first and last fine
+# codes of taps 0, 8 and 15, each held DTC_HOLD_CYCLES and read on the last,
+# in CURVE_RUNS decks side by side.
+CURVE_FINE_TAPS = (0, 8, 15)
+CURVE_CODES = tuple(16 * tap for tap in range(16)) + tuple(16 * tap + fine for tap in CURVE_FINE_TAPS for fine in (1, 15))
+CURVE_RUNS = 4
 PFD_ERRORS_NS = (0.05, -0.05, 0.02, -0.02, 0.3, -0.3, 0.35, -0.35, 0.4, -0.4, 0.45, -0.45, 0.5, -0.5, 0.6, -0.6,
                  0.8, -0.8)
 PFD_PERIOD = 5e-9
@@ -52,7 +56,7 @@ MODEL_SOURCES = ["veera_model_params.sv", "veera_bias_model.sv", "veera_refbuf_m
                  "veera_pfd_model.sv", "veera_bbpd_model.sv", "veera_cp_model.sv", "veera_lf_model.sv",
                  "veera_vco_model.sv", "veera_mmd_model.sv", "veera_obuf_model.sv", "veera_model.sv"]
 LOGIC_SOURCES = ["veera_accumulator.sv", "veera_dtc_code.sv", "veera_lms.sv", "veera_offset_loop.sv",
-                 "veera_lock_detect.sv", "veera_tap_table.sv", "veera_loop_logic.sv"]
+                 "veera_lock_detect.sv", "veera_tap_table.sv", "veera_fine_gain.sv", "veera_loop_logic.sv"]
 LMS_CHANNELS_HZ = (437.0e6, 450.0e6, 597.3e6, 797.3e6)
 LMS_CYCLES = 30000
 LMS_START_ERRORS = (0.30, -0.30)
@@ -63,6 +67,10 @@ SPUR_SETTLE_CYCLES = 6000
 SPUR_RECORD_CYCLES = 10000
 STEP_TARGET_HZ = 797.3e6
 PRESET_KEYS = ("band", "vctrl", "gain", "trim")
+# fine-span gain of the DTC code in 1/256, its reset value in the logic and its clamp
+FINE_UNITY = 256
+FINE_PRESET = 200
+FINE_GAIN_RANGE = (128, 256)
 # stored operating points, switched between in every pair; the first two
 # are the standby bench's
 SWITCH_POINTS_HZ = (797.3e6, 437.0e6, 450.0e6, 597.3e6)
@@ -246,25 +254,52 @@ def residues(frac, count=2048):
     return values
 
 
-def reference_gain(curve, frac, period):
+def fine_span(curve):
+    """Sixteen fine codes over the mean coarse step of the curve."""
+    fine = curve[15] - curve[0] + curve[1] - curve[0]
+    step = (curve[240] - curve[0]) / 15
+    if fine <= 0 or step <= 0:
+        raise FitError("DTC: no fine span or coarse step")
+    return fine / step
+
+
+def ideal_fine_gain(curve):
+    """Fine-span gain (1/256) that makes sixteen fine codes one mean coarse step."""
+    return min(FINE_GAIN_RANGE[1], max(FINE_GAIN_RANGE[0], int(round(FINE_UNITY / fine_span(curve)))))
+
+
+def physical_codes(values, fine_gain):
+    """DTC codes that the logic sends for codes in LSBs, as veera_dtc_code forms them with an empty table."""
+    import numpy
+
+    eighths = numpy.floor(numpy.asarray(values, dtype=float) * 8 + 4).astype(int)
+    high = numpy.clip(eighths, 0, None) >> 7
+    fine = ((numpy.clip(eighths, 0, None) & 127) * fine_gain) >> 11
+    codes = numpy.where(eighths < 0, 0, high * 16 + fine)
+    return numpy.where(eighths >= 2048, 255, codes)
+
+
+def reference_gain(curve, frac, period, fine_gain=FINE_UNITY):
     """Codes a period that best cancel the residue with this curve, over the channel's own residues.
 
     The intercept is free, because the loop takes up a constant delay. On a
     channel with few residues (450.0 MHz has two) the best gain is the
-    curve's chord between them, not its slope over a whole period.
+    curve's chord between them, not its slope over a whole period. The codes
+    pass through the logic's fine-span gain.
     """
     import numpy
 
     delays = numpy.array(curve)
     visited = numpy.unique(numpy.array(residues(frac)))
-    start = period / dtc_slope(curve, period)
+    logical = delays[physical_codes(numpy.arange(256), fine_gain)]
+    start = period / dtc_slope(list(logical), period)
     best, best_cost = [], None
 
     # Code pairs whose fine bits differ by the same composed step cost exactly
     # the same. Take ties at 1e-6, so that a curve read back from a params
     # file keeps them: its ten digits break a tighter test.
     for gain in numpy.arange(0.9 * start, 1.1 * start, 1 / 64):
-        codes = numpy.clip(numpy.floor(visited * gain + 0.5).astype(int), 0, 255)
+        codes = physical_codes(visited * gain, fine_gain)
         misses = delays[codes] - visited * period
         cost = float(numpy.sum((misses - misses.mean()) ** 2))
         if best_cost is None or cost < best_cost * (1 - 1e-6):
@@ -552,27 +587,44 @@ def measure_dtc(corner, spice=run_spice):
 
 
 def curve_steps(delays):
-    """Coarse steps, fine bits and fine span on tap 8 from the delays at CURVE_CODES, in seconds."""
+    """Coarse steps from tap 0 to 15, and the fine span of each of CURVE_FINE_TAPS over its coarse step.
+
+    A span is sixteen fine codes (the last fine code's delay over the tap's,
+    plus one fine code) over the step into the next tap, or from the tap
+    before for tap 15. Delays and steps in seconds.
+    """
     missing = [code for code in CURVE_CODES if code not in delays]
     if missing:
         raise FitError(f"DTC curve: no delay at code {missing[0]}")
     coarse = [delays[16 * tap] for tap in range(16)]
     steps = [later - earlier for earlier, later in zip(coarse, coarse[1:])]
-    bits = [delays[128 + bit] - delays[128] for bit in (1, 2, 4, 8)]
-    span = delays[143] - delays[128] + bits[0]
-    return steps, bits, span, coarse[9] - coarse[8]
+    if min(steps) <= 0:
+        raise FitError(f"DTC curve: tap {steps.index(min(steps)) + 1} does not come after the tap before")
+    spans = {}
+    for tap in CURVE_FINE_TAPS:
+        fine = delays[16 * tap + 15] - coarse[tap] + delays[16 * tap + 1] - coarse[tap]
+        spans[tap] = fine / steps[min(tap, 14)]
+    return steps, spans
 
 
 def curve_bench(corner):
-    delays, _ = dtc_delays(corner, CURVE_CODES, label="dtc_curve")
-    steps, bits, span, step = curve_steps(delays)
+    """The steady curve's coarse steps, their ratio and the fine spans, for the rows on the converter."""
+    runs = [CURVE_CODES[index::CURVE_RUNS] for index in range(CURVE_RUNS)]
+    parts = side_by_side(lambda index: dtc_delays(corner, runs[index], label=f"dtc_curve_{index}", hold=DTC_HOLD_CYCLES),
+                         range(CURVE_RUNS))
+    delays = {}
+    for part, _ in parts:
+        delays.update(part)
+    steps, spans = curve_steps(delays)
     log("DTC coarse steps from tap 0 to 15 (ps): " + " ".join(f"{value * 1e12:.0f}" for value in steps))
-    log("DTC fine bits on tap 8 (ps): " + " ".join(f"{value * 1e12:.1f}" for value in bits))
     for code in CURVE_CODES:
         log(f"dtc_delay {code} {delays[code]:.6e}")
     say(f"coarse_step_min_ps = {min(steps) * 1e12:.1f}")
     say(f"coarse_step_max_ps = {max(steps) * 1e12:.1f}")
-    say(f"fine_span_ratio = {span / step:.3f}")
+    say(f"step_ratio = {max(steps) / min(steps):.4f}")
+    for tap in CURVE_FINE_TAPS:
+        log(f"DTC sixteen fine codes of tap {tap}: {spans[tap]:.4f} of its coarse step")
+        say(f"fine_span_ratio = {spans[tap]:.4f}")
 
 
 def measure_cp(corner, volts=PIVOT_V, spice=run_spice):
@@ -875,10 +927,12 @@ class Channel:
             self.n_int, self.frac = self.n_int + 1, 0
         if preset is not None:
             self.band, self.vctrl, self.gain, self.trim = (preset[name] for name in PRESET_KEYS)
+            self.fine = preset.get("fine", FINE_PRESET)
             return
         self.band, self.vctrl = choose_band(params_table(params), target)
         curve = [params[f"dtc_delay_s_{code}"] for code in range(256)]
-        self.gain = 64 * reference_gain(curve, self.frac, 1 / target)
+        self.fine = ideal_fine_gain(curve)
+        self.gain = 64 * reference_gain(curve, self.frac, 1 / target, self.fine)
         down = [params[f"cp_down_a_{code}"] for code in range(32)]
         self.trim = min(range(32), key=lambda code: abs(down[code] - params["cp_up_a"]))
 
@@ -900,13 +954,13 @@ def start_times(params, channel, gain_preset, phase_s):
 
 
 def run_model(binary, folder, params_file, params, channel, label, cycles, gain_preset, trim_preset,
-              phase_s=0.0, lms=True, offset=True):
+              phase_s=0.0, lms=True, offset=True, fine_preset=FINE_PRESET):
     """Run the model with the loop logic and return the per-cycle records."""
     record = folder / f"{label}.txt"
     start = start_times(params, channel, gain_preset, phase_s)
     arguments = [str(binary), f"+params={params_file}", f"+band={channel.band}", f"+n_int={channel.n_int}",
                  f"+frac={channel.frac}", f"+gain={gain_preset}", f"+trim={trim_preset}",
-                 f"+lms_enable={int(lms)}", f"+offset_enable={int(offset)}", f"+cycles={cycles}",
+                 f"+fine={fine_preset}", f"+lms_enable={int(lms)}", f"+offset_enable={int(offset)}", f"+cycles={cycles}",
                  f"+vctrl0={channel.vctrl:.6f}", f"+start_ns={start * 1e9:.6f}",
                  f"+release_ns={RELEASE_S * 1e9:.6f}", f"+record={record}"]
     result = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
@@ -1033,7 +1087,8 @@ def spur(binary, folder, params_file, params, find_tone):
         channel = Channel(target, params)
         label = f"spur_{target / 1e6:.1f}"
         rows = run_model(binary, folder, params_file, params, channel, label,
-                         SPUR_SETTLE_CYCLES + SPUR_RECORD_CYCLES, int(round(channel.gain)), channel.trim)
+                         SPUR_SETTLE_CYCLES + SPUR_RECORD_CYCLES, int(round(channel.gain)), channel.trim,
+                         fine_preset=channel.fine)
         errors = [row["output"] for row in rows[-SPUR_RECORD_CYCLES:]]
         value = output_spur_dbc(errors, REFERENCE_HZ, target, find_tone)
         log(f"{label}: band {channel.band}, spur {value:.2f} dBc, gain {rows[-1]['gain'] / 64:.2f} codes "
@@ -1205,6 +1260,10 @@ def phase_step_response(corner, params, preset, phase_s, cycles, binary=None):
     built here.
     """
     band, vctrl, gain, trim = check_preset(preset)
+    fine = preset.get("fine", FINE_PRESET)
+    if isinstance(fine, bool) or not isinstance(fine, numbers.Integral) or \
+            not FINE_GAIN_RANGE[0] <= fine <= FINE_GAIN_RANGE[1]:
+        raise BenchError(f"step: fine gain {fine!r} is not within {FINE_GAIN_RANGE}")
     if isinstance(phase_s, bool) or not isinstance(phase_s, numbers.Real) or not math.isfinite(phase_s) or \
             abs(phase_s) >= 0.5 / REFERENCE_HZ:
         raise BenchError(f"step: phase {phase_s!r} s is not within half a reference period")
@@ -1217,7 +1276,7 @@ def phase_step_response(corner, params, preset, phase_s, cycles, binary=None):
     write_params(params_file, params, corner.name)
     channel = Channel(STEP_TARGET_HZ, params, {"band": band, "vctrl": vctrl, "gain": gain, "trim": trim})
     rows = run_model(binary, folder, params_file, params, channel, "step", int(cycles) + 2, gain, trim,
-                     phase_s=float(phase_s))
+                     phase_s=float(phase_s), fine_preset=fine)
     if len(rows) < cycles:
         raise BenchError(f"step: {len(rows)} comparisons, need {cycles}")
     return [row["error"] for row in rows[:cycles]]

@@ -5,23 +5,25 @@
 xmsw pbias en ibias vss sg13_lv_nmos w=2u l=0.13u ng=1         ; opens the pin when disabled
 xmpd pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 xmpo pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmpm nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
-xmnd nbias nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=2          ; 5 uA a finger in every mirror
+xmpm nbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8    ; 40 uA, so nbias recovers within a cycle from the select lines' coupling
+xmnd nbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=8          ; 5 uA a finger in every mirror
+xmpf fbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8    ; own branch for the fine tail, so its code-dependent kick stays off the chain's nbias
+xmnf fbias fbias vss vss sg13_lv_nmos w=4u l=0.5u ng=8    ; 40 uA, so fbias recovers from the fine tail's kick within a cycle
 
 * start flag, set by ref_buf and cleared by the last tap
 * The chain is starved on its rising edge only and clears quickly, so the flag holds the chain input high
-* until tap15 rises. This needs the ref_buf pulse to be shorter than the whole chain (about 2.9 ns at fast).
+* until tap15 rises. This needs the ref_buf pulse to be shorter than the whole chain (about 3.3 ns at fast, extracted).
 xs0 vdd vss en ref_buf start start_n dtc_nor_enable
-xs1 vdd vss tap15 start_n start dtc_nor
+xs1 vdd vss tap15_return start_n start dtc_nor
 
 * clear for the whole chain once start falls
-xcp clear_n start_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xcn clear_n start_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; 16 reset gates and the wire along the chain
+xcp clear_n start_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xcn clear_n start_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2    ; 16 reset gates and the wire along the chain
 
 * idle window for the code latch
-xi0 vdd vss start tap15 idle dtc_nor size=2    ; lifts the 70 fF idle wire soon after tap15 falls
-xip idle_n idle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2    ; closes the latches within 0.3 ns of start at slow
-xin idle_n idle vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi0 vdd vss start tap15_return idle dtc_nor size=4    ; lifts the 70 fF idle wire soon after tap15 falls
+xip idle_n idle vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; opens the latches soon after the chain has reset
+xin idle_n idle vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * code latch, transparent while idle
 xl7 vdd vss code7 idle idle_n sel7 sel7_n dtc_latch
@@ -51,6 +53,12 @@ xc13 vdd vss nbias clear_n tap12 tap13 dtc_cell
 xc14 vdd vss nbias clear_n tap13 tap14 dtc_cell
 xc15 vdd vss nbias clear_n tap14 tap15 dtc_cell
 
+* return of the last tap, so tap15 carries a load like the others
+xrp tap15_n tap15 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrn tap15_n tap15 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrbp tap15_return tap15_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; drives the wire back to the start flag
+xrbn tap15_return tap15_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
 * tap mux
 xm0 vdd vss tap0 tap1 sel4 sel4_n pair0 dtc_mux
 xm1 vdd vss tap2 tap3 sel4 sel4_n pair1 dtc_mux
@@ -77,7 +85,7 @@ xdn coarse tree_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * fine stage
 xfp fine coarse vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; recharges the fine node and its selected units before the next edge at slow
 xfn fine coarse fine_source vss sg13_lv_nmos w=2u l=0.13u ng=1
-xfs fine_source nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=20    ; twice the cell current, so the unit capacitor stays near minimum size
+xfs fine_source fbias vss vss sg13_lv_nmos w=20u l=0.5u ng=10    ; sixteen codes span 1.02 to 1.14 coarse steps at slow, 1.33 to 1.56 at fast (extracted, taps 0, 8, 15), which the logic's fine-span gain scales to one
 xw0 vdd vss fine fine0 fine0_n unit0 dtc_switch    ; one switch a unit, so every unit carries the same lead
 xw1 vdd vss fine fine1 fine1_n unit1 dtc_switch
 xw2 vdd vss fine fine1 fine1_n unit2 dtc_switch
@@ -93,7 +101,7 @@ xw11 vdd vss fine fine3 fine3_n unit11 dtc_switch
 xw12 vdd vss fine fine3 fine3_n unit12 dtc_switch
 xw13 vdd vss fine fine3 fine3_n unit13 dtc_switch
 xw14 vdd vss fine fine3 fine3_n unit14 dtc_switch
-xk0 unit0 vss cap_cmim w=1.4u l=1.4u    ; sixteen units span one coarse step at tt on the extracted layout
+xk0 unit0 vss cap_cmim w=1.4u l=1.4u    ; the unit of the fine ramp: with the tail above, sixteen units span 1.15 to 1.32 coarse steps at tt (extracted)
 xk1 unit1 vss cap_cmim w=1.4u l=1.4u
 xk2 unit2 vss cap_cmim w=1.4u l=1.4u
 xk3 unit3 vss cap_cmim w=1.4u l=1.4u
@@ -115,10 +123,10 @@ xon refd fine vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends
 
 .subckt dtc_cell vdd vss nbias clear_n in out
-xmr mid clear_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2    ; resets every cell at once, not one after another
+xmr mid clear_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; resets every cell at once, not one after another
 xmp mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; fast reset of the chain
 xmn mid in source vss sg13_lv_nmos w=1u l=0.13u ng=1
-xms source nbias vss vss sg13_lv_nmos w=10u l=0.5u ng=10    ; 50 uA starves the falling edge of mid
+xms source nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=6    ; range 3.1 ns at fast, 5.3 ns at slow (extracted); 2 um fingers keep the extracted netlist small
 xc mid vss cap_cmim w=3.2u l=3.2u    ; with the stage parasitics, one step is 16 fine units
 xop out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; stiff tap, so the mux load on a tap hardly moves its edge
 xon out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -137,10 +145,10 @@ xon out pass vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends
 
 .subckt dtc_latch vdd vss d clock clock_n q q_n
-xmg store clock d vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; small storage node, so the code buffer settles it early
-xpg store clock_n d vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmp store_n store vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmn store_n store vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmg store clock d vss sg13_lv_nmos w=1u l=0.13u ng=1    ; select lines settle well before the next start at slow
+xpg store clock_n d vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmp store_n store vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmn store_n store vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xkp store store_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1    ; long keeper loses to the pass gate
 xkn store store_n vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
@@ -155,6 +163,7 @@ xnn q_n store vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .subckt dtc_switch vdd vss node sel sel_n top
 xmn node sel top vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmp node sel_n top vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmu top sel vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; holds a deselected unit at vdd, so a unit dropped while the fine node recharges carries no charge into a later cycle
 .ends
 
 .subckt dtc_nor vdd vss a b out size=1

@@ -10,6 +10,7 @@ module veera_cosim (
     logic [15:0] frac;
     logic [15:0] gain_preset;
     logic [4:0]  trim_preset;
+    logic [8:0]  fine_preset;
     logic        lms_enable;
     logic        offset_enable;
     logic [3:0]  mod;
@@ -30,6 +31,7 @@ module veera_cosim (
         frac          = 16'd63766;
         gain_preset   = 16'd5955;
         trim_preset   = 5'd16;
+        fine_preset   = 9'd200;
         lms_enable    = 1'b1;
         offset_enable = 1'b1;
         if ($value$plusargs("band=%d", value))          band = 5'(value);
@@ -37,10 +39,11 @@ module veera_cosim (
         if ($value$plusargs("frac=%d", value))          frac = 16'(value);
         if ($value$plusargs("gain=%d", value))          gain_preset = 16'(value);
         if ($value$plusargs("trim=%d", value))          trim_preset = 5'(value);
+        if ($value$plusargs("fine=%d", value))          fine_preset = 9'(value);
         if ($value$plusargs("lms_enable=%d", value))    lms_enable = (value != 0);
         if ($value$plusargs("offset_enable=%d", value)) offset_enable = (value != 0);
-        $display("veera_cosim: band %0d n_int %0d frac %0d gain %0d trim %0d lms %0d offset %0d",
-                 band, n_int, frac, gain_preset, trim_preset, lms_enable, offset_enable);
+        $display("veera_cosim: band %0d n_int %0d frac %0d gain %0d trim %0d fine %0d lms %0d offset %0d",
+                 band, n_int, frac, gain_preset, trim_preset, fine_preset, lms_enable, offset_enable);
     end
 
     veera_loop_logic loop_logic (
@@ -53,6 +56,7 @@ module veera_cosim (
         .frac          (frac),
         .gain_preset   (gain_preset),
         .trim_preset   (trim_preset),
+        .fine_preset   (fine_preset),
         .lms_enable    (lms_enable),
         .offset_enable (offset_enable),
         .mod           (mod),

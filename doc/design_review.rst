@@ -108,27 +108,27 @@ The last column names the test or run that covers the finding, or the part that 
      - On the extracted DTC at slow the code latch opens 9.18 to 9.21 ns after ref_buf and closes 1.34 ns after the next edge. Through the extracted coupling to idle, idle_n and clear_n, every rise of sel7 delays the next start by 6.6 to 9.0 ps and tap 0 by 9.3 to 10.7 ps for one cycle.
      - breaks lms and spur at slow
      - Latch the code early enough that the select lines settle before the next start at every corner, and shield idle, idle_n and clear_n from the select lines.
-     - fit run on the extracted netlist at slow with chosen predecessor codes, and the history bench (``signoff sim signoff/veera.toml dtc_history --corner C``: 18.31 / 8.47 / 7.03 ps at slow / tt / fast on the drawn converter, 1.19 / 1.00 / 0.82 ps on attempt 9 of the steady-edge record, not applied); ``review_drawn_dtc``, ``dtc_project_rows``
+     - The converter of attempt 9 of the steady-edge record is now drawn in the project (wider code latch, both bias branches at four times their current): row ``dtc_history`` (at most 2 ps at every corner) in the history bench (``signoff sim signoff/veera.toml dtc_history --corner C``: 18.31 / 8.47 / 7.03 ps at slow / tt / fast on the converter before it, 1.19 / 1.00 / 0.82 ps on this drawing in that record); the history bench at -40 and 125 C and the shields are listed under ``dtc_project_rows``
    * - D2
      - The fine stage's tail shares nbias with the chain. After three cycles at code 255, code 128 reads +7.6, +3.8, +1.8, +0.9 and +0.4 ps above its steady delay on the following cycles at slow.
      - breaks lms and spur at slow
      - Give the fine stage its own bias branch and isolate the chain's nbias.
-     - the same fit run, and a trace of ``fbias`` and ``nbias`` on attempts 8 and 9 of the steady-edge record (history at or under 0.14 ps from the fine codes); ``review_drawn_dtc``
+     - Built: the fine tail has its own branch (``fbias``), and both branches carry 40 uA. Row ``dtc_history`` covers it, with the trace of ``fbias`` and ``nbias`` on attempts 8 and 9 of the steady-edge record (history at or under 0.14 ps from the fine codes)
    * - D3
      - At slow sixteen fine codes span 331 ps against coarse steps of 350 to 381 ps (0.87 of a step, 1.08 at fast), and steps across first-level mux pairs are about 22 ps shorter than steps within a pair. Tap 15 carries 53 fF against about 11 fF on the other taps.
      - breaks spur
      - A fine span of 1.1 to 1.3 coarse steps at every corner, equal loads on every mux pair, tap 15 buffered, and a calibrated table of coarse-tap offsets in the logic.
-     - ``signoff sim signoff/veera.toml dtc_curve`` at slow (on the converter of attempt 5 of the steady-edge record: coarse steps 309 to 346 ps, fine span 1.138, the second fine bit 1.6 units); the coarse-tap table is built (``tests/rtl/tb_tap_table.sv``, ``doc/registers.rst``); a fine-span gain in the logic and that converter were run on the model and are recorded, not applied ("Fine-span gain of the DTC code"); ``review_drawn_dtc``
+     - Rows ``dtc_step_ratio`` (at most 1.3) and ``dtc_fine_span`` (1.1 to 1.3 on taps 0, 8 and 15) in the curve bench, each code held three cycles (``signoff sim signoff/veera.toml dtc_curve --corner C``: step ratio 1.101 / 1.125 / 1.139 at tt / slow / fast, met; fine span 1.145 to 1.325, 1.020 to 1.140 and 1.334 to 1.556, missed at every corner, listed as ``veera:spec:dtc_fine_span``). The coarse-tap table (``tests/rtl/tb_tap_table.sv``) and the fine-span gain in a pipeline stage of its own (``tests/rtl/tb_fine_gain.sv``, ``doc/registers.rst``) close the boundaries in the logic; spur on the model -35.85 / -35.97 / -35.15 dBc. Equal mux loads, the folded drawing and end dummies are listed under ``dtc_project_rows``
    * - D4
      - The model's DTC fit measures each code after its predecessor in the list and refers the fine bits to that code, so it reads the history of D1 and D2 as static curve (code 128 after 112 reads +8.8 ps against steady).
      - gap in coverage
      - Hold each code for three cycles in the fit, measure every tap and the fine bits on the taps in use, and model the history term apart.
-     - reading of ``benches/veera_model.py``; ``review_drawn_dtc``
+     - Built (finding M1): the fit holds each code three cycles on all sixteen taps and the fine bits of taps 0, 8 and 15 (``tests/test_model_fits.py``). The history term is not modelled on its own; the history bench bounds it, listed under ``review_drawn_dtc``
    * - D5
      - At fast dtc_range has 43% margin, so the coarse capacitor at a quarter of its area (2.584 ns) passes it. At slow the range is 6.07 ns where the loop needs about 3.3 ns, and one code of the 450 MHz residue is 2.15% of the gain.
      - weak row, breaks lms at slow
      - A range that tracks the corner, and a second entry of the fault aimed at a row on the coarse steps.
-     - the dtc bench on a patched copy at fast (listed as ``veera:faults:dtc_coarse_cap``); ``review_drawn_dtc``
+     - The fault is caught on this drawing: the dtc bench on a patched copy at fast reads 2.253 ns (``signoff sim signoff/veera.toml dtc --corner fast``). Its second entry, aimed at ``dtc_step_ratio``, is not caught (1.165 / 1.167 / 1.238 at tt / slow / fast on a patched copy), listed as ``veera:faults:dtc_coarse_cap_steps``; a layout fault draws coarse cell 7 without its capacitor and fails LVS (``signoff/dtc.toml``). A range that tracks the corner is listed under ``dtc_project_rows``
    * - N1
      - Of 29.35 ps of jitter at tt the tuning path gives 28.76 ps. The whole ring current of about 46 uA runs through the unfiltered bias chain, of which only 11.3 uA is steered by VCTRL, and flicker gives 82% of the tuning noise at 100 kHz.
      - breaks jitter

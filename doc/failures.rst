@@ -525,6 +525,15 @@ Loop logic
    * - With the band search broken, a cold start that ended in cal_fail waited for fb edges from a powered-down IP until the cycle limit, and the later cases never ran.
      - The cold start case had no exit for a failed calibration.
      - When calibration does not end done, the cold start fails its lock, frequency, VCTRL and release checks at once and returns.
+   * - With the code formed over four fb periods, the model and the settling run at slow differed by 20.15% of the phase step (agreement row, limit 20%), against 18.97% with three periods.
+     - The core's reset went through one more flop, so the divider ran one more period on the rounded modulus before the first code, and the extra phase walk at the start widened the difference between the two loops' responses.
+     - The first stage takes the core's reset as it is, since the sequencer releases it while the divider is held, and the pipeline fills in three fb periods as before.
+   * - With the fine-span gain of the fine-gain record in the logic, 16 of 79 checks of the RTL testbenches failed (``bash tests/rtl/run.sh``), 7 of them in the LMS and coarse-tap testbenches, which model a converter whose fine codes span one step.
+     - Those testbenches held the fine gain at 256 by forcing its accumulator to 256 << 6, sized for six bits below the LSB; the estimator kept four, so the forced value truncated to 0 and the fine bits were lost. The fine-gain testbench tested an earlier estimator, which used no comparison across a tap boundary.
+     - The force takes the block's own ceiling (``HIGHEST``), and the fine-gain testbench drives crossings into neighbouring taps and jumps over several taps, with a channel of two residues and jumps into the middle half as cases that must not adapt. All 81 checks pass.
+   * - The fine-span gain behind the tap offset missed setup at slow in the routed logic by 0.60 to 1.99 ns in every form tried (flow setup record, attempt 8).
+     - The product, the table's multiplexer and the offset adder lay in one path from the code register to the code port.
+     - The code is formed over four fb periods: a third stage registers the code after the offset and a fourth the scaled code, so the code port leaves a flop; the accumulator's copy runs three periods ahead and a point switch is served over three fb edges. A third stage alone, with the product behind it, still missed by 0.73 ns at slow (flow setup record, attempt 9).
 
 Model
 -----

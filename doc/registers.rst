@@ -126,7 +126,7 @@ Addresses are word addresses. Entry i of the operating-point table (i = 0 to 3) 
      - 4
      - w
      - 0
-     - sets every entry of the coarse-tap table to zero
+     - sets every entry of the coarse-tap table to zero, and the fine-span gain to its preset of 200
    * - 0x02 STATUS
      - lock, freq_lock
      - 0, 1
@@ -205,6 +205,12 @@ Addresses are word addresses. Entry i of the operating-point table (i = 0 to 3) 
      - r
      - 0
      - signed entry of that tap, in eighths of a code. Read it with lms_enable cleared, because the entry is taken from clk_fb flops without a synchroniser.
+   * - 0x05 FINE
+     - fine gain
+     - 8:0
+     - r
+     - 200
+     - fine-span gain in 1/256 (128 to 256), by which the fine position of every code is scaled. Read it with lms_enable cleared, as TAPS.
    * - 0x10 + 4i FREQ
      - frac
      - 15:0
@@ -265,11 +271,20 @@ If the kept band misses the target frequency by more than 1/16 (6.25%), the targ
 DTC code
 --------
 
-At every fb edge the clk_fb core registers the code for the next reference edge, round(gain x r / 2^22) clamped at 255 and then corrected by the coarse-tap table, where r is the bitwise complement of the accumulator after that edge and gain is the LMS gain before it. The product is computed over two fb periods, because one 16 x 16 product with its rounding does not fit in the 7.5 ns period at the slow corner. One period earlier, the first stage registers r times each byte of the gain, each product kept as a sum row and a carry row. The accumulator keeps a copy of acc + frac for this, and the first stage takes the fraction of the coming period, which is the staged frac in the period of a load. The LMS moves the gain by at most one LSB at an edge, so the first stage takes the gain without that step, and the second stage adds or subtracts r once as it sums the rows. The code is therefore exactly the one-period product at every edge, including the first edge after a start and the edge of a switch.
+At every fb edge the clk_fb core registers the code for the next reference edge: round(gain x r / 2^22) in eighths of a code, corrected by the coarse-tap table, with its low seven bits (the fine position) scaled by the fine-span gain, and clamped to 0 to 255. r is the bitwise complement of the accumulator after that edge, and gain is the LMS gain three edges before it.
 
-The register holds the rounded product in eighths of a code, before its clamp. Behind it, the entry of the coarse tap that the code falls in (code bits 7 to 4) is added, and the sum is rounded down to whole codes and clamped to 0 to 255. A product past 255 gives 255 whatever its tap. The table is indexed by the uncorrected code, so a corrected code can cross into the next tap without a loop through the table. The clamp and the adder sit between the register and the code port, which has until the DTC's code latch closes 6 ns after the fb edge, because the sum of the second stage leaves no time for them at slow.
+The code is formed over four fb periods, because one 16 x 16 product with its rounding, the table's offset and the fine scaling do not fit together in the 7.5 ns period at the slow corner:
 
-The first stage and the accumulator's copy leave reset one fb edge before the rest of the core, at the first of its two reset flops, so that they hold the first period's operands at the first edge. The staged frac and gain must therefore be stable from that flop's release. The sequencer stages them before it releases the core, and the loop-logic top used by the co-simulation (``rtl/veera_loop_logic.sv``) takes its frac and gain preset as static inputs.
+1. Three periods ahead, the first stage registers r times each byte of the gain, each product kept as a sum row and a carry row. The accumulator keeps a copy of acc three periods ahead for this, stepped by the fraction that acc takes three edges later.
+2. Two periods ahead, the second stage sums the rows and rounds them to eighths of a code. The LMS moves the gain by at most one LSB at an edge, so the first stage takes the gain without that step, and the second adds or subtracts r once as it sums the rows.
+3. One period ahead, the third stage registers the code after the offset: the entry of the coarse tap that the uncorrected code falls in (its bits 7 to 4) is added, with the tap of the sum chosen from its three possible values by the low bits' carry, and the register keeps the tap, the fine position (low four code bits and three eighths) and whether the code clamps. The table is indexed by the uncorrected code, so a corrected code can cross into the next tap without a loop through the table. A product past 255 gives 255 whatever its tap.
+4. At the edge, the fourth stage registers the code itself: the fine position times the fine-span gain (1/256 units, 128 to 256), rounded down to the four fine bits, with the clamp. The code port leaves a flop, long before the DTC's code latch closes.
+
+The gain of a code is thus two LMS steps older than the gain at the edge; a step is one part in about 4,000 to 6,000 of the gain, and the LMS dithers by a few steps about its mean.
+
+A point switch is served over three fb edges. At the first, the accumulator's copy and the first stage take the new point's fraction, the LMS takes its gain preset and the old gain is kept for the operating-point table; at the third the rest of the core loads the point and acknowledges. The copy, three periods ahead, takes the new fraction at all three edges, and acc takes it from the edge after the third, so every code is the exact product of its own residue, including the first code of the new point, which the first stage forms at the first edge with the new gain preset.
+
+The first stage and the accumulator's copy leave reset with the core's own reset, and the second, third and rest of the core one, two and three fb edges later, at the three flops of its reset line, so that the fourth stage holds the first period's code at the first edge after that. The sequencer releases the core's reset while it holds the divider in reset, so clk_fb is stopped at the release and the first stage needs no flop of its own; the loop-logic top used by the co-simulation and the model (``rtl/veera_loop_logic.sv``) asks the same of its reset, and its benches release it before the divider's first edge. Until the fourth stage holds a code, the divider takes the rounded modulus and the DTC the code of a full VCO period, for three fb periods. The staged frac and gain must be stable from the release. The sequencer stages them before it releases the core, and the loop-logic top takes its frac, gain preset and fine-span preset as static inputs.
 
 Coarse-tap table
 ----------------
@@ -308,6 +323,16 @@ The table was measured on the model, not on transistors, with ``signoff sim sign
      - -34.88, -36.29
 
 The table brings the gain at 597.3 and 797.3 MHz within 1% at every corner, but the worst gain error is set at 450 MHz, whose two residues never cross between neighbouring taps. At slow the LMS stops there 5.256% high, because a gain step moves the codes of both residues across coarse boundaries and the delay step between them is not monotonic in the gain. The channels 1 MHz from an integer gain up to 3.7 dB at slow, 7 to 21 dB at tt and up to 10 dB at fast, where the code crosses taps often enough for the table to settle. The worst channels, 0.3 MHz from an integer, gain little, and no channel loses more than 1.9 dB (699.7 MHz at fast). At slow the sixteen fine codes span 0.87 of a coarse step, so the error grows along every tap and an offset added to the whole tap can only centre it. A run of the model bench's 700.3 MHz channel at slow, on a scratch copy of the logic whose table was loaded from the mean error of each tap in the fitted curve and held, gave -27.67 dBc, so about 3 dB is the most an offset table can recover there. Both rows stay missed at slow.
+
+Fine-span gain
+--------------
+
+Sixteen fine codes of the DTC span one to 1.4 coarse steps over the corners, and a span over one puts a backward step at every coarse boundary, which the coarse-tap table can't close because it is the same at every boundary. The logic therefore scales the fine position of every code by a fine-span gain g (1/256 units, 128 to 256), so that the fine bits sent to the converter are the wanted position times g/256, and adapts g from the same sampled sign (``rtl/veera_fine_gain.sv``), with four bits below its LSB:
+
+* On the first three comparisons after the code crosses into a neighbouring tap, the step at the boundary holds the tap's own offset, which the table takes, and the span's error, which is the same at every boundary. A span over one leaves the tap entered short on the way up and long on the way down, so g falls when the sign says so and rises on the opposite sign.
+* Where the code jumps over two taps or more, the loop can't follow the converter's error, so the sign of a comparison in the outer quarters of a tap tells the span directly: a span that falls short leaves the high quarter short (refd leads). A code that returns every second cycle (a channel of two residues) is left to the gain LMS.
+
+g starts at 200 after a reset or a clear taps command, adapts while the LMS runs, is shared by every operating point, is not reloaded by a switch and keeps its value through standby, as the table does. The loop bench, the model's spur runs and its phase-step run start the loop logic's g from the converter's own span (the loop bench from codes 0, 240 and 255 of the DTC at the corner, the model from its fitted curve); the model's LMS runs and the product's logic, which the model's switch and relock runs simulate, start from 200. Read it through FINE.
 
 Switching operating points
 --------------------------

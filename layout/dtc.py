@@ -43,21 +43,21 @@ CHAIN_OFFSET = 2.5 # output gate of a chain cell, beside its input gate
 # then the low code latches and the fine stage. Each mux stands halfway between its
 # two inputs, so that every tap reaches the tree's root through the same length of
 # wire; a mux at the end of its inputs made the taps from 8 to 15 up to 120 ps early.
-ORDER = ["xmsw", "xmpd", "xmpo", "xmpm", "xmnd", "xs0", "xs1", "xcp", "xcn", "xi0", "xip", "xin",
+ORDER = ["xmsw", "xmpd", "xmpo", "xmpm", "xmnd", "xmpf", "xmnf", "xs0", "xs1", "xcp", "xcn", "xi0", "xip", "xin",
          "xl7", "xl6", "xl5", "xl4",
          "xc0", "xm0", "xc1", "xm8", "xc2", "xm1", "xc3", "xm12",
          "xc4", "xm2", "xc5", "xm9", "xc6", "xm3", "xc7", "xm14", "xtp", "xtn", "xdp", "xdn",
          "xc8", "xm4", "xc9", "xm10", "xc10", "xm5", "xc11", "xm13",
-         "xc12", "xm6", "xc13", "xm11", "xc14", "xm7", "xc15",
+         "xc12", "xm6", "xc13", "xm11", "xc14", "xm7", "xc15", "xrp", "xrn", "xrbp", "xrbn",
          "xl3", "xl2", "xl1", "xl0", "xfp", "xfn", "xfs", "xop", "xon"]
 
 # Long nets that switch run on Metal4 between the Metal3 tracks, 1 um apart,
 # to keep their coupling off the select lines and the idle flag.
 UPPER = ["idle", "idle_n", "sel4", "sel4_n", "sel5", "sel5_n", "sel6", "sel6_n",
-         "sel7", "sel7_n", "tap15"]
+         "sel7", "sel7_n", "tap15_return"]
 
 # nets that switch the opposite way at the same time, kept off neighbouring tracks
-APART = [("idle", "tap15"), ("idle", "idle_n"), ("idle_n", "tap15")]
+APART = [("idle", "tap15_return"), ("idle", "idle_n"), ("idle_n", "tap15_return")]
 
 # slots of the chain's mid and tap nets from the middle track, and the slots kept
 # clear beside them along the chain
@@ -269,7 +269,7 @@ def density(events):
 def chain_net(net):
     """Slot offset from the middle track for the chain's own nets, else None."""
     match = re.match(r"(?:xc(\d+)/mid|tap(\d+))$", net)
-    if not match or net == "tap15":
+    if not match:
         return None
     if match.group(1) is not None:
         return CHAIN_MID

@@ -12,6 +12,7 @@ module veera_model_tb;
     logic [15:0] frac;
     logic [15:0] gain_preset;
     logic [4:0]  trim_preset;
+    logic [8:0]  fine_preset;
     logic        lms_enable;
     logic        offset_enable;
     logic        clk_ref;
@@ -70,6 +71,7 @@ module veera_model_tb;
         .frac          (frac),
         .gain_preset   (gain_preset),
         .trim_preset   (trim_preset),
+        .fine_preset   (fine_preset),
         .lms_enable    (lms_enable),
         .offset_enable (offset_enable),
         .mod           (mod),
@@ -87,6 +89,7 @@ module veera_model_tb;
         frac          = 16'd63766;
         gain_preset   = 16'd6164;
         trim_preset   = 5'd16;
+        fine_preset   = 9'd200;
         lms_enable    = 1'b1;
         offset_enable = 1'b1;
         cycles        = 300;
@@ -98,6 +101,7 @@ module veera_model_tb;
         if ($value$plusargs("frac=%d", value))          frac = 16'(value);
         if ($value$plusargs("gain=%d", value))          gain_preset = 16'(value);
         if ($value$plusargs("trim=%d", value))          trim_preset = 5'(value);
+        if ($value$plusargs("fine=%d", value))          fine_preset = 9'(value);
         if ($value$plusargs("lms_enable=%d", value))    lms_enable = (value != 0);
         if ($value$plusargs("offset_enable=%d", value)) offset_enable = (value != 0);
         if ($value$plusargs("cycles=%d", value))        cycles = value;

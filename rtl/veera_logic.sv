@@ -2,12 +2,13 @@
 //
 // Registers (word address, clk_ref domain, rdata one cycle after addr)
 //   0x00 CONTROL  rw  [0] lms_enable [1] offset_enable [2] standby [5:4] point [12:8] trim
-//   0x01 COMMAND  wo  [0] start [1] switch [2] stop [3] clear flags [4] clear tap table
+//   0x01 COMMAND  wo  [0] start [1] switch [2] stop [3] clear flags [4] clear tap table and fine gain
 //   0x02 STATUS   ro  [0] lock [1] freq_lock [2] cal_done [3] cal_fail [4] in_standby
 //                     [5] busy [6] lock_lost [7] switch_error [9:8] active point
 //                     [11:10] failed point [15:12] state [20:16] band
 //   0x03 SEARCH   ro  [4:0] band found [31:8] signed count error
 //   0x04 TAPS     rw  [3:0] coarse tap, ro [31:8] its signed offset in eighths of a code
+//   0x05 FINE     ro  [8:0] fine-span gain in 1/256
 //   0x10+4i FREQ  rw  [15:0] frac [19:16] n_int [31] valid
 //   0x11+4i BAND  rw  [4:0] band [8] calibrated
 //   0x12+4i GAIN  rw  [15:0] gain [16] converged
@@ -65,6 +66,7 @@ module veera_logic (
     logic             clear_taps_toggle;
     logic [3:0]       read_tap;
     logic [6:0]       read_offset;
+    logic [8:0]       fine_gain;
     logic             write_freq;
     logic             write_band;
     logic             write_gain;
@@ -174,6 +176,7 @@ module veera_logic (
         .write_data      (write_data),
         .read_tap        (read_tap),
         .read_offset     (read_offset),
+        .fine_gain       (fine_gain),
         .status          ({11'd0, band, state_code, fail_index, active_index, switch_error,
                            lock_lost, busy, in_standby, cal_fail, cal_done, freq_lock, lock}),
         .search_result   ({search_error, 3'd0, search_band}),
@@ -348,6 +351,7 @@ module veera_logic (
         .clear_taps    (clear_taps_toggle),
         .read_tap      (read_tap),
         .read_offset   (read_offset),
+        .fine_gain     (fine_gain),
         .acknowledge   (acknowledge),
         .gain_snapshot (gain_snapshot),
         .band          (band),

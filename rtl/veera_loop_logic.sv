@@ -13,6 +13,7 @@ module veera_loop_logic #(
     input  logic [15:0] frac,
     input  logic [15:0] gain_preset,
     input  logic [4:0]  trim_preset,
+    input  logic [8:0]  fine_preset,
     input  logic        lms_enable,
     input  logic        offset_enable,
     output logic [3:0]  mod,
@@ -24,9 +25,11 @@ module veera_loop_logic #(
 );
 
     logic [1:0]  reset_ref_stages;
-    logic [1:0]  reset_fb_stages;
+    logic [2:0]  reset_fb_stages;
     logic        rst_ref_n;
+    logic        rst_lead_n;
     logic        rst_early_n;
+    logic        rst_offset_n;
     logic        rst_fb_n;
     logic [1:0]  freq_lock_stages;
     logic        freq_lock_fb;
@@ -37,8 +40,12 @@ module veera_loop_logic #(
     logic        gain_rising;
     logic        gain_falling;
     logic [3:0]  tap;
+    logic [3:0]  forming_tap;
     logic        overflow;
     logic signed [6:0] tap_offset;
+    logic [6:0]  fine_position;
+    logic        clamped;
+    logic [8:0]  fine_gain;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [6:0]  read_offset;
     /* verilator lint_on UNUSEDSIGNAL */
@@ -55,12 +62,19 @@ module veera_loop_logic #(
 
     always_ff @(posedge clk_fb or negedge rst_n) begin
         if (!rst_n) reset_fb_stages <= '0;
-        else        reset_fb_stages <= {reset_fb_stages[0], 1'b1};
+        else        reset_fb_stages <= {reset_fb_stages[1:0], 1'b1};
     end
 
-    assign rst_ref_n   = reset_ref_stages[1];
-    assign rst_early_n = reset_fb_stages[0];
-    assign rst_fb_n    = reset_fb_stages[1];
+    // The code's first stage and the accumulator's copy three edges early,
+    // its second and third stages two edges and one edge early. The first
+    // takes rst_n as it is, so rst_n must be released away from any clk_fb
+    // edge: the benches release it while the divider is held or before its
+    // first edge, as the sequencer does in the product.
+    assign rst_ref_n    = reset_ref_stages[1];
+    assign rst_lead_n   = rst_n;
+    assign rst_early_n  = reset_fb_stages[0];
+    assign rst_offset_n = reset_fb_stages[1];
+    assign rst_fb_n     = reset_fb_stages[2];
 
     // synchronise freq_lock into clk_fb
     always_ff @(posedge clk_fb or negedge rst_fb_n) begin
@@ -78,13 +92,13 @@ module veera_loop_logic #(
     end
 
     // Hold frac while the core runs, because the code's first stage reads
-    // it one fb period early.
+    // it three fb periods early.
     veera_accumulator #(
         .MOD_LATENCY (MOD_LATENCY)
     ) accumulator (
         .clk_fb        (clk_fb),
         .rst_n         (rst_fb_n),
-        .rst_early_n   (rst_early_n),
+        .rst_lead_n    (rst_lead_n),
         .n_int         (n_int),
         .frac          (frac),
         .frac_kept     (frac),
@@ -98,14 +112,20 @@ module veera_loop_logic #(
         .clk_fb        (clk_fb),
         .rst_n         (rst_fb_n),
         .rst_early_n   (rst_early_n),
+        .rst_lead_n    (rst_lead_n),
+        .rst_offset_n  (rst_offset_n),
         .residue_lead  (residue_lead),
         .gain_ahead    (gain_ahead),
         .gain_rising   (gain_rising),
         .gain_falling  (gain_falling),
         .offset        (tap_offset),
+        .fine_gain     (fine_gain),
+        .forming_tap   (forming_tap),
         .residue       (residue),
         .tap           (tap),
         .overflow      (overflow),
+        .fine_position (fine_position),
+        .clamped       (clamped),
         .code          (code_running)
     );
 
@@ -150,9 +170,25 @@ module veera_loop_logic #(
         .sign_sample  (sign_sample),
         .tap          (tap),
         .overflow     (overflow),
+        .forming_tap  (forming_tap),
         .read_tap     (4'd0),
         .offset       (tap_offset),
         .read_offset  (read_offset)
+    );
+
+    veera_fine_gain #(
+        .SIGN_LATENCY (SIGN_LATENCY)
+    ) fine_span (
+        .clk_fb        (clk_fb),
+        .rst_n         (rst_fb_n),
+        .enable        (lms_enable && freq_lock_fb),
+        .clear         (1'b0),
+        .preset        (fine_preset),
+        .sign_sample   (sign_sample),
+        .tap           (code_running[7:4]),
+        .fine_position (fine_position),
+        .clamped       (clamped),
+        .fine_gain     (fine_gain)
     );
 
     veera_offset_loop offset_loop (

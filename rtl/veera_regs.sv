@@ -33,6 +33,9 @@ module veera_regs (
     output logic [3:0]       read_tap,
     input  logic [6:0]       read_offset,
 
+    // fine-span gain
+    input  logic [8:0]       fine_gain,
+
     // status
     input  logic [31:0]      status,
     input  logic [31:0]      search_result,
@@ -50,6 +53,7 @@ module veera_regs (
     localparam logic [5:0] STATUS  = 6'h02;
     localparam logic [5:0] SEARCH  = 6'h03;
     localparam logic [5:0] TAPS    = 6'h04;
+    localparam logic [5:0] FINE    = 6'h05;
 
     logic       table_space;
     logic [1:0] entry;
@@ -132,6 +136,7 @@ module veera_regs (
                 STATUS:  rdata <= status;
                 SEARCH:  rdata <= search_result;
                 TAPS:    rdata <= {{17{read_offset[6]}}, read_offset, 4'd0, read_tap};
+                FINE:    rdata <= {23'd0, fine_gain};
                 default: rdata <= '0;
             endcase
         end

@@ -17,6 +17,7 @@ module veera_tap_table #(
     input  logic              sign_sample,
     input  logic [3:0]        tap,
     input  logic              overflow,
+    input  logic [3:0]        forming_tap,
     input  logic [3:0]        read_tap,
     output logic signed [6:0] offset,
     output logic signed [6:0] read_offset
@@ -146,7 +147,8 @@ module veera_tap_table #(
         end
     end
 
-    assign offset      = 7'(entries[tap] >>> FRACTION);
+    // the offset of the code being formed, a period before it applies
+    assign offset      = 7'(entries[forming_tap] >>> FRACTION);
     assign read_offset = 7'(entries[read_tap] >>> FRACTION);
 
 endmodule

@@ -87,3 +87,21 @@ def test_phase_domain_stand_in_refuses_foreign_divider_clock():
         bench.merge_oscillator_divider(WIRING.replace("xmmd vdd vss ckv", "xmmd vdd vss ckv2"), "top")
     with pytest.raises(bench.BenchError):
         bench.merge_oscillator_divider(WIRING.replace("xmmd", "* xmmd"), "top")
+
+
+def test_dtc_preset_of_a_known_converter():
+    print("preset from codes 0, 240 and 255")
+    delays = {0: 1.3e-9, 240: 4.1e-9, 255: 4.4e-9}
+    gain, zero, lsb, fine = bench.dtc_preset(delays, 1 / 797.3e6)
+    assert lsb == pytest.approx(2.8e-9 / 240)
+    assert zero == 1.3e-9
+    assert gain == round(1 / 797.3e6 / lsb * 64)
+    assert fine == round(256 / (0.3e-9 * 16 / 15 / (2.8e-9 / 15)))
+
+
+def test_dtc_preset_refuses_a_falling_curve():
+    for delays in ({0: 4.1e-9, 240: 1.3e-9, 255: 4.4e-9}, {0: 1.3e-9, 240: 4.4e-9, 255: 4.1e-9}):
+        with pytest.raises(bench.BenchError):
+            bench.dtc_preset(delays, 1 / 797.3e6)
+    with pytest.raises(bench.BenchError):
+        bench.dtc_preset({0: 1.3e-9, 255: 4.4e-9}, 1 / 797.3e6)

@@ -83,7 +83,8 @@ class StepCorner:
 
 def step_preset(params, **changes):
     channel = bench.Channel(TARGET_HZ, params)
-    preset = {"band": channel.band, "vctrl": channel.vctrl, "gain": int(round(channel.gain)), "trim": channel.trim}
+    preset = {"band": channel.band, "vctrl": channel.vctrl, "gain": int(round(channel.gain)), "trim": channel.trim,
+              "fine": channel.fine}
     preset.update(changes)
     return preset
 
@@ -100,24 +101,27 @@ def test_phase_step_response(monkeypatch, tmp_path):
 
 def test_phase_step_response_takes_the_preset_as_given(monkeypatch, tmp_path):
     params = bench.read_params(PARAMS)
-    preset = step_preset(params, band=5, vctrl=0.7123, gain=5000, trim=11)
+    preset = step_preset(params, band=5, vctrl=0.7123, gain=5000, trim=11, fine=171)
     seen = {}
 
-    def run_model(binary, folder, params_file, run_params, channel, label, cycles, gain, trim, phase_s=0.0):
-        seen.update(band=channel.band, vctrl=channel.vctrl, gain=gain, trim=trim, phase=phase_s, cycles=cycles)
+    def run_model(binary, folder, params_file, run_params, channel, label, cycles, gain, trim, phase_s=0.0,
+                  fine_preset=None):
+        seen.update(band=channel.band, vctrl=channel.vctrl, gain=gain, trim=trim, phase=phase_s, cycles=cycles,
+                    fine=fine_preset)
         return [{"error": 1e-12 * index} for index in range(cycles)]
 
     monkeypatch.setattr(bench, "build_model", lambda folder: folder / "veera_model_tb")
     monkeypatch.setattr(bench, "run_model", run_model)
     errors = bench.phase_step_response(StepCorner(tmp_path), params, preset, -0.3e-9, 12)
     print(f"model run got {seen}")
-    assert seen == {"band": 5, "vctrl": 0.7123, "gain": 5000, "trim": 11, "phase": -0.3e-9, "cycles": 14}
+    assert seen == {"band": 5, "vctrl": 0.7123, "gain": 5000, "trim": 11, "phase": -0.3e-9, "cycles": 14,
+                    "fine": 171}
     assert errors == [1e-12 * index for index in range(12)]
 
 
 @pytest.mark.parametrize("change", [{"band": 32}, {"band": -1}, {"vctrl": 0.1}, {"vctrl": float("nan")},
                                     {"vctrl": "0.6"}, {"gain": 0}, {"gain": 6164.5}, {"trim": 40},
-                                    {"trim": None}])
+                                    {"trim": None}, {"fine": 127}, {"fine": 257}, {"fine": 200.5}])
 def test_phase_step_response_refuses_a_garbled_preset(change, tmp_path):
     params = bench.read_params(PARAMS)
     preset = step_preset(params, **change)

@@ -120,11 +120,11 @@ def test_dtc_curve_keeps_fine_coarse_mismatch():
 def test_curve_steps_linear_and_worst_in_both_orders():
     lsb = 13e-12
     linear = {code: 1e-9 + lsb * code for code in bench.CURVE_CODES}
-    steps, bits, span, step = bench.curve_steps(linear)
+    steps, spans = bench.curve_steps(linear)
+    print(f"linear: steps {[round(value * 1e12, 1) for value in steps]} ps, spans {spans}")
     assert len(steps) == 15
     assert all(value == pytest.approx(16 * lsb) for value in steps)
-    assert bits == pytest.approx([lsb, 2 * lsb, 4 * lsb, 8 * lsb])
-    assert span / step == pytest.approx(1.0)
+    assert spans == pytest.approx({0: 1.0, 8: 1.0, 15: 1.0})
 
     # a long step early or late is found either way
     for tap in (3, 12):
@@ -133,19 +133,24 @@ def test_curve_steps_linear_and_worst_in_both_orders():
         assert max(steps) == pytest.approx(16 * lsb + 20e-12)
         assert steps.index(max(steps)) == tap - 1
 
-    # fine codes at half weight give half the span
-    half = {code: (delay if code < 129 or code > 143 else linear[128] + (delay - linear[128]) / 2)
-            for code, delay in linear.items()}
-    _, bits, span, step = bench.curve_steps(half)
-    assert bits[3] == pytest.approx(4 * lsb)
-    assert span / step == pytest.approx(0.5)
+    # fine codes at half weight on tap 8 give half its span, and 1.25 on tap 15
+    half = dict(linear)
+    half[129], half[143] = linear[128] + lsb / 2, linear[128] + 15 * lsb / 2
+    half[241], half[255] = linear[240] + 1.25 * lsb, linear[240] + 1.25 * 15 * lsb
+    spans = bench.curve_steps(half)[1]
+    assert spans == pytest.approx({0: 1.0, 8: 0.5, 15: 1.25})
 
 
-def test_curve_steps_rejects_missing_code():
+def test_curve_steps_rejects_missing_code_or_falling_tap():
     delays = {code: 1e-9 + 13e-12 * code for code in bench.CURVE_CODES}
-    del delays[144]
+    short = dict(delays)
+    del short[143]
     with pytest.raises(bench.FitError):
-        bench.curve_steps(delays)
+        bench.curve_steps(short)
+    swapped = dict(delays)
+    swapped[16 * 5], swapped[16 * 6] = delays[16 * 6], delays[16 * 5]
+    with pytest.raises(bench.FitError):
+        bench.curve_steps(swapped)
 
 
 def test_dtc_curve_rejects_missing_or_falling():
@@ -532,6 +537,45 @@ def test_reference_gain_keeps_composed_ties():
     print(f"450.0 MHz reference gain {exact:.4f} in memory, {read_back:.4f} from ten digits")
     assert 119.9 < exact < 120.1
     assert read_back == pytest.approx(exact, abs=1e-6)
+
+
+
+# fine-span gain
+def spanned_curve(span, step=300e-12):
+    """Taps of one step, and sixteen fine codes that span span steps."""
+    return [1e-9 + step * (code // 16) + span * step / 16 * (code % 16) for code in range(256)]
+
+
+def test_physical_codes_round_and_scale():
+    import numpy
+
+    print("codes through the fine-span gain")
+    values = numpy.array([0.0, 0.49, 0.5, 15.4, 15.6, 100.2, 255.4, 300.0, -1.0])
+    assert list(bench.physical_codes(values, 256)) == [0, 0, 1, 15, 16, 100, 255, 255, 0]
+    halves = bench.physical_codes(numpy.array([7.9, 15.4, 31.4, 40.0]), 128)
+    assert list(halves) == [4, 7, 16 + 7, 32 + 4]
+
+
+def test_ideal_fine_gain_of_known_spans():
+    for span, gain in ((1.0, 256), (1.5, 171), (1.13, 227)):
+        curve = spanned_curve(span)
+        print(f"span {span}: {bench.fine_span(curve):.4f}, gain {bench.ideal_fine_gain(curve)}")
+        assert bench.fine_span(curve) == pytest.approx(span)
+        assert bench.ideal_fine_gain(curve) == gain
+    assert bench.ideal_fine_gain(spanned_curve(3.0)) == 128
+    assert bench.ideal_fine_gain(spanned_curve(0.8)) == 256
+    with pytest.raises(bench.FitError):
+        bench.fine_span([1e-9] * 256)
+
+
+def test_reference_gain_through_the_fine_gain():
+    period = 1 / 597.3e6
+    curve = spanned_curve(1.5, step=320e-12)
+    scaled = bench.reference_gain(curve, 19661, period, bench.ideal_fine_gain(curve))
+    plain = bench.reference_gain(curve, 19661, period, 256)
+    print(f"gain {scaled:.3f} codes through the fine gain, {plain:.3f} without it")
+    assert scaled == pytest.approx(period / 20e-12, rel=0.01)
+    assert abs(plain - scaled) > 1
 
 
 # output spur

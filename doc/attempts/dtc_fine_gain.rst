@@ -47,6 +47,10 @@ The limits are lms 1%, spur -32 dBc and switch 5 us. On the converter in the pro
      - 0.751 / 0.619 / 1.243
      - -35.31 / -33.69 / -31.09
      - 7.941 / none / none
+   * - 8. attempt 9's converter drawn, the gain in a pipeline stage of its own
+     - 0.371 / 0.604 / 0.362
+     - -34.44 / -35.94 / -35.15
+     - 2.501 / 2.140 / 1.761
 
 Attempt 1
 ---------
@@ -102,7 +106,7 @@ A fine gain removes the span's error at every corner, but the converter must als
 Attempt 7
 ---------
 
-Change: attempt 6's fine-span gain on the corrected model (held-code DTC fit, realised gain as the lms figure, the output's own frequency in the switch runs). Its logic, co-simulation and RTL testbench parts are those of ``doc/attempts/dtc_fine_gain.diff``, which apply to the tree as they are; the model bench's part was made again on the bench with the held-code fit: the fine gain's clamp and preset, the codes passed through the fine gain in the reference gain, the ideal fine gain of the fitted curve as the spur runs' preset, and the preset of 200 in the LMS runs, as in attempt 6. The whole is kept as ``doc/attempts/dtc_fine_gain_port.diff`` and is not applied.
+Change: attempt 6's fine-span gain on the corrected model (held-code DTC fit, realised gain as the lms figure, the output's own frequency in the switch runs). Its logic, co-simulation and RTL testbench parts are those of ``doc/attempts/dtc_fine_gain.diff``, which apply to the tree as they are; the model bench's part was made again on the bench with the held-code fit: the fine gain's clamp and preset, the codes passed through the fine gain in the reference gain, the ideal fine gain of the fitted curve as the spur runs' preset, and the preset of 200 in the LMS runs, as in attempt 6. Its logic, co-simulation and testbench parts are kept as ``doc/attempts/dtc_fine_gain_port.diff``; the model bench's part was not kept in that patch, and attempt 8 brought it into the project.
 
 Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast`` on a copy of the tree with attempt 12 of "Steady edges of the drawn DTC" and this patch, and ``benches/veera_model.py model`` on the same hand-edited netlist as in that record's comparison. Figures are tt / slow / fast.
 
@@ -115,3 +119,20 @@ Result, attempt 9 as drawn (spans 1.00 to 1.40 in the held-code fit): lms 0.715 
 Result, the converter in the project (spans 0.86 to 1.09): lms 0.251 / 0.741 / 0.252%, spur -31.18 / -23.91 / -36.61 dBc, switch 2.121 / 2.481 / 1.740 us, against 0.327 / 0.693 / 0.252%, -31.59 / -23.81 / -36.14 dBc and 2.130 / 2.481 / 1.730 us without it: where the span is under one the gain has nothing to take.
 
 These two were started beside the CI run, stopped to leave the machine to it, and run again after it on an idle machine.
+
+Attempt 8
+---------
+
+Change: the combination named at the end of attempt 7 and in "Steady edges of the drawn DTC", built in the project. The converter of attempt 9 of that record is drawn in ``circuits/dtc.spice`` and ``layout/dtc.py``. The fine-span gain of attempt 6 scales the fine position in a pipeline stage of its own: the code is formed over four fb periods (product rows, their sum, the tap offset, then the scaled code in a register that drives the code port), with the accumulator's copy three periods ahead and a point switch served over three fb edges (``doc/registers.rst``, "DTC code" and "Fine-span gain"). The loop bench presets the loop logic's fine gain from codes 0, 240 and 255 of the DTC at the corner and passes it to the model's step run; the model's spur runs start it from the fitted curve, and its LMS, switch and relock runs from 200, as the product does. The RTL testbenches' fine-gain checks were rewritten for this estimator (``doc/failures.rst``).
+
+Run: ``signoff sim signoff/veera.toml BENCH --corner C`` of the model, loop, flow and logic benches on the working tree, one run a bench and corner, several side by side on 8 cores. Figures are tt / slow / fast.
+
+Result:
+
+* Model (extracted converter, held-code fit): lms 0.604 / 0.371 / 0.362%, spur -35.94 / -34.44 / -35.15 dBc, switch 2.140 / 2.501 / 1.761 us, phase margin 58.71 / 59.98 / 58.82 deg; against 0.327 / 0.693 / 0.252%, -31.59 / -23.81 / -36.14 dBc and 2.130 / 2.481 / 1.730 us on the converter before it (clean-clone CI run of 7d6b8a6). Every row is met at every corner.
+* Loop bench: lock_freq -38.36 / -7.09 / -55.89 ppm, lock_phase 40.79 / 61.38 / 31.54 ps, agreement 15.45 / 18.97 / 10.34%, no count error and the right correction sign at every corner; against -40.52 / -4.79 / -23.19 ppm, 36.84 / 81.77 / 27.71 ps and 15.23 / 17.16 / 10.40%.
+* Logic flow: setup +0.2231 ns at slow, hold +0.0482 ns at fast, no violation (flow setup record, attempt 9).
+* Logic bench on the model parameters of this converter: no failed check at any corner, against 2 before.
+
+Kept: the missed rows (spur, logic_bench) are met at every corner and no met row passes its limit. lms and agreement moved up and lock_freq at fast moved from -23.19 to -55.89 ppm, all within their limits. With the core's reset through one more flop, the agreement at slow read 20.15% (``doc/failures.rst``); the first stage now takes the core's reset as it is.
+

@@ -87,7 +87,7 @@ Attempt 9
 
 Change: attempt 8 with the chain's mirror branch at four times its current as well (``xmpm`` 8 um and ``xmnd`` 4 um, eight fingers each). ``nbias`` carries the gates of all sixteen current sources, about 1 pF, so its diode recovered with a time constant of several nanoseconds, and a select line that switched in the idle window still moved the edge of the cycle after next by about 0.5 ps. Every mirror finger still carries 5 uA and the chain's current is unchanged. The two bias branches now draw 80 uA together, against 20 uA.
 
-Result (extracted). Every figure below was read on the extracted layout of this drawing in a working copy, with ``--out`` in a scratch folder. The change of attempts 7 to 9 is kept as a patch (``doc/attempts/dtc_steady_edges_attempt9.diff``), to be applied after the converter part of the patch of "Fine-span gain of the DTC code". It is not in the project. The steady figures come from a deck of the kind described at the top, with each code held for two cycles and read on the second.
+Result (extracted). Every figure below was read on the extracted layout of this drawing in a working copy, with ``--out`` in a scratch folder. The change of attempts 7 to 9 is kept as a patch (``doc/attempts/dtc_steady_edges_attempt9.diff``), to be applied after the converter part of the patch of "Fine-span gain of the DTC code". It was not in the project then; attempt 8 of "Fine-span gain of the DTC code" brought it in. The steady figures come from a deck of the kind described at the top, with each code held for two cycles and read on the second.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +258,9 @@ What the runs show:
 * Against the converter in the project, attempt 9 with the fine-span gain meets the missed row (spur, -23.81 to -34.44 dBc at the worst corner) and keeps lms (0.715% at worst) and switch (2.481 us) met. Its range (5.271 / 4.000 / 3.080 ns), glitch (0 extra edges at slow and fast) and history (1.19 / 1.00 / 0.82 ps) were run on its drawing above; its loop rows were not run, and the fine-span gain in the tap offset's adder misses setup in the routed logic (fine-gain record, attempt 6), so it is not applied here: the converter's redesign builds it.
 
 The combination that the converter's redesign builds: attempt 9's converter as drawn (attempt 5's converter with the wider code latch and both bias branches at four times their current), whose sixteen fine codes span one to 1.4 coarse steps over the corners, with the fine-span gain of the fine-gain record in a pipeline stage of its own with a start-up preset, which brings that span to one step; on the model these two meet lms, spur and switch at every corner. The resistor-biased fine tail of attempt 12 narrows the spans' spread (1.07 to 1.18 on its hand edit, which also meets every row with the gain), but as drawn it left them under one step at tt and fast, where the gain, which only shortens the span, can't mend them; if the redesign keeps it, its drawing puts the resistor and the diode beside the fine tail, the diode as fingers in the tail's row, no switching line beside ``fbias`` and a vss line between it and ``coarse``, keeps the 0.8 um rule for short Metal2 columns, and sizes the tail for a span of at least one step at every corner. The chain's range is not flattened. The fewer, wider fingers that would cut the settling runs' and the fit's cost are drawn with it.
+
+In the project
+--------------
+
+Attempt 9's converter, as drawn, is the converter in the project since attempt 8 of "Fine-span gain of the DTC code", with the fine-span gain in a pipeline stage of its own. On this tree the curve bench (``signoff sim signoff/veera.toml dtc_curve --corner C``, each code held three cycles, 661 / 693 / 635 core-seconds) reads coarse steps of 230.9 to 254.2, 307.8 to 346.3 and 177.0 to 201.7 ps (step ratio 1.101 / 1.125 / 1.139) and sixteen fine codes of 1.145 to 1.325, 1.020 to 1.140 and 1.334 to 1.556 coarse steps on taps 0, 8 and 15, at tt / slow / fast. The ratio meets ``dtc_step_ratio``; the spans miss ``dtc_fine_span`` at every corner, listed in ``signoff/pending``. The range is 2.253 ns at fast with the coarse capacitor at a quarter of its area (``signoff sim signoff/veera.toml dtc --corner fast`` on a patched copy), under the 2.5 ns of ``dtc_range``, so that fault is caught on this drawing.
+

@@ -89,7 +89,24 @@ Change, fifth form: as the fourth, with each rotated entry spelt out as its fine
 
 Result (1153 s wall and 1937.3 s CPU): setup -0.5968 ns at slow and +2.415 ns at fast, hold +0.1278 ns and +0.0555 ns, no routing, antenna or GDS violation (28 density markers, counted apart). After clock tree synthesis the slow path missed by 0.93 ns, starting at the register's whole codes, which drive 128 multiplexers of the rotation through a buffer tree, and running through the rotation, the pick by the offset and the clamp. Synthesis gave 15,421 cells with 1438 flip-flops, and the design area grew by 21% over attempt 7 to 234,471 um2 in a core of 613,323 um2. It is the only table form with a routed figure. Not applied, so the row keeps attempt 7's figure.
 
+Attempt 9
+---------
+
+The fine-span gain in a pipeline stage of its own, the form named at the end of attempt 8. Every run is ``signoff sim signoff/veera.toml flow`` on 2 threads in the working tree.
+
+Change, first form: a third stage registers the code after the offset (its tap, fine position and clamp) one period before it applies, with the residue taken one period further ahead; the product of the fine position and the gain, and the clamp, lie between that register and the code port.
+
+Result (836 s wall, 1333.8 s CPU): setup -0.7283 ns at slow (four endpoints) and +2.466 ns at fast, hold +0.1316 ns and +0.0503 ns, no routing, antenna or GDS violation. The failing path ran from the fine gain's loaded flag through its preset multiplexer and the 7 x 9 product to ``code[3]``, about 6.2 ns at slow against the 5.9 ns that the code port's output delay leaves after the clock tree. Not kept.
+
+Change, second form: a fourth stage registers the scaled and clamped code, so the code port leaves a flop and the product has a whole period into a register; the residue is taken two periods further ahead than in attempt 7, and the core's reset reaches its stages through one more flop.
+
+Result: setup +0.2034 ns at slow and +2.5059 ns at fast, hold +0.1747 ns and +0.0425 ns, no routing, antenna or GDS violation (13 density markers, counted apart). Met; but the extra reset flop let the divider run one more period on the rounded modulus before the first code, and the loop bench's agreement row at slow read 20.15% against its 20% (``doc/failures.rst``).
+
+Change, third form: as the second, with the code's first stage and the accumulator's copy taking the core's reset as it is (the sequencer releases it while the divider is held), so that the pipeline fills in three fb periods.
+
+Result (1082.2 s wall, 1359 s CPU): setup +0.2231 ns at slow and +2.4763 ns at fast, hold +0.1699 ns and +0.0482 ns, no routing, antenna or GDS violation (13 density markers, counted apart). Synthesis gave 1368 flip-flops and a cell area of 193,067 um2. Kept.
+
 Best figure
 -----------
 
-+0.139 ns at slow and +2.622 ns at fast, with hold at +0.149 ns and +0.047 ns (attempt 6). With the coarse-tap table the row reads +0.110 ns at slow and +2.4698 ns at fast (attempt 7). The first stage still carries the 16-bit adder of the accumulator's copy, so it, the LMS's gain update and the code path behind the register are the paths to watch when the fb core grows. A fine-span gain behind the offset misses at slow in every form tried (best routed -0.5968 ns, attempt 8), so it needs its own pipeline stage, for example with the code formed one period earlier.
++0.139 ns at slow and +2.622 ns at fast, with hold at +0.149 ns and +0.047 ns (attempt 6). With the coarse-tap table the row reads +0.110 ns at slow and +2.4698 ns at fast (attempt 7). The first stage still carries the 16-bit adder of the accumulator's copy, so it, the LMS's gain update and the code path behind the register are the paths to watch when the fb core grows. A fine-span gain behind the offset misses at slow in every form tried (best routed -0.5968 ns, attempt 8). With the code formed over four periods the row reads +0.2231 ns at slow and +2.4763 ns at fast, hold +0.1699 ns and +0.0482 ns (attempt 9).

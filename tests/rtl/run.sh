@@ -7,6 +7,7 @@ work="$(mktemp -d)"
 trap 'rm -rf "$work"' EXIT
 passed=0
 failed=0
+listed=0
 
 # lint every top
 for top in veera_loop_logic veera_logic veera_cosim; do
@@ -24,7 +25,7 @@ for top in veera_loop_logic veera_logic veera_cosim; do
 done
 
 # run each testbench in Icarus
-for bench in tb_accumulator tb_lms tb_tap_table tb_offset_loop tb_lock_detect tb_reset tb_reset_logic; do
+for bench in tb_accumulator tb_lms tb_tap_table tb_fine_gain tb_offset_loop tb_lock_detect tb_reset tb_reset_logic; do
     echo "run $bench"
     if ! iverilog -g2012 -I "$root/tests/rtl" -o "$work/$bench.vvp" -s "$bench" "$root/tests/rtl/$bench.sv" "$root"/rtl/*.sv \
             2> "$work/$bench.compile.log"; then
@@ -40,9 +41,11 @@ for bench in tb_accumulator tb_lms tb_tap_table tb_offset_loop tb_lock_detect tb
         failed=$((failed + 1))
         continue
     fi
+    misses="$(grep -E '^[0-9]+ listed misses$' "$work/$bench.log" | tail -1 | awk '{print $1}')"
+    listed=$((listed + ${misses:-0}))
     passed=$((passed + $(echo "$summary" | awk '{print $1}')))
     failed=$((failed + $(echo "$summary" | awk '{print $3}')))
 done
 
-echo "$passed passed, $failed failed"
+echo "$passed passed, $failed failed, $listed listed misses (signoff/pending)"
 [ "$failed" -eq 0 ]

@@ -11,9 +11,13 @@ module tb_accumulator;
     logic        clk_fb = 1'b0;
     logic        rst_n = 1'b0;
     logic        rst_early_n = 1'b0;
+    logic        rst_lead_n = 1'b0;
+    logic        rst_offset_n = 1'b0;
     logic [3:0]  n_int = 4'(N_INT);
     logic [15:0] frac;
     logic [15:0] frac_ahead;
+    logic [15:0] frac_far;
+    logic [15:0] frac_farthest;
     logic [15:0] gain = 16'(GAIN);
     logic        gain_rising = 1'b0;
     logic        gain_falling = 1'b0;
@@ -27,32 +31,41 @@ module tb_accumulator;
     int failed = 0;
 
     veera_accumulator #(.MOD_LATENCY(0)) accumulator_current (
-        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .n_int(n_int), .frac(frac),
-        .frac_kept(frac), .frac_loaded(frac_ahead), .load(frac_ahead != frac), .mod(mod_current), .residue_lead(lead_current));
+        .clk_fb(clk_fb), .rst_n(rst_n), .rst_lead_n(rst_lead_n), .n_int(n_int), .frac(frac),
+        .frac_kept(frac), .frac_loaded(frac_farthest), .load(frac_farthest != frac), .mod(mod_current), .residue_lead(lead_current));
     veera_dtc_code dtc_code_current (
-        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .residue_lead(lead_current),
+        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .rst_lead_n(rst_lead_n), .rst_offset_n(rst_offset_n), .residue_lead(lead_current),
         .gain_ahead(gain), .gain_rising(gain_rising), .gain_falling(gain_falling), .offset(7'sd0),
-        .residue(residue_current), .tap(), .overflow(), .code(code_current));
+        .fine_gain(9'd256), .forming_tap(), .residue(residue_current), .tap(), .overflow(), .fine_position(), .clamped(),
+        .code(code_current));
 
     veera_accumulator #(.MOD_LATENCY(1)) accumulator_next (
-        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .n_int(n_int), .frac(frac),
-        .frac_kept(frac), .frac_loaded(frac_ahead), .load(frac_ahead != frac), .mod(mod_next), .residue_lead(lead_next));
+        .clk_fb(clk_fb), .rst_n(rst_n), .rst_lead_n(rst_lead_n), .n_int(n_int), .frac(frac),
+        .frac_kept(frac), .frac_loaded(frac_farthest), .load(frac_farthest != frac), .mod(mod_next), .residue_lead(lead_next));
     veera_dtc_code dtc_code_next (
-        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .residue_lead(lead_next),
+        .clk_fb(clk_fb), .rst_n(rst_n), .rst_early_n(rst_early_n), .rst_lead_n(rst_lead_n), .rst_offset_n(rst_offset_n), .residue_lead(lead_next),
         .gain_ahead(gain), .gain_rising(gain_rising), .gain_falling(gain_falling), .offset(7'sd0),
-        .residue(residue_next), .tap(), .overflow(), .code(code_next));
+        .fine_gain(9'd256), .forming_tap(), .residue(residue_next), .tap(), .overflow(), .fine_position(), .clamped(),
+        .code(code_next));
 
     always #5 clk_fb = ~clk_fb;
 
     `include "check.svh"
 
-    // Release the code's first stage one edge before the rest, as the
-    // two reset flops of the core do.
+    // Release the code's first stage and the accumulator's copy three edges
+    // before the rest and its second and third stages two edges and one edge
+    // before, as the four reset flops of the core do.
     task automatic reset_core();
-        rst_n       = 1'b0;
-        rst_early_n = 1'b0;
+        rst_n        = 1'b0;
+        rst_early_n  = 1'b0;
+        rst_lead_n   = 1'b0;
+        rst_offset_n = 1'b0;
         repeat (3) @(negedge clk_fb);
+        rst_lead_n = 1'b1;
+        @(negedge clk_fb);
         rst_early_n = 1'b1;
+        @(negedge clk_fb);
+        rst_offset_n = 1'b1;
         @(negedge clk_fb);
         rst_n = 1'b1;
     endtask
@@ -80,6 +93,8 @@ module tb_accumulator;
         $display("frac %0d: reset and run %0d fb edges", fraction, EDGES);
         frac       = 16'(fraction);
         frac_ahead = 16'(fraction);
+        frac_far      = 16'(fraction);
+        frac_farthest = 16'(fraction);
         reset_core();
 
         for (int j = 0; j < EDGES; j++) begin
@@ -143,8 +158,9 @@ module tb_accumulator;
 
     // Walk the gain as the LMS does, with one step at most an edge and a
     // jump on a reload, and change the fraction now and then, announced
-    // one period ahead as the fb core does. Every code must equal the
-    // rounded product of the gain before its edge and the residue after it.
+    // three periods ahead as the fb core does. Every code must equal the
+    // rounded product of the gain three edges before it and the residue
+    // after it.
     logic [15:0] gain_now;
     logic [15:0] gain_base;
     int          step;
@@ -154,6 +170,8 @@ module tb_accumulator;
         gain_falling <= (step < 0);
         gain_now     <= 16'(int'(gain_base) + step);
         frac         <= frac_ahead;
+        frac_ahead   <= frac_far;
+        frac_far     <= frac_farthest;
     end
 
     task automatic run_walk(input int edges);
@@ -164,6 +182,8 @@ module tb_accumulator;
         bit          codes_ok;
         bit          residues_ok;
         logic [15:0] gain_before;
+        logic [15:0] gain_earlier;
+        logic [15:0] gain_earliest;
         logic [15:0] acc_before;
 
         $display("walk: %0d fb edges with gain steps and jumps and fraction changes", edges);
@@ -175,6 +195,8 @@ module tb_accumulator;
         residues_ok = 1'b1;
         frac        = 16'd63766;
         frac_ahead  = 16'd63766;
+        frac_far      = 16'd63766;
+        frac_farthest = 16'd63766;
         gain_now    = 16'd6164;
         gain_base   = 16'd6164;
         gain        = 16'd6164;
@@ -183,12 +205,14 @@ module tb_accumulator;
 
         for (int j = 0; j < edges; j++) begin
             @(negedge clk_fb);
-            if (j > 0) begin
-                if (code_current != 8'(ideal_code(gain_before, residue_current))
-                    || code_next != 8'(ideal_code(gain_before, residue_next))) codes_ok = 1'b0;
-                if (residue_current != ~accumulator_current.acc || residue_next != ~acc_before) residues_ok = 1'b0;
+            if (j > 2) begin
+                if (code_current != 8'(ideal_code(gain_earliest, residue_current))
+                    || code_next != 8'(ideal_code(gain_earliest, residue_next))) codes_ok = 1'b0;
             end
-            gain_before = gain_now;
+            if (j > 0 && (residue_current != ~accumulator_current.acc || residue_next != ~acc_before)) residues_ok = 1'b0;
+            gain_earliest = gain_earlier;
+            gain_earlier  = gain_before;
+            gain_before   = gain_now;
             acc_before  = accumulator_current.acc;
 
             // pick the gain and fraction for the coming period
@@ -199,12 +223,12 @@ module tb_accumulator;
             if (step != 0) steps++;
             gain = gain_base;
             if ($unsigned($random(seed)) % 50 == 0) begin
-                frac_ahead = 16'($unsigned($random(seed)));
+                frac_farthest = 16'($unsigned($random(seed)));
                 changes++;
             end
         end
         $display("  %0d gain steps, %0d jumps, %0d fraction changes", steps, jumps, changes);
-        check("walk: codes equal round(gain x r) of the gain before each edge", codes_ok);
+        check("walk: codes equal round(gain x r) of the gain three edges before", codes_ok);
         check("walk: residues follow the accumulator through fraction changes", residues_ok);
         step      = 0;
         gain_base = 16'(GAIN);
@@ -223,6 +247,8 @@ module tb_accumulator;
         gain       = 16'hffff;
         frac       = 16'd32768;
         frac_ahead = 16'd32768;
+        frac_far      = 16'd32768;
+        frac_farthest = 16'd32768;
         reset_core();
         repeat (4) @(negedge clk_fb);
         check("code clamps at 255", code_current == 8'd255 && code_next == 8'd255);

@@ -551,8 +551,10 @@ module tb_logic;
         seed_gain = real'(word[15:0]) * (4.0 + 24248.0 / 65536.0) / (7.0 + 63766.0 / 65536.0);
         $display("switch: band at fb edge %0d, modulus %0d, fraction %0d, gain %0d seeded %0d against %0.1f",
                  band_edge, mod_edge, frac_edge, gain_edge, watch_gain, seed_gain);
-        check("switch: band, modulus, fraction and gain loaded at one fb edge",
-              band_edge > 0 && band_edge == mod_edge && band_edge == frac_edge && band_edge == gain_edge);
+        // the LMS takes the new gain two edges early, with the code's first
+        // stage, which forms the code three periods ahead
+        check("switch: band, modulus and fraction loaded at one fb edge, the gain two edges before",
+              band_edge > 2 && band_edge == mod_edge && band_edge == frac_edge && gain_edge == band_edge - 2);
         check("switch: gain seeded by N_old/N_new",
               real'(watch_gain) > seed_gain - 1.0 && real'(watch_gain) < seed_gain + 1.0);
         check("switch: filter not forced", !vmid_en && !hold);

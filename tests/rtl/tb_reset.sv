@@ -20,7 +20,7 @@ module tb_reset;
 
     veera_loop_logic dut (
         .clk_ref(clk_ref), .clk_fb(clk_fb), .rst_n(rst_n), .sign(1'b0), .window(1'b1),
-        .n_int(4'd7), .frac(16'd63766), .gain_preset(16'd5955), .trim_preset(5'd16),
+        .n_int(4'd7), .frac(16'd63766), .gain_preset(16'd5955), .trim_preset(5'd16), .fine_preset(9'd256),
         .lms_enable(1'b1), .offset_enable(1'b1),
         .mod(mod), .code(code), .trim(trim), .gain(gain), .lock(lock), .freq_lock(freq_lock));
 

@@ -40,6 +40,10 @@ module tb_tap_table;
 
     always #5 if (clock_running) clk_fb = ~clk_fb;
 
+    // The converter modelled here spans one coarse step with its sixteen
+    // fine codes, so hold the fine gain at 256.
+    initial force dut.fine_span.accumulator = dut.fine_span.HIGHEST;
+
     `include "check.svh"
 
     // Model the DTC with one tap off by tap_error codes, and the sampler:
