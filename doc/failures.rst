@@ -528,6 +528,12 @@ Loop logic
    * - With the code formed over four fb periods, the model and the settling run at slow differed by 20.15% of the phase step (agreement row, limit 20%), against 18.97% with three periods.
      - The core's reset went through one more flop, so the divider ran one more period on the rounded modulus before the first code, and the extra phase walk at the start widened the difference between the two loops' responses.
      - The first stage takes the core's reset as it is, since the sequencer releases it while the divider is held, and the pipeline fills in three fb periods as before.
+   * - In the clean-clone CI run of 013384a the co-simulation smoke test failed 5 of 27 checks (``tests/cosim/run_smoke.py``).
+     - Its banner check did not know the fine-span preset that the co-simulation now prints, and its plusargs run left the fine gain at its preset of 200, so the codes of the half residue came out one code short of the plain product it checks.
+     - The plusargs run passes ``+fine=256``, and both banners include the fine gain; 27 of 27 pass.
+   * - In the same run the fault ``dtc_coarse_cap_steps`` could not be built: ``FileNotFoundError: /tmp/bondpad_code_pre.py``.
+     - Two faults drew the converter side by side, and the kit's cell library writes and removes a file of a fixed name in the temporary folder, which sign-off sets to /tmp.
+     - Each fault's build draws in a temporary folder of its own (``signoff/veera.toml``, ``signoff/dtc.toml``); three builds side by side then all end.
    * - With the fine-span gain of the fine-gain record in the logic, 16 of 79 checks of the RTL testbenches failed (``bash tests/rtl/run.sh``), 7 of them in the LMS and coarse-tap testbenches, which model a converter whose fine codes span one step.
      - Those testbenches held the fine gain at 256 by forcing its accumulator to 256 << 6, sized for six bits below the LSB; the estimator kept four, so the forced value truncated to 0 and the fine bits were lost. The fine-gain testbench tested an earlier estimator, which used no comparison across a tap boundary.
      - The force takes the block's own ceiling (``HIGHEST``), and the fine-gain testbench drives crossings into neighbouring taps and jumps over several taps, with a channel of two residues and jumps into the middle half as cases that must not adapt. All 81 checks pass.

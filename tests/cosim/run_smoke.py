@@ -82,7 +82,7 @@ def main():
 
     # run with presets passed through sim_args
     code, figures, banner = run_deck(DECK)
-    ok = code == 0 and banner == ["veera_cosim: band 9 n_int 6 frac 32768 gain 6380 trim 20 lms 1 offset 1"]
+    ok = code == 0 and banner == ["veera_cosim: band 9 n_int 6 frac 32768 gain 6380 trim 20 fine 256 lms 1 offset 1"]
     print(f"{'PASS' if ok else 'FAIL'} plusargs reached the model: {banner}", flush=True)
     passed += ok
     failed += not ok
@@ -99,7 +99,7 @@ def main():
     defaults_deck = BUILD / "smoke_defaults.sp"
     defaults_deck.write_text(defaults_text)
     code, figures, banner = run_deck(defaults_deck)
-    ok = code == 0 and banner == ["veera_cosim: band 7 n_int 7 frac 63766 gain 5955 trim 16 lms 1 offset 1"]
+    ok = code == 0 and banner == ["veera_cosim: band 7 n_int 7 frac 63766 gain 5955 trim 16 fine 200 lms 1 offset 1"]
     print(f"{'PASS' if ok else 'FAIL'} default presets: {banner}", flush=True)
     passed += ok
     failed += not ok

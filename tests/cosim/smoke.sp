@@ -17,7 +17,7 @@ ahold c2 clk_fb null null sign null hold_sign
 
 * loop logic under test
 .model logic d_cosim simulation="./veera_cosim.so" delay=10p
-+ sim_args=["+band=9" "+n_int=6" "+frac=32768" "+gain=6380" "+trim=20"]
++ sim_args=["+band=9" "+n_int=6" "+frac=32768" "+gain=6380" "+trim=20" "+fine=256"]
 alogic [rst_n clk_ref clk_fb sign window]
 + [b4 b3 b2 b1 b0 m3 m2 m1 m0 c7 c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 lock freq_lock g6 g5 g4 g3 g2 g1 g0]
 + logic
