@@ -199,7 +199,7 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "band_hold", "margin by which a band found at VMID at -40, 25 or 125 C still reaches its target over -40 to 125 C", "+1.18 / +1.00 / +1.07%", "at least 0%", "schematic, ``vco_drift``, CI run 5"
    "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 5. The slow maximum is read while the 800 MHz duty loop still rings."
    "obuf_startup", "ckv cycles from en to the first whole clk_out cycle at 400, 600 and 800 MHz", "0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91", "at most 3", "schematic, ``obuf``, CI run 5"
-   "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.758 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power`` (whole transistor loop, four reference cycles of its own run), CI run 6"
+   "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.854 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power`` (whole transistor loop, four reference cycles of its own run), CI run 7"
    "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh near 797 MHz", "1.964 MHz (tt), alpha/Q 0.00493", "1.8 to 2.2 MHz", "schematic, ``coupling``, CI run 5"
    "pulling (stretch)", "model's pulling sideband against transistor loop runs at 5, 20 and 50 MHz offset", "1.27 dB (tt), from -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc at 5 / 20 / 50 MHz; listed", "within 3 dB", "schematic and model, ``make pulling`` on an earlier revision of the DTC (``doc/pulling.rst``); no CI bench prints it"
 
@@ -209,20 +209,20 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
 
    "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, CI run 5"
    "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 6"
-   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-31.59 / -23.81 / -36.14 dBc, missed at tt and slow", "at most -32 dBc", "model with the extracted DTC curve (held-code fit) and the coarse-tap table, ``model``, clean-clone CI run of 7d6b8a6"
-   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.327 / 0.693 / 0.252%; gain register against the reference gain 0.475 / 2.947 / 0.901%, read by no row", "at most 1%", "model with the extracted DTC curve (held-code fit), ``model``, clean-clone CI run of 7d6b8a6"
-   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with lock set", "2.130 / 2.481 / 1.730 us", "at most 5 us", "model with the logic and the extracted DTC curve (held-code fit), ``model``, clean-clone CI run of 7d6b8a6"
-   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, the output's own frequency to 100 ppm with lock set", "1.370 / 1.511 / 1.790 us", "at most 3 us", "model with the logic and the extracted DTC curve (held-code fit), ``standby``, clean-clone CI run of 7d6b8a6"
+   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-35.94 / -34.44 / -35.15 dBc", "at most -32 dBc", "model with the extracted DTC curve (held-code fit), the coarse-tap table and the fine-span gain, ``model``, CI run 7"
+   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.604 / 0.371 / 0.362%; gain register against the reference gain 0.317 / 1.062 / 0.617%, read by no row", "at most 1%", "model with the extracted DTC curve (held-code fit), ``model``, CI run 7"
+   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with lock set", "2.140 / 2.501 / 1.761 us", "at most 5 us", "model with the logic and the extracted DTC curve (held-code fit), ``model``, CI run 7"
+   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, the output's own frequency to 100 ppm with lock set", "1.410 / 1.471 / 1.789 us", "at most 3 us", "model with the logic and the extracted DTC curve (held-code fit), ``standby``, CI run 7"
 
 .. csv-table:: Closed loop on transistors
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-40.52 / -4.79 / -23.19 ppm", "at most 100 ppm", "extracted DTC, schematic blocks and the phase-domain stand-in, settling run of ``loop`` (1.2 / 1.83 / 1.2 us), CI run 6"
-   "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "36.84 / 81.77 / 27.71 ps", "at most 100 ps", "same runs"
+   "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-38.36 / -7.09 / -55.89 ppm", "at most 100 ppm", "extracted DTC, schematic blocks and the phase-domain stand-in, settling run of ``loop``, CI run 7"
+   "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "40.79 / 61.38 / 31.54 ps", "at most 100 ps", "same runs"
    "lock_flag, lock_typical_flag", "lock flag at the end", "1 / 1 / 1", "1", "same runs"
-   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "15.23 / 17.16 / 10.40%", "at most 20%", "model and the settling run, ``loop``, clean-clone CI run of 7d6b8a6"
-   "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 6"
+   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "15.45 / 18.97 / 10.34%", "at most 20%", "model and the settling run, ``loop``, CI run 7"
+   "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 7"
    "loop_cycles_correction", "filter moves against the phase error over those cycles", "1 / 1 / 1", "1", "same runs"
 
 The lock_typical rows are judged at tt alone and the lock rows at every corner. Both read the same figures.
@@ -231,9 +231,12 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "dtc_range", "delay from code 0 to code 255", "4.678 / 6.060 / 3.574 ns (``signoff/dtc.toml``); 4.685 / 6.068 / 3.578 ns (``signoff/veera.toml``)", "at least 2.5 ns", "extracted layout, ``dtc`` of both configurations, CI run 5"
-   "dtc_inl (stretch)", "INL before trim over 10 mismatch samples", "3.62 to 5.13 LSB over the samples (tt), nominal 4.23 / 3.95 / 6.11 LSB; listed", "at most 1 LSB", "extracted layout, ``dtc``, CI run 5"
-   "dtc_glitch_edges", "extra or missing refd edges while the code jumps by 90 codes at the worst instants", "0 / 0 / 0", "0", "extracted layout, ``dtc_glitch``, CI run 5"
+   "dtc_range", "delay from code 0 to code 255", "4.000 / 5.271 / 3.080 ns (``signoff/dtc.toml``); 4.001 / 5.276 / 3.081 ns (``signoff/veera.toml``)", "at least 2.5 ns", "extracted layout, ``dtc`` of both configurations, CI run 7"
+   "dtc_inl (stretch)", "INL before trim over 10 mismatch samples", "2.91 to 4.51 LSB over the samples (tt), nominal 3.43 / 1.47 / 6.74 LSB; listed", "at most 1 LSB", "extracted layout, ``dtc``, CI run 7"
+   "dtc_step_ratio", "largest over smallest coarse step, each code held three cycles", "1.101 / 1.125 / 1.139", "at most 1.3", "extracted layout, ``dtc_curve``, CI run 7"
+   "dtc_fine_span", "sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held three cycles", "1.145 to 1.325 / 1.020 to 1.140 / 1.334 to 1.556, missed", "1.1 to 1.3", "extracted layout, ``dtc_curve``, CI run 7"
+   "dtc_history", "largest shift of an edge by the codes of the three cycles before", "1.00 / 1.19 / 0.82 ps", "at most 2 ps", "extracted layout, ``dtc_history``, CI run 7"
+   "dtc_glitch_edges", "extra or missing refd edges while the code jumps by 90 codes at the worst instants", "0 / 0 / 0", "0", "extracted layout, ``dtc_glitch``, CI run 7"
    "bbpd_sign_lead, bbpd_sign_lag", "sampler sign at +-0.05, +-0.5 and +-2 ns", "right at every point and corner", "right sign", "schematic, ``bbpd_sweep``, CI run 5"
    "bbpd_window_in, bbpd_window_out", "window at -0.2, 0.0 and +0.2 ns, and beyond +-0.8 ns", "in and out as required at every corner", "in, out", "schematic, ``bbpd_sweep``, CI run 5"
 
@@ -241,9 +244,9 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    :header: "Row", "Figure", "Result", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "2 of 279 (1 at slow, 1 at fast), missed", "0", "model and RTL, ``logic``, on the fits of the present tree"
+   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0", "0", "model and RTL, ``logic``, on the fits of the present tree, CI run 7"
    "logic_reset", "output bits still X or Z after reset in Icarus", "0", "0", "RTL, ``logic``, CI run 5"
-   "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.110 ns (slow), +2.4698 ns (fast); hold +0.1796 ns (slow), +0.0485 ns (fast)", "0, at least 0 ns, at least 0 ns", "routed layout, ``flow``, clean-clone CI run of bd512dc"
+   "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.2231 ns (slow), +2.4763 ns (fast); hold +0.1699 ns (slow), +0.0482 ns (fast)", "0, at least 0 ns", "routed layout, ``flow``, CI run 7"
 
 .. csv-table:: Typical block figures (not specification rows)
    :header: "Block", "Figure", "tt", "slow", "fast", "Source and run"
@@ -254,8 +257,8 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    "vco", "free-running L(1 MHz), estimate", "-79.1 dBc/Hz", "-81.3 dBc/Hz", "not run", "schematic, ``noise``, block runs"
    "loop", "integrated jitter with the design's pump and filter, estimate", "29.33 ps", "28.10 ps", "not run", "schematic, ``noise``, block runs"
    "lf", "droop over 1 ms at 125 C, filter at 0.64 V", "-15.3 mV", "-3.6 mV", "-57.5 mV", "schematic, ``standby_droop``, block runs"
-   "dtc", "LSB, end-point line of the linearity run", "18.49 ps", "23.88 ps", "14.20 ps", "extracted layout, ``dtc``, CI run 5"
-   "dtc", "span of the sixteen fine codes on tap 8 over the step from tap 8; coarse steps", "0.957; 265 to 358 ps", "0.873; 350 to 476 ps", "1.075; 200 to 268 ps", "extracted layout, ``dtc_curve`` (``doc/attempts/dtc_range_drawn.rst``, attempt 12)"
+   "dtc", "LSB, end-point line of the linearity run", "15.73 ps", "20.66 ps", "12.13 ps", "extracted layout, ``dtc``, CI run 7"
+   "dtc", "span of the sixteen fine codes on taps 0, 8 and 15, each code held three cycles; coarse steps", "1.145 to 1.325; 231 to 254 ps", "1.020 to 1.140; 308 to 346 ps", "1.334 to 1.556; 177 to 202 ps", "extracted layout, ``dtc_curve``, CI run 7"
    "cp", "up/down mismatch at trim 16 over VCTRL 0.30 to 0.84 V", "-0.11 to +0.17%", "-0.26 to +0.19%", "-0.01 to +0.26%", "schematic, ``benches/cp_trim.sp``, block runs"
    "pfd", "up/dn overlap in lock", "0.47 ns", "0.66 ns", "0.34 ns", "schematic, ``bbpd_sweep``, block runs"
    "mmd", "highest input tested, moduli 4 to 9", "1.5 GHz", "1.2 GHz", "1.7 GHz", "schematic, ``benches/mmd_count.sp``, block runs"
@@ -288,7 +291,7 @@ Plots
 DTC
 ---
 
-The DTC has 16 current-starved coarse cells with cap_cmim loads and a 16:1 tap mux (code7..code4), and a fine stage of 15 switched cap_cmim units in binary groups (code3..code0). Each fine unit is 1.4 um a side with its own switch, so that the sixteen fine codes span one coarse step at tt on the extracted layout (0.957 of it; 0.873 at slow and 1.075 at fast). The LSB of the linearity run is 18.49 ps at tt, 23.88 ps at slow and 14.20 ps at fast. The mux tree inverts at each level, and a 2 um pmos recharges the fine node before the next edge. A clear line resets every chain cell at once. A code latch is transparent only while the chain is idle, so a code that changes while an edge is in the chain applies to the next edge. Each latch keeps its bit on a small storage node and drives its select line and complement from its own inverters. The logic adds a learnt offset to every code of each coarse tap, from the coarse-tap table (``doc/registers.rst``), which on the model brings the LMS gain at 597.3 and 797.3 MHz within 1% at every corner (450.0 MHz, whose two residues jump several taps, is not helped).
+The DTC has 16 current-starved coarse cells with cap_cmim loads and a 16:1 tap mux (code7..code4), and a fine stage of 15 switched cap_cmim units in binary groups (code3..code0). Each fine unit is 1.4 um a side with its own switch, and the fine stage's tail has a bias branch of its own; the sixteen fine codes span 1.15 to 1.32 coarse steps at tt on the extracted layout (1.02 to 1.14 at slow, 1.33 to 1.56 at fast), and the logic scales them by its fine-span gain. The LSB of the linearity run is 15.73 ps at tt, 20.66 ps at slow and 12.13 ps at fast. The mux tree inverts at each level, and a 2 um pmos recharges the fine node before the next edge. A clear line resets every chain cell at once. A code latch is transparent only while the chain is idle, so a code that changes while an edge is in the chain applies to the next edge. Each latch keeps its bit on a small storage node and drives its select line and complement from its own inverters. The logic adds a learnt offset to every code of each coarse tap, from the coarse-tap table (``doc/registers.rst``), which on the model brings the LMS gain at 597.3 and 797.3 MHz within 1% at every corner (450.0 MHz, whose two residues jump several taps, is not helped).
 
 The DTC is the one drawn block. ``layout/dtc.py`` draws every device from the kit's KLayout parameterised cells. Its own configuration, ``signoff/dtc.toml``, checks it and runs the range bench on the extracted netlist (capacitance only). The document *DTC layout* (``doc/layout.rst``) describes the floorplan and the routing.
 
@@ -296,14 +299,14 @@ The DTC is the one drawn block. ``layout/dtc.py`` draws every device from the ki
    :header: "Check", "Result", "Run"
    :widths: 30, 40, 30
 
-   "size", "716.0 um x 26.2 um (18,790 um2)", "``layout/dtc.py``, CI run 5"
-   "extracted wiring", "1,486 fF", "CI run 5"
+   "size", "694.8 um x 26.2 um (18,236 um2)", "``layout/dtc.py``, CI run 7"
+   "extracted wiring", "1,525 fF", "CI run 7"
    "DRC, kit KLayout deck", "0 errors", "CI run 5"
    "LVS, Magic and netgen", "match", "CI run 5"
-   "planted layout fault (least significant fine unit left open)", "caught by LVS", "CI run 5"
-   "release bars", "SIGNOFF PASS", "``signoff run signoff/dtc.toml --release``"
+   "planted layout faults (least significant fine unit left open; coarse cell 7 without its capacitor)", "both caught by LVS", "CI run 7"
+   "release bars", "SIGNOFF PASS", "``signoff run signoff/dtc.toml --release`` on the tree after CI run 7"
 
-The range on the extracted layout is the dtc_range row above. Every bench of the loop configuration simulates the extracted netlist. On it the chain's edges move by up to 19 ps at slow with the codes of the cycles before, and the coarse steps alternate by about 25 ps between even and odd taps, so the model misses lms, spur, switch and relock at slow (``doc/attempts/dtc_range_drawn.rst``, attempt 12).
+The range on the extracted layout is the dtc_range row above. Every bench of the loop configuration simulates the extracted netlist. The converter is the one of attempt 9 of *Steady edges of the drawn DTC* (``doc/attempts/dtc_steady_edges.rst``): its code latch settles the select lines before the next start, the fine tail has its own bias branch, and both branches carry 40 uA, so an edge moves by at most 1.19 ps with the codes of the three cycles before (row dtc_history). Its sixteen fine codes span 1.02 to 1.56 coarse steps over the corners; the logic scales the fine position by a fine-span gain and corrects each tap by the coarse-tap table (``doc/registers.rst``), and the model meets lms, spur, switch and relock at every corner.
 
 Rows not met
 ------------
@@ -315,10 +318,10 @@ The rows below are printed as unmet or are not built yet. Their figures are in t
    :widths: 16, 12, 52, 20
 
    "jitter", "tt", "The ring's tuning path gives 26 to 29 ps of the estimate. A low-noise ring meets the row in the noise bench but fails the band drift bench, so it is not in the design yet.", "*jitter*, attempt 3 (``doc/attempts/jitter.rst``)"
-   "spur", "tt, slow", "The worst channels lie near 700 MHz, where the residue sweeps the whole curve, so the drawn converter's uneven coarse steps (ratio 1.33 to 1.36 in the model's held-code fit) and the fine span at each boundary (0.86 to 1.09 of a step) set the tone.", "*The converters on the corrected model* (``doc/attempts/dtc_steady_edges.rst``), which names the converter's redesign"
-   "fault dtc_coarse_cap", "fast", "The coarse capacitor at a quarter of its area leaves 2.584 ns on the drawn converter, above the 2.5 ns bar, so dtc_range no longer catches it.", "listed in ``signoff/pending``"
-   "CI simulation time", "CI", "481.8 core-minutes against 150 and 81.5 minutes against 60 on 8 cores (clean-clone CI run of 7d6b8a6), from the extracted DTC in the loop and dtc benches and the model's held-code DTC fit in twelve fits.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
-   "dtc_inl (stretch)", "tt", "The coarse steps run 265 to 358 ps at tt against a fine span of 0.957 of the step on tap 8.", "listed in ``signoff/pending``"
+   "dtc_fine_span", "tt, slow, fast", "The fine tail's current follows the bias while the coarse step holds a gate delay, so sixteen fine codes span 1.02 at slow to 1.56 at fast; the logic's fine-span gain scales them to one step in the loop.", "*Steady edges of the drawn DTC*, 'In the project' (``doc/attempts/dtc_steady_edges.rst``)"
+   "fault dtc_coarse_cap_steps", "tt, slow, fast", "The coarse capacitor at a quarter of its area shrinks every coarse step alike, so the steps' ratio stays at 1.165 to 1.238, under 1.3; the same patch fails dtc_range and is caught there.", "listed in ``signoff/pending``"
+   "CI simulation time", "CI", "580.1 core-minutes against 150 and 87.6 minutes against 60 on 8 cores (clean-clone CI run of 013384a), from the extracted DTC in the loop, dtc, curve and history benches and the model's held-code DTC fit in twelve fits.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
+   "dtc_inl (stretch)", "tt", "Before trim the coarse steps of 231 to 254 ps at tt carry a fine span of 1.15 to 1.32 of a step, which the tap table and the fine-span gain take out in the loop.", "listed in ``signoff/pending``"
    "pulling (stretch)", "tt", "The transistor runs meet the row (1.27 dB) but were made on an earlier revision of the DTC, and the short bench costs 11 core-minutes and stays out of CI.", "``doc/pulling.rst``"
 
 How the figures were made
@@ -341,10 +344,11 @@ The project's sign-off tool, ``signoff``, runs every bench and holds each figure
    "CI run 4", "``bash .ci/run`` on a clean clone of the tree at commit 5c0cd59, on the DTC schematic; only the lock plot still comes from it"
    "CI run 5", "``bash .ci/run`` on a clean clone of the tree at commit c74c251, with an empty HOME, 8 cores, 33 minutes, which runs ``signoff run`` on every configuration: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; four of five planted faults caught"
    "CI run 6", "``bash .ci/run`` on a clean clone of the tree at commit a5c0824, with an empty HOME, 8 cores, 69 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every bench makes all of its own runs; one of four planted faults of ``signoff/veera.toml`` caught, the others listed"
+   "CI run 7", "``bash .ci/run`` on a clean clone of the tree at commit 013384a, with an empty HOME, 8 cores, 87.6 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 1, because the co-simulation smoke test failed 5 of 27 checks; it and the build clash of one fault were mended in the next commit, whose ``make test`` passed on a clean clone (``doc/failures.rst``)"
    "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on an earlier release; their circuits are unchanged since"
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter and phase-noise figures are therefore estimates from .noise at bias points along the ring's cycle and its impulse sensitivity function, and never a jitter measured in a transient.
 
 The whole loop on transistors runs for hours a corner, so the loop rows take two runs in its place. The settling run keeps every block on transistors except the oscillator and divider, which one phase-domain stand-in replaces, fitted to the oscillator bench at the same corner. It starts from the preset with a 0.5 ns phase error and runs until the error has settled. The transistor run has every block on transistors with the logic co-simulated through d_cosim and Verilator, starts in lock and runs ten reference cycles. The model then runs the settling run's own phase step for the agreement row.
 
-CI run 5 took 168.4 core-minutes for ``signoff/veera.toml`` (21.9 of them the logic flow) against the 150 that its simulation is held to, which is listed. The loop bench took 72.9 core-minutes over its three corners and the dtc bench 21.5.
+CI run 5 took 168.4 core-minutes for ``signoff/veera.toml`` (21.9 of them the logic flow) against the 150 that its simulation is held to, which is listed. The loop bench took 72.9 core-minutes over its three corners and the dtc bench 21.5. CI run 7 took 580.1 core-minutes over both configurations in 87.6 minutes on 8 cores, also listed: the loop bench 200.7, the model's fault rerun 70.0, model 58.6, standby 56.2, the steady curve bench 43.5 and the dtc bench 35.3.

@@ -118,7 +118,7 @@ The last column names the test or run that covers the finding, or the part that 
      - At slow sixteen fine codes span 331 ps against coarse steps of 350 to 381 ps (0.87 of a step, 1.08 at fast), and steps across first-level mux pairs are about 22 ps shorter than steps within a pair. Tap 15 carries 53 fF against about 11 fF on the other taps.
      - breaks spur
      - A fine span of 1.1 to 1.3 coarse steps at every corner, equal loads on every mux pair, tap 15 buffered, and a calibrated table of coarse-tap offsets in the logic.
-     - Rows ``dtc_step_ratio`` (at most 1.3) and ``dtc_fine_span`` (1.1 to 1.3 on taps 0, 8 and 15) in the curve bench, each code held three cycles (``signoff sim signoff/veera.toml dtc_curve --corner C``: step ratio 1.101 / 1.125 / 1.139 at tt / slow / fast, met; fine span 1.145 to 1.325, 1.020 to 1.140 and 1.334 to 1.556, missed at every corner, listed as ``veera:spec:dtc_fine_span``). The coarse-tap table (``tests/rtl/tb_tap_table.sv``) and the fine-span gain in a pipeline stage of its own (``tests/rtl/tb_fine_gain.sv``, ``doc/registers.rst``) close the boundaries in the logic; spur on the model -35.85 / -35.97 / -35.15 dBc. Equal mux loads, the folded drawing and end dummies are listed under ``dtc_project_rows``
+     - Rows ``dtc_step_ratio`` (at most 1.3) and ``dtc_fine_span`` (1.1 to 1.3 on taps 0, 8 and 15) in the curve bench, each code held three cycles (``signoff sim signoff/veera.toml dtc_curve --corner C``: step ratio 1.101 / 1.125 / 1.139 at tt / slow / fast, met; fine span 1.145 to 1.325, 1.020 to 1.140 and 1.334 to 1.556, missed at every corner, listed as ``veera:spec:dtc_fine_span``). The coarse-tap table (``tests/rtl/tb_tap_table.sv``) and the fine-span gain in a pipeline stage of its own (``tests/rtl/tb_fine_gain.sv``, ``doc/registers.rst``) close the boundaries in the logic; spur on the model -35.94 / -34.44 / -35.15 dBc at tt / slow / fast (clean-clone CI run of 013384a). Equal mux loads, the folded drawing and end dummies are listed under ``dtc_project_rows``
    * - D4
      - The model's DTC fit measures each code after its predecessor in the list and refers the fine bits to that code, so it reads the history of D1 and D2 as static curve (code 128 after 112 reads +8.8 ps against steady).
      - gap in coverage

@@ -46,7 +46,7 @@ While you change the layout, ``signoff extract signoff/dtc.toml dtc`` runs the L
 Results
 -------
 
-The block measures 716.0 um by 26.2 um (18,790 um2), and the extracted wiring adds 1,486 fF in all. The figures below come from ``signoff run signoff/dtc.toml`` in the clean-clone CI run of commit c74c251, which gave SIGNOFF PASS, on the extracted layout (capacitance only).
+The block measures 694.8 um by 26.2 um (18,236 um2), and the extracted wiring adds 1,525 fF in all. The figures below come from ``signoff run signoff/dtc.toml`` in the clean-clone CI run of commit 013384a, which gave SIGNOFF PASS, on the extracted layout (capacitance only). The drawing is the converter of attempt 9 of the steady-edge record (``doc/attempts/dtc_steady_edges.rst``); its extracted netlist holds 487 transistors.
 
 .. list-table::
    :header-rows: 1
@@ -65,11 +65,11 @@ The block measures 716.0 um by 26.2 um (18,790 um2), and the extracted wiring ad
      -
      -
    * - ``dtc_range`` (at least 2.5 ns)
-     - 4.678 ns
-     - 6.060 ns
-     - 3.574 ns
+     - 4.000 ns
+     - 5.271 ns
+     - 3.080 ns
 
-The range bench cost 25 s of CPU over the three corners in that run. A planted fault (``tests/faults/dtc_layout_fine_open.patch``) leaves out the column and via of the least significant fine unit's top plate, and ``signoff run signoff/dtc.toml`` catches it in LVS.
+The range bench cost 53 s of CPU over the three corners in that run. Two planted faults are caught in LVS by ``signoff run signoff/dtc.toml``: one (``tests/faults/dtc_layout_fine_open.patch``) leaves out the column and via of the least significant fine unit's top plate, the other (``tests/faults/dtc_layout_coarse_cap.patch``) draws coarse cell 7 without its load capacitor.
 
 Slow corner
 -----------

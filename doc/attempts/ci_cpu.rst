@@ -411,3 +411,8 @@ Result: the clean-clone CI run of commit 7d6b8a6 (``bash .ci/run`` with an empty
 The benches whose decks did not change took 20 to 29% less CPU than in the run of c980f50 (dtc 39.99 against 53.70 core-minutes, obuf 24.74 against 31.11, flow 27.34 against 36.20, dtc_glitch 7.29 against 9.96), so the host ran about a quarter faster for the same work. At that speed the benches that make a model fit grew by about 175 core-minutes: model 59.14 against 21.88, standby 58.95 against 16.22, the ``lf_zero_resistor`` rerun 61.68 against 19.04, and the loop bench, whose model fit runs at low priority beside its settling run, 168.34 against 170.33 (about 129 at this speed). Twelve fits (model, standby, loop and the fault's rerun at three corners) at about 14.6 core-minutes each make up that growth. The rows took the same order of time: the loop bench's settling run at slow still sets it.
 
 Every figure of the run equals that of the earlier runs except those of the model, which follow its new DTC fit: lms 0.327 / 0.693 / 0.252% at tt / slow / fast (0.351 / 0.476 / 0.279% with the earlier fit), the register's error 0.475 / 2.947 / 0.901%, spur -31.59 / -23.81 / -36.14 dBc (-32.41 / -24.34 / -36.29), switch 2.130 / 2.481 / 1.730 us (2.100 / 2.481 / 1.730), relock 1.370 / 1.511 / 1.790 us (1.380 / 1.501 / 1.800) and agreement 15.23 / 17.16 / 10.40% (15.83 / 17.26 / 10.92). Phase margin, jitter, power and the loop's lock rows are unchanged. So the budget is missed by more: the held-code fit is what the model's figures need (its one-cycle fit read code history as curve), and its cost follows the 531 transistors of the extracted converter, which the converter's redesign with fewer, wider fingers would cut. Every deck of the run (305, under ``build/signoff``) was read by a script for what it takes in, by its ``.include`` and ``.lib`` lines and the links in its folder: none reads a file under ``build`` outside its own bench point; the files outside it are the kit, the source netlists ``circuits/bias.spice``, ``circuits/refbuf.spice`` and ``circuits/veera.spice`` (in the fault's own copy of the tree for the fault's reruns), and each co-simulation deck loads the library built in its own folder.
+
+The converter's redesign
+------------------------
+
+The clean-clone CI run of commit 013384a (``bash .ci/run`` with an empty HOME and CI=true, 8 cores) took 87.6 minutes and printed 580.1 core-minutes (579.20 for ``signoff/veera.toml`` and 0.89 for ``signoff/dtc.toml``). It is the first run with the converter of attempt 9 of "Steady edges of the drawn DTC" and the converter's own rows: the steady curve bench (43.5 core-minutes, four decks of held codes a corner) and the history bench (19.5). The loop bench took 200.7 core-minutes against 168.3, the ``lf_zero_resistor`` rerun 70.0 against 61.7, and the benches whose decks did not change about as before (obuf 24.72 against 24.74, flow 26.68 against 27.34), so the host ran at about the speed of the run of 7d6b8a6. The extracted converter holds 487 transistors against 531. The run exited 1, because the co-simulation smoke test failed (``doc/failures.rst``); the full run was not made again for time. No change of this record's kind was made in that commit.

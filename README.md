@@ -24,25 +24,25 @@ Every figure below names its run and says where it comes from. Transistor figure
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt, CI run of a5c0824, with the PFD overlap of the bench's own fit) | at most 12 ps | model, `model`; missed, listed |
-| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -31.59 / -23.81 / -36.14 dBc (clean-clone CI run of 7d6b8a6, with the coarse-tap table and the held-code DTC fit; -32.41 / -24.34 / -36.29 dBc with the earlier fit, which read code history as curve) | at most -32 dBc | model with the extracted DTC curve, `model`; missed at tt and slow, listed |
-| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.327 / 0.693 / 0.252% (clean-clone CI run of 7d6b8a6, held-code DTC fit; 0.351 / 0.476 / 0.279% with the earlier fit); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 0.475 / 2.947 / 0.901% | at most 1% | model with the extracted DTC curve, `model` |
-| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with the lock flag | 2.130 / 2.481 / 1.730 us (the same run; 2.100 / 2.481 / 1.730 us with the earlier DTC fit, and 2.210 us / not settled / 1.959 us when the frequency was read from the PFD error) | at most 5 us | model with the logic and the extracted DTC curve, `model` |
-| relock | after 1 ms of standby at 125 C, with the droop measured on transistors, the output's own frequency to 100 ppm with the lock flag | 1.370 / 1.511 / 1.790 us (clean-clone CI run of 7d6b8a6; 1.380 / 1.501 / 1.800 us with the earlier DTC fit, and 1.440 us / not settled / 1.890 us from the PFD error) | at most 3 us | model with the logic and the extracted DTC curve, `standby` |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -35.94 / -34.44 / -35.15 dBc (clean-clone CI run of 013384a, with the coarse-tap table, the fine-span gain and the held-code DTC fit; -31.59 / -23.81 / -36.14 dBc on the converter before it, run of 7d6b8a6) | at most -32 dBc | model with the extracted DTC curve, `model` |
+| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.604 / 0.371 / 0.362% (clean-clone CI run of 013384a; 0.327 / 0.693 / 0.252% on the converter before it); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 0.317 / 1.062 / 0.617% | at most 1% | model with the extracted DTC curve, `model` |
+| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with the lock flag | 2.140 / 2.501 / 1.761 us (the same run; 2.130 / 2.481 / 1.730 us on the converter before it) | at most 5 us | model with the logic and the extracted DTC curve, `model` |
+| relock | after 1 ms of standby at 125 C, with the droop measured on transistors, the output's own frequency to 100 ppm with the lock flag | 1.410 / 1.471 / 1.789 us (clean-clone CI run of 013384a; 1.370 / 1.511 / 1.790 us on the converter before it) | at most 3 us | model with the logic and the extracted DTC curve, `standby` |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
-| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.758 mW (tt, CI run of a5c0824) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the bench's own 52 ns transistor run at tt) |
-| dtc_range | DTC range, code 0 to 255 | 4.685 / 6.068 / 3.578 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
-| dtc_range (own configuration) | DTC range, code 0 to 255, on the extracted layout | 4.678 / 6.060 / 3.574 ns (CI run of c74c251) | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 716.0 x 26.2 um (`doc/layout.rst`) |
+| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.854 mW (tt, clean-clone CI run of 013384a; 1.758 mW before the converter's bias branches went to 40 uA) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the bench's own 52 ns transistor run at tt) |
+| dtc_range | DTC range, code 0 to 255 | 4.001 / 5.276 / 3.081 ns (clean-clone CI run of 013384a) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
+| dtc_range (own configuration) | DTC range, code 0 to 255, on the extracted layout | 3.080 to 5.271 ns over tt, slow and fast (clean-clone CI run of 013384a) | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 694.8 x 26.2 um (`doc/layout.rst`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
-| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -40.52 / -4.79 / -23.19 ppm (CI run of a5c0824) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
-| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 36.84 / 81.77 / 27.71 ps | at most 100 ps | same runs |
+| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -38.36 / -7.09 / -55.89 ppm (clean-clone CI run of 013384a) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
+| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 40.79 / 61.38 / 31.54 ps | at most 100 ps | same runs |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
-| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 15.23 / 17.16 / 10.40% (clean-clone CI run of 7d6b8a6, with the model's held-code DTC fit; 15.83 / 17.26 / 10.92% with the earlier fit) | at most 20% | model and the settling run, `loop` |
-| logic_bench | failed checks of the logic bench around the model | 2 of 279: 0 on the tt fit, 1 on the slow fit (the wake's first phase error 9.222 ns against 2.5 ns) and 1 on the fast fit (the cold start at 437.0 MHz at -113.2 ppm against 100 ppm) | 0 | model and RTL, `logic`, on the fits of the present tree; missed, listed |
+| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 15.45 / 18.97 / 10.34% (clean-clone CI run of 013384a; 15.23 / 17.16 / 10.40% on the converter and logic before it) | at most 20% | model and the settling run, `loop` |
+| logic_bench | failed checks of the logic bench around the model | 0 on the tt, slow and fast fits | 0 | model and RTL, `logic`, on the fits of the present tree (clean-clone CI run of 013384a) |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
-| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.110 ns (slow), +2.4698 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of commit bd512dc, with the coarse-tap table behind the code register (`doc/attempts/flow_setup.rst`, attempt 7) |
-| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1796 ns (slow), +0.0485 ns (fast) | at least 0 | same run |
-| dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 3.62 to 5.13 LSB (tt); nominal 4.23 / 3.95 / 6.11 LSB (CI run of c74c251) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
+| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2231 ns (slow), +2.4763 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of 013384a, with the code formed over four fb periods (`doc/attempts/flow_setup.rst`, attempt 9) |
+| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1699 ns (slow), +0.0482 ns (fast) | at least 0 | same run |
+| dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 2.91 to 4.51 LSB (tt); nominal 3.43 / 1.47 / 6.74 LSB (clean-clone CI run of 013384a) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
 | pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC; no CI bench prints it, listed |
 
 Every loop row holds at every corner on the first run of each settling run (largest step 90 ps). The loop deck holds the phase detector in reset for the operating point, because a flop left set by the solver moved VCTRL by up to 165 mV before the first reference edge.
@@ -50,12 +50,15 @@ Every loop row holds at every corner on the first run of each settling run (larg
 ### Project rows
 
 | Row | Figure | Result (tt / slow / fast) | Limit | Source and run |
-|---|---|---|---|---|
-| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 (CI run of a5c0824) | 0 | extracted DTC and schematic blocks, transistor cycles of `loop` |
+|---|---|---|---|---|---|
+| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 (clean-clone CI run of 013384a) | 0 | extracted DTC and schematic blocks, transistor cycles of `loop` |
 | loop_cycles_correction | filter moves against the phase error over those cycles | 1 / 1 / 1 | 1 | same runs |
 | obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
 | band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.18 / +1.00 / +1.07% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
-| dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 (CI run of c74c251) | 0 | extracted layout, `dtc_glitch` |
+| dtc_step_ratio | largest over smallest of the fifteen coarse steps, each code held three cycles | 1.101 / 1.125 / 1.139 (clean-clone CI run of 013384a) | at most 1.3 | extracted layout, `dtc_curve` |
+| dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held three cycles | 1.145 to 1.325 / 1.020 to 1.140 / 1.334 to 1.556 | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at every corner, listed |
+| dtc_history | largest shift of an edge by the codes of the three cycles before, against the same code held steady | 1.00 / 1.19 / 0.82 ps | at most 2 ps | extracted layout, `dtc_history` |
+| dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 (clean-clone CI run of 013384a) | 0 | extracted layout, `dtc_glitch` |
 | bbpd_sign_lead, bbpd_sign_lag | sampler sign at +-0.05, +-0.5 and +-2 ns | right at every point and corner | right sign | schematic, `bbpd_sweep` |
 | bbpd_window_in, bbpd_window_out | window at -0.2, 0.0, +0.2 ns and beyond +-0.8 ns | in and out as required at every corner | in, out | schematic, `bbpd_sweep` |
 
@@ -68,8 +71,8 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | vco | free-running L(1 MHz), estimate | -79.1 dBc/Hz | -81.3 dBc/Hz | | schematic, `noise` |
 | loop | integrated jitter, estimate | 29.33 ps | 28.10 ps | | `noise` with the plan's pump and filter; 26.1 to 28.7 ps of it from the ring's tuning path |
 | lf | droop over 1 ms at 125 C, filter at 0.64 V | -15.3 mV | -3.6 mV | -57.5 mV | schematic, `standby_droop` at 125 C; the plan budgets 10 mV |
-| dtc | largest shift of an edge by the codes of the three cycles before (no row yet, listed) | 8.47 ps | 18.31 ps | 7.03 ps | extracted layout, `signoff sim signoff/veera.toml dtc_history --corner C` (`benches/dtc_history.sp`) |
-| dtc | LSB, end-point line of the linearity run | 18.49 ps | 23.88 ps | 14.20 ps | extracted layout, `dtc`, CI run of c74c251 |
+| dtc | largest shift of an edge by the codes of the three cycles before | 1.00 ps | 1.19 ps | 0.82 ps | extracted layout, `dtc_history`, clean-clone CI run of 013384a (row `dtc_history`) |
+| dtc | LSB, end-point line of the linearity run | 15.73 ps | 20.66 ps | 12.13 ps | extracted layout, `dtc`, clean-clone CI run of 013384a |
 | cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | schematic, `benches/cp_trim.sp` |
 | pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | schematic, `bbpd_sweep` |
 | mmd | highest input tested, moduli 4 to 9 | 1.5 GHz | 1.2 GHz | 1.7 GHz | schematic, `benches/mmd_count.sp` |
@@ -127,30 +130,32 @@ The three runs of the loop bench go at once. The bench logs each stage as it sta
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Every bench makes every run that its figures rest on, so the table counts all of them. The table gives the clean-clone CI runs (`bash .ci/run` with an empty HOME, CI=true, 8 cores) of a5c0824 (69 minutes), the first in which no bench reads another's runs, of c980f50 (72.5 minutes), whose benches ran their independent runs side by side on every core, and of 7d6b8a6 (81.5 minutes), whose benches run side by side only on idle cores and whose model fits hold each DTC code for three cycles.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Every bench makes every run that its figures rest on, so the table counts all of them. The table gives the clean-clone CI runs (`bash .ci/run` with an empty HOME, CI=true, 8 cores) of a5c0824 (69 minutes), the first in which no bench reads another's runs, of c980f50 (72.5 minutes), whose benches ran their independent runs side by side on every core, and of 7d6b8a6 (81.5 minutes), whose benches run side by side only on idle cores and whose model fits hold each DTC code for three cycles, and of 013384a (87.6 minutes), the first with the converter of attempt 9 of the steady-edge record and the DTC's own rows.
 
-| Bench | runs | a5c0824, CPU min | c980f50, CPU min | 7d6b8a6, CPU min |
-|---|---|---|---|---|
-| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 146.30 | 170.33 | 168.34 |
-| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 43.79 | 53.70 | 39.99 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 30.33 | 36.20 | 27.34 |
-| obuf | 63 | 26.04 | 31.11 | 24.74 |
-| model | 3 | 16.74 | 21.88 | 59.14 |
-| fault lf_zero_resistor (the whole model bench again) | 3 | 17.75 | 19.04 | 61.68 |
-| standby | 3 | 15.02 | 16.22 | 58.95 |
-| dtc_glitch | 3 | 8.90 | 9.96 | 7.29 |
-| vco_drift | 3 | 7.70 | 9.13 | 7.16 |
-| power | 1 | 7.84 | 8.80 | 7.64 |
-| fault dtc_coarse_cap (dtc bench again) | 3 | 8.04 | 8.40 | 7.94 |
-| vco | 3 | 4.10 | 5.25 | 4.20 |
-| bbpd_sweep | 33 | 3.24 | 3.76 | 2.72 |
-| coupling | 1 | 2.22 | 2.89 | 2.06 |
-| logic, and the two logic faults | 3 | 1.90 | 2.19 | 1.84 |
-| total of `signoff/veera.toml` | 139 | 339.94 | 398.84 | 481.00 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.78 | 1.04 | 0.85 |
-| total over both configurations | | 340.7 | 399.9 | 481.8 |
+| Bench | runs | a5c0824, CPU min | c980f50, CPU min | 7d6b8a6, CPU min | 013384a, CPU min |
+|---|---|---|---|---|---|
+| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 146.30 | 170.33 | 168.34 | 200.68 |
+| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 43.79 | 53.70 | 39.99 | 35.29 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 30.33 | 36.20 | 27.34 | 26.68 |
+| obuf | 63 | 26.04 | 31.11 | 24.74 | 24.72 |
+| model | 3 | 16.74 | 21.88 | 59.14 | 58.62 |
+| fault lf_zero_resistor (the whole model bench again) | 3 | 17.75 | 19.04 | 61.68 | 70.02 |
+| standby | 3 | 15.02 | 16.22 | 58.95 | 56.22 |
+| dtc_glitch | 3 | 8.90 | 9.96 | 7.29 | 7.89 |
+| vco_drift | 3 | 7.70 | 9.13 | 7.16 | 8.34 |
+| power | 1 | 7.84 | 8.80 | 7.64 | 7.29 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 8.04 | 8.40 | 7.94 | 8.54 |
+| vco | 3 | 4.10 | 5.25 | 4.20 | 4.30 |
+| bbpd_sweep | 33 | 3.24 | 3.76 | 2.72 | 2.92 |
+| coupling | 1 | 2.22 | 2.89 | 2.06 | 2.29 |
+| logic, and the two logic faults | 3 | 1.90 | 2.19 | 1.84 | 2.32 |
+| dtc_curve (steady curve, four decks a corner) | 3 | | | | 43.54 |
+| dtc_history | 3 | | | | 19.52 |
+| total of `signoff/veera.toml` | 139 / 145 | 339.94 | 398.84 | 481.00 | 579.20 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.78 | 1.04 | 0.85 | 0.89 |
+| total over both configurations | | 340.7 | 399.9 | 481.8 | 580.1 |
 
-The total is over the 150 core-minutes that CI's simulation is held to, and every run took longer than the 60 minutes that CI is held to on 8 cores; this is listed in `signoff/pending` under ci_cpu. In the run of 7d6b8a6 the host ran about a quarter faster than in that of c980f50 (the benches whose decks did not change took 20 to 29% less), and the twelve model fits (model, standby, loop and the `lf_zero_resistor` rerun at three corners) grew by about 14.6 core-minutes each with the held-code DTC fit, which the model's figures need (finding M1 of `doc/design_review.rst`). The benches whose decks did not change between the first two runs (dtc, obuf, flow) took 18 to 22% more CPU in the second, so the host's speed varies for the same work; compare CPU only between runs made close together. Sign-off starts the runs in the order of the rows, so the loop bench's runs wait 13 to 17 minutes behind the benches of the rows before them (about 116 core-minutes), and its settling run at slow lasts 1.83 us (33.5 to 38.6 minutes of one single-threaded ngspice), so the slow loop bench sets the wall time. Their cost follows the transistor count, and the extracted DTC carries 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own. In the run of c980f50 the faults took 8.1 minutes against 11, but the benches' runs side by side put up to 16 runnable processes on the eight cores and took the settling runs' share, so the rows took 64 minutes against 56. The benches now run side by side only on idle cores, and the loop bench's runs beside its settling run yield to it (`doc/attempts/ci_cpu.rst`, attempts 6 to 8). On a machine with 2 cores the run would take about 240 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The total is over the 150 core-minutes that CI's simulation is held to, and every run took longer than the 60 minutes that CI is held to on 8 cores; this is listed in `signoff/pending` under ci_cpu. In the run of 7d6b8a6 the host ran about a quarter faster than in that of c980f50 (the benches whose decks did not change took 20 to 29% less), and the twelve model fits (model, standby, loop and the `lf_zero_resistor` rerun at three corners) grew by about 14.6 core-minutes each with the held-code DTC fit, which the model's figures need (finding M1 of `doc/design_review.rst`). The benches whose decks did not change between the first two runs (dtc, obuf, flow) took 18 to 22% more CPU in the second, so the host's speed varies for the same work; compare CPU only between runs made close together. Sign-off starts the runs in the order of the rows, so the loop bench's runs wait 13 to 17 minutes behind the benches of the rows before them (about 116 core-minutes), and its settling run at slow lasts 1.83 us (33.5 to 38.6 minutes of one single-threaded ngspice), so the slow loop bench sets the wall time. Their cost follows the transistor count: the extracted DTC carried 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own, and the converter drawn since 013384a carries 487. The run of 013384a (87.6 minutes, exit 1: the co-simulation smoke test failed 5 of 27 checks and one fault's build met a clash of two layout builds, both mended in the next commit, `doc/failures.rst`) added the steady curve bench (43.5 core-minutes) and the history bench (19.5), and its loop bench took 200.7 core-minutes against 168.3. In the run of c980f50 the faults took 8.1 minutes against 11, but the benches' runs side by side put up to 16 runnable processes on the eight cores and took the settling runs' share, so the rows took 64 minutes against 56. The benches now run side by side only on idle cores, and the loop bench's runs beside its settling run yield to it (`doc/attempts/ci_cpu.rst`, attempts 6 to 8). On a machine with 2 cores the run would take about 290 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
