@@ -279,8 +279,16 @@ def ngspice(command, folder, minutes, label, progress):
 
     # Interactive ngspice writes "Reference value : T" lines ended by a
     # carriage return while the transient runs.
+    asked = getattr(_priority, "nice", 0)
     process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, preexec_fn=spice_start(minutes))
+    if asked < 0:
+        try:
+            got = os.getpriority(os.PRIO_PROCESS, process.pid) - os.getpriority(os.PRIO_PROCESS, 0)
+        except OSError:
+            got = None
+        log(f"{label}: at a niceness of {got} against this bench's own" if got == asked else
+            f"{label}: the system refused a niceness of {asked}, so it runs at this bench's own")
     kept, pending, told = [], "", 0
     try:
         for chunk in iter(lambda: os.read(process.stdout.fileno(), 4096), b""):
@@ -563,6 +571,12 @@ BACKGROUND_NICE = 5
 _priority = threading.local()
 
 
+# The settling run in its turn sets the rows' wall time in sign-off, where
+# the benches of other rows fill every core. Where the system allows it, its
+# simulator runs at this niceness, so that it keeps its core on a full machine.
+SETTLE_NICE = -10
+
+
 def background(function, *arguments):
     """function(*arguments), with every tool it starts in this thread and its leaves at BACKGROUND_NICE."""
     _priority.nice = BACKGROUND_NICE
@@ -596,7 +610,9 @@ def spice_start(minutes):
     """The preexec_fn for a simulator run: this thread's niceness, and a limit of minutes of CPU time.
 
     The kernel stops the run with SIGXCPU at the limit, and kills it a
-    second later if it goes on.
+    second later if it goes on. A raised priority (a negative niceness)
+    that the system refuses leaves the run at its own; ngspice() reads the
+    niceness that the run got and logs it.
     """
     nice = getattr(_priority, "nice", 0)
     seconds = int(minutes * 60)
@@ -605,7 +621,11 @@ def spice_start(minutes):
 
     def start():
         if nice:
-            os.nice(nice)
+            try:
+                os.nice(nice)
+            except PermissionError:
+                if nice > 0:
+                    raise
         resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 1))
     return start
 
@@ -763,6 +783,7 @@ def settle(corner, arguments, preset, standins, label):
     # Retry with a shorter largest step where the solver gives up, because a
     # "Timestep too small" stop depends on the step sequence, not on the loop.
     for attempt, scale in enumerate(SETTLE_STEP_SCALES):
+        saved, _priority.nice = getattr(_priority, "nice", 0), SETTLE_NICE
         try:
             data, edges = loop_run(corner, arguments, preset, tref0, length,
                                    label if attempt == 0 else f"{label}_retry{attempt}", standins,
@@ -772,6 +793,8 @@ def settle(corner, arguments, preset, standins, label):
             if "Timestep too small" not in str(error) or attempt + 1 == len(SETTLE_STEP_SCALES):
                 raise
             log(f"{label}: {error}; running again with a largest step of {step * SETTLE_STEP_SCALES[attempt + 1] * 1e12:.0f} ps")
+        finally:
+            _priority.nice = saved
     times = data["time"]
     refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
     stop = times[-1]

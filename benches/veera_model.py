@@ -33,21 +33,24 @@ VCTRL_POINTS = (0.30, 0.57, 0.84)
 BAND_BITS = (1, 2, 4, 8, 16)
 # The model's DTC curve: every tap, and the four fine bits on taps 0, 8 and 15.
 # Each code is held for DTC_HOLD_CYCLES reference cycles and read on the last,
-# so that no edge carries the code before it; the history bench judges what
-# this leaves out. The codes run in DTC_FIT_RUNS decks side by side.
+# so that the edge read follows a cycle at its own code; the history bench
+# judges what the codes before leave. Read after two cycles, the 28 delays lie
+# within 0.12 ps of those read after three, but for a deck's first code, which
+# the start moves by up to 0.56 ps at slow: it gets one cycle more. The codes
+# run in DTC_FIT_RUNS decks side by side, four codes a deck.
 DTC_TAPS = tuple(range(16))
 DTC_FINE_TAPS = (0, 8, 15)
 FINE_BITS = (1, 2, 4, 8)
 DTC_CODES = tuple(16 * tap for tap in DTC_TAPS) + tuple(16 * tap + bit for tap in DTC_FINE_TAPS for bit in FINE_BITS)
-DTC_HOLD_CYCLES = 3
-DTC_FIT_RUNS = 4
+DTC_HOLD_CYCLES = 2
+DTC_FIT_RUNS = 7
 
 # The converter's own steady curve: every tap, and the first and last fine
 # codes of taps 0, 8 and 15, each held DTC_HOLD_CYCLES and read on the last,
-# in CURVE_RUNS decks side by side.
+# in CURVE_RUNS decks side by side, four or five codes a deck.
 CURVE_FINE_TAPS = (0, 8, 15)
 CURVE_CODES = tuple(16 * tap for tap in range(16)) + tuple(16 * tap + fine for tap in CURVE_FINE_TAPS for fine in (1, 15))
-CURVE_RUNS = 4
+CURVE_RUNS = 5
 PFD_ERRORS_NS = (0.05, -0.05, 0.02, -0.02, 0.3, -0.3, 0.35, -0.35, 0.4, -0.4, 0.45, -0.45, 0.5, -0.5, 0.6, -0.6,
                  0.8, -0.8)
 PFD_PERIOD = 5e-9
@@ -516,15 +519,17 @@ def dtc_schedule(codes, hold, vdd):
     """PWL sources for the code bits and the reference cycle read for each code.
 
     Each code is held for hold cycles, changing 2 ns before a reference edge,
-    and read on its last cycle. One cycle at code 0 comes first when a code
-    is held for a single cycle, so that the first read follows a known code.
+    and read on its last cycle. One cycle comes first: at code 0 when a code
+    is held for a single cycle, so that the first read follows a known code,
+    and else at the first code, so that its read, like every later one,
+    follows a cycle at its own code after the one that the start moved.
     """
     if hold < 1 or not codes:
         raise FitError(f"DTC schedule: {len(codes)} codes held {hold} cycles")
     if any(not 0 <= code <= 255 for code in codes):
         raise FitError(f"DTC schedule: a code out of 0 to 255 in {codes}")
-    first = 1 if hold == 1 else 0
-    entries = [(0, 0)] if first else []
+    first = 1
+    entries = [(0, 0 if hold == 1 else codes[0])]
     entries += [(first + hold * index, code) for index, code in enumerate(codes)]
     cycles = first + hold * len(codes)
     params = {"TSTOP": f"{cycles * 10}n"}

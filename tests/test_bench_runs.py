@@ -415,6 +415,43 @@ def test_a_run_stops_on_its_cpu_time_and_not_on_the_clock(fake_ngspice, monkeypa
     assert figures == {"done": 1.0}
 
 
+def niceness_of_a_simulator_run(nice):
+    """The niceness that a simulator run gets when its thread asks for nice."""
+    import subprocess
+    bench._priority.nice = nice
+    try:
+        result = subprocess.run([sys.executable, "-c", "import os; print(os.nice(0))"], capture_output=True,
+                                text=True, check=True, preexec_fn=bench.spice_start(2))
+    finally:
+        bench._priority.nice = 0
+    return int(result.stdout)
+
+
+def test_settling_priority_taken_where_allowed_and_else_left(monkeypatch):
+    print("a raised priority is taken where the system allows it, and a refusal leaves the run at its own")
+    own = os.nice(0)
+    assert bench.SETTLE_NICE < 0
+    assert niceness_of_a_simulator_run(3) == own + 3
+    import subprocess
+    allowed = subprocess.run([sys.executable, "-c", "import os; os.nice(-2)"], capture_output=True).returncode == 0
+    if allowed:
+        assert niceness_of_a_simulator_run(-2) == own - 2
+
+    real_nice = os.nice
+
+    def refusing(increment):
+        if increment < 0:
+            raise PermissionError("refused")
+        return real_nice(increment)
+
+    monkeypatch.setattr(bench.os, "nice", refusing)
+    assert niceness_of_a_simulator_run(-2) == own
+    # a lower priority that fails is an error, not a silent run at full priority
+    monkeypatch.setattr(bench.os, "nice", lambda increment: (_ for _ in ()).throw(PermissionError("refused")))
+    with pytest.raises(subprocess.SubprocessError):
+        niceness_of_a_simulator_run(3)
+
+
 def test_cpu_limit_of_a_simulator_run(monkeypatch):
     print("a simulator run gets minutes x 60 s of CPU as its limit; no limit at all is refused")
     import subprocess

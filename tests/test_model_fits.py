@@ -201,12 +201,19 @@ def test_dtc_curve_rejects_a_dead_fine_bit_on_any_measured_tap():
 
 
 def test_held_schedule_reads_the_last_cycle_of_each_code():
+    # one lead-in cycle at the first code, then each code held three cycles
     params, cycles, reads = bench.dtc_schedule((16, 255, 3), 3, 1.2)
-    assert cycles == 9 and reads == [2, 5, 8]
-    assert params["TSTOP"] == "90n"
-    # bit 0 of 16, 255 and 3: low, then high from 2 ns before cycle 3, and no change inside a hold
-    assert params["PWL0"] == "0 0.0 28.00n 0.0 28.05n 1.2 58.00n 1.2 58.05n 1.2"
-    assert params["PWL4"] == "0 1.2 28.00n 1.2 28.05n 1.2 58.00n 1.2 58.05n 0.0"
+    assert cycles == 10 and reads == [3, 6, 9]
+    assert params["TSTOP"] == "100n"
+    # bit 0 of 16, 255 and 3: low, then high from 2 ns before cycle 4, and no change inside a hold
+    assert params["PWL0"] == "0 0.0 8.00n 0.0 8.05n 0.0 38.00n 0.0 38.05n 1.2 68.00n 1.2 68.05n 1.2"
+    assert params["PWL4"] == "0 1.2 8.00n 1.2 8.05n 1.2 38.00n 1.2 38.05n 1.2 68.00n 1.2 68.05n 0.0"
+
+    # held two cycles, as the fit holds them: the first code's read follows two cycles at it
+    params, cycles, reads = bench.dtc_schedule((16, 255), 2, 1.2)
+    assert cycles == 5 and reads == [2, 4]
+    assert params["PWL4"] == "0 1.2 8.00n 1.2 8.05n 1.2 28.00n 1.2 28.05n 1.2"
+    assert params["PWL0"] == "0 0.0 8.00n 0.0 8.05n 0.0 28.00n 0.0 28.05n 1.2"
 
     # a single cycle a code starts from one cycle at code 0
     params, cycles, reads = bench.dtc_schedule((16, 255), 1, 1.2)
@@ -225,6 +232,7 @@ def test_fit_runs_hold_every_code_once():
     assert len(runs) == bench.DTC_FIT_RUNS
     assert sorted(code for run in runs for code in run) == sorted(bench.DTC_CODES)
     assert len(bench.DTC_CODES) == 28
+    assert [len(run) for run in runs] == [4] * 7
 
 
 class HeldCorner:
@@ -253,18 +261,19 @@ def test_held_fit_reads_the_settled_edge_not_the_first(tmp_path):
     codes = (16, 255)
     steady = {16: 1.0e-9, 255: 4.0e-9}
 
-    # the first cycle after a change reads 40 ps late, the second 10 ps late
+    # a lead-in cycle at 16, two at 16 and two at 255: the first cycle after the
+    # start or a change reads 40 ps late, and the start still moves the second by 10 ps
     def delay_of_cycle(cycle):
-        code = codes[cycle // 3]
-        return steady[code] + {0: 40e-12, 1: 10e-12, 2: 0.0}[cycle % 3]
+        code = 16 if cycle < 3 else 255
+        return steady[code] + {0: 40e-12, 1: 10e-12, 3: 40e-12}.get(cycle, 0.0)
 
     def spice(corner, deck, params, label, minutes):
         folder = tmp_path / label
         folder.mkdir()
-        square_waves(folder / "dtc.txt", 6, delay_of_cycle)
+        square_waves(folder / "dtc.txt", 5, delay_of_cycle)
         return folder, {}
 
-    delays, refbuf = bench.dtc_delays(HeldCorner(tmp_path), codes, spice, "held", 3)
+    delays, refbuf = bench.dtc_delays(HeldCorner(tmp_path), codes, spice, "held", 2)
     assert delays[16] == pytest.approx(1.0e-9, abs=6e-12)
     assert delays[255] == pytest.approx(4.0e-9, abs=6e-12)
     assert refbuf == pytest.approx(80e-12, abs=6e-12)
