@@ -2,6 +2,7 @@
 """VEERA system bench"""
 
 import argparse
+import contextlib
 import math
 import os
 import re
@@ -11,7 +12,7 @@ import signal
 import subprocess
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -573,13 +574,32 @@ _priority = threading.local()
 
 # The settling run in its turn sets the rows' wall time in sign-off, where
 # the benches of other rows fill every core. Where the system allows it, its
-# simulator runs at this niceness, so that it keeps its core on a full machine.
+# simulator, its probes and the preset before it run at this niceness, so
+# that they keep their core on a full machine.
 SETTLE_NICE = -10
 
 
+_settle_priority = []
+
+
+def settle_priority_granted():
+    """Whether this system lets a simulator run take SETTLE_NICE, asked once of a child process."""
+    if not _settle_priority:
+        probe = subprocess.run([sys.executable, "-c", f"import os; os.nice({SETTLE_NICE})"],
+                               capture_output=True, stdin=subprocess.DEVNULL)
+        _settle_priority.append(probe.returncode == 0)
+    return _settle_priority[0]
+
+
 def background(function, *arguments):
-    """function(*arguments), with every tool it starts in this thread and its leaves at BACKGROUND_NICE."""
-    _priority.nice = BACKGROUND_NICE
+    """function(*arguments), with every tool it starts in this thread and its leaves at the background niceness.
+
+    That is BACKGROUND_NICE where the system refuses the settling run its
+    raised priority, and the bench's own niceness where it grants it: the
+    settling run then keeps its core anyway, and the runs beside it, which the
+    bench also waits for, take their share like the runs of other benches.
+    """
+    _priority.nice = 0 if settle_priority_granted() else BACKGROUND_NICE
     try:
         return function(*arguments)
     finally:
@@ -600,10 +620,32 @@ def with_priority(function):
     return run
 
 
+@contextlib.contextmanager
+def niceness(nice):
+    """Every tool started in this thread, and its leaves, at nice while the block runs."""
+    saved, _priority.nice = getattr(_priority, "nice", 0), nice
+    try:
+        yield
+    finally:
+        _priority.nice = saved
+
+
+def take_niceness(nice):
+    """In a child before its exec: add nice to its niceness. A raised priority that the
+    system refuses leaves it at its own; a lowered one that fails is an error."""
+    if not nice:
+        return
+    try:
+        os.nice(nice)
+    except PermissionError:
+        if nice > 0:
+            raise
+
+
 def tool_start():
     """The preexec_fn for a tool started from this thread: its niceness, or None."""
     nice = getattr(_priority, "nice", 0)
-    return (lambda: os.nice(nice)) if nice else None
+    return (lambda: take_niceness(nice)) if nice else None
 
 
 def spice_start(minutes):
@@ -620,54 +662,67 @@ def spice_start(minutes):
         raise BenchError(f"CPU limit of {minutes} minutes")
 
     def start():
-        if nice:
-            try:
-                os.nice(nice)
-            except PermissionError:
-                if nice > 0:
-                    raise
+        take_niceness(nice)
         resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 1))
     return start
 
 
-def idle_cores(loadavg=Path("/proc/loadavg")):
-    """Cores that no runnable process holds at this moment, at least one.
+def free_cores(loadavg=Path("/proc/loadavg")):
+    """Cores that no runnable process but the reader holds at this moment; none or fewer on a full machine.
 
     The kernel's count of runnable processes includes the one that reads it.
-    Where it can't be read, every core counts as idle.
+    Where it can't be read, every core counts as free.
     """
     try:
         running = int(loadavg.read_text().split()[3].split("/")[0])
     except (OSError, ValueError, IndexError):
         return LEAF_WORKERS
-    return max(1, min(LEAF_WORKERS, LEAF_WORKERS - running + 1))
+    return LEAF_WORKERS - running + 1
+
+
+def idle_cores(loadavg=Path("/proc/loadavg")):
+    """Cores that no runnable process holds at this moment, at least one (the reader's own)."""
+    return max(1, min(LEAF_WORKERS, free_cores(loadavg)))
+
+
+# A bench starts a run beside its others only on an idle core. It looks
+# again whenever one of its runs ends and every SIDE_POLL seconds, and gives
+# each run it starts SIDE_SHOW seconds to show in the kernel's count first.
+SIDE_POLL = 5.0
+SIDE_SHOW = 2.0
 
 
 def side_by_side(function, items):
-    """[function(item) for item in items], on the cores idle when called; the first error raises once all end.
+    """[function(item) for item in items], each started on a core idle when it starts; the first error raises once all end.
 
-    On a full machine the items run one after the other, so that a bench's
-    own runs never take more than its share from the runs of other benches
-    (sign-off starts one bench a core). Each call is a leaf: one inside
+    The first item takes the bench's own core. Each later one starts when
+    another core is free (the reader, which then waits, counts as none), so that on a full machine the items run one after
+    the other and a bench's own runs never take more than its share from the
+    runs of other benches (sign-off starts one bench a core), and the bench
+    takes cores as the machine frees them. Each call is a leaf: one inside
     another runs its items in turn, so that no leaf waits for a place that
     only it could free.
     """
     items = list(items)
-    workers = 1 if getattr(_in_leaf, "inside", False) else min(len(items), idle_cores())
-    if workers < 2:
+    if len(items) < 2 or getattr(_in_leaf, "inside", False):
         return [function(item) for item in items]
-    places = threading.BoundedSemaphore(workers)
     nice = getattr(_priority, "nice", 0)
 
     def leaf(item):
-        with places:
-            _in_leaf.inside, _priority.nice = True, nice
-            try:
-                return function(item)
-            finally:
-                _in_leaf.inside, _priority.nice = False, 0
+        _in_leaf.inside, _priority.nice = True, nice
+        try:
+            return function(item)
+        finally:
+            _in_leaf.inside, _priority.nice = False, 0
 
-    futures = [_leaves.submit(leaf, item) for item in items]
+    futures, running = [], set()
+    for item in items:
+        if running:
+            _, running = wait(running, timeout=SIDE_SHOW, return_when=FIRST_COMPLETED)
+        while running and (len(running) >= LEAF_WORKERS or free_cores() < 1):
+            _, running = wait(running, timeout=SIDE_POLL, return_when=FIRST_COMPLETED)
+        futures.append(_leaves.submit(leaf, item))
+        running.add(futures[-1])
     errors = [future.exception() for future in futures]
     for error in errors:
         if error is not None:
@@ -713,13 +768,10 @@ def reference_delay(corner, arguments, preset):
     at its reset code, as it does for the first edge of a transistor run.
     """
     standins = ["mmd", "vco"]
-    # the settling run waits for this probe too, so it runs at full priority whoever asks first
-    saved, _priority.nice = getattr(_priority, "nice", 0), 0
-    try:
+    # the settling run waits for this probe too, so it runs at the settling run's priority whoever asks first
+    with niceness(SETTLE_NICE):
         _, edges = loop_run(corner, arguments, preset, PROBE_TREF0, PROBE_TREF0 + PROBE_STOP, "loop_settle_probe1",
                             standins, PROBE_VECTORS, remember=True)
-    finally:
-        _priority.nice = saved
     refd = edges["v(xveera.refd)"]
     if not refd:
         raise BenchError("reference delay: no refd edge in the stand-in's first probe")
@@ -774,7 +826,12 @@ def settle_length(stop_us, measure_us, kvco):
 
 
 def settle(corner, arguments, preset, standins, label):
-    """Lock from the preset with a phase error, and judge the end of the run."""
+    """Lock from the preset with a phase error, and judge the end of the run, at the settling run's priority."""
+    with niceness(SETTLE_NICE):
+        return settle_run(corner, arguments, preset, standins, label)
+
+
+def settle_run(corner, arguments, preset, standins, label):
     phase_domain = "vco" in standins and "mmd" in standins
     step = arguments.settle_step_ps * 1e-12 if phase_domain else 20e-12
     tref0 = aligned_start(corner, arguments, preset, standins, arguments.phase_ns * 1e-9, f"{label}_probe")
@@ -783,7 +840,6 @@ def settle(corner, arguments, preset, standins, label):
     # Retry with a shorter largest step where the solver gives up, because a
     # "Timestep too small" stop depends on the step sequence, not on the loop.
     for attempt, scale in enumerate(SETTLE_STEP_SCALES):
-        saved, _priority.nice = getattr(_priority, "nice", 0), SETTLE_NICE
         try:
             data, edges = loop_run(corner, arguments, preset, tref0, length,
                                    label if attempt == 0 else f"{label}_retry{attempt}", standins,
@@ -793,8 +849,6 @@ def settle(corner, arguments, preset, standins, label):
             if "Timestep too small" not in str(error) or attempt + 1 == len(SETTLE_STEP_SCALES):
                 raise
             log(f"{label}: {error}; running again with a largest step of {step * SETTLE_STEP_SCALES[attempt + 1] * 1e12:.0f} ps")
-        finally:
-            _priority.nice = saved
     times = data["time"]
     refd, fb = edges["v(xveera.refd)"], edges["v(fb)"]
     stop = times[-1]
@@ -888,7 +942,9 @@ def preset_and_library(corner, arguments):
 
 
 def loop(corner, arguments):
-    preset = preset_and_library(corner, arguments)
+    # the preset and the library come before the settling run, so they take its priority
+    with niceness(SETTLE_NICE):
+        preset = preset_and_library(corner, arguments)
 
     # whole transistor loop, or the settling run and the transistor cycles
     if arguments.full:

@@ -3,6 +3,7 @@
 import os
 import sys
 import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -245,20 +246,64 @@ def test_idle_cores_from_the_runnable_count(tmp_path):
     assert bench.idle_cores(tmp_path / "missing") == bench.LEAF_WORKERS
 
 
+def quick_side_by_side(monkeypatch, free):
+    """side_by_side with short waits, and free_cores() from free(), a function of the time."""
+    monkeypatch.setattr(bench, "SIDE_POLL", 0.05)
+    monkeypatch.setattr(bench, "SIDE_SHOW", 0.01)
+    monkeypatch.setattr(bench, "free_cores", free)
+
+
+def test_free_and_idle_cores_from_the_runnable_count(tmp_path):
+    loadavg = tmp_path / "loadavg"
+    loadavg.write_text("9.50 9.00 9.00 20/300 12345\n")
+    assert bench.free_cores(loadavg) == bench.LEAF_WORKERS - 19
+    assert bench.idle_cores(loadavg) == 1
+    loadavg.write_text("0.00 0.00 0.00 1/100 12345\n")
+    assert bench.free_cores(loadavg) == bench.LEAF_WORKERS
+
+
 def test_side_by_side_runs_in_turn_on_a_full_machine(monkeypatch):
-    monkeypatch.setattr(bench, "idle_cores", lambda: 1)
-    threads = set()
+    quick_side_by_side(monkeypatch, lambda: 0)
+    lock, at_once, most = threading.Lock(), [0], [0]
 
     def where(value):
-        threads.add(threading.current_thread().name)
+        with lock:
+            at_once[0] += 1
+            most[0] = max(most[0], at_once[0])
+        time.sleep(0.05)
+        with lock:
+            at_once[0] -= 1
         return -value
 
     assert bench.side_by_side(where, [1, 2, 3]) == [-1, -2, -3]
-    assert threads == {threading.current_thread().name}
+    assert most[0] == 1
+
+
+def test_side_by_side_takes_cores_as_the_machine_frees_them(monkeypatch):
+    print("full for a while, then free: the later items start beside the running one")
+    start = time.monotonic()
+    quick_side_by_side(monkeypatch, lambda: 0 if time.monotonic() - start < 0.3 else bench.LEAF_WORKERS)
+    values = [1, 2, 3][:max(2, min(3, bench.LEAF_WORKERS))]
+    started = threading.Barrier(len(values) - 1, timeout=10)
+    first_done = threading.Event()
+
+    def work(value):
+        if value == 1:
+            # the first runs alone through the full spell and then beside the others
+            time.sleep(0.6)
+            first_done.set()
+            return value
+        assert not first_done.is_set(), "a later item waited for the first to end"
+        started.wait()
+        return value * 10
+
+    if bench.LEAF_WORKERS < 3:
+        pytest.skip("needs three cores for two items beside the first")
+    assert bench.side_by_side(work, values) == [1, 20, 30]
 
 
 def test_side_by_side_keeps_the_order_and_runs_at_once(monkeypatch):
-    monkeypatch.setattr(bench, "idle_cores", lambda: bench.LEAF_WORKERS)
+    quick_side_by_side(monkeypatch, lambda: bench.LEAF_WORKERS)
     values = [3, 1, 2][:min(3, bench.LEAF_WORKERS)]
     started = threading.Barrier(len(values), timeout=10)
 
@@ -271,7 +316,7 @@ def test_side_by_side_keeps_the_order_and_runs_at_once(monkeypatch):
 
 
 def test_side_by_side_raises_the_first_error_once_all_have_ended(monkeypatch):
-    monkeypatch.setattr(bench, "idle_cores", lambda: bench.LEAF_WORKERS)
+    quick_side_by_side(monkeypatch, lambda: bench.LEAF_WORKERS)
     ended = []
 
     def work(value):
@@ -286,7 +331,7 @@ def test_side_by_side_raises_the_first_error_once_all_have_ended(monkeypatch):
 
 
 def test_side_by_side_inside_a_leaf_runs_in_turn(monkeypatch):
-    monkeypatch.setattr(bench, "idle_cores", lambda: bench.LEAF_WORKERS)
+    quick_side_by_side(monkeypatch, lambda: bench.LEAF_WORKERS)
     # more outer items than leaf workers, each asking for inner items: none may wait for a place
     outer = list(range(2 * bench.LEAF_WORKERS + 1))
     results = bench.side_by_side(lambda value: bench.side_by_side(lambda inner: value + inner, [10, 20]), outer)
@@ -301,16 +346,22 @@ def niceness_of_a_tool():
     return int(result.stdout)
 
 
-def test_background_runs_start_their_tools_nicer(monkeypatch):
-    monkeypatch.setattr(bench, "idle_cores", lambda: bench.LEAF_WORKERS)
+def test_background_runs_start_their_tools_nicer_where_the_settling_run_has_no_priority(monkeypatch):
+    quick_side_by_side(monkeypatch, lambda: bench.LEAF_WORKERS)
     own = os.nice(0)
     assert bench.tool_start() is None
     assert niceness_of_a_tool() == own
+    monkeypatch.setattr(bench, "settle_priority_granted", lambda: False)
     inside = bench.background(lambda: [niceness_of_a_tool()] + bench.side_by_side(
         lambda _: niceness_of_a_tool(), [1, 2]))
     assert inside == [own + bench.BACKGROUND_NICE] * 3
     # the thread is back at full priority afterwards
     assert niceness_of_a_tool() == own
+    # where the settling run keeps its core by its own priority, the runs beside it take their share
+    monkeypatch.setattr(bench, "settle_priority_granted", lambda: True)
+    inside = bench.background(lambda: [niceness_of_a_tool()] + bench.side_by_side(
+        lambda _: niceness_of_a_tool(), [1, 2]))
+    assert inside == [own] * 3
 
 
 def test_two_benches_run_in_their_own_folders_and_read_nothing_of_each_other(fake_ngspice, monkeypatch):
@@ -446,6 +497,9 @@ def test_settling_priority_taken_where_allowed_and_else_left(monkeypatch):
 
     monkeypatch.setattr(bench.os, "nice", refusing)
     assert niceness_of_a_simulator_run(-2) == own
+    with bench.niceness(-2):
+        assert niceness_of_a_tool() == own
+    assert bench.tool_start() is None
     # a lower priority that fails is an error, not a silent run at full priority
     monkeypatch.setattr(bench.os, "nice", lambda increment: (_ for _ in ()).throw(PermissionError("refused")))
     with pytest.raises(subprocess.SubprocessError):
