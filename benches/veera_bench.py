@@ -565,9 +565,11 @@ _leaves = ThreadPoolExecutor(max_workers=LEAF_WORKERS, thread_name_prefix="leaf"
 _in_leaf = threading.local()
 
 
-# The settling run sets the loop bench's time. The runs beside it that no
-# figure waits for until it ends (the transistor cycles, the model fit) start
-# their tools this much nicer, so that on a full machine they yield to it.
+# The settling run sets the loop bench's time. The model fit, which no figure
+# needs until the settling run ends, starts its tools this much nicer, so that
+# on a full machine it yields to the runs of every bench and takes cores as
+# they free. The transistor cycles, one run that the bench waits for as for
+# the settling run, take their share like the runs of other benches.
 BACKGROUND_NICE = 5
 _priority = threading.local()
 
@@ -579,27 +581,9 @@ _priority = threading.local()
 SETTLE_NICE = -10
 
 
-_settle_priority = []
-
-
-def settle_priority_granted():
-    """Whether this system lets a simulator run take SETTLE_NICE, asked once of a child process."""
-    if not _settle_priority:
-        probe = subprocess.run([sys.executable, "-c", f"import os; os.nice({SETTLE_NICE})"],
-                               capture_output=True, stdin=subprocess.DEVNULL)
-        _settle_priority.append(probe.returncode == 0)
-    return _settle_priority[0]
-
-
 def background(function, *arguments):
-    """function(*arguments), with every tool it starts in this thread and its leaves at the background niceness.
-
-    That is BACKGROUND_NICE where the system refuses the settling run its
-    raised priority, and the bench's own niceness where it grants it: the
-    settling run then keeps its core anyway, and the runs beside it, which the
-    bench also waits for, take their share like the runs of other benches.
-    """
-    _priority.nice = 0 if settle_priority_granted() else BACKGROUND_NICE
+    """function(*arguments), with every tool it starts in this thread and its leaves at BACKGROUND_NICE."""
+    _priority.nice = BACKGROUND_NICE
     try:
         return function(*arguments)
     finally:
@@ -668,20 +652,23 @@ def spice_start(minutes):
 
 
 def free_cores(loadavg=Path("/proc/loadavg")):
-    """Cores that no runnable process but the reader holds at this moment; none or fewer on a full machine.
+    """Cores that no process but the reader holds, now and over the last minute; none or fewer on a full machine.
 
-    The kernel's count of runnable processes includes the one that reads it.
-    Where it can't be read, every core counts as free.
+    The load is the larger of the kernel's count of runnable processes at
+    this moment, less the reader, and its one-minute load average, so that a
+    moment between two short runs of another bench does not count as a free
+    core on a crowded machine. Where it can't be read, every core counts as free.
     """
     try:
-        running = int(loadavg.read_text().split()[3].split("/")[0])
+        fields = loadavg.read_text().split()
+        average, running = float(fields[0]), int(fields[3].split("/")[0]) - 1
     except (OSError, ValueError, IndexError):
         return LEAF_WORKERS
-    return LEAF_WORKERS - running + 1
+    return LEAF_WORKERS - math.ceil(max(running, average))
 
 
 def idle_cores(loadavg=Path("/proc/loadavg")):
-    """Cores that no runnable process holds at this moment, at least one (the reader's own)."""
+    """Cores that no process holds, now and over the last minute, at least one (the reader's own)."""
     return max(1, min(LEAF_WORKERS, free_cores(loadavg)))
 
 
@@ -958,7 +945,7 @@ def loop(corner, arguments):
     log("stage: settling run, transistor cycles and model fit, side by side")
     with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, corner, arguments, preset, standins, "loop_settle")
-        counting = None if arguments.no_cycles else pool.submit(background, cycles, corner, arguments, preset)
+        counting = None if arguments.no_cycles else pool.submit(cycles, corner, arguments, preset)
         fitting = None if arguments.no_model else pool.submit(background, model_fit, corner)
         # report each run on its own, so that one failing run does not void the other's rows
         failure = None

@@ -118,12 +118,12 @@ The last column names the test or run that covers the finding, or the part that 
      - At slow sixteen fine codes span 331 ps against coarse steps of 350 to 381 ps (0.87 of a step, 1.08 at fast), and steps across first-level mux pairs are about 22 ps shorter than steps within a pair. Tap 15 carries 53 fF against about 11 fF on the other taps.
      - breaks spur
      - A fine span of 1.1 to 1.3 coarse steps at every corner, equal loads on every mux pair, tap 15 buffered, and a calibrated table of coarse-tap offsets in the logic.
-     - Rows ``dtc_step_ratio`` (at most 1.3) and ``dtc_fine_span`` (1.1 to 1.3 on taps 0, 8 and 15) in the curve bench, each code held three cycles (``signoff sim signoff/veera.toml dtc_curve --corner C``: step ratio 1.101 / 1.125 / 1.139 at tt / slow / fast, met; fine span 1.145 to 1.325, 1.020 to 1.140 and 1.334 to 1.556, missed at every corner, listed as ``veera:spec:dtc_fine_span``). The coarse-tap table (``tests/rtl/tb_tap_table.sv``) and the fine-span gain in a pipeline stage of its own (``tests/rtl/tb_fine_gain.sv``, ``doc/registers.rst``) close the boundaries in the logic; spur on the model -35.94 / -34.44 / -35.15 dBc at tt / slow / fast (clean-clone CI run of 013384a). Equal mux loads, the folded drawing and end dummies are listed under ``dtc_project_rows``
+     - Rows ``dtc_step_ratio`` (at most 1.3) and ``dtc_fine_span`` (1.1 to 1.3 on taps 0, 8 and 15) in the curve bench, each code held two cycles (``signoff sim signoff/veera.toml dtc_curve --corner C``: step ratio 1.101 / 1.125 / 1.139 at tt / slow / fast, met; fine span 1.145 to 1.325, 1.020 to 1.140 and 1.333 to 1.556, missed at every corner, listed as ``veera:spec:dtc_fine_span``). The coarse-tap table (``tests/rtl/tb_tap_table.sv``) and the fine-span gain in a pipeline stage of its own (``tests/rtl/tb_fine_gain.sv``, ``doc/registers.rst``) close the boundaries in the logic; spur on the model -35.94 / -34.44 / -35.15 dBc at tt / slow / fast (clean-clone CI run of 013384a). Equal mux loads, the folded drawing and end dummies are listed under ``dtc_project_rows``
    * - D4
      - The model's DTC fit measures each code after its predecessor in the list and refers the fine bits to that code, so it reads the history of D1 and D2 as static curve (code 128 after 112 reads +8.8 ps against steady).
      - gap in coverage
      - Hold each code for three cycles in the fit, measure every tap and the fine bits on the taps in use, and model the history term apart.
-     - Built (finding M1): the fit holds each code three cycles on all sixteen taps and the fine bits of taps 0, 8 and 15 (``tests/test_model_fits.py``). The history term is not modelled on its own; the history bench bounds it, listed under ``review_drawn_dtc``
+     - Built (finding M1): the fit holds each code two cycles (a deck's first code three) on all sixteen taps and the fine bits of taps 0, 8 and 15 (``tests/test_model_fits.py``). The history term is not modelled on its own; the history bench bounds it, listed under ``review_drawn_dtc``
    * - D5
      - At fast dtc_range has 43% margin, so the coarse capacitor at a quarter of its area (2.584 ns) passes it. At slow the range is 6.07 ns where the loop needs about 3.3 ns, and one code of the 450 MHz residue is 2.15% of the gain.
      - weak row, breaks lms at slow
@@ -232,8 +232,8 @@ The last column names the test or run that covers the finding, or the part that 
    * - M1
      - The model's DTC fit holds each code for one cycle after a different code, so it reads the chain's memory of earlier codes as curve: on the drawn converter at slow, fine bit 0 on tap 8 reads 8.3 ps against 20.7 ps a code from held codes. It measures taps 0 to 8 and 15, interpolates taps 9 to 14 and copies the fine bits of tap 0 onto every tap.
      - figure not what it names
-     - Each code is held for three reference cycles and read on the last edge; all sixteen taps and the fine bits on taps 0, 8 and 15 are measured (28 codes in four decks run side by side), each code takes the fine bits of its nearest measured tap, and nothing is interpolated; the history bench judges what held codes leave out.
-     - ``tests/test_model_fits.py`` (``test_held_schedule_reads_the_last_cycle_of_each_code``, ``test_held_fit_reads_the_settled_edge_not_the_first``: a wave whose first edge after each change is 40 ps late and whose second is 10 ps late reads the settled delay; ``test_dtc_curve_measures_every_tap_and_interpolates_nothing``, ``test_fine_bits_come_from_the_nearest_measured_tap``, ``test_dtc_curve_rejects_a_dead_fine_bit_on_any_measured_tap``, ``test_fit_runs_hold_every_code_once``, ``test_held_schedule_refuses_bad_input``, ``test_held_fit_fails_on_missing_or_short_waves``) and the model bench at every corner
+     - Each code is held for two reference cycles and read on the last edge, a deck's first code for three, since the start still moves its second edge; the 28 delays lie within 0.12 ps of those read after three cycles (``doc/attempts/ci_cpu.rst``, attempt 9). All sixteen taps and the fine bits on taps 0, 8 and 15 are measured (28 codes in seven decks run side by side), each code takes the fine bits of its nearest measured tap, and nothing is interpolated; the history bench judges what held codes leave out.
+     - ``tests/test_model_fits.py`` (``test_held_schedule_reads_the_last_cycle_of_each_code``, ``test_held_fit_reads_the_settled_edge_not_the_first``: a wave whose first edge after the start or a change is 40 ps late and whose second after the start is 10 ps late reads the settled delay; ``test_dtc_curve_measures_every_tap_and_interpolates_nothing``, ``test_fine_bits_come_from_the_nearest_measured_tap``, ``test_dtc_curve_rejects_a_dead_fine_bit_on_any_measured_tap``, ``test_fit_runs_hold_every_code_once``, ``test_held_schedule_refuses_bad_input``, ``test_held_fit_fails_on_missing_or_short_waves``) and the model bench at every corner
    * - M2
      - The lms figure compares the gain register with a reference gain chosen among gains that tie on the best code pair. On 450.0 MHz only the step between two codes reaches the sampler, so the register is not observable within about one code, and an ideal converter reads 1.1%.
      - figure not what it names

@@ -232,14 +232,22 @@ def test_remembered_makes_each_key_once_across_threads():
     assert made == [1] and bench.remembered(Holder, "key", make) == 1
 
 
-def test_idle_cores_from_the_runnable_count(tmp_path):
+def test_idle_cores_from_the_runnable_count_and_the_load(tmp_path):
     loadavg = tmp_path / "loadavg"
+    # three runnable with the reader, and a minute's load of 3.1: four cores held
     loadavg.write_text("3.10 2.00 1.00 3/200 12345\n")
-    assert bench.idle_cores(loadavg) == max(1, bench.LEAF_WORKERS - 2)
-    loadavg.write_text("9.50 9.00 9.00 20/300 12345\n")
+    assert bench.idle_cores(loadavg) == max(1, bench.LEAF_WORKERS - 4)
+    # a quiet moment on a crowded machine: the minute's load counts
+    loadavg.write_text("11.20 11.00 9.00 2/300 12345\n")
+    assert bench.free_cores(loadavg) == bench.LEAF_WORKERS - 12
+    assert bench.idle_cores(loadavg) == max(1, min(bench.LEAF_WORKERS, bench.LEAF_WORKERS - 12))
+    # many runnable now after a quiet minute: the count now counts
+    loadavg.write_text("0.50 0.50 0.50 20/300 12345\n")
+    assert bench.free_cores(loadavg) == bench.LEAF_WORKERS - 19
     assert bench.idle_cores(loadavg) == 1
     loadavg.write_text("0.00 0.00 0.00 1/100 12345\n")
     assert bench.idle_cores(loadavg) == bench.LEAF_WORKERS
+    assert bench.free_cores(loadavg) == bench.LEAF_WORKERS
     # where the count can't be read, every core counts as idle
     loadavg.write_text("garbled\n")
     assert bench.idle_cores(loadavg) == bench.LEAF_WORKERS
@@ -251,15 +259,6 @@ def quick_side_by_side(monkeypatch, free):
     monkeypatch.setattr(bench, "SIDE_POLL", 0.05)
     monkeypatch.setattr(bench, "SIDE_SHOW", 0.01)
     monkeypatch.setattr(bench, "free_cores", free)
-
-
-def test_free_and_idle_cores_from_the_runnable_count(tmp_path):
-    loadavg = tmp_path / "loadavg"
-    loadavg.write_text("9.50 9.00 9.00 20/300 12345\n")
-    assert bench.free_cores(loadavg) == bench.LEAF_WORKERS - 19
-    assert bench.idle_cores(loadavg) == 1
-    loadavg.write_text("0.00 0.00 0.00 1/100 12345\n")
-    assert bench.free_cores(loadavg) == bench.LEAF_WORKERS
 
 
 def test_side_by_side_runs_in_turn_on_a_full_machine(monkeypatch):
@@ -346,22 +345,16 @@ def niceness_of_a_tool():
     return int(result.stdout)
 
 
-def test_background_runs_start_their_tools_nicer_where_the_settling_run_has_no_priority(monkeypatch):
+def test_background_runs_start_their_tools_nicer(monkeypatch):
     quick_side_by_side(monkeypatch, lambda: bench.LEAF_WORKERS)
     own = os.nice(0)
     assert bench.tool_start() is None
     assert niceness_of_a_tool() == own
-    monkeypatch.setattr(bench, "settle_priority_granted", lambda: False)
     inside = bench.background(lambda: [niceness_of_a_tool()] + bench.side_by_side(
         lambda _: niceness_of_a_tool(), [1, 2]))
     assert inside == [own + bench.BACKGROUND_NICE] * 3
     # the thread is back at full priority afterwards
     assert niceness_of_a_tool() == own
-    # where the settling run keeps its core by its own priority, the runs beside it take their share
-    monkeypatch.setattr(bench, "settle_priority_granted", lambda: True)
-    inside = bench.background(lambda: [niceness_of_a_tool()] + bench.side_by_side(
-        lambda _: niceness_of_a_tool(), [1, 2]))
-    assert inside == [own] * 3
 
 
 def test_two_benches_run_in_their_own_folders_and_read_nothing_of_each_other(fake_ngspice, monkeypatch):

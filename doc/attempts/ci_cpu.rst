@@ -416,3 +416,44 @@ The converter's redesign
 ------------------------
 
 The clean-clone CI run of commit 013384a (``bash .ci/run`` with an empty HOME and CI=true, 8 cores) took 87.6 minutes and printed 580.1 core-minutes (579.20 for ``signoff/veera.toml`` and 0.89 for ``signoff/dtc.toml``). It is the first run with the converter of attempt 9 of "Steady edges of the drawn DTC" and the converter's own rows: the steady curve bench (43.5 core-minutes, four decks of held codes a corner) and the history bench (19.5). The loop bench took 200.7 core-minutes against 168.3, the ``lf_zero_resistor`` rerun 70.0 against 61.7, and the benches whose decks did not change about as before (obuf 24.72 against 24.74, flow 26.68 against 27.34), so the host ran at about the speed of the run of 7d6b8a6. The extracted converter holds 487 transistors against 531. The run exited 1, because the co-simulation smoke test failed (``doc/failures.rst``); the full run was not made again for time. No change of this record's kind was made in that commit.
+
+Attempt 9
+---------
+
+Analysis: in the CI run of 013384a (87.6 minutes) the rows took 69 minutes and the faults 18. The loop bench's runs started 22.5 minutes in, behind about 196 core-minutes of the benches of the rows before them on eight places (the model and standby benches about 20 core-minutes a corner, 14.6 of them the held-code DTC fit). The loop bench at slow then took 46.5 minutes: its preset 2, its probes 1.2 and its settling run 43 against 33.5 on a quiet machine, since up to 16 runnable processes shared the eight cores; the first deck of its own model fit, at a niceness of 5 beside it, took 23 minutes for about 3.7 core-minutes of work. In the faults the ``lf_zero_resistor`` rerun of the model bench took 8 minutes for tt and slow side by side and 5.4 for fast, the DTC fit setting each.
+
+Tried and not kept:
+
+- ngspice lowers ``trtol`` from 7 to 1 for the whole circuit when any XSPICE 'A' device is in it (the loop deck's bridges and ``d_cosim``), and the frontend variable ``xtrtol`` sets it instead. The ``trtol=20`` that *Loop bring-up* records as changing nothing was overridden this way. The settling runs of the CI run of 013384a, run again with ``set xtrtol=7``, took 592, 864 and 666 core-seconds at tt, slow and fast, with half the time points (18,073 against 36,526 at tt), but lock_phase went from 40.79 to 51.76 ps at tt, 61.38 to 82.99 ps at slow and 31.54 to 43.92 ps at fast, and lock_freq from -38.36 to -41.73, -7.09 to -9.07 and -55.89 to -63.61 ppm. On the first 150 ns at tt, ``xtrtol`` of 1, 2, 3 and 7 took 149.3, 119.4, 102.7 and 75.1 core-seconds and put the first refd edge at 11.6490, 11.6572, 11.6647 and 11.7001 ns: the converter's edge moves by about 8 ps for each step of ``trtol``, so every loop figure would move.
+- The KLU solver (``option klu``) on the same 150 ns took 140.3 core-seconds against 149.3 with the same edges to 0.1 ps. The kit's own ``.spiceinit`` warns that KLU does not yet work for every simulation, and 6% was not worth that risk.
+- The DTC fit's largest step, on one deck of four codes (nine cycles) at slow, against 2.5 ps: 5 ps moved the delays by +0.08 to +0.32 ps (188 core-seconds), 10 ps by +0.41 to +1.21 ps (107), Gear at 10 ps by +1.78 to +4.08 ps (103), Gear at 20 ps by +6.8 to +13.1 ps (64), 20 ps with ``trtol=1`` by +1.65 to +4.52 ps (63) and Gear at 40 ps by +19.8 to +36.9 ps (43). In the 10 ps run 8,912 of its 9,138 time points sit at the step limit, so the limit sets the deck's cost and the error grows as its square; the fit keeps 10 ps.
+- Each code held one cycle, the 28 codes in rising order in four decks, at 0.4 of the three-cycle fit's CPU: the delays moved by -1.17 to +0.99 ps at tt, -1.22 to +1.34 ps at slow and -1.02 to +0.73 ps at fast, as large as what the history bench bounds, so the held codes stay.
+
+Change: what the figures rest on is kept, and less is simulated beside it.
+
+- The held-code fits read each code after two cycles at it instead of three. Each deck gives its first code one cycle more, since the start moves the first read by up to 0.56 ps at slow. The model's fit runs in seven decks of four codes and the steady curve bench in five, so that an idle machine runs them faster. Against the three-cycle fit of the CI run of 013384a the 28 delays moved by -0.08 to +0.12 ps at slow (684.6 core-seconds against about 876).
+- The loop bench's settling run, its two stand-in probes, its preset and its co-simulation library run at a niceness of -10 where the system allows it (the log says which), so that on a full machine they keep their cores.
+- ``.ci/run`` starts the loop configuration's sign-off with half as many places again as there are cores (12 on 8), so that the loop bench's runs wait behind fewer of the rows before them.
+
+Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast`` and the same for ``dtc_curve`` on the changed tree, and the clean-clone CI run of dd70ff6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (CI run of 013384a)
+     - After
+   * - model at tt / slow / fast
+     - lms 0.604 / 0.371 / 0.362%, spur -35.94 / -34.44 / -35.15 dBc, switch 2.140 / 2.501 / 1.761 us, phase margin 58.71 / 59.98 / 58.82 deg, jitter 31.032 ps; 58.62 core-minutes
+     - lms 0.606 / 0.380 / 0.361%, the rest the same; 836.1 / 787.3 / 762.7 core-seconds alone, 41.37 core-minutes in CI
+   * - dtc_curve at tt / slow / fast
+     - step ratio 1.1012 / 1.1249 / 1.1392, fine span 1.1451 to 1.3247 / 1.0202 to 1.1403 / 1.3335 to 1.5563; 43.54 core-minutes
+     - 1.1012 / 1.1247 / 1.1391, 1.1448 to 1.3247 / 1.0195 to 1.1404 / 1.3334 to 1.5563; 503.0 / 532.6 / 484.1 core-seconds alone, 32.04 core-minutes in CI
+   * - loop at tt / slow / fast
+     - lock_freq -38.36 / -7.09 / -55.89 ppm, lock_phase 40.79 / 61.38 / 31.54 ps, agreement 15.45 / 18.97 / 10.34%, 0 count errors, right sign; 200.68 core-minutes
+     - the same to the last digit; 160.83 core-minutes
+   * - standby at tt / slow / fast (125 C)
+     - relock 1.410 / 1.471 / 1.789 us; 56.22 core-minutes
+     - the same; 39.53 core-minutes
+
+Result: the clean-clone CI run of dd70ff6 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores) ended with exit 0 in 68.4 minutes and printed 485.5 core-minutes (484.81 for ``signoff/veera.toml`` and 0.71 for ``signoff/dtc.toml``), against 87.6 minutes and 580.1. Every figure equals that of the CI run of 013384a but lms, as above. The loop bench's runs started 13.5 minutes in instead of 22.5, and its settling run at slow took 31 minutes at its raised priority (14:33:33 to 15:04:36 by the files' times). The rows ended after 53.8 minutes. Two things still took time after the settling runs: the loop bench's transistor cycles and model fit had run at a niceness of 5 beside them and had had about a seventh of a core each, so the bench went on for 6 minutes after its settling run at slow and for 11 and 15 minutes after those at fast and tt; and the faults took 15 minutes, because a bench chose how many of its runs to put side by side once, when it asked, and the ``lf_zero_resistor`` rerun at slow, which asked while the machine was full, ran its fits one after the other on an idle machine. The fault of the steady curve bench ran this time (26.87 core-minutes) and was not caught, as listed.
