@@ -210,7 +210,7 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, CI run 5"
    "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 6"
    "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-35.94 / -34.44 / -35.15 dBc", "at most -32 dBc", "model with the extracted DTC curve (held-code fit), the coarse-tap table and the fine-span gain, ``model``, CI run 7"
-   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.604 / 0.371 / 0.362%; gain register against the reference gain 0.317 / 1.062 / 0.617%, read by no row", "at most 1%", "model with the extracted DTC curve (held-code fit), ``model``, CI run 7"
+   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.606 / 0.380 / 0.361%; gain register against the reference gain 0.318 / 1.042 / 0.609%, read by no row", "at most 1%", "model with the extracted DTC curve (held-code fit, two cycles a code), ``model``, CI run 8"
    "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with lock set", "2.140 / 2.501 / 1.761 us", "at most 5 us", "model with the logic and the extracted DTC curve (held-code fit), ``model``, CI run 7"
    "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, the output's own frequency to 100 ppm with lock set", "1.410 / 1.471 / 1.789 us", "at most 3 us", "model with the logic and the extracted DTC curve (held-code fit), ``standby``, CI run 7"
 
@@ -233,8 +233,8 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
 
    "dtc_range", "delay from code 0 to code 255", "4.000 / 5.271 / 3.080 ns (``signoff/dtc.toml``); 4.001 / 5.276 / 3.081 ns (``signoff/veera.toml``)", "at least 2.5 ns", "extracted layout, ``dtc`` of both configurations, CI run 7"
    "dtc_inl (stretch)", "INL before trim over 10 mismatch samples", "2.91 to 4.51 LSB over the samples (tt), nominal 3.43 / 1.47 / 6.74 LSB; listed", "at most 1 LSB", "extracted layout, ``dtc``, CI run 7"
-   "dtc_step_ratio", "largest over smallest coarse step, each code held three cycles", "1.101 / 1.125 / 1.139", "at most 1.3", "extracted layout, ``dtc_curve``, CI run 7"
-   "dtc_fine_span", "sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held three cycles", "1.145 to 1.325 / 1.020 to 1.140 / 1.334 to 1.556, missed", "1.1 to 1.3", "extracted layout, ``dtc_curve``, CI run 7"
+   "dtc_step_ratio", "largest over smallest coarse step, each code held two cycles", "1.101 / 1.125 / 1.139", "at most 1.3", "extracted layout, ``dtc_curve``, CI run 8"
+   "dtc_fine_span", "sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles", "1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556, missed", "1.1 to 1.3", "extracted layout, ``dtc_curve``, CI run 8"
    "dtc_history", "largest shift of an edge by the codes of the three cycles before", "1.00 / 1.19 / 0.82 ps", "at most 2 ps", "extracted layout, ``dtc_history``, CI run 7"
    "dtc_glitch_edges", "extra or missing refd edges while the code jumps by 90 codes at the worst instants", "0 / 0 / 0", "0", "extracted layout, ``dtc_glitch``, CI run 7"
    "bbpd_sign_lead, bbpd_sign_lag", "sampler sign at +-0.05, +-0.5 and +-2 ns", "right at every point and corner", "right sign", "schematic, ``bbpd_sweep``, CI run 5"
@@ -258,7 +258,7 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    "loop", "integrated jitter with the design's pump and filter, estimate", "29.33 ps", "28.10 ps", "not run", "schematic, ``noise``, block runs"
    "lf", "droop over 1 ms at 125 C, filter at 0.64 V", "-15.3 mV", "-3.6 mV", "-57.5 mV", "schematic, ``standby_droop``, block runs"
    "dtc", "LSB, end-point line of the linearity run", "15.73 ps", "20.66 ps", "12.13 ps", "extracted layout, ``dtc``, CI run 7"
-   "dtc", "span of the sixteen fine codes on taps 0, 8 and 15, each code held three cycles; coarse steps", "1.145 to 1.325; 231 to 254 ps", "1.020 to 1.140; 308 to 346 ps", "1.334 to 1.556; 177 to 202 ps", "extracted layout, ``dtc_curve``, CI run 7"
+   "dtc", "span of the sixteen fine codes on taps 0, 8 and 15, each code held two cycles; coarse steps", "1.145 to 1.325; 231 to 254 ps", "1.020 to 1.140; 308 to 346 ps", "1.333 to 1.556; 177 to 202 ps", "extracted layout, ``dtc_curve``, CI run 8"
    "cp", "up/down mismatch at trim 16 over VCTRL 0.30 to 0.84 V", "-0.11 to +0.17%", "-0.26 to +0.19%", "-0.01 to +0.26%", "schematic, ``benches/cp_trim.sp``, block runs"
    "pfd", "up/dn overlap in lock", "0.47 ns", "0.66 ns", "0.34 ns", "schematic, ``bbpd_sweep``, block runs"
    "mmd", "highest input tested, moduli 4 to 9", "1.5 GHz", "1.2 GHz", "1.7 GHz", "schematic, ``benches/mmd_count.sp``, block runs"
@@ -320,7 +320,7 @@ The rows below are printed as unmet or are not built yet. Their figures are in t
    "jitter", "tt", "The ring's tuning path gives 26 to 29 ps of the estimate. A low-noise ring meets the row in the noise bench but fails the band drift bench, so it is not in the design yet.", "*jitter*, attempt 3 (``doc/attempts/jitter.rst``)"
    "dtc_fine_span", "tt, slow, fast", "The fine tail's current follows the bias while the coarse step holds a gate delay, so sixteen fine codes span 1.02 at slow to 1.56 at fast; the logic's fine-span gain scales them to one step in the loop.", "*Steady edges of the drawn DTC*, 'In the project' (``doc/attempts/dtc_steady_edges.rst``)"
    "fault dtc_coarse_cap_steps", "tt, slow, fast", "The coarse capacitor at a quarter of its area shrinks every coarse step alike, so the steps' ratio stays at 1.165 to 1.238, under 1.3; the same patch fails dtc_range and is caught there.", "listed in ``signoff/pending``"
-   "CI simulation time", "CI", "580.1 core-minutes against 150 and 87.6 minutes against 60 on 8 cores (clean-clone CI run of 013384a), from the extracted DTC in the loop, dtc, curve and history benches and the model's held-code DTC fit in twelve fits.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
+   "CI simulation time", "CI", "488.7 core-minutes against 150 and 66.3 minutes against 60 on 8 cores (CI run 9), from the extracted DTC in the loop, dtc, curve and history benches, the model's held-code DTC fit in twelve fits and the settling run at slow.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
    "dtc_inl (stretch)", "tt", "Before trim the coarse steps of 231 to 254 ps at tt carry a fine span of 1.15 to 1.32 of a step, which the tap table and the fine-span gain take out in the loop.", "listed in ``signoff/pending``"
    "pulling (stretch)", "tt", "The transistor runs meet the row (1.27 dB) but were made on an earlier revision of the DTC, and the short bench costs 11 core-minutes and stays out of CI.", "``doc/pulling.rst``"
 
@@ -345,10 +345,12 @@ The project's sign-off tool, ``signoff``, runs every bench and holds each figure
    "CI run 5", "``bash .ci/run`` on a clean clone of the tree at commit c74c251, with an empty HOME, 8 cores, 33 minutes, which runs ``signoff run`` on every configuration: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; four of five planted faults caught"
    "CI run 6", "``bash .ci/run`` on a clean clone of the tree at commit a5c0824, with an empty HOME, 8 cores, 69 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every bench makes all of its own runs; one of four planted faults of ``signoff/veera.toml`` caught, the others listed"
    "CI run 7", "``bash .ci/run`` on a clean clone of the tree at commit 013384a, with an empty HOME, 8 cores, 87.6 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 1, because the co-simulation smoke test failed 5 of 27 checks; it and the build clash of one fault were mended in the next commit, whose ``make test`` passed on a clean clone (``doc/failures.rst``)"
+   "CI run 8", "``bash .ci/run`` on a clean clone of the tree at commit dd70ff6, with an empty HOME, 8 cores, 68.4 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; the held-code DTC fits read each code after two cycles; every figure as in CI run 7 but lms"
+   "CI run 9", "``bash .ci/run`` on a clean clone of the tree at commit 654353c, with an empty HOME, 8 cores, 66.3 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every figure as in CI run 8"
    "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on an earlier release; their circuits are unchanged since"
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter and phase-noise figures are therefore estimates from .noise at bias points along the ring's cycle and its impulse sensitivity function, and never a jitter measured in a transient.
 
 The whole loop on transistors runs for hours a corner, so the loop rows take two runs in its place. The settling run keeps every block on transistors except the oscillator and divider, which one phase-domain stand-in replaces, fitted to the oscillator bench at the same corner. It starts from the preset with a 0.5 ns phase error and runs until the error has settled. The transistor run has every block on transistors with the logic co-simulated through d_cosim and Verilator, starts in lock and runs ten reference cycles. The model then runs the settling run's own phase step for the agreement row.
 
-CI run 5 took 168.4 core-minutes for ``signoff/veera.toml`` (21.9 of them the logic flow) against the 150 that its simulation is held to, which is listed. The loop bench took 72.9 core-minutes over its three corners and the dtc bench 21.5. CI run 7 took 580.1 core-minutes over both configurations in 87.6 minutes on 8 cores, also listed: the loop bench 200.7, the model's fault rerun 70.0, model 58.6, standby 56.2, the steady curve bench 43.5 and the dtc bench 35.3.
+CI run 5 took 168.4 core-minutes for ``signoff/veera.toml`` (21.9 of them the logic flow) against the 150 that its simulation is held to, which is listed. The loop bench took 72.9 core-minutes over its three corners and the dtc bench 21.5. CI run 7 took 580.1 core-minutes over both configurations in 87.6 minutes on 8 cores, also listed: the loop bench 200.7, the model's fault rerun 70.0, model 58.6, standby 56.2, the steady curve bench 43.5 and the dtc bench 35.3. With the DTC fits holding each code two cycles, the loop bench's settling run at a raised priority and runs side by side as cores free, CI run 8 took 485.5 core-minutes in 68.4 minutes and CI run 9 488.7 in 66.3 minutes, still over both bounds and listed (*CI simulation time*, attempt 9).

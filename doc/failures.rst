@@ -608,6 +608,10 @@ Loop bench
      - Not isolated. At the stop the DTC's fine cells and the reference buffer's delay stage switch together while the code bits settle, and the stop depends on the step sequence: the same run at 80, 90 or 120 ps or with Gear integration passes that instant, and trtol=10 at 100 ps stops at the same point.
      - The settling run's largest step is 90 ps, which completes at tt (-32.64 ppm, 31.17 ps), fast (-27.77 ppm, 18.99 ps) and slow in runs of the CI decks. The bench still runs a stopped run again at 72 and 54 ps, and sign-off voids the figures of such a run.
 
+   * - With runs side by side started whenever the kernel's count showed a free core, and the loop bench's transistor cycles and model fit at full share, CI took longer (rows 60.5 minutes against 53.8) and the logic flow took 40 minutes.
+     - A moment between two short runs of another bench counted as a free core on a crowded machine, so the model and standby benches took 30 to 35 minutes against 21 to 25, and the loop bench's runs beside its settling run took the other benches' share.
+     - A core counts as free only where the one-minute load average also leaves it free, and the model fit beside the settling run is back at a niceness of 5 (``doc/attempts/ci_cpu.rst``, attempt 9).
+
 Noise budget
 ------------
 

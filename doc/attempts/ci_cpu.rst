@@ -457,3 +457,9 @@ Run: ``signoff sim signoff/veera.toml model --corner tt,slow,fast`` and the same
      - the same; 39.53 core-minutes
 
 Result: the clean-clone CI run of dd70ff6 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores) ended with exit 0 in 68.4 minutes and printed 485.5 core-minutes (484.81 for ``signoff/veera.toml`` and 0.71 for ``signoff/dtc.toml``), against 87.6 minutes and 580.1. Every figure equals that of the CI run of 013384a but lms, as above. The loop bench's runs started 13.5 minutes in instead of 22.5, and its settling run at slow took 31 minutes at its raised priority (14:33:33 to 15:04:36 by the files' times). The rows ended after 53.8 minutes. Two things still took time after the settling runs: the loop bench's transistor cycles and model fit had run at a niceness of 5 beside them and had had about a seventh of a core each, so the bench went on for 6 minutes after its settling run at slow and for 11 and 15 minutes after those at fast and tt; and the faults took 15 minutes, because a bench chose how many of its runs to put side by side once, when it asked, and the ``lf_zero_resistor`` rerun at slow, which asked while the machine was full, ran its fits one after the other on an idle machine. The fault of the steady curve bench ran this time (26.87 core-minutes) and was not caught, as listed.
+
+Two changes followed, in the tree of c9a4e04: a bench started each run beside its others whenever the kernel's count showed a free core, not only on the cores idle when it asked, and the loop bench's preset, library and probes took the settling run's priority, while its transistor cycles and model fit ran at the bench's own niceness wherever the settling run had its raised priority. Its clean-clone CI run was worse. The loop bench's runs started 15.6 minutes in instead of 13.5, the model and standby benches took 30 to 35 minutes instead of 21 to 25, since they now took every core that a moment between two short runs of another bench left free, the settling run at slow took 34.5 minutes (15:46:30 to 16:21) among up to 19 runnable processes, and the logic flow, starved to 40 minutes, ended the rows after 60.5 minutes. That run was stopped during its faults at 74 minutes, after the next run had been started beside it, so it gives no total. The faults of that tree, with runs beside each other started as cores freed, took about 10 minutes against 15.
+
+The tree of 654353c keeps the runs started as cores free, but counts a core as free only where both the runnable count and the one-minute load average leave it free, and puts back the model fit of the loop bench at a niceness of 5; its transistor cycles, one run that the bench waits for as for the settling run, take their share like the runs of other benches.
+
+Result of 654353c: its clean-clone CI run ended with exit 0 in 66.3 minutes and printed 488.7 core-minutes (487.82 for ``signoff/veera.toml`` and 0.92 for ``signoff/dtc.toml``), and every figure equals that of the run of dd70ff6. It started while the faults of the run of c9a4e04 still ran beside it for about 4.5 minutes, so its first benches ran slower (the oscillator bench 4 minutes against 2) and the loop bench's runs started 16 minutes in. The model and standby benches took 16 and 8 to 11 minutes of wall time against 21 to 25, the settling runs ended at 17:17:45, 17:23:13 and about 17:30 at tt, fast and slow, the loop benches 2 minutes after their settling runs, and the rows after 55.3 minutes. The faults took 10.7 minutes: the one-minute load average that now guards a free core still read the rows' load when they began, so the ``lf_zero_resistor`` rerun at tt and slow spread its decks only after a few minutes (8 minutes each, side by side, then 3 for fast). CI is therefore still over its 60 minutes on 8 cores by about 6 minutes, and its simulation over 150 core-minutes by 339; ``signoff/pending`` lists both under ci_cpu. What is left is the settling run at slow (1.83 us, 31 to 35 minutes of one ngspice at a raised priority on a crowded machine), the 13.5 to 16 minutes before the loop bench's runs start, and the faults after the rows. A trial of the converter with fewer, wider fingers (the chain's current sources at three fingers, the fine tail at four and five two-finger devices at one) drew clean under ``signoff run signoff/dtc.toml --only drc,lvs,pex`` with 413 extracted transistors against 487 and 637.6 x 26.2 um; its figures were not measured, and it is not in the product.

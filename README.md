@@ -25,7 +25,7 @@ Every figure below names its run and says where it comes from. Transistor figure
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt, CI run of a5c0824, with the PFD overlap of the bench's own fit) | at most 12 ps | model, `model`; missed, listed |
 | spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -35.94 / -34.44 / -35.15 dBc (clean-clone CI run of 013384a, with the coarse-tap table, the fine-span gain and the held-code DTC fit; -31.59 / -23.81 / -36.14 dBc on the converter before it, run of 7d6b8a6) | at most -32 dBc | model with the extracted DTC curve, `model` |
-| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.604 / 0.371 / 0.362% (clean-clone CI run of 013384a; 0.327 / 0.693 / 0.252% on the converter before it); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 0.317 / 1.062 / 0.617% | at most 1% | model with the extracted DTC curve, `model` |
+| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.606 / 0.380 / 0.361% (clean-clone CI run of dd70ff6, each code of the DTC fit held two cycles; 0.604 / 0.371 / 0.362% with three in the run of 013384a, and 0.327 / 0.693 / 0.252% on the converter before it); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 0.318 / 1.042 / 0.609% | at most 1% | model with the extracted DTC curve, `model` |
 | switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with the lock flag | 2.140 / 2.501 / 1.761 us (the same run; 2.130 / 2.481 / 1.730 us on the converter before it) | at most 5 us | model with the logic and the extracted DTC curve, `model` |
 | relock | after 1 ms of standby at 125 C, with the droop measured on transistors, the output's own frequency to 100 ppm with the lock flag | 1.410 / 1.471 / 1.789 us (clean-clone CI run of 013384a; 1.370 / 1.511 / 1.790 us on the converter before it) | at most 3 us | model with the logic and the extracted DTC curve, `standby` |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
@@ -55,8 +55,8 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | loop_cycles_correction | filter moves against the phase error over those cycles | 1 / 1 / 1 | 1 | same runs |
 | obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
 | band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.18 / +1.00 / +1.07% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
-| dtc_step_ratio | largest over smallest of the fifteen coarse steps, each code held three cycles | 1.101 / 1.125 / 1.139 (clean-clone CI run of 013384a) | at most 1.3 | extracted layout, `dtc_curve` |
-| dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held three cycles | 1.145 to 1.325 / 1.020 to 1.140 / 1.334 to 1.556 | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at every corner, listed |
+| dtc_step_ratio | largest over smallest of the fifteen coarse steps, each code held two cycles | 1.101 / 1.125 / 1.139 (clean-clone CI run of dd70ff6; the same with three cycles in the run of 013384a) | at most 1.3 | extracted layout, `dtc_curve` |
+| dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles | 1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556 (clean-clone CI run of dd70ff6) | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at every corner, listed |
 | dtc_history | largest shift of an edge by the codes of the three cycles before, against the same code held steady | 1.00 / 1.19 / 0.82 ps | at most 2 ps | extracted layout, `dtc_history` |
 | dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 (clean-clone CI run of 013384a) | 0 | extracted layout, `dtc_glitch` |
 | bbpd_sign_lead, bbpd_sign_lag | sampler sign at +-0.05, +-0.5 and +-2 ns | right at every point and corner | right sign | schematic, `bbpd_sweep` |
@@ -130,32 +130,33 @@ The three runs of the loop bench go at once. The bench logs each stage as it sta
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Every bench makes every run that its figures rest on, so the table counts all of them. The table gives the clean-clone CI runs (`bash .ci/run` with an empty HOME, CI=true, 8 cores) of a5c0824 (69 minutes), the first in which no bench reads another's runs, of c980f50 (72.5 minutes), whose benches ran their independent runs side by side on every core, and of 7d6b8a6 (81.5 minutes), whose benches run side by side only on idle cores and whose model fits hold each DTC code for three cycles, and of 013384a (87.6 minutes), the first with the converter of attempt 9 of the steady-edge record and the DTC's own rows.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Every bench makes every run that its figures rest on, so the table counts all of them. The table gives the clean-clone CI runs (`bash .ci/run` with an empty HOME, CI=true, 8 cores) of 7d6b8a6 (81.5 minutes), whose model fits first held each DTC code for three cycles, of 013384a (87.6 minutes), the first with the converter of attempt 9 of the steady-edge record and the DTC's own rows, of dd70ff6 (68.4 minutes, exit 0), whose fits hold each code two cycles and whose loop bench's settling run takes a raised priority, and of 654353c (66.3 minutes, exit 0), whose benches start their runs side by side as cores free.
 
-| Bench | runs | a5c0824, CPU min | c980f50, CPU min | 7d6b8a6, CPU min | 013384a, CPU min |
+| Bench | runs | 7d6b8a6, CPU min | 013384a, CPU min | dd70ff6, CPU min | 654353c, CPU min |
 |---|---|---|---|---|---|
-| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 146.30 | 170.33 | 168.34 | 200.68 |
-| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 43.79 | 53.70 | 39.99 | 35.29 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 30.33 | 36.20 | 27.34 | 26.68 |
-| obuf | 63 | 26.04 | 31.11 | 24.74 | 24.72 |
-| model | 3 | 16.74 | 21.88 | 59.14 | 58.62 |
-| fault lf_zero_resistor (the whole model bench again) | 3 | 17.75 | 19.04 | 61.68 | 70.02 |
-| standby | 3 | 15.02 | 16.22 | 58.95 | 56.22 |
-| dtc_glitch | 3 | 8.90 | 9.96 | 7.29 | 7.89 |
-| vco_drift | 3 | 7.70 | 9.13 | 7.16 | 8.34 |
-| power | 1 | 7.84 | 8.80 | 7.64 | 7.29 |
-| fault dtc_coarse_cap (dtc bench again) | 3 | 8.04 | 8.40 | 7.94 | 8.54 |
-| vco | 3 | 4.10 | 5.25 | 4.20 | 4.30 |
-| bbpd_sweep | 33 | 3.24 | 3.76 | 2.72 | 2.92 |
-| coupling | 1 | 2.22 | 2.89 | 2.06 | 2.29 |
-| logic, and the two logic faults | 3 | 1.90 | 2.19 | 1.84 | 2.32 |
-| dtc_curve (steady curve, four decks a corner) | 3 | | | | 43.54 |
-| dtc_history | 3 | | | | 19.52 |
-| total of `signoff/veera.toml` | 139 / 145 | 339.94 | 398.84 | 481.00 | 579.20 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.78 | 1.04 | 0.85 | 0.89 |
-| total over both configurations | | 340.7 | 399.9 | 481.8 | 580.1 |
+| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 168.34 | 200.68 | 160.83 | 159.24 |
+| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 39.99 | 35.29 | 32.02 | 34.57 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 27.34 | 26.68 | 26.16 | 24.75 |
+| obuf | 63 | 24.74 | 24.72 | 22.41 | 26.44 |
+| model | 3 | 59.14 | 58.62 | 41.37 | 48.65 |
+| fault lf_zero_resistor (the whole model bench again) | 3 | 61.68 | 70.02 | 44.21 | 38.89 |
+| standby | 3 | 58.95 | 56.22 | 39.53 | 43.92 |
+| dtc_curve (steady curve) | 3 |  | 43.54 | 32.04 | 30.64 |
+| fault dtc_coarse_cap_steps (steady curve bench again) | 3 |  |  | 26.87 | 23.77 |
+| dtc_history | 3 |  | 19.52 | 19.67 | 17.82 |
+| dtc_glitch | 3 | 7.29 | 7.89 | 8.02 | 7.65 |
+| vco_drift | 3 | 7.16 | 8.34 | 7.71 | 6.76 |
+| power | 1 | 7.64 | 7.29 | 6.41 | 6.94 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 7.94 | 8.54 | 6.67 | 5.81 |
+| vco | 3 | 4.20 | 4.30 | 3.77 | 4.47 |
+| bbpd_sweep | 33 | 2.72 | 2.92 | 3.25 | 2.95 |
+| coupling | 1 | 2.06 | 2.29 | 2.10 | 2.55 |
+| logic, and the two logic faults | 3 | 1.84 | 2.32 | 1.77 | 2.00 |
+| total of `signoff/veera.toml` | 145 / 148 / 148 | 481.00 | 579.20 | 484.81 | 487.82 |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.85 | 0.89 | 0.71 | 0.92 |
+| total over both configurations | | 481.8 | 580.1 | 485.5 | 488.7 |
 
-The total is over the 150 core-minutes that CI's simulation is held to, and every run took longer than the 60 minutes that CI is held to on 8 cores; this is listed in `signoff/pending` under ci_cpu. In the run of 7d6b8a6 the host ran about a quarter faster than in that of c980f50 (the benches whose decks did not change took 20 to 29% less), and the twelve model fits (model, standby, loop and the `lf_zero_resistor` rerun at three corners) grew by about 14.6 core-minutes each with the held-code DTC fit, which the model's figures need (finding M1 of `doc/design_review.rst`). The benches whose decks did not change between the first two runs (dtc, obuf, flow) took 18 to 22% more CPU in the second, so the host's speed varies for the same work; compare CPU only between runs made close together. Sign-off starts the runs in the order of the rows, so the loop bench's runs wait 13 to 17 minutes behind the benches of the rows before them (about 116 core-minutes), and its settling run at slow lasts 1.83 us (33.5 to 38.6 minutes of one single-threaded ngspice), so the slow loop bench sets the wall time. Their cost follows the transistor count: the extracted DTC carried 531 transistors against 328 in its schematic, since every finger is extracted as a device of its own, and the converter drawn since 013384a carries 487. The run of 013384a (87.6 minutes, exit 1: the co-simulation smoke test failed 5 of 27 checks and one fault's build met a clash of two layout builds, both mended in the next commit, `doc/failures.rst`) added the steady curve bench (43.5 core-minutes) and the history bench (19.5), and its loop bench took 200.7 core-minutes against 168.3. In the run of c980f50 the faults took 8.1 minutes against 11, but the benches' runs side by side put up to 16 runnable processes on the eight cores and took the settling runs' share, so the rows took 64 minutes against 56. The benches now run side by side only on idle cores, and the loop bench's runs beside its settling run yield to it (`doc/attempts/ci_cpu.rst`, attempts 6 to 8). On a machine with 2 cores the run would take about 290 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The total is over the 150 core-minutes that CI's simulation is held to, and every run took longer than the 60 minutes that CI is held to on 8 cores; this is listed in `signoff/pending` under ci_cpu, and `doc/attempts/ci_cpu.rst` records every cut tried, attempts 1 to 9. The runs of 654353c and dd70ff6 print the same figures; that of 654353c began while the faults of an earlier run still ran beside it for about 4.5 minutes. Sign-off starts its runs in the order of the rows, and `.ci/run` gives the loop configuration half as many places again as there are cores (12 on 8), so the loop bench's runs start 13.5 to 16 minutes in. Its preset, probes and settling run then run at a niceness of -10 where the system allows it, and the settling run at slow (1.83 us, 31 to 35 minutes of one single-threaded ngspice on the crowded machine) sets the rows' time, about 54 to 55 minutes. The faults follow the rows and take 10 to 15 minutes, the `lf_zero_resistor` rerun of the model bench at three corners setting them. The held-code DTC fits (model, standby, loop and that rerun at three corners, about 11 core-minutes each) and the benches of the extracted converter (487 transistors against 349 in its schematic, since every finger is extracted as a device of its own) remain the largest costs. On a machine with 2 cores the run would take about 245 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
