@@ -565,29 +565,21 @@ _leaves = ThreadPoolExecutor(max_workers=LEAF_WORKERS, thread_name_prefix="leaf"
 _in_leaf = threading.local()
 
 
-# The settling run sets the loop bench's time. The model fit, which no figure
-# needs until the settling run ends, starts its tools this much nicer, so that
-# on a full machine it yields to the runs of every bench and takes cores as
-# they free. The transistor cycles, one run that the bench waits for as for
-# the settling run, take their share like the runs of other benches.
-BACKGROUND_NICE = 5
 _priority = threading.local()
 
 
-# The settling run in its turn sets the rows' wall time in sign-off, where
-# the benches of other rows fill every core. Where the system allows it, its
-# simulator, its probes and the preset before it run at this niceness, so
-# that they keep their core on a full machine.
+# The settling run sets the rows' wall time in sign-off, where the benches of
+# other rows fill every core. Where the system allows it, its simulator, its
+# probes, the preset before it and the model fit that the step response after
+# it waits for run at this niceness, so that they keep their cores on a full
+# machine. The transistor cycles, which take less time, run at the bench's own.
 SETTLE_NICE = -10
 
 
-def background(function, *arguments):
-    """function(*arguments), with every tool it starts in this thread and its leaves at BACKGROUND_NICE."""
-    _priority.nice = BACKGROUND_NICE
-    try:
+def settle_priority(function, *arguments):
+    """function(*arguments), with every tool it starts in this thread and its leaves at SETTLE_NICE."""
+    with niceness(SETTLE_NICE):
         return function(*arguments)
-    finally:
-        _priority.nice = 0
 
 
 def with_priority(function):
@@ -946,7 +938,7 @@ def loop(corner, arguments):
     with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, corner, arguments, preset, standins, "loop_settle")
         counting = None if arguments.no_cycles else pool.submit(cycles, corner, arguments, preset)
-        fitting = None if arguments.no_model else pool.submit(background, model_fit, corner)
+        fitting = None if arguments.no_model else pool.submit(settle_priority, model_fit, corner)
         # report each run on its own, so that one failing run does not void the other's rows
         failure = None
         try:

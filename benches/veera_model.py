@@ -785,10 +785,27 @@ def fit_blocks(corner, spice=run_spice):
         params[f"dtc_delay_s_{code}"] = delay
     for code, current in enumerate(down):
         params[f"cp_down_a_{code}"] = current
+    params.update(vco_params(table))
+    return params
+
+
+def vco_params(table):
+    """The model's oscillator parameters from the fitted table of every band."""
+    params = {}
     for band, (center, slope, curvature) in table.items():
         params[f"vco_center_hz_{band}"] = center
         params[f"vco_slope_hz_per_v_{band}"] = slope
         params[f"vco_curve_hz_per_v2_{band}"] = curvature
+    return params
+
+
+def fit_margin_blocks(corner, spice=run_spice):
+    """The pump, filter and oscillator parameters that the phase margin reads."""
+    table, (up, _), (resistance, c1, c2) = side_by_side(lambda measure_block: measure_block(corner, spice=spice),
+                                                         [measure_vco, measure_cp, measure_filter])
+    log(f"filter: R {resistance / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; pump up {up * 1e6:.2f} uA")
+    params = {"cp_up_a": up, "lf_r_ohm": resistance, "lf_c1_f": c1, "lf_c2_f": c2}
+    params.update(vco_params(table))
     return params
 
 
@@ -798,7 +815,7 @@ FIT_FILES = ("circuits/*.spice", "layout/dtc.py", "benches/fit_*.sp")
 
 def fit_digest():
     """Hash of the circuits, the drawn converter's generator, the fit decks and the fit code."""
-    code = (fit_blocks, measure_vco, vco_table, quadratic, measure_dtc, measure_dtc_part, dtc_from_parts,
+    code = (fit_blocks, vco_params, measure_vco, vco_table, quadratic, measure_dtc, measure_dtc_part, dtc_from_parts,
             dtc_fit_runs, dtc_schedule, dtc_delays, dtc_curve, fine_tap, paired_delays,
             measure_cp, measure_filter, filter_fit, measure_pfd, sign_offset, window_edges, measure_mmd,
             edge_delay, log_values)
@@ -1203,6 +1220,14 @@ def model_bench(corner):
         raise failure
 
 
+def margin_bench(corner):
+    """The phase margin alone, from its own fits of pump, filter and oscillator."""
+    margin_function = budget_function("loop", "phase_margin")
+    if margin_function is None:
+        raise BenchError("no phase margin function in the budget, so the margin can't be measured")
+    say(f"phase_margin_deg = {phase_margin(fit_margin_blocks(corner), margin_function):.2f}")
+
+
 def standby_bench(corner):
     deck = ROOT / "benches" / "standby_droop.sp"
     if not deck.is_file():
@@ -1289,13 +1314,15 @@ def phase_step_response(corner, params, preset, phase_s, cycles, binary=None):
 
 def main():
     parser = argparse.ArgumentParser(description="VEERA model bench")
-    parser.add_argument("mode", choices=["model", "standby", "curve"])
+    parser.add_argument("mode", choices=["model", "margin", "standby", "curve"])
     arguments = parser.parse_args()
     status = 0
     try:
         corner = Corner()
         if arguments.mode == "model":
             model_bench(corner)
+        elif arguments.mode == "margin":
+            margin_bench(corner)
         elif arguments.mode == "curve":
             curve_bench(corner)
         else:

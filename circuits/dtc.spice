@@ -18,11 +18,11 @@ xs1 vdd vss tap15_return start_n start dtc_nor
 
 * clear for the whole chain once start falls
 xcp clear_n start_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcn clear_n start_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2    ; 16 reset gates and the wire along the chain
+xcn clear_n start_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1    ; 16 reset gates and the wire along the chain
 
 * idle window for the code latch
 xi0 vdd vss start tap15_return idle dtc_nor size=4    ; lifts the 70 fF idle wire soon after tap15 falls
-xip idle_n idle vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; opens the latches soon after the chain has reset
+xip idle_n idle vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; opens the latches soon after the chain has reset
 xin idle_n idle vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * code latch, transparent while idle
@@ -79,13 +79,13 @@ xm14 vdd vss half0 half1 sel7 sel7_n tree dtc_mux
 * buffer from the middle of the chain to the fine stage
 xtp tree_n tree vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; light load on the mux tree
 xtn tree_n tree vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdp coarse tree_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; drives half the block's length of wire
+xdp coarse tree_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; drives half the block's length of wire
 xdn coarse tree_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * fine stage
 xfp fine coarse vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; recharges the fine node and its selected units before the next edge at slow
 xfn fine coarse fine_source vss sg13_lv_nmos w=2u l=0.13u ng=1
-xfs fine_source fbias vss vss sg13_lv_nmos w=20u l=0.5u ng=10    ; sixteen codes span 1.02 to 1.14 coarse steps at slow, 1.33 to 1.56 at fast (extracted, taps 0, 8, 15), which the logic's fine-span gain scales to one
+xfs fine_source fbias vss vss sg13_lv_nmos w=19.4u l=0.5u ng=5    ; sixteen codes span 0.96 to 1.07 coarse steps at slow, 1.26 to 1.46 at fast (extracted, taps 0, 8, 15), and the logic's fine-span gain shortens the longer spans to one
 xw0 vdd vss fine fine0 fine0_n unit0 dtc_switch    ; one switch a unit, so every unit carries the same lead
 xw1 vdd vss fine fine1 fine1_n unit1 dtc_switch
 xw2 vdd vss fine fine1 fine1_n unit2 dtc_switch
@@ -101,7 +101,7 @@ xw11 vdd vss fine fine3 fine3_n unit11 dtc_switch
 xw12 vdd vss fine fine3 fine3_n unit12 dtc_switch
 xw13 vdd vss fine fine3 fine3_n unit13 dtc_switch
 xw14 vdd vss fine fine3 fine3_n unit14 dtc_switch
-xk0 unit0 vss cap_cmim w=1.4u l=1.4u    ; the unit of the fine ramp: with the tail above, sixteen units span 1.15 to 1.32 coarse steps at tt (extracted)
+xk0 unit0 vss cap_cmim w=1.4u l=1.4u    ; the unit of the fine ramp: with the tail above, sixteen units span 1.08 to 1.24 coarse steps at tt (extracted)
 xk1 unit1 vss cap_cmim w=1.4u l=1.4u
 xk2 unit2 vss cap_cmim w=1.4u l=1.4u
 xk3 unit3 vss cap_cmim w=1.4u l=1.4u
@@ -118,7 +118,7 @@ xk13 unit13 vss cap_cmim w=1.4u l=1.4u
 xk14 unit14 vss cap_cmim w=1.4u l=1.4u
 
 * output drive
-xop refd fine vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; two flip-flop clocks and the wire
+xop refd fine vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; two flip-flop clocks and the wire
 xon refd fine vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends
 
@@ -126,9 +126,9 @@ xon refd fine vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmr mid clear_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; resets every cell at once, not one after another
 xmp mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; fast reset of the chain
 xmn mid in source vss sg13_lv_nmos w=1u l=0.13u ng=1
-xms source nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=6    ; range 3.1 ns at fast, 5.3 ns at slow (extracted); 2 um fingers keep the extracted netlist small
+xms source nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3    ; range 2.9 ns at fast, 5.0 ns at slow (extracted); 4 um fingers keep the extracted netlist small
 xc mid vss cap_cmim w=3.2u l=3.2u    ; with the stage parasitics, one step is 16 fine units
-xop out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; stiff tap, so the mux load on a tap hardly moves its edge
+xop out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; stiff tap, so the mux load on a tap hardly moves its edge
 xon out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends
 

@@ -627,3 +627,15 @@ def test_edge_delay():
         bench.edge_delay(ckv, [0.5])
     with pytest.raises(bench.FitError):
         bench.edge_delay(ckv, [])
+
+
+def test_margin_fits_take_the_pump_up_current_and_the_filter_in_order(monkeypatch):
+    print("the margin's fits keep up against down, and R, C1 and C2 in their own places")
+    table = bench.vco_table(ring_points(1.0, 0.05))
+    monkeypatch.setattr(bench, "measure_vco", lambda corner, spice=None: table)
+    monkeypatch.setattr(bench, "measure_cp", lambda corner, spice=None: (50e-6, [45e-6] * 32))
+    monkeypatch.setattr(bench, "measure_filter", lambda corner, spice=None: (9e3, 36e-12, 2.4e-12))
+    params = bench.fit_margin_blocks(None)
+    assert params["cp_up_a"] == 50e-6
+    assert (params["lf_r_ohm"], params["lf_c1_f"], params["lf_c2_f"]) == (9e3, 36e-12, 2.4e-12)
+    assert bench.params_table(params) == table
