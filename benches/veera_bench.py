@@ -570,16 +570,11 @@ _priority = threading.local()
 
 # The settling run sets the rows' wall time in sign-off, where the benches of
 # other rows fill every core. Where the system allows it, its simulator, its
-# probes, the preset before it and the model fit that the step response after
-# it waits for run at this niceness, so that they keep their cores on a full
-# machine. The transistor cycles, which take less time, run at the bench's own.
+# probes and the preset before it run at this niceness, so that they keep
+# their cores on a full machine. The transistor cycles and the model fit run
+# at the bench's own: at the settling run's, the three corners' fits took
+# every core of a five-core machine from the other benches.
 SETTLE_NICE = -10
-
-
-def settle_priority(function, *arguments):
-    """function(*arguments), with every tool it starts in this thread and its leaves at SETTLE_NICE."""
-    with niceness(SETTLE_NICE):
-        return function(*arguments)
 
 
 def with_priority(function):
@@ -938,7 +933,7 @@ def loop(corner, arguments):
     with ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settle, corner, arguments, preset, standins, "loop_settle")
         counting = None if arguments.no_cycles else pool.submit(cycles, corner, arguments, preset)
-        fitting = None if arguments.no_model else pool.submit(settle_priority, model_fit, corner)
+        fitting = None if arguments.no_model else pool.submit(model_fit, corner)
         # report each run on its own, so that one failing run does not void the other's rows
         failure = None
         try:

@@ -269,6 +269,12 @@ DTC layout
    * - A fine-span gain trimmed from the outer quarters of a tap settled about 12% under its ideal value and wandered from 144 to 195 over the spur channels at fast (model).
      - It used only comparisons that stay in one tap, which happen where the code sweeps slowly, and there the loop follows the converter's error within its bandwidth.
      - The gain adapts from the steps at crossings into neighbouring taps and from the outer quarters only where the code jumps over two taps or more. It then settled within 2% (attempts 4 and 6 of "Fine-span gain of the DTC code"). Not applied, since fast still misses lms and spur.
+   * - Drawn with every mirror at one finger width (the bias diodes at one 4 um finger beside 4 um fingers in the chain's sources and the fine tail), the converter's range fell by up to 6.5% and its INL before trim rose from 3.43 to 4.11 LSB at tt (nominal) and to 5.22 LSB on a mismatch sample.
+     - The diodes had 0.5 um fingers, and the narrow-width shift that set each mirror's ratio went with them.
+     - Only devices whose finger width sets no ratio were widened (the chain's sources from 2 to 4 um, the fine tail from 2 to about 4 um, the logic drivers to one finger), and the diodes keep their fingers (``doc/attempts/ci_cpu.rst``, attempt 10).
+   * - With the fine tail at 20 um in 4 um fingers, sixteen fine codes spanned 0.96 to 1.07 coarse steps at slow, and the model's spur at slow rose to -32.14 dBc against -34.44 dBc.
+     - The wider fingers carry more current at the same gate, and the fine ramp shortened by 10 to 12%. A span under one step leaves a gap that the fine-span gain, which only shortens a span, can't close.
+     - The fine tail is 19.4 um, which spans 1.00 to 1.11 at slow and 1.32 to 1.52 at fast, and the spur is -35.50 dBc at slow.
 
 DTC linearity bench
 -------------------
@@ -611,6 +617,9 @@ Loop bench
    * - With runs side by side started whenever the kernel's count showed a free core, and the loop bench's transistor cycles and model fit at full share, CI took longer (rows 60.5 minutes against 53.8) and the logic flow took 40 minutes.
      - A moment between two short runs of another bench counted as a free core on a crowded machine, so the model and standby benches took 30 to 35 minutes against 21 to 25, and the loop bench's runs beside its settling run took the other benches' share.
      - A core counts as free only where the one-minute load average also leaves it free, and the model fit beside the settling run is back at a niceness of 5 (``doc/attempts/ci_cpu.rst``, attempt 9).
+   * - In CI on five cores (``taskset -c 0-4``), with twice as many sign-off runs as cores and the loop bench's model fits at the settling runs' niceness of -10, the standby bench had six of its seven DTC fit decks after 33 minutes and its seventh ran at 8% of a core, so it would have passed its 45-minute time-out. The run was stopped.
+     - The three settling runs and three model fits at -10 held all five cores, and about ten runs at the normal niceness shared what was left. The loop bench's runs started only 26 minutes in, behind the model, standby, power and dtc runs of the rows before them.
+     - The model fits run at the bench's own niceness, CI starts three times as many runs as cores, so that the loop bench starts sooner, and the time-outs are set from the wall times of a five-core run (``doc/attempts/ci_cpu.rst``, attempt 10).
 
 Noise budget
 ------------

@@ -345,21 +345,6 @@ def niceness_of_a_tool():
     return int(result.stdout)
 
 
-def test_settling_priority_reaches_a_function_and_its_leaves(monkeypatch):
-    print("tools started by a function at the settling run's priority, and by its side runs, all get it")
-    quick_side_by_side(monkeypatch, lambda: bench.LEAF_WORKERS)
-    own = os.nice(0)
-    assert bench.tool_start() is None
-    assert niceness_of_a_tool() == own
-    import subprocess
-    allowed = subprocess.run([sys.executable, "-c", "import os; os.nice(-2)"], capture_output=True).returncode == 0
-    inside = bench.settle_priority(lambda: [niceness_of_a_tool()] + bench.side_by_side(
-        lambda _: niceness_of_a_tool(), [1, 2]))
-    assert inside == [own + bench.SETTLE_NICE if allowed else own] * 3
-    # the thread is back at its own priority afterwards
-    assert niceness_of_a_tool() == own
-
-
 def test_two_benches_run_in_their_own_folders_and_read_nothing_of_each_other(fake_ngspice, monkeypatch):
     print("two benches of one run simulate the same point each in its own folder")
     deck = figure_deck(fake_ngspice, "f_mhz", "800")

@@ -112,7 +112,7 @@ make test     # the measurement, logic and co-simulation tests
 | `layout/` | `dtc.py`, which draws the DTC from the kit's parameterised cells (`make dtc-layout`; `make build` draws it for CI), and `signoff/dtc.toml` checks it |
 | `doc/` | datasheet, design review, design failures, attempt records, register map, model, budget, layout, pulling and crossings guides, and plots |
 
-Five planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by phase_margin on the model), the DTC's coarse load capacitor drawn at half its side (`tests/faults/dtc_coarse_cap.patch`, meant for dtc_range, which no longer catches it on the drawn converter: 2.584 ns at fast, listed), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`). The two logic faults make the logic bench fail 12 and 17 checks against 2 without them, but since the bench misses without them too, `signoff` counts no catch and both are listed. On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) is caught by LVS in `signoff run signoff/dtc.toml`.
+Five planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by the project row loop_margin of the margin bench, which fits only pump, filter and oscillator and computes the same margin as the model bench), the DTC's coarse load capacitor drawn at half its side (`tests/faults/dtc_coarse_cap.patch`, meant for dtc_range, which no longer catches it on the drawn converter: 2.584 ns at fast, listed), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`). The two logic faults make the logic bench fail 12 and 17 checks against 2 without them, but since the bench misses without them too, `signoff` counts no catch and both are listed. On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) is caught by LVS in `signoff run signoff/dtc.toml`.
 
 ## The lock run
 
