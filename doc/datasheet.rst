@@ -199,7 +199,7 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "band_hold", "margin by which a band found at VMID at -40, 25 or 125 C still reaches its target over -40 to 125 C", "+1.18 / +1.00 / +1.07%", "at least 0%", "schematic, ``vco_drift``, CI run 5"
    "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 5. The slow maximum is read while the 800 MHz duty loop still rings."
    "obuf_startup", "ckv cycles from en to the first whole clk_out cycle at 400, 600 and 800 MHz", "0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91", "at most 3", "schematic, ``obuf``, CI run 5"
-   "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.854 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power`` (whole transistor loop, four reference cycles of its own run), CI run 7"
+   "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.862 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power``, CI run 11"
    "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh near 797 MHz", "1.964 MHz (tt), alpha/Q 0.00493", "1.8 to 2.2 MHz", "schematic, ``coupling``, CI run 5"
    "pulling (stretch)", "model's pulling sideband against transistor loop runs at 5, 20 and 50 MHz offset", "1.27 dB (tt), from -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc at 5 / 20 / 50 MHz; listed", "within 3 dB", "schematic and model, ``make pulling`` on an earlier revision of the DTC (``doc/pulling.rst``); no CI bench prints it"
 
@@ -207,22 +207,22 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, CI run 5"
+   "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, and the same from ``margin`` (project row loop_margin), CI run 11"
    "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 6"
-   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-35.94 / -34.44 / -35.15 dBc", "at most -32 dBc", "model with the extracted DTC curve (held-code fit), the coarse-tap table and the fine-span gain, ``model``, CI run 7"
-   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.606 / 0.380 / 0.361%; gain register against the reference gain 0.318 / 1.042 / 0.609%, read by no row", "at most 1%", "model with the extracted DTC curve (held-code fit, two cycles a code), ``model``, CI run 8"
-   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with lock set", "2.140 / 2.501 / 1.761 us", "at most 5 us", "model with the logic and the extracted DTC curve (held-code fit), ``model``, CI run 7"
-   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, the output's own frequency to 100 ppm with lock set", "1.410 / 1.471 / 1.789 us", "at most 3 us", "model with the logic and the extracted DTC curve (held-code fit), ``standby``, CI run 7"
+   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-36.74 / -35.50 / -35.00 dBc", "at most -32 dBc", "model with the extracted DTC curve (held-code fit), the coarse-tap table and the fine-span gain, ``model``, CI run 11"
+   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.579 / 0.310 / 0.535%", "at most 1%", "model with the extracted DTC curve (held-code fit, two cycles a code), ``model``, CI run 11"
+   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with lock set", "2.160 / 2.501 / 1.761 us", "at most 5 us", "model with the logic and the extracted DTC curve (held-code fit), ``model``, CI run 11"
+   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, the output's own frequency to 100 ppm with lock set", "1.410 / 1.491 / 1.789 us", "at most 3 us", "model with the logic and the extracted DTC curve (held-code fit), ``standby``, CI run 11"
 
 .. csv-table:: Closed loop on transistors
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-38.36 / -7.09 / -55.89 ppm", "at most 100 ppm", "extracted DTC, schematic blocks and the phase-domain stand-in, settling run of ``loop``, CI run 7"
-   "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "40.79 / 61.38 / 31.54 ps", "at most 100 ps", "same runs"
+   "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-28.99 / -9.61 / -42.89 ppm", "at most 100 ppm", "extracted DTC, schematic blocks and the phase-domain stand-in, settling run of ``loop``, CI run 11"
+   "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "38.18 / 64.54 / 22.14 ps", "at most 100 ps", "same runs"
    "lock_flag, lock_typical_flag", "lock flag at the end", "1 / 1 / 1", "1", "same runs"
-   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "15.45 / 18.97 / 10.34%", "at most 20%", "model and the settling run, ``loop``, CI run 7"
-   "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 7"
+   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "15.48 / 19.08 / 10.08%", "at most 20%", "model and the settling run, ``loop``, CI run 11"
+   "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 11"
    "loop_cycles_correction", "filter moves against the phase error over those cycles", "1 / 1 / 1", "1", "same runs"
 
 The lock_typical rows are judged at tt alone and the lock rows at every corner. Both read the same figures.
@@ -231,12 +231,12 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "dtc_range", "delay from code 0 to code 255", "4.000 / 5.271 / 3.080 ns (``signoff/dtc.toml``); 4.001 / 5.276 / 3.081 ns (``signoff/veera.toml``)", "at least 2.5 ns", "extracted layout, ``dtc`` of both configurations, CI run 7"
-   "dtc_inl (stretch)", "INL before trim over 10 mismatch samples", "2.91 to 4.51 LSB over the samples (tt), nominal 3.43 / 1.47 / 6.74 LSB; listed", "at most 1 LSB", "extracted layout, ``dtc``, CI run 7"
-   "dtc_step_ratio", "largest over smallest coarse step, each code held two cycles", "1.101 / 1.125 / 1.139", "at most 1.3", "extracted layout, ``dtc_curve``, CI run 8"
-   "dtc_fine_span", "sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles", "1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556, missed", "1.1 to 1.3", "extracted layout, ``dtc_curve``, CI run 8"
-   "dtc_history", "largest shift of an edge by the codes of the three cycles before", "1.00 / 1.19 / 0.82 ps", "at most 2 ps", "extracted layout, ``dtc_history``, CI run 7"
-   "dtc_glitch_edges", "extra or missing refd edges while the code jumps by 90 codes at the worst instants", "0 / 0 / 0", "0", "extracted layout, ``dtc_glitch``, CI run 7"
+   "dtc_range", "delay from code 0 to code 255", "3.747 / 5.037 / 2.878 ns (``signoff/dtc.toml``); 3.749 / 5.041 / 2.879 ns (``signoff/veera.toml``)", "at least 2.5 ns", "extracted layout, ``dtc`` of both configurations, CI run 11"
+   "dtc_inl (stretch)", "INL before trim over 10 mismatch samples", "2.53 to 4.38 LSB over the samples (tt), nominal 3.07 / 1.41 / 6.30 LSB; listed", "at most 1 LSB", "extracted layout, ``dtc``, CI run 11"
+   "dtc_step_ratio", "largest over smallest coarse step, each code held two cycles", "1.106 / 1.125 / 1.108", "at most 1.3", "extracted layout, ``dtc_curve``, CI run 11"
+   "dtc_fine_span", "sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles", "1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518, missed at slow and fast", "1.1 to 1.3", "extracted layout, ``dtc_curve``, CI run 11"
+   "dtc_history", "largest shift of an edge by the codes of the three cycles before", "0.25 / 0.30 / 0.20 ps", "at most 2 ps", "extracted layout, ``dtc_history``, CI run 11"
+   "dtc_glitch_edges", "extra or missing refd edges while the code jumps by 90 codes at the worst instants", "0 / 0 / 0", "0", "extracted layout, ``dtc_glitch``, CI run 11"
    "bbpd_sign_lead, bbpd_sign_lag", "sampler sign at +-0.05, +-0.5 and +-2 ns", "right at every point and corner", "right sign", "schematic, ``bbpd_sweep``, CI run 5"
    "bbpd_window_in, bbpd_window_out", "window at -0.2, 0.0 and +0.2 ns, and beyond +-0.8 ns", "in and out as required at every corner", "in, out", "schematic, ``bbpd_sweep``, CI run 5"
 
@@ -244,7 +244,7 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    :header: "Row", "Figure", "Result", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0", "0", "model and RTL, ``logic``, on the fits of the present tree, CI run 7"
+   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0", "0", "model and RTL, ``logic``, on the fits of the present tree, CI run 11"
    "logic_reset", "output bits still X or Z after reset in Icarus", "0", "0", "RTL, ``logic``, CI run 5"
    "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.2231 ns (slow), +2.4763 ns (fast); hold +0.1699 ns (slow), +0.0482 ns (fast)", "0, at least 0 ns", "routed layout, ``flow``, CI run 7"
 
@@ -257,8 +257,8 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    "vco", "free-running L(1 MHz), estimate", "-79.1 dBc/Hz", "-81.3 dBc/Hz", "not run", "schematic, ``noise``, block runs"
    "loop", "integrated jitter with the design's pump and filter, estimate", "29.33 ps", "28.10 ps", "not run", "schematic, ``noise``, block runs"
    "lf", "droop over 1 ms at 125 C, filter at 0.64 V", "-15.3 mV", "-3.6 mV", "-57.5 mV", "schematic, ``standby_droop``, block runs"
-   "dtc", "LSB, end-point line of the linearity run", "15.73 ps", "20.66 ps", "12.13 ps", "extracted layout, ``dtc``, CI run 7"
-   "dtc", "span of the sixteen fine codes on taps 0, 8 and 15, each code held two cycles; coarse steps", "1.145 to 1.325; 231 to 254 ps", "1.020 to 1.140; 308 to 346 ps", "1.333 to 1.556; 177 to 202 ps", "extracted layout, ``dtc_curve``, CI run 8"
+   "dtc", "LSB, end-point line of the linearity run", "14.73 ps", "19.75 ps", "11.33 ps", "extracted layout, ``dtc``, CI run 11"
+   "dtc", "span of the sixteen fine codes on taps 0, 8 and 15, each code held two cycles; coarse steps", "1.134 to 1.289; 217 to 240 ps", "1.002 to 1.112; 294 to 331 ps", "1.322 to 1.518; 166 to 184 ps", "extracted layout, ``dtc_curve``, CI run 11"
    "cp", "up/down mismatch at trim 16 over VCTRL 0.30 to 0.84 V", "-0.11 to +0.17%", "-0.26 to +0.19%", "-0.01 to +0.26%", "schematic, ``benches/cp_trim.sp``, block runs"
    "pfd", "up/dn overlap in lock", "0.47 ns", "0.66 ns", "0.34 ns", "schematic, ``bbpd_sweep``, block runs"
    "mmd", "highest input tested, moduli 4 to 9", "1.5 GHz", "1.2 GHz", "1.7 GHz", "schematic, ``benches/mmd_count.sp``, block runs"
@@ -299,12 +299,12 @@ The DTC is the one drawn block. ``layout/dtc.py`` draws every device from the ki
    :header: "Check", "Result", "Run"
    :widths: 30, 40, 30
 
-   "size", "694.8 um x 26.2 um (18,236 um2)", "``layout/dtc.py``, CI run 7"
-   "extracted wiring", "1,525 fF", "CI run 7"
+   "size", "638.5 um x 26.2 um (16,757 um2), 414 extracted transistors", "``layout/dtc.py``, CI run 11"
+   "extracted wiring", "1,450 fF", "CI run 11"
    "DRC, kit KLayout deck", "0 errors", "CI run 5"
    "LVS, Magic and netgen", "match", "CI run 5"
-   "planted layout faults (least significant fine unit left open; coarse cell 7 without its capacitor)", "both caught by LVS", "CI run 7"
-   "release bars", "SIGNOFF PASS", "``signoff run signoff/dtc.toml --release`` on the tree after CI run 7"
+   "planted layout faults (least significant fine unit left open; coarse cell 7 without its capacitor)", "both caught by LVS", "CI run 11"
+   "release bars", "SIGNOFF PASS", "``signoff run signoff/dtc.toml --release`` on the tree of CI run 11"
 
 The range on the extracted layout is the dtc_range row above. Every bench of the loop configuration simulates the extracted netlist. The converter is the one of attempt 9 of *Steady edges of the drawn DTC* (``doc/attempts/dtc_steady_edges.rst``): its code latch settles the select lines before the next start, the fine tail has its own bias branch, and both branches carry 40 uA, so an edge moves by at most 1.19 ps with the codes of the three cycles before (row dtc_history). Its sixteen fine codes span 1.02 to 1.56 coarse steps over the corners; the logic scales the fine position by a fine-span gain and corrects each tap by the coarse-tap table (``doc/registers.rst``), and the model meets lms, spur, switch and relock at every corner.
 
@@ -318,10 +318,10 @@ The rows below are printed as unmet or are not built yet. Their figures are in t
    :widths: 16, 12, 52, 20
 
    "jitter", "tt", "The ring's tuning path gives 26 to 29 ps of the estimate. A low-noise ring meets the row in the noise bench but fails the band drift bench, so it is not in the design yet.", "*jitter*, attempt 3 (``doc/attempts/jitter.rst``)"
-   "dtc_fine_span", "tt, slow, fast", "The fine tail's current follows the bias while the coarse step holds a gate delay, so sixteen fine codes span 1.02 at slow to 1.56 at fast; the logic's fine-span gain scales them to one step in the loop.", "*Steady edges of the drawn DTC*, 'In the project' (``doc/attempts/dtc_steady_edges.rst``)"
-   "fault dtc_coarse_cap_steps", "tt, slow, fast", "The coarse capacitor at a quarter of its area shrinks every coarse step alike, so the steps' ratio stays at 1.165 to 1.238, under 1.3; the same patch fails dtc_range and is caught there.", "listed in ``signoff/pending``"
-   "CI simulation time", "CI", "488.7 core-minutes against 150 and 66.3 minutes against 60 on 8 cores (CI run 9), from the extracted DTC in the loop, dtc, curve and history benches, the model's held-code DTC fit in twelve fits and the settling run at slow.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
-   "dtc_inl (stretch)", "tt", "Before trim the coarse steps of 231 to 254 ps at tt carry a fine span of 1.15 to 1.32 of a step, which the tap table and the fine-span gain take out in the loop.", "listed in ``signoff/pending``"
+   "dtc_fine_span", "slow, fast", "The fine tail's current follows the bias while the coarse step holds a gate delay, so sixteen fine codes span 1.00 at slow to 1.52 at fast; the logic's fine-span gain shortens them to one step in the loop.", "*Steady edges of the drawn DTC*, 'In the project' (``doc/attempts/dtc_steady_edges.rst``)"
+   "fault dtc_coarse_cap_steps", "tt, slow, fast", "The coarse capacitor at a quarter of its area shrinks every coarse step alike, so the steps' ratio stays at 1.136 to 1.185, under 1.3; the same patch fails dtc_range and is caught there.", "listed in ``signoff/pending``"
+   "CI simulation time", "CI", "428.9 core-minutes against 150 on five cores in 90.4 minutes (CI run 11), from the nine held-code DTC fits of the model, standby and loop benches, the settling runs and the transistor cycles, and from three or four runs sharing each core.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
+   "dtc_inl (stretch)", "tt", "Before trim the coarse steps of 217 to 240 ps at tt carry a fine span of 1.13 to 1.29 of a step, which the tap table and the fine-span gain take out in the loop.", "listed in ``signoff/pending``"
    "pulling (stretch)", "tt", "The transistor runs meet the row (1.27 dB) but were made on an earlier revision of the DTC, and the short bench costs 11 core-minutes and stays out of CI.", "``doc/pulling.rst``"
 
 How the figures were made
@@ -347,10 +347,12 @@ The project's sign-off tool, ``signoff``, runs every bench and holds each figure
    "CI run 7", "``bash .ci/run`` on a clean clone of the tree at commit 013384a, with an empty HOME, 8 cores, 87.6 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 1, because the co-simulation smoke test failed 5 of 27 checks; it and the build clash of one fault were mended in the next commit, whose ``make test`` passed on a clean clone (``doc/failures.rst``)"
    "CI run 8", "``bash .ci/run`` on a clean clone of the tree at commit dd70ff6, with an empty HOME, 8 cores, 68.4 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; the held-code DTC fits read each code after two cycles; every figure as in CI run 7 but lms"
    "CI run 9", "``bash .ci/run`` on a clean clone of the tree at commit 654353c, with an empty HOME, 8 cores, 66.3 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every figure as in CI run 8"
+   "CI run 10", "``bash .ci/run`` on a clean clone of the tree at commit 57799d5, with an empty HOME, 8 cores, 68.4 minutes, on the host of CI run 11: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every figure as in CI run 9"
+   "CI run 11", "``taskset -c 0-4 bash .ci/run`` on a clean clone of the tree at commit 776e9a5, with an empty HOME, five of the host's eight cores, 90.4 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; the converter with fewer, wider fingers and the margin bench"
    "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on an earlier release; their circuits are unchanged since"
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter and phase-noise figures are therefore estimates from .noise at bias points along the ring's cycle and its impulse sensitivity function, and never a jitter measured in a transient.
 
 The whole loop on transistors runs for hours a corner, so the loop rows take two runs in its place. The settling run keeps every block on transistors except the oscillator and divider, which one phase-domain stand-in replaces, fitted to the oscillator bench at the same corner. It starts from the preset with a 0.5 ns phase error and runs until the error has settled. The transistor run has every block on transistors with the logic co-simulated through d_cosim and Verilator, starts in lock and runs ten reference cycles. The model then runs the settling run's own phase step for the agreement row.
 
-CI run 5 took 168.4 core-minutes for ``signoff/veera.toml`` (21.9 of them the logic flow) against the 150 that its simulation is held to, which is listed. The loop bench took 72.9 core-minutes over its three corners and the dtc bench 21.5. CI run 7 took 580.1 core-minutes over both configurations in 87.6 minutes on 8 cores, also listed: the loop bench 200.7, the model's fault rerun 70.0, model 58.6, standby 56.2, the steady curve bench 43.5 and the dtc bench 35.3. With the DTC fits holding each code two cycles, the loop bench's settling run at a raised priority and runs side by side as cores free, CI run 8 took 485.5 core-minutes in 68.4 minutes and CI run 9 488.7 in 66.3 minutes, still over both bounds and listed (*CI simulation time*, attempt 9).
+CI run 5 took 168.4 core-minutes for ``signoff/veera.toml`` (21.9 of them the logic flow) against the 150 that its simulation is held to, which is listed. The loop bench took 72.9 core-minutes over its three corners and the dtc bench 21.5. CI run 7 took 580.1 core-minutes over both configurations in 87.6 minutes on 8 cores, also listed: the loop bench 200.7, the model's fault rerun 70.0, model 58.6, standby 56.2, the steady curve bench 43.5 and the dtc bench 35.3. With the DTC fits holding each code two cycles, the loop bench's settling run at a raised priority and runs side by side as cores free, CI run 8 took 485.5 core-minutes in 68.4 minutes and CI run 9 488.7 in 66.3 minutes, still over both bounds and listed (*CI simulation time*, attempt 9). On the host of CI runs 10 and 11, the tree of CI run 9 took 434.5 core-minutes in 68.4 minutes on eight cores (CI run 10). With the phase margin in a bench of its own, which the filter's fault reruns, the converter drawn with fewer, wider fingers and three sign-off runs a core, CI run 11 took 428.9 core-minutes in 90.4 minutes on five of its cores, within the 100 minutes that stand for a host 1.6 times slower but still over 150 core-minutes and listed (*CI simulation time*, attempt 10).

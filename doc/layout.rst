@@ -46,7 +46,7 @@ While you change the layout, ``signoff extract signoff/dtc.toml dtc`` runs the L
 Results
 -------
 
-The block measures 694.8 um by 26.2 um (18,236 um2), and the extracted wiring adds 1,525 fF in all. The figures below come from ``signoff run signoff/dtc.toml`` in the clean-clone CI run of commit 013384a, which gave SIGNOFF PASS, on the extracted layout (capacitance only). The drawing is the converter of attempt 9 of the steady-edge record (``doc/attempts/dtc_steady_edges.rst``); its extracted netlist holds 487 transistors.
+The block measures 638.5 um by 26.2 um (16,757 um2), and the extracted wiring adds 1,450 fF in all. The figures below come from ``signoff run signoff/dtc.toml`` in the clean-clone CI run of commit 776e9a5 on five cores, which gave SIGNOFF PASS, on the extracted layout (capacitance only). The drawing is the converter of attempt 9 of the steady-edge record (``doc/attempts/dtc_steady_edges.rst``), with fewer, wider fingers where no mirror ratio rests on the finger width: the chain's current sources in three 4 um fingers, the fine tail in five fingers of 3.88 um, and the tap, clear, idle, coarse and output drivers in one finger. The bias diodes keep their 0.5 um and 1 um fingers, since each mirror's ratio rests on the narrow-width shift of its fingers. Each finger is extracted as a transistor of its own, and the netlist holds 414 transistors against 487 before, which makes every deck that holds the converter 15 to 19% cheaper.
 
 .. list-table::
    :header-rows: 1
@@ -65,11 +65,11 @@ The block measures 694.8 um by 26.2 um (18,236 um2), and the extracted wiring ad
      -
      -
    * - ``dtc_range`` (at least 2.5 ns)
-     - 4.000 ns
-     - 5.271 ns
-     - 3.080 ns
+     - 3.747 ns
+     - 5.037 ns
+     - 2.878 ns
 
-The range bench cost 53 s of CPU over the three corners in that run. Two planted faults are caught in LVS by ``signoff run signoff/dtc.toml``: one (``tests/faults/dtc_layout_fine_open.patch``) leaves out the column and via of the least significant fine unit's top plate, the other (``tests/faults/dtc_layout_coarse_cap.patch``) draws coarse cell 7 without its load capacitor.
+The range bench cost 41 s of CPU over the three corners in that run. Two planted faults are caught in LVS by ``signoff run signoff/dtc.toml``: one (``tests/faults/dtc_layout_fine_open.patch``) leaves out the column and via of the least significant fine unit's top plate, the other (``tests/faults/dtc_layout_coarse_cap.patch``) draws coarse cell 7 without its load capacitor.
 
 Slow corner
 -----------

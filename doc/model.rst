@@ -187,6 +187,10 @@ Note that the spur is taken from the output, not from the PFD error. The output 
 
 The standby bench runs at 125 C at every corner. It fits the model, runs ``benches/standby_droop.sp`` at the control voltage of 797.3 MHz, and gives the model the measured droop (``droop_mv`` over 1 ms) as a rate. ``veera_logic`` locks on 797.3 MHz, stays 100,000 reference cycles (1 ms) in standby, and wakes. ``relock_us`` is the time from the wake to 100 ppm of the output's frequency with the lock flag set, in the same way as a switch.
 
+The margin bench (``benches/veera_model.py margin``) prints the same ``phase_margin_deg`` from its own fits of oscillator, pump and filter alone, which are all that the margin reads. It is the project row loop_margin, and the planted fault of the filter's zero resistor reruns this bench, not the model bench.
+
+The standby bench and the loop bench's step response take the same held-code DTC fit as the model bench. A fit of codes 0, 240 and 255 alone, and one of the sixteen taps and code 255, were tried for both and moved their figures (relock by up to 50 ns at slow, agreement by up to 3.2 points), so both keep the held-code fit (``doc/attempts/ci_cpu.rst``, attempt 10).
+
 ``fitted_band(params)`` gives the band and VCTRL of 797.3 MHz on the fitted curves. ``phase_step_response(corner, params, preset, phase_s, cycles)`` takes the parameters of ``fit_blocks`` at the corner and a preset of band, VCTRL, DTC gain (codes a period times 64) and trim, uses each as given, places the reference edge ``phase_s`` ahead, and returns the PFD phase error of each of the first ``cycles`` comparisons.
 
 The loop bench fits the blocks once at its corner and runs the model from the settling run's own start: the preset band, gain and trim, the VCTRL at which the fitted curve gives 797.3 MHz, and the first phase error that the settling run measured. ``step_error_pct`` is the largest difference of the two responses over the first 80 reference cycles, in percent of that first error. The settling run has the phase-domain stand-in of oscillator and divider and every other block on transistors, so the row compares the model with that run.

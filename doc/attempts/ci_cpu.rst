@@ -463,3 +463,72 @@ Two changes followed, in the tree of c9a4e04: a bench started each run beside it
 The tree of 654353c keeps the runs started as cores free, but counts a core as free only where both the runnable count and the one-minute load average leave it free, and puts back the model fit of the loop bench at a niceness of 5; its transistor cycles, one run that the bench waits for as for the settling run, take their share like the runs of other benches.
 
 Result of 654353c: its clean-clone CI run ended with exit 0 in 66.3 minutes and printed 488.7 core-minutes (487.82 for ``signoff/veera.toml`` and 0.92 for ``signoff/dtc.toml``), and every figure equals that of the run of dd70ff6. It started while the faults of the run of c9a4e04 still ran beside it for about 4.5 minutes, so its first benches ran slower (the oscillator bench 4 minutes against 2) and the loop bench's runs started 16 minutes in. The model and standby benches took 16 and 8 to 11 minutes of wall time against 21 to 25, the settling runs ended at 17:17:45, 17:23:13 and about 17:30 at tt, fast and slow, the loop benches 2 minutes after their settling runs, and the rows after 55.3 minutes. The faults took 10.7 minutes: the one-minute load average that now guards a free core still read the rows' load when they began, so the ``lf_zero_resistor`` rerun at tt and slow spread its decks only after a few minutes (8 minutes each, side by side, then 3 for fast). CI is therefore still over its 60 minutes on 8 cores by about 6 minutes, and its simulation over 150 core-minutes by 339; ``signoff/pending`` lists both under ci_cpu. What is left is the settling run at slow (1.83 us, 31 to 35 minutes of one ngspice at a raised priority on a crowded machine), the 13.5 to 16 minutes before the loop bench's runs start, and the faults after the rows. A trial of the converter with fewer, wider fingers (the chain's current sources at three fingers, the fine tail at four and five two-finger devices at one) drew clean under ``signoff run signoff/dtc.toml --only drc,lvs,pex`` with 413 extracted transistors against 487 and 637.6 x 26.2 um; its figures were not measured, and it is not in the product.
+
+Attempt 10
+----------
+
+Before: the clean-clone CI run of 57799d5 (``bash .ci/run`` with an empty HOME and CI=true) on the 8-core host of this attempt ended with exit 0 in 68.4 minutes and printed 434.5 core-minutes (433.76 for ``signoff/veera.toml`` and 0.76 for ``signoff/dtc.toml``). The rows took 47.9 minutes. The fit trials below ran beside its last 15 minutes, its faults. The same commit failed on another 8-core host in 100.7 minutes, where the model and standby benches at tt passed their 45-minute time-outs, and every bench took 1.46 to 1.66 times the CPU time.
+
+Fits of the converter for the figures that read it through the loop. Relock (standby bench) and agreement (loop bench) were run with two cheaper DTC fits: codes 0, 240 and 255 held as in the held-code fit, with the taps evenly spaced and every tap's fine codes as tap 15's (one deck), and the sixteen taps and code 255 held, with tap 15's fine step on every tap (five decks). The standby bench ran with ``signoff sim signoff/veera.toml standby --corner tt,slow,fast``. Agreement was recomputed on the settling runs of the CI run of 57799d5, with the loop bench's preset and phase errors of that run and a new model fit, by the script of ``doc/attempts/ci_cpu_fit_trials.diff``, which also holds both fits. With the held-code fit that script gave 15.45% at tt, the CI run's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Held-code fit (CI run of 57799d5)
+     - Codes 0, 240 and 255
+     - Taps and code 255
+   * - relock at tt / slow / fast (125 C)
+     - 1.410 / 1.471 / 1.789 us; 740 to 808 core-seconds a corner
+     - 1.410 / 1.521 / 1.789 us; 142 to 156 core-seconds
+     - 1.400 / 1.491 / 1.789 us; 465 to 498 core-seconds
+   * - agreement at tt / slow / fast
+     - 15.45 / 18.97 / 10.34%
+     - 18.65 / 21.71 / 13.11% (slow over its 20%)
+     - 16.58 / 19.33 / 12.22%
+
+Both figures move with either fit, so the standby bench and the loop bench keep the held-code fit. The phase margin reads no DTC figure at all.
+
+Change: what is simulated to catch a fault, the converter's device count, the order in which CI reaches the loop bench, and the time-outs.
+
+- The phase margin has a bench of its own, ``margin`` (``benches/veera_model.py margin``), which fits the oscillator, pump and filter and prints the margin of the model bench, 58.71 deg at tt in 24.4 core-seconds. The project row loop_margin reads it, and the ``lf_zero_resistor`` fault now reruns this bench instead of the whole model bench.
+- The converter is drawn with fewer, wider fingers where no mirror ratio rests on the finger width: the chain's sixteen current sources at three 4 um fingers (six of 2 um), the fine tail at five fingers (ten of 2 um), and the chain's tap drivers, the clear, idle, coarse and output drivers at one finger. The bias diodes keep their 0.5 um and 1 um fingers. It extracts to 414 transistors against 487, and 1,450 fF of wiring against 1,525, in 638.5 x 26.2 um against 694.8 x 26.2 um; DRC, LVS and extraction are clean.
+- ``.ci/run`` starts three times as many sign-off runs as cores, and the loop bench's model fit runs at the bench's own niceness.
+- Every bench's ``minutes`` were set from the wall times of a five-core run, and the CPU table prints each bench's longest run, the span from its first start to its last end, its time-out, and the wall time of the whole run.
+
+The converter's drawings tried, each with ``signoff sim signoff/veera.toml BENCH --corner tt,slow,fast`` on this host (tt / slow / fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - DTC figures
+     - Model figures
+   * - as before (CI run of 57799d5)
+     - range 4.001 / 5.276 / 3.081 ns, INL 3.43 / 1.47 / 6.74 LSB and 2.91 to 4.51 LSB over the samples, step ratio 1.101 / 1.125 / 1.139, fine span 1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556, history 1.00 / 1.19 / 0.82 ps, glitch 0 extra edges (2 / 6 / 0 edges between the steady delays); curve bench 549 / 571 / 530 and history bench 315 / 323 / 299 core-seconds
+     - lms 0.606 / 0.380 / 0.361%, spur -35.94 / -34.44 / -35.15 dBc, switch 2.140 / 2.501 / 1.761 us, relock 1.410 / 1.471 / 1.789 us
+   * - every mirror at one finger width, the bias diodes at one 4 um finger (391 transistors), not kept
+     - range 4.173 / 5.583 / 3.080 ns, INL 4.11 / 2.23 / 6.83 LSB and 5.22 LSB on sample 1, a dtc run 16 to 19% faster
+     - not run
+   * - diodes kept, fine tail 20 um in five fingers (414 transistors), not kept
+     - range 3.738 / 5.029 / 2.870 ns, INL 2.46 / 1.10 / 5.58 LSB and 1.99 to 3.75 LSB over the samples, step ratio 1.108 / 1.126 / 1.101, fine span 1.084 to 1.237 / 0.962 to 1.070 / 1.263 to 1.460, history 0.25 / 0.30 / 0.20 ps, glitch 0 extra edges (2 / 5 / 1 between); curve bench 443 / 474 / 438 and history bench 265 / 293 / 253 core-seconds
+     - lms 0.475 / 0.314 / 0.635%, spur -36.08 / -32.14 / -36.96 dBc, switch 2.160 / 2.501 / 1.761 us, relock 1.430 / 1.481 / 1.789 us; loop at slow -6.40 ppm, 65.14 ps, agreement 18.96%, 0 count errors, right sign
+   * - the same with the fine tail at 19 um
+     - fine span 1.169 to 1.325 / 1.030 to 1.141 / 1.363 to 1.559
+     - lms 0.510 / 0.329 / 0.507%, spur -36.69 / -36.50 / -35.75 dBc
+   * - the same with the fine tail at 19.6 um
+     - fine span 1.117 to 1.271 / 0.987 to 1.098 / 1.301 to 1.498
+     - lms 0.451 / 0.329 / 0.464%, spur -34.45 / -35.08 / -35.45 dBc
+   * - the same with the fine tail at 19.4 um, applied
+     - fine span 1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518, step ratio 1.106 / 1.125 / 1.108
+     - lms 0.579 / 0.310 / 0.535%, spur -36.74 / -35.50 / -35.00 dBc, switch 2.160 / 2.501 / 1.761 us
+
+Wider fingers in the fine tail carry more current at the same gate, so at 20 um sixteen fine codes spanned under one coarse step at slow, a gap that the fine-span gain, which only shortens a span, can't close, and the model's spur at slow came within 0.14 dB of its limit. At 19.4 um every span at slow is one step or more and the worst corner of dtc_fine_span (fast) misses by 0.218 against 0.256 before; 19.6 um misses by less at fast but leaves spans under one step at slow. The history bench's figure fell from about 1 ps to 0.2 to 0.3 ps with the wider tap drivers; why was not looked into.
+
+The first run of the changed tree on five cores (commit 8c23768, ``taskset -c 0-4 bash .ci/run`` on a clean clone) had twice as many sign-off runs as cores and the loop bench's model fits at the settling runs' niceness of -10. The loop bench's runs started 26 minutes in, and its three settling runs and three model fits then held all five cores: the standby bench, started at the 8th minute, had six of its seven DTC decks after 33 minutes and ran its seventh at 8% of a core, past its 45-minute time-out. That run was stopped (``doc/failures.rst``), and the tree of 776e9a5 runs the fits at the bench's own niceness and starts three times as many runs as cores.
+
+Result on five cores: the clean-clone CI run of 776e9a5 (``taskset -c 0-4 bash .ci/run`` with an empty HOME and CI=true, so that ``nproc`` reads 5) ended with exit 0 in 90.4 minutes and printed 428.9 core-minutes (428.18 for ``signoff/veera.toml`` and 0.69 for ``signoff/dtc.toml``). Every bench's longest run took at most half its time-out: model 67.9 of 150 minutes, standby 63.5 of 150, loop 61.2 of 150, flow 57.4 of 120 and dtc_curve 43.5 of 90 come nearest. The loop bench's runs started 17.4 to 23.6 minutes in, its settling runs ran at their raised priority on three of the five cores and ended 44 to 54 minutes in, and its model fits, at the bench's own niceness among 15 to 20 runnable processes, kept the three loop benches going until 78 to 81 minutes in, 25 to 34 minutes after their settling runs. The model fits now set the loop bench's time. The rows took 83.6 minutes and the faults 6.5. The ``lf_zero_resistor`` rerun took 1.17 core-minutes against 38.59 for the model bench's rerun in the run of 57799d5.
+
+The benches took more CPU time than on eight cores, although the converter's decks are cheaper: dtc 33.71 core-minutes against 30.27, dtc_curve 28.37 against 27.50, the loop bench 149.86 against 136.74. Against the trial runs above, made with fewer runs beside them, the dtc bench took 48% more (22.8 core-minutes of the drawing with the 20 um fine tail), dtc_curve 26% and dtc_history 24%. Three or four runnable processes a core cost that much. So three sign-off runs a core buy the loop bench's early start with CPU time, and the total stays over 150 core-minutes and over the 300 that this attempt aimed at.
+
+The figures of this run (tt / slow / fast): phase margin 58.71 / 59.98 / 58.82 deg (model and margin benches), lms 0.579 / 0.310 / 0.535%, spur -36.74 / -35.50 / -35.00 dBc, switch 2.160 / 2.501 / 1.761 us, jitter 31.032 ps (tt), relock 1.410 / 1.491 / 1.789 us, lock_freq -28.99 / -9.61 / -42.89 ppm, lock_phase 38.18 / 64.54 / 22.14 ps, agreement 15.48 / 19.08 / 10.08%, 0 count errors and the right sign at every corner, power 1.862 mW; range 3.749 / 5.041 / 2.879 ns (3.747 / 5.037 / 2.878 ns in ``signoff/dtc.toml``, SIGNOFF PASS), INL 3.07 / 1.41 / 6.30 LSB and 2.53 to 4.38 LSB over the samples, step ratio 1.106 / 1.125 / 1.108, fine span 1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518, history 0.25 / 0.30 / 0.20 ps, glitch 0 extra edges (2 / 5 / 1 between the steady delays). The blocks that did not change gave the figures of the run of 57799d5. Against that run every met row stays met; lms at fast rose from 0.361 to 0.535% and agreement at slow from 18.97 to 19.08% with the new curve, the spur's worst corner fell from -34.44 to -35.00 dBc, and the missed rows improved at their worst corner: dtc_fine_span from 1.556 to 1.518 at fast and the stretch row dtc_inl from 4.51 to 4.38 LSB.

@@ -22,27 +22,27 @@ Every figure below names its run and says where it comes from. Transistor figure
 | vco_low | lowest frequency, band 31 at 0.30 V | 281.55 / 213.22 / 376.64 MHz | at most 400 MHz | schematic, `vco` (`benches/vco_bands.sp`) |
 | vco_high | highest frequency, band 0 at 0.84 V | 1083.80 / 826.74 / 1375.21 MHz | at least 800 MHz | same runs |
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
-| phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model` |
+| phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model`; the same from the margin bench's own fits (project row loop_margin) |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt, CI run of a5c0824, with the PFD overlap of the bench's own fit) | at most 12 ps | model, `model`; missed, listed |
-| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -35.94 / -34.44 / -35.15 dBc (clean-clone CI run of 013384a, with the coarse-tap table, the fine-span gain and the held-code DTC fit; -31.59 / -23.81 / -36.14 dBc on the converter before it, run of 7d6b8a6) | at most -32 dBc | model with the extracted DTC curve, `model` |
-| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.606 / 0.380 / 0.361% (clean-clone CI run of dd70ff6, each code of the DTC fit held two cycles; 0.604 / 0.371 / 0.362% with three in the run of 013384a, and 0.327 / 0.693 / 0.252% on the converter before it); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 0.318 / 1.042 / 0.609% | at most 1% | model with the extracted DTC curve, `model` |
-| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with the lock flag | 2.140 / 2.501 / 1.761 us (the same run; 2.130 / 2.481 / 1.730 us on the converter before it) | at most 5 us | model with the logic and the extracted DTC curve, `model` |
-| relock | after 1 ms of standby at 125 C, with the droop measured on transistors, the output's own frequency to 100 ppm with the lock flag | 1.410 / 1.471 / 1.789 us (clean-clone CI run of 013384a; 1.370 / 1.511 / 1.790 us on the converter before it) | at most 3 us | model with the logic and the extracted DTC curve, `standby` |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -36.74 / -35.50 / -35.00 dBc (clean-clone CI run of 776e9a5 on five cores, the converter with fewer, wider fingers; -35.94 / -34.44 / -35.15 dBc before them, run of 013384a) | at most -32 dBc | model with the extracted DTC curve, `model` |
+| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.579 / 0.310 / 0.535% (clean-clone CI run of 776e9a5 on five cores; 0.606 / 0.380 / 0.361% before the wider fingers, run of dd70ff6); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 2.666 / 2.430 / 2.710% | at most 1% | model with the extracted DTC curve, `model` |
+| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with the lock flag | 2.160 / 2.501 / 1.761 us (the same run; 2.140 / 2.501 / 1.761 us before the wider fingers) | at most 5 us | model with the logic and the extracted DTC curve, `model` |
+| relock | after 1 ms of standby at 125 C, with the droop measured on transistors, the output's own frequency to 100 ppm with the lock flag | 1.410 / 1.491 / 1.789 us (clean-clone CI run of 776e9a5 on five cores; 1.410 / 1.471 / 1.789 us before the wider fingers) | at most 3 us | model with the logic and the extracted DTC curve, `standby` |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
-| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.854 mW (tt, clean-clone CI run of 013384a; 1.758 mW before the converter's bias branches went to 40 uA) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the bench's own 52 ns transistor run at tt) |
-| dtc_range | DTC range, code 0 to 255 | 4.001 / 5.276 / 3.081 ns (clean-clone CI run of 013384a) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
-| dtc_range (own configuration) | DTC range, code 0 to 255, on the extracted layout | 3.080 to 5.271 ns over tt, slow and fast (clean-clone CI run of 013384a) | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 694.8 x 26.2 um (`doc/layout.rst`) |
+| power | supply power of the locked loop at 797.3 MHz with the rated load | 1.862 mW (tt, clean-clone CI run of 776e9a5 on five cores; 1.854 mW before the wider fingers) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the bench's own 52 ns transistor run at tt) |
+| dtc_range | DTC range, code 0 to 255 | 3.749 / 5.041 / 2.879 ns (clean-clone CI run of 776e9a5 on five cores; 4.001 / 5.276 / 3.081 ns before the wider fingers) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
+| dtc_range (own configuration) | DTC range, code 0 to 255, on the extracted layout | 2.878 to 5.037 ns over tt, slow and fast (clean-clone CI run of 776e9a5 on five cores) | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 638.5 x 26.2 um, 414 extracted transistors (`doc/layout.rst`) |
 | coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
-| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -38.36 / -7.09 / -55.89 ppm (clean-clone CI run of 013384a) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
-| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 40.79 / 61.38 / 31.54 ps | at most 100 ps | same runs |
+| lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -28.99 / -9.61 / -42.89 ppm (clean-clone CI run of 776e9a5 on five cores) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
+| lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 38.18 / 64.54 / 22.14 ps | at most 100 ps | same runs |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
-| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 15.45 / 18.97 / 10.34% (clean-clone CI run of 013384a; 15.23 / 17.16 / 10.40% on the converter and logic before it) | at most 20% | model and the settling run, `loop` |
-| logic_bench | failed checks of the logic bench around the model | 0 on the tt, slow and fast fits | 0 | model and RTL, `logic`, on the fits of the present tree (clean-clone CI run of 013384a) |
+| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 15.48 / 19.08 / 10.08% (clean-clone CI run of 776e9a5 on five cores; 15.45 / 18.97 / 10.34% before the wider fingers) | at most 20% | model and the settling run, `loop` |
+| logic_bench | failed checks of the logic bench around the model | 0 on the tt, slow and fast fits | 0 | model and RTL, `logic`, on the fits of the present tree (clean-clone CI run of 776e9a5 on five cores) |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
 | flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2231 ns (slow), +2.4763 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of 013384a, with the code formed over four fb periods (`doc/attempts/flow_setup.rst`, attempt 9) |
 | flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1699 ns (slow), +0.0482 ns (fast) | at least 0 | same run |
-| dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 2.91 to 4.51 LSB (tt); nominal 3.43 / 1.47 / 6.74 LSB (clean-clone CI run of 013384a) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
+| dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 2.53 to 4.38 LSB (tt); nominal 3.07 / 1.41 / 6.30 LSB (clean-clone CI run of 776e9a5 on five cores) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
 | pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC; no CI bench prints it, listed |
 
 Every loop row holds at every corner on the first run of each settling run (largest step 90 ps). The loop deck holds the phase detector in reset for the operating point, because a flop left set by the solver moved VCTRL by up to 165 mV before the first reference edge.
@@ -51,14 +51,15 @@ Every loop row holds at every corner on the first run of each settling run (larg
 
 | Row | Figure | Result (tt / slow / fast) | Limit | Source and run |
 |---|---|---|---|---|---|
-| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 (clean-clone CI run of 013384a) | 0 | extracted DTC and schematic blocks, transistor cycles of `loop` |
+| loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 (clean-clone CI run of 776e9a5 on five cores) | 0 | extracted DTC and schematic blocks, transistor cycles of `loop` |
 | loop_cycles_correction | filter moves against the phase error over those cycles | 1 / 1 / 1 | 1 | same runs |
 | obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
 | band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.18 / +1.00 / +1.07% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
-| dtc_step_ratio | largest over smallest of the fifteen coarse steps, each code held two cycles | 1.101 / 1.125 / 1.139 (clean-clone CI run of dd70ff6; the same with three cycles in the run of 013384a) | at most 1.3 | extracted layout, `dtc_curve` |
-| dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles | 1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556 (clean-clone CI run of dd70ff6) | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at every corner, listed |
-| dtc_history | largest shift of an edge by the codes of the three cycles before, against the same code held steady | 1.00 / 1.19 / 0.82 ps | at most 2 ps | extracted layout, `dtc_history` |
-| dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 (clean-clone CI run of 013384a) | 0 | extracted layout, `dtc_glitch` |
+| loop_margin | the phase margin of the model bench, from the margin bench's own fits of oscillator, pump and filter | 58.71 / 59.98 / 58.82 deg (clean-clone CI run of 776e9a5 on five cores) | at least 50 deg | model, `margin`; the filter's planted fault reruns this bench |
+| dtc_step_ratio | largest over smallest of the fifteen coarse steps, each code held two cycles | 1.106 / 1.125 / 1.108 (clean-clone CI run of 776e9a5 on five cores) | at most 1.3 | extracted layout, `dtc_curve` |
+| dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles | 1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518 (clean-clone CI run of 776e9a5 on five cores; 1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556 before the wider fingers) | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at slow and fast, listed |
+| dtc_history | largest shift of an edge by the codes of the three cycles before, against the same code held steady | 0.25 / 0.30 / 0.20 ps (clean-clone CI run of 776e9a5 on five cores; 1.00 / 1.19 / 0.82 ps before the wider fingers) | at most 2 ps | extracted layout, `dtc_history` |
+| dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 (clean-clone CI run of 776e9a5 on five cores) | 0 | extracted layout, `dtc_glitch` |
 | bbpd_sign_lead, bbpd_sign_lag | sampler sign at +-0.05, +-0.5 and +-2 ns | right at every point and corner | right sign | schematic, `bbpd_sweep` |
 | bbpd_window_in, bbpd_window_out | window at -0.2, 0.0, +0.2 ns and beyond +-0.8 ns | in and out as required at every corner | in, out | schematic, `bbpd_sweep` |
 
@@ -71,8 +72,8 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | vco | free-running L(1 MHz), estimate | -79.1 dBc/Hz | -81.3 dBc/Hz | | schematic, `noise` |
 | loop | integrated jitter, estimate | 29.33 ps | 28.10 ps | | `noise` with the plan's pump and filter; 26.1 to 28.7 ps of it from the ring's tuning path |
 | lf | droop over 1 ms at 125 C, filter at 0.64 V | -15.3 mV | -3.6 mV | -57.5 mV | schematic, `standby_droop` at 125 C; the plan budgets 10 mV |
-| dtc | largest shift of an edge by the codes of the three cycles before | 1.00 ps | 1.19 ps | 0.82 ps | extracted layout, `dtc_history`, clean-clone CI run of 013384a (row `dtc_history`) |
-| dtc | LSB, end-point line of the linearity run | 15.73 ps | 20.66 ps | 12.13 ps | extracted layout, `dtc`, clean-clone CI run of 013384a |
+| dtc | largest shift of an edge by the codes of the three cycles before | 0.25 ps | 0.30 ps | 0.20 ps | extracted layout, `dtc_history`, clean-clone CI run of 776e9a5 on five cores (row `dtc_history`) |
+| dtc | LSB, end-point line of the linearity run | 14.73 ps | 19.75 ps | 11.33 ps | extracted layout, `dtc`, clean-clone CI run of 776e9a5 on five cores |
 | cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | schematic, `benches/cp_trim.sp` |
 | pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | schematic, `bbpd_sweep` |
 | mmd | highest input tested, moduli 4 to 9 | 1.5 GHz | 1.2 GHz | 1.7 GHz | schematic, `benches/mmd_count.sp` |
@@ -99,7 +100,7 @@ make test     # the measurement, logic and co-simulation tests
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `veera.spice`, which wires them with the estimated wire loads |
-| `benches/` | ngspice block benches, `veera_bench.py` (loop and power), `veera_model.py` (model and standby), `veera_noise.py`, `coupling.py` and `veera_logic.py` |
+| `benches/` | ngspice block benches, `veera_bench.py` (loop and power), `veera_model.py` (model, margin, standby and the steady curve), `veera_noise.py`, `coupling.py` and `veera_logic.py` |
 | `rtl/` | synthesisable SystemVerilog of the loop logic: the top `veera_logic` (registers in `doc/registers.rst`) and the preset-mode `veera_loop_logic` of the co-simulation, both with the accumulator, the gain LMS, the offset loop and the coarse-tap table of the DTC code |
 | `cosim/` | the d_cosim wrapper and the build of its Verilator library |
 | `model/` | the real-number SystemVerilog model of every block (`doc/model.rst`), its testbenches, and in `model/spice/` the behavioural stand-ins of the settling run |
@@ -112,7 +113,7 @@ make test     # the measurement, logic and co-simulation tests
 | `layout/` | `dtc.py`, which draws the DTC from the kit's parameterised cells (`make dtc-layout`; `make build` draws it for CI), and `signoff/dtc.toml` checks it |
 | `doc/` | datasheet, design review, design failures, attempt records, register map, model, budget, layout, pulling and crossings guides, and plots |
 
-Five planted faults are judged by `signoff run`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by the project row loop_margin of the margin bench, which fits only pump, filter and oscillator and computes the same margin as the model bench), the DTC's coarse load capacitor drawn at half its side (`tests/faults/dtc_coarse_cap.patch`, meant for dtc_range, which no longer catches it on the drawn converter: 2.584 ns at fast, listed), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`), and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`). The two logic faults make the logic bench fail 12 and 17 checks against 2 without them, but since the bench misses without them too, `signoff` counts no catch and both are listed. On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) is caught by LVS in `signoff run signoff/dtc.toml`.
+Six planted faults are judged by `signoff run signoff/veera.toml`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by the project row loop_margin of the margin bench, 26.62 / 22.96 / 26.95 deg, which fits only pump, filter and oscillator and computes the same margin as the model bench), the DTC's coarse load capacitor drawn at half its side (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range, 2.116 ns at fast; its second entry, `dtc_coarse_cap_steps`, is not caught by dtc_step_ratio, 1.136 / 1.161 / 1.185, since every coarse step shrinks alike, listed), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`) and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`), both caught by the logic bench. On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) and coarse cell 7 drawn without its capacitor are caught by LVS in `signoff run signoff/dtc.toml`. Figures are from the clean-clone CI run of 776e9a5 on five cores.
 
 ## The lock run
 
@@ -130,33 +131,40 @@ The three runs of the loop bench go at once. The bench logs each stage as it sta
 
 ### CPU time
 
-Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Every bench makes every run that its figures rest on, so the table counts all of them. The table gives the clean-clone CI runs (`bash .ci/run` with an empty HOME, CI=true, 8 cores) of 7d6b8a6 (81.5 minutes), whose model fits first held each DTC code for three cycles, of 013384a (87.6 minutes), the first with the converter of attempt 9 of the steady-edge record and the DTC's own rows, of dd70ff6 (68.4 minutes, exit 0), whose fits hold each code two cycles and whose loop bench's settling run takes a raised priority, and of 654353c (66.3 minutes, exit 0), whose benches start their runs side by side as cores free.
+Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Beside the CPU time the table gives each bench's longest run (the wall time that its `minutes` in the configuration must cover), the span from its first start to its last end, and its time-out, names every run that took more than half its time-out, and ends with the wall time from the first run's start to the last run's end (`scripts/cpu_table.py`). Every bench makes every run that its figures rest on, so the table counts all of them.
 
-| Bench | runs | 7d6b8a6, CPU min | 013384a, CPU min | dd70ff6, CPU min | 654353c, CPU min |
+`.ci/run` starts three times as many sign-off runs as cores, so that the loop bench, which sign-off reaches after 87 runs of the rows before it, starts early. Its settling runs, its probes and its preset run at a niceness of -10 where the system allows it. A bench runs its own runs side by side only where a core is idle. Every bench's `minutes` is at least twice its longest run in the five-core run below.
+
+The table gives clean-clone CI runs (`bash .ci/run` with an empty HOME and CI=true) on one host: 57799d5 on its eight cores, before the changes of attempt 10 of `doc/attempts/ci_cpu.rst`, and 776e9a5 restricted to five of them with `taskset -c 0-4`, which stands for a host 1.6 times slower. Both ended with exit 0.
+
+| Bench | runs | 57799d5, 8 cores: CPU min | 776e9a5, 5 cores: CPU min | longest run, min | time-out, min |
 |---|---|---|---|---|---|
-| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 168.34 | 200.68 | 160.83 | 159.24 |
-| dtc (range and linearity on the extracted layout, three corners and ten samples at tt) | 13 | 39.99 | 35.29 | 32.02 | 34.57 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 27.34 | 26.68 | 26.16 | 24.75 |
-| obuf | 63 | 24.74 | 24.72 | 22.41 | 26.44 |
-| model | 3 | 59.14 | 58.62 | 41.37 | 48.65 |
-| fault lf_zero_resistor (the whole model bench again) | 3 | 61.68 | 70.02 | 44.21 | 38.89 |
-| standby | 3 | 58.95 | 56.22 | 39.53 | 43.92 |
-| dtc_curve (steady curve) | 3 |  | 43.54 | 32.04 | 30.64 |
-| fault dtc_coarse_cap_steps (steady curve bench again) | 3 |  |  | 26.87 | 23.77 |
-| dtc_history | 3 |  | 19.52 | 19.67 | 17.82 |
-| dtc_glitch | 3 | 7.29 | 7.89 | 8.02 | 7.65 |
-| vco_drift | 3 | 7.16 | 8.34 | 7.71 | 6.76 |
-| power | 1 | 7.64 | 7.29 | 6.41 | 6.94 |
-| fault dtc_coarse_cap (dtc bench again) | 3 | 7.94 | 8.54 | 6.67 | 5.81 |
-| vco | 3 | 4.20 | 4.30 | 3.77 | 4.47 |
-| bbpd_sweep | 33 | 2.72 | 2.92 | 3.25 | 2.95 |
-| coupling | 1 | 2.06 | 2.29 | 2.10 | 2.55 |
-| logic, and the two logic faults | 3 | 1.84 | 2.32 | 1.77 | 2.00 |
-| total of `signoff/veera.toml` | 145 / 148 / 148 | 481.00 | 579.20 | 484.81 | 487.82 |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.85 | 0.89 | 0.71 | 0.92 |
-| total over both configurations | | 481.8 | 580.1 | 485.5 | 488.7 |
+| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 136.74 | 149.86 | 61.2 | 150 |
+| model | 3 | 40.51 | 44.76 | 67.9 | 150 |
+| standby | 3 | 38.59 | 41.00 | 63.5 | 150 |
+| dtc (range and linearity, three corners and ten samples at tt) | 13 | 30.27 | 33.71 | 13.5 | 40 |
+| dtc_curve (steady curve) | 3 | 27.50 | 28.37 | 43.5 | 90 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 22.42 | 25.98 | 57.4 | 120 |
+| obuf | 63 | 23.01 | 25.11 | 3.9 | 20 |
+| dtc_history | 3 | 15.63 | 16.70 | 23.1 | 90 |
+| dtc_glitch | 3 | 7.19 | 7.24 | 16.6 | 60 |
+| vco_drift | 3 | 6.30 | 7.80 | 8.7 | 40 |
+| power | 1 | 6.34 | 7.31 | 27.1 | 90 |
+| vco | 3 | 3.81 | 3.94 | 5.3 | 30 |
+| bbpd_sweep | 33 | 2.64 | 3.00 | 0.5 | 20 |
+| coupling | 1 | 1.94 | 2.35 | 9.8 | 30 |
+| margin (phase margin alone) | 3 | | 1.63 | 4.8 | 30 |
+| logic | 1 | 0.59 | 0.78 | 4.5 | 20 |
+| fault lf_zero_resistor (the model bench, then the margin bench, again) | 3 | 38.59 | 1.17 | 0.9 | 30 |
+| fault dtc_coarse_cap_steps (steady curve bench again) | 3 | 24.32 | 21.39 | 6.4 | 90 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 6.13 | 4.94 | 2.7 | 40 |
+| the two logic faults | 2 | 1.25 | 1.12 | 1.1 | 20 |
+| total of `signoff/veera.toml` | 148 / 151 | 433.76 | 428.18 | | |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.76 | 0.69 | 1.3 | 10 |
+| total over both configurations | | 434.5 | 428.9 | | |
+| wall time of the sign-off runs, and of the whole CI run | | 68.0 and 68.4 | 90.1 and 90.4 | | |
 
-The total is over the 150 core-minutes that CI's simulation is held to, and every run took longer than the 60 minutes that CI is held to on 8 cores; this is listed in `signoff/pending` under ci_cpu, and `doc/attempts/ci_cpu.rst` records every cut tried, attempts 1 to 9. The runs of 654353c and dd70ff6 print the same figures; that of 654353c began while the faults of an earlier run still ran beside it for about 4.5 minutes. Sign-off starts its runs in the order of the rows, and `.ci/run` gives the loop configuration half as many places again as there are cores (12 on 8), so the loop bench's runs start 13.5 to 16 minutes in. Its preset, probes and settling run then run at a niceness of -10 where the system allows it, and the settling run at slow (1.83 us, 31 to 35 minutes of one single-threaded ngspice on the crowded machine) sets the rows' time, about 54 to 55 minutes. The faults follow the rows and take 10 to 15 minutes, the `lf_zero_resistor` rerun of the model bench at three corners setting them. The held-code DTC fits (model, standby, loop and that rerun at three corners, about 11 core-minutes each) and the benches of the extracted converter (487 transistors against 349 in its schematic, since every finger is extracted as a device of its own) remain the largest costs. On a machine with 2 cores the run would take about 245 minutes of simulation alone, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The runs on five cores took more CPU time than the same benches on eight, although the converter's decks are 15 to 19% cheaper alone since it was drawn with fewer, wider fingers: three or four runs shared each core. The faults of 57799d5 ran beside trial runs of attempt 10. The total is over the 150 core-minutes that CI's simulation is held to, and over the 300 of attempt 10; this is listed in `signoff/pending` under ci_cpu, and `doc/attempts/ci_cpu.rst` records every cut tried, attempts 1 to 10. The held-code DTC fits of the model, standby and loop benches (about 10 core-minutes each, nine of them), the settling runs (19 to 28 core-minutes each, the one at slow setting the loop bench's time) and the transistor cycles remain the largest costs. On a machine with 2 cores the run would take over 200 minutes, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
