@@ -13,97 +13,52 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import veera_measure as measure  # noqa: E402
 
-# victim near 800 MHz, copy about 4 MHz above it
+# victim near 800 MHz, copy about 6 MHz above it
 BAND = 2
 VCTRL_VICTIM = 0.700
 VCTRL_COPY = 0.725
 
-# about 1.2 MOhm of rhigh, sized for a 2 MHz lock range at 800 MHz
+# about 1.1 MOhm of rhigh
 COUPLING_WIDTH_UM = 0.5
 COUPLING_LENGTH_UM = 400.0
 
-# two whole beats after settling
+# Every ring is enabled by a step, as a tile starts, the second ring 0.37 ns
+# (about a third of a cycle) after the first, so that both start alike and
+# not in phase.
+ENABLE_AT = 1e-9
+ENABLE_APART = 0.37e-9
+
+# about three beats after the rings' start has settled
 STOP = 700e-9
-SETTLE = 100e-9
+SETTLE = 200e-9
 HARMONICS = 3
 STEPS_PER_CYCLE = 50
 F_STEP_GUESS = 850e6
 MINUTES = 8
 
+# A pair whose free-running offset is 1.8 MHz, the least lock range that the
+# specification allows, must stay locked over 1.5 us after settling. The
+# offset is measured on free rings with the same start and window.
+PAIR_OFFSET_HZ = 1.8e6
+PAIR_SETTLE = 0.3e-6
+PAIR_WINDOW = 1.5e-6
+PAIR_TOLERANCE_HZ = 0.02e6
+PAIR_TRIES = 3
+PAIR_MINUTES = 20
+
 DECK = """\
-* Coupled rings at {label}
+* {title}
 .include {header}
 .include {netlist}
 {kit_cells}
 
-* supplies, one for each tile
-vdd_victim vdd_victim 0 {vdd}
-vdd_copy vdd_copy 0 {vdd}
+{rings}
 
-* enables through their source impedance
-ven_victim en_victim_source 0 {vdd}
-ren_victim en_victim_source en_victim 1k
-ven_copy en_copy_source 0 {vdd}
-ren_copy en_copy_source en_copy 1k
-
-* control voltages, held like the loop filter node
-* A 100 kOhm source let the ring's own kick move VCTRL over the whole run,
-* which shifts the offset that the fit needs to hold still.
-vvctrl_victim vctrl_victim_source 0 {vctrl_victim}
-rvctrl_victim vctrl_victim_source vctrl_victim 1k
-xc_vctrl_victim vctrl_victim 0 cap_cmim w=80u l=80u
-vvctrl_copy vctrl_copy_source 0 {vctrl_copy}
-rvctrl_copy vctrl_copy_source vctrl_copy 1k
-xc_vctrl_copy vctrl_copy 0 cap_cmim w=80u l=80u
-
-* band code through its source impedance
-{band_sources}
-
-* two tiles, each with its own bias
-xbias_victim vdd_victim 0 en_victim victim_cp victim_vco victim_dtc victim_buf victim_vmid bias
-xvictim vdd_victim 0 en_victim vctrl_victim {band_nodes} victim_vco ckv_victim vco
-xbias_copy vdd_copy 0 en_copy copy_cp copy_vco copy_dtc copy_buf copy_vmid bias
-xcopy vdd_copy 0 en_copy vctrl_copy {band_nodes} copy_vco ckv_copy vco
-
-* ckv loads: divider input buffer, output buffer skew stage, wire
-xmn_victim_div_in victim_div_b ckv_victim 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
-xmp_victim_div_in victim_div_b ckv_victim vdd_victim vdd_victim sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_victim_div_clock victim_div victim_div_b 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xmp_victim_div_clock victim_div victim_div_b vdd_victim vdd_victim sg13_lv_pmos w=3u l=0.13u ng=2
-xw_victim_div victim_div 0 cparasitic c=15f
-xmp_victim_buf_fixed victim_skew_p victim_buf vdd_victim vdd_victim sg13_lv_pmos w=2u l=1u ng=1
-xmp_victim_buf_bias victim_buf victim_buf vdd_victim vdd_victim sg13_lv_pmos w=2u l=1u ng=1
-xmp_victim_buf_in victim_skew ckv_victim victim_skew_p vdd_victim sg13_lv_pmos w=2u l=0.13u ng=1
-xmn_victim_buf_in victim_skew ckv_victim victim_skew_n 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xmn_victim_buf_fixed victim_skew_n vdd_victim 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xc_victim_skew victim_skew 0 cap_cmim w=2.6u l=2.6u
-xw_victim ckv_victim 0 cparasitic c=20f
-xmn_copy_div_in copy_div_b ckv_copy 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
-xmp_copy_div_in copy_div_b ckv_copy vdd_copy vdd_copy sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_copy_div_clock copy_div copy_div_b 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xmp_copy_div_clock copy_div copy_div_b vdd_copy vdd_copy sg13_lv_pmos w=3u l=0.13u ng=2
-xw_copy_div copy_div 0 cparasitic c=15f
-xmp_copy_buf_fixed copy_skew_p copy_buf vdd_copy vdd_copy sg13_lv_pmos w=2u l=1u ng=1
-xmp_copy_buf_bias copy_buf copy_buf vdd_copy vdd_copy sg13_lv_pmos w=2u l=1u ng=1
-xmp_copy_buf_in copy_skew ckv_copy copy_skew_p vdd_copy sg13_lv_pmos w=2u l=0.13u ng=1
-xmn_copy_buf_in copy_skew ckv_copy copy_skew_n 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xmn_copy_buf_fixed copy_skew_n vdd_copy 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xc_copy_skew copy_skew 0 cap_cmim w=2.6u l=2.6u
-xw_copy ckv_copy 0 cparasitic c=20f
-
-* other bias consumers
-xmp_victim_cp victim_cp victim_cp vdd_victim vdd_victim sg13_lv_pmos w=4u l=1u ng=2
-xmp_victim_dtc victim_dtc victim_dtc vdd_victim vdd_victim sg13_lv_pmos w=4u l=1u ng=2
-xmp_copy_cp copy_cp copy_cp vdd_copy vdd_copy sg13_lv_pmos w=4u l=1u ng=2
-xmp_copy_dtc copy_dtc copy_dtc vdd_copy vdd_copy sg13_lv_pmos w=4u l=1u ng=2
-
-* coupling between the first stages of the two rings
+* coupling on the first stage of each ring
 * The rings have no port on that node, so the resistor reaches it by its
 * flattened name.
+vfar far 0 {half_vdd}
 {coupling}
-
-* start the rings half a cycle apart from held nodes
-.ic v(xvictim.ring1)=0 v(xcopy.ring1)={vdd}
 
 .options method=trap
 .control
@@ -112,10 +67,53 @@ option noinit
 tran {tmax} {tstop} 0 {tmax}
 set wr_singlescale
 set wr_vecnames
-wrdata {waveforms} v(ckv_victim) v(ckv_copy)
+wrdata {waveforms} {vectors}
 rusage
 .endc
 .end
+"""
+
+# One tile's ring: its own supply, enable, control voltage, band code and
+# bias, and the top level's loads on ckv.
+RING = """\
+* ring {name}
+vdd_{name} vdd_{name} 0 {vdd}
+
+* enable step through its source impedance
+ven_{name} en_{name}_source 0 pwl(0 0 {enable:.4g} 0 {enable_end:.4g} {vdd})
+ren_{name} en_{name}_source en_{name} 1k
+
+* control voltage, held like the loop filter node
+* A 100 kOhm source let the ring's own kick move VCTRL over the whole run,
+* which shifts the offset that the fit needs to hold still.
+vvctrl_{name} vctrl_{name}_source 0 {vctrl}
+rvctrl_{name} vctrl_{name}_source vctrl_{name} 1k
+xc_vctrl_{name} vctrl_{name} 0 cap_cmim w=80u l=80u
+
+* band code through its source impedance, one set of sources a ring as each
+* tile has its own band code
+{band_sources}
+
+xbias_{name} vdd_{name} 0 en_{name} {name}_cp {name}_vco {name}_dtc {name}_buf {name}_vmid bias
+x{name} vdd_{name} 0 en_{name} vctrl_{name} {band_nodes} {name}_vco ckv_{name} vco
+
+* ckv loads: divider input buffer, output buffer skew stage, wire
+xmn_{name}_div_in {name}_div_b ckv_{name} 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
+xmp_{name}_div_in {name}_div_b ckv_{name} vdd_{name} vdd_{name} sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_{name}_div_clock {name}_div {name}_div_b 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xmp_{name}_div_clock {name}_div {name}_div_b vdd_{name} vdd_{name} sg13_lv_pmos w=3u l=0.13u ng=2
+xw_{name}_div {name}_div 0 cparasitic c=15f
+xmp_{name}_buf_fixed {name}_skew_p {name}_buf vdd_{name} vdd_{name} sg13_lv_pmos w=2u l=1u ng=1
+xmp_{name}_buf_bias {name}_buf {name}_buf vdd_{name} vdd_{name} sg13_lv_pmos w=2u l=1u ng=1
+xmp_{name}_buf_in {name}_skew ckv_{name} {name}_skew_p vdd_{name} sg13_lv_pmos w=2u l=0.13u ng=1
+xmn_{name}_buf_in {name}_skew ckv_{name} {name}_skew_n 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmn_{name}_buf_fixed {name}_skew_n vdd_{name} 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xc_{name}_skew {name}_skew 0 cap_cmim w=2.6u l=2.6u
+xw_{name} ckv_{name} 0 cparasitic c=20f
+
+* other bias consumers
+xmp_{name}_cp {name}_cp {name}_cp vdd_{name} vdd_{name} sg13_lv_pmos w=4u l=1u ng=2
+xmp_{name}_dtc {name}_dtc {name}_dtc vdd_{name} vdd_{name} sg13_lv_pmos w=4u l=1u ng=2
 """
 
 
@@ -238,6 +236,82 @@ def adler_lock_range(offset, beat):
     return math.sqrt(offset * offset - beat * beat)
 
 
+def interpolate_vctrl(points, target):
+    """Control voltage at which the offset reaches target, linear between two measured points.
+
+    points lists (vctrl, offset) in any order. The offset must rise with the
+    control voltage. The two points that bracket target are used, or the
+    nearest two when none do, and then no further than one of their spacing
+    beyond them.
+    """
+    points = sorted((float(vctrl), float(offset)) for vctrl, offset in points)
+    if len(points) < 2 or not all(math.isfinite(value) for point in points for value in point):
+        raise measure.MeasureError(f"interpolate: need two finite points, not {points!r}")
+    if any(b[0] <= a[0] or b[1] <= a[1] for a, b in zip(points, points[1:])):
+        raise measure.MeasureError(f"interpolate: the offset must rise with the control voltage: {points!r}")
+    for low, high in zip(points, points[1:]):
+        if low[1] <= target <= high[1]:
+            break
+    else:
+        low, high = (points[0], points[1]) if target < points[0][1] else (points[-2], points[-1])
+    vctrl = low[0] + (target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
+    spacing = high[0] - low[0]
+    if not points[0][0] - spacing <= vctrl <= points[-1][0] + spacing:
+        raise measure.MeasureError(f"interpolate: {target:.6g} lies too far outside the points {points!r}")
+    return vctrl
+
+
+def slipped_cycles(victim_edges, copy_edges, start, stop):
+    """Whole cycles that the copy slipped against the victim inside [start, stop], and the phase's span.
+
+    The span is the largest less the smallest phase difference, in cycles; a
+    locked pair holds it under one cycle.
+    """
+    _, phase = phase_difference(victim_edges, copy_edges, start, stop)
+    span = max(phase) - min(phase)
+    return math.floor(span), span
+
+
+def pair_run(environment, fitted_offset):
+    """The pair whose free-running offset is PAIR_OFFSET_HZ, free and then coupled.
+
+    Each free ring runs alone in its own deck, since rings at different
+    frequencies in one deck share every time step. The first copy's control
+    voltage takes the tuning slope of the fit run's offset; each free copy
+    then adds a point to interpolate from, until one lands within
+    PAIR_TOLERANCE_HZ. The coupled run of that pair gives the slipped cycles
+    over the window.
+    """
+    start, stop = PAIR_SETTLE, PAIR_SETTLE + PAIR_WINDOW
+
+    def free_frequency(label, vctrl, enable):
+        edges = run_rings(label, stop, environment, [("ring", vctrl, enable)], coupled=False, minutes=PAIR_MINUTES)
+        frequency = measure.mean_frequency(edges["ring"], start, stop)
+        log(f"{label}: {frequency / 1e6:.4f} MHz at {vctrl:.5f} V, free")
+        return frequency
+
+    f_victim = free_frequency("pair_free_victim", VCTRL_VICTIM, ENABLE_AT)
+    late = ENABLE_AT + ENABLE_APART
+    points = [(VCTRL_VICTIM, 0.0), (VCTRL_COPY, fitted_offset)]
+    for attempt in range(1, PAIR_TRIES + 1):
+        vctrl = interpolate_vctrl(points, PAIR_OFFSET_HZ)
+        offset = free_frequency(f"pair_free_copy{attempt}", vctrl, late) - f_victim
+        log(f"pair: free offset {offset / 1e6:.4f} MHz")
+        if abs(offset - PAIR_OFFSET_HZ) <= PAIR_TOLERANCE_HZ:
+            break
+        points = [point for point in points if point[0] != VCTRL_COPY] + [(vctrl, offset)]
+    else:
+        raise BenchError(f"pair: no control voltage gave {PAIR_OFFSET_HZ / 1e6:.2f} MHz "
+                         f"within {PAIR_TOLERANCE_HZ / 1e6:.2f} MHz in {PAIR_TRIES} free runs")
+
+    edges = run_rings("pair", stop, environment, [("victim", VCTRL_VICTIM, ENABLE_AT), ("copy", vctrl, late)],
+                      coupled=True, minutes=PAIR_MINUTES)
+    slips, span = slipped_cycles(edges["victim"], edges["copy"], start, stop)
+    log(f"pair {offset / 1e6:.4f} MHz apart, coupled: phase span {span:.3f} cycles, {slips} slipped "
+        f"over {(stop - start) * 1e6:.2f} us")
+    return {"vctrl": vctrl, "offset": offset, "span": span, "slips": slips}
+
+
 def kit_cell_lines(netlist, wanted):
     """The kit standard cells that the deck uses and the netlist lacks."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / \
@@ -272,44 +346,70 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(text)
 
 
-def run_rings(label, stop, environment):
-    """Run both coupled rings and return their rising edges."""
+def ring_block(name, vctrl, enable, vdd):
+    """Deck lines of one tile's ring with its bias, sources and loads."""
+    bits = [(BAND >> bit) & 1 for bit in range(4, -1, -1)]
+    band_sources = "\n".join(
+        f"vband_{name}_{4 - position} {name}_band{4 - position}_source 0 {vdd * bit:g}\n"
+        f"rband_{name}_{4 - position} {name}_band{4 - position}_source {name}_band{4 - position} 1k"
+        for position, bit in enumerate(bits))
+    band_nodes = " ".join(f"{name}_band{bit}" for bit in range(4, -1, -1))
+    return RING.format(name=name, vdd=vdd, vctrl=f"{vctrl:.6f}", enable=enable, enable_end=enable + 0.01e-9,
+                       band_sources=band_sources, band_nodes=band_nodes)
+
+
+def run_rings(label, stop, environment, rings=None, coupled=True, minutes=MINUTES):
+    """Run rings from their enable steps and return their rising edges by name.
+
+    rings lists (name, vctrl, enable time). Coupled, the two rings are tied
+    through the coupling resistor between their first stages; free, each
+    ring carries its own resistor with the far end held at VDD/2, so that it
+    sees the same load without the other ring. By default the victim and the
+    copy of the fit run, coupled.
+    """
+    if rings is None:
+        rings = [("victim", VCTRL_VICTIM, ENABLE_AT), ("copy", VCTRL_COPY, ENABLE_AT + ENABLE_APART)]
+    names = [name for name, _, _ in rings]
+    if len(set(names)) != len(names) or not names:
+        raise BenchError(f"{label}: ring names {names} must be distinct")
+    if coupled and len(rings) != 2:
+        raise BenchError(f"{label}: a coupled run takes two rings, not {len(rings)}")
     folder = environment["folder"] / label
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     vdd = environment["vdd"]
-    bits = [(BAND >> bit) & 1 for bit in range(4, -1, -1)]
-    band_sources = "\n".join(
-        f"vband{4 - position} band{4 - position}_source 0 {vdd * bit:g}\n"
-        f"rband{4 - position} band{4 - position}_source band{4 - position} 1k"
-        for position, bit in enumerate(bits))
-    coupling = f"xr_couple xvictim.ring1 xcopy.ring1 0 rhigh w={COUPLING_WIDTH_UM}u l={COUPLING_LENGTH_UM}u"
+    resistor = f"rhigh w={COUPLING_WIDTH_UM}u l={COUPLING_LENGTH_UM}u"
+    if coupled:
+        coupling = f"xr_couple x{names[0]}.ring1 x{names[1]}.ring1 0 {resistor}"
+    else:
+        coupling = "\n".join(f"xr_{name} x{name}.ring1 far 0 {resistor}" for name in names)
+    blocks = [ring_block(name, vctrl, enable, vdd) for name, vctrl, enable in rings]
     deck = DECK.format(
-        label=f"{label}, {environment['corner']}", header=environment["header"], netlist=environment["netlist"],
+        title=f"{'Coupled' if coupled else 'Free'} rings, {label}, {environment['corner']}",
+        header=environment["header"], netlist=environment["netlist"],
         kit_cells=kit_cell_lines(environment["netlist"], ["sg13g2_inv_1", "sg13g2_inv_4"]),
-        vdd=vdd, vctrl_victim=VCTRL_VICTIM, vctrl_copy=VCTRL_COPY, band_sources=band_sources,
-        band_nodes="band4 band3 band2 band1 band0", coupling=coupling,
-        tmax=f"{1 / (STEPS_PER_CYCLE * F_STEP_GUESS):.4g}", tstop=f"{stop:.4g}", waveforms="rings.txt")
+        rings="\n".join(blocks), half_vdd=f"{vdd / 2:g}", coupling=coupling,
+        tmax=f"{1 / (STEPS_PER_CYCLE * F_STEP_GUESS):.4g}", tstop=f"{stop:.4g}", waveforms="rings.txt",
+        vectors=" ".join(f"v(ckv_{name})" for name in names))
     (folder / "run.sp").write_text(deck)
-    log(f"run {label} to {stop * 1e9:.0f} ns")
-    # stopped after MINUTES of its own CPU time, so that load never stops it
-    limit = (MINUTES * 60, MINUTES * 60 + 1)
+    log(f"run {label} to {stop * 1e9:.0f} ns: " +
+        ", ".join(f"{name} at {vctrl:.4f} V" for name, vctrl, _ in rings) + (", coupled" if coupled else ", free"))
+    # stopped after its minutes of its own CPU time, so that load never stops it
+    limit = (minutes * 60, minutes * 60 + 1)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             preexec_fn=lambda: resource.setrlimit(resource.RLIMIT_CPU, limit))
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-        raise BenchError(f"{label}: ngspice used more than {MINUTES} minutes of CPU, see {folder / 'run.log'}")
+        raise BenchError(f"{label}: ngspice used more than {minutes} minutes of CPU, see {folder / 'run.log'}")
     if result.returncode != 0:
         raise BenchError(f"{label}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
     for line in output.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BenchError(f"{label}: {line.strip()} (see {folder / 'run.log'})")
-    waves = measure.read_wrdata(folder / "rings.txt", ["v(ckv_victim)", "v(ckv_copy)"])
-    edges = {}
-    for name in ("victim", "copy"):
-        edges[name] = measure.rising_edges(waves["time"], waves[f"v(ckv_{name})"], vdd / 2, vdd / 10)
-    return edges
+    waves = measure.read_wrdata(folder / "rings.txt", [f"v(ckv_{name})" for name in names])
+    return {name: measure.rising_edges(waves["time"], waves[f"v(ckv_{name})"], vdd / 2, vdd / 10)
+            for name in names}
 
 
 def main():
@@ -333,12 +433,15 @@ def main():
         edges = run_rings("coupled", STOP, environment)
         f_victim = measure.mean_frequency(edges["victim"], SETTLE, STOP)
         offset, lock_range = adler_fit(edges["victim"], edges["copy"], SETTLE, STOP)
-        log(f"victim {f_victim / 1e6:.3f} MHz, offset {offset / 1e6:.4f} MHz, lock range {lock_range / 1e6:.4f} MHz")
+        log(f"victim {f_victim / 1e6:.3f} MHz, offset {offset / 1e6:.4f} MHz")
 
-        # check the fit against the beat and Adler's closed form
+        # Adler's closed form on the same record, beside the fit
         beat = beat_frequency(edges["victim"], edges["copy"], SETTLE, STOP)
         lock_range_beat = adler_lock_range(abs(offset), beat)
-        log(f"beat {beat / 1e6:.4f} MHz, closed-form lock range {lock_range_beat / 1e6:.4f} MHz")
+        log(f"beat {beat / 1e6:.4f} MHz; lock range {lock_range / 1e6:.4f} MHz fitted, "
+            f"{lock_range_beat / 1e6:.4f} MHz closed form")
+
+        pair = pair_run(environment, offset)
     except (BenchError, measure.MeasureError) as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1
@@ -348,7 +451,12 @@ def main():
     print(f"beat_mhz = {beat / 1e6:.4f}")
     print(f"lock_range_beat_mhz = {lock_range_beat / 1e6:.4f}")
     print(f"lock_range_mhz = {lock_range / 1e6:.4f}")
+    print(f"fit_over_closed_form_pct = {(lock_range / lock_range_beat - 1) * 100:.2f}")
     print(f"alpha_over_q = {lock_range / (f_victim / 2):.6f}")
+    print(f"pair_vctrl_v = {pair['vctrl']:.5f}")
+    print(f"pair_offset_mhz = {pair['offset'] / 1e6:.4f}")
+    print(f"pair_phase_span_cycles = {pair['span']:.4f}")
+    print(f"pair_slipped_cycles = {pair['slips']}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

@@ -114,3 +114,56 @@ def test_fit_rejects_garbled_edges():
         coupling.adler_fit([], [], 0.0, 1e-6)
     with pytest.raises(measure.MeasureError):
         coupling.adler_fit([4e-9, 3e-9, 2e-9, 1e-9], [1e-9, 2e-9, 3e-9, 4e-9], 0.0, 1e-6)
+
+
+def test_interpolate_known_line_both_orders():
+    print("offset 300 MHz/V above 0.700 V: 1.8 MHz at 0.706 V")
+    points = [(0.704, 1.2e6), (0.710, 3.0e6)]
+    assert coupling.interpolate_vctrl(points, 1.8e6) == pytest.approx(0.706, abs=1e-9)
+    assert coupling.interpolate_vctrl(list(reversed(points)), 1.8e6) == pytest.approx(0.706, abs=1e-9)
+
+
+def test_interpolate_takes_the_bracketing_pair():
+    print("a bend: the pair around the target sets the answer")
+    points = [(0.710, 3.0e6), (0.700, 0.0), (0.704, 1.0e6)]
+    assert coupling.interpolate_vctrl(points, 2.0e6) == pytest.approx(0.707, abs=1e-9)
+    assert coupling.interpolate_vctrl(points, 0.5e6) == pytest.approx(0.702, abs=1e-9)
+
+
+def test_interpolate_extrapolates_one_spacing_at_most():
+    print("below the points by half a spacing, and by far too much")
+    points = [(0.704, 2.0e6), (0.710, 4.0e6)]
+    assert coupling.interpolate_vctrl(points, 1.0e6) == pytest.approx(0.701, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        coupling.interpolate_vctrl(points, -10.0e6)
+
+
+def test_interpolate_rejects_bad_points():
+    print("one point, a falling offset, a repeated voltage and not a number")
+    for points in ([(0.704, 1e6)], [(0.704, 2e6), (0.710, 1e6)], [(0.704, 1e6), (0.704, 2e6)],
+                   [(0.704, float("nan")), (0.710, 2e6)]):
+        with pytest.raises(measure.MeasureError):
+            coupling.interpolate_vctrl(points, 1.8e6)
+
+
+def test_slips_of_a_beating_pair():
+    print("5 MHz offset, 2 MHz lock range: a beat of 4.58 MHz slips 4 whole cycles in 1 us, either sign")
+    for offset in (5e6, -5e6):
+        victim, copy = adler_edges(800e6, offset, 2e6, 1.2e-6)
+        slips, span = coupling.slipped_cycles(victim, copy, 0.1e-6, 1.1e-6)
+        assert span == pytest.approx(math.sqrt(21) * 1e6 * 1e-6, abs=0.35)
+        assert slips == 4
+
+
+def test_locked_pair_slips_nothing():
+    print("1.8 MHz offset inside a 2 MHz lock range")
+    victim, copy = adler_edges(800e6, 1.8e6, 2e6, 2.0e-6)
+    slips, span = coupling.slipped_cycles(victim, copy, 0.5e-6, 2.0e-6)
+    assert slips == 0
+    assert span < 0.1
+
+
+def test_slips_need_edges():
+    print("no edges in the window")
+    with pytest.raises(measure.MeasureError):
+        coupling.slipped_cycles([1e-9, 2e-9], [1e-9, 2e-9, 3e-9], 0.0, 1e-6)
