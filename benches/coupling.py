@@ -15,12 +15,12 @@ import veera_measure as measure  # noqa: E402
 
 # victim near 800 MHz, copy about 6 MHz above it
 BAND = 2
-VCTRL_VICTIM = 0.700
-VCTRL_COPY = 0.725
+VCTRL_VICTIM = 0.625
+VCTRL_COPY = 0.650
 
-# about 1.1 MOhm of rhigh
+# about 0.87 MOhm of rhigh, sized for a 2 MHz lock range at 800 MHz
 COUPLING_WIDTH_UM = 0.5
-COUPLING_LENGTH_UM = 400.0
+COUPLING_LENGTH_UM = 320.0
 
 # Every ring is enabled by a step, as a tile starts, the second ring 0.37 ns
 # (about a third of a cycle) after the first, so that both start alike and

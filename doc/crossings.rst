@@ -277,7 +277,7 @@ Fast transistors with worst-case passives
 
 The block benches on the schematic cost 5 to 8 core-minutes at each crossing, and the two DTC benches on the extracted layout 4.5 to 5.5 core-minutes more.
 
-The coupling row holds at the typical corner alone, because the coupling resistor is sized there. The bench keeps band 2 at a fixed VCTRL, so at a crossing the victim runs well away from 800 MHz and its figures are only for comparison.
+The coupling row holds at the typical corner alone, because the coupling resistor is sized there. The bench keeps band 2 at a fixed VCTRL, so at a crossing the victim runs well away from 800 MHz and its figures are only for comparison. The coupling figures above were made with the earlier bench, whose two rings shared one set of band nodes, and with the earlier 400 um resistor. The crossings have not been run again on the present bench.
 
 What fails and why
 ------------------

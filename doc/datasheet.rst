@@ -200,8 +200,10 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 5. The slow maximum is read while the 800 MHz duty loop still rings."
    "obuf_startup", "ckv cycles from en to the first whole clk_out cycle at 400, 600 and 800 MHz", "0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91", "at most 3", "schematic, ``obuf``, CI run 5"
    "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.862 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power``, CI run 11"
-   "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh near 797 MHz", "1.964 MHz (tt), alpha/Q 0.00493", "1.8 to 2.2 MHz", "schematic, ``coupling``, CI run 5"
-   "pulling (stretch)", "model's pulling sideband against transistor loop runs at 5, 20 and 50 MHz offset", "1.27 dB (tt), from -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc at 5 / 20 / 50 MHz; listed", "within 3 dB", "schematic and model, ``make pulling`` on an earlier revision of the DTC (``doc/pulling.rst``); no CI bench prints it"
+   "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh (0.5 um by 320 um) near 797 MHz, each ring on its own band code", "1.999 MHz fitted, 2.012 MHz by Adler's closed form (tt), alpha/Q 0.00501", "1.8 to 2.2 MHz", "schematic, ``coupling``, signoff sim of the coupling bench at tt on the tree with the 320 um resistor"
+   "coupling_fit_agreement", "fitted lock range against Adler's closed form on the same record", "-0.67% (tt)", "-5 to 5%", "same run"
+   "coupling_pair_lock", "whole cycles slipped over 1.5 us, after 0.3 us, by a pair whose free-running offset is 1.8 MHz", "0 (tt), pair 1.808 MHz apart, phase span 0.034 cycles", "0", "same run"
+   "pulling (stretch)", "model's pulling sideband against transistor loop runs at 5, 20 and 50 MHz offset", "1.27 dB (tt), from -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc at 5 / 20 / 50 MHz; listed", "within 3 dB", "schematic and model, ``make pulling`` on an earlier revision of the DTC and with the earlier 400 um coupling resistor (``doc/pulling.rst``); no CI bench prints it"
 
 .. csv-table:: Loop dynamics, noise and operating points
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
@@ -322,7 +324,7 @@ The rows below are printed as unmet or are not built yet. Their figures are in t
    "fault dtc_coarse_cap_steps", "tt, slow, fast", "The coarse capacitor at a quarter of its area shrinks every coarse step alike, so the steps' ratio stays at 1.136 to 1.185, under 1.3; the same patch fails dtc_range and is caught there.", "listed in ``signoff/pending``"
    "CI simulation time", "CI", "428.9 core-minutes against 150 on five cores in 90.4 minutes (CI run 11), from the nine held-code DTC fits of the model, standby and loop benches, the settling runs and the transistor cycles, and from three or four runs sharing each core.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
    "dtc_inl (stretch)", "tt", "Before trim the coarse steps of 217 to 240 ps at tt carry a fine span of 1.13 to 1.29 of a step, which the tap table and the fine-span gain take out in the loop.", "listed in ``signoff/pending``"
-   "pulling (stretch)", "tt", "The transistor runs meet the row (1.27 dB) but were made on an earlier revision of the DTC, and the short bench costs 11 core-minutes and stays out of CI.", "``doc/pulling.rst``"
+   "pulling (stretch)", "tt", "The transistor runs meet the row (1.27 dB) but were made on an earlier revision of the DTC and with the earlier 400 um coupling resistor, and the short bench costs 11 core-minutes and stays out of CI.", "``doc/pulling.rst``"
 
 How the figures were made
 -------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4. Later reviews of the drawn converter (D1 to D5), the ring (N1 to N5), standby wake and mode changes (W1 to W5) and the logic (G1 to G6) follow. Where their fixes are not built yet, their last column names the run that showed each case and the key in ``signoff/pending`` that lists it. The review of the benches (B1 to B4) and the review of the model's measures (M1 to M5) come last.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4. Later reviews of the drawn converter (D1 to D5), the ring (N1 to N5), standby wake and mode changes (W1 to W5) and the logic (G1 to G6) follow. Where their fixes are not built yet, their last column names the run that showed each case and the key in ``signoff/pending`` that lists it. The review of the benches (B1 to B5) and the review of the model's measures (M1 to M5) come last.
 
 The last column names the test or run that covers the finding, or the part that will carry it where that part is not built yet. Parts not built yet are listed in ``signoff/pending``.
 
@@ -229,6 +229,11 @@ The last column names the test or run that covers the finding, or the part that 
      - gap in coverage
      - The fits carry their tree's digest (G1). The estimate takes the overlap of its own bench's PFD fit and refuses to run without one. The comment says that the codes are stepped through in one transient. ``scripts/cpu_table.py`` prints one total over every configuration that ``.ci/run`` names.
      - ``tests/test_bench_runs.py`` (``test_noise_estimate_needs_the_fitted_overlap``, ``test_model_jitter_takes_the_overlap_of_its_own_fit``), ``tests/test_cpu_table.py`` (``test_one_total_over_every_configuration``) and the G1 tests
+   * - B5
+     - Both coupled rings' band banks shared their band nodes, a second coupling path, so the 400 um rhigh alone gave 1.52 MHz.
+     - wrong figure
+     - Band sources for each ring, enable starts, 320 um rhigh.
+     - ``coupling`` (rows coupling_pair_lock, coupling_fit_agreement)
    * - M1
      - The model's DTC fit holds each code for one cycle after a different code, so it reads the chain's memory of earlier codes as curve: on the drawn converter at slow, fine bit 0 on tap 8 reads 8.3 ps against 20.7 ps a code from held codes. It measures taps 0 to 8 and 15, interpolates taps 9 to 14 and copies the fine bits of tap 0 onto every tap.
      - figure not what it names

@@ -65,10 +65,13 @@ Oscillator
      - The offset and the lock range are both fitted from the coupled run.
    * - A 312 um rhigh slowed the victim in band 4 from 802 to 723 MHz.
      - The resistor's own capacitance, about 15 fF, on ring1.
-     - The coupled rings run in band 2 at 0.700 V.
-   * - Adler's closed form gives a lock range of 1.70 MHz where the fitted phase rate gives 1.96 MHz.
-     - The ring's response to injection has a strong third harmonic.
-     - The bench reports the fitted value and prints the closed-form one beside it.
+     - The coupled rings run in band 2.
+   * - Adler's closed form gave a lock range of 1.70 MHz where the fitted phase rate gave 1.96 MHz, and the 400 um rhigh sized on the fitted figure gave 1.52 to 1.57 MHz through the resistor alone, under the row's 1.8 MHz.
+     - The bench drove both rings' band banks from one set of band nodes through 1 kOhm. The banks' switch capacitance put each ring's swing on those nodes, where a ring's three banks sum at three times its frequency, so the rings were also coupled by a path that no chip has (each tile has its own band code). Pairs up to 1.91 MHz apart locked.
+     - Each ring has its own band sources, the project row ``coupling_pair_lock`` requires a pair 1.8 MHz apart to stay locked, the bench prints the fit and the closed form side by side, and rhigh is 320 um long (1.999 MHz fitted and 2.012 MHz by the closed form at tt).
+   * - With ring1 of one ring held at 0 and of the other at VDD at the start, the free-running offset read 4.00 MHz over the first 0.3 us against 5.87 MHz steady.
+     - The band banks' plates started from different levels and took microseconds to settle.
+     - Both rings start from enable steps 0.37 ns apart, and the free rings that set the pair's offset start the same way.
    * - The band found at VMID at -40 C did not reach its target at 125 C (band_hold -0.21% at tt, -1.44% at fast).
      - VMID sat high on the tuning curve, at 9/19 of VDD, which left 5.2 to 6.6% of fine range above it at 125 C against 10 to 12% below it at -40 C. Wider V-to-I, mirror and starve devices scale the whole curve and did not help (-1.49% and -1.34% at fast).
      - VMID at 8/19 of VDD: band_hold +1.19% at tt, +1.00% at slow and +1.10% at fast.

@@ -1,16 +1,18 @@
 Injection pulling of the closed loop
 ====================================
 
-A neighbouring tile that runs a few MHz away pulls the loop's ring through the supply and the substrate. The pulling bench stands that neighbour in with a free-running copy of the ring, coupled to the loop's ring by the same rhigh resistor (0.5 um by 400 um, about 1.1 MOhm) that the coupled-ring bench uses, between the first stages of the two rings. The copy has its own supply, its own bias block and the load of the oscillator tuning bench. The loop runs at 797.3 MHz, every block on transistors and the logic co-simulated, as in the whole-loop run of the loop bench. The copy runs free 5, 20 or 50 MHz above it.
+A neighbouring tile that runs a few MHz away pulls the loop's ring through the supply and the substrate. The pulling bench stands that neighbour in with a free-running copy of the ring, coupled to the loop's ring by the same rhigh resistor that the coupled-ring bench uses (0.5 um by 320 um, about 0.87 MOhm), between the first stages of the two rings. The copy has its own supply, its own bias block and the load of the oscillator tuning bench. The loop runs at 797.3 MHz, every block on transistors and the logic co-simulated, as in the whole-loop run of the loop bench. The copy runs free 5, 20 or 50 MHz above it.
 
-Each end of the coupling resistor carries about 19 fF of its own capacitance to the substrate, which slows a ring by about a tenth. Both rings are therefore tuned on the oscillator tuning bench with the resistor on the first stage and its far end held at VDD/2. With an RC near 40 ns, the far end is quiet at the ring's frequency, so the fixed level stands in for the other ring. At tt the loop's ring then needs band 1 at 0.537 V for 797.3 MHz, where the tuning bench without the resistor gives band 4 at 0.635 V.
+Each end of the coupling resistor carries its own capacitance to the substrate (about 19 fF on the 400 um resistor of the runs below), which slows a ring by several percent. Both rings are therefore tuned on the oscillator tuning bench with the resistor on the first stage and its far end held at VDD/2. With an RC near 40 ns, the far end is quiet at the ring's frequency, so the fixed level stands in for the other ring. At tt, with the 400 um resistor, the loop's ring needed band 1 at 0.537 V for 797.3 MHz, where the tuning bench without the resistor gives band 4 at 0.635 V.
+
+The coupled-ring bench (``benches/coupling.py``) sets the resistor. It runs two tiles' rings in band 2, each with its own supply, bias block, band sources and the top level's ckv loads, started by enable steps 0.37 ns apart. The victim runs at 0.625 V, near 797 MHz, and the copy at 0.650 V, about 6 MHz above it. Adler's equation is fitted to the pair's phase from 0.2 to 0.7 us, and Adler's closed form on the same record is printed beside it. A second pair checks the range directly. Free runs, each ring alone with the resistor's far end at VDD/2 and the same start, set the copy's VCTRL so that the pair's free-running offset from 0.3 to 1.8 us is 1.8 MHz within 20 kHz, and the coupled pair must not slip a cycle over that window. At tt the 320 um resistor gives 1.999 MHz fitted and 2.012 MHz by the closed form, and the pair 1.808 MHz apart stays within 0.034 cycles of phase (schematic, signoff sim of the coupling bench at tt).
 
 The stretch row ``pulling`` of the specification compares the sideband that the coupled copy puts on clk_out with the sideband that the model predicts at each offset.
 
 Model
 -----
 
-The two rings form a coupled pair whose phase difference obeys Adler's equation. The coupled-ring bench fits that equation to two free-running rings and gives the pair's one-sided lock range f_L (the row ``coupling_range``). Far outside the lock range, the phase difference turns at the beat
+The two rings form a coupled pair whose phase difference obeys Adler's equation. The coupled-ring bench fits that equation to two free-running rings, each on its own band code, and gives the pair's one-sided lock range f_L (the row ``coupling_range``). Far outside the lock range, the phase difference turns at the beat
 
 .. math::
 
@@ -45,7 +47,7 @@ The short bench ``pulling_short`` runs the 50 MHz offset alone, the same way, bu
 Results
 -------
 
-The runs below were made at tt on the schematic (transistors with the kit's junction areas and the estimated wire loads of the top wiring) by ``python3 benches/pulling.py runs`` under ``signoff sim`` at tt, the command of ``make pulling``. The model's figures come from the fits and the coupled-ring run made in the same command: a pair lock range of 1.9639 MHz, and the model's loop at band 4 and 0.584 V with a KVCO of 274 MHz/V, Icp 49.99 uA, R 9.02 kOhm, C1 36.01 pF and C2 2.604 pF (crossover 2.25 MHz, margin 60.5 deg). The loop ring ran in band 1 at 0.536 V with 268 MHz/V.
+The runs below were made at tt on the schematic (transistors with the kit's junction areas and the estimated wire loads of the top wiring) by ``python3 benches/pulling.py runs`` under ``signoff sim`` at tt, the command of ``make pulling``, with the earlier coupling resistor, 0.5 um by 400 um. The model's figures come from the fits and the coupled-ring run made in the same command, on the coupled-ring bench of that time, whose two rings shared one set of band nodes and so were also coupled through their band banks: a pair lock range of 1.9639 MHz, where that resistor alone gives 1.52 to 1.57 MHz, and the model's loop at band 4 and 0.584 V with a KVCO of 274 MHz/V, Icp 49.99 uA, R 9.02 kOhm, C1 36.01 pF and C2 2.604 pF (crossover 2.25 MHz, margin 60.5 deg). The loop ring ran in band 1 at 0.536 V with 268 MHz/V.
 
 .. list-table::
    :header-rows: 1
@@ -90,4 +92,4 @@ Short bench
 
 One run of the short bench at tt (``signoff sim`` with the same command as the configuration's bench) printed 673.1 s of CPU. By the run folders' times, the fits took about 30 s, the tuning of both rings 50 s, the DTC gain and the pump trim 55 s, the probe 60 s, the 130 ns loop run 370 s and the coupled-ring run 115 s. Its figure is not a valid one. The DTC of that run gave a refd edge 0.99 ns into the run, before the first reference edge, which held up on until the first fb edge at 12.8 ns and lifted VCTRL from 0.536 to 0.696 V. The loop then started about 25 MHz high, the record fell inside its recovery (PFD errors up to 732 ps) and read -42.35 dBc against the model's -40.10 dBc. With the check above, such a run now fails instead of printing a figure. The probe skips a refd edge that comes less than 1 ns after the reference's first edge, so such an edge no longer moves the start.
 
-A second run of the short bench at tt (``signoff sim signoff/veera.toml pulling --corner tt``, on the tree with the converter's latch drivers and the phase detector flops held low for the operating point) failed its lock check: the PFD phase error reached 481 ps over the record. The bench costs 11 core-minutes, so it stays out of CI, and no bench in CI prints the row ``pulling``. The three runs above were made on a DTC between two revisions of ``circuits/dtc.spice`` and have not been made again on the present one.
+A second run of the short bench at tt (``signoff sim signoff/veera.toml pulling --corner tt``, on the tree with the converter's latch drivers and the phase detector flops held low for the operating point) failed its lock check: the PFD phase error reached 481 ps over the record. The bench costs 11 core-minutes, so it stays out of CI, and no bench in CI prints the row ``pulling``. The three runs above were made on a DTC between two revisions of ``circuits/dtc.spice`` and with the 400 um coupling resistor, and have not been made again on the present DTC and resistor.

@@ -32,7 +32,7 @@ Every figure below names its run and says where it comes from. Transistor figure
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.862 mW (tt, clean-clone CI run of 776e9a5 on five cores; 1.854 mW before the wider fingers) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the bench's own 52 ns transistor run at tt) |
 | dtc_range | DTC range, code 0 to 255 | 3.749 / 5.041 / 2.879 ns (clean-clone CI run of 776e9a5 on five cores; 4.001 / 5.276 / 3.081 ns before the wider fingers) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
 | dtc_range (own configuration) | DTC range, code 0 to 255, on the extracted layout | 2.878 to 5.037 ns over tt, slow and fast (clean-clone CI run of 776e9a5 on five cores) | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 638.5 x 26.2 um, 414 extracted transistors (`doc/layout.rst`) |
-| coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh, near 797 MHz | 1.964 MHz (tt); alpha/Q 0.00493 | 1.8 to 2.2 MHz | schematic, `coupling` |
+| coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh (0.5 um by 320 um), each ring on its own band code, near 797 MHz | 1.999 MHz fitted, 2.012 MHz by Adler's closed form (tt); alpha/Q 0.00501 | 1.8 to 2.2 MHz | schematic, `coupling`, signoff sim of the coupling bench at tt on the tree with the 320 um resistor |
 | lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -28.99 / -9.61 / -42.89 ppm (clean-clone CI run of 776e9a5 on five cores) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
 | lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 38.18 / 64.54 / 22.14 ps | at most 100 ps | same runs |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
@@ -43,7 +43,7 @@ Every figure below names its run and says where it comes from. Transistor figure
 | flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2231 ns (slow), +2.4763 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of 013384a, with the code formed over four fb periods (`doc/attempts/flow_setup.rst`, attempt 9) |
 | flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1699 ns (slow), +0.0482 ns (fast) | at least 0 | same run |
 | dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 2.53 to 4.38 LSB (tt); nominal 3.07 / 1.41 / 6.30 LSB (clean-clone CI run of 776e9a5 on five cores) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
-| pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC; no CI bench prints it, listed |
+| pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC and with the earlier 400 um coupling resistor; no CI bench prints it, listed |
 
 Every loop row holds at every corner on the first run of each settling run (largest step 90 ps). The loop deck holds the phase detector in reset for the operating point, because a flop left set by the solver moved VCTRL by up to 165 mV before the first reference edge.
 
@@ -59,6 +59,8 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | dtc_step_ratio | largest over smallest of the fifteen coarse steps, each code held two cycles | 1.106 / 1.125 / 1.108 (clean-clone CI run of 776e9a5 on five cores) | at most 1.3 | extracted layout, `dtc_curve` |
 | dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles | 1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518 (clean-clone CI run of 776e9a5 on five cores; 1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556 before the wider fingers) | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at slow and fast, listed |
 | dtc_history | largest shift of an edge by the codes of the three cycles before, against the same code held steady | 0.25 / 0.30 / 0.20 ps (clean-clone CI run of 776e9a5 on five cores; 1.00 / 1.19 / 0.82 ps before the wider fingers) | at most 2 ps | extracted layout, `dtc_history` |
+| coupling_fit_agreement | lock range fitted to the coupled rings' phase rate against Adler's closed form on the same record | -0.67% (tt) | -5 to 5% | schematic, `coupling`, same run |
+| coupling_pair_lock | whole cycles slipped over 1.5 us, after 0.3 us, by a pair whose free-running offset is 1.8 MHz | 0 (tt), pair 1.808 MHz apart, phase span 0.034 cycles | 0 | schematic, `coupling`, same run |
 | dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 (clean-clone CI run of 776e9a5 on five cores) | 0 | extracted layout, `dtc_glitch` |
 | bbpd_sign_lead, bbpd_sign_lag | sampler sign at +-0.05, +-0.5 and +-2 ns | right at every point and corner | right sign | schematic, `bbpd_sweep` |
 | bbpd_window_in, bbpd_window_out | window at -0.2, 0.0, +0.2 ns and beyond +-0.8 ns | in and out as required at every corner | in, out | schematic, `bbpd_sweep` |
