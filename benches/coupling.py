@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import veera_measure as measure  # noqa: E402
+from veera_bench import side_by_side  # noqa: E402
 
 # victim near 800 MHz, copy about 6 MHz above it
 BAND = 2
@@ -37,11 +38,13 @@ F_STEP_GUESS = 850e6
 MINUTES = 8
 
 # A pair whose free-running offset is 1.8 MHz, the least lock range that the
-# specification allows, must stay locked over 1.5 us after settling. The
-# offset is measured on free rings with the same start and window.
+# specification allows, must stay locked over 1.5 us after settling. Its
+# offset is measured on free rings with the same start. The free offset
+# holds within 2 kHz from 0.3 us on, so the free runs stop at 0.8 us.
 PAIR_OFFSET_HZ = 1.8e6
 PAIR_SETTLE = 0.3e-6
 PAIR_WINDOW = 1.5e-6
+FREE_STOP = 0.8e-6
 PAIR_TOLERANCE_HZ = 0.02e6
 PAIR_TRIES = 3
 PAIR_MINUTES = 20
@@ -272,41 +275,51 @@ def slipped_cycles(victim_edges, copy_edges, start, stop):
     return math.floor(span), span
 
 
-def pair_run(environment, fitted_offset):
-    """The pair whose free-running offset is PAIR_OFFSET_HZ, free and then coupled.
+def free_frequency(environment, label, vctrl, enable):
+    """Frequency of one free ring, alone in its deck, over PAIR_SETTLE to FREE_STOP.
 
-    Each free ring runs alone in its own deck, since rings at different
-    frequencies in one deck share every time step. The first copy's control
-    voltage takes the tuning slope of the fit run's offset; each free copy
-    then adds a point to interpolate from, until one lands within
-    PAIR_TOLERANCE_HZ. The coupled run of that pair gives the slipped cycles
-    over the window.
+    Rings at different frequencies in one deck would share every time step.
+    """
+    edges = run_rings(label, FREE_STOP, environment, [("ring", vctrl, enable)], coupled=False, minutes=PAIR_MINUTES)
+    frequency = measure.mean_frequency(edges["ring"], PAIR_SETTLE, FREE_STOP)
+    log(f"{label}: {frequency / 1e6:.4f} MHz at {vctrl:.5f} V, free")
+    return frequency
+
+
+def pair_run(environment, fitted_offset, f_victim):
+    """The pair whose free-running offset from the victim's f_victim is PAIR_OFFSET_HZ, coupled.
+
+    The copy's control voltage takes the tuning slope of the fit run's offset
+    at first, and each free copy then adds a point to interpolate from,
+    until one lands within PAIR_TOLERANCE_HZ. The coupled run of each try
+    runs beside the free copy that checks its offset, and gives the slipped
+    cycles over the window.
     """
     start, stop = PAIR_SETTLE, PAIR_SETTLE + PAIR_WINDOW
-
-    def free_frequency(label, vctrl, enable):
-        edges = run_rings(label, stop, environment, [("ring", vctrl, enable)], coupled=False, minutes=PAIR_MINUTES)
-        frequency = measure.mean_frequency(edges["ring"], start, stop)
-        log(f"{label}: {frequency / 1e6:.4f} MHz at {vctrl:.5f} V, free")
-        return frequency
-
-    f_victim = free_frequency("pair_free_victim", VCTRL_VICTIM, ENABLE_AT)
     late = ENABLE_AT + ENABLE_APART
+
+    def run(item):
+        kind, label, vctrl = item
+        if kind == "copy":
+            return free_frequency(environment, label, vctrl, late)
+        edges = run_rings(label, stop, environment, [("victim", VCTRL_VICTIM, ENABLE_AT), ("copy", vctrl, late)],
+                          coupled=True, minutes=PAIR_MINUTES)
+        return slipped_cycles(edges["victim"], edges["copy"], start, stop)
+
     points = [(VCTRL_VICTIM, 0.0), (VCTRL_COPY, fitted_offset)]
     for attempt in range(1, PAIR_TRIES + 1):
         vctrl = interpolate_vctrl(points, PAIR_OFFSET_HZ)
-        offset = free_frequency(f"pair_free_copy{attempt}", vctrl, late) - f_victim
-        log(f"pair: free offset {offset / 1e6:.4f} MHz")
+        f_copy, (slips, span) = side_by_side(run, [("copy", f"pair_free_copy{attempt}", vctrl),
+                                                   ("pair", f"pair{attempt}", vctrl)])
+        offset = f_copy - f_victim
+        log(f"pair: free offset {offset / 1e6:.4f} MHz at {vctrl:.5f} V")
         if abs(offset - PAIR_OFFSET_HZ) <= PAIR_TOLERANCE_HZ:
             break
         points = [point for point in points if point[0] != VCTRL_COPY] + [(vctrl, offset)]
     else:
         raise BenchError(f"pair: no control voltage gave {PAIR_OFFSET_HZ / 1e6:.2f} MHz "
-                         f"within {PAIR_TOLERANCE_HZ / 1e6:.2f} MHz in {PAIR_TRIES} free runs")
+                         f"within {PAIR_TOLERANCE_HZ / 1e6:.2f} MHz in {PAIR_TRIES} tries")
 
-    edges = run_rings("pair", stop, environment, [("victim", VCTRL_VICTIM, ENABLE_AT), ("copy", vctrl, late)],
-                      coupled=True, minutes=PAIR_MINUTES)
-    slips, span = slipped_cycles(edges["victim"], edges["copy"], start, stop)
     log(f"pair {offset / 1e6:.4f} MHz apart, coupled: phase span {span:.3f} cycles, {slips} slipped "
         f"over {(stop - start) * 1e6:.2f} us")
     return {"vctrl": vctrl, "offset": offset, "span": span, "slips": slips}
@@ -429,8 +442,13 @@ def main():
             if not path.is_file():
                 raise BenchError(f"{path}: missing")
 
-        # fit Adler's equation to the coupled rings
-        edges = run_rings("coupled", STOP, environment)
+        # fit Adler's equation to the coupled rings, beside the free victim
+        def first_run(kind):
+            if kind == "fit":
+                return run_rings("coupled", STOP, environment)
+            return free_frequency(environment, "pair_free_victim", VCTRL_VICTIM, ENABLE_AT)
+
+        edges, f_victim_free = side_by_side(first_run, ["fit", "victim"])
         f_victim = measure.mean_frequency(edges["victim"], SETTLE, STOP)
         offset, lock_range = adler_fit(edges["victim"], edges["copy"], SETTLE, STOP)
         log(f"victim {f_victim / 1e6:.3f} MHz, offset {offset / 1e6:.4f} MHz")
@@ -441,7 +459,7 @@ def main():
         log(f"beat {beat / 1e6:.4f} MHz; lock range {lock_range / 1e6:.4f} MHz fitted, "
             f"{lock_range_beat / 1e6:.4f} MHz closed form")
 
-        pair = pair_run(environment, offset)
+        pair = pair_run(environment, offset, f_victim_free)
     except (BenchError, measure.MeasureError) as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1

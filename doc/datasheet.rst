@@ -202,7 +202,7 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.862 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power``, CI run 11"
    "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh (0.5 um by 320 um) near 797 MHz, each ring on its own band code", "1.999 MHz fitted, 2.012 MHz by Adler's closed form (tt), alpha/Q 0.00501", "1.8 to 2.2 MHz", "schematic, ``coupling``, signoff sim of the coupling bench at tt on the tree with the 320 um resistor"
    "coupling_fit_agreement", "fitted lock range against Adler's closed form on the same record", "-0.67% (tt)", "-5 to 5%", "same run"
-   "coupling_pair_lock", "whole cycles slipped over 1.5 us, after 0.3 us, by a pair whose free-running offset is 1.8 MHz", "0 (tt), pair 1.808 MHz apart, phase span 0.034 cycles", "0", "same run"
+   "coupling_pair_lock", "whole cycles slipped over 1.5 us, after 0.3 us, by a pair whose free-running offset is 1.8 MHz", "0 (tt), pair 1.806 MHz apart, phase span 0.034 cycles", "0", "same run"
    "pulling (stretch)", "model's pulling sideband against transistor loop runs at 5, 20 and 50 MHz offset", "1.27 dB (tt), from -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc at 5 / 20 / 50 MHz; listed", "within 3 dB", "schematic and model, ``make pulling`` on an earlier revision of the DTC and with the earlier 400 um coupling resistor (``doc/pulling.rst``); no CI bench prints it"
 
 .. csv-table:: Loop dynamics, noise and operating points

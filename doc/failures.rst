@@ -623,6 +623,9 @@ Loop bench
    * - In CI on five cores (``taskset -c 0-4``), with twice as many sign-off runs as cores and the loop bench's model fits at the settling runs' niceness of -10, the standby bench had six of its seven DTC fit decks after 33 minutes and its seventh ran at 8% of a core, so it would have passed its 45-minute time-out. The run was stopped.
      - The three settling runs and three model fits at -10 held all five cores, and about ten runs at the normal niceness shared what was left. The loop bench's runs started only 26 minutes in, behind the model, standby, power and dtc runs of the rows before them.
      - The model fits run at the bench's own niceness, CI starts three times as many runs as cores, so that the loop bench starts sooner, and the time-outs are set from the wall times of a five-core run (``doc/attempts/ci_cpu.rst``, attempt 10).
+   * - In CI on eight cores the coupling bench with the 1.8 MHz pair had, 70 minutes in, 25 to 30 minutes of its 90 still to run, so CI was stopped.
+     - The bench ran its fit, two free rings of 1.8 us and the 1.8 us coupled pair one after another, at about a fifth of a core among three runs a core.
+     - The free rings stop at 0.8 us, since their offset holds within 2 kHz from 0.3 us on, the free victim runs beside the fit and each free copy beside its coupled pair where cores are idle, and the bench has 150 minutes.
 
 Noise budget
 ------------

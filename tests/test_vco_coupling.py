@@ -167,3 +167,51 @@ def test_slips_need_edges():
     print("no edges in the window")
     with pytest.raises(measure.MeasureError):
         coupling.slipped_cycles([1e-9, 2e-9], [1e-9, 2e-9, 3e-9], 0.0, 1e-6)
+
+
+def fake_rings(lock_range, curvature, runs):
+    """A stand-in for run_rings: rings on a bent tuning line, coupled pairs by Adler's equation."""
+    def frequency(vctrl):
+        return 797e6 + 250e6 * (vctrl - 0.625) + curvature * (vctrl - 0.625) ** 2
+
+    def run(label, stop, environment, rings=None, coupled=True, minutes=None):
+        runs.append((label, coupled, [vctrl for _, vctrl, _ in rings]))
+        if coupled:
+            (_, victim_v, _), (_, copy_v, _) = rings
+            offset = frequency(copy_v) - frequency(victim_v)
+            victim, copy = adler_edges(frequency(victim_v), offset, lock_range, stop, steps=100000)
+            return {"victim": victim, "copy": copy}
+        (name, vctrl, enable), = rings
+        step = 1 / frequency(vctrl)
+        return {name: [enable + count * step for count in range(1, int((stop - enable) / step))]}
+    return run
+
+
+def test_pair_lands_on_its_offset_and_locks(monkeypatch):
+    print("bent tuning line: the first try misses by 0.16 MHz, the second lands within 20 kHz and locks")
+    runs = []
+    monkeypatch.setattr(coupling, "run_rings", fake_rings(2e6, 3e9, runs))
+    f_victim = coupling.free_frequency({}, "pair_free_victim", 0.625, coupling.ENABLE_AT)
+    pair = coupling.pair_run({}, 6.25e6, f_victim)
+    assert abs(pair["offset"] - 1.8e6) <= coupling.PAIR_TOLERANCE_HZ
+    assert pair["slips"] == 0
+    assert sorted(label for label, _, _ in runs) == ["pair1", "pair2", "pair_free_copy1", "pair_free_copy2",
+                                                     "pair_free_victim"]
+    assert pair["vctrl"] == pytest.approx(0.63162, abs=2e-5)
+
+
+def test_pair_short_of_lock_range_slips(monkeypatch):
+    print("a 1.5 MHz lock range lets the 1.8 MHz pair slip")
+    runs = []
+    monkeypatch.setattr(coupling, "run_rings", fake_rings(1.5e6, 0.0, runs))
+    pair = coupling.pair_run({}, 6.25e6, 797e6)
+    assert pair["slips"] >= 1
+    assert len(runs) == 2
+
+
+def test_pair_fails_on_a_falling_tuning_line(monkeypatch):
+    print("a copy that slows as VCTRL rises can't be interpolated")
+    runs = []
+    monkeypatch.setattr(coupling, "run_rings", fake_rings(2e6, -6e11, runs))
+    with pytest.raises(measure.MeasureError):
+        coupling.pair_run({}, 6.25e6, 797e6)

@@ -60,7 +60,7 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles | 1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518 (clean-clone CI run of 776e9a5 on five cores; 1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556 before the wider fingers) | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at slow and fast, listed |
 | dtc_history | largest shift of an edge by the codes of the three cycles before, against the same code held steady | 0.25 / 0.30 / 0.20 ps (clean-clone CI run of 776e9a5 on five cores; 1.00 / 1.19 / 0.82 ps before the wider fingers) | at most 2 ps | extracted layout, `dtc_history` |
 | coupling_fit_agreement | lock range fitted to the coupled rings' phase rate against Adler's closed form on the same record | -0.67% (tt) | -5 to 5% | schematic, `coupling`, same run |
-| coupling_pair_lock | whole cycles slipped over 1.5 us, after 0.3 us, by a pair whose free-running offset is 1.8 MHz | 0 (tt), pair 1.808 MHz apart, phase span 0.034 cycles | 0 | schematic, `coupling`, same run |
+| coupling_pair_lock | whole cycles slipped over 1.5 us, after 0.3 us, by a pair whose free-running offset is 1.8 MHz | 0 (tt), pair 1.806 MHz apart, phase span 0.034 cycles | 0 | schematic, `coupling`, same run |
 | dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 (clean-clone CI run of 776e9a5 on five cores) | 0 | extracted layout, `dtc_glitch` |
 | bbpd_sign_lead, bbpd_sign_lag | sampler sign at +-0.05, +-0.5 and +-2 ns | right at every point and corner | right sign | schematic, `bbpd_sweep` |
 | bbpd_window_in, bbpd_window_out | window at -0.2, 0.0, +0.2 ns and beyond +-0.8 ns | in and out as required at every corner | in, out | schematic, `bbpd_sweep` |
