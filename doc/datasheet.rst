@@ -200,7 +200,7 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 5. The slow maximum is read while the 800 MHz duty loop still rings."
    "obuf_startup", "ckv cycles from en to the first whole clk_out cycle at 400, 600 and 800 MHz", "0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91", "at most 3", "schematic, ``obuf``, CI run 5"
    "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.862 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power``, CI run 11"
-   "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh (0.5 um by 320 um) near 797 MHz, each ring on its own band code", "1.999 MHz fitted, 2.012 MHz by Adler's closed form (tt), alpha/Q 0.00501", "1.8 to 2.2 MHz", "schematic, ``coupling``, signoff sim of the coupling bench at tt on the tree with the 320 um resistor"
+   "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh (0.5 um by 320 um) near 797 MHz, each ring on its own band code", "1.999 MHz fitted, 2.012 MHz by Adler's closed form (tt), alpha/Q 0.00501", "1.8 to 2.2 MHz", "schematic, ``coupling``, CI run 12"
    "coupling_fit_agreement", "fitted lock range against Adler's closed form on the same record", "-0.67% (tt)", "-5 to 5%", "same run"
    "coupling_pair_lock", "whole cycles slipped over 1.5 us, after 0.3 us, by a pair whose free-running offset is 1.8 MHz", "0 (tt), pair 1.806 MHz apart, phase span 0.034 cycles", "0", "same run"
    "pulling (stretch)", "model's pulling sideband against transistor loop runs at 5, 20 and 50 MHz offset", "1.27 dB (tt), from -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc at 5 / 20 / 50 MHz; listed", "within 3 dB", "schematic and model, ``make pulling`` on an earlier revision of the DTC and with the earlier 400 um coupling resistor (``doc/pulling.rst``); no CI bench prints it"
@@ -351,6 +351,7 @@ The project's sign-off tool, ``signoff``, runs every bench and holds each figure
    "CI run 9", "``bash .ci/run`` on a clean clone of the tree at commit 654353c, with an empty HOME, 8 cores, 66.3 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every figure as in CI run 8"
    "CI run 10", "``bash .ci/run`` on a clean clone of the tree at commit 57799d5, with an empty HOME, 8 cores, 68.4 minutes, on the host of CI run 11: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every figure as in CI run 9"
    "CI run 11", "``taskset -c 0-4 bash .ci/run`` on a clean clone of the tree at commit 776e9a5, with an empty HOME, five of the host's eight cores, 90.4 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; the converter with fewer, wider fingers and the margin bench"
+   "CI run 12", "``bash .ci/run`` on a clean clone of the tree at commit 0be837c, with an empty HOME, on the eight cores of a later and slower host: the rows of ``signoff/veera.toml`` took 111.4 minutes and only the listed jitter and dtc_fine_span failed; the coupling bench with each ring on its own band sources and the 320 um resistor"
    "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on an earlier release; their circuits are unchanged since"
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter and phase-noise figures are therefore estimates from .noise at bias points along the ring's cycle and its impulse sensitivity function, and never a jitter measured in a transient.

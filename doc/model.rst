@@ -87,7 +87,7 @@ The oscillator carries the injection term of Adler's equation extended to a phas
    \theta_\mathrm{inj}(t) = 2\pi f_\mathrm{inj} t + \beta \sin(2\pi f_m t), \qquad
    \omega_\mathrm{lock} = \frac{\omega_0}{2Q}\frac{I_\mathrm{inj}}{I_\mathrm{osc}}.
 
-The parameter ``vco_injection_ratio`` is :math:`I_\mathrm{inj}/(2 Q I_\mathrm{osc})`, so that the one-sided lock range is that ratio times the frequency. It is zero unless a run sets it. A neighbouring tile coupled through the coupling bench's rhigh pulls each ring by half of the pair's lock range, so that ratio is f_L/(2 f_0), or alpha/Q over 4: 0.00125 for the pair's 1.999 MHz at 797.2 MHz (alpha/Q 0.00501, schematic, signoff sim of the coupling bench at tt). The phase difference is evaluated once every half cycle, which is exact enough because it moves at the beat frequency, far below the oscillator's.
+The parameter ``vco_injection_ratio`` is :math:`I_\mathrm{inj}/(2 Q I_\mathrm{osc})`, so that the one-sided lock range is that ratio times the frequency. It is zero unless a run sets it. A neighbouring tile coupled through the coupling bench's rhigh pulls each ring by half of the pair's lock range, so that ratio is f_L/(2 f_0), or alpha/Q over 4: 0.00125 for the pair's 1.999 MHz at 797.2 MHz (alpha/Q 0.00501, schematic, ``coupling``, clean-clone CI run of 0be837c on eight cores). The phase difference is evaluated once every half cycle, which is exact enough because it moves at the beat frequency, far below the oscillator's.
 
 The tuning law of band :math:`b` is a parabola about 0.57 V through the three measured points, and is continued along its end slope outside 0.30 to 0.84 V:
 

@@ -5,7 +5,7 @@ A neighbouring tile that runs a few MHz away pulls the loop's ring through the s
 
 Each end of the coupling resistor carries its own capacitance to the substrate (about 19 fF on the 400 um resistor of the runs below), which slows a ring by several percent. Both rings are therefore tuned on the oscillator tuning bench with the resistor on the first stage and its far end held at VDD/2. With an RC near 40 ns, the far end is quiet at the ring's frequency, so the fixed level stands in for the other ring. At tt, with the 400 um resistor, the loop's ring needed band 1 at 0.537 V for 797.3 MHz, where the tuning bench without the resistor gives band 4 at 0.635 V.
 
-The coupled-ring bench (``benches/coupling.py``) sets the resistor. It runs two tiles' rings in band 2, each with its own supply, bias block, band sources and the top level's ckv loads, started by enable steps 0.37 ns apart. The victim runs at 0.625 V, near 797 MHz, and the copy at 0.650 V, about 6 MHz above it. Adler's equation is fitted to the pair's phase from 0.2 to 0.7 us, and Adler's closed form on the same record is printed beside it. A second pair checks the range directly. Free runs, each ring alone with the resistor's far end at VDD/2 and the same start, set the copy's VCTRL so that the pair's free-running offset is 1.8 MHz within 20 kHz, and the coupled pair must not slip a cycle from 0.3 to 1.8 us. The free runs read the offset from 0.3 to 0.8 us. Over 0.3 to 0.8 us and over 0.3 to 1.8 us the offsets of free rings at tt differ by 2 kHz at most (1.8060 against 1.8077 MHz for the pair's copy, and 0.4 kHz or less in 2.5 us runs at 0.629 and 0.635 V, schematic, the bench's own decks run outside CI), while each ring drifts up by about 1 MHz over 2.5 us. At tt the 320 um resistor gives 1.999 MHz fitted and 2.012 MHz by the closed form, and the pair 1.806 MHz apart stays within 0.034 cycles of phase (schematic, signoff sim of the coupling bench at tt).
+The coupled-ring bench (``benches/coupling.py``) sets the resistor. It runs two tiles' rings in band 2, each with its own supply, bias block, band sources and the top level's ckv loads, started by enable steps 0.37 ns apart. The victim runs at 0.625 V, near 797 MHz, and the copy at 0.650 V, about 6 MHz above it. Adler's equation is fitted to the pair's phase from 0.2 to 0.7 us, and Adler's closed form on the same record is printed beside it. A second pair checks the range directly. Free runs, each ring alone with the resistor's far end at VDD/2 and the same start, set the copy's VCTRL so that the pair's free-running offset is 1.8 MHz within 20 kHz, and the coupled pair must not slip a cycle from 0.3 to 1.8 us. The free runs read the offset from 0.3 to 0.8 us. Over 0.3 to 0.8 us and over 0.3 to 1.8 us the offsets of free rings at tt differ by 2 kHz at most (1.8060 against 1.8077 MHz for the pair's copy, and 0.4 kHz or less in 2.5 us runs at 0.629 and 0.635 V, schematic, the bench's own decks run outside CI), while each ring drifts up by about 1 MHz over 2.5 us. At tt the 320 um resistor gives 1.999 MHz fitted and 2.012 MHz by the closed form, and the pair 1.806 MHz apart stays within 0.034 cycles of phase (schematic, ``coupling``, clean-clone CI run of 0be837c on eight cores).
 
 The stretch row ``pulling`` of the specification compares the sideband that the coupled copy puts on clk_out with the sideband that the model predicts at each offset.
 

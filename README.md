@@ -32,7 +32,7 @@ Every figure below names its run and says where it comes from. Transistor figure
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.862 mW (tt, clean-clone CI run of 776e9a5 on five cores; 1.854 mW before the wider fingers) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the bench's own 52 ns transistor run at tt) |
 | dtc_range | DTC range, code 0 to 255 | 3.749 / 5.041 / 2.879 ns (clean-clone CI run of 776e9a5 on five cores; 4.001 / 5.276 / 3.081 ns before the wider fingers) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
 | dtc_range (own configuration) | DTC range, code 0 to 255, on the extracted layout | 2.878 to 5.037 ns over tt, slow and fast (clean-clone CI run of 776e9a5 on five cores) | at least 2.5 ns | extracted layout, `signoff run signoff/dtc.toml` (`benches/dtc_range.sp`); DRC 0 errors, LVS match, 638.5 x 26.2 um, 414 extracted transistors (`doc/layout.rst`) |
-| coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh (0.5 um by 320 um), each ring on its own band code, near 797 MHz | 1.999 MHz fitted, 2.012 MHz by Adler's closed form (tt); alpha/Q 0.00501 | 1.8 to 2.2 MHz | schematic, `coupling`, signoff sim of the coupling bench at tt on the tree with the 320 um resistor |
+| coupling_range | one-sided injection lock range of the ring coupled to its copy through rhigh (0.5 um by 320 um), each ring on its own band code, near 797 MHz | 1.999 MHz fitted, 2.012 MHz by Adler's closed form (tt); alpha/Q 0.00501 | 1.8 to 2.2 MHz | schematic, `coupling`, clean-clone CI run of 0be837c on eight cores |
 | lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -28.99 / -9.61 / -42.89 ppm (clean-clone CI run of 776e9a5 on five cores) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
 | lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 38.18 / 64.54 / 22.14 ps | at most 100 ps | same runs |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
@@ -165,6 +165,8 @@ The table gives clean-clone CI runs (`bash .ci/run` with an empty HOME and CI=tr
 | dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.76 | 0.69 | 1.3 | 10 |
 | total over both configurations | | 434.5 | 428.9 | | |
 | wall time of the sign-off runs, and of the whole CI run | | 68.0 and 68.4 | 90.1 and 90.4 | | |
+
+The clean-clone CI run of 0be837c ran on the eight cores of a later and slower host, so it is not a column of the table. Its rows took 111.4 minutes before the faults, the loop bench 88.9 / 104.0 / 98.9 core-minutes at tt / slow / fast, and the coupling bench 22.6 core-minutes for its fit, two free rings of 0.8 us and the 1.8 us coupled pair of the row coupling_pair_lock. On that host `signoff sim` at tt gave the coupling bench before these rows 202.3 s of CPU, beside two other simulations, and the present one 1103.6 s.
 
 The runs on five cores took more CPU time than the same benches on eight, although the converter's decks are 15 to 19% cheaper alone since it was drawn with fewer, wider fingers: three or four runs shared each core. The faults of 57799d5 ran beside trial runs of attempt 10. The total is over the 150 core-minutes that CI's simulation is held to, and over the 300 of attempt 10; this is listed in `signoff/pending` under ci_cpu, and `doc/attempts/ci_cpu.rst` records every cut tried, attempts 1 to 10. The held-code DTC fits of the model, standby and loop benches (about 10 core-minutes each, nine of them), the settling runs (19 to 28 core-minutes each, the one at slow setting the loop bench's time) and the transistor cycles remain the largest costs. On a machine with 2 cores the run would take over 200 minutes, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
