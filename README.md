@@ -166,7 +166,7 @@ The table gives clean-clone CI runs (`bash .ci/run` with an empty HOME and CI=tr
 | total over both configurations | | 434.5 | 428.9 | | |
 | wall time of the sign-off runs, and of the whole CI run | | 68.0 and 68.4 | 90.1 and 90.4 | | |
 
-The clean-clone CI run of 0be837c ran on the eight cores of a later and slower host, so it is not a column of the table. It ended with exit 0 in 123.6 minutes, past the 120-minute cut (listed under ci_cpu), with 885.5 core-minutes over both configurations. Its rows took 111.4 minutes before the faults, the loop bench 88.9 / 104.0 / 98.9 core-minutes at tt / slow / fast, and the coupling bench 22.6 core-minutes for its fit, two free rings of 0.8 us and the 1.8 us coupled pair of the row coupling_pair_lock. On that host `signoff sim` at tt gave the coupling bench before these rows 202.3 s of CPU, beside two other simulations, and the present one 1103.6 s.
+The clean-clone CI run of 0be837c ran on the eight cores of a later and slower host, so it is not a column of the table. It ended with exit 0 in 123.6 minutes, past the 120-minute cut (listed under ci_cpu), with 885.5 core-minutes over both configurations. Its rows took 111.4 minutes before the faults, the loop bench 88.9 / 104.0 / 98.9 core-minutes at tt / slow / fast, and the coupling bench 22.6 core-minutes for its fit, two free rings of 0.8 us and the 1.8 us coupled pair of the row coupling_pair_lock. On that host `signoff sim` at tt, with nothing else running, gave the coupling bench before these rows (2de4ca0) 299.6 s of CPU and the present one 1103.6 s.
 
 The runs on five cores took more CPU time than the same benches on eight, although the converter's decks are 15 to 19% cheaper alone since it was drawn with fewer, wider fingers: three or four runs shared each core. The faults of 57799d5 ran beside trial runs of attempt 10. The total is over the 150 core-minutes that CI's simulation is held to, and over the 300 of attempt 10; this is listed in `signoff/pending` under ci_cpu, and `doc/attempts/ci_cpu.rst` records every cut tried, attempts 1 to 10. The held-code DTC fits of the model, standby and loop benches (about 10 core-minutes each, nine of them), the settling runs (19 to 28 core-minutes each, the one at slow setting the loop bench's time) and the transistor cycles remain the largest costs. On a machine with 2 cores the run would take over 200 minutes, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
