@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/veera.toml
 LOOP_RUN := build/signoff/veera.sim.loop/spec/loop/tt
 
-.PHONY: all deps build dtc-layout test lock lock-full logic model-params noise tuning droop flow pulling crossings signoff clean
+.PHONY: all deps build dtc-layout test lock lock-full logic code-budget model-params noise tuning droop flow pulling crossings signoff clean
 
 all: build
 
@@ -42,6 +42,11 @@ lock-full: deps build
 # logic bench and reset test around the model
 logic: build
 	signoff sim $(CONFIG) logic --corner tt
+
+# how long after a code-127 fb edge the DTC still takes a code, at slow on the
+# extracted converter (quoted in the datasheet and flow/veera_logic.sdc)
+code-budget: build
+	signoff sim $(CONFIG) dtc_code_budget --corner slow
 
 # refit the model at every corner and keep its parameters for the logic bench;
 # a row that misses does not stop the copy, and a corner without its fits does

@@ -47,20 +47,6 @@ def code_sources(codes=CODES):
     return lines
 
 
-def edge_delays(ref_edges, refd_edges):
-    """Delay from each reference edge to the one refd edge before the next reference edge."""
-    if not ref_edges:
-        raise HistoryError("no reference edges")
-    delays = []
-    for index, start in enumerate(ref_edges):
-        stop = ref_edges[index + 1] if index + 1 < len(ref_edges) else float("inf")
-        inside = [edge for edge in refd_edges if start <= edge < stop]
-        if len(inside) != 1:
-            raise HistoryError(f"edge {index}: {len(inside)} refd edges in its period")
-        delays.append(inside[0] - start)
-    return delays
-
-
 def steady_references(codes, settle=SETTLE, depth=DEPTH):
     """Index of the last edge of each code held over the edges before it, counting from the settled edges."""
     references = {}
@@ -103,7 +89,7 @@ def read_run(path, vdd):
     half = vdd / 2
     ref_edges = measure.rising_edges(times, data["v(ref_buf)"], half, 0.1 * vdd)
     refd_edges = measure.rising_edges(times, data["v(refd)"], half, 0.1 * vdd)
-    delays = edge_delays(ref_edges, refd_edges)
+    delays = measure.edge_delays(ref_edges, refd_edges)
 
     # read the latch outputs as each edge leaves the converter
     bits = [data[f"v(xdtc.{line})"] for line in LINES]

@@ -66,6 +66,20 @@ def rising_edges(times, values, threshold, hysteresis):
     return edges
 
 
+def edge_delays(ref_edges, refd_edges):
+    """Delay from each reference edge to the one refd edge before the next reference edge."""
+    if not ref_edges:
+        raise MeasureError("no reference edges")
+    delays = []
+    for index, start in enumerate(ref_edges):
+        stop = ref_edges[index + 1] if index + 1 < len(ref_edges) else float("inf")
+        inside = [edge for edge in refd_edges if start <= edge < stop]
+        if len(inside) != 1:
+            raise MeasureError(f"edge {index}: {len(inside)} refd edges in its period")
+        delays.append(inside[0] - start)
+    return delays
+
+
 def mean_frequency(edges, start, stop):
     """Mean frequency of the edges that fall in [start, stop], from first to last edge."""
     inside = [edge for edge in edges if start <= edge <= stop]

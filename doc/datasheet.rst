@@ -28,7 +28,7 @@ You place two parts in the tile: the analog IP (the ``veera`` subcircuit) and it
    "Oscillator", "three current-starved stages, 32 bands (band 0 fastest), VCTRL 0.30 to 0.84 V"
    "Divider", "three 2/3 cells with range extension, first cell in TSPC logic"
    "DTC", "8 bits: 16 coarse taps (code7..code4) and 16 fine steps (code3..code0)"
-   "Operating range", "1.2 V +-5%, -40 to 125 C"
+   "Operating range", "1.2 V +-5%, -40 to 125 C; at ss, 1.14 V and -40 C the output buffer fails at 800 MHz (duty row)"
 
 Features
 --------
@@ -176,7 +176,7 @@ Output
    clk_out is rated for one sg13g2_buf_8 input and 250 fF of wire, and the duty and power rows hold at that load. Buffer it there before the clock tree.
 
 Logic
-   Connect clk_ref and fb of the IP to clk_ref and clk_fb of the logic, and every other control by name. Constrain clk_ref at 10 ns and clk_fb at 7.5 ns, because the shortest fb period in lock is 8 ns. The code bus must settle within 6 ns of the rising fb edge, so that the DTC's latch holds it before the next reference edge. The divider takes mod 3.5 VCO periods into the fb period (4.4 ns at 800 MHz), and mod must be stable by then.
+   Connect clk_ref and fb of the IP to clk_ref and clk_fb of the logic, and every other control by name. Constrain clk_ref at 10 ns and clk_fb at 7.5 ns, because the shortest fb period in lock is 8 ns. The code bus must settle within 5.55 ns of the rising fb edge, so that the DTC's latch takes it for the next reference edge. That is one reference period, less the 4.94 ns by which code 127 (one 400 MHz period, the largest code in lock at slow) delays the reference, plus the 0.50 ns after the reference edge for which the latch still takes a code at its pins: at slow on the extracted converter, codes that settled 5.56 ns after a code-127 fb edge applied, and codes at 5.66 ns came one edge late (``make code-budget``). The divider takes mod 3.5 VCO periods into the fb period (4.4 ns at 800 MHz), and mod must be stable by then.
 
 vctrl
    Leave vctrl unloaded. A probe on it loads the filter.
@@ -196,8 +196,8 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "vco_low", "lowest frequency, band 31 at 0.30 V", "281.55 / 213.22 / 376.64 MHz", "at most 400 MHz", "schematic, ``vco``, CI run 5"
    "vco_high", "highest frequency, band 0 at 0.84 V", "1083.80 / 826.74 / 1375.21 MHz", "at least 800 MHz", "schematic, ``vco``, CI run 5"
    "vco_overlap", "smallest overlap of adjacent bands in 400 to 800 MHz", "11.45 / 5.00 / 16.26%", "at least 3%", "schematic, ``vco``, CI run 5"
-   "band_hold", "margin by which a band found at VMID at -40, 25 or 125 C still reaches its target over -40 to 125 C", "+1.18 / +1.00 / +1.07%", "at least 0%", "schematic, ``vco_drift``, CI run 5"
-   "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 5. The slow maximum is read while the 800 MHz duty loop still rings."
+   "band_hold", "margin by which a band found at VMID at -40, 25 or 125 C still reaches its target over -40 to 125 C, at a fixed supply. A band searched at the low supply and -40 C can need VCTRL below 0.30 V at the nominal supply and 125 C, and no bench runs that pairing.", "+1.18 / +1.00 / +1.07%", "at least 0%", "schematic, ``vco_drift``, CI run 5"
+   "duty", "output duty at 400, 600 and 800 MHz, rated load, 20 mismatch samples", "50.57 to 51.80 / 50.59 to 52.78 / 50.48 to 51.70%", "45 to 55%", "schematic, ``obuf``, CI run 5. The slow maximum is read while the 800 MHz duty loop still rings. At ss, 1.14 V and -40 C with worst-case passives, a crossing outside the three corners, the buffer fails at 800 MHz: clk_out starts after 20.33 cycles against 3 and stops and restarts about every 50 ns, duty 39.64% (58.05% at 600 MHz), schematic, nominal sample, ``make crossings`` (``doc/crossings.rst``)."
    "obuf_startup", "ckv cycles from en to the first whole clk_out cycle at 400, 600 and 800 MHz", "0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91", "at most 3", "schematic, ``obuf``, CI run 5"
    "power", "supply power of the locked loop at 797.3 MHz, rated load, IP without its logic", "1.862 mW (tt)", "at most 14 mW", "extracted DTC, schematic blocks, ``power``, CI run 11"
    "coupling_range", "one-sided injection lock range of the ring coupled to its copy through rhigh (0.5 um by 320 um) near 797 MHz, each ring on its own band code", "1.999 MHz fitted, 2.012 MHz by Adler's closed form (tt), alpha/Q 0.00501", "1.8 to 2.2 MHz", "schematic, ``coupling``, CI run 12"
@@ -352,6 +352,7 @@ The project's sign-off tool, ``signoff``, runs every bench and holds each figure
    "CI run 10", "``bash .ci/run`` on a clean clone of the tree at commit 57799d5, with an empty HOME, 8 cores, 68.4 minutes, on the host of CI run 11: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every figure as in CI run 9"
    "CI run 11", "``taskset -c 0-4 bash .ci/run`` on a clean clone of the tree at commit 776e9a5, with an empty HOME, five of the host's eight cores, 90.4 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; the converter with fewer, wider fingers and the margin bench"
    "CI run 12", "``bash .ci/run`` on a clean clone of the tree at commit 0be837c, with an empty HOME, on the eight cores of a later and slower host, 123.6 minutes (past the 120-minute cut, listed), 885.5 core-minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml`` (jitter, dtc_fine_span and the fault dtc_coarse_cap_steps, all listed), exit 0; the coupling bench with each ring on its own band sources and the 320 um resistor"
+   "code budget", "``make code-budget`` (``signoff sim signoff/veera.toml dtc_code_budget --corner slow``): the extracted converter behind the reference buffer, with the PFD and sampler flip-flops as loads, codes 127 and 0 in turn, each change 0.2 to 1.1 ns after a reference edge; the converter and its layout are those of commit 8c23768 and unchanged since; 436 CPU seconds"
    "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on an earlier release; their circuits are unchanged since"
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The jitter and phase-noise figures are therefore estimates from .noise at bias points along the ring's cycle and its impulse sensitivity function, and never a jitter measured in a transient.

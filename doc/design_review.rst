@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4. Later reviews of the drawn converter (D1 to D5), the ring (N1 to N5), standby wake and mode changes (W1 to W5) and the logic (G1 to G6) follow. Where their fixes are not built yet, their last column names the run that showed each case and the key in ``signoff/pending`` that lists it. The review of the benches (B1 to B5) and the review of the model's measures (M1 to M5) come last.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below came with a failing case worked by hand. The plan was then fixed, and no limit was eased. A second set of cases, found later by reading the plan and the specification, follows as C1 to C4, and the repairs that the first closed loop needed follow as L1 to L4. Later reviews of the drawn converter (D1 to D5), the ring (N1 to N5), standby wake and mode changes (W1 to W5) and the logic (G1 to G7) follow. Where their fixes are not built yet, their last column names the run that showed each case and the key in ``signoff/pending`` that lists it. The review of the benches (B1 to B5) and the review of the model's measures (M1 to M5) come last.
 
 The last column names the test or run that covers the finding, or the part that will carry it where that part is not built yet. Parts not built yet are listed in ``signoff/pending``.
 
@@ -209,6 +209,11 @@ The last column names the test or run that covers the finding, or the part that 
      - maintenance
      - Split the shared parts into one module.
      - reading of ``benches/``; ``review_logic``
+   * - G7
+     - The datasheet let the code bus settle 6 ns after the fb edge; at slow such codes came one reference edge late.
+     - wrong figure
+     - The measured budget, 5.55 ns, in the datasheet and SDC.
+     - ``make code-budget`` (``tests/test_dtc_code_budget.py``) and the flow's setup slack
    * - B1
      - The model, standby, loop and power benches and the ``lf_zero_resistor`` fault rerun read block fits, noise runs, preset runs, the transistor run and the Verilator builds that another bench, corner or the clean run had stored under ``build/shared``.
      - figure not its bench's own

@@ -40,8 +40,10 @@ set_input_delay -clock clk_fb -min 0.4 [get_ports sign]
 set_max_delay 5.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# The DTC's code latch closes 6 ns after the fb edge
-set_output_delay -clock clk_fb -max 1.5 [get_ports {code[*]}]
+# The DTC takes a code for the next reference edge until 5.55 ns after a
+# code-127 fb edge, the latest fb edge in lock, at slow on the extracted
+# converter (make code-budget); against the 7.5 ns clk_fb that leaves 1.95 ns.
+set_output_delay -clock clk_fb -max 1.95 [get_ports {code[*]}]
 set_output_delay -clock clk_fb -min 0.0 [get_ports {code[*]}]
 
 # The divider takes its modulus 3.5 VCO periods into the fb period (4.4 ns at 800 MHz)

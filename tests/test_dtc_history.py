@@ -8,28 +8,14 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dtc_history as history  # noqa: E402
+from waveforms import level_at, ramp, write_wrdata  # noqa: E402
 
 VDD = 1.2
 CASES = Path(__file__).resolve().parent / "cases"
-RAMP = 50e-12
 
 
 def steady_delay(code):
     return 1e-9 + code * 20e-12
-
-
-def ramp(points, time, level):
-    """Move a breakpoint list to a level with a 50 ps ramp centred on a time."""
-    if points[-1][1] != level:
-        points.append((time - RAMP / 2, points[-1][1]))
-        points.append((time + RAMP / 2, level))
-
-
-def level_at(points, time):
-    for (start, low), (stop, high) in zip(points, points[1:]):
-        if start <= time <= stop:
-            return low + (high - low) * (time - start) / (stop - start) if stop > start else high
-    return points[-1][1]
 
 
 def write_run(folder, codes=history.CODES, shifts=None, latched=None, drop=None, extra=None, lines_move=-1.7e-9):
@@ -53,19 +39,10 @@ def write_run(folder, codes=history.CODES, shifts=None, latched=None, drop=None,
         value = latched.get(index, code)
         for bit, points in zip(range(7, -1, -1), lines):
             ramp(points, start + lines_move, VDD * (value >> bit & 1))
-    stop = len(codes) * 10e-9
-    for points in [ref, refd] + lines:
-        points.append((stop, points[-1][1]))
-
-    times = sorted({time for points in [ref, refd] + lines for time, _ in points})
-    columns = {"time": times, "v(ref_buf)": [level_at(ref, time) for time in times],
-               "v(refd)": [level_at(refd, time) for time in times]}
+    waveforms = {"v(ref_buf)": ref, "v(refd)": refd}
     for line, points in zip(history.LINES, lines):
-        columns[f"v(xdtc.{line})"] = [level_at(points, time) for time in times]
-    with open(folder / history.WAVEFORM, "w") as handle:
-        handle.write(" ".join(columns) + "\n")
-        for row in zip(*columns.values()):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+        waveforms[f"v(xdtc.{line})"] = points
+    write_wrdata(folder / history.WAVEFORM, waveforms, len(codes) * 10e-9)
 
 
 def run(monkeypatch, capsys, folder):

@@ -54,7 +54,7 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | loop_cycles_count | fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone | 0 / 0 / 0 (clean-clone CI run of 776e9a5 on five cores) | 0 | extracted DTC and schematic blocks, transistor cycles of `loop` |
 | loop_cycles_correction | filter moves against the phase error over those cycles | 1 / 1 / 1 | 1 | same runs |
 | obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
-| band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C | +1.18 / +1.00 / +1.07% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
+| band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C, at a fixed supply; a band searched at the low supply and -40 C can need VCTRL below 0.30 V at the nominal supply and 125 C, and no bench runs that pairing | +1.18 / +1.00 / +1.07% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
 | loop_margin | the phase margin of the model bench, from the margin bench's own fits of oscillator, pump and filter | 58.71 / 59.98 / 58.82 deg (clean-clone CI run of 776e9a5 on five cores) | at least 50 deg | model, `margin`; the filter's planted fault reruns this bench |
 | dtc_step_ratio | largest over smallest of the fifteen coarse steps, each code held two cycles | 1.106 / 1.125 / 1.108 (clean-clone CI run of 776e9a5 on five cores) | at most 1.3 | extracted layout, `dtc_curve` |
 | dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles | 1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518 (clean-clone CI run of 776e9a5 on five cores; 1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556 before the wider fingers) | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at slow and fast, listed |
@@ -93,7 +93,7 @@ make lock     # the closed loop at 797.3 MHz at the typical corner, and doc/lock
 make test     # the measurement, logic and co-simulation tests
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, builds, runs `make test` and `signoff run` on every configuration in `signoff/` side by side (the loop configuration in front with its output live, the others into logs printed as each ends, every exit status counted), prints the CPU time of each bench (`scripts/cpu_table.py`, from the `cpu_s` line that every run prints) and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner. `make logic`, `make noise`, `make tuning`, `make droop` and `make model-params` run the longer block benches and redraw their plots, and `make dtc-layout` draws the DTC and `doc/dtc_layout.png`. `make flow` runs the logic through the stock OpenROAD flow (it needs OpenROAD-flow-scripts under `FLOW_HOME`), `make pulling` runs the coupled loop at three offsets (`doc/pulling.rst`), and `make crossings` runs the block benches at the crossings of the specification's ranges (`crossings/crossings.toml`, `doc/crossings.rst`).
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. CI runs `.ci/run`, which installs what it uses, builds, runs `make test` and `signoff run` on every configuration in `signoff/` side by side (the loop configuration in front with its output live, the others into logs printed as each ends, every exit status counted), prints the CPU time of each bench (`scripts/cpu_table.py`, from the `cpu_s` line that every run prints) and prints `signoff/pending`. While you design, `signoff sim signoff/veera.toml BENCH --corner tt` runs one bench at one corner. `make logic`, `make noise`, `make tuning`, `make droop` and `make model-params` run the longer block benches and redraw their plots, and `make dtc-layout` draws the DTC and `doc/dtc_layout.png`. `make flow` runs the logic through the stock OpenROAD flow (it needs OpenROAD-flow-scripts under `FLOW_HOME`), `make pulling` runs the coupled loop at three offsets (`doc/pulling.rst`), `make crossings` runs the block benches at the crossings of the specification's ranges (`crossings/crossings.toml`, `doc/crossings.rst`), and `make code-budget` measures how long after the fb edge the DTC still takes a code, at slow (the datasheet's code-bus budget).
 
 `make lock-full` runs the whole loop on transistors for 2.5 us. It takes hours on one core, so it stays out of CI.
 
