@@ -40,8 +40,8 @@ Every figure below names its run and says where it comes from. Transistor figure
 | logic_bench | failed checks of the logic bench around the model | 0 on the tt, slow and fast fits | 0 | model and RTL, `logic`, on the fits of the present tree (clean-clone CI run of 776e9a5 on five cores) |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
-| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2231 ns (slow), +2.4763 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of 013384a, with the code formed over four fb periods (`doc/attempts/flow_setup.rst`, attempt 9) |
-| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1699 ns (slow), +0.0482 ns (fast) | at least 0 | same run |
+| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2628 ns (slow), +2.4819 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of 954d735, with the code formed over four fb periods (`doc/attempts/flow_setup.rst`, attempt 9) and the code bus's output delay at 1.95 ns |
+| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | +0.1706 ns (slow), +0.0437 ns (fast) | at least 0 | same run |
 | dtc_inl (stretch) | DTC INL before trim over 10 mismatch samples, end-point line through codes 0 and 255 | 2.53 to 4.38 LSB (tt); nominal 3.07 / 1.41 / 6.30 LSB (clean-clone CI run of 776e9a5 on five cores) | at most 1 LSB | extracted layout, `dtc` (25 codes measured directly: every coarse tap at fine 0, fine 1, 2, 4, 8 and 15 on tap 8, codes 15 and 255); missed, listed |
 | pulling (stretch) | largest difference of the model's closed-loop pulling sideband from whole-loop transistor runs with the copy coupled at 5, 20 and 50 MHz | 1.27 dB (tt): -17.58 / -30.57 / -39.65 dBc on transistors against -17.65 / -31.84 / -40.10 dBc | within 3 dB | schematic and model, `make pulling` (`doc/pulling.rst`) on an earlier revision of the DTC and with the earlier 400 um coupling resistor; no CI bench prints it, listed |
 
