@@ -352,7 +352,7 @@ The project's sign-off tool, ``signoff``, runs every bench and holds each figure
    "CI run 10", "``bash .ci/run`` on a clean clone of the tree at commit 57799d5, with an empty HOME, 8 cores, 68.4 minutes, on the host of CI run 11: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; every figure as in CI run 9"
    "CI run 11", "``taskset -c 0-4 bash .ci/run`` on a clean clone of the tree at commit 776e9a5, with an empty HOME, five of the host's eight cores, 90.4 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; the converter with fewer, wider fingers and the margin bench"
    "CI run 12", "``bash .ci/run`` on a clean clone of the tree at commit 0be837c, with an empty HOME, on the eight cores of a later and slower host, 123.6 minutes (past the 120-minute cut, listed), 885.5 core-minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml`` (jitter, dtc_fine_span and the fault dtc_coarse_cap_steps, all listed), exit 0; the coupling bench with each ring on its own band sources and the 320 um resistor"
-   "CI run 13", "``bash .ci/run`` on a clean clone of the tree at commit 954d735, with an empty HOME, on the eight cores of the host of CI run 12, 131.5 minutes (past the 120-minute cut, listed), 933.7 core-minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml`` (jitter, dtc_fine_span and the fault dtc_coarse_cap_steps, all listed), exit 0; the code bus's output delay at 1.95 ns, which moved the flow rows; the other rows' figures as in CI run 12"
+   "CI run 13", "``bash .ci/run`` on a clean clone of the tree at commit 954d735, with an empty HOME, on the eight cores of the host of CI run 12, 131.5 minutes (past the 120-minute cut, listed), 933.7 core-minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml`` (jitter, dtc_fine_span and the fault dtc_coarse_cap_steps, all listed), exit 0; the code bus's output delay at 1.95 ns, which moved the flow rows; jitter, spur, lms, switch, relock and the coupling rows read as in CI run 12, and the other rows were not compared"
    "code budget", "``make code-budget`` (``signoff sim signoff/veera.toml dtc_code_budget --corner slow``): the extracted converter behind the reference buffer, with the PFD and sampler flip-flops as loads, codes 127 and 0 in turn, each change 0.2 to 1.1 ns after a reference edge; the converter and its layout are those of commit 8c23768 and unchanged since; 436 CPU seconds"
    "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on an earlier release; their circuits are unchanged since"
 
