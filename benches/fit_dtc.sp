@@ -52,8 +52,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* A 50 ps step limit moved the delays by up to 80 ps and 15 ps moved the spur by 0.14 dB, so keep 10 ps.
-tran 5p @TSTOP@ 0 10p
+* The delays' error grows about as the square of the step limit. Against 10 ps, 20 ps moves each
+* delay by +1.9 to +4.6 ps (about 0.1%), and a code's first and second cycles alike to 0.01 ps;
+* 5 ps moves them by -0.5 to -0.9 ps (tt).
+tran 5p @TSTOP@ 0 20p
 wrdata dtc.txt v(ref) v(ref_buf) v(refd)
 meas tran i_dtc avg i(vdtc) from=10n to=@TSTOP@
 let power_mw = -i_dtc*v(vdd_dtc)[0]*1e3

@@ -590,9 +590,9 @@ Model
    * - Model runs from the tt parameter file gave an lms error of 0.431% where the bench gave 0.890%.
      - On 450.0 MHz the code pairs (84, 169) and (86, 171) cost the same, and the file's ten digits broke the tie at 1e-12 (171.25 against 170.00 codes).
      - Ties are taken at one part in a million. The bench's own gains are unchanged at every corner.
-   * - A 20 ps step in the DTC fit moved the lms error at tt from 0.890 to 0.875%, and 15 ps moved the spur from -35.68 to -35.82 dBc.
-     - The starved fine stages need the finer step.
-     - The DTC fit keeps its 10 ps step.
+   * - A 20 ps step in the DTC fit moved the lms error at tt from 0.890 to 0.875%, and 15 ps moved the spur from -35.68 to -35.82 dBc (an earlier drawing of the converter).
+     - The starved stages' slow ramps need a fine step: the delays' error grows about as the square of the step (5, 10 and 20 ps at tt).
+     - The held-code decks of the fit, the curve bench and the history bench step at most 20 ps. Against 10 ps that moves each delay at tt by +1.9 to +4.6 ps (0.10 to 0.12%), and the difference between a code's first and second cycles by 0.01 ps at most; 5 ps moves them by -0.5 to -0.9 ps. 10 ps took 1.8 times the CPU time (attempt 11 of ``doc/attempts/ci_cpu.rst``).
 
 Loop bench
 ----------

@@ -532,3 +532,56 @@ Result on five cores: the clean-clone CI run of 776e9a5 (``taskset -c 0-4 bash .
 The benches took more CPU time than on eight cores, although the converter's decks are cheaper: dtc 33.71 core-minutes against 30.27, dtc_curve 28.37 against 27.50, the loop bench 149.86 against 136.74. Against the trial runs above, made with fewer runs beside them, the dtc bench took 48% more (22.8 core-minutes of the drawing with the 20 um fine tail), dtc_curve 26% and dtc_history 24%. Three or four runnable processes a core cost that much. So three sign-off runs a core buy the loop bench's early start with CPU time, and the total stays over 150 core-minutes and over the 300 that this attempt aimed at.
 
 The figures of this run (tt / slow / fast): phase margin 58.71 / 59.98 / 58.82 deg (model and margin benches), lms 0.579 / 0.310 / 0.535%, spur -36.74 / -35.50 / -35.00 dBc, switch 2.160 / 2.501 / 1.761 us, jitter 31.032 ps (tt), relock 1.410 / 1.491 / 1.789 us, lock_freq -28.99 / -9.61 / -42.89 ppm, lock_phase 38.18 / 64.54 / 22.14 ps, agreement 15.48 / 19.08 / 10.08%, 0 count errors and the right sign at every corner, power 1.862 mW; range 3.749 / 5.041 / 2.879 ns (3.747 / 5.037 / 2.878 ns in ``signoff/dtc.toml``, SIGNOFF PASS), INL 3.07 / 1.41 / 6.30 LSB and 2.53 to 4.38 LSB over the samples, step ratio 1.106 / 1.125 / 1.108, fine span 1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518, history 0.25 / 0.30 / 0.20 ps, glitch 0 extra edges (2 / 5 / 1 between the steady delays). The blocks that did not change gave the figures of the run of 57799d5. Against that run every met row stays met; lms at fast rose from 0.361 to 0.535% and agreement at slow from 18.97 to 19.08% with the new curve, the spur's worst corner fell from -34.44 to -35.00 dBc, and the missed rows improved at their worst corner: dtc_fine_span from 1.556 to 1.518 at fast and the stretch row dtc_inl from 4.51 to 4.38 LSB.
+
+Attempt 11
+----------
+
+Before: CI run 13, the clean-clone CI run of 954d735 (``bash .ci/run`` with an empty HOME and CI=true) on the eight cores of this attempt's host, ended with exit 0 in 131.5 minutes, past the 120-minute cut, with 933.7 core-minutes over both configurations: loop 307.8, model 92.3, standby 86.1, dtc_curve 61.9, flow 60.0, dtc 59.9, fault dtc_coarse_cap_steps 59.5, obuf 55.4 and dtc_history 36.7. Its rows took 118.1 minutes and its faults 13.0. The host is a KVM guest with eight 2.0 GHz Xeon cores, one thread a core.
+
+Analysis, on the same host:
+
+- Alone, the model bench at tt took 1,826 core-seconds, 1,423 of them (78%) in the seven decks of its held-code DTC fit (188 to 214 s each). The same held-code deck serves the standby and loop benches' fits and the curve bench, which the fault dtc_coarse_cap_steps runs again, so these decks and the history bench's took about 370 of CI run 13's 933.7 core-minutes.
+- One deck of the curve bench at tt (codes 32, 112, 192 and 15, each held two cycles, 90 ns) took 173.7 s: 9,138 time points, every one at the 10 ps step limit and none rejected, 2.77 Newton iterations a point, and 81% of the time in loading the devices. Sixteen copies of it at once, with the flow beside them (18 runnable processes on eight cores), took 182 to 186 s each, and six copies 180 to 198 s, so sharing the cores costs this deck about 6%, not the 24 to 48% that attempt 10 read off runs of different drawings.
+- The logic flow alone (``signoff sim signoff/veera.toml flow``) took 49.8 core-minutes in 33.9 minutes on its 2 threads: pin access 6.0 core-minutes in global routing and 5.4 again in detailed routing, and four detailed-routing iterations 24.8 (2,102, 310, 270 and 0 violations). ``make test`` took 3.2 core-minutes.
+
+The step limit of the held-code deck, the curve bench's deck above at tt against its 10 ps limit (delays read on each code's second cycle; the first cycle's difference from the second is its history):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - CPU time
+     - Time points
+     - Delays read
+     - First cycle against second
+   * - 5 ps
+     - 354.5 s
+     - 18,137
+     - -0.47 to -0.91 ps
+     - within 0.01 ps
+   * - 10 ps (before)
+     - 173.7 s
+     - 9,138
+     -
+     -
+   * - 20 ps
+     - 98.6 s
+     - 4,635
+     - +1.95 to +4.57 ps
+     - within 0.01 ps
+   * - 40 ps, trtol=1
+     - 88.2 s
+     - 2,853 and 640 rejected
+     - +7.23 to +14.05 ps
+     - up to 0.64 ps
+   * - 100 ps, trtol=1
+     - 88.8 s
+     - 2,389 and 930 rejected
+     - +5.65 to +10.26 ps
+     - up to 6.58 ps
+
+The delays' error grows about as the square of the step, and at 20 ps it is 0.10 to 0.12% of each delay at tt, nearly a gain, with the history between cycles unchanged. A tighter truncation tolerance with a long step limit costs as much and moves the history.
+
+Trials not kept: the transistor cycles at slow (the deck of the loop bench's run, 160.7 ns) took 9,222 time points at their 20 ps limit. With ``set xtrtol=7``, which keeps ngspice's truncation tolerance of 7 although the deck holds XSPICE devices (ngspice sets it to 1 for them), the run took 8,301 points and 666 core-seconds, with the same counts and correction sign and phase errors 1 to 6 ps larger; with a 40 ps limit at a tolerance of 1 it took 839 core-seconds. The bench's own run printed no CPU time of its own, but its time points say that the tolerance of 7 saves about a tenth, and the 40 ps limit took more CPU time than that. Neither was kept. Loads of the held-code deck reduced to the flip-flops' clock inverters, with the code bits driven straight from their sources, took 85.1 s at 20 ps against 98.6 s and moved the delays by 0.06 ps at most, but their gate loads were estimates, so the deck keeps its loads.
+
+Change: the held-code deck (``benches/fit_dtc.sp``: the fits of the model, standby and loop benches and the curve bench) and the history bench's deck step at most 20 ps.
