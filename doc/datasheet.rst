@@ -211,10 +211,10 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
 
    "phase_margin", "smallest over every band that serves 400 to 800 MHz", "58.71 / 59.98 / 58.82 deg", "at least 50 deg", "model, ``model``, and the same from ``margin`` (project row loop_margin), CI run 11"
    "jitter", "integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function", "31.03 ps (tt), missed", "at most 12 ps", "model, ``model``, CI run 6"
-   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-36.74 / -35.50 / -35.00 dBc", "at most -32 dBc", "model with the extracted DTC curve (held-code fit), the coarse-tap table and the fine-span gain, ``model``, CI run 11"
-   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.579 / 0.310 / 0.535%", "at most 1%", "model with the extracted DTC curve (held-code fit, two cycles a code), ``model``, CI run 11"
-   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with lock set", "2.160 / 2.501 / 1.761 us", "at most 5 us", "model with the logic and the extracted DTC curve (held-code fit), ``model``, CI run 11"
-   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, the output's own frequency to 100 ppm with lock set", "1.410 / 1.491 / 1.789 us", "at most 3 us", "model with the logic and the extracted DTC curve (held-code fit), ``standby``, CI run 11"
+   "spur", "largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple", "-36.75 / -36.65 / -35.01 dBc", "at most -32 dBc", "model with the extracted DTC curve (held-code fit), the coarse-tap table and the fine-span gain, ``model``, CI run 14"
+   "lms", "realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz (slope of the delay applied against residue times the VCO period, less one)", "0.506 / 0.405 / 0.322%", "at most 1%", "model with the extracted DTC curve (held-code fit, two cycles a code), ``model``, CI run 14"
+   "switch", "each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with lock set", "2.170 / 2.501 / 1.761 us", "at most 5 us", "model with the logic and the extracted DTC curve (held-code fit), ``model``, CI run 14"
+   "relock", "after 1 ms of standby at 125 C with the droop measured on transistors, the output's own frequency to 100 ppm with lock set", "1.420 / 1.501 / 1.789 us", "at most 3 us", "model with the logic and the extracted DTC curve (held-code fit), ``standby``, CI run 14"
 
 .. csv-table:: Closed loop on transistors
    :header: "Row", "Figure", "Result (tt / slow / fast)", "Limit", "Source and run"
@@ -223,7 +223,7 @@ Each row names its figure, its corners (tt / slow / fast unless stated), its sou
    "lock_freq, lock_typical_freq", "frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us", "-28.99 / -9.61 / -42.89 ppm", "at most 100 ppm", "extracted DTC, schematic blocks and the phase-domain stand-in, settling run of ``loop``, CI run 11"
    "lock_phase, lock_typical_phase", "largest PFD phase error over the last ten reference cycles", "38.18 / 64.54 / 22.14 ps", "at most 100 ps", "same runs"
    "lock_flag, lock_typical_flag", "lock flag at the end", "1 / 1 / 1", "1", "same runs"
-   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "15.48 / 19.08 / 10.08%", "at most 20%", "model and the settling run, ``loop``, CI run 11"
+   "agreement", "model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles", "15.42 / 19.11 / 10.04%", "at most 20%", "model and the settling run, ``loop``, CI run 14"
    "loop_cycles_count", "fb periods with a wrong ckv count, or slipped, over ten cycles on transistors alone", "0 / 0 / 0", "0", "schematic, transistor run of ``loop``, CI run 11"
    "loop_cycles_correction", "filter moves against the phase error over those cycles", "1 / 1 / 1", "1", "same runs"
 
@@ -235,9 +235,9 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
 
    "dtc_range", "delay from code 0 to code 255", "3.747 / 5.037 / 2.878 ns (``signoff/dtc.toml``); 3.749 / 5.041 / 2.879 ns (``signoff/veera.toml``)", "at least 2.5 ns", "extracted layout, ``dtc`` of both configurations, CI run 11"
    "dtc_inl (stretch)", "INL before trim over 10 mismatch samples", "2.53 to 4.38 LSB over the samples (tt), nominal 3.07 / 1.41 / 6.30 LSB; listed", "at most 1 LSB", "extracted layout, ``dtc``, CI run 11"
-   "dtc_step_ratio", "largest over smallest coarse step, each code held two cycles", "1.106 / 1.125 / 1.108", "at most 1.3", "extracted layout, ``dtc_curve``, CI run 11"
-   "dtc_fine_span", "sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles", "1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518, missed at slow and fast", "1.1 to 1.3", "extracted layout, ``dtc_curve``, CI run 11"
-   "dtc_history", "largest shift of an edge by the codes of the three cycles before", "0.25 / 0.30 / 0.20 ps", "at most 2 ps", "extracted layout, ``dtc_history``, CI run 11"
+   "dtc_step_ratio", "largest over smallest coarse step, each code held two cycles", "1.105 / 1.126 / 1.107", "at most 1.3", "extracted layout, ``dtc_curve``, CI run 14"
+   "dtc_fine_span", "sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles", "1.134 to 1.288 / 1.001 to 1.111 / 1.318 to 1.515, missed at slow and fast", "1.1 to 1.3", "extracted layout, ``dtc_curve``, CI run 14"
+   "dtc_history", "largest shift of an edge by the codes of the three cycles before", "0.26 / 0.29 / 0.19 ps", "at most 2 ps", "extracted layout, ``dtc_history``, CI run 14"
    "dtc_glitch_edges", "extra or missing refd edges while the code jumps by 90 codes at the worst instants", "0 / 0 / 0", "0", "extracted layout, ``dtc_glitch``, CI run 11"
    "bbpd_sign_lead, bbpd_sign_lag", "sampler sign at +-0.05, +-0.5 and +-2 ns", "right at every point and corner", "right sign", "schematic, ``bbpd_sweep``, CI run 5"
    "bbpd_window_in, bbpd_window_out", "window at -0.2, 0.0 and +0.2 ns, and beyond +-0.8 ns", "in and out as required at every corner", "in, out", "schematic, ``bbpd_sweep``, CI run 5"
@@ -246,7 +246,7 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    :header: "Row", "Figure", "Result", "Limit", "Source and run"
    :widths: 14, 30, 24, 10, 22
 
-   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0", "0", "model and RTL, ``logic``, on the fits of the present tree, CI run 11"
+   "logic_bench", "failed checks of the logic bench around the model fitted at tt, slow and fast", "0", "0", "model and RTL, ``logic``, on the fits of the present tree, CI run 14"
    "logic_reset", "output bits still X or Z after reset in Icarus", "0", "0", "RTL, ``logic``, CI run 5"
    "flow_violations, flow_setup, flow_hold", "routing, DRC and antenna violations, and worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, stock OpenROAD flow", "0 violations; setup +0.2628 ns (slow), +2.4819 ns (fast); hold +0.1706 ns (slow), +0.0437 ns (fast)", "0, at least 0 ns", "routed layout, ``flow``, CI run 13"
 
@@ -260,7 +260,7 @@ The lock_typical rows are judged at tt alone and the lock rows at every corner. 
    "loop", "integrated jitter with the design's pump and filter, estimate", "29.33 ps", "28.10 ps", "not run", "schematic, ``noise``, block runs"
    "lf", "droop over 1 ms at 125 C, filter at 0.64 V", "-15.3 mV", "-3.6 mV", "-57.5 mV", "schematic, ``standby_droop``, block runs"
    "dtc", "LSB, end-point line of the linearity run", "14.73 ps", "19.75 ps", "11.33 ps", "extracted layout, ``dtc``, CI run 11"
-   "dtc", "span of the sixteen fine codes on taps 0, 8 and 15, each code held two cycles; coarse steps", "1.134 to 1.289; 217 to 240 ps", "1.002 to 1.112; 294 to 331 ps", "1.322 to 1.518; 166 to 184 ps", "extracted layout, ``dtc_curve``, CI run 11"
+   "dtc", "span of the sixteen fine codes on taps 0, 8 and 15, each code held two cycles; coarse steps", "1.134 to 1.288; 217 to 240 ps", "1.001 to 1.111; 294 to 331 ps", "1.318 to 1.515; 167 to 184 ps", "extracted layout, ``dtc_curve``, CI run 14"
    "cp", "up/down mismatch at trim 16 over VCTRL 0.30 to 0.84 V", "-0.11 to +0.17%", "-0.26 to +0.19%", "-0.01 to +0.26%", "schematic, ``benches/cp_trim.sp``, block runs"
    "pfd", "up/dn overlap in lock", "0.47 ns", "0.66 ns", "0.34 ns", "schematic, ``bbpd_sweep``, block runs"
    "mmd", "highest input tested, moduli 4 to 9", "1.5 GHz", "1.2 GHz", "1.7 GHz", "schematic, ``benches/mmd_count.sp``, block runs"
@@ -320,9 +320,9 @@ The rows below are printed as unmet or are not built yet. Their figures are in t
    :widths: 16, 12, 52, 20
 
    "jitter", "tt", "The ring's tuning path gives 26 to 29 ps of the estimate. A low-noise ring meets the row in the noise bench but fails the band drift bench, so it is not in the design yet.", "*jitter*, attempt 3 (``doc/attempts/jitter.rst``)"
-   "dtc_fine_span", "slow, fast", "The fine tail's current follows the bias while the coarse step holds a gate delay, so sixteen fine codes span 1.00 at slow to 1.52 at fast; the logic's fine-span gain shortens them to one step in the loop.", "*Steady edges of the drawn DTC*, 'In the project' (``doc/attempts/dtc_steady_edges.rst``)"
-   "fault dtc_coarse_cap_steps", "tt, slow, fast", "The coarse capacitor at a quarter of its area shrinks every coarse step alike, so the steps' ratio stays at 1.136 to 1.185, under 1.3; the same patch fails dtc_range and is caught there.", "listed in ``signoff/pending``"
-   "CI simulation time", "CI", "428.9 core-minutes against 150 on five cores in 90.4 minutes (CI run 11), from the nine held-code DTC fits of the model, standby and loop benches, the settling runs and the transistor cycles, and from three or four runs sharing each core.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
+   "dtc_fine_span", "slow, fast", "The fine tail's current follows the bias while the coarse step holds a gate delay, so sixteen fine codes span 1.00 at slow to 1.52 at fast (CI run 14); the logic's fine-span gain shortens them to one step in the loop.", "*Steady edges of the drawn DTC*, 'In the project' (``doc/attempts/dtc_steady_edges.rst``)"
+   "fault dtc_coarse_cap_steps", "tt, slow, fast", "The coarse capacitor at a quarter of its area shrinks every coarse step alike, so the steps' ratio stays at 1.138 to 1.192 (CI run 14), under 1.3; the same patch fails dtc_range and is caught there.", "listed in ``signoff/pending``"
+   "CI simulation time", "CI", "718.6 core-minutes against 150 on eight cores in 106.4 minutes (CI run 14), under the 120-minute cut, from the settling runs, the transistor cycles, the held-code DTC fits of the model, standby and loop benches, the logic flow and the DTC's linearity runs.", "*CI simulation time* (``doc/attempts/ci_cpu.rst``)"
    "dtc_inl (stretch)", "tt", "Before trim the coarse steps of 217 to 240 ps at tt carry a fine span of 1.13 to 1.29 of a step, which the tap table and the fine-span gain take out in the loop.", "listed in ``signoff/pending``"
    "pulling (stretch)", "tt", "The transistor runs meet the row (1.27 dB) but were made on an earlier revision of the DTC and with the earlier 400 um coupling resistor, and the short bench costs 11 core-minutes and stays out of CI.", "``doc/pulling.rst``"
 
@@ -353,6 +353,7 @@ The project's sign-off tool, ``signoff``, runs every bench and holds each figure
    "CI run 11", "``taskset -c 0-4 bash .ci/run`` on a clean clone of the tree at commit 776e9a5, with an empty HOME, five of the host's eight cores, 90.4 minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml``, exit 0; the converter with fewer, wider fingers and the margin bench"
    "CI run 12", "``bash .ci/run`` on a clean clone of the tree at commit 0be837c, with an empty HOME, on the eight cores of a later and slower host, 123.6 minutes (past the 120-minute cut, listed), 885.5 core-minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml`` (jitter, dtc_fine_span and the fault dtc_coarse_cap_steps, all listed), exit 0; the coupling bench with each ring on its own band sources and the 320 um resistor"
    "CI run 13", "``bash .ci/run`` on a clean clone of the tree at commit 954d735, with an empty HOME, on the eight cores of the host of CI run 12, 131.5 minutes (past the 120-minute cut, listed), 933.7 core-minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml`` (jitter, dtc_fine_span and the fault dtc_coarse_cap_steps, all listed), exit 0; the code bus's output delay at 1.95 ns, which moved the flow rows; jitter, spur, lms, switch, relock and the coupling rows read as in CI run 12, and the other rows were not compared"
+   "CI run 14", "``bash .ci/run`` on a clean clone of the tree at commit c53505d, with an empty HOME, on the eight cores of the host of CI run 12, 106.4 minutes, 718.6 core-minutes: SIGNOFF PASS for ``signoff/dtc.toml`` and SIGNOFF OPEN for ``signoff/veera.toml`` (jitter, dtc_fine_span and the fault dtc_coarse_cap_steps, all listed), exit 1, because one test found the committed model parameter files stamped with a fit deck whose comment had changed since (fitted again by ``make model-params`` on the next commit, with the same values); the held-code DTC decks at a 20 ps step; the RTL and smoke tests did not run"
    "code budget", "``make code-budget`` (``signoff sim signoff/veera.toml dtc_code_budget --corner slow``): the extracted converter behind the reference buffer, with the PFD and sampler flip-flops as loads, codes 127 and 0 in turn, each change 0.2 to 1.1 ns after a reference edge; the converter and its layout are those of commit 8c23768 and unchanged since; 436 CPU seconds"
    "block runs", "``signoff sim signoff/veera.toml BENCH --corner C`` of the bench named, or a hand run of the deck named, on an earlier release; their circuits are unchanged since"
 
@@ -360,4 +361,4 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 The whole loop on transistors runs for hours a corner, so the loop rows take two runs in its place. The settling run keeps every block on transistors except the oscillator and divider, which one phase-domain stand-in replaces, fitted to the oscillator bench at the same corner. It starts from the preset with a 0.5 ns phase error and runs until the error has settled. The transistor run has every block on transistors with the logic co-simulated through d_cosim and Verilator, starts in lock and runs ten reference cycles. The model then runs the settling run's own phase step for the agreement row.
 
-CI run 5 took 168.4 core-minutes for ``signoff/veera.toml`` (21.9 of them the logic flow) against the 150 that its simulation is held to, which is listed. The loop bench took 72.9 core-minutes over its three corners and the dtc bench 21.5. CI run 7 took 580.1 core-minutes over both configurations in 87.6 minutes on 8 cores, also listed: the loop bench 200.7, the model's fault rerun 70.0, model 58.6, standby 56.2, the steady curve bench 43.5 and the dtc bench 35.3. With the DTC fits holding each code two cycles, the loop bench's settling run at a raised priority and runs side by side as cores free, CI run 8 took 485.5 core-minutes in 68.4 minutes and CI run 9 488.7 in 66.3 minutes, still over both bounds and listed (*CI simulation time*, attempt 9). On the host of CI runs 10 and 11, the tree of CI run 9 took 434.5 core-minutes in 68.4 minutes on eight cores (CI run 10). With the phase margin in a bench of its own, which the filter's fault reruns, the converter drawn with fewer, wider fingers and three sign-off runs a core, CI run 11 took 428.9 core-minutes in 90.4 minutes on five of its cores, within the 100 minutes that stand for a host 1.6 times slower but still over 150 core-minutes and listed (*CI simulation time*, attempt 10).
+CI run 5 took 168.4 core-minutes for ``signoff/veera.toml`` (21.9 of them the logic flow) against the 150 that its simulation is held to, which is listed. The loop bench took 72.9 core-minutes over its three corners and the dtc bench 21.5. CI run 7 took 580.1 core-minutes over both configurations in 87.6 minutes on 8 cores, also listed: the loop bench 200.7, the model's fault rerun 70.0, model 58.6, standby 56.2, the steady curve bench 43.5 and the dtc bench 35.3. With the DTC fits holding each code two cycles, the loop bench's settling run at a raised priority and runs side by side as cores free, CI run 8 took 485.5 core-minutes in 68.4 minutes and CI run 9 488.7 in 66.3 minutes, still over both bounds and listed (*CI simulation time*, attempt 9). On the host of CI runs 10 and 11, the tree of CI run 9 took 434.5 core-minutes in 68.4 minutes on eight cores (CI run 10). With the phase margin in a bench of its own, which the filter's fault reruns, the converter drawn with fewer, wider fingers and three sign-off runs a core, CI run 11 took 428.9 core-minutes in 90.4 minutes on five of its cores, within the 100 minutes that stand for a host 1.6 times slower but still over 150 core-minutes and listed (*CI simulation time*, attempt 10). On the slower host of CI runs 12 to 14, the tree of CI run 13 took 933.7 core-minutes in 131.5 minutes on eight cores, past the 120-minute cut. With the held-code DTC decks at a 20 ps step, CI run 14 took 718.6 core-minutes in 106.4 minutes there, under the cut but over 150 core-minutes and listed (*CI simulation time*, attempt 11).

@@ -144,7 +144,7 @@ The parameter file holds one ``name value`` line for each number, and tables as 
 The fits work as follows.
 
 * Oscillator: the ring with the bias block and its ckv load is run at 0.30, 0.57 and 0.84 V in band 0 and in each band with one bit set (1, 2, 4, 8, 16), all in one ngspice process, six cycles each at 50 steps a cycle, each run stopping at its seventh edge. The bank is binary, so every other band is composed by adding each set bit's period step to band 0's period. In earlier runs of the same deck that also measured band 31, the composed band 31 at 0.57 V was 313.0 against 315.0 MHz at tt, 232.1 against 232.7 MHz at slow and 422.4 against 426.5 MHz at fast.
-* DTC: seven transients side by side on the extracted converter with the bias block, each holding four codes for two reference cycles each (its first code for three) and reading the last edge of each, so that no code is read on the first edge after its select lines switched. Read after two cycles, the delays lie within 0.12 ps of those read after three (``doc/attempts/ci_cpu.rst``, attempt 9). The 28 codes are every tap (0, 16, ..., 240) and fine bits 1, 2, 4 and 8 on taps 0, 8 and 15. Each code takes its tap's measured delay and the fine bits of the nearest measured tap (taps 0 to 4 those of tap 0, 5 to 11 of tap 8, 12 to 15 of tap 15); nothing is interpolated, and the fit fails on a missing code, a coarse step that does not rise or a dead fine bit. The log gives each held delay and the composed code 255 against the measured 240. What held codes leave out, the code history, is judged by the history bench. The seven decks take about 1.6 core-minutes each at slow.
+* DTC: seven transients side by side on the extracted converter with the bias block, each holding four codes for two reference cycles each (its first code for three) and reading the last edge of each, so that no code is read on the first edge after its select lines switched. Read after two cycles, the delays lie within 0.12 ps of those read after three (``doc/attempts/ci_cpu.rst``, attempt 9). The 28 codes are every tap (0, 16, ..., 240) and fine bits 1, 2, 4 and 8 on taps 0, 8 and 15. Each code takes its tap's measured delay and the fine bits of the nearest measured tap (taps 0 to 4 those of tap 0, 5 to 11 of tap 8, 12 to 15 of tap 15); nothing is interpolated, and the fit fails on a missing code, a coarse step that does not rise or a dead fine bit. The log gives each held delay and the composed code 255 against the measured 240. What held codes leave out, the code history, is judged by the history bench. Each transient steps at most 20 ps, which moves the delays by 0.05 to 0.23% against 10 ps (+1.4 to +5.6 ps over the three corners, ``make model-params``) and the difference between a code's first and second cycles by 0.01 ps at most (tt, ``doc/attempts/ci_cpu.rst``, attempt 11). The seven decks took 188 to 214 core-seconds each at tt with a 10 ps step, and the model bench at tt 1,122.5 core-seconds with 20 ps against 1,826.4 with 10 ps, each beside other runs on the host of CI runs 12 to 14.
 * Filter: an AC run of ``circuits/lf.spice`` from 10 kHz to 100 MHz, with the current into cp_out and the voltage at vctrl. R, C1 and C2 are fitted to the admittance by Gauss-Newton. The fit fails if it misses any point by more than 5%.
 * Phase detector and sampler: one transient at 5 ns a cycle in which fb moves by a different error each cycle (plus and minus 0.02 to 0.8 ns). The overlap is read where the error is 50 ps or less, and each window edge lies midway between the last error inside and the first outside, so it is known to 25 ps. The errors alternate in sign, so sign changes every cycle, and its resolution time is the mean delay of those changes.
 * Divider: ckv at 600 MHz from a kit inverter and modulus 4, with the fb load of the loop. The delay is taken from the last ckv edge of each period to fb.

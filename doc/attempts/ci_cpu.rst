@@ -541,7 +541,7 @@ Before: CI run 13, the clean-clone CI run of 954d735 (``bash .ci/run`` with an e
 Analysis, on the same host:
 
 - Alone, the model bench at tt took 1,826 core-seconds, 1,423 of them (78%) in the seven decks of its held-code DTC fit (188 to 214 s each). The same held-code deck serves the standby and loop benches' fits and the curve bench, which the fault dtc_coarse_cap_steps runs again, so these decks and the history bench's took about 370 of CI run 13's 933.7 core-minutes.
-- One deck of the curve bench at tt (codes 32, 112, 192 and 15, each held two cycles, 90 ns) took 173.7 s: 9,138 time points, every one at the 10 ps step limit and none rejected, 2.77 Newton iterations a point, and 81% of the time in loading the devices. Sixteen copies of it at once, with the flow beside them (18 runnable processes on eight cores), took 182 to 186 s each, and six copies 180 to 198 s, so sharing the cores costs this deck about 6%, not the 24 to 48% that attempt 10 read off runs of different drawings.
+- One deck of the curve bench at tt (codes 32, 112, 192 and 15, each held two cycles, 90 ns) took 173.7 s: 9,138 time points, every one at the 10 ps step limit and none rejected, 2.77 Newton iterations a point, and 81% of the time in loading the devices. Sixteen copies of it at once, with the flow beside them (18 runnable processes on eight cores), took 182 to 186 s each, and six copies 180 to 198 s, against 173.7 s with two or three other runs beside it, so sharing the cores costs this deck about 6%, not the 24 to 48% that attempt 10 read off runs of other drawings on another host.
 - The logic flow alone (``signoff sim signoff/veera.toml flow``) took 49.8 core-minutes in 33.9 minutes on its 2 threads: pin access 6.0 core-minutes in global routing and 5.4 again in detailed routing, and four detailed-routing iterations 24.8 (2,102, 310, 270 and 0 violations). ``make test`` took 3.2 core-minutes.
 
 The step limit of the held-code deck, the curve bench's deck above at tt against its 10 ps limit (delays read on each code's second cycle; the first cycle's difference from the second is its history):
@@ -585,3 +585,11 @@ The delays' error grows about as the square of the step, and at 20 ps it is 0.10
 Trials not kept: the transistor cycles at slow (the deck of the loop bench's run, 160.7 ns) took 9,222 time points at their 20 ps limit. With ``set xtrtol=7``, which keeps ngspice's truncation tolerance of 7 although the deck holds XSPICE devices (ngspice sets it to 1 for them), the run took 8,301 points and 666 core-seconds, with the same counts and correction sign and phase errors 1 to 6 ps larger; with a 40 ps limit at a tolerance of 1 it took 839 core-seconds. The bench's own run printed no CPU time of its own, but its time points say that the tolerance of 7 saves about a tenth, and the 40 ps limit took more CPU time than that. Neither was kept. Loads of the held-code deck reduced to the flip-flops' clock inverters, with the code bits driven straight from their sources, took 85.1 s at 20 ps against 98.6 s and moved the delays by 0.06 ps at most, but their gate loads were estimates, so the deck keeps its loads.
 
 Change: the held-code deck (``benches/fit_dtc.sp``: the fits of the model, standby and loop benches and the curve bench) and the history bench's deck step at most 20 ps.
+
+Run: before CI, ``make model-params`` fitted the model bench at every corner on the changed tree (lms 0.506 / 0.405 / 0.322%, spur -36.75 / -36.65 / -35.01 dBc, switch 2.170 / 2.501 / 1.761 us, jitter 31.032 ps; the fitted delays moved by +1.4 to +5.6 ps, 0.05 to 0.23%, and the range by 0.06 to 0.10%), ``signoff sim`` ran the curve and history benches at every corner and the loop bench at slow (agreement 19.11% against 19.08%, the lock rows, counts and sign unchanged).
+
+Result: CI run 14, the clean-clone CI run of c53505d on the same eight cores, took 106.4 minutes, under the 120-minute cut, and printed 718.6 core-minutes (717.24 for ``signoff/veera.toml`` and 1.33 for ``signoff/dtc.toml``): loop 258.6 (307.8 before), model 55.8 (92.3), standby 49.1 (86.1), dtc_curve 32.5 (61.9), its fault rerun 31.3 (59.5) and dtc_history 18.3 (36.7); the benches that this attempt did not touch took between 20% less (bbpd_sweep) and 5% more (dtc), and the logic bench 1.34 core-minutes against 1.09. The rows took 98.5 minutes and the faults 7.3. It ended with exit 1: the committed model parameter files carried the stamp of the fit deck before its comment was reworded, and the test that compares the stamp with the tree failed, so the RTL and smoke tests did not run. ``make model-params`` on the next commit fits them again, with the same values. SIGNOFF OPEN for ``signoff/veera.toml`` with only the listed jitter, dtc_fine_span and fault dtc_coarse_cap_steps failing, and SIGNOFF PASS for ``signoff/dtc.toml``.
+
+Figures that moved (tt / slow / fast): lms 0.506 / 0.405 / 0.322% (0.579 / 0.310 / 0.535%), spur -36.75 / -36.65 / -35.01 dBc (-36.74 / -35.50 / -35.00), switch 2.170 / 2.501 / 1.761 us (2.160 at tt), relock 1.420 / 1.501 / 1.789 us (1.410 / 1.491 / 1.789), agreement 15.42 / 19.11 / 10.04% (15.48 / 19.08 / 10.08), step ratio 1.105 / 1.126 / 1.107 (1.106 / 1.125 / 1.108), fine span 1.134 to 1.288 / 1.001 to 1.111 / 1.318 to 1.515 (1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518), history 0.26 / 0.29 / 0.19 ps (0.25 / 0.30 / 0.20), and the fault's step ratio 1.138 / 1.160 / 1.192 (1.136 / 1.161 / 1.185). Every met row stays met, and the worst corner of the missed row dtc_fine_span fell from 1.518 to 1.515 at fast; jitter (31.032 ps) reads no DTC figure. The lock rows, power, dtc_range, dtc_inl, the flow rows and the coupling rows read as in the earlier runs that the README and datasheet quote; the other rows were not compared.
+
+The flow, which sign-off starts last, now sets the end of the rows: among up to 30 runnable processes it took 70.1 minutes against 33.9 alone. Running it at a raised priority, as the settling runs are, was not tried.

@@ -24,10 +24,10 @@ Every figure below names its run and says where it comes from. Transistor figure
 | vco_overlap | smallest overlap of adjacent bands in 400 to 800 MHz | 11.45 / 5.00 / 16.26% | at least 3% | same runs |
 | phase_margin | smallest over every band that serves 400 to 800 MHz | 58.71 / 59.98 / 58.82 deg | at least 50 deg | model, `model`; the same from the margin bench's own fits (project row loop_margin) |
 | jitter | integrated 10 kHz to 50 MHz at 797.3 MHz, estimate from .noise and the impulse sensitivity function | 31.03 ps (tt, CI run of a5c0824, with the PFD overlap of the bench's own fit) | at most 12 ps | model, `model`; missed, listed |
-| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -36.74 / -35.50 / -35.00 dBc (clean-clone CI run of 776e9a5 on five cores, the converter with fewer, wider fingers; -35.94 / -34.44 / -35.15 dBc before them, run of 013384a) | at most -32 dBc | model with the extracted DTC curve, `model` |
-| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.579 / 0.310 / 0.535% (clean-clone CI run of 776e9a5 on five cores; 0.606 / 0.380 / 0.361% before the wider fingers, run of dd70ff6); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 2.666 / 2.430 / 2.710% | at most 1% | model with the extracted DTC curve, `model` |
-| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with the lock flag | 2.160 / 2.501 / 1.761 us (the same run; 2.140 / 2.501 / 1.761 us before the wider fingers) | at most 5 us | model with the logic and the extracted DTC curve, `model` |
-| relock | after 1 ms of standby at 125 C, with the droop measured on transistors, the output's own frequency to 100 ppm with the lock flag | 1.410 / 1.491 / 1.789 us (clean-clone CI run of 776e9a5 on five cores; 1.410 / 1.471 / 1.789 us before the wider fingers) | at most 3 us | model with the logic and the extracted DTC curve, `standby` |
+| spur | largest fractional spur after LMS, 24 channels within 1 MHz of a reference multiple | -36.75 / -36.65 / -35.01 dBc (clean-clone CI run of c53505d on eight cores, the held-code DTC fit at a 20 ps step; -36.74 / -35.50 / -35.00 dBc at 10 ps, clean-clone CI run of 776e9a5 on five cores) | at most -32 dBc | model with the extracted DTC curve, `model` |
+| lms | realised DTC gain after 30,000 cycles from +-30%, both pump mismatch signs, at 437.0, 450.0, 597.3 and 797.3 MHz: the least-squares slope of the delay applied against residue times the VCO period over the last 1000 cycles, less one | 0.506 / 0.405 / 0.322% (clean-clone CI run of c53505d on eight cores; 0.579 / 0.310 / 0.535% with the fit at 10 ps, run of 776e9a5); the gain register against the reference gain, printed beside it as `lms_register_error_pct` and read by no row, 1.251 / 2.446 / 2.716% | at most 1% | model with the extracted DTC curve, `model` |
+| switch | each way between every pair of the stored points 797.3, 437.0, 450.0 and 597.3 MHz, the output's own frequency to 100 ppm with the lock flag | 2.170 / 2.501 / 1.761 us (the same run; 2.160 / 2.501 / 1.761 us with the fit at 10 ps) | at most 5 us | model with the logic and the extracted DTC curve, `model` |
+| relock | after 1 ms of standby at 125 C, with the droop measured on transistors, the output's own frequency to 100 ppm with the lock flag | 1.420 / 1.501 / 1.789 us (clean-clone CI run of c53505d on eight cores; 1.410 / 1.491 / 1.789 us with the fit at 10 ps, run of 776e9a5) | at most 3 us | model with the logic and the extracted DTC curve, `standby` |
 | duty | output duty at 400, 600 and 800 MHz into the rated load | 50.57 to 51.80% (tt), 50.59 to 52.78% (slow), 50.48 to 51.70% (fast) over 20 mismatch samples at 400, 600 and 800 MHz; the slow maximum is read while the 800 MHz duty loop still rings (listed) | 45 to 55% | schematic, `obuf` |
 | power | supply power of the locked loop at 797.3 MHz with the rated load | 1.862 mW (tt, clean-clone CI run of 776e9a5 on five cores; 1.854 mW before the wider fingers) | at most 14 mW | extracted DTC and schematic blocks, `power` (four reference cycles of the bench's own 52 ns transistor run at tt) |
 | dtc_range | DTC range, code 0 to 255 | 3.749 / 5.041 / 2.879 ns (clean-clone CI run of 776e9a5 on five cores; 4.001 / 5.276 / 3.081 ns before the wider fingers) | at least 2.5 ns | extracted layout, `dtc` (`benches/dtc_linearity.sp`) |
@@ -36,8 +36,8 @@ Every figure below names its run and says where it comes from. Transistor figure
 | lock_freq, lock_typical_freq | frequency error at 797.3 MHz after settling, from the stand-in's integrated phase over the last 0.5 us | -28.99 / -9.61 / -42.89 ppm (clean-clone CI run of 776e9a5 on five cores) | at most 100 ppm | extracted DTC, schematic blocks and the phase-domain stand-in, settling run of `loop` (1.2 / 1.83 / 1.2 us) |
 | lock_phase, lock_typical_phase | largest PFD phase error over the last ten reference cycles | 38.18 / 64.54 / 22.14 ps | at most 100 ps | same runs |
 | lock_flag, lock_typical_flag | lock flag at the end | 1 / 1 / 1 | 1 | same runs |
-| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 15.48 / 19.08 / 10.08% (clean-clone CI run of 776e9a5 on five cores; 15.45 / 18.97 / 10.34% before the wider fingers) | at most 20% | model and the settling run, `loop` |
-| logic_bench | failed checks of the logic bench around the model | 0 on the tt, slow and fast fits | 0 | model and RTL, `logic`, on the fits of the present tree (clean-clone CI run of 776e9a5 on five cores) |
+| agreement | model against the settling run on the same 0.5 ns phase step, largest difference over 80 cycles | 15.42 / 19.11 / 10.04% (clean-clone CI run of c53505d on eight cores; 15.48 / 19.08 / 10.08% with the model's DTC fit at 10 ps, run of 776e9a5) | at most 20% | model and the settling run, `loop` |
+| logic_bench | failed checks of the logic bench around the model | 0 on the tt, slow and fast fits | 0 | model and RTL, `logic`, on the fits of the present tree (clean-clone CI run of c53505d on eight cores) |
 | logic_reset | output bits still X or Z after reset in Icarus | 0 | 0 | RTL, `logic` |
 | flow_violations | routing DRC, antenna and GDS DRC violations after the stock OpenROAD flow | 0 (slow and fast Liberty in one run) | 0 | routed layout, `flow` |
 | flow_setup | worst setup slack, slow and fast Liberty, 5% derate | +0.2628 ns (slow), +2.4819 ns (fast) | at least 0 | routed layout, `flow`, clean-clone CI run of 954d735, with the code formed over four fb periods (`doc/attempts/flow_setup.rst`, attempt 9) and the code bus's output delay at 1.95 ns |
@@ -56,9 +56,9 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | obuf_startup | ckv cycles from enable to the first whole clk_out cycle, at 400 / 600 / 800 MHz | 0.56, 1.30, 0.99 / 0.65, 1.39, 1.12 / 0.47, 1.20, 0.91 | at most 3 | schematic, `obuf` |
 | band_hold | margin by which a band found at VMID at -40, 25 or 125 C still reaches its targets over -40 to 125 C, at a fixed supply; a band searched at the low supply and -40 C can need VCTRL below 0.30 V at the nominal supply and 125 C, and no bench runs that pairing | +1.18 / +1.00 / +1.07% | at least 0% | schematic, `vco_drift` (VMID at 8/19 of VDD) |
 | loop_margin | the phase margin of the model bench, from the margin bench's own fits of oscillator, pump and filter | 58.71 / 59.98 / 58.82 deg (clean-clone CI run of 776e9a5 on five cores) | at least 50 deg | model, `margin`; the filter's planted fault reruns this bench |
-| dtc_step_ratio | largest over smallest of the fifteen coarse steps, each code held two cycles | 1.106 / 1.125 / 1.108 (clean-clone CI run of 776e9a5 on five cores) | at most 1.3 | extracted layout, `dtc_curve` |
-| dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles | 1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518 (clean-clone CI run of 776e9a5 on five cores; 1.145 to 1.325 / 1.020 to 1.140 / 1.333 to 1.556 before the wider fingers) | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at slow and fast, listed |
-| dtc_history | largest shift of an edge by the codes of the three cycles before, against the same code held steady | 0.25 / 0.30 / 0.20 ps (clean-clone CI run of 776e9a5 on five cores; 1.00 / 1.19 / 0.82 ps before the wider fingers) | at most 2 ps | extracted layout, `dtc_history` |
+| dtc_step_ratio | largest over smallest of the fifteen coarse steps, each code held two cycles | 1.105 / 1.126 / 1.107 (clean-clone CI run of c53505d on eight cores, each code at a 20 ps step; 1.106 / 1.125 / 1.108 at 10 ps, run of 776e9a5) | at most 1.3 | extracted layout, `dtc_curve` |
+| dtc_fine_span | sixteen fine codes over the coarse step on taps 0, 8 and 15, each code held two cycles | 1.134 to 1.288 / 1.001 to 1.111 / 1.318 to 1.515 (clean-clone CI run of c53505d on eight cores, at a 20 ps step; 1.134 to 1.289 / 1.002 to 1.112 / 1.322 to 1.518 at 10 ps, run of 776e9a5) | 1.1 to 1.3 | extracted layout, `dtc_curve`; missed at slow and fast, listed |
+| dtc_history | largest shift of an edge by the codes of the three cycles before, against the same code held steady | 0.26 / 0.29 / 0.19 ps (clean-clone CI run of c53505d on eight cores, at a 20 ps step; 0.25 / 0.30 / 0.20 ps at 10 ps, run of 776e9a5) | at most 2 ps | extracted layout, `dtc_history` |
 | coupling_fit_agreement | lock range fitted to the coupled rings' phase rate against Adler's closed form on the same record | -0.67% (tt) | -5 to 5% | schematic, `coupling`, same run |
 | coupling_pair_lock | whole cycles slipped over 1.5 us, after 0.3 us, by a pair whose free-running offset is 1.8 MHz | 0 (tt), pair 1.806 MHz apart, phase span 0.034 cycles | 0 | schematic, `coupling`, same run |
 | dtc_glitch_edges | extra or missing refd edges while the code jumps by 90 codes at the worst instants | 0 / 0 / 0 (clean-clone CI run of 776e9a5 on five cores) | 0 | extracted layout, `dtc_glitch` |
@@ -74,7 +74,7 @@ Every loop row holds at every corner on the first run of each settling run (larg
 | vco | free-running L(1 MHz), estimate | -79.1 dBc/Hz | -81.3 dBc/Hz | | schematic, `noise` |
 | loop | integrated jitter, estimate | 29.33 ps | 28.10 ps | | `noise` with the plan's pump and filter; 26.1 to 28.7 ps of it from the ring's tuning path |
 | lf | droop over 1 ms at 125 C, filter at 0.64 V | -15.3 mV | -3.6 mV | -57.5 mV | schematic, `standby_droop` at 125 C; the plan budgets 10 mV |
-| dtc | largest shift of an edge by the codes of the three cycles before | 0.25 ps | 0.30 ps | 0.20 ps | extracted layout, `dtc_history`, clean-clone CI run of 776e9a5 on five cores (row `dtc_history`) |
+| dtc | largest shift of an edge by the codes of the three cycles before | 0.26 ps | 0.29 ps | 0.19 ps | extracted layout, `dtc_history`, clean-clone CI run of c53505d on eight cores (row `dtc_history`) |
 | dtc | LSB, end-point line of the linearity run | 14.73 ps | 19.75 ps | 11.33 ps | extracted layout, `dtc`, clean-clone CI run of 776e9a5 on five cores |
 | cp | up/down mismatch at trim 16, 0.30 to 0.84 V | -0.11 to +0.17% | -0.26 to +0.19% | -0.01 to +0.26% | schematic, `benches/cp_trim.sp` |
 | pfd | up/dn overlap in lock | 0.47 ns | 0.66 ns | 0.34 ns | schematic, `bbpd_sweep` |
@@ -115,7 +115,7 @@ make test     # the measurement, logic and co-simulation tests
 | `layout/` | `dtc.py`, which draws the DTC from the kit's parameterised cells (`make dtc-layout`; `make build` draws it for CI), and `signoff/dtc.toml` checks it |
 | `doc/` | datasheet, design review, design failures, attempt records, register map, model, budget, layout, pulling and crossings guides, and plots |
 
-Six planted faults are judged by `signoff run signoff/veera.toml`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by the project row loop_margin of the margin bench, 26.62 / 22.96 / 26.95 deg, which fits only pump, filter and oscillator and computes the same margin as the model bench), the DTC's coarse load capacitor drawn at half its side (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range, 2.116 ns at fast; its second entry, `dtc_coarse_cap_steps`, is not caught by dtc_step_ratio, 1.136 / 1.161 / 1.185, since every coarse step shrinks alike, listed), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`) and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`), both caught by the logic bench. On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) and coarse cell 7 drawn without its capacitor are caught by LVS in `signoff run signoff/dtc.toml`. Figures are from the clean-clone CI run of 776e9a5 on five cores.
+Six planted faults are judged by `signoff run signoff/veera.toml`, each a patch applied to a copy: the filter's zero resistor drawn a quarter as long (`tests/faults/lf_zero_resistor.patch`, caught by the project row loop_margin of the margin bench, 26.62 / 22.96 / 26.95 deg, which fits only pump, filter and oscillator and computes the same margin as the model bench), the DTC's coarse load capacitor drawn at half its side (`tests/faults/dtc_coarse_cap.patch`, caught by dtc_range, 2.116 ns at fast; its second entry, `dtc_coarse_cap_steps`, is not caught by dtc_step_ratio, 1.138 / 1.160 / 1.192 in the clean-clone CI run of c53505d on eight cores, since every coarse step shrinks alike, listed), the clk_fb core held in reset in standby (`tests/faults/logic_standby_core_reset.patch`) and a band search that never counts the slower neighbour (`tests/faults/logic_band_search_neighbour.patch`), both caught by the logic bench. On the drawn DTC, the least significant fine unit drawn with its top plate left open (`tests/faults/dtc_layout_fine_open.patch`, applied to `layout/dtc.py`) and coarse cell 7 drawn without its capacitor are caught by LVS in `signoff run signoff/dtc.toml`. The other figures are from the clean-clone CI run of 776e9a5 on five cores, and the run of c53505d gave the same.
 
 ## The lock run
 
@@ -135,44 +135,44 @@ The three runs of the loop bench go at once. The bench logs each stage as it sta
 
 Every bench prints its own CPU time as `cpu_s` (a command bench from getrusage of itself and its children, a deck from the kernel's count for its ngspice process), and `.ci/run` sums them by bench and configuration and prints one total over every configuration in `signoff/`. Beside the CPU time the table gives each bench's longest run (the wall time that its `minutes` in the configuration must cover), the span from its first start to its last end, and its time-out, names every run that took more than half its time-out, and ends with the wall time from the first run's start to the last run's end (`scripts/cpu_table.py`). Every bench makes every run that its figures rest on, so the table counts all of them.
 
-`.ci/run` starts three times as many sign-off runs as cores, so that the loop bench, which sign-off reaches after 87 runs of the rows before it, starts early. Its settling runs, its probes and its preset run at a niceness of -10 where the system allows it. A bench runs its own runs side by side only where a core is idle. Every bench's `minutes` is at least twice its longest run in the five-core run below.
+`.ci/run` starts three times as many sign-off runs as cores, so that the loop bench, which sign-off reaches after 87 runs of the rows before it, starts early. Its settling runs, its probes and its preset run at a niceness of -10 where the system allows it. A bench runs its own runs side by side only where a core is idle. Every bench's `minutes` was set to at least twice its longest run in the five-core CI run of 776e9a5 (attempt 10 of `doc/attempts/ci_cpu.rst`); in the run of c53505d below, six longest runs took over half their time-outs (loop 78.0 of 150 minutes, model 75.7 of 150, flow 70.1 of 120, power 49.8 of 90, vco_drift 26.5 of 40 and dtc 25.6 of 40).
 
-The table gives clean-clone CI runs (`bash .ci/run` with an empty HOME and CI=true) on one host: 57799d5 on its eight cores, before the changes of attempt 10 of `doc/attempts/ci_cpu.rst`, and 776e9a5 restricted to five of them with `taskset -c 0-4`, which stands for a host 1.6 times slower. Both ended with exit 0.
+The table gives two clean-clone CI runs (`bash .ci/run` with an empty HOME and CI=true) on the eight cores of one host, a KVM guest with 2.0 GHz Xeon cores: 954d735 (CI run 13), whose held-code DTC decks stepped at most 10 ps, and c53505d (CI run 14), whose decks step at most 20 ps (attempt 11). The first ended with exit 0, and the second with exit 1 only because one test found the committed model parameter files stamped with an earlier comment of the fit deck; the next commit fits them again with the same values.
 
-| Bench | runs | 57799d5, 8 cores: CPU min | 776e9a5, 5 cores: CPU min | longest run, min | time-out, min |
+| Bench | runs | 954d735: CPU min | c53505d: CPU min | c53505d: longest run, min | time-out, min |
 |---|---|---|---|---|---|
-| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 136.74 | 149.86 | 61.2 | 150 |
-| model | 3 | 40.51 | 44.76 | 67.9 | 150 |
-| standby | 3 | 38.59 | 41.00 | 63.5 | 150 |
-| dtc (range and linearity, three corners and ten samples at tt) | 13 | 30.27 | 33.71 | 13.5 | 40 |
-| dtc_curve (steady curve) | 3 | 27.50 | 28.37 | 43.5 | 90 |
-| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 22.42 | 25.98 | 57.4 | 120 |
-| obuf | 63 | 23.01 | 25.11 | 3.9 | 20 |
-| dtc_history | 3 | 15.63 | 16.70 | 23.1 | 90 |
-| dtc_glitch | 3 | 7.19 | 7.24 | 16.6 | 60 |
-| vco_drift | 3 | 6.30 | 7.80 | 8.7 | 40 |
-| power | 1 | 6.34 | 7.31 | 27.1 | 90 |
-| vco | 3 | 3.81 | 3.94 | 5.3 | 30 |
-| bbpd_sweep | 33 | 2.64 | 3.00 | 0.5 | 20 |
-| coupling | 1 | 1.94 | 2.35 | 9.8 | 30 |
-| margin (phase margin alone) | 3 | | 1.63 | 4.8 | 30 |
-| logic | 1 | 0.59 | 0.78 | 4.5 | 20 |
-| fault lf_zero_resistor (the model bench, then the margin bench, again) | 3 | 38.59 | 1.17 | 0.9 | 30 |
-| fault dtc_coarse_cap_steps (steady curve bench again) | 3 | 24.32 | 21.39 | 6.4 | 90 |
-| fault dtc_coarse_cap (dtc bench again) | 3 | 6.13 | 4.94 | 2.7 | 40 |
-| the two logic faults | 2 | 1.25 | 1.12 | 1.1 | 20 |
-| total of `signoff/veera.toml` | 148 / 151 | 433.76 | 428.18 | | |
-| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 0.76 | 0.69 | 1.3 | 10 |
-| total over both configurations | | 434.5 | 428.9 | | |
-| wall time of the sign-off runs, and of the whole CI run | | 68.0 and 68.4 | 90.1 and 90.4 | | |
+| loop (preset, model fit, settling run, transistor cycles and step response) | 3 | 307.75 | 258.61 | 78.0 | 150 |
+| model | 3 | 92.33 | 55.76 | 75.7 | 150 |
+| standby | 3 | 86.13 | 49.10 | 67.0 | 150 |
+| dtc (range and linearity, three corners and ten samples at tt) | 13 | 59.87 | 63.01 | 25.6 | 40 |
+| dtc_curve (steady curve) | 3 | 61.87 | 32.54 | 43.6 | 90 |
+| flow (the OpenROAD flow of the logic, 2 threads) | 1 | 60.04 | 56.64 | 70.1 | 120 |
+| obuf | 63 | 55.36 | 49.68 | 5.0 | 20 |
+| dtc_history | 3 | 36.71 | 18.27 | 30.3 | 90 |
+| coupling | 1 | 24.92 | 23.09 | 72.7 | 150 |
+| vco_drift | 3 | 18.46 | 16.14 | 26.5 | 40 |
+| dtc_glitch | 3 | 15.56 | 13.18 | 24.1 | 60 |
+| power | 1 | 13.50 | 12.79 | 49.8 | 90 |
+| vco | 3 | 8.86 | 8.03 | 9.5 | 30 |
+| bbpd_sweep | 33 | 7.79 | 6.22 | 1.3 | 20 |
+| margin (phase margin alone) | 3 | 2.63 | 2.73 | 5.3 | 30 |
+| logic | 1 | 1.09 | 1.34 | 7.4 | 20 |
+| fault lf_zero_resistor (the margin bench again) | 3 | 3.49 | 3.14 | 1.4 | 30 |
+| fault dtc_coarse_cap_steps (steady curve bench again) | 3 | 59.52 | 31.30 | 7.2 | 90 |
+| fault dtc_coarse_cap (dtc bench again) | 3 | 13.75 | 13.12 | 5.7 | 40 |
+| the two logic faults | 2 | 2.84 | 2.54 | 1.7 | 20 |
+| total of `signoff/veera.toml` | 151 | 932.49 | 717.24 | | |
+| dtc on the extracted layout (`signoff/dtc.toml`) | 3 | 1.21 | 1.33 | 1.8 | 10 |
+| total over both configurations | | 933.7 | 718.6 | | |
+| wall time of the sign-off runs, and of the whole CI run | | 131.1 and 131.5 | 105.8 and 106.4 | | |
 
-The clean-clone CI run of 0be837c ran on the eight cores of a later and slower host, so it is not a column of the table. It ended with exit 0 in 123.6 minutes, past the 120-minute cut (listed under ci_cpu), with 885.5 core-minutes over both configurations. Its rows took 111.4 minutes before the faults, the loop bench 88.9 / 104.0 / 98.9 core-minutes at tt / slow / fast, and the coupling bench 22.6 core-minutes for its fit, two free rings of 0.8 us and the 1.8 us coupled pair of the row coupling_pair_lock. On that host `signoff sim` at tt, with nothing else running, gave the coupling bench before these rows (2de4ca0) 299.6 s of CPU and the present one 1103.6 s.
+In the run of c53505d the rows took 98.5 minutes and the faults 7.3. The flow, which sign-off starts last, set the end of the rows: sharing the cores with up to 30 runnable processes it took 70.1 minutes against 33.9 alone, and its detailed routing started 74 minutes in. The earlier host of CI runs 10 and 11 ran the same benches in about half the CPU time (434.5 core-minutes on eight cores for 57799d5, 428.9 on five for 776e9a5). Sharing the cores costs little here: sixteen copies of a held-code deck at once took 5 to 7% more CPU time each than one with two or three other runs beside it.
 
-The runs on five cores took more CPU time than the same benches on eight, although the converter's decks are 15 to 19% cheaper alone since it was drawn with fewer, wider fingers: three or four runs shared each core. The faults of 57799d5 ran beside trial runs of attempt 10. The total is over the 150 core-minutes that CI's simulation is held to, and over the 300 of attempt 10; this is listed in `signoff/pending` under ci_cpu, and `doc/attempts/ci_cpu.rst` records every cut tried, attempts 1 to 10. The held-code DTC fits of the model, standby and loop benches (about 10 core-minutes each, nine of them), the settling runs (19 to 28 core-minutes each, the one at slow setting the loop bench's time) and the transistor cycles remain the largest costs. On a machine with 2 cores the run would take over 200 minutes, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
+The total is over the 150 core-minutes that CI's simulation is held to; this is listed in `signoff/pending` under ci_cpu, and `doc/attempts/ci_cpu.rst` records every cut tried, attempts 1 to 11. The settling runs (the one at slow 1.83 us long), the transistor cycles, the held-code DTC fits of the model, standby and loop benches, the logic flow and the DTC's linearity runs remain the largest costs. On a machine with 2 cores the run would take over 300 minutes, past the 120-minute cut. The whole loop on transistors for 2.5 us (`make lock-full`) takes hours on one core and stays out of CI.
 
 ## The logic flow
 
-`scripts/flow.py` runs the logic top `veera_logic` through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, configured in `flow/`. Yosys synthesises the RTL, and the flow places it at 35% utilisation, builds both clock trees, routes on Metal2 to Metal5 and repairs timing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners loaded together. clk_ref is constrained at 10 ns and clk_fb at 7.5 ns, every path carries a 5% derate (early 0.95, late 1.05), and the crossings between the clocks are bounded without clock latency and have no hold check. The bench then runs the flow's `make drc` with the platform's KLayout deck. It reads the router's DRC report, the antenna check after routing, the KLayout report and each corner's final slack, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`. The deck's global density and fill-coverage rules judge a whole chip after its fill, so they are printed apart as `gds_density` and not counted. The flow's `make lvs` is not used, because as installed the platform leaves its KLayout LVS deck unset and the target only writes "LVS not supported". The run stays in `build/flow/run`, and nothing it writes is committed. Global routing keeps 85% of Metal2 free for pin access, so that long vertical runs go to Metal4 and leave the pin columns to the detailed router. `make flow` runs the bench in about 15 minutes on 2 cores. Setup is met at both corners since the DTC code product was split over two fb periods (`doc/attempts/flow_setup.rst`).
+`scripts/flow.py` runs the logic top `veera_logic` through the stock OpenROAD-flow-scripts flow for ihp-sg13g2, configured in `flow/`. Yosys synthesises the RTL, and the flow places it at 35% utilisation, builds both clock trees, routes on Metal2 to Metal5 and repairs timing with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners loaded together. clk_ref is constrained at 10 ns and clk_fb at 7.5 ns, every path carries a 5% derate (early 0.95, late 1.05), and the crossings between the clocks are bounded without clock latency and have no hold check. The bench then runs the flow's `make drc` with the platform's KLayout deck. It reads the router's DRC report, the antenna check after routing, the KLayout report and each corner's final slack, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`. The deck's global density and fill-coverage rules judge a whole chip after its fill, so they are printed apart as `gds_density` and not counted. The flow's `make lvs` is not used, because as installed the platform leaves its KLayout LVS deck unset and the target only writes "LVS not supported". The run stays in `build/flow/run`, and nothing it writes is committed. Global routing keeps 85% of Metal2 free for pin access, so that long vertical runs go to Metal4 and leave the pin columns to the detailed router. `make flow` runs the bench in 33.9 minutes on 2 threads of the host of CI runs 12 to 14 (`signoff sim signoff/veera.toml flow` on the tree of 03af50b, 49.8 core-minutes of user time), and in about 15 minutes on the earlier host. Setup is met at both corners since the DTC code product was split over two fb periods (`doc/attempts/flow_setup.rst`).
 
 ## Pulling
 
